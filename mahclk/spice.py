@@ -1,0 +1,213 @@
+"""ngspice runs for the benches: decks built on the sign-off header and cell netlist."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+
+# the header names the model cards but not the compiled model, so each deck loads it
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+FAILURE_PATTERNS = [
+    r"timestep too small",
+    r"\baborted\b",
+    r"^\s*error\b",
+    r"\berror on line\b",
+    r"singular matrix",
+    r"no such vector",
+    r"could not find",
+    r"unknown subckt",
+    r"unknown model",
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+    wire: float
+    vth_sigma: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+    @classmethod
+    def from_env(cls):
+        env = os.environ
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                   if not env.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        return cls(
+            name=env["SIGNOFF_CORNER"],
+            process=env.get("SIGNOFF_PROCESS", ""),
+            vdd=float(env["SIGNOFF_VDD"]),
+            temp=float(env["SIGNOFF_TEMP"]),
+            rscale=float(env["SIGNOFF_RSCALE"]),
+            cscale=float(env["SIGNOFF_CSCALE"]),
+            wire=float(env["SIGNOFF_WIRE"]),
+            vth_sigma=float(env["SIGNOFF_VTH_SIGMA"]),
+            header=Path(env["SIGNOFF_HEADER"]),
+            netlist=Path(env["SIGNOFF_NETLIST"]),
+            workdir=Path(env["SIGNOFF_DIR"]),
+        )
+
+
+def mismatch_netlist(text):
+    """Every transistor gets its own threshold draw, sigma from the corner's vth_sigma."""
+    out = []
+    for line in text.splitlines():
+        if re.match(r"^\s*[Nn]\S*\s", line) and "delvtrand" not in line.lower():
+            line += " delvtrand={agauss(0,vth_sigma,1)}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def header_with_seed(text, seed):
+    """The header's own seed line is replaced, because ngspice keeps the first seed it reads."""
+    lines = [line for line in text.splitlines() if not re.match(r"^\s*\.option\s+seed", line, re.I)]
+    options = re.search(r"^\s*\.option\s+seed=\S+(.*)$", text, re.I | re.M)
+    rest = options.group(1).strip() if options else ""
+    lines.insert(1, f".option seed={seed} {rest}".rstrip())
+    return "\n".join(lines) + "\n"
+
+
+def deck(title, corner, body, *, analysis, vectors, seed=None, include_top=False, extra_control=""):
+    """A whole deck: header, cells, optional top level, the bench body and a control block
+    that runs the analysis and writes the vectors as columns."""
+    header = corner.header.read_text()
+    netlist = corner.netlist.read_text()
+    if seed is not None:
+        header = header_with_seed(header, seed)
+        netlist = mismatch_netlist(netlist)
+    parts = [f"* {title}", header, netlist]
+    if include_top:
+        parts.append(f".include {SPICE / 'pll.sp'}")
+    parts.append(".option method=trap")
+    parts.append(body)
+    control = [
+        ".control",
+        f"pre_osdi {OSDI}",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        analysis,
+        "rusage all",
+        f"wrdata data.txt {' '.join(vectors)}",
+    ]
+    if extra_control:
+        control.append(extra_control)
+    control += ["quit", ".endc", ".end"]
+    parts.append("\n".join(control))
+    return "\n".join(parts) + "\n"
+
+
+@dataclass
+class Result:
+    name: str
+    data: dict
+    log: str
+    cpu_s: float
+    steps: int
+
+    def __getitem__(self, key):
+        return self.data[key.lower()]
+
+
+def check_log(log, returncode):
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with {returncode}")
+    for pattern in FAILURE_PATTERNS:
+        found = re.search(pattern, log, re.I | re.M)
+        if found:
+            line = log[max(0, found.start() - 200):found.end() + 200].strip()
+            raise SimulationError(f"ngspice log shows '{found.group(0)}': ...{line}...")
+
+
+def read_columns(path):
+    """wrdata with a single scale: a header line of vector names, then numeric rows."""
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds no data")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        values = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as err:
+        raise SimulationError(f"{path}: unreadable number ({err})")
+    if values.ndim != 2 or values.shape[1] != len(names):
+        raise SimulationError(f"{path}: {values.shape} does not match {len(names)} names")
+    if not np.all(np.isfinite(values)):
+        raise SimulationError(f"{path}: non-finite values")
+    return {name: values[:, i] for i, name in enumerate(names)}
+
+
+def rusage_figures(log):
+    cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", log)
+    steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
+    return (float(cpu.group(1)) if cpu else float("nan"), int(steps.group(1)) if steps else 0)
+
+
+def run(text, name, workdir):
+    """Runs one deck in its own folder and returns its vectors; any failure raises."""
+    folder = Path(workdir) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    data_file = folder / "data.txt"
+    if data_file.exists():
+        data_file.unlink()
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (folder / "ngspice.log").write_text(log)
+    check_log(log, proc.returncode)
+    cpu, steps = rusage_figures(log)
+    return Result(name, read_columns(data_file), log, cpu, steps)
+
+
+def _run_job(job):
+    return run(*job)
+
+
+def workers():
+    """Parallel ngspice processes: the machine's cores, or fewer where MAHCLK_WORKERS says so."""
+    count = os.cpu_count() or 1
+    if os.environ.get("MAHCLK_WORKERS"):
+        count = min(count, int(os.environ["MAHCLK_WORKERS"]))
+    return max(1, count)
+
+
+def run_many(jobs):
+    """jobs: (text, name, workdir) tuples, run one ngspice process each in parallel."""
+    if len(jobs) == 1:
+        return [run(*jobs[0])]
+    with ProcessPoolExecutor(max_workers=min(workers(), len(jobs))) as pool:
+        return list(pool.map(_run_job, jobs))
+
+
+def bench_main(main):
+    """Runs a bench's main; any failure is reported and ends the process non-zero."""
+    import sys
+    import traceback
+    try:
+        main()
+    except Exception:
+        traceback.print_exc()
+        print("bench failed", file=sys.stderr)
+        sys.exit(1)
