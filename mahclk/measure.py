@@ -68,6 +68,9 @@ def edge_offsets(reference, other):
     other = np.asarray(other, dtype=float)
     if reference.size == 0 or other.size == 0:
         raise MeasureError("no edges to compare")
+    for edges in (reference, other):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) < 0):
+            raise MeasureError("edge times must be finite and in order")
     index = np.searchsorted(other, reference)
     before = other[np.clip(index - 1, 0, other.size - 1)]
     after = other[np.clip(index, 0, other.size - 1)]
@@ -111,20 +114,31 @@ def harmonic(t, v, period, order=1, start=None):
     t, v = _checked(t, v)
     if start is None:
         start = t[0]
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError("period must be positive")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError("start outside the waveform")
     cycles = int(np.floor((t[-1] - start) / period + 1e-9))
     if cycles < 1:
         raise MeasureError("less than one whole period")
     stop = start + cycles * period
-    grid = np.linspace(start, stop, 256 * cycles, endpoint=False)
+
+    # the simulator's own time points join the even grid, so a pulse narrower than its spacing still counts
+    grid = np.linspace(start, stop, 256 * cycles + 1)
+    grid = np.union1d(grid, t[(t > start) & (t < stop)])
     samples = np.interp(grid, t, v)
     phase = 2 * np.pi * order * (grid - start) / period
-    return 2 * abs(np.mean(samples * np.exp(-1j * phase)))
+    return 2 * abs(np.trapezoid(samples * np.exp(-1j * phase), grid)) / (stop - start)
 
 
 def spur_dbc(ripple_amplitude, kv_hz_per_v, f_ref, order=1):
     """Sideband of narrow-band FM: beta = Kv·A/f_m, sideband beta/2 relative to the carrier."""
-    if kv_hz_per_v <= 0 or f_ref <= 0:
+    if not (np.isfinite(kv_hz_per_v) and kv_hz_per_v > 0 and np.isfinite(f_ref) and f_ref > 0):
         raise MeasureError("ring gain and reference must be positive")
+    if not (np.isfinite(ripple_amplitude) and ripple_amplitude >= 0):
+        raise MeasureError("ripple amplitude must be finite and not negative")
+    if order < 1:
+        raise MeasureError("harmonic order must be 1 or more")
     beta = kv_hz_per_v * ripple_amplitude / (order * f_ref)
     if beta <= 0:
         return -300.0
@@ -165,3 +179,122 @@ def worst(values, kind):
     if kind == "max":
         return max(values)
     raise MeasureError(f"unknown kind {kind!r}")
+
+
+def tuning_shift(volts, freqs, start, delta_f):
+    """Control-voltage change from start that moves the frequency by delta_f, along the
+    piecewise-linear curve through the points. The end segments are extended beyond the points."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.ndim != 1 or volts.shape != freqs.shape or volts.size < 2:
+        raise MeasureError("need two or more points of a tuning curve")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs)) and np.isfinite(start) and np.isfinite(delta_f)):
+        raise MeasureError("tuning curve holds non-finite values")
+    order = np.argsort(volts)
+    volts, freqs = volts[order], freqs[order]
+    if np.any(np.diff(volts) <= 0):
+        raise MeasureError("repeated control voltage")
+    slopes = np.diff(freqs)
+    if not (np.all(slopes > 0) or np.all(slopes < 0)):
+        raise MeasureError("tuning curve is not monotonic")
+    if not volts[0] <= start <= volts[-1]:
+        raise MeasureError("start lies outside the tuning curve")
+    target = np.interp(start, volts, freqs) + delta_f
+
+    # walk the curve in order of rising frequency
+    if slopes[0] < 0:
+        volts, freqs = volts[::-1], freqs[::-1]
+    if target < freqs[0]:
+        segment = 0
+    elif target > freqs[-1]:
+        segment = volts.size - 2
+    else:
+        segment = min(int(np.searchsorted(freqs, target, side="right")) - 1, volts.size - 2)
+    v0, v1, f0, f1 = volts[segment], volts[segment + 1], freqs[segment], freqs[segment + 1]
+    return float(v0 + (target - f0) * (v1 - v0) / (f1 - f0) - start)
+
+
+def pulses(t, v, level, start=None, stop=None):
+    """Complete high pulses inside the window, as rows of (rise, fall) crossing times."""
+    rises = crossings(t, v, level, "rise", start, stop)
+    falls = crossings(t, v, level, "fall", start, stop)
+    rows = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            rows.append((rise, after[0]))
+    return np.array(rows, dtype=float).reshape(-1, 2)
+
+
+def any_above(t, v, level, start, stop):
+    """Whether v exceeds level anywhere from start to stop."""
+    t, v = _checked(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("window outside the waveform")
+    inside = (t >= start) & (t <= stop)
+    ends = np.interp([start, stop], t, v)
+    return bool(np.any(v[inside] > level) or np.any(ends > level))
+
+
+def latest_before(edges, times):
+    """For each time, the latest edge at or before it."""
+    edges = np.asarray(edges, dtype=float)
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) < 0):
+        raise MeasureError("edge times must be finite, in order, and at least one")
+    if not np.all(np.isfinite(times)):
+        raise MeasureError("times must be finite")
+    index = np.searchsorted(edges, times, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("a time lies before the first edge")
+    return edges[index]
+
+
+def cycles_between(clock_edges, marks):
+    """Clock edges after each mark up to and including the next one, for every consecutive pair."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    for edges in (clock_edges, marks):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) < 0):
+            raise MeasureError("edge times must be finite and in order")
+    if marks.size < 2:
+        raise MeasureError("need two marks for a count")
+    if clock_edges.size == 0 or marks[0] < clock_edges[0] or marks[-1] > clock_edges[-1]:
+        raise MeasureError("the clock edges do not cover the marks")
+    index = np.searchsorted(clock_edges, marks, side="right")
+    return np.diff(index)
+
+
+def sample_word(t, bits, level, at):
+    """Unsigned integer read from bit waveforms (most significant first) at one time."""
+    if not bits:
+        raise MeasureError("no bits to read")
+    word = 0
+    for v in bits:
+        tt, v = _checked(t, v)
+        if not tt[0] <= at <= tt[-1]:
+            raise MeasureError("read time outside the waveform")
+        word = 2 * word + int(np.interp(at, tt, v) >= level)
+    return word
+
+
+def zero_crossing(points):
+    """Abscissa where a sampled function crosses zero, on the straight line through the two
+    neighbouring samples that bracket it. points: (x, y) pairs in any order. A sample exactly at
+    zero counts as below. More than one crossing is an error."""
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 2:
+        raise MeasureError("need two or more (x, y) samples")
+    if not np.all(np.isfinite(points)):
+        raise MeasureError("samples hold non-finite values")
+    points = points[np.argsort(points[:, 0])]
+    if np.any(np.diff(points[:, 0]) <= 0):
+        raise MeasureError("repeated abscissa")
+    above = points[:, 1] > 0
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    if change.size == 0:
+        raise MeasureError("the samples do not change sign")
+    if change.size > 1:
+        raise MeasureError("the samples change sign more than once")
+    (x0, y0), (x1, y1) = points[change[0]], points[change[0] + 1]
+    return float(x0 - y0 * (x1 - x0) / (y1 - y0))

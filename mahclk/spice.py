@@ -20,7 +20,10 @@ FAILURE_PATTERNS = [
     r"\baborted\b",
     r"^\s*error\b",
     r"\berror on line\b",
-    r"singular matrix",
+    # ngspice only warns of a singular matrix that gmin stepping or a shorter step gets past, and the
+    # kit's devices cause one at many operating points. A fatal one also shows as aborted.
+    r"^(?!\s*warning\b).*singular matrix",
+    r"no such command",
     r"no such vector",
     r"could not find",
     r"unknown subckt",
@@ -68,12 +71,20 @@ class Corner:
         )
 
 
+# end-of-line comments as ngspice strips them outside the control block
+END_COMMENT = re.compile(r";|(?<=[ \t,])\$|//")
+
+
 def mismatch_netlist(text):
     """Every transistor gets its own threshold draw, sigma from the corner's vth_sigma."""
     out = []
     for line in text.splitlines():
-        if re.match(r"^\s*[Nn]\S*\s", line) and "delvtrand" not in line.lower():
-            line += " delvtrand={agauss(0,vth_sigma,1)}"
+        if re.match(r"^\s*[Nn]\S*\s", line):
+            found = END_COMMENT.search(line)
+            code, comment = (line[:found.start()], line[found.start():]) if found else (line, "")
+            if "delvtrand" not in code.lower():
+                # the draw goes ahead of the comment, which ngspice drops together with all behind it
+                line = f"{code.rstrip()} delvtrand={{agauss(0,vth_sigma,1)}} {comment}".rstrip()
         out.append(line)
     return "\n".join(out) + "\n"
 
