@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, with no simulation. Each row below is a
+fault that the review showed with a failing case, the fix taken, and the test or run that covers it now. A
+second reading of the plan against the specification added rows 12 to 17, and each of those was then run on
+the shortest bench that could show it. "Not built" means that the part holding the fix does not exist yet.
+Its rule is written in the part's description (doc/controller.rst, doc/model.rst), and the case is listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The band search always ended on the fast neighbour. At ss_hot and M = 24 one 64-cycle fb count is
+       94 MHz and a bank step up to 114 MHz, so the ring could land 208 MHz fast against 150 to 200 MHz of
+       reach below VMID.
+     - blocks lock
+     - The calibration counter counts prescaler pulses (eight per fb cycle), the nearer of the two final
+       neighbours is kept, and half the largest step plus one count must fit in half the control range.
+     - Row band_landing (ring bench, every corner). The controller's landing cases are not built.
+   * - 2
+     - search_fail was judged at VMID, so an end band that reaches 6.0 GHz only above VMID (ss_hot, M = 24)
+       or 4.0 GHz only below it (ff_cold, M = 16) was rejected although the ring covers it.
+     - blocks lock
+     - Codes 0 and 63 are kept when the target lies between their VLO and VHI counts.
+     - Controller, not built.
+   * - 3
+     - In lock the fb and ref edges coincide, so a watchdog sampling ref with fb tripped after every lock,
+       Gray counts read one off, and two equal lock windows came one time in four.
+     - blocks holding lock
+     - The reference marker toggles, and fb-domain values are sampled, on the falling edge of ref.
+     - Controller, not built.
+   * - 4
+     - The fb-domain flops had a synchronous reset and no clock during reset, so they left reset unknown.
+     - misses logic_reset
+     - Asynchronous assert and a two-flop synchronised release in each clock domain.
+     - Row logic_reset, not built.
+   * - 5
+     - With the reference lost, the sequencer froze with locked and out_en still asserted while the
+       detector pumped the ring down by 7 %.
+     - misses loss-of-reference handling
+     - ref_lost in the fb domain clears pump_en, locked and out_en asynchronously, drives a pin and stays
+       sticky in STATUS.
+     - Controller and bring-up, not built.
+   * - 6
+     - Lock was judged by equal counts in 32-cycle windows, so a loop 1 % to 2 % off frequency could assert
+       lock and never reach the two-count unlock.
+     - misses cold_start in substance
+     - Lock needs 64 cycles inside a 150 ps phase window (early and late from the detector) and a running
+       count difference of zero.
+     - The detector's window is built and measured (pump bench, window_early_ps, window_late_ps). The
+       controller's cases are not built.
+   * - 7
+     - Gain counts of 256 fb cycles gave a count difference of 13 to 40 (5 % to 16 % error) and the trim
+       could not reach 8 + trim = 25 at ss_hot and M = 24, so the crossover fell to about 6 MHz.
+     - misses crossover_low
+     - The calibration counter (difference 100 to 300 pulses), ILSB set for 8 + trim near 13.5 nominal, and
+       the model's trim taken from quantised counts.
+     - Rows crossover_low and crossover_high, model not built.
+   * - 8
+     - The phases bench fed 3.0 GHz into the post-divider, which is the 1.5 GHz mode.
+     - misses nonoverlap_gap
+     - The post-divider is driven at 6.0 GHz with /2 selected.
+     - Phases bench, every corner.
+   * - 9
+     - A cross-coupled NOR phase generator with a static input holds one phase high, so the phases could
+       not all be low with out_en low.
+     - misses output gating
+     - An enable term in the NOR pair, retimed in the output clock domain.
+     - Phases bench, gate_errors with out_en toggled, every corner.
+   * - 10
+     - The non-overlap budget summed to exactly 15 ps.
+     - degrades margin
+     - 30 ps nominal gap.
+     - Row nonoverlap_gap (phases bench, 20 mismatch seeds, every corner).
+   * - 11
+     - The filter impedance at crossover is 0.955 R1, so the loop crossed at 8.15 MHz, not 8.5, and 7.9 MHz
+       at ss_hot before any trim error.
+     - degrades margin
+     - Icp R1 Kv / (2 pi M) is set to 8.9 MHz.
+     - The lock bench sets its trim from this constant. Crossover rows, model not built.
+   * - 12
+     - A loop that closes with fb more than half a reference cycle late (or slips one cycle during
+       acquisition) pulls its fb edge across the falling-edge sample and leaves the running count
+       difference at -1, so lock is never asserted.
+     - blocks lock
+     - While locked is low, the difference is cleared on every cycle outside the phase window. Cold start is
+       run with initial errors across plus and minus 4 ns.
+     - Controller, not built. Listed in signoff/pending.
+   * - 13
+     - Sampling both up and dn 150 ps after ref cannot see fb leading, because the detector resets both 50 ps
+       after ref arrives. Any lead looked like lock.
+     - blocks lock detection
+     - late samples up with ref delayed about 150 ps, early samples dn with fb delayed about 150 ps, and the
+       controller retimes both to ref.
+     - Fixed in the detector. Row lock_window (pump bench, window_errors, leads and lags of 300 ps and 1 ns
+       and a case within 50 ps), every corner.
+   * - 14
+     - The band is chosen once. An unregulated ring calibrated at 0.735 V slows by about 10 % (600 MHz at
+       6 GHz) when the supply falls to 0.665 V, far beyond the 315 to 525 MHz of VLO to VHI, and heating from
+       -40 to 125 °C adds to it.
+     - loses lock in the field
+     - A drift budget after calibration, met by regulating or compensating the ring supply or by a wider
+       tuning range, and a row that holds the band while supply and temperature cross their ranges.
+     - Still open. Listed in signoff/pending.
+   * - 15
+     - A reference marker toggled every cycle aliases when fb runs near 125 MHz, which a ring near 3.0 GHz at
+       M = 24 reaches in the band search at ss_hot, so ref_lost rises with the reference present.
+     - blocks lock on some dies
+     - The marker toggles every fourth reference cycle, and the watchdog is tested with fb at 125 MHz.
+     - Controller, not built. Listed in signoff/pending.
+   * - 16
+     - The gain taken as the average between VLO and VHI hides the local slope of an S-shaped varactor curve,
+       which near VHI can be 26 % below the average, so a reported 7.2 MHz crossover can really be 5.3 MHz.
+     - misses crossover_low
+     - The local gain at closely spaced voltages, and crossover and margin per mode at its locked voltage
+       with the worst landing.
+     - Model, not built. Listed in signoff/pending.
+   * - 17
+     - Acquisition can drive vctrl well above VHI, where the divider was never proven, and a prescaler that
+       drops pulses there latches the loop at the rail.
+     - blocks lock
+     - Zero ratio errors with the ring in its fastest band and vctrl at vdd, at every corner.
+     - Row divider_ratios_rail (divider bench, every corner), beside divider_ratios at VHI.
