@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/mahclk.toml
 SIM := build/signoff/mahclk.sim
 
-.PHONY: all lock test signoff plots tuning limits crossings clean
+.PHONY: all lock test signoff plots tuning drift limits clean
 
 all: lock
 
@@ -24,6 +24,10 @@ tuning:
 	signoff sim $(CONFIG) ring --corner tt
 	mkdir -p doc/plots
 	cp $(SIM).ring/spec/ring/tt/tuning.png doc/plots/tuning_tt.png
+
+# the band held while supply and temperature move after calibration, outside sign-off
+drift:
+	$(PYTHON) -m mahclk.drift
 
 # refresh the copy of the locked limits
 limits:

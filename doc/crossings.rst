@@ -56,3 +56,25 @@ ff, 125 °C, 0.665 V, R and C +20 %          29.44     32.24        50.329      
 ==========================================  ========  ===========  ===========  ============
 
 The phases crossings ran before the gating run's en windows were lengthened (doc/failures/phases-gate-ratio-window.rst).
+
+Drift after calibration
+-----------------------
+
+`make drift` (python3 -m mahclk.drift) chooses the 6.0 GHz band with the lock bench's search at one
+supply and temperature, holds it, and reads the ring at VLO, VMID and VHI (0.35, 0.5 and 0.65 of the
+supply) at the other. tt devices, nominal R and C, scratch headers outside sign-off; schematic figures
+from the run of 2026-12-20.
+
+==============================  ====  ==============================  ============================
+Band chosen at                  Band  Then run at                     Ring at VLO, VMID, VHI (GHz)
+==============================  ====  ==============================  ============================
+0.735 V, -40 °C                 17    0.665 V, 125 °C                 3.421, 4.112, 4.469
+0.665 V, 125 °C                 6     0.735 V, -40 °C                 6.924, 9.181, 10.166
+0.735 V, 25 °C                  13    0.665 V, 25 °C                  4.386, 5.352, 5.750
+==============================  ====  ==============================  ============================
+
+In none of the three cases can the loop reach 6.0 GHz between VLO and VHI after the drift: the supply
+alone moves the ring by 11 % at VMID, and supply and temperature together by 31 % down and 53 % up,
+against a control range of VLO to VHI of about 1.4 GHz. Review row 14 holds for this design, and the
+case stays open in signoff/pending; the ring supply needs regulating or compensating, and a row that
+holds the band across the ranges comes with that part.

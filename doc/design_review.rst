@@ -109,7 +109,9 @@ signoff/pending.
      - loses lock in the field
      - A drift budget after calibration, met by regulating or compensating the ring supply or by a wider
        tuning range, and a row that holds the band while supply and temperature cross their ranges.
-     - Still open. Listed in signoff/pending.
+     - Still open, and shown on the schematic: with the band chosen at 0.735 V the ring reaches only
+       5.75 GHz at VHI at 0.665 V (25 °C, tt), and 4.47 GHz when it also heats from -40 to 125 °C
+       (`make drift`, doc/crossings.rst). Listed in signoff/pending.
    * - 15
      - A reference marker toggled every cycle aliases when fb runs near 125 MHz, which a ring near 3.0 GHz at
        M = 24 reaches in the band search at ss_hot, so ref_lost rises with the reference present.

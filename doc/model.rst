@@ -9,6 +9,14 @@ and the half-cycle sampling delay of the reference. Its parameters come from the
 corner: ring frequency against vctrl for every band, pump currents per code (up and down) and the divider
 delay.
 
+Capacitance on vctrl
+--------------------
+
+The ring's varactors hang on vctrl, so the filter's C2 in the model is C2 of lf.sp plus the ring's own
+capacitance there. The behavioural ring of the settling run leaves it out. The lock bench's whole-loop run
+gives it: the vctrl step per picosecond of phase offset is Icp over the total capacitance on vctrl
+(38.6 µV/ps at ss_hot and 53.4 µV/ps at tt, trim 0, schematic, lock bench run of 2026-12-20).
+
 Ring gain
 ---------
 

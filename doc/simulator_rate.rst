@@ -42,8 +42,9 @@ ring       4 min           29 to 65 min                 192 ring runs of 20 cycl
 divider    3 min           25 to 42 min                 23 runs, three fb cycles each at S = 0..8
 pump       2 min           6 to 7 min
 phases     3 min           7 to 9 min                   24 runs, 20 of them mismatch seeds
-lock       25 min          about 45 min                 band search and curve, run A, then the
-                                                        settling run beside run B
+lock       25 min          47 to 67 min                 band search and curve, run A, then the
+                                                        settling run (712 to 835 s) beside run B;
+                                                        runs A and B together 1,795 to 2,906 s
 =========  ==============  ===========================  =======================================
 
 Whole-loop settling on transistors
@@ -51,7 +52,8 @@ Whole-loop settling on transistors
 
 At tt the settling run (behavioural ring and dividers) reaches the 80 ps window 40 ns after the loop
 closes, and lock needs 64 cycles held inside it, so a whole-transistor settling run must cover about 300 ns.
-Run A and run B cost 39 to 42 s of CPU for each nanosecond of the whole loop on the shared machine. The
+Run A and run B cost 39 s of CPU for each nanosecond of the whole loop at tt on the shared machine (30 s at
+ss_hot and 49 s at ff_cold; lock bench runs of 2026-12-20, about 59 ns of loop each). The
 whole-transistor settling run would therefore take about 12,000 s (3.3 hours) of CPU at tt, or about
 1.3 hours at the idle rate. This is an estimate from the measured rate, not a run. It is far beyond the
 30 minutes a corner that allows one run, so the settling run with the fitted behavioural ring and dividers,

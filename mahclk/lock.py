@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mahclk import measure, spice
+from mahclk import measure, png, spice
 from mahclk.ring import measure_bands
 
 REF_HZ = 250e6
@@ -27,8 +27,16 @@ SETTLED_WINDOW = 80e-12
 HELD_CYCLES = 64
 TRANSISTOR_CYCLES = 10
 SMALL_OFFSET = 40e-12
-SIGN_THRESHOLD = 10e-12
 START_RUN = 9e-9
+
+# the pump's step on vctrl: ring periods averaged before and after each pulse, and the guards
+# that keep the pulse (detector reset and pump switching) out of both
+TREND_PERIODS = 6
+STEP_PERIODS = 4
+PULSE_GUARD_BEFORE = 50e-12
+PULSE_GUARD_AFTER = 300e-12
+MIN_OFFSET_SPREAD = 20.0
+MIN_FIT_R2 = 0.7
 
 # with the default charge tolerance a step can straddle a detector or ring edge, and Newton
 # then fails at any step size
@@ -182,7 +190,38 @@ def settle_figures(result, vdd):
     }
 
 
-def transistor_body(corner, band, trim, vlock, ref_first):
+def bias_point(corner, trim, vlock):
+    """The bias block and the pump at their operating point, with the pump enabled and idle and
+    vctrl at the locking voltage. The whole loop has no operating point of its own, and from
+    zero the bias reference takes about 50 ns to settle, so the transistor runs start here."""
+    vdd = corner.vdd
+    body = f"""
+vdd vdd 0 {{vdd}}
+vpd pd 0 0
+{static_bits(["vsel1", "vsel0"], 1, vdd)}
+{static_bits(["trim3", "trim2", "trim1", "trim0"], trim, vdd)}
+vpump_en pump_en 0 {{vdd}}
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vvctrl vctrl 0 {vlock:.6g}
+xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 pump_en ibias vctrl cp
+xbias vdd 0 pd ibias vstarve vpre vsel1 vsel0 bias
+cw_ibias ibias 0 {{2f*wire}}
+cw_vstarve vstarve 0 {{2f*wire}}
+cw_vpre vpre 0 {{2f*wire}}
+"""
+    voltages = spice.run_op(spice.op_deck("mahclk bias and pump operating point", corner, body),
+                            "lock_bias_point", corner.workdir)
+    wanted = {name: value for name, value in voltages.items()
+              if name.startswith(("xbias.", "xcp.")) or name in ("ibias", "vstarve", "vpre")}
+    if "xbias.vp" not in wanted or "ibias" not in wanted:
+        raise measure.MeasureError("the bias operating point lacks the reference mirror")
+    return wanted
+
+
+def transistor_body(corner, band, trim, vlock, ref_first, bias):
     vdd = corner.vdd
     ref_line = "vrefsrc refsrc 0 0"
     if ref_first is not None:
@@ -190,6 +229,13 @@ def transistor_body(corner, band, trim, vlock, ref_first):
                     f"{0.5 * REF_PERIOD - 20e-12:.6g} {REF_PERIOD:.6g})")
     enable = "0" if ref_first is None else "{vdd}"
     cnt = " ".join(f"cnt{i}" for i in reversed(range(12)))
+    # every node held high by a source starts high too: under uic a node without .ic starts at
+    # zero, and a capacitor to vdd would carry the step onto its other plate
+    high = ["vdd", "vdrv", "cnt_clr", "out_en"] + (["pump_en"] if ref_first is not None else [])
+    for names, value in ((["band5", "band4", "band3", "band2", "band1", "band0"], band),
+                         (["trim3", "trim2", "trim1", "trim0"], trim), (["s3", "s2", "s1", "s0"], SWALLOW),
+                         (["vsel1", "vsel0"], 1)):
+        high += [name for name, bit in zip(names, bits(value, len(names))) if bit]
     return f"""
 {TOLERANCES}
 {DRIVER}
@@ -226,6 +272,9 @@ cl_late late 0 0.5f
 * flops of the divider leave the operating point undecided; the ring starts by itself
 .ic v(xpll.vctrl)={vlock:.6g} v(xpll.xlf.mid)={vlock:.6g}
 .ic v(xpll.xpfd.upl)={{vdd}} v(xpll.xpfd.dnl)={{vdd}}
+.ic {" ".join(f"v({name})={{vdd}}" for name in high)}
+* the bias block and the pump start at their own operating point
+{chr(10).join(f".ic v(xpll.{name})={value:.6g}" for name, value in sorted(bias.items()))}
 """
 
 
@@ -245,30 +294,75 @@ def first_reference_edge(run, vdd):
 TRANSISTOR_VECTORS = ["v(ref)", "v(fb)", "v(xpll.ring)", "v(xpll.vctrl)", "v(xpll.xlf.mid)", "i(vdd)"]
 
 
-def transistor_start(corner, band, trim, vlock):
+def transistor_start(corner, band, trim, vlock, bias):
     """Run A: the whole loop with the pump off and no reference, to find fb's edges."""
     text = spice.deck("mahclk transistor loop, pump off", corner,
-                      transistor_body(corner, band, trim, vlock, None), include_top=True,
+                      transistor_body(corner, band, trim, vlock, None, bias), include_top=True,
                       analysis=f"tran 1p {START_RUN:.6g} 0 5p uic", vectors=TRANSISTOR_VECTORS)
     return spice.run(text, "lock_transistor_a", corner.workdir)
 
 
-def transistor_locked(corner, band, trim, vlock, run_a):
+def transistor_locked(corner, band, trim, vlock, bias, run_a):
     """Run B: the same start with ref placed on fb's edges, a small offset early, so that fb
     lags and the pump must correct upwards."""
     ref_first = first_reference_edge(run_a, corner.vdd)
     stop = ref_first + (TRANSISTOR_CYCLES + 1.6) * REF_PERIOD
     text = spice.deck("mahclk transistor loop, ten reference cycles", corner,
-                      transistor_body(corner, band, trim, vlock, ref_first), include_top=True,
+                      transistor_body(corner, band, trim, vlock, ref_first, bias), include_top=True,
                       analysis=f"tran 1p {stop:.6g} 0 5p uic", vectors=TRANSISTOR_VECTORS)
     return spice.run(text, "lock_transistor_b", corner.workdir)
 
 
-def transistor_figures(run, vdd, c1, c2):
-    """Ring cycles per fb cycle and the sign of each cycle's filter charge against its phase
-    offset. The first reference cycle belongs to the start-up, in which the dividers count from
-    an arbitrary state and the ring's varactors are still charging, so both are judged from the
-    second fb edge on."""
+def window_mean(time, values, start, stop):
+    """Mean of values over [start, stop], by the trapezoid rule on the simulator's own steps."""
+    inside = (time > start) & (time < stop)
+    tt = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(tt, time, values), tt) / (stop - start))
+
+
+def pump_steps(time, vctrl, ring_edges, ref_edges, offsets, cycles):
+    """The step of vctrl across each cycle's pump pulse. vctrl carries the ring's ripple, so it
+    is averaged over whole ring periods: a line through the last TREND_PERIODS period means before
+    the pulse, extrapolated to the mean of the STEP_PERIODS periods after it. The step has the
+    sign of the pump's charge whatever the capacitance on vctrl, the ring's varactors included."""
+    steps = []
+    for k in cycles:
+        ref, fb = ref_edges[k], ref_edges[k] + offsets[k]
+        before = np.nonzero(ring_edges <= min(ref, fb) - PULSE_GUARD_BEFORE)[0]
+        after = np.nonzero(ring_edges >= max(ref, fb) + PULSE_GUARD_AFTER)[0]
+        if before.size < TREND_PERIODS + 1 or after.size < STEP_PERIODS + 1:
+            raise measure.MeasureError(f"too few ring periods around the pump pulse of cycle {k}")
+        edges = ring_edges[before[-TREND_PERIODS - 1:]]
+        centres = 0.5 * (edges[:-1] + edges[1:])
+        means = [window_mean(time, vctrl, a, b) for a, b in zip(edges[:-1], edges[1:])]
+        slope, level = np.polyfit(centres - centres[-1], means, 1)
+        a, b = ring_edges[after[0]], ring_edges[after[STEP_PERIODS]]
+        steps.append(window_mean(time, vctrl, a, b) - (level + slope * (0.5 * (a + b) - centres[-1])))
+    return np.array(steps)
+
+
+def correction_fit(offsets, steps):
+    """Least-squares line of the pump step against the phase offset. The correction has the
+    right sign when the step rises with fb's lag and the line explains the steps; it is
+    undecided, and so not right, with fewer than three cycles or too little spread of offset."""
+    offsets, steps = np.asarray(offsets, dtype=float), np.asarray(steps, dtype=float)
+    decided = offsets.size >= 3 and np.ptp(offsets) >= MIN_OFFSET_SPREAD
+    if not decided:
+        return {"decided": False, "slope": float("nan"), "r2": float("nan"),
+                "balance": float("nan"), "right": False}
+    slope, intercept = np.polyfit(offsets, steps, 1)
+    residual = steps - (slope * offsets + intercept)
+    spread = np.sum((steps - np.mean(steps)) ** 2)
+    r2 = 1.0 - np.sum(residual ** 2) / spread if spread > 0 else 0.0
+    return {"decided": True, "slope": float(slope), "r2": float(r2),
+            "balance": float(-intercept / slope) if slope != 0 else float("nan"),
+            "right": bool(slope > 0 and r2 >= MIN_FIT_R2)}
+
+
+def transistor_figures(run, vdd):
+    """Ring cycles per fb cycle, and the pump's correction against the phase offset. The first
+    reference cycle belongs to the start-up, in which the dividers count from an arbitrary
+    state, so both are judged from the second fb edge on."""
     time = run["time"]
     half = 0.5 * vdd
     ref_edges = measure.crossings(time, run["v(ref)"], half, "rise")
@@ -280,29 +374,23 @@ def transistor_figures(run, vdd, c1, c2):
     counts = [int(np.count_nonzero((ring_edges >= a) & (ring_edges < b))) for a, b in zip(judged_fb[:-1], judged_fb[1:])]
     offsets = measure.edge_offsets(ref_edges, fb_edges)
 
-    # charge on the filter between reference edges, read while the pump is idle
-    # a ref edge with no reading ahead of it is dropped with its offset, so that every charge
-    # pairs with the offset of the edge that caused it
-    quiet = ref_edges - 0.25 * REF_PERIOD
-    kept = np.nonzero(quiet > time[0])[0]
-    mid, vctrl = run["v(xpll.xlf.mid)"], run["v(xpll.vctrl)"]
-    if not (np.all(np.isfinite(mid)) and np.all(np.isfinite(vctrl))):
-        raise measure.MeasureError("the filter voltages hold non-finite values")
-    stored = c1 * np.interp(quiet[kept], time, mid) + c2 * np.interp(quiet[kept], time, vctrl)
-    per_cycle = np.diff(stored)
-    cycle = kept[:-1]
-    judged = (cycle >= 1) & (np.abs(offsets[cycle]) >= SIGN_THRESHOLD)
-    agree = np.sign(per_cycle[judged]) == np.sign(offsets[cycle][judged])
-    lagging = np.any(offsets[cycle][judged] > 0)
-    right_sign = bool(np.count_nonzero(judged) >= 3 and lagging and np.all(agree))
+    vctrl = run["v(xpll.vctrl)"]
+    if not np.all(np.isfinite(vctrl)):
+        raise measure.MeasureError("vctrl holds non-finite values")
+    cycles = np.arange(1, ref_edges.size)
+    steps = pump_steps(time, vctrl, ring_edges, ref_edges, offsets, cycles)
+    fit = correction_fit(offsets[cycles] * 1e12, steps * 1e3)
     power = measure.average_power(time, run["i(vdd)"], vdd, start=ref_edges[0], stop=ref_edges[-1])
     return {
         "ring_cycles": counts,
         "count_errors": sum(1 for c in counts[:TRANSISTOR_CYCLES] if c != M) + max(0, TRANSISTOR_CYCLES - len(counts)),
         "offsets_ps": offsets * 1e12,
-        "charge_fc": per_cycle * 1e15,
-        "judged_cycles": int(np.count_nonzero(judged)),
-        "right_sign": right_sign,
+        "steps_mv": steps * 1e3,
+        "judged_cycles": int(cycles.size),
+        "step_slope_uv_per_ps": fit["slope"] * 1e3,
+        "step_fit_r2": fit["r2"],
+        "balance_offset_ps": fit["balance"],
+        "right_sign": fit["right"],
         "power_mw": power * 1e3,
     }
 
@@ -325,6 +413,7 @@ def plot(settle, result, corner, path):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+    png.shrink(path)
 
 
 def divider_delay(run, vdd):
@@ -352,12 +441,13 @@ def main():
 
     # the first transistor run gives fb's timing and the divider delay; then the settling run
     # and the ten-cycle run are independent and run side by side
-    run_a = transistor_start(corner, band, trim, vlock)
+    bias = bias_point(corner, trim, vlock)
+    run_a = transistor_start(corner, band, trim, vlock, bias)
     delay = divider_delay(run_a, vdd)
     settle_text = settling_deck(corner, points, freqs, trim, delay)
     with ProcessPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(spice.run, settle_text, "lock_settling", corner.workdir)
-        run_b = transistor_locked(corner, band, trim, vlock, run_a)
+        run_b = transistor_locked(corner, band, trim, vlock, bias, run_a)
         settle_run = settling.result()
 
     settle = settle_figures(settle_run, vdd)
@@ -370,15 +460,21 @@ def main():
     print(f"settling_vctrl_v = {settle['vctrl_locked_v']:.4f}")
     print(f"settling_cpu_s = {settle_run.cpu_s:.1f}")
 
-    figures = transistor_figures(run_b, vdd, 17e-12 * corner.cscale, 0.85e-12 * corner.cscale)
+    figures = transistor_figures(run_b, vdd)
     print("run transistor: every block as transistors, ten reference cycles started in lock")
     print("ring cycles per reference cycle: " + " ".join(str(c) for c in figures["ring_cycles"]), file=sys.stderr)
     print("fb - ref (ps): " + " ".join(f"{x:.1f}" for x in figures["offsets_ps"]), file=sys.stderr)
-    print("filter charge per cycle (fC): " + " ".join(f"{x:.2f}" for x in figures["charge_fc"]), file=sys.stderr)
+    print("vctrl step per pump pulse, cycles 1 on (mV): " + " ".join(f"{x:.3f}" for x in figures["steps_mv"]), file=sys.stderr)
     print(f"transistor_vctrl_start_v = {vlock:.4f}")
     print(f"transistor_count_errors = {figures['count_errors']}")
     print(f"transistor_correction_right = {int(figures['right_sign'])}")
     print(f"transistor_judged_cycles = {figures['judged_cycles']}")
+    if np.isfinite(figures["step_fit_r2"]):
+        print(f"transistor_step_slope_uv_per_ps = {figures['step_slope_uv_per_ps']:.3f}")
+        print(f"transistor_step_fit_r2 = {figures['step_fit_r2']:.3f}")
+        print(f"transistor_balance_offset_ps = {figures['balance_offset_ps']:.1f}")
+    else:
+        print("the correction is undecided: too few cycles or too little spread of phase offset", file=sys.stderr)
     print(f"transistor_cpu_s = {run_a.cpu_s + run_b.cpu_s:.1f}")
     print(f"power_mw = {figures['power_mw']:.3f}")
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mahclk import measure, spice
+from mahclk import measure, png, spice
 
 BANDS = range(64)
 PRESET_SHARES = (0.35, 0.50, 0.65)
@@ -283,6 +283,7 @@ def plot(path, curves, presets, corner_name):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+    png.shrink(path)
 
 
 def main():

@@ -101,6 +101,18 @@ def header_with_seed(text, seed):
 def deck(title, corner, body, *, analysis, vectors, seed=None, include_top=False, extra_control=""):
     """A whole deck: header, cells, optional top level, the bench body and a control block
     that runs the analysis and writes the vectors as columns."""
+    writes = [analysis, "rusage all", f"wrdata data.txt {' '.join(vectors)}"]
+    if extra_control:
+        writes.append(extra_control)
+    return _deck(title, corner, body, writes, seed, include_top)
+
+
+def op_deck(title, corner, body):
+    """A deck that finds the operating point and prints every node voltage to op.txt."""
+    return _deck(title, corner, body, ["op", "print all > op.txt"], None, False)
+
+
+def _deck(title, corner, body, commands, seed, include_top):
     header = corner.header.read_text()
     netlist = corner.netlist.read_text()
     if seed is not None:
@@ -118,13 +130,11 @@ def deck(title, corner, body, *, analysis, vectors, seed=None, include_top=False
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        analysis,
-        "rusage all",
-        f"wrdata data.txt {' '.join(vectors)}",
+        *commands,
+        "quit",
+        ".endc",
+        ".end",
     ]
-    if extra_control:
-        control.append(extra_control)
-    control += ["quit", ".endc", ".end"]
     parts.append("\n".join(control))
     return "\n".join(parts) + "\n"
 
@@ -176,20 +186,62 @@ def rusage_figures(log):
     return (float(cpu.group(1)) if cpu else float("nan"), int(steps.group(1)) if steps else 0)
 
 
-def run(text, name, workdir):
-    """Runs one deck in its own folder and returns its vectors; any failure raises."""
+def _run_deck(text, name, workdir, output):
+    """Writes the deck into its own folder, removes a stale output file, runs ngspice and checks
+    its log. Returns the log and the output file's path."""
     folder = Path(workdir) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    data_file = folder / "data.txt"
-    if data_file.exists():
-        data_file.unlink()
+    out_file = folder / output
+    if out_file.exists():
+        out_file.unlink()
     proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (folder / "ngspice.log").write_text(log)
     check_log(log, proc.returncode)
+    return log, out_file
+
+
+def run(text, name, workdir):
+    """Runs one deck in its own folder and returns its vectors; any failure raises."""
+    log, data_file = _run_deck(text, name, workdir, "data.txt")
     cpu, steps = rusage_figures(log)
     return Result(name, read_columns(data_file), log, cpu, steps)
+
+
+NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def read_node_voltages(path):
+    """print all after op: one 'name = value' line a vector. Node voltages are kept; branch
+    currents and the models' internal nodes are not."""
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    voltages = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        found = NODE_LINE.match(line)
+        if not found:
+            raise SimulationError(f"{path}: unreadable line {line!r}")
+        name, value = found.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise SimulationError(f"{path}: unreadable number in {line!r}")
+        if not np.isfinite(number):
+            raise SimulationError(f"{path}: non-finite value in {line!r}")
+        if "#" not in name:
+            voltages[name.lower()] = number
+    if not voltages:
+        raise SimulationError(f"{path} holds no node voltages")
+    return voltages
+
+
+def run_op(text, name, workdir):
+    """Runs an op_deck in its own folder and returns its node voltages; any failure raises."""
+    _, op_file = _run_deck(text, name, workdir, "op.txt")
+    return read_node_voltages(op_file)
 
 
 def _run_job(job):

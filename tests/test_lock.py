@@ -265,14 +265,11 @@ def test_first_reference_edge_rejects(rises):
 
 # ten transistor cycles
 
-C1 = 17e-12
-C2 = 0.85e-12
-
-
-def transistor_run(offsets, charges, ring_start=0.4e-9, launch=10, drop=(), extra=(), fb_count=None,
-                   current=-2e-3, garble=None):
+def transistor_run(offsets, vsteps, ring_start=0.4e-9, launch=10, drop=(), extra=(), fb_count=None,
+                   current=-2e-3, garble=None, ripple=0.0, drift=0.0):
     """Ring at 6 GHz, fb 30 ps after every 24th ring edge from launch on, ref offsets[j] ahead of
-    fb edge j. Each charges[j] steps the filter (mid, vctrl) 100 ps after ref edge j."""
+    fb edge j. vctrl steps by vsteps[j] 100 ps after ref edge j, drifts by drift (V/s) and
+    carries a ripple of peak amplitude ripple at the ring's frequency."""
     ring = ring_start + np.arange(400) * RING_PERIOD
     fb = ring[launch::24][:12] + 30e-12
     ref = fb[:len(offsets)] - np.asarray(offsets)
@@ -283,17 +280,17 @@ def transistor_run(offsets, charges, ring_start=0.4e-9, launch=10, drop=(), extr
         fb = fb[:fb_count]
     ring_pulses = [(rise, rise + RING_PERIOD / 2) for index, rise in enumerate(ring) if index not in drop]
     ring_pulses += [(rise, rise + 20e-12) for rise in extra]
-    mid = [(0.0, 0.3)]
     vctrl = [(0.0, 0.35)]
-    for edge, (mid_step, vctrl_step) in zip(ref, charges):
-        mid.append((edge + 100e-12, mid[-1][1] + mid_step))
-        vctrl.append((edge + 100e-12, vctrl[-1][1] + vctrl_step))
+    for edge, step in zip(ref, vsteps):
+        vctrl.append((edge + 100e-12, vctrl[-1][1] + step))
+    grid = np.arange(0.0, stop, 1e-12)
+    level = np.interp(grid, *steps(vctrl, stop, ramp=50e-12))
+    level += drift * grid + ripple * np.sin(2 * np.pi * (grid - ring_start) / RING_PERIOD)
     run = result({
         "v(ref)": train(ref, 2e-9, stop),
         "v(fb)": train(fb, 2e-9, stop),
         "v(xpll.ring)": wave(sorted(ring_pulses), stop),
-        "v(xpll.xlf.mid)": steps(mid, stop, ramp=50e-12),
-        "v(xpll.vctrl)": steps(vctrl, stop, ramp=50e-12),
+        "v(xpll.vctrl)": (grid, level),
     })
     run["i(vdd)"] = np.full(run["time"].size, current)
     if garble:
@@ -301,94 +298,145 @@ def transistor_run(offsets, charges, ring_start=0.4e-9, launch=10, drop=(), extr
     return run
 
 
-LAG = [40e-12] * 12
-UP = [(0.2e-3, 1e-3)] * 11
+# fb's offset over the twelve reference edges, and a pump that steps vctrl by 0.1 mV for each
+# ps of lag beyond a balance point 12 ps early
+OFFSETS = [e * 1e-12 for e in (40, 35, 20, 5, -10, -25, -40, -30, -15, 0, 15, 30)]
+BALANCE = -12e-12
+SLOPE = 0.1e-3 / 1e-12
 
 
-def test_transistor_figures_skip_the_start_up_cycle():
-    """A wrong count and a wrong charge in the first cycle belong to the start-up and are not judged."""
-    first_wrong = [(-0.4e-3, -2e-3)] + UP[1:]
-    figures = lock.transistor_figures(transistor_run(LAG, first_wrong, drop={10 + 5}), VDD, C1, C2)
-    assert figures["ring_cycles"][:10] == [24] * 10
-    assert figures["count_errors"] == 0
-    assert figures["right_sign"] is True
-
-
-def test_transistor_figures_ignore_offsets_below_the_threshold():
-    near_zero = [40e-12, 40e-12, 5e-12, -5e-12] + [40e-12] * 8
-    mixed = UP[:2] + [(-0.1e-3, -0.5e-3), (0.1e-3, 0.5e-3)] + UP[4:]
-    figures = lock.transistor_figures(transistor_run(near_zero, mixed), VDD, C1, C2)
-    assert figures["judged_cycles"] == 8
-    assert figures["right_sign"] is True
+def pump(offsets, slope=SLOPE, balance=BALANCE):
+    return [slope * (offset - balance) for offset in offsets]
 
 
 def test_transistor_figures_in_lock():
-    figures = lock.transistor_figures(transistor_run(LAG, UP), VDD, C1, C2)
+    figures = lock.transistor_figures(transistor_run(OFFSETS, pump(OFFSETS)), VDD)
     assert figures["ring_cycles"][:10] == [24] * 10
     assert figures["count_errors"] == 0
-    assert figures["offsets_ps"] == near([40.0] * 12, 1e-6)
-    assert figures["charge_fc"] == near([4.25] * 11, 1e-9)
-    assert figures["judged_cycles"] == 10
+    assert figures["offsets_ps"] == near([e * 1e12 for e in OFFSETS], 1e-6)
+    assert figures["steps_mv"] == near([e * 1e3 for e in pump(OFFSETS[1:])], 1e-6)
+    assert figures["judged_cycles"] == 11
+    assert figures["step_slope_uv_per_ps"] == near(100.0, 1e-6)
+    assert figures["balance_offset_ps"] == near(-12.0, 1e-6)
+    assert figures["step_fit_r2"] == near(1.0, 1e-9)
     assert figures["right_sign"] is True
     assert figures["power_mw"] == near(1.4)
 
 
-def test_transistor_figures_charge_weights():
-    figures = lock.transistor_figures(transistor_run(LAG, [(1e-3, 0.0)] * 11), VDD, C1, C2)
-    assert figures["charge_fc"] == near([17.0] * 11)
-    figures = lock.transistor_figures(transistor_run(LAG, [(0.0, 2e-3)] * 11), VDD, C1, C2)
-    assert figures["charge_fc"] == near([1.7] * 11)
+def test_transistor_figures_skip_the_start_up_cycle():
+    """A wrong count and a wrong step in the first cycle belong to the start-up and are not judged."""
+    first_wrong = [-5e-3] + pump(OFFSETS[1:])
+    figures = lock.transistor_figures(transistor_run(OFFSETS, first_wrong, drop={10 + 5}), VDD)
+    assert figures["ring_cycles"][:10] == [24] * 10
+    assert figures["count_errors"] == 0
+    assert figures["step_fit_r2"] == near(1.0, 1e-9)
+    assert figures["right_sign"] is True
 
 
-def test_transistor_figures_lagging_fb_with_falling_charge_is_wrong():
-    down = [(-0.2e-3, -1e-3)] * 11
-    assert lock.transistor_figures(transistor_run(LAG, down), VDD, C1, C2)["right_sign"] is False
-    one_down = UP[:6] + [(-0.1e-3, -0.5e-3)] + UP[7:]
-    assert lock.transistor_figures(transistor_run(LAG, one_down), VDD, C1, C2)["right_sign"] is False
+def test_transistor_figures_step_through_ripple_and_drift():
+    """The ring's ripple on vctrl is averaged out over whole periods, and a drift between pulses
+    (the filter's own redistribution through R1) is taken off by the trend before each pulse."""
+    run = transistor_run(OFFSETS, pump(OFFSETS), ripple=4e-3, drift=-0.2e-3 / 1e-9)
+    figures = lock.transistor_figures(run, VDD)
+    assert figures["steps_mv"] == near([e * 1e3 for e in pump(OFFSETS[1:])], 0.02)
+    assert figures["right_sign"] is True
 
 
-def test_transistor_figures_without_a_lagging_cycle():
-    lead = [-40e-12] * 12
-    down = [(-0.2e-3, -1e-3)] * 11
-    figures = lock.transistor_figures(transistor_run(lead, down), VDD, C1, C2)
-    assert figures["offsets_ps"] == near([-40.0] * 12, 1e-6)
+def test_transistor_figures_wrong_sign():
+    figures = lock.transistor_figures(transistor_run(OFFSETS, pump(OFFSETS, slope=-SLOPE)), VDD)
+    assert figures["step_slope_uv_per_ps"] == near(-100.0, 1e-6)
     assert figures["right_sign"] is False
 
 
-@pytest.mark.parametrize("ring_start, launch", [(0.4e-9, 10), (0.1433e-9, 4)])
-def test_transistor_figures_pair_charge_with_its_own_cycle(ring_start, launch):
-    """Alternate cycles lag and lead, and the charge follows each. The second case puts the
-    first ref edge within a quarter period of the start, where no quiet point comes before it."""
+def test_transistor_figures_steps_unrelated_to_the_offset():
+    unrelated = [2e-3 if j % 2 else -2e-3 for j in range(12)]
+    figures = lock.transistor_figures(transistor_run(OFFSETS, unrelated), VDD)
+    assert figures["step_fit_r2"] < 0.7
+    assert figures["right_sign"] is False
+
+
+def test_transistor_figures_undecided_without_spread():
+    lag = [40e-12] * 12
+    figures = lock.transistor_figures(transistor_run(lag, pump(lag)), VDD)
+    assert figures["judged_cycles"] == 11
+    assert math.isnan(figures["step_fit_r2"])
+    assert figures["right_sign"] is False
+
+
+@pytest.mark.parametrize("ring_start, launch", [(0.4e-9, 10), (0.1433e-9, 14)])
+def test_transistor_figures_pair_each_step_with_its_own_cycle(ring_start, launch):
+    """Alternate cycles lag and lead, and the step follows each."""
     offsets = [40e-12 if j % 2 == 0 else -40e-12 for j in range(12)]
-    right = [(0.2e-3, 1e-3) if j % 2 == 0 else (-0.2e-3, -1e-3) for j in range(11)]
-    wrong = [(-mid_step, -vctrl_step) for mid_step, vctrl_step in right]
-    assert lock.transistor_figures(transistor_run(offsets, right, ring_start, launch), VDD, C1, C2)["right_sign"] is True
-    assert lock.transistor_figures(transistor_run(offsets, wrong, ring_start, launch), VDD, C1, C2)["right_sign"] is False
+    right = pump(offsets, balance=0.0)
+    wrong = [-step for step in right]
+    assert lock.transistor_figures(transistor_run(offsets, right, ring_start, launch), VDD)["right_sign"] is True
+    assert lock.transistor_figures(transistor_run(offsets, wrong, ring_start, launch), VDD)["right_sign"] is False
 
 
 def test_transistor_figures_count_a_missing_and_an_extra_ring_cycle():
     drop = {10 + 2 * 24 + 5}
     extra = [0.4e-9 + (10 + 5 * 24 + 7) * RING_PERIOD + 110e-12]
-    figures = lock.transistor_figures(transistor_run(LAG, UP, drop=drop, extra=extra), VDD, C1, C2)
+    figures = lock.transistor_figures(transistor_run(OFFSETS, pump(OFFSETS), drop=drop, extra=extra), VDD)
     assert figures["ring_cycles"][:10] == [24, 23, 24, 24, 25, 24, 24, 24, 24, 24]
     assert figures["count_errors"] == 2
 
 
 def test_transistor_figures_count_missing_fb_cycles():
-    figures = lock.transistor_figures(transistor_run(LAG, UP, fb_count=8), VDD, C1, C2)
+    figures = lock.transistor_figures(transistor_run(OFFSETS, pump(OFFSETS), fb_count=8), VDD)
     assert figures["ring_cycles"] == [24] * 6
     assert figures["count_errors"] == 4
 
 
 def test_transistor_figures_need_twelve_ref_edges():
     with pytest.raises(MeasureError):
-        lock.transistor_figures(transistor_run(LAG[:11], UP[:10]), VDD, C1, C2)
+        lock.transistor_figures(transistor_run(OFFSETS[:11], pump(OFFSETS[:11])), VDD)
 
 
-@pytest.mark.parametrize("garble", ["v(xpll.xlf.mid)", "v(xpll.vctrl)", "v(fb)", "v(xpll.ring)", "i(vdd)"])
+def test_transistor_figures_need_ring_periods_before_the_first_judged_pulse():
+    """The ring runs from two periods before the second fb edge: too few for the trend."""
+    with pytest.raises(MeasureError):
+        lock.transistor_figures(transistor_run(OFFSETS, pump(OFFSETS), drop=set(range(32))), VDD)
+
+
+@pytest.mark.parametrize("garble", ["v(xpll.vctrl)", "v(fb)", "v(xpll.ring)", "i(vdd)"])
 def test_transistor_figures_reject_non_finite(garble):
     with pytest.raises(MeasureError):
-        lock.transistor_figures(transistor_run(LAG, UP, garble=garble), VDD, C1, C2)
+        lock.transistor_figures(transistor_run(OFFSETS, pump(OFFSETS), garble=garble), VDD)
+
+
+# the line of step against offset
+
+def test_correction_fit_known_line():
+    fit = lock.correction_fit([-30.0, 0.0, 30.0], [-2.0, 1.0, 4.0])
+    assert fit["slope"] == near(0.1)
+    assert fit["balance"] == near(-10.0)
+    assert fit["r2"] == near(1.0)
+    assert fit["right"] is True
+
+
+def test_correction_fit_order_does_not_matter():
+    forward = lock.correction_fit([-30.0, 0.0, 30.0, 10.0], [-2.0, 1.5, 4.0, 1.0])
+    backward = lock.correction_fit([10.0, 30.0, 0.0, -30.0], [1.0, 4.0, 1.5, -2.0])
+    assert forward["slope"] == near(backward["slope"])
+    assert forward["r2"] == near(backward["r2"])
+    assert forward["r2"] < 1.0
+
+
+@pytest.mark.parametrize("offsets, steps", [
+    ([-30.0, 30.0], [-2.0, 4.0]),
+    ([0.0, 9.0, 19.0], [0.0, 0.9, 1.9]),
+    ([], []),
+])
+def test_correction_fit_undecided(offsets, steps):
+    fit = lock.correction_fit(offsets, steps)
+    assert fit["decided"] is False
+    assert fit["right"] is False
+
+
+def test_correction_fit_falling_line_is_wrong():
+    fit = lock.correction_fit([-30.0, 0.0, 30.0], [4.0, 1.0, -2.0])
+    assert fit["slope"] == near(-0.1)
+    assert fit["right"] is False
 
 
 # divider delay in the transistor run

@@ -284,3 +284,33 @@ def test_inverter_pair_on_kit(tmp_path):
         shift = abs(seed_rise - rise) + abs(seed_fall - fall)
         assert 5e-15 < shift < 0.1 * (rise + fall)
     assert shifted[1] != shifted[2]
+
+
+# operating points
+
+def test_read_node_voltages_keeps_nodes():
+    voltages = spice.read_node_voltages(CASES / "op_good.txt")
+    assert voltages == {"a": near(0.35), "vdd": near(0.7), "xinv.mid": near(0.125)}
+
+
+@pytest.mark.parametrize("name", ["op_bad_line.txt", "op_nan.txt", "op_bad_number.txt", "op_no_nodes.txt",
+                                  "op_missing.txt"])
+def test_read_node_voltages_rejects_bad_file(name):
+    with pytest.raises(SimulationError):
+        spice.read_node_voltages(CASES / name)
+
+
+def test_run_op_reads_a_divider(tmp_path):
+    corner = kit_corner(tmp_path)
+    body = "vsupply vdd 0 {vdd}\nrtop vdd a 3k\nrbottom a 0 1k\n"
+    voltages = spice.run_op(spice.op_deck("divider", corner, body), "op", tmp_path)
+    assert voltages["a"] == near(0.175, 1e-6)
+    assert voltages["vdd"] == near(0.7, 1e-6)
+    assert not any("#" in name for name in voltages)
+
+
+def test_run_op_fails_on_failed_operating_point(tmp_path):
+    corner = kit_corner(tmp_path)
+    body = "vsupply vdd 0 {vdd}\nvshort vdd 0 0.5\n"
+    with pytest.raises(SimulationError):
+        spice.run_op(spice.op_deck("short", corner, body), "short", tmp_path)
