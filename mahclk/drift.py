@@ -11,10 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from mahclk import lock, spice
-from mahclk.ring import measure_bands
+from mahclk.ring import PRESET_SHARES, measure_bands
 
 CELLS = ("ring", "bias")
-PRESET_SHARES = (0.35, 0.5, 0.65)
 # (calibration, operation) as (vdd, temperature)
 CASES = [((0.735, -40.0), (0.665, 125.0)),
          ((0.665, 125.0), (0.735, -40.0)),

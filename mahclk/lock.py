@@ -229,12 +229,13 @@ def transistor_body(corner, band, trim, vlock, ref_first, bias):
                     f"{0.5 * REF_PERIOD - 20e-12:.6g} {REF_PERIOD:.6g})")
     enable = "0" if ref_first is None else "{vdd}"
     cnt = " ".join(f"cnt{i}" for i in reversed(range(12)))
+    statics = [(["band5", "band4", "band3", "band2", "band1", "band0"], band),
+               (["trim3", "trim2", "trim1", "trim0"], trim), (["s3", "s2", "s1", "s0"], SWALLOW),
+               (["post1", "post0"], 0), (["vsel1", "vsel0"], 1)]
     # every node held high by a source starts high too: under uic a node without .ic starts at
     # zero, and a capacitor to vdd would carry the step onto its other plate
     high = ["vdd", "vdrv", "cnt_clr", "out_en"] + (["pump_en"] if ref_first is not None else [])
-    for names, value in ((["band5", "band4", "band3", "band2", "band1", "band0"], band),
-                         (["trim3", "trim2", "trim1", "trim0"], trim), (["s3", "s2", "s1", "s0"], SWALLOW),
-                         (["vsel1", "vsel0"], 1)):
+    for names, value in statics:
         high += [name for name, bit in zip(names, bits(value, len(names))) if bit]
     return f"""
 {TOLERANCES}
@@ -243,11 +244,7 @@ vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
 {ref_line}
 xrefdrv vdrv 0 refsrc ref lock_driver
-{static_bits(["band5", "band4", "band3", "band2", "band1", "band0"], band, vdd)}
-{static_bits(["trim3", "trim2", "trim1", "trim0"], trim, vdd)}
-{static_bits(["s3", "s2", "s1", "s0"], SWALLOW, vdd)}
-{static_bits(["post1", "post0"], 0, vdd)}
-{static_bits(["vsel1", "vsel0"], 1, vdd)}
+{chr(10).join(static_bits(names, value, vdd) for names, value in statics)}
 vpump_en pump_en 0 {enable}
 vforce force 0 0
 vcnt_en cnt_en 0 0
@@ -291,7 +288,7 @@ def first_reference_edge(run, vdd):
     return first
 
 
-TRANSISTOR_VECTORS = ["v(ref)", "v(fb)", "v(xpll.ring)", "v(xpll.vctrl)", "v(xpll.xlf.mid)", "i(vdd)"]
+TRANSISTOR_VECTORS = ["v(ref)", "v(fb)", "v(xpll.ring)", "v(xpll.vctrl)", "i(vdd)"]
 
 
 def transistor_start(corner, band, trim, vlock, bias):
@@ -314,10 +311,8 @@ def transistor_locked(corner, band, trim, vlock, bias, run_a):
 
 
 def window_mean(time, values, start, stop):
-    """Mean of values over [start, stop], by the trapezoid rule on the simulator's own steps."""
-    inside = (time > start) & (time < stop)
-    tt = np.concatenate(([start], time[inside], [stop]))
-    return float(np.trapezoid(np.interp(tt, time, values), tt) / (stop - start))
+    """Mean of values over [start, stop]: their integral there (measure.charge) over the span."""
+    return measure.charge(time, values, start, stop) / (stop - start)
 
 
 def pump_steps(time, vctrl, ring_edges, ref_edges, offsets, cycles):
