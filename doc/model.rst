@@ -18,7 +18,8 @@ gives it: the vctrl step per picosecond of phase offset is Icp over the total ca
 (38.6 µV/ps at ss_hot and 53.4 µV/ps at tt, trim 0, schematic, lock bench run of 2026-12-20). The pump
 bench measures the ring's share directly (ring_cap_vlo_ff, ring_cap_vmid_ff, ring_cap_vhi_ff): 549, 227 and
 113 fF at tt, up to 756 fF at VLO at ff_cold, against C2 of 0.85 pF, and it falls as vctrl rises, so the
-model takes it at the locked voltage. The ring also draws 48 to 416 nA from vctrl (ring_leak_*_na).
+model takes it at the locked voltage. The ring also draws 48 to 416 nA from vctrl (ring_leak_*_na). These
+pump bench figures are schematic, from the sign-off run of 2026-12-20.
 
 Ring gain
 ---------
