@@ -435,15 +435,19 @@ def main():
     print(f"ring_gain_ghz_per_v = {gain / 1e9:.3f}")
 
     # the first transistor run gives fb's timing and the divider delay; then the settling run
-    # and the ten-cycle run are independent and run side by side
+    # and the ten-cycle run are independent and run side by side where the bench has two cores
     bias = bias_point(corner, trim, vlock)
     run_a = transistor_start(corner, band, trim, vlock, bias)
     delay = divider_delay(run_a, vdd)
     settle_text = settling_deck(corner, points, freqs, trim, delay)
-    with ProcessPoolExecutor(max_workers=1) as pool:
-        settling = pool.submit(spice.run, settle_text, "lock_settling", corner.workdir)
+    if spice.workers() >= 2:
+        with ProcessPoolExecutor(max_workers=1) as pool:
+            settling = pool.submit(spice.run, settle_text, "lock_settling", corner.workdir)
+            run_b = transistor_locked(corner, band, trim, vlock, bias, run_a)
+            settle_run = settling.result()
+    else:
+        settle_run = spice.run(settle_text, "lock_settling", corner.workdir)
         run_b = transistor_locked(corner, band, trim, vlock, bias, run_a)
-        settle_run = settling.result()
 
     settle = settle_figures(settle_run, vdd)
     plot(settle, settle_run, corner, corner.workdir / "lock.png")

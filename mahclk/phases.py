@@ -100,7 +100,7 @@ def make_deck(corner, name, ratio=2, enable_at=ENABLE_AT, windows=(), stop=STOP,
         sel1b=0 if sel1 else corner.vdd,
         sel0b=0 if sel0 else corner.vdd,
     )
-    text = spice.deck(f"phases {name}", corner, body, analysis=f"tran 1p {stop:.6g}",
+    text = spice.deck(f"phases {name}", corner, body, analysis=f"tran 1p {stop:.6g} 0 {spice.max_step(INPUT_PERIOD)}",
                       vectors=VECTORS, seed=seed)
     return (text, name, corner.workdir)
 

@@ -248,12 +248,41 @@ def _run_job(job):
     return run(*job)
 
 
+CONFIG = ROOT / "signoff" / "mahclk.toml"
+
+
+def concurrent_runs(config=CONFIG):
+    """Bench runs that signoff starts at once: every bench at every corner, and each bench
+    that no corner bears on once."""
+    import tomllib
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    limits = settings.get("include")
+    corners = settings.get("corner", [])
+    if limits:
+        with open(ROOT / limits, "rb") as handle:
+            corners = corners + tomllib.load(handle).get("corner", [])
+    benches = settings.get("bench", [])
+    if not corners or not benches:
+        raise SimulationError(f"{config} lists no corner or no bench")
+    return sum(1 if bench.get("no_corners") else len(corners) for bench in benches)
+
+
 def workers():
-    """Parallel ngspice processes: the machine's cores, or fewer where MAHCLK_WORKERS says so."""
-    count = os.cpu_count() or 1
+    """Parallel ngspice processes of one bench: its share of the machine's cores while signoff
+    runs every bench at every corner, and never less than one. MAHCLK_WORKERS sets another
+    count for a bench run by hand, never above the cores."""
+    cores = os.cpu_count() or 1
     if os.environ.get("MAHCLK_WORKERS"):
-        count = min(count, int(os.environ["MAHCLK_WORKERS"]))
-    return max(1, count)
+        return max(1, min(cores, int(os.environ["MAHCLK_WORKERS"])))
+    return max(1, cores // concurrent_runs())
+
+
+def max_step(period, steps_per_cycle=50):
+    """Maximum time step for a transient of the given period, as a deck string."""
+    if not (period > 0 and np.isfinite(period)):
+        raise SimulationError(f"no time step from a period of {period}")
+    return f"{period / steps_per_cycle:.4g}"
 
 
 def run_many(jobs):

@@ -314,3 +314,52 @@ def test_run_op_fails_on_failed_operating_point(tmp_path):
     body = "vsupply vdd 0 {vdd}\nvshort vdd 0 0.5\n"
     with pytest.raises(SimulationError):
         spice.run_op(spice.op_deck("short", corner, body), "short", tmp_path)
+
+
+def write_config(folder, corners, benches):
+    limits = folder / "limits.toml"
+    limits.write_text("".join(f'[[corner]]\nname = "c{index}"\n' for index in range(corners)))
+    config = folder / "config.toml"
+    config.write_text(f'include = "{limits}"\n' + "".join(
+        f'[[bench]]\nname = "b{index}"\n' + ('no_corners = "none"\n' if no_corners else "")
+        for index, no_corners in enumerate(benches)))
+    return config
+
+
+def test_concurrent_runs_count_every_bench_at_every_corner(tmp_path):
+    config = write_config(tmp_path, 3, [False, False, True])
+    assert spice.concurrent_runs(config) == 7
+
+
+def test_concurrent_runs_need_corners_and_benches(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.concurrent_runs(write_config(tmp_path, 0, [False]))
+    with pytest.raises(spice.SimulationError):
+        spice.concurrent_runs(write_config(tmp_path, 3, []))
+
+
+def test_concurrent_runs_of_the_project():
+    assert spice.concurrent_runs() >= 15
+
+
+@pytest.mark.parametrize("cores, runs, asked, expected", [
+    (8, 15, None, 1), (64, 15, None, 4), (2, 15, None, 1), (8, 15, "3", 3), (8, 15, "100", 8), (8, 15, "0", 1)])
+def test_workers_share_the_cores(monkeypatch, cores, runs, asked, expected):
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: cores)
+    monkeypatch.setattr(spice, "concurrent_runs", lambda: runs)
+    if asked is None:
+        monkeypatch.delenv("MAHCLK_WORKERS", raising=False)
+    else:
+        monkeypatch.setenv("MAHCLK_WORKERS", asked)
+    assert spice.workers() == expected
+
+
+def test_max_step_is_a_fiftieth_of_the_period():
+    assert float(spice.max_step(200e-12)) == pytest.approx(4e-12)
+    assert float(spice.max_step(200e-12, 200)) == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("period", [0.0, -1e-12, float("nan"), float("inf")])
+def test_max_step_refuses_a_bad_period(period):
+    with pytest.raises(spice.SimulationError):
+        spice.max_step(period)
