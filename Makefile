@@ -7,7 +7,10 @@ PACKAGES := numpy scipy control matplotlib pillow pytest cocotb
 # benches are started by signoff as python3, so the environment's python comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test signoff plots tuning drift limits venv clean
+# a bench run alone by a make target may use two cores; signoff run gives each its share
+BENCH_WORKERS ?= 2
+
+.PHONY: all lock test signoff plots tuning noise crossings limits venv clean
 
 all: lock
 
@@ -21,7 +24,7 @@ venv: $(VENV)/.done
 
 # closed loop at tt, with the lock transient plot
 lock: venv
-	signoff sim $(CONFIG) lock --corner tt
+	MAHCLK_WORKERS=$(BENCH_WORKERS) signoff sim $(CONFIG) lock --corner tt
 	mkdir -p doc/plots
 	cp $(SIM).lock/spec/lock/tt/lock.png doc/plots/lock_tt.png
 
@@ -31,16 +34,35 @@ test: venv
 signoff: venv
 	signoff run $(CONFIG)
 
-plots: tuning lock
+plots: tuning lock noise
 
 tuning: venv
-	signoff sim $(CONFIG) ring --corner tt
+	MAHCLK_WORKERS=$(BENCH_WORKERS) signoff sim $(CONFIG) ring --corner tt
 	mkdir -p doc/plots
 	cp $(SIM).ring/spec/ring/tt/tuning.png doc/plots/tuning_tt.png
 
-# the band held while supply and temperature move after calibration, outside sign-off
-drift: venv
-	$(PYTHON) -m mahclk.drift
+
+# phase noise by source at ss_hot, M = 16, an estimate from the model bench
+noise: venv
+	MAHCLK_WORKERS=$(BENCH_WORKERS) signoff sim $(CONFIG) model --corner ss_hot
+	mkdir -p doc/plots
+	cp $(SIM).model/spec/model/ss_hot/jitter_m16.png doc/plots/phase_noise_ss_hot.png
+
+# each block's shortest bench and the lock bench once at the crossings of the specification's
+# ranges, outside sign-off; a bench that fails is recorded and the rest go on
+CROSSING_BENCHES := ring divider pump phases lock
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+crossing_ss_cold := --corner ss_hot --at temp=-40
+crossing_ff_hot_low := --corner ff_cold --at temp=125 --at vdd=0.665
+crossing_ss_passives_low := --corner ss_hot --at rscale=0.8 --at cscale=0.8
+crossing_ff_passives_high := --corner ff_cold --at rscale=1.2 --at cscale=1.2
+
+crossings: venv
+	mkdir -p build/crossings
+	$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),\
+	  signoff sim $(CONFIG) $(bench) $(crossing_$(crossing)) --out build/crossings/$(crossing)-$(bench) \
+	    > build/crossings/$(crossing)-$(bench).log 2>&1 \
+	    || echo "$(crossing) $(bench) failed" >> build/crossings/failed.txt;))
 
 # refresh the copy of the locked limits
 limits:

@@ -1,64 +1,288 @@
 Controller
 ==========
 
-The controller is not built yet. This page holds the rules that its RTL and its bench must keep. It is
-clocked by the reference and has an APB3 register port on the same clock. Reset is asserted
-asynchronously and released through a two-flop synchroniser in each clock domain (ref and fb), so that
-the fb-domain flops are defined before fb runs.
+The controller brings the loop up and watches it. It powers the bias, searches the ring's band,
+measures the ring's gain and trims the pump current from it, closes the loop, detects lock, and
+starts the tracker. It drops the pump and gates the outputs when lock or the reference is lost,
+and then calibrates again. It is synthesisable SystemVerilog in rtl/, clocked by the reference,
+with an APB3 register port on the same clock.
+
+=====================  ============================================================================
+File                   Contents
+=====================  ============================================================================
+mahclk_ctrl.sv         top level: reset synchronisers, reference marker, output gating
+mahclk_seq.sv          sequencer, band search, gain measurement and trim
+mahclk_lock.sv         lock and loss-of-lock detection
+mahclk_fb.sv           fb domain: Gray-coded fb count and the loss-of-reference watchdog
+mahclk_regs.sv         APB3 register block
+mahclk_sync.sv         two-flop synchroniser
+mahclk_reset_sync.sv   reset synchroniser
+=====================  ============================================================================
+
+Ports
+-----
+
+``force`` and ``ref`` are SystemVerilog keywords, so the pins that drive the filter's preset
+switch and take the reference are named ``force_en`` and ``refclk``. They connect to ``force``
+and ``ref`` of the analog top.
+
+===========  =====  ========================================================================
+Port         Dir    Meaning
+===========  =====  ========================================================================
+refclk       in     250 MHz reference, also the APB clock
+fbclk        in     divided ring (fb)
+rst_n        in     reset, asserted low, asynchronous
+early, late  in     phase outside the lock window, from the detector
+cnt[11:0]    in     calibration count, static once cnt_en has fallen
+psel ...     APB    psel, penable, pwrite, paddr[4:0], pwdata[31:0] in; prdata[31:0], pready,
+                    pslverr out
+band[5:0]    out    band code, 1 adds bank capacitance
+trim[3:0]    out    pump trim, Icp = ILSB·(8 + trim)
+s[3:0]       out    swallow count 0 to 8, M = 16 + s
+post[1:0]    out    post-divider: 0 /2, 1 /3, 2 /4
+pump_en      out    pump enabled (loop closed)
+force_en     out    vctrl held at the preset selected by vsel
+vsel[1:0]    out    0 VLO, 1 VMID, 2 VHI, 3 the gain tap above VMID
+track_en     out    tracker integrating
+track_pre    out    tracker held at its preset
+cnt_en       out    calibration window
+cnt_clr      out    counter clear
+out_en       out    output phases enabled
+pd           out    analog power-down
+ref_lost     out    reference lost
+===========  =====  ========================================================================
+
+Clocks and reset
+----------------
+
+Every flop is reset asynchronously. Reset is released through a two-flop synchroniser in each
+domain, so the fb domain stays in reset, with every output defined, while fb does not run. The
+sequencer, lock detector and registers are clocked on the rising edge of refclk, the fb count
+and the watchdog on the rising edge of fbclk. The reference marker and the two samplers of the
+fb count use the falling edge of refclk, 2 ns from the locked edges.
+
+The clock-domain crossings are these.
+
+===============================  ==============  ==============================================
+Signal                           From, to        Scheme
+===============================  ==============  ==============================================
+fb count, 4-bit Gray             fb, ref         two flops on the falling edge of refclk
+reference marker                 ref, fb         two flops on fbclk, one bit
+lost acknowledge                 ref, fb         two flops on fbclk, one bit
+lost                             fb, ref         two flops on refclk, one bit
+lost                             fb, outputs     asynchronous gate of pump_en, track_en, out_en
+                                                 and the locked status bit
+early, late                      detector, ref   two flops on refclk
+cnt[11:0]                        counter, ref    read four cycles after cnt_en falls
+===============================  ==============  ==============================================
 
 Sequence
 --------
 
-The sequencer runs bias settle (64 reference cycles), preset to VMID (32), a six-step binary band
-search, the gain measurement, the trim computation, loop closing and lock detection.
+The sequencer starts as soon as reset is released, since CTRL.enable resets high. Each state
+sets the analog controls from registered flops, so none can glitch.
 
-The band search counts prescaler pulses (eight for every fb cycle) in a window of 32 reference cycles at
-VMID. A count above the target sets the bit under test. After the sixth step both neighbours of the final
-code have been counted, and the one nearer the target is kept. Codes 0 and 63 are accepted when the
-target lies between their VLO and VHI counts, otherwise search_fail is set and the outputs stay gated.
+==========  ========================  =============================================================
+State       Length (ref cycles)       Controls and action
+==========  ========================  =============================================================
+OFF         while enable is low       pd high, counter cleared
+BIAS        64                        pd low, vctrl forced to VMID, tracker at its preset
+PRESET      32                        as BIAS; the restart point of every recalibration
+SEARCH      6 counts of 42            band search at VMID
+PICK        1                         the nearer of the final code and its slower neighbour
+ZERO        one count                 band 0 at VMID, only when every trial was too slow
+END_LOW/HI  2 counts of 70            VLO and VHI counts of code 0 or 63
+GAIN        counts of 266 and 294     counts at VMID and at the gain tap
+TRIM        16                        trim computed, one code a cycle
+CLOSE       32                        vctrl back to VMID
+ACQUIRE     until lock                force released, pump on, tracker preset released
+LOCKED      until unlock              out_en high, track_en high when CTRL.tracking is set
+FAIL        until restart             search_fail, outputs gated, vctrl held at VMID
+LOST        while ref_lost            pump off, vctrl and vtrack hold, outputs gated
+==========  ========================  =============================================================
 
-The gain measurement counts 256 reference cycles at VLO and at VHI. The trim is the code for which
-(8 + trim) times the count difference is nearest the TARGET register's constant.
+A count settles for 4 cycles after a band change or 32 after a preset change, clears the counter
+for 2 cycles, counts for the window, and takes cnt at the fourth reference edge after cnt_en has
+fallen, which leaves the ripple counter time to settle. A count that follows an end-code check
+settles for 32 cycles, because vsel returns from VHI. From reset to lock the sequence takes about
+1000 cycles of calibration plus the acquisition and the 64 cycles of lock detection, 4.3 µs at
+tt on the model.
+
+Band search
+-----------
+
+The counter counts prescaler pulses, eight per fb cycle, so a window of W reference cycles gives
+8·W·(ring / M) / fref, exactly 8·W with the ring at M·fref. The search window is 32 cycles and the
+target 256. The search tries each bit from the top (code 32 first), and a count above the target
+keeps the bit under test, since a set bit adds capacitance and slows the ring. The search ends on
+the fastest code c whose count is above the target, and both c and c + 1 have been counted on the
+way: c as the last trial kept and c + 1 as the last trial dropped. The nearer of the two to the
+target is kept (c on a tie). Band 0 is counted once more when every trial was too slow.
+
+A final code of 0 or 63 is counted again at VLO and VHI and kept only when the target lies
+between those two counts. Otherwise search_fail is set and the controller stays in FAIL, with the
+pump off and the outputs gated, until a restart or a MODE write.
+
+Gain trim
+---------
+
+The gain is counted over 256 cycles at VMID (vsel 1) and at the gain tap above it (vsel 3). The
+difference Δc is proportional to Kv/M, and the trim is the code 0 to 15 for which (8 + trim)·Δc
+is nearest the TARGET constant, the lower code on a tie. The constant is
+2π·fc·8·W·ΔV / (fref·ILSB·R1) for the set crossover fc = 8.9 MHz, the tap step ΔV and the pump's
+ILSB·R1. ΔV and ILSB·R1 both follow the supply, so one value serves every corner. Its reset value
+is the parameter TRIM_TARGET, 596 for the nominal tap step of 0.05·vdd and ILSB·R1 of 0.0385·vdd
+(``mahclk.loop.trim_target``).
 
 Lock detection
 --------------
 
 Lock needs 64 consecutive reference cycles with neither early nor late set and with the running
-difference of ref and fb counts at zero. Values from the fb domain are sampled on the falling edge of ref.
+difference of ref and fb cycles at zero. Each reference cycle adds one to the difference and
+subtracts the fb cycles counted since the last one, read from the Gray count sampled on the
+falling edge of ref. The difference is held within ±15.
 
-While locked is low, the difference is cleared on every reference cycle in which early or late is set.
-Without this, a loop that closes with fb more than half a reference cycle late (or that slips one cycle
-during acquisition) pulls its fb edge across the sampling edge and leaves the difference at -1 for good,
-so lock is never asserted. Once locked is asserted the difference is no longer cleared, and a value of
-plus or minus 2, or four consecutive cycles outside the window, is loss of lock (sticky unlock).
-
-The detector gives early (dn still high about 150 ps after fb) and late (up still high about 150 ps after
-ref) in their own timing. Both are retimed to ref by two flops before use.
+While locked is low, the difference is cleared in every cycle in which early or late is set.
+Without this, a loop that closes with fb more than half a reference cycle late (or that slips
+one cycle during acquisition) pulls its fb edge across the sampling edge and leaves the
+difference at -1 for good, so lock is never asserted. Once locked, the difference is never
+cleared, and a value of ±2, or four consecutive cycles outside the window, is loss of lock. The
+unlock bit in STATUS is then set, track_en drops, and the sequencer returns to PRESET. With the
+two retiming flops and the registered outputs, out_en falls at the sixth reference edge after the
+first edge at which early or late is high.
 
 Watchdog
 --------
 
-A watchdog in the fb domain counts fb cycles since the last change of a reference marker and raises
-ref_lost after 16 fb cycles without one. The marker toggles on the falling edge of ref once every fourth
-reference cycle. A marker toggled every cycle aliases when fb runs near 125 MHz (half the reference),
-which a ring near 3.0 GHz at M = 24 reaches during the band search, and ref_lost then rises with the
-reference present. With one toggle every fourth cycle the alias sits at 31.25 MHz, below any reachable
-fb rate. In lock the marker changes every four fb cycles, well inside the 16-cycle limit.
+The reference marker toggles on the falling edge of ref once every fourth reference cycle. A
+marker that toggled every cycle would alias with fb near 125 MHz (half the reference), which a
+ring near 3.0 GHz at M = 24 reaches during the band search, and ref_lost would rise with the
+reference present. In lock the marker changes every four fb cycles.
 
-ref_lost asynchronously clears pump_en (vctrl holds), locked and out_en and drives the ref_lost pin.
-STATUS keeps it sticky. When ref returns, the sequencer restarts from the band search.
+The fb domain counts fb cycles since the marker last changed and sets lost after 16. lost drives
+the ref_lost pin and clears pump_en (vctrl holds), track_en (the tracker holds), out_en and the
+locked status bit without a clock, because the reference domain stops with the reference. The
+register port stops too, so an APB access that never completes means no reference. lost clears
+only after the reference domain has acknowledged it and the marker has moved again, so a returning
+reference always leaves the sticky ref_lost bit in STATUS and a pass through LOST, from which the
+sequencer restarts at PRESET.
 
-Cases the bench must hold
--------------------------
+Restarts
+--------
 
-=============================================  ==========================================================
-Case                                           Expected
-=============================================  ==========================================================
-cold start, initial fb error across -4 to 4 ns  lock within the cold-start limit at every start phase
-one cycle slip during acquisition               lock asserted after the slip
-fb leading ref by 1 ns after lock               early set, unlock after four cycles
-fb near 125 MHz with the reference running      ref_lost stays low
-reference stopped for 2 us and restored         ref_lost, pump_en low, restart, lock
-1 % frequency offset, vctrl stuck               lock never asserted
-band search ending at code 0 or 63              kept when the target lies between its VLO and VHI counts
-=============================================  ==========================================================
+A write of CTRL.restart, a MODE write, a loss of lock and the return of the reference all restart
+calibration at PRESET, with the outputs gated and the tracker preset. A restart during OFF or BIAS
+changes nothing, since the search that follows the bias takes the new settings, and the bias keeps
+its 64 cycles. Clearing CTRL.enable returns to OFF at once.
+
+Registers
+---------
+
+Addresses are byte addresses on paddr[4:0]. Every access completes without wait states, and an
+access to 0x1C ends with pslverr.
+
+=======  =======  ==============================================  ========  =========================
+Address  Name     Fields                                          Reset     Access
+=======  =======  ==============================================  ========  =========================
+0x00     CTRL     [0] enable, [1] restart, [2] manual band,       0x11      RW, restart reads 0
+                  [3] manual trim, [4] tracking
+0x04     MODE     [3:0] s (0 to 8), [5:4] post (0 to 2)           0x08      RW, a write restarts
+0x08     BAND     [5:0] band in use                               0x20      R, a write sets the manual band
+0x0C     TRIM     [3:0] trim in use                               0x8       R, a write sets the manual trim
+0x10     STATUS   [0] locked, [1] calibrated, [2] search_fail,    0         R, [3] and [4] W1C
+                  [3] ref_lost, [4] unlock, [11:8] state
+0x14     COUNT    [11:0] search count of the band kept,           0         R
+                  [27:16] gain count difference Δc
+0x18     TARGET   [15:0] trim constant, [19:16] search window,    0x850259  RW
+                  [23:20] gain window, both as log2 of cycles
+=======  =======  ==============================================  ========  =========================
+
+Values of s above 8 are written as 8, and a post code of 3 as 2. Windows above 256 cycles are
+used as 256, since the counter has 12 bits, and the search target is 8 times the search window.
+The trim constant scales with the gain window, so both are written together. With manual band
+set the search is left out and the BAND value is used; with manual trim the gain measurement is
+left out and the TRIM value is used. The state field reads 0 OFF, 1 BIAS, 2 PRESET, 3 SEARCH,
+4 PICK, 5 ZERO, 6 and 7 END_LOW and END_HIGH, 8 and 9 the two gain counts, 10 TRIM, 11 CLOSE,
+12 ACQUIRE, 13 LOCKED, 14 FAIL and 15 LOST.
+
+Logic bench
+-----------
+
+``python3 -m mahclk.logic`` (bench ``logic``) builds the controller with Icarus through cocotb and
+runs the cases below against the plant (mahclk/plant.py), which closes the loop around the
+per-cycle loop model (``mahclk.loop.CycleLoop``). Every cycle of the plant starts at a reference
+edge. The plant drives fb as a clock whose edges come from the model's ring phase, so its period
+follows the band, vctrl and the tracker (at 125 MHz fb has an edge every other reference cycle),
+the early and late flags, and the calibration counter, which reads unknown while it counts. The
+controller's outputs are read every cycle, and one that is unknown stops the case. Every wait is
+bounded by a count of reference cycles. The cases run in four Icarus simulations side by side and
+took 25 to 41 s on the shared machine.
+
+The parameters come from mahclk/params/<corner>.json. ``python3 -m mahclk.params copy`` writes
+them from a model bench run (build/signoff/mahclk.sim.model), with the run named in the file.
+Until the model bench runs they are generated by ``python3 -m mahclk.params nominal`` from the
+plan's nominal values and the first-cut figures of the README, and their ``source`` field says so.
+The logic bench figures below rest on those generated values.
+
+=====================  ========================================================================
+Case                   Expected
+=====================  ========================================================================
+reset_fb_stopped       no output bit unknown during or after reset with fb stopped
+cold_start_phases      M = 24, fb's first edge after closing 0.5 to 3.5 ns after the reference
+                       edge or 0.5 to 3.5 ns ahead of the next: lock within 8 µs at each
+cold_start_modes       every M: lock within 8 µs, the band nearest the target within two counts,
+                       the trim within one code of the plant's own counts, lock no sooner than 66
+                       cycles after closing
+cycle_slip             fb drops a cycle 24 cycles after closing: lock asserted after the slip
+lead_after_lock        fb 1 ns early for two cycles keeps lock; held early, early is set and
+                       out_en falls six cycles later, unlock in STATUS, track_en low
+fb_alias               ref_lost stays low with fb at 62.5, 125, 125.5 and 500 MHz, and at
+                       250 MHz with its edges on the reference's
+reference_stop         reference stopped for 2 µs in lock, four times across the marker's phases,
+                       twice with fb at 860 MHz: ref_lost within 40 cycles, pump_en, out_en and
+                       track_en low, no bus access, ref_lost in STATUS, restart, lock
+frequency_offset       fb 1 % and 0.1 % fast with vctrl stuck: lock never asserted
+end_code_0, _63        band 0 reaching the target only above VMID, band 63 only below it: kept,
+                       no search_fail, lock
+search_fail_slow,      band 0 below the target at VHI, band 63 above it at VLO: search_fail,
+_fast                  pump and outputs off
+track_landing_low,     ss_hot, M = 16, lock landing 0.15·vdd below or above VMID: lock held for
+_high                  20 µs after track_en rises, vctrl back within half the landing
+mode_write_locked      MODE write in lock: outputs gated, tracker preset at once, lock at M = 16
+                       with the right band and trim
+restart_calibration    restart during the search: PRESET, 32 quiet cycles, search from code 32,
+                       lock
+=====================  ========================================================================
+
+The bench prints ``failures`` (rows logic_bench, 0 allowed) and ``unknown_outputs`` (row
+logic_reset, 0 allowed), and the slowest cold start over the modes as ``cold_start_us`` with its
+``cold_start_m``. It ends non-zero when Icarus or cocotb cannot run, and a case that does not run
+counts as a failure.
+
+Results
+-------
+
+Logic bench, tt, model with the generated nominal parameters, run of 2026-12-21 in
+build/work/logic/bench.
+
+===========================================  =====================
+Figure                                       Value
+===========================================  =====================
+failures                                     0
+unknown_outputs                              0
+slowest cold start over the modes            4.31 µs at M = 21
+slowest cold start over the closing phases   4.34 µs, M = 24
+cold start with band 0 or 63 kept            5.08 µs, 5.13 µs
+relock after the reference returns           4.12 µs at most
+vctrl at lock, landing low and high          -100.4 mV, +99.1 mV
+vctrl 20 µs after tracking starts            -18.2 mV, +19.2 mV
+largest fb error while tracking              28.4 ps, 23.8 ps
+===========================================  =====================
+
+Synthesis
+---------
+
+Icarus (``iverilog -g2012``) and Yosys with read_slang both read the RTL. A Yosys synthesis to a
+generic netlist (``read_slang rtl/*.sv --top mahclk_ctrl; synth -top mahclk_ctrl``) gives 2085
+cells, 238 of them flip-flops, with no latch and no check failure. The design holds no initial
+block.

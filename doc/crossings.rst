@@ -8,22 +8,32 @@ figures. The lock bench has not been run at the crossings.
 Ring bench
 ----------
 
-==========================================  =======  ========  ===========  ===========  ==============  ========
-Crossing                                    f_low    f_high    overlap      landing      Kv at VMID      power
-                                            (GHz)    (GHz)     (%)          (mV)         (GHz/V)         (mW)
-==========================================  =======  ========  ===========  ===========  ==============  ========
-ss, -40 °C, 0.665 V, C +20 %                1.355    10.509    308          -36.9        3.31 to 7.37    0.91
-ff, 125 °C, 0.665 V, C -20 %                2.242    10.539    1102         70.5         5.00 to 10.97   1.26
-ss, 125 °C, R and C -20 %                   1.490    8.123     637          48.6         4.70 to 10.86   0.75
-ff, -40 °C, 0.735 V, R and C +20 %          2.440    15.584    732          57.0         3.49 to 7.25    2.20
-==========================================  =======  ========  ===========  ===========  ==============  ========
+Ring, bias block and tracker of 2026-12-21, the ring bench command run under a scratch header equal to
+signoff's but for the corner values (`make crossings` gives the same runs through `signoff sim --at`).
+Schematic figures.
 
-band_landing fails at ss and -40 °C. The varactor threshold rises in the cold, so the curve is nearly flat
-between VMID and VHI and the bands near 4 GHz reach only 146 to 156 MHz upward against a landing error of
-200 MHz. The case is listed in signoff/pending.
+==========================================  =======  ========  ===========  ===========  ========
+Crossing                                    f_low    f_high    overlap      landing      ILSB
+                                            (GHz)    (GHz)     (%)          (mV)         (µA)
+==========================================  =======  ========  ===========  ===========  ========
+ss, -40 °C, 0.665 V, R and C +20 %          1.69     7.12      89           14.3         4.23
+ff, 125 °C, 0.665 V, R and C -20 %          3.65     9.91      353          42.1         6.79
+ss, 125 °C, R and C -20 %                   3.33     9.61      145          5.6          6.51
+ff, -40 °C, 0.735 V, R and C +20 %          1.96     7.69      325          63.7         4.87
+==========================================  =======  ========  ===========  ===========  ========
+
+Every crossing covers 4.0 to 6.0 GHz with the tracker at its preset and a positive landing margin, so the
+landing fault of the first ring at ss and -40 °C (-36.9 mV) is gone. The local gain at VMID stays within
+±15 % over VMID ± the landing at the three corners but not at ss and -40 °C (23 %) or at ss with R and C
+-20 % (19 %), and at ff, -40 °C, R and C +20 % it reaches 3.09 to 6.90 GHz/V. These runs came before the
+last two fixes of the ring bench (leakage read over 8 cycles, short runs lengthened rather than coarsened),
+which do not change the four figures of the table.
 
 Divider bench
 -------------
+
+The divider and pump crossings below ran on the first ring and bias of 2026-12-20 and have not been run
+again on the present ones.
 
 ==========================================  ============  ================  =============  ===========
 Crossing                                    ratio_errors  ratio_errors_rail  count_errors  delay (ps)
@@ -48,11 +58,16 @@ ff, -40 °C, R and C +20 %                   -7.0 / 0.8 / 22.8           -40.3  
 Phases bench
 ------------
 
+The first two rows are from 2026-12-20. The third is `signoff sim signoff/mahclk.toml phases --corner
+ff_cold --at temp=125 --at vdd=0.665` of 2026-12-21, with the maximum step at a fiftieth of the input
+period.
+
 ==========================================  ========  ===========  ===========  ============
 Crossing                                    gap (ps)  nominal gap  duty (%)     gate errors
 ==========================================  ========  ===========  ===========  ============
 ss, -40 °C, 0.665 V, R and C -20 %          35.04     38.37        50.549       0
 ff, 125 °C, 0.665 V, R and C +20 %          29.44     32.24        50.329       0
+ff, 125 °C, 0.665 V, R and C -20 %          29.96     32.57        49.664       0
 ==========================================  ========  ===========  ===========  ============
 
 The phases crossings ran before the gating run's en windows were lengthened (doc/failures/phases-gate-ratio-window.rst).
@@ -60,21 +75,8 @@ The phases crossings ran before the gating run's en windows were lengthened (doc
 Drift after calibration
 -----------------------
 
-`make drift` (python3 -m mahclk.drift) chooses the 6.0 GHz band with the lock bench's search at one
-supply and temperature, holds it, and reads the ring at VLO, VMID and VHI (0.35, 0.5 and 0.65 of the
-supply) at the other. tt devices, nominal R and C, scratch headers outside sign-off; schematic figures
-from the run of 2026-12-20.
-
-==============================  ====  ==============================  ============================
-Band chosen at                  Band  Then run at                     Ring at VLO, VMID, VHI (GHz)
-==============================  ====  ==============================  ============================
-0.735 V, -40 °C                 17    0.665 V, 125 °C                 3.421, 4.112, 4.469
-0.665 V, 125 °C                 6     0.735 V, -40 °C                 6.924, 9.181, 10.166
-0.735 V, 25 °C                  13    0.665 V, 25 °C                  4.386, 5.352, 5.750
-==============================  ====  ==============================  ============================
-
-In none of the three cases can the loop reach 6.0 GHz between VLO and VHI after the drift: the supply
-alone moves the ring by 11 % at VMID, and supply and temperature together by 31 % down and 53 % up,
-against a control range of VLO to VHI of about 1.4 GHz. Review row 14 holds for this design, and the
-case stays open in signoff/pending; the ring supply needs regulating or compensating, and a row that
-holds the band across the ranges comes with that part.
+The ring bench holds the drift case in its own row, drift_margin, at every corner: band and trim are
+chosen at each of the four supply-temperature ends with the worst landing, for M = 16 and 24, and the
+tracker must bring the ring back to M·fref at VMID at the opposite end within its range, with the local
+gain there within ±15 % of its value at calibration. The lock bench has not been run at the crossings
+(signoff/pending, crossings-lock).

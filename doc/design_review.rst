@@ -131,3 +131,97 @@ signoff/pending.
      - blocks lock
      - Zero ratio errors with the ring in its fastest band and vctrl at vdd, at every corner.
      - Row divider_ratios_rail (divider bench, every corner), beside divider_ratios at VHI.
+
+Second review, after the first transistor loop
+----------------------------------------------
+
+The first loop of transistor blocks locked at all three corners. Its netlists and bench figures were read
+against the plan, and the revised plan (tracking path, fine gain, pump current, CI budget) was read once
+more by hand. Rows 18 to 29 are the faults found, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - With R1 = 5 kΩ, C1 = 17 pF, C2 = 0.85 pF, ILSB·R1 = 40 mV and the first ring's average gains (8.0,
+       10.0 and 7.2 GHz/V), the trim sat at 0 and the loop crossed at 15.3, 16.5 and 15.1 MHz, with 43°
+       of margin at ss_hot after a 2 ns sampling delay.
+     - misses crossover_high and phase_margin
+     - A smaller varactor for a fine gain of 2 to 4 GHz/V, and ILSB sized from the measured local gain so
+       that 8 + trim is near 13 at tt and M = 20.
+     - Rows crossover_low, crossover_high and phase_margin (model bench, every corner and mode).
+   * - 19
+     - The local gain of band 0 fell from 27 to 6 GHz/V between VLO and VHI, so a trim from the VLO to VHI
+       average missed the gain where the loop sits by up to 3:1.
+     - misses the crossover rows
+     - The tracker holds vctrl at VMID, the gain is counted at two presets about VMID, and the model takes
+       the local gain at 20 mV spacing.
+     - Model bench, local curves of the band of every M.
+   * - 20
+     - The varactors drew 416 nA from vctrl at VMID (tt), most of the static phase error and of the ripple
+       behind the spur.
+     - degrades margin
+     - A smaller varactor.
+     - Rows static_phase_error and reference_spur (pump bench); ring bench leakage figures.
+   * - 21
+     - A band chosen at one end of supply and temperature left the ring 31 % slow or 53 % fast at the other.
+     - loses lock in the field
+     - The tracking path, which moves the ring's supply after lock, and the row drift_margin.
+     - Row drift_margin (ring bench, every process corner).
+   * - 22
+     - The bank spanned 1.9 to 11.4 GHz at tt, so its top steps were near 6 % and most codes lay below
+       3 GHz.
+     - degrades margin
+     - The bank covers 4.0 to 6.0 GHz with the tracker at its preset at every corner and crossing, and
+       little more.
+     - Rows ring_low_edge, ring_high_edge, band_overlap and band_landing (ring bench); doc/crossings.rst.
+   * - 23
+     - The whole sign-off took 102 of CI's 120 minutes, because every bench started one ngspice process a
+       core while signoff ran every bench and corner at once, and ring runs stepped at 1 ps at 2 GHz.
+     - blocks landing
+     - Each bench keeps to its share of the cores, and every transient takes its maximum step from the
+       period of what it measures.
+     - CI run time in doc/simulator_rate.rst; tests of the worker share in tests/test_spice.py.
+   * - 24
+     - On a fresh clone `make test` failed, because pytest was installed only by the CI script.
+     - misses the two-command set-up
+     - `make` and `make test` create build/venv and install the packages on first use, and CI calls them.
+     - CI on a fresh clone with an empty HOME.
+   * - 25
+     - When tracking starts, C1 must follow vctrl back to VMID through a standing phase offset
+       (C1 + C2)·ωt·ΔV/(Icp·fref). At ss_hot, M = 16, 4 GHz/V, a landing 0.10 V low and ωt = 2π·85 kHz it
+       is 123 ps, outside the lock window with the static error added, so unlock trips right after lock.
+     - blocks lock
+     - The tracker's unity-gain frequency is held near 2π·20 kHz or below.
+     - Logic bench cases track_landing_low and track_landing_high (ss_hot, M = 16, lock held 20 µs
+       after tracking starts).
+   * - 26
+     - A varactor between a stage node and vctrl inverts near vctrl = vring - Vth, so a header that starves
+       the ring supply slides the C-V step below VLO and leaves VMID on the flat tail.
+     - misses crossover, margin and band_landing
+     - The ring is regulated by a footer on its ground, so the stage's high level, which sets the
+       varactor's step, stays at vdd.
+     - Row drift_margin, with the local gain at VMID held at both ends of the tracker's range.
+   * - 27
+     - The tracker's range of +50 % left out the landing that band_landing allows, so a cold calibration
+       with a slow landing followed by heating needs 1.52 to 1.58 times the preset.
+     - misses drift_margin
+     - Range of +60 % and -42 % about the preset.
+     - Row drift_margin; tracker range figures of the ring bench.
+   * - 28
+     - The plan's detector line sampled both up and dn with ref delayed, which cannot see fb leading.
+     - plan text
+     - The detector as built samples dn with fb delayed (row 13). The window is stated net of the reset
+       pulse.
+     - Row lock_window (pump bench).
+   * - 29
+     - The bench budgets added to 260 CPU-minutes before the faults, against a cap of 200.
+     - blocks landing on a small host
+     - A budget of 280 CPU-minutes with the faults, and the ring and divider benches cut first.
+     - CI run time and CPU sum in doc/simulator_rate.rst.

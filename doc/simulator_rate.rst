@@ -31,21 +31,35 @@ bench writes).
 Bench run times
 ---------------
 
-The CPU time of each bench at one corner, measured by the benches' own runs at tt, ss_hot and ff_cold,
-against the plan's table. The benches run their ngspice processes in parallel, so the wall time is shorter
-where cores are free. signoff runs the three corners of every bench at the same time.
+signoff runs every bench at every corner at once, 19 runs on the configuration of 2026-12-21, so each bench
+runs one ngspice process at a time on 8 cores (mahclk/spice.py, workers(): the cores over the concurrent
+runs, at least one). Every transient takes its maximum step from the period of what it measures, 50 steps a
+cycle, except where the kit's devices need less: the settling run keeps 5 ps, because with 20 ps or 80 ps
+Newton fails at the reference driver's edges (settling decks at tt, 2026-12-21), and the pump bench's loop
+runs keep 1 ps for their picosecond charge balance.
 
-=========  ==============  ===========================  =======================================
-Bench      Plan (CPU)      Measured CPU a corner        Note
-=========  ==============  ===========================  =======================================
-ring       4 min           29 to 65 min                 192 ring runs of 20 cycles
-divider    3 min           25 to 42 min                 23 runs, three fb cycles each at S = 0..8
-pump       2 min           6 to 7 min
-phases     3 min           7 to 9 min                   24 runs, 20 of them mismatch seeds
-lock       25 min          47 to 67 min                 band search and curve, run A, then the
-                                                        settling run (712 to 835 s) beside run B;
-                                                        runs A and B together 1,795 to 2,906 s
-=========  ==============  ===========================  =======================================
+The CPU of each bench at one corner is the sum of ngspice's analysis time over its runs, from the bench runs
+of 2026-12-21 (`signoff sim` one corner at a time, on a machine shared with other simulations). The plan's
+budget is given beside each.
+
+=========  ==========  ===========================  ===========================================
+Bench      Budget      Measured CPU a corner        Runs
+=========  ==========  ===========================  ===========================================
+ring       10 min      6.6 to 8.1 min               148 ring runs (bands, tracker, drift ends)
+divider    8 min       14.6 to 20.2 min             24 runs, two fb cycles judged at each S
+pump       5 min       5.1 to 6.3 min               17 runs
+phases     7 min       2.5 to 3.0 min               24 runs, 20 of them mismatch seeds
+model      6 min       3.5 to 7.2 min, and about    block measurements, 45 to 62 ring runs, the
+                       9 min more for the jitter    controller's cold start on Icarus, and the
+                       estimate at M = 16 and 24    jitter estimate
+lock       40 min      65 min at tt                 measurements as the model bench, the settling
+                                                    runs (855 s and 330 s), runs A and B (2,387 s)
+logic      2 min       2 min, one run               Icarus and cocotb, no ngspice
+=========  ==========  ===========================  ===========================================
+
+The divider and lock benches are over their budgets, and the sum over three corners comes to about 360
+CPU-minutes against the plan's 280. The lock bench sets the sign-off's wall time, because its runs are
+serial under the worker share.
 
 Whole-loop settling on transistors
 ----------------------------------

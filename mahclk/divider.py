@@ -5,14 +5,17 @@ import sys
 
 import numpy as np
 
-from mahclk import measure, spice
+from mahclk import blocks, measure, spice
 
 SWALLOW_COUNTS = range(9)
 VHI_SHARE = 0.65
-INTERVALS = 3
+INTERVALS = 2
 RELEASE_S = 0.3e-9
-PROBE_S = 2.5e-9
-PROBE_SETTLE_S = 0.5e-9
+PROBE_S = 6e-9
+PROBE_SETTLE_S = 4e-9
+
+# the probes' step is sized for a ring faster than any corner gives
+FASTEST_GUESS_S = 100e-12
 
 # counting window, fed from the ring through the prescaler at /2
 CLEAR_S = 0.3e-9
@@ -52,40 +55,40 @@ def step_input(net, times, start_high):
     return inverter_input(net, "pwl(" + " ".join(f"{time:.6g} {{{value}*vdd}}" for time, value in points) + ")")
 
 
-def ring_section(vctrl):
+def ring_section(setting):
+    """Ring at band 0 with vctrl and vtrack held by sources. Every run starts from zero (uic),
+    because the divider's dynamic flops leave the operating point undecided, with one stage low
+    and the footer's ground at its running level (setting: vctrl, vtrack, ground)."""
+    vctrl, vtrack, ground = setting
     return f"""
 vddring vddring 0 {{vdd}}
 vddin vddin 0 {{vdd}}
+.option chgtol=1e-17
 
-* bias block and ring at band 0
-vpd pd 0 0
-vsel1 vsel1 0 0
-vsel0 vsel0 0 0
-xbias vddring 0 pd ibias vstarve vpre vsel1 vsel0 bias
-Npump ibias ibias 0 0 nmos_lvt l=80n nfin=8 $ stands in for the pump's mirror diode
-cw_ibias ibias 0 {{2f*wire}}
-cw_vstarve vstarve 0 {{2f*wire}}
-cw_vpre vpre 0 {{2f*wire}}
+* ring at band 0
 vctrl vctrl 0 {vctrl:.6g}
+vtrack vtrack 0 {vtrack:.6g}
 cw_vctrl vctrl 0 {{2f*wire}}
+cw_vtrack vtrack 0 {{2f*wire}}
 vband5 band5 0 0
 vband4 band4 0 0
 vband3 band3 0 0
 vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
-xring vddring 0 vctrl vstarve band5 band4 band3 band2 band1 band0 ring ringb ring
+xring vddring 0 vctrl vtrack band5 band4 band3 band2 band1 band0 ring ringb ring
 cw_ring ring 0 {{1f*wire}}
 cw_ringb ringb 0 {{1f*wire}}
 Npostp postin ring vddring vddring pmos_lvt l=20n nfin=2 $ post-divider input gate
 Npostn postin ring 0 0 nmos_lvt l=20n nfin=2 $ post-divider input gate
 cw_postin postin 0 {{0.15f*wire}}
+.ic v(xring.s1)=0 v(xring.vgnd)={ground:.5f}
 """
 
 
-def ratio_body(swallow, vctrl):
+def ratio_body(swallow, setting):
     bits = "".join(static_input(f"s{bit}", (swallow >> bit) & 1) for bit in range(4))
-    return ring_section(vctrl) + f"""
+    return ring_section(setting) + f"""
 * divider on its own supply
 vdd vdd 0 {{vdd}}
 xpre vdd 0 ring mc pre prescaler
@@ -103,11 +106,11 @@ cload_fb fb 0 {{0.8f*wire}}
 {bits}{step_input("rst", [RELEASE_S], True)}"""
 
 
-def count_body(vctrl):
+def count_body(setting):
     en_fall = WINDOW_START_S + WINDOW_S
     outputs = " ".join(f"q{bit}" for bit in reversed(range(BITS)))
     loads = "".join(f"cw_q{bit} q{bit} 0 {{0.15f*wire}}\n" for bit in range(BITS))
-    return ring_section(vctrl) + f"""
+    return ring_section(setting) + f"""
 * prescaler held at /2, counter on the divider supply
 vdd vdd 0 {{vdd}}
 xpre vdd 0 ring mc pre prescaler
@@ -121,8 +124,8 @@ cload_counters pre 0 {{0.5f*wire}}
 {static_input("mc", 0)}{step_input("clr", [CLEAR_S], True)}{step_input("en", [WINDOW_START_S, en_fall], False)}"""
 
 
-def probe_body(vctrl):
-    return ring_section(vctrl) + f"""
+def probe_body(setting):
+    return ring_section(setting) + f"""
 * prescaler held at /2
 vdd vdd 0 {{vdd}}
 xpre vdd 0 ring mc pre prescaler
@@ -189,10 +192,11 @@ def ratio_length(swallow, freq):
 
 
 class RatioRun:
-    def __init__(self, swallow, share, freq):
+    def __init__(self, swallow, share, freq, setting=None):
         self.swallow = swallow
         self.share = share
         self.freq = freq
+        self.setting = setting
         self.result = None
 
     def name(self):
@@ -201,8 +205,8 @@ class RatioRun:
     def deck(self, corner):
         stop = ratio_length(self.swallow, self.freq)
         title = f"divider ratio, swallow {self.swallow}, vctrl {self.share:.2f} vdd"
-        return spice.deck(title, corner, ratio_body(self.swallow, self.share * corner.vdd),
-                          analysis=f"tran 1p {stop_time(stop)} uic",
+        return spice.deck(title, corner, ratio_body(self.swallow, self.setting),
+                          analysis=f"tran 1p {stop_time(stop)} 0 {spice.max_step(1 / self.freq)} uic",
                           vectors=["v(ring)", "v(pre)", "v(fb)", "v(xpre.q1)", "i(vdd)"])
 
     def frames(self, vdd):
@@ -263,7 +267,7 @@ def count_window(corner, result):
 def counter_runs(corner):
     wrap_stop = 0.5e-9 + (WRAP_PULSES + 1) * WRAP_PERIOD_S + READ_DELAY_S
     wrap = spice.deck("calibration counter wrap", corner, counter_body(WRAP_PRESET, WRAP_PULSES),
-                      analysis=f"tran 1p {stop_time(wrap_stop)} uic",
+                      analysis=f"tran 1p {stop_time(wrap_stop)} 0 {spice.max_step(WRAP_PERIOD_S)} uic",
                       vectors=[f"v(q{bit})" for bit in range(BITS)])
 
     # nothing switches during the hold, so the step may grow to a nanosecond
@@ -315,17 +319,26 @@ def main():
     folder = corner.workdir / "runs"
     shares = (VHI_SHARE, 1.0)
 
-    # ring frequency at both settings, which sizes every ratio run
-    probes = [(spice.deck(f"divider probe, vctrl {share:.2f} vdd", corner, probe_body(share * corner.vdd),
-                          analysis=f"tran 1p {stop_time(PROBE_S)} uic", vectors=["v(ring)"]),
+    # vtrack at the tracker's preset for VHI, and at the rail with vctrl for the fastest setting
+    vtpre = blocks.presets(corner)["vtpre"]
+    held = {VHI_SHARE: (VHI_SHARE * corner.vdd, vtpre), 1.0: (corner.vdd, corner.vdd)}
+
+    # ring frequency and the footer's running ground at both settings, which size and start every run
+    probes = [(spice.deck(f"divider probe, vctrl {share:.2f} vdd", corner, probe_body((*held[share], 0.0)),
+                          analysis=f"tran 1p {stop_time(PROBE_S)} 0 {spice.max_step(FASTEST_GUESS_S)} uic",
+                          vectors=["v(ring)", "v(xring.vgnd)"]),
                f"probe_{'rail' if share == 1.0 else 'vhi'}", folder) for share in shares]
     probe_results = spice.run_many(probes)
     freqs = {share: ring_frequency(result, corner.vdd, PROBE_SETTLE_S) for share, result in zip(shares, probe_results)}
+    settings = {share: (*held[share], float(result["v(xring.vgnd)"][-1]))
+                for share, result in zip(shares, probe_results)}
 
     # every ratio, the counting window and the counter alone
-    runs = [RatioRun(swallow, share, freqs[share] / 1.03) for share in shares for swallow in SWALLOW_COUNTS]
-    window = spice.deck("calibration counter window", corner, count_body(VHI_SHARE * corner.vdd),
-                        analysis=f"tran 1p {stop_time(WINDOW_START_S + WINDOW_S + READ_DELAY_S + TAIL_S)} uic",
+    runs = [RatioRun(swallow, share, freqs[share] / 1.03, settings[share])
+            for share in shares for swallow in SWALLOW_COUNTS]
+    window = spice.deck("calibration counter window", corner, count_body(settings[VHI_SHARE]),
+                        analysis=f"tran 1p {stop_time(WINDOW_START_S + WINDOW_S + READ_DELAY_S + TAIL_S)} 0 "
+                                 f"{spice.max_step(1 / freqs[VHI_SHARE])} uic",
                         vectors=["v(pre)", "v(en)"] + [f"v(q{bit})" for bit in range(BITS)])
     jobs = [(run.deck(corner), run.name(), folder) for run in runs]
     jobs += [(window, "counter_window", folder)] + counter_runs(corner)

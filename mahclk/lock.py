@@ -1,32 +1,41 @@
-"""Closed-loop lock in the 3.0 GHz mode: the settling run and the ten-cycle transistor run."""
+"""Closed-loop lock in the 3.0 GHz mode: the settling runs, the ten-cycle transistor run, and the loop
+model's phase step against both."""
 
+import json
+import math
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from mahclk import measure, png, spice
-from mahclk.ring import measure_bands
+from mahclk import blocks, loop, measure, model, png, spice
 
 REF_HZ = 250e6
 REF_PERIOD = 1 / REF_HZ
 SWALLOW = 8
 M = 16 + SWALLOW
-CURVE_SHARES = (0.2, 0.35, 0.5, 0.65, 0.8)
 
-# loop constant: Icp*R1*Kv/(2*pi*M) is held at 8.9 MHz, so 8 + trim = 2*pi*M*8.9 MHz / (ILSB*R1*Kv)
-CROSSOVER_SET_HZ = 8.9e6
-LSB_TIMES_R1_PER_VDD = 8e-6 * 5e3 / 0.7
+# the behavioural ring follows the band's curve at these points about VMID
+CURVE_OFFSETS = [model.CURVE_STEP * k for k in range(-model.CURVE_POINTS, model.CURVE_POINTS + 1)]
 
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = 130
 REF_START = 0.5e-9
 CLOSE_AT = 5e-9
 INITIAL_ERROR = 1e-9
+
+# the second settling run, a step of the other sign
+SECOND_ERROR = -0.5e-9
+SECOND_CYCLES = 40
+
+# the model's start is placed so that its first error equals the run's within this
+PLACE_TOLERANCE = 0.01e-12
+PLACE_TRIES = 8
+
 SETTLED_WINDOW = 80e-12
 HELD_CYCLES = 64
 TRANSISTOR_CYCLES = 10
-SMALL_OFFSET = 40e-12
+SMALL_OFFSET = 80e-12
 START_RUN = 9e-9
 
 # the pump's step on vctrl: ring periods averaged before and after each pulse, and the guards
@@ -60,39 +69,137 @@ def static_bits(names, value, vdd):
     return "\n".join(f"v{name} {name} 0 {vdd if bit else 0}" for name, bit in zip(names, bits(value, len(names))))
 
 
-def band_search(corner):
-    """The band the controller's search lands on: a binary search at VMID in which a frequency
-    above the target sets the bit under test, then the nearer of the final code and its slower
-    neighbour."""
-    vmid = 0.5 * corner.vdd
-    target = M * REF_HZ
-    code = 0
-    measured = {}
-    for bit in reversed(range(6)):
-        trial = code | (1 << bit)
-        measured.update(measure_bands(corner, [trial], [vmid]))
-        if measured[(trial, vmid)] > target:
-            code = trial
-    neighbours = [c for c in (code, code + 1) if c < 64 and (c, vmid) not in measured]
-    if neighbours:
-        measured.update(measure_bands(corner, neighbours, [vmid]))
-    candidates = [c for c in (code, code + 1) if c < 64]
-    return min(candidates, key=lambda c: abs(measured[(c, vmid)] - target))
+def band_guess(fast, slow, band):
+    """Range of a band's frequency at VMID from bands 0 and 32 there: the bank adds period in
+    proportion to its code, and the range is wide for any bit's error."""
+    period = 1 / fast + band / 32 * (1 / slow - 1 / fast)
+    return (0.6 / period, 1.5 / period)
 
 
-def preset(corner):
-    """Band, trim and the band's tuning curve as the controller would set them: the trim from
-    the band's VLO to VHI gain."""
-    vdd = corner.vdd
-    band = band_search(corner)
-    points = [share * vdd for share in CURVE_SHARES]
-    curve = measure_bands(corner, [band], points)
-    freqs = [curve[(band, v)] for v in points]
-    gain = (freqs[3] - freqs[1]) / (0.3 * vdd)
-    lsb_r1 = LSB_TIMES_R1_PER_VDD * vdd
-    steps = 2 * np.pi * M * CROSSOVER_SET_HZ / (lsb_r1 * gain)
-    trim = int(np.clip(np.round(steps) - 8, 0, 15))
-    return band, trim, points, freqs, gain
+def lazy_search(frequency, target):
+    """The controller's band search, each band's frequency asked for once, when the search first
+    needs it. Returns the band and the frequencies asked for."""
+    found = {}
+
+    def once(band):
+        if band not in found:
+            found[band] = frequency(band)
+        return found[band]
+
+    return model.search_band(once, target), found
+
+
+def controller_trim(freq_low, freq_high, target, ref_hz=REF_HZ):
+    """The trim as the controller computes it from its two gain counts. Each window opens on a
+    reference edge, so it reads the whole prescaler pulses of its exact count (the floor)."""
+    low = loop.count(freq_low, M, loop.GAIN_WINDOW, ref_hz)
+    high = loop.count(freq_high, M, loop.GAIN_WINDOW, ref_hz)
+    if not (math.isfinite(low) and math.isfinite(high)) or high <= low:
+        raise measure.MeasureError(f"gain counts {low:.2f} and {high:.2f} do not rise with vctrl")
+    return loop.trim_code(math.floor(high) - math.floor(low), target)
+
+
+def loop_parameters(corner):
+    """Every block measurement that the settling run and the model need for M = 24, made by the
+    model bench's own functions: bias taps, pump currents, tracker, lock window, the controller's
+    band search on measured rings, the band's curve about VMID with the ring's charge on vctrl,
+    the tracker's slope in that band, the divider delay, and the trim from the gain counts."""
+    spent = {}
+    taps = blocks.presets(corner)
+    vmid, vtpre = round(taps["vmid"], 5), round(taps["vtpre"], 5)
+    (pump_up, pump_dn), spent["pump"] = blocks.pump_currents(corner, vmid)
+    track, spent["tracker"] = blocks.tracker(corner, vmid, vtpre)
+    (window_late, window_early), spent["window"] = blocks.lock_window(corner)
+
+    # band search, one ring a step, sized from bands 0 and 32
+    rings = blocks.Rings(corner)
+    probes = [(0, vmid, vtpre), (32, vmid, vtpre)]
+    probe, _ = rings.measure(probes, folder="probe", size=1, cycles=model.FAST_CYCLES,
+                             guess_hz={point: model.PROBE_HZ for point in probes})
+    at_vmid = {band: probe[(band, vmid, vtpre)] for band in (0, 32)}
+
+    def frequency(band):
+        if band in at_vmid:
+            return at_vmid[band]
+        point = (band, vmid, vtpre)
+        found, _ = rings.measure([point], folder=f"search_{band}", cycles=model.FAST_CYCLES,
+                                 guess_hz={point: band_guess(at_vmid[0], at_vmid[32], band)})
+        return found[point]
+
+    band, searched = lazy_search(frequency, M * REF_HZ)
+    at_vmid.update(searched)
+
+    # the band's curve about VMID and at the gain presets, with the ring's charge on vctrl at VMID
+    volts = model.curve_volts(vmid, [taps["vgain_lo"], taps["vgain_hi"]])
+    points = [(band, v, vtpre) for v in volts]
+    centre = (band, vmid, vtpre)
+    guesses = {point: (0.85 * at_vmid[band], 1.15 * at_vmid[band]) for point in points}
+    found, charge = rings.measure(points, guess_hz=guesses, cap_point=centre, folder="curve",
+                                  cycles=model.CURVE_CYCLES)
+    ring_leak, ring_cap = charge
+
+    # tracker slope at VMID, 20 mV of vtrack either side of its preset
+    levels = [round(vtpre + d, 5) for d in (-model.TRACK_STEP, model.TRACK_STEP)]
+    points = [(band, vmid, level) for level in levels]
+    sweep, _ = rings.measure(points, folder="track", cycles=model.TRACK_CYCLES,
+                             guess_hz={point: (0.7 * found[centre], 1.3 * found[centre]) for point in points})
+    slope = (sweep[points[1]] - sweep[points[0]]) / (levels[1] - levels[0])
+
+    delays, spent["divider"] = blocks.divider_delay(corner, band, vmid, vtpre, SWALLOW, found[centre],
+                                                    rings.ground(centre))
+    spent["rings"] = rings.cpu
+
+    grid = [round(vmid + offset, 5) for offset in CURVE_OFFSETS]
+    measured = sorted((v, found[(band, v, vtpre)]) for v in volts)
+    measured_volts, measured_freqs = zip(*measured)
+    freq_low, freq_high = (float(np.interp(taps[key], measured_volts, measured_freqs))
+                           for key in ("vgain_lo", "vgain_hi"))
+    target = loop.trim_target()
+    return {
+        "taps": taps, "vmid": vmid, "vtpre": vtpre, "band": band,
+        "curve_v": grid, "curve_hz": [found[(band, v, vtpre)] for v in grid],
+        "gain_hz": (freq_low, freq_high), "target": target,
+        "trim": controller_trim(freq_low, freq_high, target),
+        "trims": sorted(set(loop.trims_from_counts(freq_low, freq_high, M, target, REF_HZ).values())),
+        "pump_up": pump_up, "pump_dn": pump_dn, "track": track, "slope": slope,
+        "window": 0.5 * (window_late + window_early),
+        "ring_cap": ring_cap, "ring_leak": ring_leak, "delay": float(np.mean(delays)),
+        "ring_state": rings.states[centre], "cpu_s": sum(spent.values()),
+    }
+
+
+def extended_curve(volts, freqs, vdd):
+    """The curve carried on its end segments to 0 V and the supply, as the behavioural ring's
+    pwl source extrapolates it."""
+    volts, freqs = list(map(float, volts)), list(map(float, freqs))
+    low = freqs[0] - volts[0] * (freqs[1] - freqs[0]) / (volts[1] - volts[0])
+    high = freqs[-1] + (vdd - volts[-1]) * (freqs[-1] - freqs[-2]) / (volts[-1] - volts[-2])
+    return [0.0] + volts + [vdd], [low] + freqs + [high]
+
+
+def model_table(corner, setup):
+    """Loop model parameters of this corner from the lock bench's own measurements. One band is
+    measured, so the bank holds that band alone; its curve spans the supply and the bank is never
+    read. The tracker's slope is additive in Hz per volt, as in the behavioural ring."""
+    volts, freqs = extended_curve(setup["curve_v"], setup["curve_hz"], corner.vdd)
+    taps = setup["taps"]
+    curve = {"vctrl_v": volts, "freq_hz": freqs}
+    return {
+        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "ref_hz": REF_HZ,
+        "presets_v": {key: taps[key] for key in ("vlo", "vmid", "vhi", "vgain_lo", "vgain_hi", "vsel")},
+        "r1_ohm": blocks.R1 * corner.rscale, "c1_f": blocks.C1 * corner.cscale,
+        "c2_f": blocks.C2 * corner.cscale + 2e-15 * corner.wire,
+        "ring_cap_f": setup["ring_cap"], "ring_leak_a": setup["ring_leak"],
+        "pump_up_a": list(setup["pump_up"]), "pump_dn_a": list(setup["pump_dn"]),
+        "divider_delay_s": setup["delay"], "window_s": setup["window"],
+        "track": {**{key: setup["track"][key] for key in ("gm_s", "cap_f", "vtrack_pre_v", "vtrack_min_v",
+                                                           "vtrack_max_v", "offset_v")},
+                  "slope_hz_per_v": setup["slope"]},
+        "bands": {str(setup["band"]): curve},
+        "bank": {"vctrl_v": volts, "period0_s": [1 / f for f in freqs],
+                 "period_bit_s": [[0.0] * len(volts) for _ in range(6)]},
+        "modes": {str(M): {"band": setup["band"], **curve}},
+    }
 
 
 def locking_voltage(points, freqs):
@@ -113,15 +220,26 @@ def locking_voltage(points, freqs):
     return float(np.interp(target, freqs, points))
 
 
-def settling_deck(corner, band_points, band_freqs, trim, delay):
-    vdd = corner.vdd
-    f_vmid = band_freqs[2]
+def closing_edge():
+    """The first reference edge at or after the loop closes."""
+    return REF_START + np.ceil((CLOSE_AT - REF_START) / REF_PERIOD) * REF_PERIOD
 
-    # fb starts low and its first edge follows ref's, so the detector pairs each fb edge
-    # with the ref edge before it and sees the intended error at closing
-    closing_edge = REF_START + np.ceil((CLOSE_AT - REF_START) / REF_PERIOD) * REF_PERIOD
-    phase0 = -(f_vmid / M) * (closing_edge + INITIAL_ERROR - delay)
-    pwl = " ".join(f"v{i + 1}={v:.6g} f{i + 1}={f / 1e9:.6g}" for i, (v, f) in enumerate(zip(band_points, band_freqs)))
+
+def settling_deck(corner, setup, error, cycles):
+    vdd = corner.vdd
+    volts, freqs = setup["curve_v"], setup["curve_hz"]
+    if len(volts) != len(CURVE_OFFSETS):
+        raise measure.MeasureError(f"the behavioural ring takes {len(CURVE_OFFSETS)} curve points, not {len(volts)}")
+    f_vmid = freqs[len(freqs) // 2]
+    delay = setup["delay"]
+
+    # fb's first edge after closing lies error after the closing reference edge; with fb leading,
+    # its edge one period before that leads the reference edge it meets too, so the detector pairs
+    # the edges as intended on either sign
+    phase0 = -(f_vmid / M) * (closing_edge() + error - delay)
+    pwl = " ".join(f"v{i + 1}={v:.6g} f{i + 1}={f / 1e9:.6g}" for i, (v, f) in enumerate(zip(volts, freqs)))
+    ring = (f"m={M} delay={delay:.6g} phase0={phase0:.6g} vtpre={setup['vtpre']:.6g} kt={setup['slope'] / 1e9:.6g} "
+            f"cring={setup['ring_cap']:.6g} ileak={setup['ring_leak']:.6g}")
     body = f"""
 .include {spice.SPICE / 'behavioural' / 'ringdiv.sp'}
 {TOLERANCES}
@@ -134,36 +252,44 @@ vforcesrc forcesrc 0 pwl(0 {{vdd}} {CLOSE_AT:.6g} {{vdd}} {CLOSE_AT + 20e-12:.6g
 xforcedrv vdrv 0 forcesrc force lock_driver
 venablesrc enablesrc 0 pwl(0 0 {CLOSE_AT:.6g} 0 {CLOSE_AT + 20e-12:.6g} {{vdd}})
 xenabledrv vdrv 0 enablesrc pump_en lock_driver
+xtrackendrv vdrv 0 enablesrc track_en lock_driver
+xtrackpredrv vdrv 0 forcesrc track_pre lock_driver
 vpd pd 0 0
 {static_bits(["vsel1", "vsel0"], 1, vdd)}
-{static_bits(["trim3", "trim2", "trim1", "trim0"], trim, vdd)}
+{static_bits(["trim3", "trim2", "trim1", "trim0"], setup["trim"], vdd)}
 
 xpfd vdd 0 ref fb up upb dn dnb early late pfd
 xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 pump_en ibias vctrl cp
 xlf vdd 0 vctrl force vpre lf
-xbias vdd 0 pd ibias vstarve vpre vsel1 vsel0 bias
-xring vdd 0 vctrl fb ring_ghz ringdiv_behavioural params: m={M} delay={delay:.6g} phase0={phase0:.6g} {pwl}
+xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre bias
+xtrack vdd 0 vctrl vmid vtpre track_en track_pre vtrack track
+xring vdd 0 vctrl vtrack fb ring_ghz ringdiv_behavioural params: {ring}
++ {pwl}
 
 cw_ref ref 0 {{2f*wire}}
 cw_fb fb 0 {{2f*wire}}
 cw_vctrl vctrl 0 {{2f*wire}}
 cw_ibias ibias 0 {{2f*wire}}
-cw_vstarve vstarve 0 {{2f*wire}}
 cw_vpre vpre 0 {{2f*wire}}
+cw_vmid vmid 0 {{2f*wire}}
+cw_vtpre vtpre 0 {{2f*wire}}
+cw_vtrack vtrack 0 {{2f*wire}}
 cw_up up 0 {{0.15f*wire}}
 cw_upb upb 0 {{0.15f*wire}}
 cw_dn dn 0 {{0.15f*wire}}
 cw_dnb dnb 0 {{0.15f*wire}}
 cw_early early 0 {{0.15f*wire}}
 cw_late late 0 {{0.15f*wire}}
+cw_track_en track_en 0 {{0.15f*wire}}
+cw_track_pre track_pre 0 {{0.15f*wire}}
 
 * both detector flops start reset, since their keepers leave the operating point undecided
 .ic v(xpfd.upl)={{vdd}} v(xpfd.dnl)={{vdd}}
 """
-    stop = CLOSE_AT + SETTLE_CYCLES * REF_PERIOD
-    return spice.deck("mahclk settling run", corner, body,
+    stop = CLOSE_AT + cycles * REF_PERIOD
+    return spice.deck(f"mahclk settling run, fb {error * 1e9:+.2f} ns", corner, body,
                       analysis=f"tran 1p {stop:.6g} 0 5p",
-                      vectors=["v(ref)", "v(fb)", "v(vctrl)", "v(ring_ghz)", "i(vdd)"])
+                      vectors=["v(ref)", "v(fb)", "v(vctrl)", "v(xlf.mid)", "v(vtrack)", "v(ring_ghz)", "i(vdd)"])
 
 
 def settle_figures(result, vdd):
@@ -190,10 +316,120 @@ def settle_figures(result, vdd):
     }
 
 
+def start_state(result, at):
+    """vctrl, the C1 voltage and vtrack of a settling run at time at."""
+    state = {}
+    for key, name in (("vctrl", "v(vctrl)"), ("v1", "v(xlf.mid)"), ("vtrack", "v(vtrack)")):
+        value = float(np.interp(at, result["time"], result[name]))
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{name} is not finite at {at * 1e9:.2f} ns")
+        state[key] = value
+    return state
+
+
+def model_start(error):
+    """Time of the model's start against the closing reference edge: the closing edge itself, or
+    one period before it when fb leads, so that the model meets fb's edge before the reference's."""
+    return 0.0 if error >= 0 else -REF_PERIOD
+
+
+def model_response(params, band, trim, state, error, cycles):
+    """fb minus ref at each reference edge of the per-cycle loop, closed with the tracker released,
+    from a state of vctrl, C1 and vtrack. The ring's count is placed so that the first error equals
+    error; when fb leads, a period without a reference edge comes first, in which fb's edge sets
+    the detector's down state."""
+    lead = error < 0
+    ring_hz = float(params.ring_hz(band, state["vctrl"], state["vtrack"]))
+    first = error + (REF_PERIOD if lead else 0.0)
+
+    def run(phase):
+        cycle_loop = loop.CycleLoop(params, vctrl=state["vctrl"], v1=state["v1"], vtrack=state["vtrack"],
+                                    ring_phase=phase)
+        errors = []
+        if lead:
+            cycle_loop.step(band, trim, SWALLOW, True, False, 1, True, False, ref=False)
+        for _ in range(cycles):
+            found = cycle_loop.step(band, trim, SWALLOW, True, False, 1, True, False).error_s
+            if found is None:
+                raise measure.MeasureError("the model's fb has no edge near the reference")
+            errors.append(found)
+        return np.array(errors)
+
+    # the pump moves vctrl before the first fb edge, so the count is found by the secant method
+    phases = [M - ring_hz * (first - params.divider_delay)]
+    phases.append(phases[0] + 0.01 * ring_hz * REF_PERIOD / M)
+    misses = []
+    for phase in phases:
+        misses.append(run(phase)[0] - error)
+    for _ in range(PLACE_TRIES):
+        if abs(misses[-1]) <= PLACE_TOLERANCE:
+            return run(phases[-1])
+        if misses[-1] == misses[-2]:
+            break
+        phases.append(phases[-1] - misses[-1] * (phases[-1] - phases[-2]) / (misses[-1] - misses[-2]))
+        misses.append(run(phases[-1])[0] - error)
+    if abs(misses[-1]) > PLACE_TOLERANCE:
+        raise measure.MeasureError(f"the model's first error stays {misses[-1] * 1e12:.3f} ps off the run's")
+    return run(phases[-1])
+
+
+def settled_index(errors, window=SETTLED_WINDOW):
+    """First cycle from which every error lies inside the window; the length when the last does not."""
+    outside = np.nonzero(np.abs(errors) > window)[0]
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def response_error_pct(run, model_errors, window=SETTLED_WINDOW):
+    """Largest difference between the run's and the model's fb-minus-ref errors, cycle by cycle,
+    over the cycles until both lie inside the window for good (all of them when either never does),
+    as a share of the step, the run's first error. In per cent."""
+    run = np.asarray(run, dtype=float)
+    model_errors = np.asarray(model_errors, dtype=float)
+    if run.ndim != 1 or run.shape != model_errors.shape or run.size < 2:
+        raise measure.MeasureError("need two equal sequences of two or more errors")
+    if not (np.all(np.isfinite(run)) and np.all(np.isfinite(model_errors))):
+        raise measure.MeasureError("the errors hold non-finite values")
+    step = run[0]
+    if not abs(step) > window:
+        raise measure.MeasureError(f"a step of {step * 1e12:.1f} ps lies inside the {window * 1e12:.0f} ps window")
+    span = max(settled_index(run, window), settled_index(model_errors, window))
+    return float(100 * np.max(np.abs(run[:span] - model_errors[:span])) / abs(step))
+
+
+def model_step_slope(icp, r1, c1, c2, start, stop):
+    """vctrl step per second of fb's lag, read as run B reads it: the pump's charge lands on C2
+    (the ring's capacitance included) and shares with C1 through R1, and the step is the mean of
+    vctrl from start to stop after the pulse over its level before."""
+    if not (0 <= start < stop) or not all(value > 0 for value in (icp, r1, c1, c2)):
+        raise measure.MeasureError("bad pump, filter or window for the model's step")
+    total = c1 + c2
+    tau = r1 * c1 * c2 / total
+    mean_decay = tau * (math.exp(-start / tau) - math.exp(-stop / tau)) / (stop - start)
+    return icp / total * (1 + c1 / c2 * mean_decay)
+
+
+def slope_error_pct(run_slope, model_slope):
+    """The model's vctrl step per ps of lag against run B's fitted slope, in per cent of the run's."""
+    values = (run_slope, model_slope)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise measure.MeasureError(f"slopes {values} are not finite numbers")
+    if run_slope == 0:
+        raise measure.MeasureError("run B's slope is zero")
+    return float(100 * abs(model_slope - run_slope) / abs(run_slope))
+
+
+def worst_error_pct(parts):
+    """The worst of the comparison's parts, by name."""
+    if not parts:
+        raise measure.MeasureError("no parts of the comparison")
+    return measure.worst(list(parts.values()), "max")
+
+
 def bias_point(corner, trim, vlock):
-    """The bias block and the pump at their operating point, with the pump enabled and idle and
-    vctrl at the locking voltage. The whole loop has no operating point of its own, and from
-    zero the bias reference takes about 50 ns to settle, so the transistor runs start here."""
+    """The bias block, the pump and the tracker at their operating point, with the pump enabled and
+    idle, vctrl at the locking voltage and the tracker enabled and held at its preset. The whole
+    loop has no operating point of its own, and from zero the bias reference takes about 50 ns to
+    settle, so the transistor runs start here."""
     vdd = corner.vdd
     body = f"""
 vdd vdd 0 {{vdd}}
@@ -201,42 +437,62 @@ vpd pd 0 0
 {static_bits(["vsel1", "vsel0"], 1, vdd)}
 {static_bits(["trim3", "trim2", "trim1", "trim0"], trim, vdd)}
 vpump_en pump_en 0 {{vdd}}
+vtrack_en track_en 0 {{vdd}}
+vtrack_pre track_pre 0 {{vdd}}
 vup up 0 0
 vupb upb 0 {{vdd}}
 vdn dn 0 0
 vdnb dnb 0 {{vdd}}
 vvctrl vctrl 0 {vlock:.6g}
 xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 pump_en ibias vctrl cp
-xbias vdd 0 pd ibias vstarve vpre vsel1 vsel0 bias
+xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre bias
+xtrack vdd 0 vctrl vmid vtpre track_en track_pre vtrack track
 cw_ibias ibias 0 {{2f*wire}}
-cw_vstarve vstarve 0 {{2f*wire}}
 cw_vpre vpre 0 {{2f*wire}}
+cw_vmid vmid 0 {{2f*wire}}
+cw_vtpre vtpre 0 {{2f*wire}}
+cw_vtrack vtrack 0 {{2f*wire}}
 """
-    voltages = spice.run_op(spice.op_deck("mahclk bias and pump operating point", corner, body),
+    voltages = spice.run_op(spice.op_deck("mahclk bias, pump and tracker operating point", corner, body),
                             "lock_bias_point", corner.workdir)
+
+    # the preset gate's inverter is left out, since pre falls as the run starts
     wanted = {name: value for name, value in voltages.items()
-              if name.startswith(("xbias.", "xcp.")) or name in ("ibias", "vstarve", "vpre")}
-    if "xbias.vp" not in wanted or "ibias" not in wanted:
-        raise measure.MeasureError("the bias operating point lacks the reference mirror")
+              if (name.startswith(("xbias.", "xcp.", "xtrack.")) and name != "xtrack.preb")
+              or name in ("ibias", "vpre", "vmid", "vtpre", "vtrack")}
+    if "xbias.vp" not in wanted or "ibias" not in wanted or "vtrack" not in wanted:
+        raise measure.MeasureError("the bias operating point lacks the reference mirror or vtrack")
     return wanted
 
 
-def transistor_body(corner, band, trim, vlock, ref_first, bias):
+def ring_start(state):
+    """.ic values that start the loop's ring in a state it reached in a ring run, because its
+    regulated ground takes nanoseconds to recover from a start at zero."""
+    names = {"out": "ring", "outb": "ringb"}
+    return {names.get(node, f"xring.{node}"): value for node, value in state.items()
+            if node in names or node not in blocks.LOAD_NETS}
+
+
+def transistor_body(corner, band, trim, vlock, ref_first, bias, ring=None, enable_at=None):
     vdd = corner.vdd
     ref_line = "vrefsrc refsrc 0 0"
     if ref_first is not None:
         ref_line = (f"vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_first - 10e-12:.6g} 20p 20p "
                     f"{0.5 * REF_PERIOD - 20e-12:.6g} {REF_PERIOD:.6g})")
     enable = "0" if ref_first is None else "{vdd}"
+    if ref_first is not None and enable_at is not None:
+        enable = f"pwl(0 0 {enable_at:.6g} 0 {enable_at + 20e-12:.6g} {{vdd}})"
     cnt = " ".join(f"cnt{i}" for i in reversed(range(12)))
     statics = [(["band5", "band4", "band3", "band2", "band1", "band0"], band),
                (["trim3", "trim2", "trim1", "trim0"], trim), (["s3", "s2", "s1", "s0"], SWALLOW),
                (["post1", "post0"], 0), (["vsel1", "vsel0"], 1)]
     # every node held high by a source starts high too: under uic a node without .ic starts at
     # zero, and a capacitor to vdd would carry the step onto its other plate
-    high = ["vdd", "vdrv", "cnt_clr", "out_en"] + (["pump_en"] if ref_first is not None else [])
+    high = ["vdd", "vdrv", "cnt_clr", "out_en", "track_en"] + (["pump_en"] if enable == "{vdd}" else [])
     for names, value in statics:
         high += [name for name, bit in zip(names, bits(value, len(names))) if bit]
+    starts = dict(bias)
+    starts.update(ring or {})
     return f"""
 {TOLERANCES}
 {DRIVER}
@@ -251,10 +507,12 @@ vcnt_en cnt_en 0 0
 vcnt_clr cnt_clr 0 {{vdd}}
 vout_en out_en 0 {{vdd}}
 vpd pd 0 0
+vtrack_en track_en 0 {{vdd}}
+vtrack_pre track_pre 0 0
 
 xpll vdd 0 ref fb early late phi1 phi2 phi1d phi2d {cnt}
 + band5 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 s3 s2 s1 s0 post1 post0
-+ pump_en force vsel1 vsel0 cnt_en cnt_clr out_en pd pll
++ pump_en force vsel1 vsel0 cnt_en cnt_clr out_en pd track_en track_pre pll
 
 cl_phi1 phi1 0 100f
 cl_phi2 phi2 0 100f
@@ -266,12 +524,13 @@ cl_late late 0 0.5f
 {chr(10).join(f"cl_cnt{i} cnt{i} 0 0.5f" for i in range(12))}
 
 * the run starts from these nodes with every other node at zero (uic), because the dynamic
-* flops of the divider leave the operating point undecided; the ring starts by itself
+* flops of the divider leave the operating point undecided
 .ic v(xpll.vctrl)={vlock:.6g} v(xpll.xlf.mid)={vlock:.6g}
 .ic v(xpll.xpfd.upl)={{vdd}} v(xpll.xpfd.dnl)={{vdd}}
 .ic {" ".join(f"v({name})={{vdd}}" for name in high)}
-* the bias block and the pump start at their own operating point
-{chr(10).join(f".ic v(xpll.{name})={value:.6g}" for name, value in sorted(bias.items()))}
+* the bias block, the pump and the tracker start at their own operating point, the ring where a
+* ring run of its band left it
+{chr(10).join(f".ic v(xpll.{name})={value:.6g}" for name, value in sorted(starts.items()))}
 """
 
 
@@ -291,21 +550,36 @@ def first_reference_edge(run, vdd):
 TRANSISTOR_VECTORS = ["v(ref)", "v(fb)", "v(xpll.ring)", "v(xpll.vctrl)", "i(vdd)"]
 
 
-def transistor_start(corner, band, trim, vlock, bias):
+def transistor_start(corner, band, trim, vlock, bias, ring=None):
     """Run A: the whole loop with the pump off and no reference, to find fb's edges."""
     text = spice.deck("mahclk transistor loop, pump off", corner,
-                      transistor_body(corner, band, trim, vlock, None, bias), include_top=True,
+                      transistor_body(corner, band, trim, vlock, None, bias, ring), include_top=True,
                       analysis=f"tran 1p {START_RUN:.6g} 0 5p uic", vectors=TRANSISTOR_VECTORS)
     return spice.run(text, "lock_transistor_a", corner.workdir)
 
 
-def transistor_locked(corner, band, trim, vlock, bias, run_a):
+def pump_enable_time(run, vdd, ref_first):
+    """Midway between fb's first edge and ref's second. The detector pairs ref's first edge with
+    fb's first, whose gap belongs to the dividers' start, and that pulse would move vctrl by as
+    much as the offset that run B sets, so the pump is enabled only after it."""
+    fb_edges = measure.crossings(run["time"], run["v(fb)"], 0.5 * vdd, "rise", start=0.3e-9)
+    if fb_edges.size == 0:
+        raise measure.MeasureError("fb did not run in the transistor loop")
+    start, stop = fb_edges[0], ref_first + REF_PERIOD
+    if not ref_first < start < stop:
+        raise measure.MeasureError("fb's first edge does not lie between ref's first two")
+    return 0.5 * (start + stop)
+
+
+def transistor_locked(corner, band, trim, vlock, bias, run_a, ring=None):
     """Run B: the same start with ref placed on fb's edges, a small offset early, so that fb
     lags and the pump must correct upwards."""
     ref_first = first_reference_edge(run_a, corner.vdd)
+    enable_at = pump_enable_time(run_a, corner.vdd, ref_first)
     stop = ref_first + (TRANSISTOR_CYCLES + 1.6) * REF_PERIOD
     text = spice.deck("mahclk transistor loop, ten reference cycles", corner,
-                      transistor_body(corner, band, trim, vlock, ref_first, bias), include_top=True,
+                      transistor_body(corner, band, trim, vlock, ref_first, bias, ring, enable_at),
+                      include_top=True,
                       analysis=f"tran 1p {stop:.6g} 0 5p uic", vectors=TRANSISTOR_VECTORS)
     return spice.run(text, "lock_transistor_b", corner.workdir)
 
@@ -390,7 +664,7 @@ def transistor_figures(run, vdd):
     }
 
 
-def plot(settle, result, corner, path):
+def plot(settle, result, corner, path, model_errors=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -398,8 +672,12 @@ def plot(settle, result, corner, path):
     time_ns = result["time"] * 1e9
     top.plot(time_ns, result["v(vctrl)"], lw=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title(f"settling run, {corner.name}: transistor pfd, cp, lf, bias; behavioural ring and divider")
-    bottom.plot(settle["ref_edges"] * 1e9, settle["offsets"] * 1e12, ".", ms=2)
+    top.set_title(f"settling run, {corner.name}: transistor pfd, cp, lf, bias, track; behavioural ring and divider")
+    bottom.plot(settle["ref_edges"] * 1e9, settle["offsets"] * 1e12, ".", ms=2, label="settling run")
+    if model_errors is not None:
+        edges = settle["ref_edges"][:len(model_errors)]
+        bottom.plot(edges * 1e9, np.asarray(model_errors)[:edges.size] * 1e12, "-", lw=0.8, label="model")
+        bottom.legend(loc="upper right")
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.set_ylim(-300, 1200)
@@ -424,43 +702,90 @@ def divider_delay(run, vdd):
     return float(np.median(delays))
 
 
+def settling_decks(corner, setup):
+    """Both settling runs' decks, each with its run name."""
+    return [(settling_deck(corner, setup, error, cycles), name)
+             for name, error, cycles in (("lock_settling", INITIAL_ERROR, SETTLE_CYCLES),
+                                         ("lock_settling_second", SECOND_ERROR, SECOND_CYCLES))]
+
+
+def compared(params, setup, result, error, cycles, vdd):
+    """The settling run's errors per reference cycle, the model's from the same start, and the
+    difference as a share of the step."""
+    figures = settle_figures(result, vdd)
+    run_errors = figures["offsets"][:cycles]
+    if run_errors.size < cycles:
+        raise measure.MeasureError(f"{run_errors.size} reference cycles in the settling run, need {cycles}")
+    start = figures["ref_edges"][0] + model_start(error)
+    state = start_state(result, start)
+    model_errors = model_response(params, setup["band"], setup["trim"], state, run_errors[0], cycles)
+    return figures, run_errors, model_errors, response_error_pct(run_errors, model_errors)
+
+
 def main():
     corner = spice.Corner.from_env()
+    corner.workdir.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
-    band, trim, points, freqs, gain = preset(corner)
-    vlock = locking_voltage(points, freqs)
-    print(f"preset band {band}, trim {trim}, ring gain {gain / 1e9:.3f} GHz/V at {corner.name}", file=sys.stderr)
+
+    # parameters from the block measurements, as the model bench makes them
+    setup = loop_parameters(corner)
+    table = model_table(corner, setup)
+    (corner.workdir / "params.json").write_text(json.dumps({**table, "trim": setup["trim"]}, indent=1) + "\n")
+    params = loop.Params.from_dict(table)
+    band, trim = setup["band"], setup["trim"]
+    vlock = locking_voltage(setup["curve_v"], setup["curve_hz"])
+    kv = params.band_curve(band).gain(vlock)
+    print(f"lock: band {band}, trim {trim} (the counts allow {setup['trims']}), Kv {kv / 1e9:.3f} GHz/V at "
+          f"{vlock:.4f} V, {corner.name}", file=sys.stderr)
+    print("run blocks: block measurements of the model bench at this corner, schematic")
     print(f"band = {band}")
     print(f"trim = {trim}")
-    print(f"ring_gain_ghz_per_v = {gain / 1e9:.3f}")
+    print(f"ring_gain_ghz_per_v = {kv / 1e9:.3f}")
+    print(f"track_slope_ghz_per_v = {setup['slope'] / 1e9:.3f}")
+    print(f"divider_delay_ps = {setup['delay'] * 1e12:.1f}")
+    print(f"ring_cap_ff = {setup['ring_cap'] * 1e15:.2f}")
+    print(f"blocks_cpu_s = {setup['cpu_s']:.1f}")
 
-    # the first transistor run gives fb's timing and the divider delay; then the settling run
-    # and the ten-cycle run are independent and run side by side where the bench has two cores
+    # run A gives fb's timing; then both settling runs and run B are independent
     bias = bias_point(corner, trim, vlock)
-    run_a = transistor_start(corner, band, trim, vlock, bias)
-    delay = divider_delay(run_a, vdd)
-    settle_text = settling_deck(corner, points, freqs, trim, delay)
-    if spice.workers() >= 2:
-        with ProcessPoolExecutor(max_workers=1) as pool:
-            settling = pool.submit(spice.run, settle_text, "lock_settling", corner.workdir)
-            run_b = transistor_locked(corner, band, trim, vlock, bias, run_a)
-            settle_run = settling.result()
+    ring = ring_start(setup["ring_state"])
+    run_a = transistor_start(corner, band, trim, vlock, bias, ring)
+    texts = settling_decks(corner, setup)
+    extra = min(len(texts), spice.workers() - 1)
+    if extra >= 1:
+        with ProcessPoolExecutor(max_workers=extra) as pool:
+            pending = [pool.submit(spice.run, text, name, corner.workdir) for text, name in texts]
+            run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring)
+            settle_runs = [job.result() for job in pending]
     else:
-        settle_run = spice.run(settle_text, "lock_settling", corner.workdir)
-        run_b = transistor_locked(corner, band, trim, vlock, bias, run_a)
+        settle_runs = [spice.run(text, name, corner.workdir) for text, name in texts]
+        run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring)
 
-    settle = settle_figures(settle_run, vdd)
-    plot(settle, settle_run, corner, corner.workdir / "lock.png")
-    print("run settling: transistor pfd cp lf bias, behavioural ring and dividers fitted to the ring bench at this corner")
-    print(f"settling_divider_delay_ps = {delay * 1e12:.1f}")
-    print(f"settling_settle_ns = {settle['settle_ns']:.1f}")
-    print(f"settling_held_cycles = {settle['held_cycles']}")
-    print(f"settling_final_error_ps = {settle['final_error_ps']:.2f}")
-    print(f"settling_vctrl_v = {settle['vctrl_locked_v']:.4f}")
-    print(f"settling_cpu_s = {settle_run.cpu_s:.1f}")
+    # lock is judged on the runs alone; a comparison that cannot be made leaves model_error_pct unprinted
+    first, second = (settle_figures(run, vdd) for run in settle_runs)
+    try:
+        _, first_run, first_model, first_pct = compared(params, setup, settle_runs[0], INITIAL_ERROR,
+                                                        SETTLE_CYCLES, vdd)
+        _, second_run, second_model, second_pct = compared(params, setup, settle_runs[1], SECOND_ERROR,
+                                                           SECOND_CYCLES, vdd)
+    except measure.MeasureError as err:
+        print(f"model: no comparison with the settling runs: {err}", file=sys.stderr)
+        first_model = None
+    plot(first, settle_runs[0], corner, corner.workdir / "lock.png", first_model)
+    print("run settling: transistor pfd cp lf bias track, behavioural ring and dividers fitted to this corner's "
+          "block measurements, closed with fb 1 ns late")
+    print(f"settling_divider_delay_ps = {divider_delay(run_a, vdd) * 1e12:.1f}")
+    print(f"settling_settle_ns = {first['settle_ns']:.1f}")
+    print(f"settling_held_cycles = {first['held_cycles']}")
+    print(f"settling_final_error_ps = {first['final_error_ps']:.2f}")
+    print(f"settling_vctrl_v = {first['vctrl_locked_v']:.4f}")
+    print(f"settling_cpu_s = {settle_runs[0].cpu_s:.1f}")
+    print("run settling, second: the same deck closed with fb 0.5 ns early")
+    print(f"settling_second_settle_ns = {second['settle_ns']:.1f}")
+    print(f"settling_second_cpu_s = {settle_runs[1].cpu_s:.1f}")
 
     figures = transistor_figures(run_b, vdd)
-    print("run transistor: every block as transistors, ten reference cycles started in lock")
+    print("run transistor: every block as transistors, the tracker enabled, ten reference cycles started in lock")
     print("ring cycles per reference cycle: " + " ".join(str(c) for c in figures["ring_cycles"]), file=sys.stderr)
     print("fb - ref (ps): " + " ".join(f"{x:.1f}" for x in figures["offsets_ps"]), file=sys.stderr)
     print("vctrl step per pump pulse, cycles 1 on (mV): " + " ".join(f"{x:.3f}" for x in figures["steps_mv"]), file=sys.stderr)
@@ -477,8 +802,41 @@ def main():
     print(f"transistor_cpu_s = {run_a.cpu_s + run_b.cpu_s:.1f}")
     print(f"power_mw = {figures['power_mw']:.3f}")
 
-    locked = int(settle["settled"] == 1 and figures["count_errors"] == 0 and figures["right_sign"])
+    locked = int(first["settled"] == 1 and figures["count_errors"] == 0 and figures["right_sign"])
     print(f"locked = {locked}")
+
+    # the model against both settling runs and run B's correction
+    cpu = setup["cpu_s"] + run_a.cpu_s + run_b.cpu_s + sum(run.cpu_s for run in settle_runs)
+    print(f"cpu_s = {cpu:.1f}")
+    if first_model is None or not np.isfinite(figures["step_slope_uv_per_ps"]):
+        print("model: no comparison, since a settling run or run B gave no figure to compare", file=sys.stderr)
+        return
+    print("model: fb - ref, settling run, fb 1 ns late (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in first_run[:40]), file=sys.stderr)
+    print("model: fb - ref, model, fb 1 ns late (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in first_model[:40]), file=sys.stderr)
+    print("model: fb - ref, settling run, fb 0.5 ns early (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in second_run), file=sys.stderr)
+    print("model: fb - ref, model, fb 0.5 ns early (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in second_model), file=sys.stderr)
+    ring_period = 1 / (M * REF_HZ)
+    icp = 0.5 * float(params.pump_up[trim] + params.pump_dn[trim])
+    after = PULSE_GUARD_AFTER + 0.5 * ring_period
+    slope = model_step_slope(icp, params.r1, params.c1, params.c2 + params.ring_cap,
+                             after, after + STEP_PERIODS * ring_period) * 1e-6
+    print(f"model: vctrl step {slope:.3f} uV/ps read as run B reads it, "
+          f"{icp / (params.c2 + params.ring_cap) * 1e-6:.3f} uV/ps on C2 and the ring alone", file=sys.stderr)
+    parts = {"model_error_step1_pct": first_pct, "model_error_step2_pct": second_pct,
+             "model_error_slope_pct": slope_error_pct(figures["step_slope_uv_per_ps"], slope)}
+    print("model against the settling run, fb 1 ns late, over the cycles until both are inside 80 ps")
+    print(f"model_error_step1_pct = {first_pct:.2f}")
+    print("model against the second settling run, fb 0.5 ns early")
+    print(f"model_error_step2_pct = {second_pct:.2f}")
+    print("model against the transistor run (run B): vctrl step per ps of lag, Icp over the capacitance on vctrl")
+    print(f"model_vctrl_step_uv_per_ps = {slope:.3f}")
+    print(f"model_error_slope_pct = {parts['model_error_slope_pct']:.2f}")
+    print("model_error_pct: the worst of the three, model against the settling runs and the transistor run")
+    print(f"model_error_pct = {worst_error_pct(parts):.2f}")
 
     if "--plot" in sys.argv:
         Path(sys.argv[sys.argv.index("--plot") + 1]).write_bytes((corner.workdir / "lock.png").read_bytes())

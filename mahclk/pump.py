@@ -43,6 +43,9 @@ RING_STEP_SETTLE = 1e-9
 RING_MEASURE = 1.5e-9
 RING_RAMP = 5e-12
 
+# band 0 with the tracker at its preset is at most this period at any corner
+FASTEST_RING_S = 100e-12
+
 DRIVERS = """
 .subckt pump_inverter vdd vss in out
 Np out in vdd vdd pmos_lvt l=20n nfin=3 $ source impedance of a clock buffer
@@ -108,16 +111,18 @@ xpfd vdd 0 ref fb up upb dn dnb early late pfd
 xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 en ibias pumpout cp
 vpump pumpout vctrl 0
 xlf vdd 0 vctrl force vpre lf
-xbias vdd 0 pd ibias vstarve vpre vsel1 vsel0 bias
+xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre bias
 
 * wires, and the controller and ring inputs as loads
 cw_ref ref 0 {{2f*wire}}
 cw_fb fb 0 {{2f*wire}}
 cw_vctrl vctrl 0 {{2f*wire}}
 cw_ibias ibias 0 {{2f*wire}}
-cw_vstarve vstarve 0 {{2f*wire}}
-cload_vstarve vstarve 0 40f
 cw_vpre vpre 0 {{2f*wire}}
+cw_vmid vmid 0 {{2f*wire}}
+cw_vtpre vtpre 0 {{2f*wire}}
+cload_vmid vmid 0 1f
+cload_vtpre vtpre 0 1f
 cw_up up 0 {{0.15f*wire}}
 cw_upb upb 0 {{0.15f*wire}}
 cw_dn dn 0 {{0.15f*wire}}
@@ -169,15 +174,17 @@ def ring_job(corner, preset):
 vdd vdd 0 {{vdd}}
 vpd pds 0 {corner.vdd:.6g}
 xpd vdd 0 pds pd pump_inverter
-xbias vdd 0 pd ibias vstarve vpre 0 0 bias
+xbias vdd 0 pd ibias vpre 0 0 vmid vtpre bias
 Nbd ibias ibias 0 0 nmos_lvt l=40n nfin=2 $ same as the pump's mirror diode
 vctrl vctrl 0 {pwl(points)}
-xring vdd 0 vctrl vstarve 0 0 0 0 0 0 out outb ring
+rtrack vtpre vtrack 1
+xring vdd 0 vctrl vtrack 0 0 0 0 0 0 out outb ring
 
 cw_vctrl vctrl 0 {{2f*wire}}
 cw_ibias ibias 0 {{2f*wire}}
-cw_vstarve vstarve 0 {{2f*wire}}
+cw_vtrack vtrack 0 {{2f*wire}}
 cw_vpre vpre 0 {{2f*wire}}
+cw_vmid vmid 0 {{2f*wire}}
 cw_pd pd 0 {{0.15f*wire}}
 cw_out out 0 {{1f*wire}}
 cload_out out 0 {{3f*wire}}
@@ -187,7 +194,8 @@ cw_outb outb 0 {{1f*wire}}
 .ic v(xring.s1)=0
 """
     text = spice.deck(f"pump ring load and gain, band 0, {preset}", corner, body,
-                      analysis=f"tran 1p {stop:.6g} 0 1p", vectors=["v(out)", "i(vctrl)"])
+                      analysis=f"tran 1p {stop:.6g} 0 {spice.max_step(FASTEST_RING_S)}",
+                      vectors=["v(out)", "i(vctrl)"])
     return (text, f"ring_{preset}", corner.workdir / "runs")
 
 
@@ -211,11 +219,12 @@ vpd pds 0 {vdd:.6g}
 xpd vdd 0 pds pd pump_inverter
 {trim}
 xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 en ibias vctrl cp
-xbias vdd 0 pd ibias vstarve vpre 0 0 bias
+xbias vdd 0 pd ibias vpre 0 0 vmid vtpre bias
 vctrl vctrl 0 {PRESETS['vmid'][0] * vdd:.6g}
 cw_ibias ibias 0 {{2f*wire}}
-cw_vstarve vstarve 0 {{2f*wire}}
 cw_vpre vpre 0 {{2f*wire}}
+cw_vmid vmid 0 {{2f*wire}}
+cw_vtpre vtpre 0 {{2f*wire}}
 """
     low, high = (PRESETS["vlo"][0] * vdd, PRESETS["vhi"][0] * vdd)
     step = (high - low) / 2

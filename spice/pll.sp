@@ -4,16 +4,19 @@
 .subckt pll vdd vss ref fb early late phi1 phi2 phi1d phi2d
 + cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
 + band5 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 s3 s2 s1 s0 post1 post0
-+ pump_en force vsel1 vsel0 cnt_en cnt_clr out_en pd
++ pump_en force vsel1 vsel0 cnt_en cnt_clr out_en pd track_en track_pre
 
 * detector and pump
 xpfd vdd vss ref fb up upb dn dnb early late pfd
 xcp vdd vss up upb dn dnb trim3 trim2 trim1 trim0 pump_en ibias vctrl cp
 xlf vdd vss vctrl force vpre lf
-xbias vdd vss pd ibias vstarve vpre vsel1 vsel0 bias
+xbias vdd vss pd ibias vpre vsel1 vsel0 vmid vtpre bias
+
+* tracking path
+xtrack vdd vss vctrl vmid vtpre track_en track_pre vtrack track
 
 * oscillator
-xring vdd vss vctrl vstarve band5 band4 band3 band2 band1 band0 ring ringb ring
+xring vdd vss vctrl vtrack band5 band4 band3 band2 band1 band0 ring ringb ring
 
 * feedback divider
 * the program counter's end-of-count pulse (fb) reloads the swallow counter
@@ -32,7 +35,9 @@ cw_ref ref vss {2f*wire}
 cw_fb fb vss {2f*wire}
 cw_vctrl vctrl vss {2f*wire}
 cw_ibias ibias vss {2f*wire}
-cw_vstarve vstarve vss {2f*wire}
+cw_vtrack vtrack vss {2f*wire}
+cw_vmid vmid vss {2f*wire}
+cw_vtpre vtpre vss {2f*wire}
 cw_vpre vpre vss {2f*wire}
 cw_ring ring vss {1f*wire}
 cw_ringb ringb vss {1f*wire}

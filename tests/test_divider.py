@@ -61,11 +61,15 @@ def test_ratio_errors_of_correct_counts(swallow):
     assert divider.ratio_errors(run, VDD) == 0
 
 
+def test_two_intervals_are_judged():
+    assert divider.INTERVALS == 2
+
+
 @pytest.mark.parametrize("frames, errors", [
-    ([20, 21, 20, 20], 1),
-    ([20, 20, 19, 20], 1),
-    ([21, 19, 20, 20], 2),
-    ([20, 20, 20, 23], 0),
+    ([20, 21, 20], 1),
+    ([19, 20, 20], 1),
+    ([21, 19, 20], 2),
+    ([20, 20, 23], 0),
 ])
 def test_ratio_errors_count_wrong_frames(frames, errors):
     run, _ = ratio_run(4, frames)
@@ -74,12 +78,12 @@ def test_ratio_errors_count_wrong_frames(frames, errors):
 
 def test_ratio_errors_against_the_selected_swallow():
     run, _ = ratio_run(5, [20, 20, 20])
-    assert divider.ratio_errors(run, VDD) == 3
+    assert divider.ratio_errors(run, VDD) == 2
     run, _ = ratio_run(3, [20, 20, 20])
-    assert divider.ratio_errors(run, VDD) == 3
+    assert divider.ratio_errors(run, VDD) == 2
 
 
-@pytest.mark.parametrize("frames, errors", [([20, 20], 1), ([20], 2), ([], 3)])
+@pytest.mark.parametrize("frames, errors", [([20], 1), ([], 2)])
 def test_ratio_errors_count_missing_frames(frames, errors):
     run, _ = ratio_run(4, frames)
     assert divider.ratio_errors(run, VDD) == errors
@@ -88,7 +92,7 @@ def test_ratio_errors_count_missing_frames(frames, errors):
 def test_ratio_errors_without_fb():
     run, _ = ratio_run(4, [20, 20, 20])
     run.result["v(fb)"] = np.zeros_like(run.result["time"])
-    assert divider.ratio_errors(run, VDD) == 3
+    assert divider.ratio_errors(run, VDD) == 2
 
 
 @pytest.mark.parametrize("garble", ["v(ring)", "v(pre)", "v(fb)", "v(xpre.q1)"])

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from mahclk import lock, measure
+from mahclk import lock, loop, measure
 from mahclk.measure import MeasureError
 from synthetic import VDD, crossing, near, result, steps, train, wave
 
@@ -18,24 +18,20 @@ def test_loop_constants():
     assert lock.REF_PERIOD == near(PERIOD)
 
 
-# band search
+# band search and trim
 
-def fake_bands(table, vdd, calls):
-    """measure_bands on a fixed table of VMID frequencies, logging the bands asked for."""
-    def measure_bands(corner, bands, voltages):
-        assert corner.vdd == vdd
-        assert list(voltages) == [0.5 * vdd]
-        calls.extend(bands)
-        return {(band, volts): table[band] for band in bands for volts in voltages}
-    return measure_bands
-
-
-def search(monkeypatch, table, vdd=VDD):
+def search(table):
+    """The lock bench's search on a fixed table of VMID frequencies, logging the bands asked for."""
     calls = []
-    monkeypatch.setattr(lock, "measure_bands", fake_bands(list(table), vdd, calls))
-    band = lock.band_search(SimpleNamespace(vdd=vdd))
+
+    def frequency(band):
+        calls.append(band)
+        return table[band]
+
+    band, found = lock.lazy_search(frequency, lock.M * lock.REF_HZ)
     assert len(calls) <= 8
     assert len(set(calls)) == len(calls)
+    assert found == {band: table[band] for band in calls}
     return band
 
 
@@ -55,54 +51,49 @@ def linear(top, step):
     (linear(5.99e9 + 63 * 40e6, 40e6), 63),
     (linear(6.0e9 + 20 * 70e6, 70e6), 20),
 ])
-def test_band_search_lands_nearest_six_gigahertz(monkeypatch, table, expected):
-    assert search(monkeypatch, table) == expected
+def test_band_search_lands_nearest_six_gigahertz(table, expected):
+    assert search(table) == expected
 
 
 @pytest.mark.parametrize("seed", range(8))
-def test_band_search_on_uneven_tables(monkeypatch, seed):
+def test_band_search_on_uneven_tables(seed):
     generator = np.random.default_rng(seed)
     top = generator.uniform(5.5e9, 16e9)
     table = top - np.concatenate(([0.0], np.cumsum(generator.uniform(10e6, 250e6, 63))))
     expected = int(np.argmin(np.abs(table - 6.0e9)))
-    assert search(monkeypatch, table) == expected
+    assert search(table) == expected
 
 
-def test_band_search_reads_at_half_supply(monkeypatch):
-    assert search(monkeypatch, linear(7.99e9, 60e6), vdd=0.665) == 33
+def test_band_guess_follows_the_period():
+    assert lock.band_guess(8e9, 4e9, 0) == (near(0.6 * 8e9), near(1.5 * 8e9))
+    assert lock.band_guess(8e9, 4e9, 32) == (near(0.6 * 4e9), near(1.5 * 4e9))
+    assert lock.band_guess(8e9, 4e9, 16) == (near(0.6 / 0.1875e-9), near(1.5 / 0.1875e-9))
+    assert lock.band_guess(8e9, 4e9, 63)[0] < lock.band_guess(8e9, 4e9, 62)[0]
 
 
-def fake_curves(vmid_table, gain_low, gain_mid, gain_high, vdd):
-    """measure_bands with every band's curve through its VMID frequency: gain_mid from 0.35 to
-    0.65 of vdd, and gain_low and gain_high beyond."""
-    vmid = 0.5 * vdd
-
-    def frequency(band, volts):
-        shift = min(max(volts - vmid, -0.15 * vdd), 0.15 * vdd)
-        below = min(volts - 0.35 * vdd, 0.0)
-        above = max(volts - 0.65 * vdd, 0.0)
-        return vmid_table[band] + gain_mid * shift + gain_low * below + gain_high * above
-
-    def measure_bands(corner, bands, voltages):
-        return {(band, volts): frequency(band, volts) for band in bands for volts in voltages}
-    return measure_bands
+# one gain count is exactly 2048 pulses at 6 GHz (256 windows of 8 pulses over M = 24 reference periods)
+PULSES_PER_HZ = 256 * 8 / (24 * 250e6)
 
 
-@pytest.mark.parametrize("vdd, gain, trim", [
-    (0.7, 2.5e9, 5),
-    (0.665, 2.5e9, 6),
-    (0.7, 1.6e9, 13),
-    (0.7, 5e9, 0),
-    (0.7, 1e9, 15),
+def count_hz(pulses):
+    return pulses / PULSES_PER_HZ
+
+
+@pytest.mark.parametrize("low, high, trim", [
+    (2048.5, 2088.4, 6),    # whole pulses 2048 and 2088: 14 x 40 = 560 lies nearest 544
+    (2048.5, 2089.6, 5),    # 2048 and 2089: 13 x 41 = 533
+    (2048.9, 2089.1, 5),    # the floor, not the nearest count: 41, not 40
+    (2048.1, 2068.9, 15),   # 20 pulses: 27 x 20 would be needed, held at the top code
+    (2048.5, 2148.5, 0),    # 100 pulses: 8 x 100 lies nearest, held at the bottom code
 ])
-def test_preset_band_gain_and_trim(monkeypatch, vdd, gain, trim):
-    monkeypatch.setattr(lock, "measure_bands", fake_curves(linear(7.99e9, 60e6), 4e9, gain, 0.5e9, vdd))
-    band, found_trim, points, freqs, found_gain = lock.preset(SimpleNamespace(vdd=vdd))
-    assert band == 33
-    assert points == near([0.2 * vdd, 0.35 * vdd, 0.5 * vdd, 0.65 * vdd, 0.8 * vdd])
-    assert freqs[2] == near(6.01e9)
-    assert found_gain == near(gain)
-    assert found_trim == trim
+def test_controller_trim_from_whole_pulses(low, high, trim):
+    assert lock.controller_trim(count_hz(low), count_hz(high), 544) == trim
+
+
+@pytest.mark.parametrize("low, high", [(2088.4, 2048.5), (2048.5, 2048.5), (2048.5, float("nan"))])
+def test_controller_trim_needs_rising_counts(low, high):
+    with pytest.raises(MeasureError):
+        lock.controller_trim(count_hz(low), count_hz(high), 544)
 
 
 # locking voltage
@@ -248,16 +239,16 @@ def start_run(fb_rises, stop=9e-9):
 
 def test_first_reference_edge_one_period_before_second_fb_edge():
     first = lock.first_reference_edge(start_run([1.2e-9, 5.0e-9]), VDD)
-    assert first == near(crossing(5.0e-9) - 40e-12 - PERIOD)
+    assert first == near(crossing(5.0e-9) - 80e-12 - PERIOD)
     assert first < crossing(1.2e-9)
 
 
 def test_first_reference_edge_skips_start_up():
     run = result({"v(fb)": train([0.05e-9, 1.2e-9, 5.0e-9], 0.1e-9, 9e-9)})
-    assert lock.first_reference_edge(run, VDD) == near(crossing(5.0e-9) - 40e-12 - PERIOD)
+    assert lock.first_reference_edge(run, VDD) == near(crossing(5.0e-9) - 80e-12 - PERIOD)
 
 
-@pytest.mark.parametrize("rises", [[1.2e-9], [], [0.5e-9, 4.55e-9], [1.0e-9, 5.2e-9]])
+@pytest.mark.parametrize("rises", [[1.2e-9], [], [0.5e-9, 4.59e-9], [1.0e-9, 5.2e-9]])
 def test_first_reference_edge_rejects(rises):
     with pytest.raises(MeasureError):
         lock.first_reference_edge(start_run(rises), VDD)
@@ -470,3 +461,232 @@ def test_divider_delay_rejects_missing_edges():
         lock.divider_delay({**run, "v(fb)": np.zeros_like(run["time"])}, VDD)
     with pytest.raises(MeasureError):
         lock.divider_delay({**run, "v(xpll.ring)": np.zeros_like(run["time"])}, VDD)
+
+
+# model comparison
+
+def decay(step, cycles=40, ratio=0.7):
+    return step * ratio ** np.arange(cycles)
+
+
+def test_response_error_of_an_equal_model_is_zero():
+    run = decay(1e-9)
+    assert lock.response_error_pct(run, run.copy()) == 0.0
+
+
+@pytest.mark.parametrize("step", [1e-9, -0.5e-9])
+def test_response_error_of_a_known_offset(step):
+    run = decay(step)
+    assert lock.response_error_pct(run, run + 50e-12) == near(100 * 50e-12 / abs(step))
+    assert lock.response_error_pct(run, run - 20e-12) == near(100 * 20e-12 / abs(step))
+
+
+def test_response_error_catches_a_swapped_sign_and_a_factor_of_two():
+    run = decay(1e-9)
+    assert lock.response_error_pct(run, -run) == near(200.0)
+    assert lock.response_error_pct(run, 2 * run) == near(100.0)
+    assert lock.response_error_pct(run, 0.5 * run) == near(50.0)
+
+
+def test_response_error_is_the_largest_difference_in_either_order():
+    run = decay(1e-9)
+    model_errors = run.copy()
+    model_errors[2] += 30e-12
+    model_errors[4] -= 90e-12
+    assert lock.response_error_pct(run, model_errors) == near(9.0)
+    assert lock.response_error_pct(model_errors, run) == near(9.0)
+
+
+def test_response_error_stops_once_both_are_inside_the_window():
+    run = decay(1e-9)
+    inside = lock.settled_index(run)
+    assert inside == 8      # 1000 * 0.7^7 = 82 ps, 0.7^8 = 58 ps
+    model_errors = run.copy()
+    model_errors[inside:] += 120e-12
+    assert lock.response_error_pct(run, model_errors) == near(12.0)    # the model is still outside
+    model_errors = run.copy()
+    model_errors[inside + 1:] = -run[inside + 1:]
+    assert lock.response_error_pct(run, model_errors) == 0.0
+
+
+def test_response_error_over_every_cycle_when_one_never_settles():
+    run = decay(1e-9)
+    model_errors = run.copy()
+    model_errors[-1] = 150e-12
+    assert lock.response_error_pct(run, model_errors) == near(100 * (150e-12 - run[-1]) / 1e-9)
+
+
+def test_settled_index():
+    assert lock.settled_index(np.array([200e-12, 90e-12, 70e-12, -85e-12, 10e-12])) == 4
+    assert lock.settled_index(np.array([50e-12, 0.0])) == 0
+    assert lock.settled_index(np.array([200e-12, 0.0, 81e-12])) == 3
+    assert lock.settled_index(np.array([80e-12, -80e-12])) == 0
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "length", "inside", "empty", "matrix"])
+def test_response_error_rejects_bad_input(garble):
+    run, model_errors = decay(1e-9), decay(1e-9)
+    if garble == "nan":
+        model_errors[3] = np.nan
+    elif garble == "short":
+        run, model_errors = run[:1], model_errors[:1]
+    elif garble == "length":
+        model_errors = model_errors[:-1]
+    elif garble == "inside":
+        run, model_errors = decay(60e-12), decay(60e-12)
+    elif garble == "empty":
+        run, model_errors = [], []
+    else:
+        run, model_errors = np.vstack([run, run]), np.vstack([run, run])
+    with pytest.raises(MeasureError):
+        lock.response_error_pct(run, model_errors)
+
+
+def test_slope_error():
+    assert lock.slope_error_pct(50.0, 50.0) == 0.0
+    assert lock.slope_error_pct(50.0, 55.0) == near(10.0)
+    assert lock.slope_error_pct(50.0, 45.0) == near(10.0)
+    assert lock.slope_error_pct(50.0, 100.0) == near(100.0)
+    assert lock.slope_error_pct(50.0, -50.0) == near(200.0)
+    assert lock.slope_error_pct(100.0, 50.0) == near(50.0)
+
+
+@pytest.mark.parametrize("run_slope, model_slope", [(0.0, 50.0), (float("nan"), 50.0), (50.0, float("inf")),
+                                                     (None, 50.0), ("50", 50.0)])
+def test_slope_error_rejects_bad_input(run_slope, model_slope):
+    with pytest.raises(MeasureError):
+        lock.slope_error_pct(run_slope, model_slope)
+
+
+def test_worst_error_picks_the_largest_in_either_order():
+    assert lock.worst_error_pct({"model_error_step1_pct": 3.0, "model_error_step2_pct": 7.0,
+                                 "model_error_slope_pct": 5.0}) == 7.0
+    assert lock.worst_error_pct({"model_error_step1_pct": 7.0, "model_error_step2_pct": 3.0,
+                                 "model_error_slope_pct": 5.0}) == 7.0
+    assert lock.worst_error_pct({"model_error_step1_pct": 3.0, "model_error_step2_pct": 5.0,
+                                 "model_error_slope_pct": 7.0}) == 7.0
+
+
+@pytest.mark.parametrize("parts", [{}, {"a": 1.0, "b": float("nan")}])
+def test_worst_error_rejects_bad_input(parts):
+    with pytest.raises(MeasureError):
+        lock.worst_error_pct(parts)
+
+
+def redistributed_step(icp, r1, c1, c2, start, stop):
+    """The same step by integrating the filter: a unit charge on C2 at zero shares with C1 through R1."""
+    from scipy.integrate import solve_ivp
+
+    def slopes(_, v):
+        current = (v[0] - v[1]) / r1
+        return [-current / c2, current / c1]
+
+    times = np.linspace(start, stop, 4001)
+    solution = solve_ivp(slopes, (0, stop), [1 / c2, 0.0], t_eval=times, rtol=1e-10, atol=1e-3)
+    return icp * np.trapezoid(solution.y[0], times) / (stop - start)
+
+
+@pytest.mark.parametrize("window", [(0.3e-9, 1.0e-9), (0.0, 0.2e-9), (2e-9, 40e-9)])
+def test_model_step_slope_against_the_filter(window):
+    values = (60e-6, 5e3, 17e-12, 0.86e-12)
+    expected = redistributed_step(*values, *window)
+    assert lock.model_step_slope(*values, *window) == pytest.approx(expected, rel=1e-4)
+
+
+def test_model_step_slope_ends():
+    assert lock.model_step_slope(60e-6, 5e3, 17e-12, 0.86e-12, 0.0, 1e-15) == pytest.approx(60e-6 / 0.86e-12, rel=1e-6)
+    assert lock.model_step_slope(60e-6, 5e3, 17e-12, 0.86e-12, 1e-6, 2e-6) == pytest.approx(60e-6 / 17.86e-12, rel=1e-6)
+    assert lock.model_step_slope(120e-6, 5e3, 17e-12, 0.86e-12, 0.3e-9, 1e-9) == \
+        near(2 * lock.model_step_slope(60e-6, 5e3, 17e-12, 0.86e-12, 0.3e-9, 1e-9))
+
+
+@pytest.mark.parametrize("values", [(0.0, 5e3, 17e-12, 0.86e-12, 0.3e-9, 1e-9), (60e-6, 5e3, 17e-12, 0.86e-12, 1e-9, 0.3e-9),
+                                    (60e-6, 5e3, 17e-12, -0.86e-12, 0.3e-9, 1e-9)])
+def test_model_step_slope_rejects_bad_input(values):
+    with pytest.raises(MeasureError):
+        lock.model_step_slope(*values)
+
+
+# the model's side of the step, on a linear band locked at VMID
+
+VMID = 0.35
+KV = 3e9
+
+
+def linear_setup(trim=4):
+    volts = [round(VMID + offset, 5) for offset in lock.CURVE_OFFSETS]
+    taps = {"vlo": 0.245, "vmid": VMID, "vhi": 0.455, "vgain_lo": VMID, "vgain_hi": 0.385,
+            "vsel": [0.245, VMID, 0.455, 0.385]}
+    return {
+        "taps": taps, "band": 20, "trim": trim, "curve_v": volts,
+        "curve_hz": [6e9 + KV * (v - VMID) for v in volts],
+        "ring_cap": 10e-15, "ring_leak": 0.0,
+        "pump_up": [6e-6 * (8 + code) for code in range(16)], "pump_dn": [6e-6 * (8 + code) for code in range(16)],
+        "delay": 90e-12, "window": 130e-12,
+        "track": {"gm_s": 0.1e-6, "cap_f": 40e-12, "vtrack_pre_v": 0.36, "vtrack_min_v": 0.15,
+                  "vtrack_max_v": 0.55, "offset_v": 0.0},
+        "slope": 60e9,
+    }
+
+
+def linear_params():
+    corner = SimpleNamespace(name="tt", vdd=VDD, temp=25.0, rscale=1.0, cscale=1.0, wire=1.0)
+    return loop.Params.from_dict(lock.model_table(corner, linear_setup()))
+
+
+def test_model_table_keeps_the_curve_and_carries_its_ends():
+    params = linear_params()
+    curve = params.band_curve(20)
+    assert curve.vctrl[0] == 0.0 and curve.vctrl[-1] == near(VDD)
+    assert float(params.band_hz(20, 0.1)) == pytest.approx(6e9 + KV * (0.1 - VMID), rel=1e-9)
+    assert float(params.band_hz(20, 0.6)) == pytest.approx(6e9 + KV * (0.6 - VMID), rel=1e-9)
+    assert float(params.ring_hz(20, VMID, 0.37)) == pytest.approx(6e9 + 60e9 * 0.01, rel=1e-9)
+    assert params.c2 == near(0.85e-12 + 2e-15)
+
+
+@pytest.mark.parametrize("step", [200e-12, -150e-12])
+def test_model_response_follows_the_sampled_loop(step):
+    params = linear_params()
+    state = {"vctrl": VMID, "v1": VMID, "vtrack": 0.36}
+    errors = lock.model_response(params, 20, 4, state, step, 30)
+    assert errors[0] == pytest.approx(step, abs=0.02e-12)
+    gain = loop.loop_gain(params, lock.M, 4, VMID, tracking=True)
+    expected = loop.step_errors(gain, step, 30)
+    assert np.max(np.abs(errors - expected)) < 0.02 * abs(step)
+    assert np.max(np.abs(errors - -expected)) > abs(step)
+
+
+def test_model_response_places_the_first_error_for_either_sign():
+    params = linear_params()
+    state = {"vctrl": VMID + 0.005, "v1": VMID, "vtrack": 0.36}
+    for step in (1e-9, -0.5e-9):
+        errors = lock.model_response(params, 20, 4, state, step, 12)
+        assert errors[0] == pytest.approx(step, abs=0.02e-12)
+        assert abs(errors[-1]) < 0.5 * abs(step)
+
+
+def test_model_start():
+    assert lock.model_start(1e-9) == 0.0
+    assert lock.model_start(-0.5e-9) == near(-PERIOD)
+
+
+def test_pump_enable_time_midway_after_the_first_fb_edge():
+    run = start_run([3.6e-9, 7.45e-9])
+    assert lock.pump_enable_time(run, VDD, 3.41e-9) == pytest.approx(0.5 * (3.6e-9 + 7.41e-9), abs=2e-12)
+
+
+@pytest.mark.parametrize("rises, ref_first", [([], 3.41e-9), ([3.3e-9, 7.45e-9], 3.41e-9), ([7.5e-9], 3.41e-9)])
+def test_pump_enable_time_rejects(rises, ref_first):
+    with pytest.raises(MeasureError):
+        lock.pump_enable_time(start_run(rises), VDD, ref_first)
+
+
+def test_run_b_starts_with_the_pump_off_until_the_enable_time():
+    corner = SimpleNamespace(vdd=VDD)
+    body = lock.transistor_body(corner, 11, 3, 0.335, 3.41e-9, {"ibias": 0.2}, None, 5.5e-9)
+    assert "vpump_en pump_en 0 pwl(0 0 5.5e-09 0 5.52e-09 {vdd})" in body
+    assert "v(pump_en)" not in body
+    body = lock.transistor_body(corner, 11, 3, 0.335, 3.41e-9, {"ibias": 0.2})
+    assert "vpump_en pump_en 0 {vdd}" in body and "v(pump_en)={vdd}" in body
+    body = lock.transistor_body(corner, 11, 3, 0.335, None, {"ibias": 0.2}, None, 5.5e-9)
+    assert "vpump_en pump_en 0 0" in body and "v(pump_en)" not in body

@@ -1,12 +1,21 @@
 * behavioural ring and feedback divider for the settling run
-* the tuning curve (ring frequency in GHz against vctrl) and the divider delay are fitted to the ring and divider
-* benches at the same corner, and only ever stand in for ring.sp and the divider blocks in that run
+* the tuning curve (ring frequency in GHz against vctrl at 20 mV spacing about vmid), the tracker's slope, the
+* ring's charge on vctrl and the divider delay are fitted to block measurements at the same corner, and only
+* ever stand in for ring.sp and the divider blocks in that run
 
-.subckt ringdiv_behavioural vdd vss vctrl fb ring_ghz
-+ params: m=24 delay=100p phase0=0 v1=0.14 v2=0.245 v3=0.35 v4=0.455 v5=0.56 f1=5 f2=5.5 f3=6 f4=6.5 f5=7
+.subckt ringdiv_behavioural vdd vss vctrl vtrack fb ring_ghz
++ params: m=24 delay=100p phase0=0 vtpre=0.35 kt=0 cring=0 ileak=0
++ v1=0.25 v2=0.27 v3=0.29 v4=0.31 v5=0.33 v6=0.35 v7=0.37 v8=0.39 v9=0.41 v10=0.43 v11=0.45
++ f1=5.5 f2=5.6 f3=5.7 f4=5.8 f5=5.9 f6=6 f7=6.1 f8=6.2 f9=6.3 f10=6.4 f11=6.5
 
-* ring frequency, linear between the fitted points and beyond them
-bfreq ring_ghz vss v = pwl(v(vctrl), v1,f1, v2,f2, v3,f3, v4,f4, v5,f5)
+* ring frequency, linear between the fitted points and beyond them, plus kt GHz a volt of vtrack off its preset
+* ngspice takes pwl only as a whole expression, so the curve has a node of its own
+bcurve curve_ghz vss v = pwl(v(vctrl), v1,f1, v2,f2, v3,f3, v4,f4, v5,f5, v6,f6, v7,f7, v8,f8, v9,f9, v10,f10, v11,f11)
+bfreq ring_ghz vss v = v(curve_ghz) + kt*(v(vtrack)-vtpre)
+
+* the ring's varactors and leakage on vctrl
+cvar vctrl vss {cring}
+ivar vctrl vss {ileak}
 
 * feedback phase in fb cycles, on a 1 pF integrator
 cphase phase vss 1p

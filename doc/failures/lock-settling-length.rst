@@ -1,0 +1,12 @@
+Settling run too short for the narrower loop
+============================================
+
+With the trim set for a crossover near 8.5 MHz, the settling run at tt (fb 1 ns late at closing,
+schematic pfd, cp, lf, bias and track, behavioural ring) undershoots to -252 ps and comes back
+inside 80 ps for good only at the 39th reference cycle (159.5 ns after closing), because the tail
+follows the filter zero's time constant R1·C1 (85 ns). The run lasts 100 cycles, so it ends with 61
+cycles held against the 64 that settled needs, and locked reads 0 although the loop has locked. The
+loop model at the same parameters comes inside at the 37th cycle. The closing at 5 ns also falls
+inside the up pulse of the cycle before, which adds about half a nanosecond of pump current ahead
+of the step. This is open: at this settling time the run needs at least 103 cycles after closing
+(39 plus 64) for locked to read 1 at tt.

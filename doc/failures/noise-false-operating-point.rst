@@ -1,0 +1,13 @@
+Ring noise from a false operating point
+=======================================
+
+The ring's noise runs held only the stage nodes and the ring supply and left the taps and the output
+drivers to find their own operating point. Where a stage node overshoots vdd (0.671 V at ss_hot, vdd
+0.665 V), the operating point of the tap inverter on it converged, with no warning, on a solution with the
+PMOS's inner drain at -19,600 V and 2e7 A from vdd. That device's noise current then read 9e-10 A²/Hz into
+the stage node, and the ring's share of the estimate came out at 5.6 µs.
+
+Every node that the ring's devices drive (all but the rails, the controls and the bank's switched plates)
+is now held at its voltage from the impulse-sensitivity run, and each bias point's operating point is
+printed and checked: a node voltage, inner nodes of the models included, more than 0.5 V outside the
+supplies or a branch current above 0.1 A fails the run.

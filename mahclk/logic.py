@@ -1,0 +1,160 @@
+"""Logic bench: the controller's cases on Icarus with cocotb, closed around the plant at tt."""
+
+import json
+import os
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from mahclk import loop, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TOP = "mahclk_ctrl"
+
+# cases in four simulations of about equal length, run side by side
+GROUPS = [
+    ["reset_fb_stopped", "cold_start_modes", "cycle_slip", "lead_after_lock"],
+    ["cold_start_phases", "end_code_0", "end_code_63", "search_fail_slow", "search_fail_fast"],
+    ["track_landing_low", "reference_stop"],
+    ["track_landing_high", "fb_alias", "frequency_offset", "mode_write_locked", "restart_calibration"],
+]
+CASES = [case for group in GROUPS for case in group]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def sources():
+    found = sorted(RTL.glob("*.sv"))
+    if not found:
+        raise BenchError(f"no RTL in {RTL}")
+    return found
+
+
+def read_verdicts(paths):
+    """(passed, message) for every test case in cocotb's JUnit files."""
+    verdicts = {}
+    for path in paths:
+        if not Path(path).exists():
+            raise BenchError(f"{path} was not written: the simulation did not run")
+        found = list(ElementTree.parse(path).getroot().iter("testcase"))
+        if not found:
+            raise BenchError(f"{path} holds no test case")
+        for case in found:
+            failures = [child for child in case if child.tag in ("failure", "error", "skipped")]
+            message = failures[0].get("message", failures[0].tag) if failures else ""
+            verdicts[case.get("name")] = (not failures, message)
+    return verdicts
+
+
+def read_records(paths):
+    """The cases' own records, one JSON object a line."""
+    records = {}
+    for path in paths:
+        if Path(path).exists():
+            for line in Path(path).read_text().splitlines():
+                if line.strip():
+                    record = json.loads(line)
+                    records[record["case"]] = record
+    return records
+
+
+def judge(verdicts, records):
+    """A case passes only if the simulation passed it and it recorded a pass; a missing case fails."""
+    results = {}
+    for case in CASES:
+        passed, message = verdicts.get(case, (False, "did not run"))
+        record = records.get(case)
+        if record is None:
+            results[case] = (False, message or "recorded no result")
+        elif not passed:
+            results[case] = (False, record["note"] or message)
+        else:
+            results[case] = (bool(record["passed"]), record["note"])
+    return results
+
+
+def simulate(group, folder, target, environment=None):
+    """One simulation of a group of cases on the built controller."""
+    from cocotb_tools.runner import get_runner
+
+    folder.mkdir(parents=True, exist_ok=True)
+    records, results = folder / "cases.jsonl", folder / "results.xml"
+    for stale in (records, results):
+        if stale.exists():
+            stale.unlink()
+    pythonpath = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    get_runner("icarus").test(
+        test_module="mahclk.logic_tb", hdl_toplevel=TOP, hdl_toplevel_lang="verilog", testcase=group, build_dir=folder.parent / "sim_build",
+        test_dir=folder, results_xml=str(results), log_file=folder / "sim.log", seed=1,
+        extra_env={"MAHCLK_LOGIC_RESULTS": str(records), "MAHCLK_TRIM_TARGET": str(target),
+                   "PYTHONPATH": pythonpath, **(environment or {})})
+    return records, results
+
+
+def build(folder, target):
+    from cocotb_tools.runner import get_runner
+
+    get_runner("icarus").build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "sim_build", always=True,
+                               timescale=("1ns", "1ps"), parameters={"TRIM_TARGET": target},
+                               log_file=folder / "build.log")
+
+
+def cold_start(params_path, folder):
+    """The controller's cold start at every M, closed around the loop model of one corner's
+    parameters (a model bench run's params.json): (slowest time in us, its M, passed)."""
+    params = json.loads(Path(params_path).read_text())
+    corner = params.get("corner")
+    if not corner:
+        raise BenchError(f"{params_path} names no corner")
+    folder = Path(folder)
+    plant_folder = folder / "params"
+    plant_folder.mkdir(parents=True, exist_ok=True)
+    (plant_folder / f"{corner}.json").write_text(Path(params_path).read_text())
+    target = loop.trim_target()
+    build(folder, target)
+    records, results = simulate(["cold_start_modes"], folder / "cold_start", target,
+                                {"MAHCLK_PARAMS_DIR": str(plant_folder), "MAHCLK_CORNER": corner})
+    verdict = read_verdicts([results]).get("cold_start_modes", (False, "did not run"))
+    record = read_records([records]).get("cold_start_modes")
+    if record is None or record["figures"].get("cold_start_us", -1) <= 0:
+        raise BenchError("the cold start recorded no lock time" + (f" ({record['note']})" if record else ""))
+    return record["figures"]["cold_start_us"], record["figures"]["cold_start_m"], verdict[0] and record["passed"]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "logic" / "bench")
+    folder.mkdir(parents=True, exist_ok=True)
+    target = loop.trim_target()
+    began = time.time()
+    build(folder, target)
+    with ThreadPoolExecutor(max_workers=min(len(GROUPS), spice.workers())) as pool:
+        runs = list(pool.map(lambda item: simulate(item[1], folder / f"group{item[0]}", target), enumerate(GROUPS)))
+
+    records = read_records([run[0] for run in runs])
+    results = judge(read_verdicts([run[1] for run in runs]), records)
+    for case, (passed, note) in results.items():
+        print(f"case {case}: {'PASS' if passed else 'FAIL'}" + (f" ({note})" if note else ""))
+    for case in CASES:
+        for name, value in (records.get(case) or {}).get("figures", {}).items():
+            print(f"  {case}: {name} {value:.4g}", file=sys.stderr)
+
+    reset = records.get("reset_fb_stopped")
+    if reset is None or "unknown_outputs" not in reset["figures"]:
+        raise BenchError("the reset test did not report its unknown outputs")
+    modes = records.get("cold_start_modes")
+    print(f"trim_target = {target}")
+    print(f"failures = {sum(1 for passed, _ in results.values() if not passed)}")
+    print(f"unknown_outputs = {reset['figures']['unknown_outputs']}")
+    if modes is not None and modes["figures"].get("cold_start_us", -1) > 0:
+        print(f"cold_start_us = {modes['figures']['cold_start_us']:.3f}")
+        print(f"cold_start_m = {modes['figures']['cold_start_m']}")
+    print(f"wall_s = {time.time() - began:.1f}")
+
+
+if __name__ == "__main__":
+    spice.bench_main(main)

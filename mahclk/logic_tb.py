@@ -1,0 +1,778 @@
+"""cocotb cases of the controller closed around the plant, run by mahclk.logic."""
+
+import json
+import os
+
+import cocotb
+from cocotb.triggers import Event, Timer
+from cocotb.types import LogicArray
+
+from mahclk import plant
+from mahclk.plant import SWALLOW_MAX
+
+REF_PS = 4000
+HALF_PS = REF_PS // 2
+REF_HZ = 1e12 / REF_PS
+
+# the specification's cold-start limit, reset to lock asserted
+COLD_START_LIMIT_US = 8.0
+COLD_START_CYCLES = 3000
+
+# register addresses and bits
+CTRL, MODE, STATUS = 0x00, 0x04, 0x10
+ENABLE, RESTART, TRACKING = 1, 2, 16
+LOCKED, SEARCH_FAIL, REF_LOST, UNLOCK = 1, 4, 8, 16
+STATE_PRESET, STATE_SEARCH = 2, 3
+
+# early seen to out_en low: two retiming flops, four cycles outside the window, then the sequencer
+UNLOCK_LATENCY = 6
+LOCK_CYCLES = 64
+
+
+CONTROLS = ["band", "trim", "s", "post", "pump_en", "force_en", "vsel", "track_en", "track_pre",
+            "cnt_en", "cnt_clr", "out_en", "pd", "ref_lost"]
+OUTPUTS = CONTROLS + ["prdata", "pready", "pslverr"]
+
+# one count of the band search in ring frequency, per unit of M
+SEARCH_COUNT_HZ = REF_HZ / 256
+
+
+def record(case, passed, note="", **figures):
+    line = json.dumps({"case": case, "passed": bool(passed), "note": note, "figures": figures})
+    path = os.environ.get("MAHCLK_LOGIC_RESULTS")
+    if path:
+        with open(path, "a") as handle:
+            handle.write(line + "\n")
+    cocotb.log.info(line)
+
+
+def bits(handle):
+    """The value of a signal as a string of 0 and 1, or None when any bit is X or Z."""
+    text = str(handle.value)
+    return text if set(text) <= {"0", "1"} else None
+
+
+class Transfer:
+    def __init__(self, address, data, write):
+        self.address = address
+        self.data = data
+        self.write = write
+        self.phase = None
+        self.rose = False
+        self.done = False
+        self.result = None
+        self.error = False
+
+
+class Bench:
+    """Drives ref, fb, early, late, cnt and the APB port from one coroutine, one reference cycle
+    at a time. A cycle starts at a rising edge of ref, and the controller's outputs are read a
+    picosecond later, once they have taken their new values."""
+
+    def __init__(self, dut, corner=None):
+        self.dut = dut
+        self.params = plant.load(corner or os.environ.get("MAHCLK_CORNER", "tt"))
+        self.plant = plant.Plant(self.params)
+        self.ref_running = True
+        self.cycles = 0
+        self.start_ps = 0
+        self.release_ps = None
+        self.hooks = []
+        self.bus = []
+        self.transfer = None
+        self.tick = Event()
+        self.values = {}
+        self.controls = None
+        self.rises = {}
+        self.falls = {}
+        self.task = None
+
+    def m(self):
+        return 16 + self.values["s"]
+
+    def target_hz(self):
+        return self.m() * REF_HZ
+
+    def ring(self, band, volts):
+        return self.params.ring(band, volts)
+
+    # signals
+
+    def read_outputs(self):
+        values = {}
+        for name in CONTROLS:
+            text = bits(getattr(self.dut, name))
+            if text is None:
+                raise AssertionError(f"{name} is unknown in cycle {self.cycles}")
+            values[name] = int(text, 2)
+        if values["s"] > SWALLOW_MAX:
+            raise AssertionError(f"s = {values['s']} is beyond the divider's range")
+        return values
+
+    def drive(self, name, value):
+        dut = self.dut
+        if name == "fb":
+            dut.fbclk.value = value
+        elif name == "ref":
+            dut.refclk.value = value
+        elif name == "cnt":
+            dut.cnt.value = LogicArray("X" * 12) if value is None else value
+        elif name in ("early", "late"):
+            getattr(dut, name).value = value
+        elif name == "bus":
+            self.bus_phase(value)
+        else:
+            raise ValueError(f"no signal {name}")
+
+    # reference cycles
+
+    async def reset(self, cycles=4):
+        dut = self.dut
+        dut.rst_n.value = 0
+        for name in ("refclk", "fbclk", "early", "late", "cnt", "psel", "penable", "pwrite", "paddr", "pwdata"):
+            getattr(dut, name).value = 0
+        await Timer(1, unit="ns")
+        now = cocotb.simtime.get_sim_time("ps")
+        self.start_ps = int(now // REF_PS + 1) * REF_PS
+        await Timer(self.start_ps - now, unit="ps")
+        self.plant.loop.time = self.start_ps * 1e-12
+        self.task = cocotb.start_soon(self.analog())
+        await self.wait_cycles(cycles)
+        await Timer(HALF_PS // 2, unit="ps")
+        dut.rst_n.value = 1
+        self.release_ps = cocotb.simtime.get_sim_time("ps")
+
+    def stop(self):
+        if self.task is not None:
+            self.task.cancel()
+            self.task = None
+
+    async def analog(self):
+        start = self.start_ps
+        while True:
+            stop = start + REF_PS
+            if self.ref_running:
+                self.dut.refclk.value = 1
+            await Timer(1, unit="ps")
+            now = start + 1
+
+            previous = self.values
+            self.values = v = self.read_outputs()
+            for name, value in v.items():
+                if name in previous and value != previous[name]:
+                    (self.rises if value > previous[name] else self.falls).setdefault(name, []).append(start)
+            self.controls = plant.Controls(band=v["band"], trim=v["trim"], swallow=v["s"],
+                                           pump_en=bool(v["pump_en"]), force=bool(v["force_en"]), vsel=v["vsel"],
+                                           track_en=bool(v["track_en"]), track_pre=bool(v["track_pre"]))
+            for hook in list(self.hooks):
+                hook(self, start)
+
+            driven = self.bus_step(start)
+            events = self.plant.cycle(self.controls, ref=self.ref_running, cnt_en=bool(v["cnt_en"]),
+                                      cnt_clr=bool(v["cnt_clr"]))
+            driven += [(min(max(round(time * 1e12), now), stop - 1), name, value) for time, name, value in events]
+            if self.ref_running:
+                driven.append((start + HALF_PS, "ref", 0))
+            driven.sort(key=lambda event: event[0])
+
+            self.cycles += 1
+            tick, self.tick = self.tick, Event()
+            tick.set()
+
+            for time, name, value in driven:
+                if time > now:
+                    await Timer(time - now, unit="ps")
+                    now = time
+                self.drive(name, value)
+            await Timer(stop - now, unit="ps")
+            start = stop
+
+    async def wait_cycles(self, count):
+        for _ in range(count):
+            await self.tick.wait()
+
+    async def until(self, condition, cycles):
+        """Cycles waited until condition holds at the start of a cycle, or None after the bound."""
+        for waited in range(cycles + 1):
+            if condition():
+                return waited
+            await self.tick.wait()
+        return None
+
+    def next_cycle(self, action):
+        """action(bench) at the start of the next cycle, before the plant steps."""
+        def hook(bench, start):
+            self.hooks.remove(hook)
+            action(bench)
+        self.hooks.append(hook)
+
+    # APB: each phase is set up on the falling edge of ref, and read data is taken just before
+    # the rising edge that ends the access
+
+    def bus_step(self, start):
+        transfer = self.transfer
+        if transfer is not None and self.ref_running:
+            transfer.rose = True
+        if transfer is None:
+            if not self.bus:
+                return []
+            self.transfer = self.bus.pop(0)
+            return [(start + HALF_PS, "bus", "setup")]
+        if transfer.phase == "setup" and transfer.rose:
+            return [(start + HALF_PS, "bus", "access"), (start + REF_PS - 1, "bus", "sample")]
+        if transfer.phase == "access" and transfer.rose:
+            return [(start + HALF_PS, "bus", "idle")]
+        return []
+
+    def bus_phase(self, phase):
+        dut = self.dut
+        transfer = self.transfer
+        if phase == "setup":
+            dut.psel.value = 1
+            dut.penable.value = 0
+            dut.pwrite.value = int(transfer.write)
+            dut.paddr.value = transfer.address
+            dut.pwdata.value = transfer.data
+        elif phase == "access":
+            dut.penable.value = 1
+        elif phase == "sample":
+            transfer.result = bits(dut.prdata)
+            transfer.error = bits(dut.pslverr) != "0"
+            return
+        else:
+            dut.psel.value = 0
+            dut.penable.value = 0
+            transfer.done = True
+            self.transfer = None
+        transfer.phase = phase
+        transfer.rose = False
+
+    async def access(self, address, data, write, cycles):
+        transfer = Transfer(address, data, write)
+        self.bus.append(transfer)
+        if await self.until(lambda: transfer.done, cycles) is None:
+            return None
+        if transfer.error or transfer.result is None:
+            raise AssertionError(f"APB access to {address} failed: {transfer.result}")
+        return transfer
+
+    async def write(self, address, data, cycles=8):
+        transfer = await self.access(address, data, True, cycles)
+        if transfer is None:
+            raise AssertionError(f"APB write to {address} timed out")
+
+    async def read(self, address, cycles=8):
+        transfer = await self.access(address, 0, False, cycles)
+        if transfer is None:
+            raise AssertionError(f"APB read of {address} timed out")
+        return int(transfer.result, 2)
+
+    # checks
+
+    def count_hz(self):
+        return SEARCH_COUNT_HZ * self.m()
+
+    def band_error(self):
+        """Why the chosen band is not the search's answer on the plant's own ring, or empty: its
+        VMID frequency must be the nearest to the target within two counts."""
+        target = self.target_hz()
+        errors = [abs(self.ring(band, self.params.presets["vmid"]) - target) for band in range(64)]
+        nearest = min(range(64), key=errors.__getitem__)
+        band = self.values["band"]
+        if errors[band] - errors[nearest] > 2 * self.count_hz():
+            return f"band {band} is {errors[band] / 1e6:.1f} MHz off, band {nearest} {errors[nearest] / 1e6:.1f} MHz"
+        return ""
+
+    def trim_error(self):
+        """The trim must be within one code of the one the plant's own counts give, with the
+        TARGET value the bench built the controller with."""
+        if not os.environ.get("MAHCLK_TRIM_TARGET"):
+            raise AssertionError("MAHCLK_TRIM_TARGET is not set")
+        target = int(os.environ["MAHCLK_TRIM_TARGET"])
+        presets = self.params.presets
+        band = self.values["band"]
+        difference = (self.ring(band, presets["vgain_hi"]) - self.ring(band, presets["vmid"])) / self.m()
+        counts = 8 * 256 * difference / REF_HZ
+        ideal = min(range(16), key=lambda trim: abs((8 + trim) * counts - target))
+        if abs(self.values["trim"] - ideal) > 1:
+            return f"trim {self.values['trim']} against {ideal} from {counts:.1f} counts"
+        return ""
+
+    def lock_delay_error(self):
+        """Lock needs 64 clean cycles after the loop closes, and the retimed flags two more."""
+        cycles = (self.rises["out_en"][-1] - self.rises["pump_en"][-1]) // REF_PS
+        if cycles < LOCK_CYCLES + 2:
+            return f"lock {cycles} cycles after closing"
+        return ""
+
+
+def at_closing(action):
+    """A hook that acts once, in the first cycle in which the pump is enabled."""
+    done = []
+
+    def hook(bench, start):
+        if not done and bench.controls.pump_en:
+            done.append(start)
+            action(bench)
+    return hook
+
+
+async def cold_start(bench, swallow=SWALLOW_MAX, cycles=COLD_START_CYCLES):
+    """Reset to lock asserted (out_en), in microseconds, or None."""
+    await bench.reset()
+    if swallow != SWALLOW_MAX:
+        await bench.write(MODE, swallow)
+    if await bench.until(lambda: bench.values["out_en"], cycles) is None:
+        return None
+    return (bench.rises["out_en"][-1] - bench.release_ps) * 1e-6
+
+
+# cases
+
+@cocotb.test()
+async def reset_fb_stopped(dut):
+    """Reset with fb stopped: every output bit must be known during and after reset."""
+    unknown = set()
+
+    def look():
+        for name in OUTPUTS:
+            text = str(getattr(dut, name).value)
+            unknown.update((name, index) for index, bit in enumerate(text) if bit not in "01")
+
+    dut.rst_n.value = 0
+    for name in ("refclk", "fbclk", "early", "late", "cnt", "psel", "penable", "pwrite", "paddr", "pwdata"):
+        getattr(dut, name).value = 0
+    await Timer(2, unit="ns")
+    look()
+    for cycle in range(300):
+        if cycle == 8:
+            dut.rst_n.value = 1
+        dut.refclk.value = 1
+        await Timer(HALF_PS, unit="ps")
+        dut.refclk.value = 0
+        await Timer(HALF_PS, unit="ps")
+        look()
+    names = sorted({name for name, _ in unknown})
+    record("reset_fb_stopped", not unknown, f"unknown: {', '.join(names)}" if names else "",
+           unknown_outputs=len(unknown))
+    assert not unknown, f"unknown output bits after reset: {names}"
+
+
+@cocotb.test()
+async def cold_start_phases(dut):
+    """Cold start at M = 24 with fb's first edge after closing placed across the reference
+    period: lagging the reference edge, or leading the next one, by 0.5 to 3.5 ns."""
+    errors_ns = [-3.5, -2.5, -1.5, -0.5, 0.5, 1.5, 2.5, 3.5]
+    times = {}
+    problems = []
+    for error in errors_ns:
+        bench = Bench(dut)
+        bench.hooks.append(at_closing(lambda bench, error=error: bench.plant.place(bench.controls, error * 1e-9)))
+        try:
+            time = await cold_start(bench)
+        finally:
+            bench.stop()
+        times[error] = time
+        if time is None or time > COLD_START_LIMIT_US:
+            problems.append(f"{error:+.1f} ns: lock at {time} us")
+        cocotb.log.info(f"closing error {error:+.1f} ns: lock at {time} us")
+    known = {error: time for error, time in times.items() if time is not None}
+    slowest = max(known, key=known.get) if known else 0.0
+    record("cold_start_phases", not problems, "; ".join(problems),
+           slowest_us=known.get(slowest, -1), slowest_error_ns=slowest)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def cold_start_modes(dut):
+    """Cold start at every M at tt, with the band and trim checked against the plant's ring."""
+    times = {}
+    problems = []
+    for swallow in range(SWALLOW_MAX + 1):
+        m = 16 + swallow
+        bench = Bench(dut)
+        try:
+            time = await cold_start(bench, swallow)
+            times[m] = time
+            if time is None or time > COLD_START_LIMIT_US:
+                problems.append(f"M = {m}: lock at {time} us")
+            else:
+                problems += [f"M = {m}: {check}" for check in
+                             (bench.band_error(), bench.trim_error(), bench.lock_delay_error()) if check]
+            cocotb.log.info(f"M = {m}: lock at {time} us, band {bench.values['band']}, trim {bench.values['trim']}")
+        finally:
+            bench.stop()
+    known = {m: time for m, time in times.items() if time is not None}
+    slowest = max(known, key=known.get) if known else 0
+    record("cold_start_modes", not problems and len(known) == len(times), "; ".join(problems),
+           cold_start_us=known.get(slowest, -1), cold_start_m=slowest)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def cycle_slip(dut):
+    """fb drops one cycle during acquisition; lock must still be asserted afterwards."""
+    bench = Bench(dut)
+    slipped = []
+
+    def slip(bench, start):
+        closed = bench.rises.get("pump_en")
+        if not slipped and closed and start - closed[-1] >= 24 * REF_PS:
+            slipped.append(bench.values["out_en"])
+            bench.plant.slip(bench.controls)
+
+    bench.hooks.append(slip)
+    try:
+        time = await cold_start(bench)
+    finally:
+        bench.stop()
+    problems = []
+    if not slipped:
+        problems.append("no slip was made")
+    elif slipped[0]:
+        problems.append("lock came before the slip")
+    if time is None:
+        problems.append("no lock after the slip")
+    record("cycle_slip", not problems, "; ".join(problems), lock_us=time if time is not None else -1)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def lead_after_lock(dut):
+    """fb leading by 1 ns after lock: two cycles keep lock, a held lead unlocks after four."""
+    bench = Bench(dut)
+    problems = []
+    try:
+        if await cold_start(bench) is None:
+            raise AssertionError("no lock")
+        await bench.wait_cycles(20)
+
+        # a lead for two cycles, with vctrl held meanwhile so that the loop does not pull it in
+        def lead(seconds, held):
+            def action(bench):
+                bench.plant.hold(held)
+                bench.plant.advance(bench.controls, seconds)
+            return action
+
+        bench.next_cycle(lead(1e-9, True))
+        await bench.wait_cycles(2)
+        bench.next_cycle(lead(-1e-9, False))
+        if await bench.until(lambda: not bench.values["out_en"], 60) is not None:
+            problems.append("two cycles outside the window unlocked")
+
+        # a held lead: early is retimed by two flops, then four cycles outside unlock, and out_en
+        # follows the sequencer one cycle later
+        bench.next_cycle(lead(1e-9, True))
+        early = await bench.until(lambda: str(dut.early.value) == "1", 4)
+        dropped = await bench.until(lambda: not bench.values["out_en"], 20)
+        status = await bench.read(STATUS)
+        if early is None:
+            problems.append("early was not set")
+        elif dropped is None:
+            problems.append("a held lead did not unlock")
+        elif dropped != UNLOCK_LATENCY:
+            problems.append(f"out_en fell {dropped} cycles after early, not {UNLOCK_LATENCY}")
+        if not status & UNLOCK:
+            problems.append("STATUS does not show unlock")
+        if bench.values["track_en"]:
+            problems.append("track_en stayed high")
+    finally:
+        bench.stop()
+    record("lead_after_lock", not problems, "; ".join(problems))
+    assert not problems, problems
+
+
+@cocotb.test()
+async def fb_alias(dut):
+    """ref_lost must stay low with the reference running, whatever fb's rate: 125 MHz, near it,
+    half of it, and 250 MHz with fb's edges on the reference's."""
+    problems = []
+    for fb_hz, aligned in [(62.5e6, False), (125e6, False), (125.5e6, False), (250e6, True), (500e6, False)]:
+        bench = Bench(dut)
+        bench.params.fixed_hz = fb_hz * (16 + SWALLOW_MAX)
+        if aligned:
+            bench.next_cycle(lambda bench: bench.plant.place(bench.controls, 0.0))
+        try:
+            await bench.reset()
+            lost = await bench.until(lambda: bench.values["ref_lost"], 400)
+            rises = [error for _, error in bench.plant.errors[-100:] if error is not None]
+        finally:
+            bench.stop()
+        if lost is not None:
+            problems.append(f"ref_lost with fb at {fb_hz / 1e6:.1f} MHz")
+        if aligned and (not rises or max(abs(error) for error in rises) > 1e-12):
+            problems.append("fb was not on the reference's edges")
+    record("fb_alias", not problems, "; ".join(problems))
+    assert not problems, problems
+
+
+async def stop_reference(bench, ring_hz, problems):
+    """Stops the reference for 2 us and restores it; returns the relock time in microseconds."""
+    bench.ref_running = False
+    bench.params.fixed_hz = ring_hz
+    lost = await bench.until(lambda: bench.values["ref_lost"], 40)
+    if lost is None:
+        problems.append("ref_lost did not rise")
+        return None
+    if any(bench.values[name] for name in ("pump_en", "out_en", "track_en")):
+        problems.append("pump_en, out_en or track_en stayed high without the reference")
+    try:
+        await bench.read(STATUS)
+        problems.append("a bus access completed without the reference")
+    except AssertionError:
+        pass
+    await bench.wait_cycles(500 - lost - 8)
+    if bench.values["pump_en"] or bench.values["out_en"]:
+        problems.append("outputs rose while the reference was stopped")
+
+    bench.ref_running = True
+    restore = bench.cycles
+    if await bench.until(lambda: not bench.values["ref_lost"], 40) is None:
+        problems.append("ref_lost stayed high after the reference returned")
+    bench.params.fixed_hz = None
+    status = await bench.read(STATUS, 20)
+    if not status & REF_LOST:
+        problems.append(f"STATUS {status:#x} does not keep ref_lost")
+    await bench.write(STATUS, REF_LOST)
+    if await bench.until(lambda: bench.values["out_en"], COLD_START_CYCLES) is None:
+        problems.append("no lock after the reference returned")
+        return None
+    relock = (bench.cycles - restore) * REF_PS * 1e-6
+    status = await bench.read(STATUS)
+    if status & REF_LOST or not status & LOCKED:
+        problems.append(f"STATUS {status:#x} after relock")
+    return relock
+
+
+@cocotb.test()
+async def reference_stop(dut):
+    """The reference stops for 2 us in lock and returns, at each phase of the watchdog's marker,
+    twice with the ring at its own rate and twice at 13.8 GHz (fb at 860 MHz, the fastest ring over
+    16): ref_lost, the pump off, a sticky STATUS bit, restart and lock."""
+    bench = Bench(dut)
+    problems = []
+    relocks = []
+    try:
+        if await cold_start(bench) is None:
+            raise AssertionError("no lock")
+        for phase, ring_hz in enumerate((None, None, 13.8e9, 13.8e9)):
+            await bench.wait_cycles(50 + phase)
+            found = []
+            relocks.append(await stop_reference(bench, ring_hz, found))
+            label = "its own rate" if ring_hz is None else f"{ring_hz / 1e9:.1f} GHz"
+            problems += [f"ring at {label}, phase {phase}: {problem}" for problem in found]
+            if relocks[-1] is None:
+                raise AssertionError("; ".join(problems))
+    finally:
+        bench.stop()
+    known = [time for time in relocks if time is not None]
+    record("reference_stop", not problems, "; ".join(problems), slowest_relock_us=max(known) if known else -1)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def frequency_offset(dut):
+    """fb 1 % fast with vctrl stuck, and 0.1 % fast, whose phase then stays inside the window for
+    about 30 cycles after each slip: lock must never be asserted."""
+    problems = []
+    for offset, cycles in ((0.01, 500), (0.001, 2000)):
+        bench = Bench(dut)
+
+        def stick(bench, offset=offset):
+            p = bench.params
+            bench.plant.hold()
+            p.offset_hz += (1 + offset) * bench.target_hz() - p.ring(bench.controls.band, bench.plant.vctrl)
+
+        bench.hooks.append(at_closing(stick))
+        try:
+            await bench.reset()
+            closed = await bench.until(lambda: bench.values["pump_en"], COLD_START_CYCLES)
+            locked = None if closed is None else await bench.until(lambda: bench.values["out_en"], cycles)
+        finally:
+            bench.stop()
+        if closed is None:
+            problems.append(f"{offset:.2%}: the loop never closed")
+        if locked is not None:
+            problems.append(f"{offset:.2%}: lock asserted")
+    record("frequency_offset", not problems, "; ".join(problems))
+    assert not problems, problems
+
+
+async def end_code(dut, case, band, share):
+    """The ring scaled so that band's VMID frequency is share of the target at M = 24: the search
+    ends there and must keep it, the target lying between its VLO and VHI counts."""
+    bench = Bench(dut)
+    presets = bench.params.presets
+    target = (16 + SWALLOW_MAX) * REF_HZ
+    bench.params.scale = share * target / bench.ring(band, presets["vmid"])
+    problems = []
+    if not bench.ring(band, presets["vlo"]) < target < bench.ring(band, presets["vhi"]):
+        problems.append("the case does not put the target between VLO and VHI")
+    try:
+        time = await cold_start(bench)
+        status = await bench.read(STATUS)
+    finally:
+        bench.stop()
+    if time is None:
+        problems.append("no lock")
+    if bench.values["band"] != band:
+        problems.append(f"band {bench.values['band']}")
+    if status & SEARCH_FAIL:
+        problems.append("search_fail set")
+    record(case, not problems, "; ".join(problems), lock_us=time if time is not None else -1)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def end_code_0(dut):
+    """Band 0 reaches the target only above VMID."""
+    await end_code(dut, "end_code_0", 0, 0.98)
+
+
+@cocotb.test()
+async def end_code_63(dut):
+    """Band 63 reaches the target only below VMID."""
+    await end_code(dut, "end_code_63", 63, 1.015)
+
+
+async def search_fail(dut, case, band, preset, share):
+    """The ring scaled so that band's frequency at the named preset is share of the target, out of
+    reach: search_fail set, outputs gated."""
+    bench = Bench(dut)
+    target = (16 + SWALLOW_MAX) * REF_HZ
+    bench.params.scale = share * target / bench.ring(band, bench.params.presets[preset])
+    problems = []
+    try:
+        await bench.reset()
+        opened = await bench.until(lambda: bench.values["out_en"] or bench.values["pump_en"], 1000)
+        status = await bench.read(STATUS)
+    finally:
+        bench.stop()
+    if not status & SEARCH_FAIL:
+        problems.append(f"search_fail not set (STATUS {status:#x})")
+    if opened is not None:
+        problems.append("outputs or pump enabled")
+    if bench.values["band"] != band:
+        problems.append(f"band {bench.values['band']}")
+    record(case, not problems, "; ".join(problems))
+    assert not problems, problems
+
+
+@cocotb.test()
+async def search_fail_slow(dut):
+    """Even band 0 at VHI is below the target."""
+    await search_fail(dut, "search_fail_slow", 0, "vhi", 0.95)
+
+
+@cocotb.test()
+async def search_fail_fast(dut):
+    """Even band 63 at VLO is above the target."""
+    await search_fail(dut, "search_fail_fast", 63, "vlo", 1.05)
+
+
+async def track_landing(dut, case, side):
+    """ss_hot, M = 16, the band landing at the limit (0.15 vdd from VMID): after lock the tracker
+    pulls vctrl back to VMID, and lock must hold for 20 us after tracking starts."""
+    bench = Bench(dut, "ss_hot")
+    p = bench.params
+    vmid = p.presets["vmid"]
+    landing = side * 0.15 * p.vdd
+
+    def offset(bench):
+        p.offset_hz += bench.target_hz() - p.ring(bench.controls.band, vmid + landing)
+
+    bench.hooks.append(at_closing(offset))
+    problems = []
+    figures = {}
+    try:
+        if await cold_start(bench, 0) is None:
+            raise AssertionError("no lock")
+        figures["locked_vctrl_mv"] = (bench.plant.vctrl - vmid) * 1e3
+        if await bench.until(lambda: bench.values["track_en"], 4) is None:
+            raise AssertionError("track_en did not rise after lock")
+        errors_from = len(bench.plant.errors)
+        dropped = await bench.until(lambda: not bench.values["out_en"] or not bench.values["track_en"], 5000)
+        status = await bench.read(STATUS)
+        errors = [abs(error) for _, error in bench.plant.errors[errors_from:] if error is not None]
+        figures["final_vctrl_mv"] = (bench.plant.vctrl - vmid) * 1e3
+        figures["worst_error_ps"] = max(errors) * 1e12 if errors else -1
+    finally:
+        bench.stop()
+    if dropped is not None:
+        problems.append(f"lock lost {dropped} cycles after tracking started")
+    if status & UNLOCK:
+        problems.append("STATUS shows unlock")
+    if abs(figures["final_vctrl_mv"]) >= abs(landing) * 1e3 * 0.5:
+        problems.append(f"vctrl still {figures['final_vctrl_mv']:.1f} mV from VMID")
+    record(case, not problems, "; ".join(problems), **figures)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def track_landing_low(dut):
+    """Locked 0.15 vdd below VMID."""
+    await track_landing(dut, "track_landing_low", -1)
+
+
+@cocotb.test()
+async def track_landing_high(dut):
+    """Locked 0.15 vdd above VMID."""
+    await track_landing(dut, "track_landing_high", 1)
+
+
+@cocotb.test()
+async def mode_write_locked(dut):
+    """A MODE write in lock gates the outputs, presets the tracker and relocks at the new M."""
+    bench = Bench(dut)
+    problems = []
+    relock_us = -1
+    try:
+        if await cold_start(bench) is None:
+            raise AssertionError("no lock")
+        await bench.wait_cycles(40)
+        await bench.write(MODE, 0x10)
+        gated = await bench.until(lambda: not bench.values["out_en"] and bench.values["track_pre"] and
+                                  bench.values["force_en"] and not bench.values["pump_en"], 2)
+        if gated is None:
+            problems.append("outputs not gated after the write")
+        start = bench.cycles
+        if await bench.until(lambda: bench.values["out_en"], COLD_START_CYCLES) is None:
+            problems.append("no lock at M = 16")
+        elif bench.values["s"] != 0 or bench.values["post"] != 1:
+            problems.append(f"s {bench.values['s']}, post {bench.values['post']}")
+        else:
+            problems += [check for check in (bench.band_error(), bench.trim_error()) if check]
+            relock_us = (bench.cycles - start) * REF_PS * 1e-6
+    finally:
+        bench.stop()
+    record("mode_write_locked", not problems, "; ".join(problems), relock_us=relock_us)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def restart_calibration(dut):
+    """A restart during the band search presets again, searches from the top and locks."""
+    bench = Bench(dut)
+    problems = []
+    try:
+        await bench.reset()
+        await bench.wait_cycles(150)
+        state = (await bench.read(STATUS)) >> 8 & 15
+        if state != STATE_SEARCH:
+            problems.append(f"state {state} rather than the search before the restart")
+        await bench.write(CTRL, ENABLE | RESTART | TRACKING)
+        state = (await bench.read(STATUS)) >> 8 & 15
+        if state != STATE_PRESET:
+            problems.append(f"state {state} after the restart")
+        if await bench.until(lambda: bench.values["cnt_en"], 24) is not None:
+            problems.append("counting resumed without the preset time")
+        if await bench.until(lambda: bench.values["cnt_en"], 40) is None:
+            problems.append("the search did not start again")
+        elif bench.values["band"] != 32:
+            problems.append(f"the search restarted at band {bench.values['band']}")
+        if await bench.until(lambda: bench.values["out_en"], COLD_START_CYCLES) is None:
+            problems.append("no lock after the restart")
+    finally:
+        bench.stop()
+    record("restart_calibration", not problems, "; ".join(problems))
+    assert not problems, problems

@@ -1,0 +1,314 @@
+"""Model bench: every block measurement of the loop model at one corner, its parameters, and the
+crossover and phase margin of every mode after trim."""
+
+import json
+import sys
+
+import numpy as np
+
+from mahclk import blocks, jitter, logic, loop, measure, noise, spice
+
+BANK_BANDS = (0, 1, 2, 4, 8, 16, 32)
+CURVE_STEP = 0.02
+CURVE_POINTS = 5
+TRACK_STEP = 0.02
+TRACK_SHARES = (0.5, 1.0)
+
+# settling and counted ring periods of the bank, search and tracker runs, where a few tenths of a
+# per cent serve
+FAST_CYCLES = (3, 4)
+
+# the tracker sweep moves the regulated ground, so its first runs settle longer; the curves start
+# from the settled state of their band at VMID
+TRACK_CYCLES = (8, 4)
+CURVE_CYCLES = (1, 5)
+
+# the tracker's required reach about its preset, as ring frequency ratios
+TRACK_RANGE = (0.58, 1.60)
+SLOPE_MODE = 20
+MODES = range(16, 25)
+JITTER_MODES = (16, 24)
+
+# the first rings run knowing nothing: long enough for 3 GHz, steps short enough for 20 GHz
+PROBE_HZ = (3e9, 20e9)
+
+
+def bank_guess(period, volts, vmid, vdd):
+    """Range of ring frequency off VMID from its period there, wide enough for any varactor."""
+    share = abs(volts - vmid) / vdd
+    return ((1 - 1.5 * share) / period, (1 + 1.2 * share) / period)
+
+
+def search_band(freq, target):
+    """The controller's band search on a frequency function of the code: a ring above the target
+    keeps the bit under test, then the nearer of the final code and its slower neighbour. The
+    bench runs the same steps on measured rings, a step for all modes at a time."""
+    code = 0
+    for bit in reversed(range(6)):
+        trial = code | (1 << bit)
+        if freq(trial) > target:
+            code = trial
+    candidates = [c for c in (code, code + 1) if c < 64]
+    return min(candidates, key=lambda c: abs(freq(c) - target))
+
+
+def bank_table(table, volts, vtrack):
+    """period0 and each bit's added period at every voltage, from band 0 and the one-bit bands."""
+    period0 = [1 / table[(0, v, vtrack)] for v in volts]
+    period_bit = [[1 / table[(1 << bit, v, vtrack)] - 1 / table[(0, v, vtrack)] for v in volts] for bit in range(6)]
+    for bit, row in enumerate(period_bit):
+        if not all(step > 0 for step in row):
+            raise measure.MeasureError(f"band bit {bit} does not slow the ring: {row}")
+    return {"vctrl_v": list(volts), "period0_s": period0, "period_bit_s": period_bit}
+
+
+def curve_volts(vmid, extra):
+    volts = {round(vmid + CURVE_STEP * k, 5) for k in range(-CURVE_POINTS, CURVE_POINTS + 1)}
+    for value in extra:
+        if min(abs(value - v) for v in volts) > 1e-3:
+            volts.add(round(value, 5))
+    return sorted(volts)
+
+
+def track_sweep(table, band, vmid, levels, vtpre):
+    """At every vtrack level where the ring ran at VMID, its frequency over that at the preset
+    (ratio); and at every level where it also ran 20 mV either side, its fine gain over its
+    frequency, over the same at the preset (kv_ratio, at kv_vtrack_v)."""
+    rows, gains = [], []
+    for level in levels:
+        low, mid, high = (table.get((band, round(vmid + d, 5), level)) for d in (-CURVE_STEP, 0.0, CURVE_STEP))
+        if mid is None:
+            continue
+        rows.append((level, mid))
+        if low is not None and high is not None:
+            gains.append((level, (high - low) / (2 * CURVE_STEP) / mid))
+    preset = [row for row in rows if row[0] == vtpre]
+    preset_gain = [row for row in gains if row[0] == vtpre]
+    if not preset or not preset_gain or len(rows) < 3 or len(gains) < 2:
+        raise measure.MeasureError("the ring ran at too few tracker levels, or not about VMID at the preset")
+    return {"vtrack_v": [row[0] for row in rows], "ratio": [row[1] / preset[0][1] for row in rows],
+            "kv_vtrack_v": [row[0] for row in gains], "kv_ratio": [row[1] / preset_gain[0][1] for row in gains]}
+
+
+def track_reach(sweep, preset, ends):
+    """vtrack at which the ring reaches each end of TRACK_RANGE about its frequency at the preset,
+    along the measured levels, held inside the tracker's own ends and the levels at which the ring
+    ran; and the ratio reached there."""
+    volts = np.asarray(sweep["vtrack_v"], dtype=float)
+    ratio = np.asarray(sweep["ratio"], dtype=float)
+    if np.any(np.diff(ratio) <= 0):
+        raise measure.MeasureError(f"ring frequency does not rise with vtrack: {ratio}")
+    reach = {}
+    for name, wanted, limit in (("min", TRACK_RANGE[0], max(ends[0], volts[0])),
+                                ("max", TRACK_RANGE[1], min(ends[1], volts[-1]))):
+        at = float(np.interp(wanted, ratio, volts))
+        at = max(at, limit) if name == "min" else min(at, limit)
+        reach[name] = (at, float(np.interp(at, volts, ratio)))
+    return reach
+
+
+def main():
+    corner = spice.Corner.from_env()
+    corner.workdir.mkdir(parents=True, exist_ok=True)
+    vdd = corner.vdd
+    spent = {}
+
+    # bias taps, pump, tracker, lock window, filter preset
+    taps = blocks.presets(corner)
+    vmid, vtpre = round(taps["vmid"], 5), round(taps["vtpre"], 5)
+    (pump_up, pump_dn), spent["pump"] = blocks.pump_currents(corner, vmid)
+    track, spent["tracker"] = blocks.tracker(corner, vmid, vtpre)
+    (window_late, window_early), spent["window"] = blocks.lock_window(corner)
+    force_tau, spent["preset"] = blocks.force_time_constant(corner)
+
+    # bank: band 0 and each one-bit band across the control range, sized from bands 0 and 32 at VMID
+    probes = [(0, vmid, vtpre), (32, vmid, vtpre)]
+    rings = blocks.Rings(corner)
+    probe, _ = rings.measure(probes, folder="probe", size=1, cycles=FAST_CYCLES,
+                             guess_hz={point: PROBE_HZ for point in probes})
+    bank_volts = sorted({round(v, 5) for v in (taps["vlo"], vmid, taps["vhi"])})
+    fast, slow = 1 / probe[(0, vmid, vtpre)], 1 / probe[(32, vmid, vtpre)]
+    guesses = {(b, v, vtpre): bank_guess(fast + b / 32 * (slow - fast), v, vmid, vdd)
+               for b in BANK_BANDS for v in bank_volts}
+    table, _ = rings.measure(list(guesses), guess_hz=guesses, folder="bank", size=len(bank_volts),
+                             cycles=FAST_CYCLES)
+    bank = bank_table(table, bank_volts, vtpre)
+    bank_model = loop.Bank.from_table(bank)
+
+    # each mode's band: the controller's search run step by step on measured bands at VMID
+    at_vmid = {band: table[(band, vmid, vtpre)] for band in BANK_BANDS}
+    codes = {m: 0 for m in MODES}
+
+    def measure_at_vmid(bands, label):
+        missing = sorted({b for b in bands if b not in at_vmid})
+        if not missing:
+            return
+        guesses = {(b, vmid, vtpre): (0.6 * float(bank_model.freq(b, vmid)), 1.5 * float(bank_model.freq(b, vmid)))
+                   for b in missing}
+        found, _ = rings.measure(list(guesses), guess_hz=guesses, folder=label, cycles=FAST_CYCLES)
+        at_vmid.update({band: freq for (band, _, _), freq in found.items()})
+
+    for bit in reversed(range(6)):
+        trials = {m: codes[m] | (1 << bit) for m in MODES}
+        measure_at_vmid(trials.values(), f"search{bit}")
+        for m in MODES:
+            if at_vmid[trials[m]] > m * blocks.REF_HZ:
+                codes[m] = trials[m]
+    measure_at_vmid([codes[m] + 1 for m in MODES if codes[m] < 63], "search_last")
+    mode_bands = {m: search_band(at_vmid.get, m * blocks.REF_HZ) for m in MODES}
+
+    # every mode's band about VMID with the tracker at its preset, the ring's charge on vctrl in the
+    # slope mode's band, and the divider delay at 6 GHz
+    slope_band = mode_bands[SLOPE_MODE]
+    curve_points = {m: curve_volts(vmid, [taps["vgain_lo"], taps["vgain_hi"]]) for m in mode_bands}
+    points = {(band, v, vtpre) for m, band in mode_bands.items() for v in curve_points[m]}
+    cap_point = (slope_band, vmid, vtpre)
+    guesses = {point: (0.85 * at_vmid[point[0]], 1.15 * at_vmid[point[0]]) for point in points}
+    found, charge = rings.measure(points, guess_hz=guesses, cap_point=cap_point, folder="curves", cycles=CURVE_CYCLES)
+    ring_leak, ring_cap = charge
+
+    # tracker: the slope mode's ring at VMID 20 mV either side of the tracker preset, and about VMID
+    # at levels of vtrack out to both ends of the tracker, for its slope, reach and fine gain
+    expected = at_vmid[slope_band]
+    centre = [round(vtpre + d, 5) for d in (-TRACK_STEP, TRACK_STEP)]
+    points = [(slope_band, vmid, level) for level in centre]
+    sweep, _ = rings.measure(points, folder="track", cycles=TRACK_CYCLES, allow_stopped=True,
+                             guess_hz={point: (0.7 * expected, 1.3 * expected) for point in points})
+    sweep.update({point: freq for point, freq in found.items() if point[0] == slope_band})
+    centre.append(vtpre)
+    sweep_freqs = {level: sweep[(slope_band, vmid, level)] for level in centre}
+    if any(freq is None for freq in sweep_freqs.values()):
+        raise measure.MeasureError("the ring stopped within 20 mV of the tracker preset")
+    levels = list(centre)
+    for share in TRACK_SHARES:
+        for end in (track["vtrack_min_v"], track["vtrack_max_v"]):
+            level = round(vtpre + share * (end - vtpre), 5)
+            levels.append(level)
+
+            # from the two measured levels nearest this one, along their line, with a wide margin
+            (_, a), (_, b) = sorted((abs(other - level), other) for other in sweep_freqs)[:2]
+            expected = sweep_freqs[a] + (sweep_freqs[b] - sweep_freqs[a]) * (level - a) / (b - a)
+            guess = (max(0.4 * expected, 0.3 * sweep_freqs[a]), max(1.4 * expected, 1.1 * sweep_freqs[a]))
+            points = [(slope_band, round(vmid + d, 5), level) for d in (-CURVE_STEP, 0.0, CURVE_STEP)]
+            reached, _ = rings.measure(points, folder=f"track_{share:.2f}_{'high' if end > vtpre else 'low'}",
+                                       cycles=TRACK_CYCLES, allow_stopped=True,
+                                       guess_hz={point: guess for point in points})
+            sweep.update(reached)
+            if reached[points[1]] is not None:
+                sweep_freqs[level] = reached[points[1]]
+    levels = sorted(set(levels))
+    sweep_table = track_sweep(sweep, slope_band, vmid, levels, vtpre)
+    reach = track_reach(sweep_table, vtpre, (track["vtrack_min_v"], track["vtrack_max_v"]))
+    slope = (sweep[(slope_band, vmid, round(vtpre + TRACK_STEP, 5))]
+             - sweep[(slope_band, vmid, round(vtpre - TRACK_STEP, 5))]) / (2 * TRACK_STEP)
+
+    band24 = mode_bands[24]
+    delays, spent["divider"] = blocks.divider_delay(corner, band24, vmid, vtpre, 8, found[(band24, vmid, vtpre)],
+                                                    rings.ground((band24, vmid, vtpre)))
+    spent["rings"] = rings.cpu
+    print("model: cpu " + ", ".join(f"{name} {value:.0f} s" for name, value in spent.items())
+          + f" in {rings.runs} ring runs", file=sys.stderr)
+
+    modes = {}
+    for m, band in sorted(mode_bands.items()):
+        volts = curve_points[m]
+        modes[str(m)] = {
+            "band": band, "vctrl_v": volts, "freq_hz": [found[(band, v, vtpre)] for v in volts]}
+    bands = {str(b): {"vctrl_v": bank_volts, "freq_hz": [table[(b, v, vtpre)] for v in bank_volts]} for b in BANK_BANDS}
+    params = {
+        "corner": corner.name, "vdd": vdd, "temp": corner.temp, "ref_hz": blocks.REF_HZ,
+        "source": f"model bench, schematic, corner {corner.name}",
+        "presets_v": {key: taps[key] for key in ("vlo", "vmid", "vhi", "vgain_lo", "vgain_hi", "vsel")},
+        "r1_ohm": blocks.R1 * corner.rscale, "c1_f": blocks.C1 * corner.cscale,
+        "c2_f": blocks.C2 * corner.cscale + 2e-15 * corner.wire,
+        "ring_cap_f": ring_cap, "ring_leak_a": ring_leak,
+        "pump_up_a": pump_up, "pump_dn_a": pump_dn,
+        "divider_delay_s": float(np.mean(delays)),
+        "window_s": 0.5 * (window_late + window_early),
+        "force_tau_s": force_tau,
+        "track": {**{key: track[key] for key in ("gm_s", "cap_f", "vtrack_pre_v", "vtrack_min_v", "vtrack_max_v",
+                                                 "offset_v")},
+                  "slope_hz_per_v": slope, "freq_hz": sweep[(slope_band, vmid, vtpre)], "band": slope_band,
+                  "curve": sweep_table, "reach_v": [reach["min"][0], reach["max"][0]]},
+        "bands": bands, "bank": bank, "modes": modes,
+    }
+    (corner.workdir / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    model = loop.Params.from_dict(params)
+
+    # crossover and margin of every mode after trim
+    target = loop.trim_target()
+    cases = {m: loop.mode_cases(model, m, target) for m in MODES}
+    worst = loop.worst_cases([case for found in cases.values() for case in found])
+    for m, found in cases.items():
+        trims = sorted({case.trim for case in found})
+        at_vmid_case = next(case for case in found if case.where == "vmid" and case.pump == "up")
+        print(f"model: M {m} band {mode_bands[m]} trim {trims} Kv(vmid) {at_vmid_case.kv / 1e9:.3f} GHz/V "
+              f"crossover {min(c.crossover_hz for c in found) / 1e6:.2f} to {max(c.crossover_hz for c in found) / 1e6:.2f} MHz "
+              f"margin {min(c.margin_deg for c in found):.1f} deg, exact {min(c.sampled_margin_deg for c in found):.1f}",
+              file=sys.stderr)
+    for name, case in worst.items():
+        print(f"model: {name} from M {case.m}, trim {case.trim}, {case.where}, pump {case.pump}, "
+              f"vctrl {case.vctrl:.4f} V, Kv {case.kv / 1e9:.3f} GHz/V", file=sys.stderr)
+
+    print("phase_margin_deg is the continuous loop with a Tref/2 sampling delay and the divider delay; "
+          "phase_margin_exact_deg is the exact per-cycle loop")
+    print(f"TARGET register {target}")
+    values = {
+        "crossover_min_mhz": worst["crossover_min"].crossover_hz / 1e6,
+        "crossover_max_mhz": worst["crossover_max"].crossover_hz / 1e6,
+        "phase_margin_deg": worst["margin"].margin_deg,
+        "phase_margin_exact_deg": worst["sampled_margin"].sampled_margin_deg,
+    }
+    for m, found in cases.items():
+        vmid_case = next(case for case in found if case.where == "vmid" and case.pump == "up")
+        values[f"m{m}_trim"] = vmid_case.trim
+        values[f"m{m}_band"] = mode_bands[m]
+        values[f"m{m}_crossover_mhz"] = vmid_case.crossover_hz / 1e6
+        values[f"m{m}_kv_ghz_per_v"] = vmid_case.kv / 1e9
+    values.update({
+        "ilsb_ua": 1e6 * float(np.mean(np.diff(pump_up))),
+        "pump_mismatch_pct": 100 * float(np.max(np.abs(np.array(pump_up) - pump_dn) / np.array(pump_up))),
+        "ring_cap_ff": 1e15 * ring_cap,
+        "ring_leak_na": 1e9 * ring_leak,
+        "divider_delay_ps": 1e12 * params["divider_delay_s"],
+        "window_ps": 1e12 * params["window_s"],
+        "force_tau_ns": 1e9 * force_tau,
+        "track_gm_us": 1e6 * track["gm_s"],
+        "track_cap_pf": 1e12 * track["cap_f"],
+        "track_offset_mv": 1e3 * track["offset_v"],
+        "track_slope_ghz_per_v": slope / 1e9,
+        "track_reach_low_pct": 100 * (reach["min"][1] - 1),
+        "track_reach_high_pct": 100 * (reach["max"][1] - 1),
+        "ring_runs": rings.runs,
+        "cpu_s": sum(spent.values()),
+    })
+
+    # cold start: the controller's RTL closed around this corner's loop, every M
+    cold_us, cold_m, cold_passed = logic.cold_start(corner.workdir / "params.json", corner.workdir / "logic")
+    print("cold_start_us is the controller's RTL on Icarus closed around this corner's loop model, slowest M")
+    values.update({"cold_start_us": cold_us, "cold_start_m": cold_m, "cold_start_cases_passed": int(cold_passed)})
+
+    # random jitter, an estimate: ring impulse sensitivity and .noise, pump, bias, R1 and tracker
+    # noise from .noise, shaped by the sampled loop at the lowest and highest M
+    totals = {}
+    for m in JITTER_MODES:
+        settings = noise.lock_settings(corner, m)
+        trim = next(case.trim for case in cases[m] if case.where == "vmid" and case.pump == "up")
+        sources = noise.measure_sources(corner, m, settings, trim=trim)
+        shaping, _, _ = noise.loop_for(sources, corner, params["divider_delay_s"])
+        result = jitter.from_sources(shaping, sources, plot_path=corner.workdir / f"jitter_m{m}.png",
+                                     title=f"phase noise estimate, {corner.name}, M = {m}, schematic")
+        totals[m] = result.total_s
+        for line in result.lines(f"m{m}_"):
+            print(line)
+    worst_m = max(totals, key=totals.get)
+    print(f"jitter_ps is an estimate from .noise and the ring's impulse sensitivity, worst of M = "
+          f"{', '.join(str(m) for m in JITTER_MODES)} (M = {worst_m}), 10 kHz to 125 MHz")
+    values["jitter_ps"] = 1e12 * totals[worst_m]
+
+    for name, value in values.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    spice.bench_main(main)

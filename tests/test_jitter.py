@@ -1,0 +1,522 @@
+import math
+
+import numpy as np
+import pytest
+
+from mahclk import jitter, noise
+from mahclk.jitter import JitterError, Spectrum
+from mahclk.measure import MeasureError
+from mahclk.spice import SimulationError
+from synthetic import near
+
+F_LOW = 10e3
+F_HIGH = 125e6
+CROSSOVER = 8e6
+
+
+def wide(density):
+    """A flat density over a span that covers the integration band."""
+    return Spectrum([1e3, 1e10], [density, density])
+
+
+def first_order(freq):
+    """L(f) = fc/(jf): a loop with unity gain at fc and 90 degrees of margin."""
+    return CROSSOVER / (1j * np.asarray(freq, dtype=float))
+
+
+def shaping(**extra):
+    values = dict(open_loop=first_order, m=24, icp=100e-6, kv=3e9, r1=5e3, c1=17e-12, c2=0.9e-12)
+    values.update(extra)
+    return jitter.Loop(**values)
+
+
+def band_atan(fc):
+    return math.atan(F_HIGH / fc) - math.atan(F_LOW / fc)
+
+
+# integration
+
+def test_flat_spectrum_integrates_to_density_times_band():
+    freq = np.geomspace(1e3, 1e9, 7)
+    assert jitter.integrate(freq, np.full(freq.size, 3e-11)) == near(3e-11 * (F_HIGH - F_LOW), 1e-12)
+
+
+def test_inverse_square_spectrum_integrates_exactly():
+    freq = np.geomspace(1e3, 1e9, 13)
+    a2 = 5e3
+    assert jitter.integrate(freq, a2 / freq ** 2) == near(a2 * (1 / F_LOW - 1 / F_HIGH), 1e-9)
+
+
+def test_inverse_frequency_spectrum_integrates_to_a_logarithm():
+    freq = np.geomspace(1e3, 1e9, 5)
+    assert jitter.integrate(freq, 2e-3 / freq) == near(2e-3 * math.log(F_HIGH / F_LOW), 1e-9)
+
+
+def test_rms_jitter_of_a_flat_spectrum():
+    # 1e-10 rad²/Hz over 10 kHz to 125 MHz is 0.1118 rad, 2.966 ps at 6 GHz
+    expected = math.sqrt(1e-10 * (F_HIGH - F_LOW)) / (2 * math.pi * 6e9)
+    assert jitter.rms_jitter([1e-10, 1e-10], [1e3, 1e10], 6e9) == near(expected, 1e-12)
+    assert expected == pytest.approx(2.966e-12, rel=1e-3)
+
+
+def test_single_sideband_is_half_the_phase_density():
+    assert jitter.dbc_per_hz(2e-10) == pytest.approx(-100.0, abs=1e-9)
+
+
+def test_spectrum_must_cover_the_band():
+    with pytest.raises(JitterError):
+        jitter.integrate([20e3, 1e9], [1e-10, 1e-10])
+    with pytest.raises(JitterError):
+        jitter.integrate([1e3, 100e6], [1e-10, 1e-10])
+
+
+@pytest.mark.parametrize("freq, density", [
+    ([1e3, 1e9], [1e-10]),
+    ([1e3, np.nan], [1e-10, 1e-10]),
+    ([1e9, 1e3], [1e-10, 1e-10]),
+    ([1e3, 1e9], [1e-10, -1e-12]),
+    ([0.0, 1e9], [1e-10, 1e-10]),
+    ([1e3], [1e-10]),
+])
+def test_garbled_spectrum_raises(freq, density):
+    with pytest.raises(JitterError):
+        Spectrum(freq, density)
+
+
+def test_carrier_must_be_positive():
+    with pytest.raises(JitterError):
+        jitter.rms_jitter([1e-10, 1e-10], [1e3, 1e10], 0.0)
+
+
+# shaping by a known loop
+
+def test_ring_noise_is_high_passed_by_the_loop():
+    a2 = 4e3
+    result = jitter.estimate(shaping(), 6e9, ring=(a2, 0.0))
+    expected = math.sqrt(a2 / CROSSOVER * band_atan(CROSSOVER)) / (2 * math.pi * 6e9)
+    assert result.jitter_s["ring"] == near(expected, 1e-4)
+    assert result.total_s == near(expected, 1e-4)
+
+
+def test_pump_noise_is_low_passed_and_multiplied_by_m():
+    loop = shaping()
+    current = 1e-23
+    result = jitter.estimate(loop, 6e9, ring=(0.0, 0.0), pump=wide(current))
+    gain = (2 * math.pi * loop.m / loop.icp) ** 2
+    expected = math.sqrt(gain * current * CROSSOVER * band_atan(CROSSOVER)) / (2 * math.pi * 6e9)
+    assert result.jitter_s["pump and bias"] == near(expected, 1e-4)
+
+
+def test_ring_and_pump_are_shaped_apart():
+    # at 100 kHz, far inside the loop, the ring is suppressed by (f/fc)² and the pump passes whole
+    loop = shaping()
+    out = jitter.shaped(loop, np.array([1e5]), ring=(4e3, 0.0), pump=wide(1e-23))
+    suppression = 1e5 ** 2 / (1e5 ** 2 + CROSSOVER ** 2)
+    assert out["ring"] == near([4e3 / 1e10 * suppression], 1e-12)
+    assert out["pump and bias"] == near([1e-23 * (2 * math.pi * 24 / 100e-6) ** 2 * (1 - suppression)], 1e-12)
+
+
+def test_r1_noise_reaches_vctrl_through_the_filter():
+    loop = shaping()
+    freq = np.array([1e5, 3e6, 40e6])
+    voltage = 8.28e-17
+    out = jitter.shaped(loop, freq, r1=wide(voltage))["filter R1"]
+    s = 2j * math.pi * freq
+    divider = (1 / (s * loop.c2)) / (loop.r1 + 1 / (s * loop.c1) + 1 / (s * loop.c2))
+    expected = voltage * np.abs(divider) ** 2 * (loop.kv / freq) ** 2 / np.abs(1 + first_order(freq)) ** 2
+    assert out == near(expected, 1e-12)
+
+
+def test_tracker_current_integrates_on_its_capacitor():
+    loop = shaping(kt=2e9, track_cap=40e-12)
+    freq = np.array([2e4, 5e5, 1e7])
+    out = jitter.shaped(loop, freq, tracker=wide(1e-25))["tracker"]
+    expected = 1e-25 / (2 * math.pi * freq * 40e-12) ** 2 * (2e9 / freq) ** 2 / np.abs(1 + first_order(freq)) ** 2
+    assert out == near(expected, 1e-12)
+
+
+def test_ring_supply_noise_enters_as_vtrack():
+    loop = shaping(kt=-2e9)
+    freq = np.array([2e4, 1e7])
+    out = jitter.shaped(loop, freq, supply=wide(4e-17))["ring supply"]
+    assert out == near(4e-17 * (2e9 / freq) ** 2 / np.abs(1 + first_order(freq)) ** 2, 1e-12)
+
+
+def test_tracker_needs_its_gain_and_capacitance():
+    with pytest.raises(JitterError):
+        jitter.shaped(shaping(), np.array([1e6]), tracker=wide(1e-25))
+    with pytest.raises(JitterError):
+        jitter.shaped(shaping(kt=2e9), np.array([1e6]), tracker=wide(1e-25))
+
+
+def test_open_loop_must_give_finite_values():
+    loop = shaping(open_loop=lambda f: np.full(np.shape(f), np.nan))
+    with pytest.raises(JitterError):
+        jitter.estimate(loop, 6e9, ring=(1e3, 0.0))
+    with pytest.raises(JitterError):
+        shaping(open_loop=3.0)
+
+
+def test_estimate_needs_the_ring():
+    with pytest.raises(JitterError):
+        jitter.estimate(shaping(), 6e9, pump=wide(1e-23))
+
+
+def test_filter_transfer_limits():
+    # well below the zero the capacitors divide, and with R1 gone C1 and C2 split equally
+    assert jitter.filter_transfer(1.0, 5e3, 17e-12, 0.85e-12) == pytest.approx(17 / 17.85, rel=1e-6)
+    assert jitter.filter_transfer(1e6, 0.0, 1e-12, 1e-12) == pytest.approx(0.5, rel=1e-12)
+
+
+def test_filter_impedance_matches_its_sum():
+    f = 8.5e6
+    s = 2j * math.pi * f
+    series = 5e3 + 1 / (s * 17e-12)
+    expected = 1 / (1 / series + s * 0.9e-12)
+    assert jitter.filter_impedance(f, 5e3, 17e-12, 0.9e-12) == pytest.approx(expected, rel=1e-12)
+
+
+def test_gated_pump_weights_on_and_off_noise():
+    on, off = wide(4e-21), wide(2e-26)
+    gated = jitter.gated_pump(on, off, 50e-12, 4e-9)
+    assert gated.density == near([0.0125 * 4e-21 + 0.9875 * 2e-26] * 2, 1e-12)
+
+
+@pytest.mark.parametrize("on_time", [0.0, 4e-9, 5e-9, np.nan])
+def test_gated_pump_needs_an_on_time_inside_the_period(on_time):
+    with pytest.raises(JitterError):
+        jitter.gated_pump(wide(1e-21), wide(1e-26), on_time, 4e-9)
+
+
+def test_gated_pump_needs_matching_sweeps():
+    with pytest.raises(JitterError):
+        jitter.gated_pump(wide(1e-21), Spectrum([1e2, 1e10], [1e-26, 1e-26]), 50e-12, 4e-9)
+
+
+def test_estimate_from_sources_with_a_missing_part_raises():
+    sources = {"ref_hz": 250e6, "f_ring_hz": 6e9, "ring": {"a2_rad2_hz": 1e3, "a3_rad2_hz2": 0.0}}
+    with pytest.raises(JitterError):
+        jitter.from_sources(shaping(), sources)
+
+
+# free-running ring
+
+def test_white_ring_noise_from_a_flat_sensitivity():
+    h = np.full(8, 2e13)
+    a2, a3 = jitter.ring_coefficients(h, np.full((1, 8), 6e-23), np.zeros((1, 8)), 3)
+    assert a2 == near(3 * (2e13) ** 2 * 6e-23 / (4 * math.pi ** 2), 1e-12)
+    assert a3 == 0.0
+
+
+def test_flicker_of_separate_devices_adds_in_power():
+    # the sensitivity is +h over the first half and -h over the second; device A is noisy in the first
+    # half only and device B in the second, so their means are +h·√K/2 and -h·√K/2
+    h = np.array([1.0, 1.0, -1.0, -1.0]) * 3e13
+    k = 2e-16
+    flicker = np.array([[k, k, 0.0, 0.0], [0.0, 0.0, k, k]])
+    _, a3 = jitter.ring_coefficients(h, np.zeros((2, 4)), flicker, 3)
+    assert a3 == near(3 * 2 * (3e13 * math.sqrt(k) / 2) ** 2 / (4 * math.pi ** 2), 1e-12)
+    _, single = jitter.ring_coefficients(h, np.zeros((1, 4)), flicker[:1], 3)
+    assert single == near(a3 / 2, 1e-12)
+
+
+def test_far_end_sensitivity_counts_against_the_node():
+    # a device between two nodes of equal sensitivity moves no phase; held at its far end, it does
+    h = np.full(4, 5e13)
+    white, flicker = np.full((2, 4), 1e-22), np.full((2, 4), 1e-16)
+    a2, a3 = jitter.ring_coefficients(h, white, flicker, 3, [5e13, 0.0])
+    alone = jitter.ring_coefficients(h, white[1:], flicker[1:], 3)
+    assert (a2, a3) == (near(alone[0], 1e-12), near(alone[1], 1e-12))
+    half = jitter.ring_coefficients(h, white[:1], flicker[:1], 3, [2.5e13])
+    assert half == (near(alone[0] / 4, 1e-12), near(alone[1] / 4, 1e-12))
+
+
+def test_ring_spectrum_sums_both_slopes():
+    assert jitter.ring_spectrum(1e6, 5e3, 4e9) == near(5e3 / 1e12 + 4e9 / 1e18, 1e-12)
+
+
+@pytest.mark.parametrize("sensitivity, white, flicker, stages, offsets", [
+    (np.ones(4), np.ones((1, 3)), np.ones((1, 4)), 3, None),
+    (np.ones(4), np.ones((1, 4)), np.ones((1, 3)), 3, None),
+    (np.ones(4), np.ones((1, 4)), np.ones((2, 4)), 3, None),
+    (np.ones(4), -np.ones((1, 4)), np.ones((1, 4)), 3, None),
+    (np.array([1.0, np.nan, 1.0, 1.0]), np.ones((1, 4)), np.ones((1, 4)), 3, None),
+    (np.ones(4), np.ones((1, 4)), np.ones((1, 4)), 0, None),
+    (np.ones(4), np.ones((1, 4)), -np.ones((1, 4)), 3, None),
+    (np.ones(4), np.ones((1, 4)), np.ones((1, 4)), 3, [0.0, 0.0]),
+    (np.ones(4), np.ones((1, 4)), np.ones((1, 4)), 3, [np.inf]),
+])
+def test_garbled_ring_inputs_raise(sensitivity, white, flicker, stages, offsets):
+    with pytest.raises(JitterError):
+        jitter.ring_coefficients(sensitivity, white, flicker, stages, offsets)
+
+
+# impulse sensitivity extraction
+
+PERIOD = 166.7e-12
+TAIL = 3 * PERIOD
+
+
+def kicked_edges(jumps, times, tails=None, first=0.1e-9, count=None):
+    """A ring's rising edges every PERIOD. Each kick moves the later edges by its jump at once and
+    by its tail more, the tail reached exponentially with the time constant TAIL from the kick."""
+    tails = np.zeros(len(jumps)) if tails is None else tails
+    count = int((times[-1] - first) / PERIOD) + 2 * noise.KICK_SPACING if count is None else count
+    nominal = first + np.arange(count) * PERIOD
+    edges = nominal.copy()
+    for _ in range(20):
+        moved = np.zeros(count)
+        for jump, tail, time in zip(jumps, tails, times):
+            after = edges > time
+            moved[after] += jump + tail * (1 - np.exp(-(edges[after] - time) / TAIL))
+        edges = nominal + moved
+    return edges
+
+
+def test_kick_shifts_recover_known_shifts():
+    times = noise.kick_times(PERIOD)
+    jumps = 4e-12 * np.sin(2 * np.pi * np.arange(times.size) / times.size)
+    tails = np.full(times.size, 2.3e-12)
+    found, period, tail, residual = noise.kick_shifts(kicked_edges(jumps, times, tails), times, 1.02 * PERIOD)
+    assert found == pytest.approx(jumps + tails, abs=5e-16)
+    assert period == near(PERIOD, 1e-6)
+    assert tail == pytest.approx(TAIL, rel=0.05)
+    assert residual < 1e-15
+
+
+def test_kick_shifts_follow_unequal_shifts_in_both_orders():
+    times = noise.kick_times(PERIOD, 6)
+    shifts = np.array([2e-12, -0.5e-12, 0.1e-12, 1e-12, -1.5e-12, 0.3e-12])
+    for order in (shifts, shifts[::-1]):
+        found, _, _, _ = noise.kick_shifts(kicked_edges(order, times), times, PERIOD)
+        assert found == pytest.approx(order, abs=5e-16)
+
+
+def test_a_slow_tail_is_not_taken_for_the_first_jump():
+    # read from the edges right after the kick, the shift would be 1 ps; it ends at 3 ps
+    times = noise.kick_times(PERIOD, 4)
+    found, _, _, _ = noise.kick_shifts(kicked_edges(np.full(4, 1e-12), times, np.full(4, 2e-12)), times, PERIOD)
+    assert found == pytest.approx(np.full(4, 3e-12), abs=5e-16)
+
+
+def test_delay_is_a_negative_phase_step():
+    # 1.34 ps of delay at 166.7 ps from 1 fC is -0.0505 rad per fC
+    step = noise.phase_per_charge([1.34e-12, -1.34e-12], PERIOD, [1e-15, -1e-15])
+    assert step == near([-2 * math.pi * 1.34e-12 / PERIOD / 1e-15] * 2, 1e-12)
+    assert step[0] * 1e-15 == pytest.approx(-0.0505, rel=1e-3)
+
+
+def test_lost_edge_raises():
+    times = noise.kick_times(PERIOD)
+    edges = kicked_edges(np.zeros(times.size), times)
+    with pytest.raises(MeasureError):
+        noise.kick_shifts(np.delete(edges, 100), times, PERIOD)
+
+
+@pytest.mark.parametrize("change", ["nan", "order", "empty", "period"])
+def test_garbled_edges_raise(change):
+    times = noise.kick_times(PERIOD)
+    edges = kicked_edges(np.zeros(times.size), times)
+    period = PERIOD
+    if change == "nan":
+        edges[50] = np.nan
+    elif change == "order":
+        edges[[50, 51]] = edges[[51, 50]]
+    elif change == "empty":
+        edges = edges[:0]
+    else:
+        period = 0.0
+    with pytest.raises(MeasureError):
+        noise.kick_shifts(edges, times, period)
+
+
+def test_kicks_beyond_the_edges_raise():
+    times = noise.kick_times(PERIOD)
+    edges = kicked_edges(np.zeros(times.size), times)
+    with pytest.raises(MeasureError):
+        noise.kick_shifts(edges[edges < times[20]], times, PERIOD)
+
+
+def test_kicks_closer_than_the_settling_raise():
+    times = noise.kick_times(PERIOD, 4)
+    times[2] = times[1] + 1.5 * PERIOD
+    with pytest.raises(MeasureError):
+        noise.kick_shifts(kicked_edges(np.zeros(4), times), times, PERIOD)
+
+
+def test_kick_phase_within_its_cycle():
+    rises = 40e-12 + np.arange(10) * PERIOD
+    times = np.array([rises[2] + 0.25 * PERIOD, rises[5] + 0.9 * PERIOD])
+    assert noise.cycle_phase(rises, times, PERIOD) == near([0.25, 0.9], 1e-9)
+    with pytest.raises(MeasureError):
+        noise.cycle_phase(rises, [rises[0] - 1e-12], PERIOD)
+
+
+def test_periodic_interpolation_wraps_the_cycle():
+    value = noise.periodic_interp([0.0, 0.95], [0.1, 0.5, 0.9], [1.0, 3.0, 5.0])
+    assert value == near([3.0, 4.0], 1e-12)
+
+
+def test_kicks_sweep_the_cycle_twice():
+    (times, charges), (supply, supply_charges) = noise.kick_plan(PERIOD)
+    assert 20 <= times.size <= 50
+    phases = np.mod(times / PERIOD, 1.0)
+    assert noise.phase_gap(phases) == pytest.approx(noise.KICK_SWEEP / times.size, rel=1e-6)
+    assert np.all(charges == noise.KICK_CHARGE)
+    assert supply[0] > times[-1] + noise.KICK_SETTLE * PERIOD
+    assert np.all(supply_charges[::2] > 0) and np.all(supply_charges[1::2] < 0)
+
+
+def test_each_kick_holds_its_charge():
+    times, charges = np.array([1e-9, 2e-9]), np.array([0.5e-15, -4e-15])
+    text = noise.pwl_kicks(times, charges)
+    assert text.startswith("pwl(") and text.endswith(")")
+    values = np.array([float(x) for x in text[4:-1].split()]).reshape(-1, 2)
+    t, i = values[:, 0], values[:, 1]
+    for centre, charge in zip(times, charges):
+        inside = (t >= centre - 5e-12) & (t <= centre + 5e-12)
+        assert np.trapezoid(i[inside], t[inside]) == pytest.approx(charge, rel=1e-9)
+
+
+def test_phase_gap_wraps_the_cycle():
+    assert noise.phase_gap([0.1, 0.3, 0.9]) == pytest.approx(0.6)
+    assert noise.phase_gap([0.05, 0.5, 0.95]) == pytest.approx(0.45)
+    with pytest.raises(MeasureError):
+        noise.phase_gap([])
+
+
+# noise densities
+
+def test_split_noise_separates_white_and_flicker():
+    freq = np.geomspace(1e3, 1e10, 36)
+    flicker = 2e-16 / freq
+    white, coefficient = noise.split_noise(freq, 7e-23 + flicker, flicker, 6e9)
+    assert white == near(7e-23, 1e-4)
+    assert coefficient == near(2e-16, 1e-9)
+
+
+def test_split_noise_rejects_flicker_above_the_whole():
+    freq = np.geomspace(1e3, 1e10, 8)
+    with pytest.raises(MeasureError):
+        noise.split_noise(freq, 1e-23 + 0 * freq, 1e-10 / freq, 6e9)
+
+
+@pytest.mark.parametrize("f_white", [1e2, 2e10])
+def test_split_noise_needs_its_frequencies_in_the_sweep(f_white):
+    freq = np.geomspace(1e3, 1e10, 8)
+    with pytest.raises(MeasureError):
+        noise.split_noise(freq, 1e-22 + 0 * freq, 0 * freq, f_white)
+
+
+def test_split_noise_rejects_garbled_densities():
+    freq = np.geomspace(1e3, 1e10, 8)
+    with pytest.raises(MeasureError):
+        noise.split_noise(freq, np.full(8, np.nan), 0 * freq, 6e9)
+    with pytest.raises(MeasureError):
+        noise.split_noise(freq, np.full(7, 1e-22), np.zeros(7), 6e9)
+
+
+def test_choose_trim_picks_the_nearest_crossover_either_way():
+    up = 8e-6 * (8 + np.arange(16))
+    dn = up.copy()
+    # Icp·R1·Kv/(2π·M) = 8.9 MHz at Icp = 2π·24·8.9 MHz/(5 kΩ·3 GHz/V) = 89.5 µA: code 3 (88 µA)
+    assert noise.choose_trim(up, dn, 3e9, 24, 5e3, 8.9e6) == (3, pytest.approx(88e-6))
+    assert noise.choose_trim(up[::-1], dn[::-1], 3e9, 24, 5e3, 8.9e6)[0] == 12
+
+
+def test_read_point_rejects_garbled_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" frequency i(vsense) i(vsense)\n 6e9 1e-3 2e-3\n")
+    assert noise.read_point(good) == (6e9, complex(1e-3, 2e-3))
+    for name, body in (("short.txt", " frequency\n"), ("word.txt", " frequency a b\n 1 x 2\n"),
+                       ("many.txt", " f a b\n 1 2 3\n 4 5 6\n")):
+        path = tmp_path / name
+        path.write_text(body)
+        with pytest.raises(SimulationError):
+            noise.read_point(path)
+    with pytest.raises(SimulationError):
+        noise.read_point(tmp_path / "missing.txt")
+
+
+def test_density_squares_and_needs_its_vector():
+    columns = {"onoise_spectrum": np.array([2e-11, 3e-11])}
+    assert noise.density(columns, "onoise_spectrum") == near([4e-22, 9e-22], 1e-12)
+    with pytest.raises(SimulationError):
+        noise.density(columns, "inoise_spectrum")
+
+
+# ring netlist
+
+RING = """
+.subckt ring vdd vss vctrl vtrack band5 band4 band3 band2 band1 band0 out outb
+Nfoot vgnd vtrack vss vss nmos_lvt l=40n nfin=400 $ footer
+cdec vgnd vss {2p*cscale}
+Np1 s1 s3 vdd vdd pmos_lvt l=40n nfin=48 $ stage
+Nn1 s1 s3 vgnd vss nmos_lvt l=40n nfin=40 $ stage
+Np2 s2 s1 vdd vdd pmos_lvt l=40n nfin=48 $ stage
+Nn2 s2 s1 vgnd vss nmos_lvt l=40n
++ nfin=40
+Np3 s3 s2 vdd vdd pmos_lvt l=40n nfin=48 $ stage
+Nn3 s3 s2 vgnd vss nmos_lvt l=40n nfin=40 $ stage
+cbank1 s1 k1 {8f*cscale}
+Nsw1 k1 band3 vss vss nmos_lvt l=20n nfin=16 $ bank switch
+Nop out s3 vdd vdd pmos_lvt l=20n nfin=5 $ driver
+.ends ring
+"""
+
+
+def test_ring_layout_finds_the_supply_node():
+    layout = noise.ring_layout(RING)
+    assert layout.supply == "vgnd"
+    assert layout.ports[:4] == ["vdd", "vss", "vctrl", "vtrack"] and layout.ports[-2:] == ["out", "outb"]
+    assert layout.driven == ["vgnd", "s1", "s2", "s3", "out"]
+    assert [words[0] for words in layout.vtrack_devices] == ["Nfoot"]
+    assert list(layout.devices) == ["nfoot", "np1", "nn1", "np2", "nn2", "np3", "nn3", "nsw1", "nop"]
+    assert layout.devices["nn2"] == ("s2", "s1", "vgnd", "vss")
+
+
+def test_far_ends_of_the_kick_node():
+    ends = noise.far_ends(noise.ring_layout(RING), "s1")
+    assert ends == {"np1": "vdd", "nn1": "vgnd", "np2": None, "nn2": None}
+
+
+def test_ring_layout_rejects_a_ring_it_cannot_read():
+    with pytest.raises(SimulationError):
+        noise.ring_layout(RING.replace("Nfoot vgnd vtrack", "Nfoot vgnd vbias"))
+    with pytest.raises(SimulationError):
+        noise.ring_layout(RING.replace("s3", "t3"))
+    with pytest.raises(SimulationError):
+        noise.ring_layout(RING.replace(".subckt ring", ".subckt oscillator"))
+
+
+def test_operating_point_outside_the_supplies_raises(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("xnoise.s1 = 6.7e-01\nn.xnoise.ntp1#di = 6.6e-01\nvdd#branch = -1.2e-03\n")
+    noise.check_operating_point(good, 0.665)
+    for name, line in (("inner.txt", "n.xnoise.ntp1#di = -1.96e+04"), ("current.txt", "vdd#branch = -1.96e+07"),
+                       ("high.txt", "xnoise.tap1 = 1.3"), ("nan.txt", "xnoise.s1 = nan"), ("word.txt", "s1 = x")):
+        path = tmp_path / name
+        path.write_text(line + "\n")
+        with pytest.raises((MeasureError, SimulationError)):
+            noise.check_operating_point(path, 0.665)
+    with pytest.raises(SimulationError):
+        noise.check_operating_point(tmp_path / "missing.txt", 0.665)
+
+
+def test_estimate_from_measured_sources():
+    flat = {"freq_hz": [1e3, 1e10]}
+    sources = {
+        "ref_hz": 250e6, "f_ring_hz": 6e9,
+        "ring": {"a2_rad2_hz": 4e3, "a3_rad2_hz2": 0.0},
+        "pump": dict(flat, on_a2_per_hz=[8e-22, 8e-22], off_a2_per_hz=[0.0, 0.0], on_time_s=50e-12),
+        "filter": dict(flat, r1_v2_per_hz=[8.28e-17, 8.28e-17]),
+        "supply": dict(flat, v2_per_hz=[4e-18, 4e-18]),
+        "tracker": dict(flat, a2_per_hz=[1e-25, 1e-25]),
+    }
+    result = jitter.from_sources(shaping(kt=5e10, track_cap=40e-12), sources)
+    assert set(result.jitter_s) == {"ring", "pump and bias", "filter R1", "ring supply", "tracker"}
+    # the pump reaches vctrl for 50 ps of every 4 ns
+    gain = (2 * math.pi * 24 / 100e-6) ** 2
+    expected = math.sqrt(gain * 0.0125 * 8e-22 * CROSSOVER * band_atan(CROSSOVER)) / (2 * math.pi * 6e9)
+    assert result.jitter_s["pump and bias"] == near(expected, 1e-4)
+    assert result.total_s == near(math.sqrt(sum(value ** 2 for value in result.jitter_s.values())), 1e-4)

@@ -1,0 +1,491 @@
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from mahclk import loop
+from mahclk.loop import Case, CycleLoop, LoopGain, ParamError, Params, SampledLoop
+
+REF = 250e6
+T = 1 / REF
+VMID = 0.35
+LSB = 5.7e-6
+
+
+def synthetic_period(band, volts):
+    """A ring whose period falls 0.55 of itself per volt above VMID, 147 ps at band 0 and 1.64 ps
+    more for each code."""
+    return (147e-12 + band * 1.64e-12) * (1 - 0.55 * (np.asarray(volts, dtype=float) - VMID))
+
+
+def synthetic_params():
+    bank_volts = [0.2, 0.245, 0.35, 0.455, 0.5]
+    modes = {}
+    for m in range(16, 25):
+        band = min(range(64), key=lambda code: abs(1 / synthetic_period(code, VMID) - m * REF))
+        volts = [round(VMID + 0.02 * k, 4) for k in range(-5, 6)]
+        modes[str(m)] = {"band": band, "vctrl_v": volts, "freq_hz": [1 / synthetic_period(band, v) for v in volts]}
+    return {
+        "corner": "synthetic", "vdd": 0.7, "temp": 25.0, "ref_hz": REF,
+        "presets_v": {"vlo": 0.245, "vmid": VMID, "vhi": 0.455, "vgain_lo": VMID, "vgain_hi": 0.4025},
+        "r1_ohm": 5e3, "c1_f": 17e-12, "c2_f": 0.85e-12, "ring_cap_f": 0.2e-12, "ring_leak_a": 50e-9,
+        "pump_up_a": [LSB * (8 + code) for code in range(16)],
+        "pump_dn_a": [LSB * (8 + code) for code in range(16)],
+        "divider_delay_s": 150e-12, "window_s": 150e-12,
+        "track": {"gm_s": 2e-6, "cap_f": 40e-12, "vtrack_pre_v": 0.35, "vtrack_min_v": 0.1,
+                  "vtrack_max_v": 0.6, "slope_hz_per_v": 6e9, "freq_hz": 5e9,
+                  "curve": {"vtrack_v": [0.15, 0.33, 0.35, 0.37, 0.55], "ratio": [0.6, 0.96, 1.0, 1.04, 1.5],
+                            "kv_vtrack_v": [0.15, 0.35, 0.55], "kv_ratio": [0.8, 1.0, 1.1]},
+                  "reach_v": [0.2, 0.5]},
+        "bands": {},
+        "bank": {"vctrl_v": bank_volts, "period0_s": [float(synthetic_period(0, v)) for v in bank_volts],
+                 "period_bit_s": [[float(synthetic_period(1 << bit, v) - synthetic_period(0, v)) for v in bank_volts]
+                                  for bit in range(6)]},
+        "modes": modes,
+    }
+
+
+def near(expected, rel=1e-6):
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+# open-loop margins against closed forms
+
+def test_type_two_loop_without_c2():
+    icp, kv, m, r1, c1 = 100e-6, 3e9, 20, 5e3, 17e-12
+    gain = LoopGain(icp=icp, kv=kv, m=m, r1=r1, c1=c1, c2=0.0, ref_hz=REF)
+
+    # |K·(1 + jωτ)/(jω)²| = 1 gives ω⁴ = K²(1 + ω²τ²), and the margin is atan(ωτ)
+    k, tau = icp * kv / (m * c1), r1 * c1
+    omega = math.sqrt((k * k * tau * tau + math.sqrt(k ** 4 * tau ** 4 + 4 * k * k)) / 2)
+    crossover, phase = loop.margin(lambda f: loop.open_loop(f, gain, delay=0.0), REF)
+    assert crossover == near(omega / (2 * math.pi))
+    assert phase == near(math.degrees(math.atan(omega * tau)))
+
+
+def optimum_gain(c2=0.85e-12, divider_delay=0.0, m=20):
+    """A loop whose crossover sits at 1/sqrt(τz·τp), where its margin peaks."""
+    r1, c1 = 5e3, 17e-12
+    zero, pole = r1 * c1, r1 * c1 * c2 / (c1 + c2)
+    omega = 1 / math.sqrt(zero * pole)
+    k = omega ** 2 * math.sqrt(1 + (omega * pole) ** 2) / math.sqrt(1 + (omega * zero) ** 2)
+    icp = 80e-6
+    kv = k * m * (c1 + c2) / icp
+    return LoopGain(icp=icp, kv=kv, m=m, r1=r1, c1=c1, c2=c2, ref_hz=REF, divider_delay=divider_delay), omega, zero / pole
+
+
+def test_type_two_loop_at_its_optimum():
+    gain, omega, ratio = optimum_gain()
+    crossover, phase = loop.margin(lambda f: loop.open_loop(f, gain, delay=0.0), REF)
+    assert crossover == near(omega / (2 * math.pi))
+    assert phase == near(math.degrees(math.atan(math.sqrt(ratio)) - math.atan(1 / math.sqrt(ratio))))
+
+
+def test_bound_delay_is_half_a_period_and_the_divider():
+    gain, omega, ratio = optimum_gain(divider_delay=150e-12)
+    assert gain.bound_delay == near(2e-9 + 150e-12)
+    bare = math.degrees(math.atan(math.sqrt(ratio)) - math.atan(1 / math.sqrt(ratio)))
+    crossover, phase = loop.continuous_margin(gain)
+    assert crossover == near(omega / (2 * math.pi))
+    assert phase == near(bare - 360 * crossover * (2e-9 + 150e-12))
+
+
+def test_impedance_is_r1_with_c1_beside_c2():
+    f = 8e6
+    s = 2j * math.pi * f
+    expected = 1 / (s * 1e-12 + 1 / (5e3 + 1 / (s * 17e-12)))
+    assert loop.impedance(f, 5e3, 17e-12, 1e-12) == pytest.approx(expected, rel=1e-12)
+
+
+def test_sampled_margin_lies_between_no_delay_and_the_bound():
+    gain, omega, ratio = optimum_gain()
+    _, bare = loop.margin(lambda f: loop.open_loop(f, gain, delay=0.0), REF)
+    _, bound = loop.continuous_margin(gain)
+    _, sampled = loop.sampled_margin(gain)
+    assert bound < sampled < bare
+
+
+def test_tracking_path_costs_margin():
+    gain, _, _ = optimum_gain()
+    tracked = LoopGain(**{**gain.__dict__, "track_rate": 2 * math.pi * 20e3})
+    _, plain = loop.continuous_margin(gain)
+    crossover, phase = loop.continuous_margin(tracked)
+    # the tracker adds ωt/ωc radians of lag near crossover
+    assert plain - phase == pytest.approx(math.degrees(2 * math.pi * 20e3 / (2 * math.pi * crossover)), rel=0.05)
+
+
+def test_loop_gain_rejects_bad_constants():
+    with pytest.raises(ParamError):
+        LoopGain(icp=-1e-6, kv=3e9, m=20, r1=5e3, c1=17e-12, c2=1e-12, ref_hz=REF)
+    with pytest.raises(ParamError):
+        LoopGain(icp=1e-4, kv=math.nan, m=20, r1=5e3, c1=17e-12, c2=1e-12, ref_hz=REF)
+    with pytest.raises(ParamError):
+        LoopGain(icp=1e-4, kv=3e9, m=20, r1=5e3, c1=17e-12, c2=1e-12, ref_hz=REF, divider_delay=5e-9)
+
+
+# the exact per-cycle loop
+
+def test_sampled_proportional_loop_has_a_geometric_step():
+    # L(s) = K/s: each cycle removes K·T of the remaining error
+    k = 0.3 / T
+    sampled = SampledLoop.from_polynomials([k], [1.0, 0.0], REF, delay=100e-12)
+    errors = sampled.step_errors(20e-12, 8)
+    assert errors == pytest.approx(20e-12 * 0.7 ** np.arange(8), rel=1e-9)
+
+
+def test_sampled_proportional_loop_response():
+    k = 0.3 / T
+    sampled = SampledLoop.from_polynomials([k], [1.0, 0.0], REF)
+    f = 5e6
+    z = np.exp(2j * math.pi * f * T)
+    assert sampled.response(f) == pytest.approx(k * T / (z - 1), rel=1e-9)
+
+
+def test_sampled_double_integrator_with_delay():
+    # l(t) = K·t, so cycle n after a kick sees T·K·(nT - τd)
+    k, delay = 0.05 / T ** 2, 1e-9
+    sampled = SampledLoop.from_polynomials([k], [1.0, 0.0, 0.0], REF, delay=delay)
+    errors = sampled.step_errors(1.0, 6)
+    expected = []
+    for n in range(6):
+        expected.append(1.0 - sum(T * k * ((n - j) * T - delay) * expected[j] for j in range(n)))
+    assert errors == pytest.approx(expected, rel=1e-9)
+
+
+def test_sampled_loop_rejects_a_long_delay():
+    with pytest.raises(ParamError):
+        SampledLoop.from_polynomials([1e8], [1.0, 0.0], REF, delay=T)
+
+
+# trim from calibration counts
+
+def test_count_of_a_known_ring():
+    assert loop.count(5e9, 20, 256, REF) == near(2048)
+    assert loop.count(6e9, 24, 32, REF) == near(256)
+
+
+def test_trim_code_nearest_the_target():
+    assert loop.trim_code(200, 2600) == 5
+    assert loop.trim_code(400, 2600) == 0
+    assert loop.trim_code(100, 2600) == 15
+    assert loop.trim_code(-200, 2600) == 0
+    # 8·150 = 1200 and 9·150 = 1350 lie 75 either side of 1275: the lower code
+    assert loop.trim_code(150, 1275) == 0
+
+
+def test_trims_from_counts_take_both_window_phases():
+    # exact counts 1000.4 and 1200.6
+    m = 20
+    per_hz = 8 * 256 / (m * REF)
+    trims = loop.trims_from_counts(1000.4 / per_hz, 1200.6 / per_hz, m, 2600, REF)
+    assert sorted(trims) == [199, 200, 201]
+    assert trims[200] == 5
+    assert set(trims.values()) == {5}
+
+
+def test_trims_from_counts_catch_a_factor_of_two_and_a_swap():
+    m = 20
+    per_hz = 8 * 256 / (m * REF)
+    low, high = 1000.0 / per_hz, 1200.0 / per_hz
+    assert set(loop.trims_from_counts(low, high, m, 2600, REF).values()) == {5}
+    assert set(loop.trims_from_counts(2 * low, 2 * high, m, 2600, REF).values()) == {0}
+    assert set(loop.trims_from_counts(high, low, m, 2600, REF).values()) == {0}
+
+
+def test_trim_target_from_the_design_nominal():
+    expected = 2 * math.pi * 8.9e6 * 8 * 256 * 0.1 / (250e6 * 0.04)
+    assert loop.trim_target(0.04, 0.1) == round(expected)
+    assert loop.trim_target(0.04, 0.1, window=128) == round(expected / 2)
+
+
+# worst cases
+
+def case(crossover, phase, sampled, where):
+    return Case(20, 5, where, "up", VMID, 3e9, crossover, phase, crossover, sampled)
+
+
+def test_worst_cases_in_either_order():
+    cases = [case(7e6, 55.0, 60.0, "a"), case(9e6, 52.0, 61.0, "b"), case(8e6, 58.0, 57.0, "c")]
+    for order in (cases, cases[::-1]):
+        worst = loop.worst_cases(order)
+        assert worst["crossover_min"].where == "a"
+        assert worst["crossover_max"].where == "b"
+        assert worst["margin"].where == "b"
+        assert worst["sampled_margin"].where == "c"
+
+
+def test_worst_cases_reject_empty_and_nan():
+    with pytest.raises(ParamError):
+        loop.worst_cases([])
+    with pytest.raises(ParamError):
+        loop.worst_cases([case(7e6, math.nan, 60.0, "a")])
+
+
+# parameters
+
+def test_parameters_load(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(synthetic_params()))
+    params = Params.load(path)
+    assert params.corner == "synthetic"
+    assert params.pump_up[5] == near(13 * LSB)
+    assert params.vsel == (0.245, VMID, 0.455, 0.4025)
+    assert set(params.modes) == set(range(16, 25))
+
+
+@pytest.mark.parametrize("garble", [
+    lambda p: p.pop("r1_ohm"),
+    lambda p: p.pop("bank"),
+    lambda p: p["presets_v"].pop("vgain_hi"),
+    lambda p: p["track"].pop("gm_s"),
+    lambda p: p.update(c1_f="17p"),
+    lambda p: p.update(c1_f=math.nan),
+    lambda p: p.update(r1_ohm=-5e3),
+    lambda p: p.update(pump_up_a=p["pump_up_a"][:15]),
+    lambda p: p["pump_dn_a"].__setitem__(3, 0.0),
+    lambda p: p["pump_dn_a"].__setitem__(3, True),
+    lambda p: p["bank"]["period_bit_s"].pop(),
+    lambda p: p["modes"]["20"]["freq_hz"].pop(),
+    lambda p: p["modes"]["20"]["vctrl_v"].__setitem__(2, p["modes"]["20"]["vctrl_v"][1]),
+    lambda p: p["modes"].update({"25": p["modes"]["20"]}),
+    lambda p: p["modes"]["20"].update(band=64),
+    lambda p: p["modes"]["20"].pop("band"),
+    lambda p: p["bands"].update({"x": {"vctrl_v": [0.3, 0.4], "freq_hz": [4e9, 5e9]}}),
+    lambda p: p["presets_v"].update(vlo=0.5),
+    lambda p: p["track"].update(vtrack_pre_v=0.9),
+    lambda p: p["track"]["curve"]["ratio"].reverse(),
+    lambda p: p["track"]["curve"]["kv_ratio"].pop(),
+    lambda p: p["track"]["curve"].pop("kv_vtrack_v"),
+    lambda p: p["track"].update(reach_v=[0.2]),
+    lambda p: p.update(divider_delay_s=4e-9),
+    lambda p: p.pop("corner"),
+])
+def test_garbled_parameters_raise(garble):
+    table = copy.deepcopy(synthetic_params())
+    garble(table)
+    with pytest.raises(ParamError):
+        Params.from_dict(table)
+
+
+def test_unreadable_parameter_file_raises(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"corner": "tt", ')
+    with pytest.raises(ParamError):
+        Params.load(path)
+    with pytest.raises(ParamError):
+        Params.load(tmp_path / "missing.json")
+
+
+def test_band_frequency_from_bank_and_curve():
+    table = synthetic_params()
+    params = Params.from_dict(table)
+    assert params.band_hz(5, 0.3) == near(1 / synthetic_period(5, 0.3))
+    band = params.modes[20].band
+
+    # a measured curve 2 % above the bank is followed inside and scaled beyond its points
+    table["bands"][str(band)] = {"vctrl_v": [0.3, 0.4], "freq_hz": [1.02 / synthetic_period(band, v) for v in (0.3, 0.4)]}
+    table["modes"]["20"]["freq_hz"] = [1.02 * f for f in table["modes"]["20"]["freq_hz"]]
+    params = Params.from_dict(table)
+    assert params.band_hz(band, 0.35) == near(1.02 / synthetic_period(band, 0.35))
+    assert params.band_hz(band, 0.22) == near(1.02 / synthetic_period(band, 0.22))
+    assert params.band_hz(band, 0.48) == near(1.02 / synthetic_period(band, 0.48))
+
+
+def test_tracker_speeds_the_ring_along_its_curve():
+    params = Params.from_dict(synthetic_params())
+    assert params.ring_hz(20, VMID, 0.46) == near(params.band_hz(20, VMID) * 1.27)
+    assert params.ring_hz(20, VMID, 0.24) == near(params.band_hz(20, VMID) * 0.78)
+    assert params.track.rate(3e9, 5e9) == near(6e9 * 2e-6 / (3e9 * 40e-12))
+
+
+def test_tracker_slope_without_its_curve():
+    table = synthetic_params()
+    del table["track"]["curve"]
+    params = Params.from_dict(table)
+    assert params.ring_hz(20, VMID, 0.45) == near(params.band_hz(20, VMID) * (1 + 6e9 / 5e9 * 0.1))
+    del table["track"]["freq_hz"]
+    params = Params.from_dict(table)
+    assert params.ring_hz(20, VMID, 0.45) == near(params.band_hz(20, VMID) + 6e9 * 0.1)
+
+
+# modes after trim
+
+def test_mode_cases_of_the_synthetic_ring():
+    params = Params.from_dict(synthetic_params())
+    cases = loop.mode_cases(params, 20, target=600)
+    kinds = {case.where for case in cases}
+    assert kinds == {"vmid", "lock", "landing_fast", "landing_slow", "track_min", "track_max"}
+    vmid = next(case for case in cases if case.where == "vmid" and case.pump == "up")
+
+    # gain of the synthetic ring at VMID: f·0.55/(1 - 0), counts 8·256·Kv·52.5 mV/(20·250 MHz)
+    band = params.modes[20].band
+    f0 = 1 / synthetic_period(band, VMID)
+    assert vmid.kv == pytest.approx(0.55 * f0, rel=0.01)
+    delta = 8 * 256 * (1 / synthetic_period(band, 0.4025) - f0) / (20 * REF)
+    assert vmid.trim == loop.trim_code(round(delta), 600)
+
+    # slow landing sits below VMID, fast above, and the margins are the same loop's
+    slow = next(case for case in cases if case.where == "landing_slow")
+    fast = next(case for case in cases if case.where == "landing_fast")
+    assert slow.vctrl > VMID > fast.vctrl or fast.vctrl < VMID < slow.vctrl
+    gain = LoopGain(icp=params.pump_up[vmid.trim], kv=vmid.kv, m=20, r1=5e3, c1=17e-12, c2=1.05e-12, ref_hz=REF,
+                    divider_delay=150e-12, track_rate=params.track.rate(vmid.kv, 20 * REF))
+    assert vmid.crossover_hz == near(loop.continuous_margin(gain)[0])
+    assert vmid.margin_deg == near(loop.continuous_margin(gain)[1])
+
+
+def test_loop_gain_for_the_phase_step():
+    params = Params.from_dict(synthetic_params())
+    gain = loop.loop_gain(params, 24, 3, 0.36)
+    band = params.modes[24].band
+    assert gain.icp == near(11 * LSB)
+    # halfway between the central differences at 0.35 V and 0.37 V
+    f = lambda v: 1 / synthetic_period(band, v)
+    slope = 0.5 * ((f(0.37) - f(0.33)) + (f(0.39) - f(0.35))) / 0.04
+    assert gain.kv == pytest.approx(slope, rel=1e-9)
+    assert gain.c2 == near(1.05e-12) and gain.track_rate == 0
+    assert loop.loop_gain(params, 24, 3, 0.36, tracking=True).track_rate > 0
+    with pytest.raises(ParamError):
+        loop.loop_gain(params, 24, 3, 0.6)
+
+
+def test_mode_cases_at_the_tracker_ends():
+    params = Params.from_dict(synthetic_params())
+    cases = loop.mode_cases(params, 20, target=600)
+    vmid = next(case for case in cases if case.where == "vmid" and case.pump == "up")
+    band = params.modes[20].band
+    relative = vmid.kv / (1 / synthetic_period(band, VMID))
+    # reach 0.2 V and 0.5 V lie three quarters of the way to the sweep's ends: 0.85 and 1.075
+    low = next(case for case in cases if case.where == "track_min" and case.pump == "up")
+    high = next(case for case in cases if case.where == "track_max" and case.pump == "up")
+    assert low.kv == pytest.approx(0.85 * relative * 20 * REF, rel=1e-6)
+    assert high.kv == pytest.approx(1.075 * relative * 20 * REF, rel=1e-6)
+
+
+def test_mode_cases_need_the_tracker_reach():
+    table = synthetic_params()
+    del table["track"]["reach_v"]
+    with pytest.raises(ParamError):
+        loop.mode_cases(Params.from_dict(table), 20, target=600)
+
+
+# per-cycle loop
+
+def run(cycle_loop, cycles, band, trim=5, swallow=4, **controls):
+    settings = dict(pump_en=True, force=False, vsel=1, track_en=False, track_pre=True)
+    settings.update(controls)
+    return [cycle_loop.step(band=band, trim=trim, swallow=swallow, **settings) for _ in range(cycles)]
+
+
+def test_cycle_loop_locks_with_the_leakage_offset():
+    params = Params.from_dict(synthetic_params())
+    band = params.modes[20].band
+    cycles = run(CycleLoop(params), 400, band)
+    last = cycles[-1]
+    # the ring's leak is made up by an up pulse each cycle: offset = leak·T/Icp
+    assert last.error_s == pytest.approx(50e-9 * T / (13 * LSB), rel=0.02)
+    assert last.ring_hz == pytest.approx(20 * REF, rel=1e-5)
+    assert len(last.fb_edges_s) == 1
+    assert not last.early and not last.late
+
+
+def test_cycle_loop_step_matches_the_sampled_loop():
+    table = synthetic_params()
+    table["ring_leak_a"] = 0.0
+    params = Params.from_dict(table)
+    band = params.modes[20].band
+    cycle_loop = CycleLoop(params)
+    locked = run(cycle_loop, 400, band)[-1]
+    cycle_loop.delay_fb(20e-12, locked.ring_hz)
+    # the fb edge already counted before the step comes first
+    errors = np.array([cycle.error_s for cycle in run(cycle_loop, 41, band)[1:]])
+    gain = LoopGain(icp=params.pump_up[5], kv=params.modes[20].curve.gain(locked.vctrl), m=20, r1=5e3,
+                    c1=17e-12, c2=1.05e-12, ref_hz=REF, divider_delay=150e-12)
+    expected = loop.step_errors(gain, 20e-12, 40)
+    assert np.max(np.abs(errors - expected)) < 0.2e-12
+    assert np.max(np.abs(expected)) > 15e-12
+
+
+def test_cycle_loop_window_flags():
+    params = Params.from_dict(synthetic_params())
+    band = params.modes[20].band
+    cycle_loop = CycleLoop(params)
+    run(cycle_loop, 400, band)
+    ring = cycle_loop.step(band=band, trim=5, swallow=4, pump_en=False, force=False, vsel=1, track_en=False,
+                           track_pre=True).ring_hz
+
+    # fb 1 ns late: late set, early clear
+    cycle_loop.delay_fb(1e-9, ring)
+    late = run(cycle_loop, 3, band, pump_en=False)
+    assert late[-1].late and not late[-1].early
+    assert late[-1].up_s == pytest.approx(1e-9, rel=0.05) and late[-1].down_s == 0
+
+    # fb 1 ns early: early set, late clear
+    cycle_loop.delay_fb(-2e-9, ring)
+    early = run(cycle_loop, 3, band, pump_en=False)
+    assert early[-1].early and not early[-1].late
+    assert early[-1].down_s == pytest.approx(1e-9, rel=0.05) and early[-1].up_s == 0
+
+
+def test_cycle_loop_force_and_pump_off():
+    table = synthetic_params()
+    table["force_tau_s"] = 20e-9
+    params = Params.from_dict(table)
+    cycle_loop = CycleLoop(params)
+    held = run(cycle_loop, 50, 30, pump_en=False, force=True, vsel=2)
+    # 200 ns is ten time constants
+    assert held[-1].vctrl == pytest.approx(0.455, abs=1e-4)
+    assert held[0].vctrl == pytest.approx(0.455 + (VMID - 0.455) * math.exp(-T / 20e-9), rel=1e-6)
+
+    # released with the pump off, only the ring's leak moves charge, and R1 carries it to C1
+    free = run(cycle_loop, 100, 30, pump_en=False)
+
+    def charge(cycle):
+        return 1.05e-12 * cycle.vctrl + 17e-12 * cycle.v1
+
+    assert charge(held[-1]) - charge(free[-1]) == pytest.approx(50e-9 * 100 * T, rel=1e-6)
+    assert free[-1].v1 - free[-1].vctrl == pytest.approx(50e-9 * 5e3 * 17 / 18.05, rel=1e-3)
+
+
+def test_cycle_loop_counts_fb_of_a_free_ring():
+    params = Params.from_dict(synthetic_params())
+    cycle_loop = CycleLoop(params)
+    cycles = run(cycle_loop, 64, 0, pump_en=False, force=True, vsel=1, swallow=0)
+    ring = 1 / synthetic_period(0, VMID)
+    assert cycles[-1].ring_hz == pytest.approx(ring, rel=1e-6)
+    assert cycles[-1].fb_cycles == pytest.approx(64 * T * ring / 16, abs=1e-6)
+    edges = np.concatenate([cycle.fb_edges_s for cycle in cycles])
+    assert np.diff(edges) == pytest.approx(16 / ring, rel=1e-6)
+
+
+def test_cycle_loop_tracker_moves_with_vctrl():
+    params = Params.from_dict(synthetic_params())
+    cycle_loop = CycleLoop(params)
+    # vctrl held 50 mV above VMID: vtrack rises by gm·50 mV·t/Ct
+    cycles = run(cycle_loop, 100, 30, pump_en=False, force=True, vsel=2, track_en=True, track_pre=False)
+    assert cycles[-1].vtrack - 0.35 == pytest.approx(2e-6 * 0.105 * 100 * T / 40e-12, rel=1e-3)
+    cycles = run(cycle_loop, 100, 30, pump_en=False, force=True, vsel=0, track_en=True, track_pre=True)
+    assert cycles[-1].vtrack == 0.35
+
+
+def test_cycle_loop_without_reference_pumps_down():
+    params = Params.from_dict(synthetic_params())
+    band = params.modes[20].band
+    cycle_loop = CycleLoop(params)
+    run(cycle_loop, 400, band)
+    lost = run(cycle_loop, 20, band, ref=False)
+    assert lost[-1].down_s == pytest.approx(T, rel=1e-9)
+    assert lost[-1].vctrl < lost[0].vctrl
+    assert lost[-1].error_s is None
+
+
+def test_cycle_loop_rejects_bad_controls():
+    params = Params.from_dict(synthetic_params())
+    with pytest.raises(ParamError):
+        run(CycleLoop(params), 1, 20, swallow=9)
+    with pytest.raises(ParamError):
+        run(CycleLoop(params), 1, 64)
+    with pytest.raises(ParamError):
+        run(CycleLoop(params), 1, 20, trim=16)

@@ -4,60 +4,88 @@ mahclk is the sampling-clock synthesizer of the reconfigurable oversampled ADC i
 It is an integer-N charge-pump PLL that multiplies a 250 MHz reference by M = 16 + S (S = 0 to 8) in a
 three-stage inverter ring running at 4.0 to 6.0 GHz, divides the ring by 2, 3 or 4, and delivers four
 non-overlapping sampling phases of 1.0 to 3.0 GHz into 100 fF each. It is designed at transistor level on
-the ASAP7 LVT FinFETs at 0.7 V ±5 %, -40 to 125 °C, as schematics with ideal resistors and capacitors and
-estimated wire loads.
+the ASAP7 FinFETs at 0.7 V ±5 %, -40 to 125 °C, as schematics with ideal resistors and capacitors and
+estimated wire loads. Every device is LVT except the ring's varactors, which are SLVT (see signoff/pending).
 
-The pump current is referenced to a resistor of the same kind as the filter's R1, so Icp·R1 holds over the
-±20 % passive spread, and its 4-bit trim (Icp = ILSB·(8 + trim)) is set from the measured ring gain so that
-the loop keeps its bandwidth in every corner and mode.
+The loop keeps its bandwidth in every corner and mode. The pump current is referenced to a resistor of the
+same kind as the filter's R1, so Icp·R1 holds over the ±20 % passive spread, and its 4-bit trim
+(Icp = ILSB·(8 + trim)) is set by the controller from the ring's gain counted at two presets about VMID.
+After lock a slow tracking path integrates vctrl - VMID and moves the footer that regulates the ring's
+ground, so the loop stays at VMID, where its gain was trimmed, while supply and temperature drift.
 
 ```
  ref ─►┌─────┐ up  ┌──────┐ icp ┌─────────┐ vctrl ┌──────────────┐ ring ┌─────────┐ fout ┌────────────┐ ┌────────┐ phi1 phi2
-       │ pfd ├────►│  cp  ├────►│   lf    ├──────►│ ring, 3 inv  ├──┬──►│ postdiv ├─────►│ nonoverlap ├►│ clkbuf ├─► phi1d phi2d
-  fb ─►│     ├────►│ trim │     │ R1 C1 C2│       │ varactor+bank│  │   │ /2 /3 /4│      └────────────┘ └────────┘ 100 fF each
-   ▲   └──┬──┘ dn  └──▲───┘     └──▲──────┘       └──────────────┘  │   └─────────┘
-   │      │ early, late            │ force, vsel (presets)           ▼
-   │  ┌───┴─┐         │            │                          ┌──────────┐   ┌─────────┐
-   │  │bias ├─────────┴────────────┘                          │prescaler │──►│ swallow │ S = 0..8
-   │  └─────┘                                           pre ┌─┤ 2/3 TSPC │◄──│ progcnt │ /8
-   │                                                        │ └──────────┘   └────┬────┘
-   │                                    calcnt (12 bit) ◄───┘                     │
-   └─────────────────────────────────────── fb = ring / (16 + S) ◄────────────────┘
+       │ pfd ├────►│  cp  ├────►│   lf    ├───┬──►│ ring, 3 inv  ├──┬──►│ postdiv ├─────►│ nonoverlap ├►│ clkbuf ├─► phi1d phi2d
+  fb ─►│ win ├────►│ trim │     │ R1 C1 C2│   │   │ varactor+bank│  │   │ /2 /3 /4│      └────────────┘ └────────┘ 100 fF each
+   ▲   └──┬──┘ dn  └──▲───┘     └──▲──────┘   │   └──────▲───────┘  │   └─────────┘
+   │      │ early, late            │ presets  │  ┌───────┴┐ vtrack  │
+   │  ┌───┴─┐         │            │          └─►│ track  │ footer  │
+   │  │bias ├─────────┴────────────┴────────────►│ ∫ vmid │         ▼
+   │  └─────┘                                    └────────┘   ┌──────────┐   ┌─────────┐
+   │                                                      pre ┌─┤prescaler │──►│ swallow │ S = 0..8
+   │                                                          │ │ 2/3 TSPC │◄──│ progcnt │ /8
+   │                                    calcnt (12 bit) ◄─────┘ └──────────┘   └────┬────┘
+   └─────────────────────────────────────── fb = ring / (16 + S) ◄──────────────────┘
 ```
+
+The controller (rtl/, SystemVerilog, clocked by ref with an APB3 register port) brings the loop up: bias
+settle, preset to VMID with the tracker at its preset, a six-step band search on the calibration counter,
+the gain count and trim, loop closing, lock detection and then tracking. doc/controller.rst is its
+reference page.
 
 ## Results
 
-Every figure below is from the schematic (transistors, pre-layout), measured by the named bench at the named
-corner with `signoff sim signoff/mahclk.toml BENCH` on 2026-12-20, unless the row says otherwise. Corners are tt (0.70 V,
-25 °C), ss_hot (0.665 V, 125 °C, R and C +20 %) and ff_cold (0.735 V, -40 °C, R and C -20 %). The CI run of
-`signoff run` measures all of them again on every landing, and its report (build/signoff/mahclk/report.json)
-is the authority.
+Every figure below is from the schematic (transistors, pre-layout) or from the model on parameters measured
+on the schematic, by the named bench at the named corner with `signoff sim signoff/mahclk.toml BENCH
+--corner CORNER` on 2026-12-21, unless the row says otherwise. Corners are tt (0.70 V, 25 °C), ss_hot
+(0.665 V, 125 °C, R and C +20 %) and ff_cold (0.735 V, -40 °C, R and C -20 %). The CI run of `signoff run`
+measures all of them again on every landing, and its report (build/signoff/mahclk/report.json) is the
+authority.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
-| ring_low_edge, f_low_ghz | ≤ 4.0 GHz | 1.878 | 1.094 | 3.223 | ring, schematic |
-| ring_high_edge, f_high_ghz | ≥ 6.0 GHz | 11.414 | 8.118 | 15.594 | ring, schematic |
-| band_overlap, overlap_pct | ≥ 30 % | 633 | 420 | 1085 | ring, schematic |
-| band_landing, landing_margin_mv | ≥ 0 mV | 45.4 | 34.2 | 69.6 | ring, schematic |
+| ring_low_edge, f_low_ghz | ≤ 4.0 GHz | 2.521 | 1.961 | 3.476 | ring, schematic |
+| ring_high_edge, f_high_ghz | ≥ 6.0 GHz | 8.633 | 7.804 | 10.060 | ring, schematic |
+| band_overlap, overlap_pct | ≥ 30 % | 206 | 112 | 408 | ring, schematic |
+| band_landing, landing_margin_mv | ≥ 0 mV | 31.8 | 20.4 | 56.3 | ring, schematic |
+| drift_margin (own row) | ≥ 0 | 0.341 | 0.073 | 0.527 | ring, schematic |
 | divider_ratios, ratio_errors | 0 | 0 | 0 | 0 | divider, schematic |
 | divider_ratios_rail, ratio_errors_rail | 0 | 0 | 0 | 0 | divider, schematic |
-| static_phase_error, phase_error_ps | ≤ 50 ps | 15.3 | 18.3 | 16.8 | pump, schematic |
-| reference_spur, spur_dbc | ≤ -32 dBc | -33.6 | -48.9 | -36.3 | pump, schematic, ring gain of band 0 |
+| static_phase_error, phase_error_ps | ≤ 50 ps | 30.4 | 21.4 | 18.0 | pump, schematic |
+| reference_spur, spur_dbc | ≤ -32 dBc | -48.5 | -59.6 | -40.3 | pump, schematic, ring gain of band 0 |
 | lock_window, window_errors | 0 | 0 | 0 | 0 | pump, schematic |
-| nonoverlap_gap, gap_ps (20 seeds) | ≥ 15 ps | 30.4 | 42.9 | 23.1 | phases, schematic with mismatch |
-| half_rate_duty, duty_pct (stretch) | 48 to 52 % | 50.35 | 50.64 | 49.75 | phases, schematic with mismatch |
-| lock_typical, lock_corners, locked | 1 | 1 | 1 | 1 | lock, settling run and transistor run |
-| (lock) settling time after closing with fb 1 ns late | | 39.5 ns | 31.5 ns | 83.5 ns | lock, settling run (behavioural ring and divider) |
-| (lock) vctrl step per ps of lag, r² of the line | | 53.4 µV, 0.996 | 38.6 µV, 0.999 | 76.4 µV, 0.995 | lock, transistor run |
-| power, power_mw | ≤ 15 mW at tt | 2.42 | 1.72 | 3.59 | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
-| crossover, phase margin, cold start, jitter, model agreement | | not built | | | the loop model is not built |
-| logic bench, reset, flow | | not built | | | the controller is not built |
+| nonoverlap_gap, gap_ps (20 seeds) | ≥ 15 ps | 31.4 | 43.8 | 24.5 | phases, schematic with mismatch |
+| half_rate_duty, duty_pct (stretch) | 48 to 52 % | 50.36 | 50.64 | 50.29 | phases, schematic with mismatch |
+| crossover_low, crossover_min_mhz | ≥ 6 MHz | 7.28 | 7.93 | 8.45 | model, every M after trim |
+| crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.23 | 10.10 | 10.03 | model, every M after trim |
+| phase_margin, phase_margin_deg | ≥ 50° | 57.1 | 54.4 | 56.5 | model, Tref/2 sampling delay and divider delay |
+| (model) phase_margin_exact_deg | | 63.5 | 61.0 | 61.5 | model, exact per-cycle loop |
+| cold_start, cold_start_us | ≤ 8 µs | 4.34 | 4.37 | 4.28 | model bench: controller RTL on Icarus around the model, slowest M |
+| random_jitter, jitter_ps | ≤ 5 ps | 2.51 | 3.33 | 1.97 | estimate from .noise and impulse sensitivity, worst of M = 16 and 24; ss_hot from the model bench, tt and ff_cold from `python3 -m mahclk.noise` |
+| lock_typical, lock_corners, locked | 1 | see below | | | lock, settling run and transistor run |
+| model_agreement, model_error_pct | ≤ 20 % | see below | | | lock, model against the settling runs and run B |
+| power, power_mw | ≤ 15 mW at tt | 1.29 | | | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
+| logic_bench, failures | 0 at tt | 0 | | | logic, controller RTL on Icarus around the model |
+| logic_reset, unknown_outputs | 0 at tt | 0 | | | logic, reset test with fb stopped |
+| flow, reset, bring-up | | not built | | | the controller's OpenROAD flow and the bring-up code |
 
-The ss_hot ring figures come from the ring bench command run outside signoff with a header equal to
-signoff's, because the signoff run of that bench then stopped at its time limit, which has since been raised.
+The lock bench at tt on this design (before its last two changes) gave power 1.29 mW, 24 ring cycles in
+every fb cycle of run B, and model errors of 1.8 % and 2.5 % of the step against the two settling runs,
+but locked = 0: its settling run of 100 cycles held 61 of the 64 cycles needed (settled 159.5 ns after
+closing), and run B's offsets spread too little to judge the correction. The settling run now lasts 130
+cycles and run B starts as described under Lock bench; the CI run of `signoff run` gives their figures.
 
-Plots, schematic, tt: doc/plots/tuning_tt.png (all 64 bands at VLO, VMID and VHI, from the ring bench;
-`make tuning`) and doc/plots/lock_tt.png (vctrl and fb's offset in the settling run; `make`).
+The ss_hot and ff_cold figures of the ring bench come from the ring bench command run outside signoff
+with a header equal to signoff's; the tt figures are from `signoff sim`. The model's gain at VMID of each
+mode's band is 1.98 to 4.82 GHz/V over the three corners (2.02, 3.14 and 4.47 GHz/V at M = 16, 20 and
+24 at tt): a fixed varactor's gain rises with the square of the ring frequency, so the 1.5:1 span of M
+cannot fit a 2:1 window of gain, and the trim takes up the rest (8 + trim from 15 at M = 16 to 10 at
+M = 24 at tt).
+
+Plots, schematic: doc/plots/tuning_tt.png (every band at VLO, VMID and VHI with the tracker at its
+preset, ring bench at tt; `make tuning`), doc/plots/lock_tt.png (vctrl and fb's offset in the settling
+run at tt; `make`) and doc/plots/phase_noise_ss_hot.png (phase noise by source, estimate, model bench at
+ss_hot, M = 16; `make noise`).
 
 signoff/pending lists every row that is not met or not built, with its reason.
 
@@ -70,59 +98,69 @@ listed in signoff/pending. signoff/mahclk.limits.toml is a copy of the locked li
 
 ## Setup
 
-The machine needs ngspice 45, Icarus Verilog, the ASAP7 kit under $PDK_ROOT (models/osdi/bsimcmg.osdi and
-models/ngspice), signoff, Python 3.11 and GNU make. The Python packages are numpy, pillow,
-matplotlib and pytest. Two commands serve on a fresh machine:
+The machine needs ngspice 45, Icarus Verilog 13, the ASAP7 kit under $PDK_ROOT (models/osdi/bsimcmg.osdi
+and models/ngspice), signoff, Python 3.11 with venv, and GNU make. Two commands serve on a fresh machine:
 
 ```
 make        # closed-loop lock at tt, with its plot in doc/plots/lock_tt.png
-make test   # pytest cases of the measurement code
+make test   # pytest cases of the measurement code and the model
 ```
 
-`make tuning` redraws the tuning curves at tt (doc/plots/tuning_tt.png), and `make signoff` runs the whole
-sign-off. `.ci/run` installs the Python packages into build/venv, runs `make test` and `signoff run`, and prints
-signoff/pending.
+Both create build/venv on first use and install into it the Python packages that the benches and tests
+import: numpy, scipy, control, matplotlib, pillow, pytest and cocotb. `make tuning` redraws the tuning
+curves at tt, `make noise` the phase noise by source at ss_hot, `make signoff` runs the whole sign-off, and
+`make crossings` runs the ring, divider, pump, phases and lock benches at the crossings of the
+specification's ranges (outside CI, into build/crossings). `.ci/run` runs `make test` and `signoff run`
+and prints signoff/pending.
 
-## Loop presets
+Each bench runs as many ngspice processes at once as its share of the cores while signoff runs every
+bench at every corner (one on 8 cores); MAHCLK_WORKERS sets another count for a bench run by hand.
 
-With no controller yet, the lock bench sets the band and trim as the controller will. The band is found by a
-binary search at VMID for 6.0 GHz (M = 24): a ring above the target keeps the bit under test, and the nearer of
-the final code and its slower neighbour is kept. The trim is 2π·M·8.9 MHz / (ILSB·R1·Kv) - 8, rounded and held
-to 0 to 15, where Kv is the band's gain between VLO and VHI and ILSB·R1 is 40 mV at 0.7 V, scaled with the
-supply. At tt this gives band 12 and trim 0 (Kv 8.04 GHz/V); at ss_hot band 3 and trim 0 (10.0 GHz/V), at ff_cold band 31 and trim 0 (7.20 GHz/V). The ring's gain in its locking bands is
-3.3 to 11 GHz/V, far above the 1.5 to 2.5 GHz/V that ILSB was sized for, so the trim sits at its floor and the
-crossover is higher than planned (see signoff/pending).
+## Calibration
+
+The controller sets the band and trim; the model and lock benches run the same steps on the measured
+blocks. The band is found by a binary search at VMID, counting prescaler pulses over 32 reference cycles
+with the tracker at its preset (a count above 8·32 keeps the bit under test), and the nearer of the final
+code and its slower neighbour is kept. The trim is the code for which (8 + trim) times the count
+difference between VMID and the fourth tap (0.55 vdd), over 256 cycles, lies nearest TARGET = 596. ILSB is
+0.15 vdd over rref = 19.5 kΩ (5.51 µA at tt, 4.49 at ss_hot, 7.20 at ff_cold, ring bench), so Icp·R1
+follows the supply and the passive spread.
 
 ## Lock bench
 
 `python3 -m mahclk.lock` (bench `lock`) runs in the 3.0 GHz mode, M = 24 with the ring divided by 2:
 
-1. the band search and trim above, and a five-point tuning curve of the chosen band;
-2. an op run of the bias block and the pump, whose node voltages start the two transistor runs (the
-   whole loop has no operating point of its own, because of the divider's dynamic flops);
+1. the model bench's block measurements at this corner (benches share no results), the controller's band
+   search for M = 24 and the trim from the quantised gain counts;
+2. an op run of the bias block, the tracker and the pump, whose node voltages start the transistor runs
+   (the whole loop has no operating point of its own, because of the divider's dynamic flops);
 3. run A, 9 ns of the whole loop on transistors with the pump off, for fb's timing and the divider delay;
-4. the settling run: detector, pump, filter and bias on transistors, ring and divider behavioural
-   (spice/behavioural/ringdiv.sp, fitted to the curve of step 1 and the delay of step 3), closed at 5 ns
-   with fb 1 ns late and run for 100 reference cycles. It has settled when 64 cycles in a row end
+4. two settling runs: detector, pump, filter, bias and tracker on transistors, ring and divider behavioural
+   (spice/behavioural/ringdiv.sp, fitted to this corner's curve, the tracker's slope, the ring's
+   capacitance and leakage on vctrl, and the divider delay), closed at 5 ns with fb 1 ns late for 130
+   reference cycles, and with fb 0.5 ns early for 40. The first has settled when 64 cycles in a row end
    inside 80 ps;
-5. run B, every block on transistors for ten reference cycles, started from the locking voltage with
-   ref placed 40 ps ahead of fb's second edge. It needs 24 ring cycles in every fb cycle, and a pump
-   correction of the right sign: the step of vctrl across each pump pulse (averaged over whole ring
-   periods) must rise with fb's lag along a fitted line with r² of at least 0.7.
+5. run B, every block on transistors with the tracker enabled for ten reference cycles, started from the
+   locking voltage with ref placed 80 ps ahead of fb's second edge and the pump held off until the
+   detector pairs the edges as in lock. It needs 24 ring cycles in every fb cycle, and a pump correction
+   of the right sign: the step of vctrl across each pump pulse (averaged over whole ring periods) must
+   rise with fb's lag along a fitted line with r² of at least 0.7;
+6. the comparison: the model's phase-step response against both settling runs, and its vctrl step per
+   picosecond of lag against run B's fitted slope, each as a share; model_error_pct is the worst.
 
-`locked = 1` only when the settling run has settled and run B holds both. The behavioural ring puts no
-load on vctrl, while the ring's varactors add capacitance there, so the settling run's dynamics are
-those of the filter alone; the loop model, when built, is to be fitted against run B and the
-whole-transistor response (model_agreement, pending).
+`locked = 1` only when the first settling run has settled and run B holds both rules. The comparison is
+printed only where every part could be made.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | faults found in the plan, their fixes and the runs that cover them |
-| doc/simulator_rate.rst | measured ngspice rate and bench run times |
-| doc/controller.rst | rules for the controller, not built yet |
-| doc/model.rst | rules for the loop model, not built yet |
+| doc/controller.rst | the controller: ports, registers, sequence, clock crossings and bench cases |
+| doc/model.rst | the loop model: equations, parameters, trim from counts and the rows it prints |
+| doc/jitter.rst | the random-jitter estimate from impulse sensitivity and .noise |
+| doc/simulator_rate.rst | measured ngspice rate, bench CPU and sign-off run time |
+| doc/crossings.rst | the benches run at the crossings of the specification's ranges |
 | doc/failures/ | a note for each design failure met, with cause and fix |
 
 The design follows the clock synthesizer described in M. Castro et al., "Phase locked loop-based clock
