@@ -3,6 +3,7 @@ model's phase step against both."""
 
 import json
 import math
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -37,6 +38,10 @@ HELD_CYCLES = 64
 TRANSISTOR_CYCLES = 10
 SMALL_OFFSET = 80e-12
 START_RUN = 9e-9
+
+# maximum steps of the transistor runs, the first one tried first; the kit's devices can fail Newton at
+# one step and not at a smaller one
+MAX_STEPS = ("5p", "2p", "1p")
 
 # the pump's step on vctrl: ring periods averaged before and after each pulse, and the guards
 # that keep the pulse (detector reset and pump switching) out of both
@@ -288,7 +293,7 @@ cw_track_pre track_pre 0 {{0.15f*wire}}
 """
     stop = CLOSE_AT + cycles * REF_PERIOD
     return spice.deck(f"mahclk settling run, fb {error * 1e9:+.2f} ns", corner, body,
-                      analysis=f"tran 1p {stop:.6g} 0 5p",
+                      analysis=f"tran 1p {stop:.6g} 0 {MAX_STEPS[0]}",
                       vectors=["v(ref)", "v(fb)", "v(vctrl)", "v(xlf.mid)", "v(vtrack)", "v(ring_ghz)", "i(vdd)"])
 
 
@@ -554,8 +559,26 @@ def transistor_start(corner, band, trim, vlock, bias, ring=None):
     """Run A: the whole loop with the pump off and no reference, to find fb's edges."""
     text = spice.deck("mahclk transistor loop, pump off", corner,
                       transistor_body(corner, band, trim, vlock, None, bias, ring), include_top=True,
-                      analysis=f"tran 1p {START_RUN:.6g} 0 5p uic", vectors=TRANSISTOR_VECTORS)
-    return spice.run(text, "lock_transistor_a", corner.workdir)
+                      analysis=f"tran 1p {START_RUN:.6g} 0 {MAX_STEPS[0]} uic", vectors=TRANSISTOR_VECTORS)
+    return run_stepped(text, "lock_transistor_a", corner.workdir)
+
+
+def run_stepped(text, name, workdir, steps=None):
+    """Runs a transistor-loop deck, and where Newton fails with a time step too small, runs it again
+    with the next smaller maximum step of steps. Returns the result and the step that served; each
+    retry is printed."""
+    steps = steps or MAX_STEPS
+    for index, step in enumerate(steps):
+        stepped = re.sub(rf"^(tran \S+ \S+ 0 ){MAX_STEPS[0]}( uic)?$", rf"\g<1>{step}\g<2>", text, flags=re.M)
+        if stepped == text and step != MAX_STEPS[0]:
+            raise measure.MeasureError(f"{name}: the deck has no tran line with a {MAX_STEPS[0]} maximum step")
+        try:
+            return spice.run(stepped, name, workdir), step
+        except spice.SimulationError as err:
+            if "timestep too small" not in str(err).lower() or index == len(steps) - 1:
+                raise
+            print(f"lock: {name} stopped with a time step too small at a {step} maximum step, "
+                  f"run again at {steps[index + 1]}", file=sys.stderr)
 
 
 def pump_enable_time(run, vdd, ref_first):
@@ -571,17 +594,18 @@ def pump_enable_time(run, vdd, ref_first):
     return 0.5 * (start + stop)
 
 
-def transistor_locked(corner, band, trim, vlock, bias, run_a, ring=None):
+def transistor_locked(corner, band, trim, vlock, bias, run_a, ring=None, step=None):
     """Run B: the same start with ref placed on fb's edges, a small offset early, so that fb
-    lags and the pump must correct upwards."""
+    lags and the pump must correct upwards. It starts at the maximum step that served run A."""
     ref_first = first_reference_edge(run_a, corner.vdd)
     enable_at = pump_enable_time(run_a, corner.vdd, ref_first)
     stop = ref_first + (TRANSISTOR_CYCLES + 1.6) * REF_PERIOD
     text = spice.deck("mahclk transistor loop, ten reference cycles", corner,
                       transistor_body(corner, band, trim, vlock, ref_first, bias, ring, enable_at),
                       include_top=True,
-                      analysis=f"tran 1p {stop:.6g} 0 5p uic", vectors=TRANSISTOR_VECTORS)
-    return spice.run(text, "lock_transistor_b", corner.workdir)
+                      analysis=f"tran 1p {stop:.6g} 0 {MAX_STEPS[0]} uic", vectors=TRANSISTOR_VECTORS)
+    steps = MAX_STEPS[MAX_STEPS.index(step):] if step else MAX_STEPS
+    return run_stepped(text, "lock_transistor_b", corner.workdir, steps)[0]
 
 
 def window_mean(time, values, start, stop):
@@ -749,17 +773,17 @@ def main():
     # run A gives fb's timing; then both settling runs and run B are independent
     bias = bias_point(corner, trim, vlock)
     ring = ring_start(setup["ring_state"])
-    run_a = transistor_start(corner, band, trim, vlock, bias, ring)
+    run_a, step = transistor_start(corner, band, trim, vlock, bias, ring)
     texts = settling_decks(corner, setup)
     extra = min(len(texts), spice.workers() - 1)
     if extra >= 1:
         with ProcessPoolExecutor(max_workers=extra) as pool:
-            pending = [pool.submit(spice.run, text, name, corner.workdir) for text, name in texts]
-            run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring)
-            settle_runs = [job.result() for job in pending]
+            pending = [pool.submit(run_stepped, text, name, corner.workdir) for text, name in texts]
+            run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring, step)
+            settle_runs = [job.result()[0] for job in pending]
     else:
-        settle_runs = [spice.run(text, name, corner.workdir) for text, name in texts]
-        run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring)
+        settle_runs = [run_stepped(text, name, corner.workdir)[0] for text, name in texts]
+        run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring, step)
 
     # lock is judged on the runs alone; a comparison that cannot be made leaves model_error_pct unprinted
     first, second = (settle_figures(run, vdd) for run in settle_runs)

@@ -6,6 +6,7 @@ import pytest
 
 from mahclk import lock, loop, measure
 from mahclk.measure import MeasureError
+from mahclk.spice import SimulationError
 from synthetic import VDD, crossing, near, result, steps, train, wave
 
 PERIOD = 4e-9
@@ -690,3 +691,58 @@ def test_run_b_starts_with_the_pump_off_until_the_enable_time():
     assert "vpump_en pump_en 0 {vdd}" in body and "v(pump_en)={vdd}" in body
     body = lock.transistor_body(corner, 11, 3, 0.335, None, {"ibias": 0.2}, None, 5.5e-9)
     assert "vpump_en pump_en 0 0" in body and "v(pump_en)" not in body
+
+
+# retries at a smaller maximum step
+
+def stepped_runs(monkeypatch, failures, message="doAnalyses: TRAN:  Timestep too small; time = 5.8e-09"):
+    """spice.run stands in: the first failures calls raise, later ones return the deck's tran line."""
+    decks = []
+
+    def run(text, name, workdir):
+        decks.append(next(line for line in text.splitlines() if line.startswith("tran")))
+        if len(decks) <= failures:
+            raise SimulationError(f"ngspice log shows '{message}'")
+        return decks[-1]
+
+    monkeypatch.setattr(lock.spice, "run", run)
+    return decks
+
+
+DECK = "* deck\nR1 a 0 1\n.control\ntran 1p 9e-09 0 5p uic\n.endc\n"
+
+
+def test_run_stepped_first_step_serves(monkeypatch):
+    decks = stepped_runs(monkeypatch, 0)
+    assert lock.run_stepped(DECK, "a", "w") == ("tran 1p 9e-09 0 5p uic", "5p")
+    assert len(decks) == 1
+
+
+def test_run_stepped_retries_at_smaller_steps(monkeypatch):
+    decks = stepped_runs(monkeypatch, 2)
+    assert lock.run_stepped(DECK, "a", "w") == ("tran 1p 9e-09 0 1p uic", "1p")
+    assert decks == ["tran 1p 9e-09 0 5p uic", "tran 1p 9e-09 0 2p uic", "tran 1p 9e-09 0 1p uic"]
+
+
+def test_run_stepped_keeps_a_deck_without_uic(monkeypatch):
+    stepped_runs(monkeypatch, 1)
+    assert lock.run_stepped(DECK.replace(" uic", ""), "a", "w") == ("tran 1p 9e-09 0 2p", "2p")
+
+
+def test_run_stepped_starts_where_told(monkeypatch):
+    decks = stepped_runs(monkeypatch, 0)
+    assert lock.run_stepped(DECK, "a", "w", ("2p", "1p"))[1] == "2p"
+    assert decks == ["tran 1p 9e-09 0 2p uic"]
+
+
+def test_run_stepped_gives_up_after_the_last_step(monkeypatch):
+    stepped_runs(monkeypatch, 3)
+    with pytest.raises(SimulationError):
+        lock.run_stepped(DECK, "a", "w")
+
+
+def test_run_stepped_passes_other_failures_on(monkeypatch):
+    decks = stepped_runs(monkeypatch, 1, message="singular matrix")
+    with pytest.raises(SimulationError):
+        lock.run_stepped(DECK, "a", "w")
+    assert len(decks) == 1
