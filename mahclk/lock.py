@@ -594,9 +594,10 @@ def pump_enable_time(run, vdd, ref_first):
     return 0.5 * (start + stop)
 
 
-def transistor_locked(corner, band, trim, vlock, bias, run_a, ring=None, step=None):
+def transistor_locked(corner, band, trim, vlock, bias, run_a, ring=None):
     """Run B: the same start with ref placed on fb's edges, a small offset early, so that fb
-    lags and the pump must correct upwards. It starts at the maximum step that served run A."""
+    lags and the pump must correct upwards. Its start differs from run A's, so it tries every
+    maximum step from the first, as run A does."""
     ref_first = first_reference_edge(run_a, corner.vdd)
     enable_at = pump_enable_time(run_a, corner.vdd, ref_first)
     stop = ref_first + (TRANSISTOR_CYCLES + 1.6) * REF_PERIOD
@@ -604,8 +605,7 @@ def transistor_locked(corner, band, trim, vlock, bias, run_a, ring=None, step=No
                       transistor_body(corner, band, trim, vlock, ref_first, bias, ring, enable_at),
                       include_top=True,
                       analysis=f"tran 1p {stop:.6g} 0 {MAX_STEPS[0]} uic", vectors=TRANSISTOR_VECTORS)
-    steps = MAX_STEPS[MAX_STEPS.index(step):] if step else MAX_STEPS
-    return run_stepped(text, "lock_transistor_b", corner.workdir, steps)[0]
+    return run_stepped(text, "lock_transistor_b", corner.workdir)[0]
 
 
 def window_mean(time, values, start, stop):
@@ -773,17 +773,17 @@ def main():
     # run A gives fb's timing; then both settling runs and run B are independent
     bias = bias_point(corner, trim, vlock)
     ring = ring_start(setup["ring_state"])
-    run_a, step = transistor_start(corner, band, trim, vlock, bias, ring)
+    run_a, _ = transistor_start(corner, band, trim, vlock, bias, ring)
     texts = settling_decks(corner, setup)
     extra = min(len(texts), spice.workers() - 1)
     if extra >= 1:
         with ProcessPoolExecutor(max_workers=extra) as pool:
             pending = [pool.submit(run_stepped, text, name, corner.workdir) for text, name in texts]
-            run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring, step)
+            run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring)
             settle_runs = [job.result()[0] for job in pending]
     else:
         settle_runs = [run_stepped(text, name, corner.workdir)[0] for text, name in texts]
-        run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring, step)
+        run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring)
 
     # lock is judged on the runs alone; a comparison that cannot be made leaves model_error_pct unprinted
     first, second = (settle_figures(run, vdd) for run in settle_runs)
