@@ -8,5 +8,5 @@ follows the filter zero's time constant R1·C1 (85 ns). The run lasts 100 cycles
 cycles held against the 64 that settled needs, and locked reads 0 although the loop has locked. The
 loop model at the same parameters comes inside at the 37th cycle. The closing at 5 ns also falls
 inside the up pulse of the cycle before, which adds about half a nanosecond of pump current ahead
-of the step. This is open: at this settling time the run needs at least 103 cycles after closing
-(39 plus 64) for locked to read 1 at tt.
+of the step. The settling run now lasts 130 cycles after closing, which leaves 27 cycles of margin
+over the 103 (39 plus 64) that tt needs.
