@@ -726,6 +726,57 @@ def divider_delay(run, vdd):
     return float(np.median(delays))
 
 
+SOURCE_LINE = re.compile(r"^v\S*\s+(\S+)\s+0\s+(.+)$", re.I | re.M)
+DRIVER_LINE = re.compile(r"^(x\S+)\s+vdrv\s+0\s+(\S+)\s+(\S+)\s+lock_driver$", re.I | re.M)
+
+
+def start_level(value, vdd):
+    """A source's value at time zero: a number, {vdd}, or the first level of a pwl or pulse."""
+    found = re.match(r"^(?:pwl\(\s*0\s+|pulse\(\s*)?(\{vdd\}|[-+0-9.eE]+)", value.strip(), re.I)
+    if not found:
+        raise measure.MeasureError(f"no level at time zero in source value {value!r}")
+    return vdd if found.group(1).lower() == "{vdd}" else float(found.group(1))
+
+
+def settling_start(text, vdd, bias):
+    """The settling deck started from given node voltages (uic) where its operating point does not
+    converge: every source node at its level at time zero, each driver's output and inner node after
+    its input, the bias block, pump and tracker at their own operating point, and vctrl and C1 at
+    the preset that force holds."""
+    levels = {node.lower(): start_level(value, vdd) for node, value in SOURCE_LINE.findall(text)}
+    for name, source, out in DRIVER_LINE.findall(text):
+        levels[out.lower()] = levels[source.lower()]
+        levels[f"{name.lower()}.mid"] = vdd - levels[source.lower()]
+    levels.update(bias)
+    levels["vctrl"] = levels["xlf.mid"] = bias["vpre"]
+    values = [f"v({node})={value:.6g}" for node, value in sorted(levels.items())]
+    lines = [".ic " + " ".join(values[first:first + 8]) for first in range(0, len(values), 8)]
+    stepped = re.sub(r"^(tran \S+ \S+ 0 \S+)$", r"\g<1> uic", text, flags=re.M)
+    if stepped == text:
+        raise measure.MeasureError("the settling deck has no tran line to start from given voltages")
+    return stepped.replace("\n.control\n", "\n" + "\n".join(lines) + "\n.control\n", 1)
+
+
+def run_settling(text, name, workdir, vdd, bias, needed=True):
+    """A settling run, started from its operating point, or from given voltages where that point
+    does not converge (printed). A run that is not needed for lock gives None where it fails, so only
+    the comparison that uses it is lost."""
+    try:
+        try:
+            return run_stepped(text, name, workdir)[0]
+        except spice.SimulationError as err:
+            if "op failed" not in str(err).lower():
+                raise
+            print(f"lock: {name} has no operating point, run from the bias point and the preset instead",
+                  file=sys.stderr)
+            return run_stepped(settling_start(text, vdd, bias), name, workdir)[0]
+    except (spice.SimulationError, measure.MeasureError) as err:
+        if needed:
+            raise
+        print(f"lock: {name} failed and its comparison is left out: {err}", file=sys.stderr)
+        return None
+
+
 def settling_decks(corner, setup):
     """Both settling runs' decks, each with its run name."""
     return [(settling_deck(corner, setup, error, cycles), name)
@@ -778,18 +829,23 @@ def main():
     extra = min(len(texts), spice.workers() - 1)
     if extra >= 1:
         with ProcessPoolExecutor(max_workers=extra) as pool:
-            pending = [pool.submit(run_stepped, text, name, corner.workdir) for text, name in texts]
+            pending = [pool.submit(run_settling, text, name, corner.workdir, vdd, bias, index == 0)
+                       for index, (text, name) in enumerate(texts)]
             run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring)
-            settle_runs = [job.result()[0] for job in pending]
+            settle_runs = [job.result() for job in pending]
     else:
-        settle_runs = [run_stepped(text, name, corner.workdir)[0] for text, name in texts]
+        settle_runs = [run_settling(text, name, corner.workdir, vdd, bias, index == 0)
+                       for index, (text, name) in enumerate(texts)]
         run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring)
 
     # lock is judged on the runs alone; a comparison that cannot be made leaves model_error_pct unprinted
-    first, second = (settle_figures(run, vdd) for run in settle_runs)
+    first = settle_figures(settle_runs[0], vdd)
+    second = settle_figures(settle_runs[1], vdd) if settle_runs[1] is not None else None
     try:
         _, first_run, first_model, first_pct = compared(params, setup, settle_runs[0], INITIAL_ERROR,
                                                         SETTLE_CYCLES, vdd)
+        if second is None:
+            raise measure.MeasureError("the second settling run gave no result")
         _, second_run, second_model, second_pct = compared(params, setup, settle_runs[1], SECOND_ERROR,
                                                            SECOND_CYCLES, vdd)
     except measure.MeasureError as err:
@@ -804,9 +860,10 @@ def main():
     print(f"settling_final_error_ps = {first['final_error_ps']:.2f}")
     print(f"settling_vctrl_v = {first['vctrl_locked_v']:.4f}")
     print(f"settling_cpu_s = {settle_runs[0].cpu_s:.1f}")
-    print("run settling, second: the same deck closed with fb 0.5 ns early")
-    print(f"settling_second_settle_ns = {second['settle_ns']:.1f}")
-    print(f"settling_second_cpu_s = {settle_runs[1].cpu_s:.1f}")
+    if second is not None:
+        print("run settling, second: the same deck closed with fb 0.5 ns early")
+        print(f"settling_second_settle_ns = {second['settle_ns']:.1f}")
+        print(f"settling_second_cpu_s = {settle_runs[1].cpu_s:.1f}")
 
     figures = transistor_figures(run_b, vdd)
     print("run transistor: every block as transistors, the tracker enabled, ten reference cycles started in lock")
@@ -830,7 +887,7 @@ def main():
     print(f"locked = {locked}")
 
     # the model against both settling runs and run B's correction
-    cpu = setup["cpu_s"] + run_a.cpu_s + run_b.cpu_s + sum(run.cpu_s for run in settle_runs)
+    cpu = setup["cpu_s"] + run_a.cpu_s + run_b.cpu_s + sum(run.cpu_s for run in settle_runs if run is not None)
     print(f"cpu_s = {cpu:.1f}")
     if first_model is None or not np.isfinite(figures["step_slope_uv_per_ps"]):
         print("model: no comparison, since a settling run or run B gave no figure to compare", file=sys.stderr)

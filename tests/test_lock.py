@@ -1,4 +1,5 @@
 import math
+import re
 from types import SimpleNamespace
 
 import numpy as np
@@ -746,3 +747,50 @@ def test_run_stepped_passes_other_failures_on(monkeypatch):
     with pytest.raises(SimulationError):
         lock.run_stepped(DECK, "a", "w")
     assert len(decks) == 1
+
+
+# settling run started from given voltages
+
+SETTLING = """* settling
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vrefsrc refsrc 0 pulse(0 {vdd} 4.9e-10 20p 20p 1.98e-09 4e-09)
+xrefdrv vdrv 0 refsrc ref lock_driver
+vforcesrc forcesrc 0 pwl(0 {vdd} 5e-09 {vdd} 5.02e-09 0)
+xforcedrv vdrv 0 forcesrc force lock_driver
+vtrim1 trim1 0 0.7
+vtrim0 trim0 0 0
+.control
+tran 1p 5.25e-07 0 5p
+.endc
+"""
+
+
+@pytest.mark.parametrize("value, level", [("{vdd}", 0.7), ("0.35", 0.35), ("0", 0.0), ("pwl(0 {vdd} 5e-09 0)", 0.7),
+                                          ("pwl(0 0 5e-09 {vdd})", 0.0), ("pulse(0 {vdd} 4.9e-10 20p)", 0.0)])
+def test_start_level(value, level):
+    assert lock.start_level(value, 0.7) == pytest.approx(level)
+
+
+def test_start_level_rejects_garble():
+    with pytest.raises(MeasureError):
+        lock.start_level("sin(0 1 1g)", 0.7)
+
+
+def test_settling_start_sets_sources_drivers_bias_and_preset():
+    text = lock.settling_start(SETTLING, 0.7, {"vpre": 0.35, "xbias.vp": 0.41})
+    values = dict(re.findall(r"v\(([^)]+)\)=(\S+)", "\n".join(l for l in text.splitlines() if l.startswith(".ic"))))
+    assert float(values["vdd"]) == pytest.approx(0.7)
+    assert float(values["forcesrc"]) == pytest.approx(0.7) and float(values["force"]) == pytest.approx(0.7)
+    assert float(values["xforcedrv.mid"]) == pytest.approx(0.0)
+    assert float(values["ref"]) == pytest.approx(0.0) and float(values["xrefdrv.mid"]) == pytest.approx(0.7)
+    assert float(values["trim1"]) == pytest.approx(0.7) and float(values["trim0"]) == pytest.approx(0.0)
+    assert float(values["vctrl"]) == pytest.approx(0.35) and float(values["xlf.mid"]) == pytest.approx(0.35)
+    assert float(values["xbias.vp"]) == pytest.approx(0.41)
+    assert "tran 1p 5.25e-07 0 5p uic" in text.splitlines()
+    assert text.index(".ic") < text.index(".control")
+
+
+def test_settling_start_needs_a_tran_line():
+    with pytest.raises(MeasureError):
+        lock.settling_start(SETTLING.replace("tran 1p 5.25e-07 0 5p", "op"), 0.7, {"vpre": 0.35})
