@@ -139,7 +139,9 @@ follows the supply and the passive spread.
    (spice/behavioural/ringdiv.sp, fitted to this corner's curve, the tracker's slope, the ring's
    capacitance and leakage on vctrl, and the divider delay), closed at 5 ns with fb 1 ns late for 130
    reference cycles, and with fb 0.5 ns early for 40. The first has settled when 64 cycles in a row end
-   inside 80 ps;
+   inside 80 ps. A settling run whose operating point does not converge starts instead from the bias
+   point and the preset (uic), and the second serves only the comparison, so where it fails the
+   comparison is left out;
 5. run B, every block on transistors with the tracker enabled for ten reference cycles, started from the
    locking voltage with ref placed 80 ps ahead of fb's second edge and the pump held off until the
    detector pairs the edges as in lock. It needs 24 ring cycles in every fb cycle, and a pump correction
@@ -149,7 +151,8 @@ follows the supply and the passive spread.
    picosecond of lag against run B's fitted slope, each as a share; model_error_pct is the worst.
 
 `locked = 1` only when the first settling run has settled and run B holds both rules. The comparison is
-printed only where every part could be made.
+printed only where every part could be made. A transistor or settling run that stops with a time step too
+small runs again at a 2 ps, then a 1 ps, maximum step.
 
 ## Documents
 
