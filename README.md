@@ -62,18 +62,21 @@ authority.
 | (model) phase_margin_exact_deg | | 63.5 | 61.0 | 61.5 | model, exact per-cycle loop |
 | cold_start, cold_start_us | ≤ 8 µs | 4.34 | 4.37 | 4.28 | model bench: controller RTL on Icarus around the model, slowest M |
 | random_jitter, jitter_ps | ≤ 5 ps | 2.51 | 3.33 | 1.97 | estimate from .noise and impulse sensitivity, worst of M = 16 and 24; ss_hot from the model bench, tt and ff_cold from `python3 -m mahclk.noise` |
-| lock_typical, lock_corners, locked | 1 | see below | | | lock, settling run and transistor run |
-| model_agreement, model_error_pct | ≤ 20 % | see below | | | lock, model against the settling runs and run B |
-| power, power_mw | ≤ 15 mW at tt | 1.29 | | | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
+| lock_typical, lock_corners, locked | 1 | 1 | see below | see below | lock, settling run and transistor run |
+| model_agreement, model_error_pct | ≤ 20 % | 5.46 | not compared | not compared | lock, model against the settling runs and run B |
+| power, power_mw | ≤ 15 mW at tt | 1.294 | | | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
 | logic_bench, failures | 0 at tt | 0 | | | logic, controller RTL on Icarus around the model |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | logic, reset test with fb stopped |
 | flow, reset, bring-up | | not built | | | the controller's OpenROAD flow and the bring-up code |
 
-The lock bench at tt on this design (before its last two changes) gave power 1.29 mW, 24 ring cycles in
-every fb cycle of run B, and model errors of 1.8 % and 2.5 % of the step against the two settling runs,
-but locked = 0: its settling run of 100 cycles held 61 of the 64 cycles needed (settled 159.5 ns after
-closing), and run B's offsets spread too little to judge the correction. The settling run now lasts 130
-cycles and run B starts as described under Lock bench; the CI run of `signoff run` gives their figures.
+The lock figures at tt come from a CI check run of `.ci/run` on a fresh clone (2026-12-21): the settling
+run settled 151.5 ns after closing and held 93 cycles, run B counted 24 ring cycles in every fb cycle and
+its vctrl step rose 61.9 µV per ps of lag (r² 0.994), and the model came within 1.98 % and 2.62 % of the
+two settling runs and 5.46 % of run B. In that run the ss_hot bench stopped at its second settling run,
+whose operating point did not converge (its first settling run had settled 39.5 ns after closing and held
+121 cycles), and the ff_cold bench stopped in run A with a time step too small. The lock bench now runs
+those cases again at a smaller step or from given voltages; its figures at ss_hot and ff_cold come from
+the sign-off run of the landing.
 
 The ss_hot and ff_cold figures of the ring bench come from the ring bench command run outside signoff
 with a header equal to signoff's; the tt figures are from `signoff sim`. The model's gain at VMID of each
