@@ -57,9 +57,19 @@ lock       40 min      65 min at tt                 measurements as the model be
 logic      2 min       2 min, one run               Icarus and cocotb, no ngspice
 =========  ==========  ===========================  ===========================================
 
-The divider and lock benches are over their budgets, and the sum over three corners comes to about 360
-CPU-minutes against the plan's 280. The lock bench sets the sign-off's wall time, because its runs are
-serial under the worker share.
+The divider and lock benches are over their budgets. The lock bench sets the sign-off's wall time, because
+its runs are serial under the worker share and signoff starts it after the block benches.
+
+Sign-off run time
+-----------------
+
+`.ci/run` on a fresh clone with an empty HOME (commit 587aff6, 2026-12-21, 8 cores) took 3,575 s (59.6
+minutes), of which `signoff run` took 3,538 s. Its ngspice runs add up to 11,202 CPU-seconds (187
+CPU-minutes): ring 299 to 400 s a corner, divider 737 to 997, pump 267 to 306, phases 149 to 153, model
+597 to 714 (the noise decks count only their last analysis) and lock 3,015 s at tt. The lock bench stopped
+early at ss_hot (992 s) and ff_cold (282 s), so a whole run needs about 77 CPU-minutes more, near 265 in
+all, and its wall time is set by the lock bench at ff_cold, which starts about 13 minutes into the run.
+Both are over the plan's 45 minutes and near its 280 CPU-minutes.
 
 Whole-loop settling on transistors
 ----------------------------------
