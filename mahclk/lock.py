@@ -840,15 +840,16 @@ def main():
 
     # lock is judged on the runs alone; a comparison that cannot be made leaves model_error_pct unprinted
     first = settle_figures(settle_runs[0], vdd)
-    second = settle_figures(settle_runs[1], vdd) if settle_runs[1] is not None else None
+    second = None
     try:
         _, first_run, first_model, first_pct = compared(params, setup, settle_runs[0], INITIAL_ERROR,
                                                         SETTLE_CYCLES, vdd)
-        if second is None:
+        if settle_runs[1] is None:
             raise measure.MeasureError("the second settling run gave no result")
-        _, second_run, second_model, second_pct = compared(params, setup, settle_runs[1], SECOND_ERROR,
-                                                           SECOND_CYCLES, vdd)
-    except measure.MeasureError as err:
+        second, second_run, second_model, second_pct = compared(params, setup, settle_runs[1], SECOND_ERROR,
+                                                                SECOND_CYCLES, vdd)
+    except (measure.MeasureError, ValueError, ArithmeticError, IndexError) as err:
+        # the model and the second run serve only model_error_pct, which is then left unprinted
         print(f"model: no comparison with the settling runs: {err}", file=sys.stderr)
         first_model = None
     plot(first, settle_runs[0], corner, corner.workdir / "lock.png", first_model)
