@@ -62,8 +62,8 @@ authority.
 | (model) phase_margin_exact_deg | | 63.5 | 61.0 | 61.5 | model, exact per-cycle loop |
 | cold_start, cold_start_us | ≤ 8 µs | 4.34 | 4.37 | 4.28 | model bench: controller RTL on Icarus around the model, slowest M |
 | random_jitter, jitter_ps | ≤ 5 ps | 2.51 | 3.33 | 1.97 | estimate from .noise and impulse sensitivity, worst of M = 16 and 24; ss_hot from the model bench, tt and ff_cold from `python3 -m mahclk.noise` |
-| lock_typical, lock_corners, locked | 1 | 1 | see below | see below | lock, settling run and transistor run |
-| model_agreement, model_error_pct | ≤ 20 % | 5.46 | not compared | not compared | lock, model against the settling runs and run B |
+| lock_typical, lock_corners, locked | 1 | 1 | 1 | see below | lock, settling run and transistor run |
+| model_agreement, model_error_pct | ≤ 20 % | 5.46 | 291.6 | see below | lock, model against the settling runs and run B |
 | power, power_mw | ≤ 15 mW at tt | 1.294 | | | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
 | logic_bench, failures | 0 at tt | 0 | | | logic, controller RTL on Icarus around the model |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | logic, reset test with fb stopped |
@@ -75,8 +75,14 @@ its vctrl step rose 61.9 µV per ps of lag (r² 0.994), and the model came withi
 two settling runs and 5.46 % of run B. In that run the ss_hot bench stopped at its second settling run,
 whose operating point did not converge (its first settling run had settled 39.5 ns after closing and held
 121 cycles), and the ff_cold bench stopped in run A with a time step too small. The lock bench now runs
-those cases again at a smaller step or from given voltages; its figures at ss_hot and ff_cold come from
-the sign-off run of the landing.
+those cases again at a smaller step or from given voltages. Run outside CI with that code at ss_hot
+(`signoff sim signoff/mahclk.toml lock --corner ss_hot`, 2026-12-21) it gave locked = 1 (settled 39.5 ns
+after closing, 121 cycles held, 24 ring cycles in every fb cycle, 48.9 µV per ps of lag with r² 0.999),
+power 1.09 mW, and model errors of 2.77 % against the first settling run and 3.33 % against run B, but
+291.6 % against the second settling run, which started from given voltages and whose detector paired the
+edges a cycle apart. At ff_cold the three runs were checked one by one: run A ran at 2 ps, the first
+settling run from given voltages settled 111.5 ns after closing and held 103 cycles, and run B counted 24
+ring cycles in each of ten fb cycles and rose 77.1 µV per ps of lag (r² 0.989).
 
 The ss_hot and ff_cold figures of the ring bench come from the ring bench command run outside signoff
 with a header equal to signoff's; the tt figures are from `signoff sim`. The model's gain at VMID of each
