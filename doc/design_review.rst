@@ -185,9 +185,10 @@ more by hand. Rows 18 to 29 are the faults found, in the same form.
      - The whole sign-off took 102 of CI's 120 minutes, because every bench started one ngspice process a
        core while signoff ran every bench and corner at once, and ring runs stepped at 1 ps at 2 GHz.
      - blocks landing
-     - Each bench keeps to its share of the cores, and every transient takes its maximum step from the
-       period of what it measures.
-     - CI run time in doc/simulator_rate.rst; tests of the worker share in tests/test_spice.py.
+     - Every ngspice process takes one of the machine's cores from a set of lock files first, so the
+       benches together never run more processes than there are cores, and every transient takes its
+       maximum step from the period of what it measures.
+     - CI run time in doc/simulator_rate.rst; tests of the core locks in tests/test_spice.py.
    * - 24
      - On a fresh clone `make test` failed, because pytest was installed only by the CI script.
      - misses the two-command set-up

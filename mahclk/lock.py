@@ -25,9 +25,13 @@ REF_START = 0.5e-9
 CLOSE_AT = 5e-9
 INITIAL_ERROR = 1e-9
 
-# the second settling run, a step of the other sign
-SECOND_ERROR = -0.5e-9
+# the second settling run, a smaller step of the other sign
+# its reference starts late, so that fb's first edge comes 2.75 ns after time zero and before any
+# reference edge: the run starts with fb far from an edge, and the detector pairs fb with the
+# reference edge after it, as it does when fb leads
+SECOND_ERROR = -0.75e-9
 SECOND_CYCLES = 40
+SECOND_REF_START = 3.5e-9
 
 # the model's start is placed so that its first error equals the run's within this
 PLACE_TOLERANCE = 0.01e-12
@@ -39,9 +43,22 @@ TRANSISTOR_CYCLES = 10
 SMALL_OFFSET = 80e-12
 START_RUN = 9e-9
 
-# maximum steps of the transistor runs, the first one tried first; the kit's devices can fail Newton at
-# one step and not at a smaller one
-MAX_STEPS = ("5p", "2p", "1p")
+# runs A and B leave out the calibration counter's ripple chain, which a low en holds still
+IDLE_FLOP = "calcnt_flop"
+IDLE_TIE = "1g"
+TOP = spice.SPICE / "pll.sp"
+
+# charge tolerance and maximum step, the first pair tried first; the kit's devices can fail Newton
+# under a looser tolerance or a longer step and not under the next. The whole loop gets past its
+# failures at ff_cold with the smaller step, the settling run, five times longer, with the tighter
+# tolerance
+TRANSISTOR_RUNGS = (("1e-16", "5p"), ("1e-16", "2p"), ("1e-17", "2p"), ("1e-17", "1p"))
+SETTLING_RUNGS = (("1e-16", "5p"), ("1e-17", "5p"), ("1e-17", "2p"), ("1e-17", "1p"))
+RUNGS = TRANSISTOR_RUNGS
+
+# at ff_cold both settling runs, started from given voltages where the operating point fails, stopped
+# at 1e-16, so such a start takes the tighter tolerance at once
+UIC_RUNGS = SETTLING_RUNGS[1:]
 
 # the pump's step on vctrl: ring periods averaged before and after each pulse, and the guards
 # that keep the pulse (detector reset and pump switching) out of both
@@ -54,7 +71,7 @@ MIN_FIT_R2 = 0.7
 
 # with the default charge tolerance a step can straddle a detector or ring edge, and Newton
 # then fails at any step size
-TOLERANCES = ".option chgtol=1e-17"
+TOLERANCES = f".option chgtol={RUNGS[0][0]}"
 
 DRIVER = """
 .subckt lock_driver vdd vss in out
@@ -225,12 +242,12 @@ def locking_voltage(points, freqs):
     return float(np.interp(target, freqs, points))
 
 
-def closing_edge():
+def closing_edge(ref_start=REF_START):
     """The first reference edge at or after the loop closes."""
-    return REF_START + np.ceil((CLOSE_AT - REF_START) / REF_PERIOD) * REF_PERIOD
+    return ref_start + np.ceil((CLOSE_AT - ref_start) / REF_PERIOD) * REF_PERIOD
 
 
-def settling_deck(corner, setup, error, cycles):
+def settling_deck(corner, setup, error, cycles, ref_start=REF_START):
     vdd = corner.vdd
     volts, freqs = setup["curve_v"], setup["curve_hz"]
     if len(volts) != len(CURVE_OFFSETS):
@@ -241,7 +258,7 @@ def settling_deck(corner, setup, error, cycles):
     # fb's first edge after closing lies error after the closing reference edge; with fb leading,
     # its edge one period before that leads the reference edge it meets too, so the detector pairs
     # the edges as intended on either sign
-    phase0 = -(f_vmid / M) * (closing_edge() + error - delay)
+    phase0 = -(f_vmid / M) * (closing_edge(ref_start) + error - delay)
     pwl = " ".join(f"v{i + 1}={v:.6g} f{i + 1}={f / 1e9:.6g}" for i, (v, f) in enumerate(zip(volts, freqs)))
     ring = (f"m={M} delay={delay:.6g} phase0={phase0:.6g} vtpre={setup['vtpre']:.6g} kt={setup['slope'] / 1e9:.6g} "
             f"cring={setup['ring_cap']:.6g} ileak={setup['ring_leak']:.6g}")
@@ -251,7 +268,7 @@ def settling_deck(corner, setup, error, cycles):
 {DRIVER}
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
-vrefsrc refsrc 0 pulse(0 {{vdd}} {REF_START - 10e-12:.6g} 20p 20p {0.5 * REF_PERIOD - 20e-12:.6g} {REF_PERIOD:.6g})
+vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_start - 10e-12:.6g} 20p 20p {0.5 * REF_PERIOD - 20e-12:.6g} {REF_PERIOD:.6g})
 xrefdrv vdrv 0 refsrc ref lock_driver
 vforcesrc forcesrc 0 pwl(0 {{vdd}} {CLOSE_AT:.6g} {{vdd}} {CLOSE_AT + 20e-12:.6g} 0)
 xforcedrv vdrv 0 forcesrc force lock_driver
@@ -293,7 +310,7 @@ cw_track_pre track_pre 0 {{0.15f*wire}}
 """
     stop = CLOSE_AT + cycles * REF_PERIOD
     return spice.deck(f"mahclk settling run, fb {error * 1e9:+.2f} ns", corner, body,
-                      analysis=f"tran 1p {stop:.6g} 0 {MAX_STEPS[0]}",
+                      analysis=f"tran 1p {stop:.6g} 0 {RUNGS[0][1]}",
                       vectors=["v(ref)", "v(fb)", "v(vctrl)", "v(xlf.mid)", "v(vtrack)", "v(ring_ghz)", "i(vdd)"])
 
 
@@ -517,7 +534,7 @@ vtrack_pre track_pre 0 0
 
 xpll vdd 0 ref fb early late phi1 phi2 phi1d phi2d {cnt}
 + band5 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 s3 s2 s1 s0 post1 post0
-+ pump_en force vsel1 vsel0 cnt_en cnt_clr out_en pd track_en track_pre pll
++ pump_en force vsel1 vsel0 cnt_en cnt_clr out_en pd track_en track_pre pll_locked
 
 cl_phi1 phi1 0 100f
 cl_phi2 phi2 0 100f
@@ -540,9 +557,10 @@ cl_late late 0 0.5f
 
 
 def first_reference_edge(run, vdd):
-    """The dividers start from an arbitrary count, so the first fb period is short. ref is
-    placed on the second fb edge and starts one period before it, still ahead of the first
-    fb edge, so that the detector pairs the edges as it does in lock."""
+    """The dividers start from an arbitrary count, so the first fb period is short, and the next is
+    not always M ring periods either. ref is placed on the second fb edge and starts one period
+    before it, still ahead of the first fb edge, so that the detector pairs the edges as it does
+    in lock."""
     fb_edges = measure.crossings(run["time"], run["v(fb)"], 0.5 * vdd, "rise", start=0.3e-9)
     if fb_edges.size < 2:
         raise measure.MeasureError("fb did not run in the transistor loop")
@@ -555,30 +573,75 @@ def first_reference_edge(run, vdd):
 TRANSISTOR_VECTORS = ["v(ref)", "v(fb)", "v(xpll.ring)", "v(xpll.vctrl)", "i(vdd)"]
 
 
+def subckt_text(text, name):
+    """One subcircuit of a netlist, from its .subckt line to its .ends line."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*$", text, re.I | re.M | re.S)
+    if not found:
+        raise measure.MeasureError(f"the netlist has no subcircuit {name}")
+    return found.group(0)
+
+
+def locked_top(netlist, top):
+    """The top level as it stands in lock, for runs A and B: the calibration counter keeps its clock
+    gate and clear buffer, whose inputs are pre, en and clr, and its ripple chain, which the low en
+    holds still, is left out, each output it leaves undriven tied low through IDLE_TIE."""
+    counter = subckt_text(netlist, "calcnt")
+    ports = counter.splitlines()[0].split()[2:]
+    chain = re.findall(rf"^x\S+\s.*\s{IDLE_FLOP}\s*$", counter, re.I | re.M)
+    if len(chain) != 12:
+        raise measure.MeasureError(f"the calibration counter has {len(chain)} flops, not 12")
+    idle = re.sub(rf"^x\S+\s.*\s{IDLE_FLOP}\s*\n", "", counter, flags=re.I | re.M)
+    idle = re.sub(r"^(\.subckt\s+)calcnt\b", r"\g<1>calcnt_idle", idle, flags=re.I | re.M)
+    ties = "\n".join(f"rtie_{port} {port} {ports[1]} {IDLE_TIE}" for port in ports if re.fullmatch(r"q\d+", port))
+    idle = re.sub(r"^\.ends\b[^\n]*$", ties + "\n.ends calcnt_idle", idle, flags=re.I | re.M)
+
+    pll = subckt_text(top, "pll")
+    counters = re.findall(r"^(x\S+\s.*\s)calcnt\s*$", pll, re.I | re.M)
+    if len(counters) != 1:
+        raise measure.MeasureError(f"the top level has {len(counters)} calibration counters, not one")
+    pll = re.sub(r"^(x\S+\s.*\s)calcnt\s*$", r"\g<1>calcnt_idle", pll, flags=re.I | re.M)
+    pll = re.sub(r"^(\.subckt\s+)pll\b", r"\g<1>pll_locked", pll, flags=re.I | re.M)
+    pll = re.sub(r"^\.ends\b[^\n]*$", ".ends pll_locked", pll, flags=re.I | re.M)
+    return idle + "\n\n" + pll + "\n"
+
+
 def transistor_start(corner, band, trim, vlock, bias, ring=None):
     """Run A: the whole loop with the pump off and no reference, to find fb's edges."""
     text = spice.deck("mahclk transistor loop, pump off", corner,
-                      transistor_body(corner, band, trim, vlock, None, bias, ring), include_top=True,
-                      analysis=f"tran 1p {START_RUN:.6g} 0 {MAX_STEPS[0]} uic", vectors=TRANSISTOR_VECTORS)
+                      locked_top(corner.netlist.read_text(), TOP.read_text())
+                      + transistor_body(corner, band, trim, vlock, None, bias, ring),
+                      analysis=f"tran 1p {START_RUN:.6g} 0 {RUNGS[0][1]} uic", vectors=TRANSISTOR_VECTORS)
     return run_stepped(text, "lock_transistor_a", corner.workdir)
 
 
-def run_stepped(text, name, workdir, steps=None):
+def later_rungs(rung, rungs=TRANSISTOR_RUNGS):
+    """The rungs from the one that served a run on, for the next run of the same circuit."""
+    if rung not in rungs:
+        raise measure.MeasureError(f"{rung} is not a rung of {rungs}")
+    return rungs[rungs.index(rung):]
+
+
+def run_stepped(text, name, workdir, rungs=None):
     """Runs a transistor-loop deck, and where Newton fails with a time step too small, runs it again
-    with the next smaller maximum step of steps. Returns the result and the step that served; each
-    retry is printed."""
-    steps = steps or MAX_STEPS
-    for index, step in enumerate(steps):
-        stepped = re.sub(rf"^(tran \S+ \S+ 0 ){MAX_STEPS[0]}( uic)?$", rf"\g<1>{step}\g<2>", text, flags=re.M)
-        if stepped == text and step != MAX_STEPS[0]:
-            raise measure.MeasureError(f"{name}: the deck has no tran line with a {MAX_STEPS[0]} maximum step")
+    at the next rung of rungs, a tighter charge tolerance or a smaller maximum step. Returns the
+    result and the rung that served; each retry is printed."""
+    rungs = rungs or RUNGS
+    for index, (tolerance, step) in enumerate(rungs):
+        stepped = re.sub(rf"^(tran \S+ \S+ 0 ){RUNGS[0][1]}( uic)?$", rf"\g<1>{step}\g<2>", text, flags=re.M)
+        if stepped == text and step != RUNGS[0][1]:
+            raise measure.MeasureError(f"{name}: the deck has no tran line with a {RUNGS[0][1]} maximum step")
+        tolerant = re.sub(rf"^\.option chgtol={RUNGS[0][0]}$", f".option chgtol={tolerance}", stepped, flags=re.M)
+        if tolerant == stepped and tolerance != RUNGS[0][0]:
+            raise measure.MeasureError(f"{name}: the deck has no charge tolerance of {RUNGS[0][0]}")
         try:
-            return spice.run(stepped, name, workdir), step
+            return spice.run(tolerant, name, workdir), (tolerance, step)
         except spice.SimulationError as err:
-            if "timestep too small" not in str(err).lower() or index == len(steps) - 1:
+            # a failed operating point is no matter of the time step
+            message = str(err).lower()
+            if "timestep too small" not in message or "op failed" in message or index == len(rungs) - 1:
                 raise
-            print(f"lock: {name} stopped with a time step too small at a {step} maximum step, "
-                  f"run again at {steps[index + 1]}", file=sys.stderr)
+            print(f"lock: {name} stopped with a time step too small at chgtol {tolerance} and a {step} maximum "
+                  f"step, run again at chgtol {rungs[index + 1][0]} and {rungs[index + 1][1]}", file=sys.stderr)
 
 
 def pump_enable_time(run, vdd, ref_first):
@@ -594,18 +657,17 @@ def pump_enable_time(run, vdd, ref_first):
     return 0.5 * (start + stop)
 
 
-def transistor_locked(corner, band, trim, vlock, bias, run_a, ring=None):
+def transistor_locked(corner, band, trim, vlock, bias, run_a, ring=None, rungs=TRANSISTOR_RUNGS):
     """Run B: the same start with ref placed on fb's edges, a small offset early, so that fb
-    lags and the pump must correct upwards. Its start differs from run A's, so it tries every
-    maximum step from the first, as run A does."""
+    lags and the pump must correct upwards. It starts from the rung that served run A."""
     ref_first = first_reference_edge(run_a, corner.vdd)
     enable_at = pump_enable_time(run_a, corner.vdd, ref_first)
     stop = ref_first + (TRANSISTOR_CYCLES + 1.6) * REF_PERIOD
     text = spice.deck("mahclk transistor loop, ten reference cycles", corner,
-                      transistor_body(corner, band, trim, vlock, ref_first, bias, ring, enable_at),
-                      include_top=True,
-                      analysis=f"tran 1p {stop:.6g} 0 {MAX_STEPS[0]} uic", vectors=TRANSISTOR_VECTORS)
-    return run_stepped(text, "lock_transistor_b", corner.workdir)[0]
+                      locked_top(corner.netlist.read_text(), TOP.read_text())
+                      + transistor_body(corner, band, trim, vlock, ref_first, bias, ring, enable_at),
+                      analysis=f"tran 1p {stop:.6g} 0 {RUNGS[0][1]} uic", vectors=TRANSISTOR_VECTORS)
+    return run_stepped(text, "lock_transistor_b", corner.workdir, rungs)[0]
 
 
 def window_mean(time, values, start, stop):
@@ -763,13 +825,13 @@ def run_settling(text, name, workdir, vdd, bias, needed=True):
     the comparison that uses it is lost."""
     try:
         try:
-            return run_stepped(text, name, workdir)[0]
+            return run_stepped(text, name, workdir, SETTLING_RUNGS)[0]
         except spice.SimulationError as err:
             if "op failed" not in str(err).lower():
                 raise
             print(f"lock: {name} has no operating point, run from the bias point and the preset instead",
                   file=sys.stderr)
-            return run_stepped(settling_start(text, vdd, bias), name, workdir)[0]
+            return run_stepped(settling_start(text, vdd, bias), name, workdir, UIC_RUNGS)[0]
     except (spice.SimulationError, measure.MeasureError) as err:
         if needed:
             raise
@@ -779,9 +841,10 @@ def run_settling(text, name, workdir, vdd, bias, needed=True):
 
 def settling_decks(corner, setup):
     """Both settling runs' decks, each with its run name."""
-    return [(settling_deck(corner, setup, error, cycles), name)
-             for name, error, cycles in (("lock_settling", INITIAL_ERROR, SETTLE_CYCLES),
-                                         ("lock_settling_second", SECOND_ERROR, SECOND_CYCLES))]
+    return [(settling_deck(corner, setup, error, cycles, ref_start), name)
+            for name, error, cycles, ref_start in (
+                ("lock_settling", INITIAL_ERROR, SETTLE_CYCLES, REF_START),
+                ("lock_settling_second", SECOND_ERROR, SECOND_CYCLES, SECOND_REF_START))]
 
 
 def compared(params, setup, result, error, cycles, vdd):
@@ -821,22 +884,23 @@ def main():
     print(f"ring_cap_ff = {setup['ring_cap'] * 1e15:.2f}")
     print(f"blocks_cpu_s = {setup['cpu_s']:.1f}")
 
-    # run A gives fb's timing; then both settling runs and run B are independent
+    # the settling runs go beside runs A and B; run B needs fb's timing from run A
     bias = bias_point(corner, trim, vlock)
     ring = ring_start(setup["ring_state"])
-    run_a, _ = transistor_start(corner, band, trim, vlock, bias, ring)
     texts = settling_decks(corner, setup)
     extra = min(len(texts), spice.workers() - 1)
     if extra >= 1:
         with ProcessPoolExecutor(max_workers=extra) as pool:
             pending = [pool.submit(run_settling, text, name, corner.workdir, vdd, bias, index == 0)
                        for index, (text, name) in enumerate(texts)]
-            run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring)
+            run_a, rung = transistor_start(corner, band, trim, vlock, bias, ring)
+            run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring, later_rungs(rung))
             settle_runs = [job.result() for job in pending]
     else:
+        run_a, rung = transistor_start(corner, band, trim, vlock, bias, ring)
         settle_runs = [run_settling(text, name, corner.workdir, vdd, bias, index == 0)
                        for index, (text, name) in enumerate(texts)]
-        run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring)
+        run_b = transistor_locked(corner, band, trim, vlock, bias, run_a, ring, later_rungs(rung))
 
     # lock is judged on the runs alone; a comparison that cannot be made leaves model_error_pct unprinted
     first = settle_figures(settle_runs[0], vdd)
@@ -862,7 +926,7 @@ def main():
     print(f"settling_vctrl_v = {first['vctrl_locked_v']:.4f}")
     print(f"settling_cpu_s = {settle_runs[0].cpu_s:.1f}")
     if second is not None:
-        print("run settling, second: the same deck closed with fb 0.5 ns early")
+        print("run settling, second: the same deck closed with fb 0.75 ns early")
         print(f"settling_second_settle_ns = {second['settle_ns']:.1f}")
         print(f"settling_second_cpu_s = {settle_runs[1].cpu_s:.1f}")
 
@@ -897,9 +961,9 @@ def main():
           + " ".join(f"{x * 1e12:.1f}" for x in first_run[:40]), file=sys.stderr)
     print("model: fb - ref, model, fb 1 ns late (ps): "
           + " ".join(f"{x * 1e12:.1f}" for x in first_model[:40]), file=sys.stderr)
-    print("model: fb - ref, settling run, fb 0.5 ns early (ps): "
+    print("model: fb - ref, settling run, fb 0.75 ns early (ps): "
           + " ".join(f"{x * 1e12:.1f}" for x in second_run), file=sys.stderr)
-    print("model: fb - ref, model, fb 0.5 ns early (ps): "
+    print("model: fb - ref, model, fb 0.75 ns early (ps): "
           + " ".join(f"{x * 1e12:.1f}" for x in second_model), file=sys.stderr)
     ring_period = 1 / (M * REF_HZ)
     icp = 0.5 * float(params.pump_up[trim] + params.pump_dn[trim])
@@ -912,7 +976,7 @@ def main():
              "model_error_slope_pct": slope_error_pct(figures["step_slope_uv_per_ps"], slope)}
     print("model against the settling run, fb 1 ns late, over the cycles until both are inside 80 ps")
     print(f"model_error_step1_pct = {first_pct:.2f}")
-    print("model against the second settling run, fb 0.5 ns early")
+    print("model against the second settling run, fb 0.75 ns early")
     print(f"model_error_step2_pct = {second_pct:.2f}")
     print("model against the transistor run (run B): vctrl step per ps of lag, Icp over the capacitance on vctrl")
     print(f"model_vctrl_step_uv_per_ps = {slope:.3f}")

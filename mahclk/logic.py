@@ -132,7 +132,7 @@ def main():
     target = loop.trim_target()
     began = time.time()
     build(folder, target)
-    with ThreadPoolExecutor(max_workers=min(len(GROUPS), spice.workers())) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(GROUPS), spice.share())) as pool:
         runs = list(pool.map(lambda item: simulate(item[1], folder / f"group{item[0]}", target), enumerate(GROUPS)))
 
     records = read_records([run[0] for run in runs])

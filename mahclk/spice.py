@@ -1,8 +1,12 @@
 """ngspice runs for the benches: decks built on the sign-off header and cell netlist."""
 
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -195,7 +199,8 @@ def _run_deck(text, name, workdir, output):
     out_file = folder / output
     if out_file.exists():
         out_file.unlink()
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    with core():
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (folder / "ngspice.log").write_text(log)
     check_log(log, proc.returncode)
@@ -268,14 +273,56 @@ def concurrent_runs(config=CONFIG):
     return sum(1 if bench.get("no_corners") else len(corners) for bench in benches)
 
 
+def share():
+    """A bench's fixed share of the machine's cores while signoff runs every bench at every corner,
+    never less than one."""
+    return max(1, (os.cpu_count() or 1) // concurrent_runs())
+
+
 def workers():
-    """Parallel ngspice processes of one bench: its share of the machine's cores while signoff
-    runs every bench at every corner, and never less than one. MAHCLK_WORKERS sets another
-    count for a bench run by hand, never above the cores."""
+    """Parallel runs that a bench may keep waiting for a core: every core, or MAHCLK_WORKERS for a
+    bench run by hand, never above the cores. How many ngspice processes actually run is set by
+    core(), machine-wide."""
     cores = os.cpu_count() or 1
     if os.environ.get("MAHCLK_WORKERS"):
         return max(1, min(cores, int(os.environ["MAHCLK_WORKERS"])))
-    return max(1, cores // concurrent_runs())
+    return cores
+
+
+# one lock file a core, shared by every bench on the machine
+CORE_FOLDER = Path(os.environ.get("MAHCLK_CORE_FOLDER") or tempfile.gettempdir()) / "mahclk-ngspice-cores"
+CORE_POLL_S = 0.2
+
+
+@contextlib.contextmanager
+def core(folder=None, cores=None):
+    """Holds one of the machine's cores for one ngspice process. A core is an exclusive flock on one
+    of cores lock files, which the kernel releases when its holder ends, so the ngspice processes of
+    every bench on the machine together never outnumber the cores, and the cores that no run holds
+    go to whichever bench asks first."""
+    folder = Path(folder or CORE_FOLDER)
+    cores = cores or os.cpu_count() or 1
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as err:
+        raise SimulationError(f"no folder for the core locks at {folder}: {err}")
+    held = None
+    while held is None:
+        for index in range(cores):
+            handle = os.open(folder / f"core{index}", os.O_RDWR | os.O_CREAT, 0o666)
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(handle)
+                continue
+            held = handle
+            break
+        else:
+            time.sleep(CORE_POLL_S)
+    try:
+        yield index
+    finally:
+        os.close(held)
 
 
 def max_step(period, steps_per_cycle=50):

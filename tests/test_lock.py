@@ -710,36 +710,71 @@ def stepped_runs(monkeypatch, failures, message="doAnalyses: TRAN:  Timestep too
     return decks
 
 
-DECK = "* deck\nR1 a 0 1\n.control\ntran 1p 9e-09 0 5p uic\n.endc\n"
+DECK = "* deck\nR1 a 0 1\n.option chgtol=1e-16\n.control\ntran 1p 9e-09 0 5p uic\n.endc\n"
 
 
-def test_run_stepped_first_step_serves(monkeypatch):
+def test_run_stepped_first_rung_serves(monkeypatch):
     decks = stepped_runs(monkeypatch, 0)
-    assert lock.run_stepped(DECK, "a", "w") == ("tran 1p 9e-09 0 5p uic", "5p")
+    assert lock.run_stepped(DECK, "a", "w") == ("tran 1p 9e-09 0 5p uic", ("1e-16", "5p"))
     assert len(decks) == 1
 
 
-def test_run_stepped_retries_at_smaller_steps(monkeypatch):
-    decks = stepped_runs(monkeypatch, 2)
-    assert lock.run_stepped(DECK, "a", "w") == ("tran 1p 9e-09 0 1p uic", "1p")
-    assert decks == ["tran 1p 9e-09 0 5p uic", "tran 1p 9e-09 0 2p uic", "tran 1p 9e-09 0 1p uic"]
+def test_run_stepped_tightens_the_tolerance_then_the_step(monkeypatch):
+    texts = []
+    decks = stepped_runs(monkeypatch, 3)
+    recorded = lock.spice.run
+
+    def run(text, name, workdir):
+        texts.append(next(line for line in text.splitlines() if line.startswith(".option")))
+        return recorded(text, name, workdir)
+    monkeypatch.setattr(lock.spice, "run", run)
+    assert lock.run_stepped(DECK, "a", "w") == ("tran 1p 9e-09 0 1p uic", ("1e-17", "1p"))
+    assert decks == ["tran 1p 9e-09 0 5p uic", "tran 1p 9e-09 0 2p uic", "tran 1p 9e-09 0 2p uic",
+                     "tran 1p 9e-09 0 1p uic"]
+    assert texts == [".option chgtol=1e-16"] * 2 + [".option chgtol=1e-17"] * 2
+
+
+def test_settling_runs_tighten_the_tolerance_first(monkeypatch):
+    decks = stepped_runs(monkeypatch, 1)
+    assert lock.run_stepped(DECK, "a", "w", lock.SETTLING_RUNGS)[1] == ("1e-17", "5p")
+    assert decks == ["tran 1p 9e-09 0 5p uic", "tran 1p 9e-09 0 5p uic"]
+
+
+def test_later_rungs_start_where_the_last_run_served():
+    assert lock.later_rungs(("1e-16", "2p")) == lock.TRANSISTOR_RUNGS[1:]
+    assert lock.later_rungs(lock.TRANSISTOR_RUNGS[0]) == lock.TRANSISTOR_RUNGS
+    with pytest.raises(MeasureError):
+        lock.later_rungs(("1e-15", "5p"))
 
 
 def test_run_stepped_keeps_a_deck_without_uic(monkeypatch):
-    stepped_runs(monkeypatch, 1)
-    assert lock.run_stepped(DECK.replace(" uic", ""), "a", "w") == ("tran 1p 9e-09 0 2p", "2p")
+    stepped_runs(monkeypatch, 2)
+    assert lock.run_stepped(DECK.replace(" uic", ""), "a", "w") == ("tran 1p 9e-09 0 2p", ("1e-17", "2p"))
 
 
 def test_run_stepped_starts_where_told(monkeypatch):
     decks = stepped_runs(monkeypatch, 0)
-    assert lock.run_stepped(DECK, "a", "w", ("2p", "1p"))[1] == "2p"
+    assert lock.run_stepped(DECK, "a", "w", (("1e-17", "2p"), ("1e-17", "1p")))[1] == ("1e-17", "2p")
     assert decks == ["tran 1p 9e-09 0 2p uic"]
 
 
-def test_run_stepped_gives_up_after_the_last_step(monkeypatch):
-    stepped_runs(monkeypatch, 3)
+def test_run_stepped_needs_the_tolerance_line_to_tighten(monkeypatch):
+    stepped_runs(monkeypatch, 1)
+    with pytest.raises(lock.measure.MeasureError):
+        lock.run_stepped(DECK.replace(".option chgtol=1e-16\n", ""), "a", "w", lock.SETTLING_RUNGS)
+
+
+def test_run_stepped_gives_up_after_the_last_rung(monkeypatch):
+    stepped_runs(monkeypatch, 4)
     with pytest.raises(SimulationError):
         lock.run_stepped(DECK, "a", "w")
+
+
+def test_run_stepped_does_not_retry_a_failed_operating_point(monkeypatch):
+    decks = stepped_runs(monkeypatch, 1, message="timestep too small ... op failed")
+    with pytest.raises(SimulationError):
+        lock.run_stepped(DECK, "a", "w")
+    assert len(decks) == 1
 
 
 def test_run_stepped_passes_other_failures_on(monkeypatch):
@@ -794,3 +829,55 @@ def test_settling_start_sets_sources_drivers_bias_and_preset():
 def test_settling_start_needs_a_tran_line():
     with pytest.raises(MeasureError):
         lock.settling_start(SETTLING.replace("tran 1p 5.25e-07 0 5p", "op"), 0.7, {"vpre": 0.35})
+
+
+# the top level in lock
+
+def test_locked_top_leaves_the_ripple_chain_out():
+    counter = (lock.spice.SPICE / "calcnt.sp").read_text()
+    top = lock.locked_top(counter, lock.TOP.read_text())
+    idle = lock.subckt_text(top, "calcnt_idle")
+    assert not re.search(r"^x.*calcnt_flop\s*$", idle, re.M)
+    assert len(re.findall(r"^N", idle, re.M)) == 16
+    assert len(re.findall(r"^rtie_q\d+ q\d+ vss 1g$", idle, re.M)) == 12
+    pll = lock.subckt_text(top, "pll_locked")
+    assert re.search(r"^xcal .* calcnt_idle$", pll, re.M)
+    assert re.search(r"^xring .* ring$", pll, re.M)
+    assert pll.rstrip().endswith(".ends pll_locked")
+
+
+@pytest.mark.parametrize("garble", ["flop", "counter", "top"])
+def test_locked_top_rejects(garble):
+    counter = (lock.spice.SPICE / "calcnt.sp").read_text()
+    top = lock.TOP.read_text()
+    if garble == "flop":
+        counter = re.sub(r"^xbit11 .*\n", "", counter, flags=re.M)
+    elif garble == "counter":
+        counter = counter.replace(".subckt calcnt ", ".subckt counter ")
+    else:
+        top = re.sub(r"^xcal .*\n", "", top, flags=re.M)
+    with pytest.raises(MeasureError):
+        lock.locked_top(counter, top)
+
+
+def test_run_settling_starts_from_given_voltages_at_the_tighter_tolerance(monkeypatch):
+    calls = []
+
+    def run_stepped(text, name, workdir, rungs=None):
+        calls.append((" uic" in text, rungs))
+        if len(calls) == 1:
+            raise SimulationError("ngspice log shows 'timestep too small': ... op failed ...")
+        return "run", rungs[0]
+    monkeypatch.setattr(lock, "run_stepped", run_stepped)
+    assert lock.run_settling(SETTLING, "s", "w", 0.7, {"vpre": 0.35}) == "run"
+    assert calls == [(False, lock.SETTLING_RUNGS), (True, lock.UIC_RUNGS)]
+    assert lock.UIC_RUNGS[0] == ("1e-17", "5p")
+
+
+def test_run_settling_gives_none_only_where_not_needed(monkeypatch):
+    def run_stepped(text, name, workdir, rungs=None):
+        raise SimulationError("ngspice log shows 'aborted'")
+    monkeypatch.setattr(lock, "run_stepped", run_stepped)
+    assert lock.run_settling(SETTLING, "s", "w", 0.7, {"vpre": 0.35}, needed=False) is None
+    with pytest.raises(SimulationError):
+        lock.run_settling(SETTLING, "s", "w", 0.7, {"vpre": 0.35})

@@ -342,16 +342,46 @@ def test_concurrent_runs_of_the_project():
     assert spice.concurrent_runs() >= 15
 
 
-@pytest.mark.parametrize("cores, runs, asked, expected", [
-    (8, 15, None, 1), (64, 15, None, 4), (2, 15, None, 1), (8, 15, "3", 3), (8, 15, "100", 8), (8, 15, "0", 1)])
-def test_workers_share_the_cores(monkeypatch, cores, runs, asked, expected):
+@pytest.mark.parametrize("cores, runs, expected", [(8, 15, 1), (64, 15, 4), (2, 15, 1), (32, 15, 2)])
+def test_share_divides_the_cores_among_the_runs(monkeypatch, cores, runs, expected):
     monkeypatch.setattr(spice.os, "cpu_count", lambda: cores)
     monkeypatch.setattr(spice, "concurrent_runs", lambda: runs)
+    assert spice.share() == expected
+
+
+@pytest.mark.parametrize("cores, asked, expected", [
+    (8, None, 8), (2, None, 2), (8, "3", 3), (8, "100", 8), (8, "0", 1)])
+def test_workers_are_the_cores_or_the_count_asked(monkeypatch, cores, asked, expected):
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: cores)
     if asked is None:
         monkeypatch.delenv("MAHCLK_WORKERS", raising=False)
     else:
         monkeypatch.setenv("MAHCLK_WORKERS", asked)
     assert spice.workers() == expected
+
+
+def test_core_hands_out_each_core_once(tmp_path):
+    import threading
+    taken = threading.Event()
+    with spice.core(tmp_path, 2) as first, spice.core(tmp_path, 2) as second:
+        assert {first, second} == {0, 1}
+
+        def third():
+            with spice.core(tmp_path, 2):
+                taken.set()
+        waiter = threading.Thread(target=third, daemon=True)
+        waiter.start()
+        assert not taken.wait(1.0)
+    assert taken.wait(10.0)
+    waiter.join()
+
+
+def test_core_fails_without_its_folder(tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    with pytest.raises(SimulationError):
+        with spice.core(blocker / "cores", 2):
+            pass
 
 
 def test_max_step_is_a_fiftieth_of_the_period():

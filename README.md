@@ -62,27 +62,21 @@ authority.
 | (model) phase_margin_exact_deg | | 63.5 | 61.0 | 61.5 | model, exact per-cycle loop |
 | cold_start, cold_start_us | ≤ 8 µs | 4.34 | 4.37 | 4.28 | model bench: controller RTL on Icarus around the model, slowest M |
 | random_jitter, jitter_ps | ≤ 5 ps | 2.51 | 3.33 | 1.97 | estimate from .noise and impulse sensitivity, worst of M = 16 and 24; ss_hot from the model bench, tt and ff_cold from `python3 -m mahclk.noise` |
-| lock_typical, lock_corners, locked | 1 | 1 | 1 | see below | lock, settling run and transistor run |
-| model_agreement, model_error_pct | ≤ 20 % | 5.46 | 291.6 | see below | lock, model against the settling runs and run B |
-| power, power_mw | ≤ 15 mW at tt | 1.294 | | | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
+| lock_typical, lock_corners, locked | 1 | 1 | 1 | 1 | lock, settling run and transistor run |
+| model_agreement, model_error_pct | ≤ 20 % | 5.38 | 5.16 | 4.78 | lock, model against the settling runs and run B |
+| power, power_mw | ≤ 15 mW at tt | 1.295 | 1.092 | 1.572 | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
 | logic_bench, failures | 0 at tt | 0 | | | logic, controller RTL on Icarus around the model |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | logic, reset test with fb stopped |
 | flow, reset, bring-up | | not built | | | the controller's OpenROAD flow and the bring-up code |
 
-The lock figures at tt come from a CI check run of `.ci/run` on a fresh clone (2026-12-21): the settling
-run settled 151.5 ns after closing and held 93 cycles, run B counted 24 ring cycles in every fb cycle and
-its vctrl step rose 61.9 µV per ps of lag (r² 0.994), and the model came within 1.98 % and 2.62 % of the
-two settling runs and 5.46 % of run B. In that run the ss_hot bench stopped at its second settling run,
-whose operating point did not converge (its first settling run had settled 39.5 ns after closing and held
-121 cycles), and the ff_cold bench stopped in run A with a time step too small. The lock bench now runs
-those cases again at a smaller step or from given voltages. Run outside CI with that code at ss_hot
-(`signoff sim signoff/mahclk.toml lock --corner ss_hot`, 2026-12-21) it gave locked = 1 (settled 39.5 ns
-after closing, 121 cycles held, 24 ring cycles in every fb cycle, 48.9 µV per ps of lag with r² 0.999),
-power 1.09 mW, and model errors of 2.77 % against the first settling run and 3.33 % against run B, but
-291.6 % against the second settling run, which started from given voltages and whose detector paired the
-edges a cycle apart. At ff_cold the three runs were checked one by one: run A ran at 2 ps, the first
-settling run from given voltages settled 111.5 ns after closing and held 103 cycles, and run B counted 24
-ring cycles in each of ten fb cycles and rose 77.1 µV per ps of lag (r² 0.989).
+The lock figures come from `signoff sim signoff/mahclk.toml lock --corner CORNER` runs of 2026-12-21 on
+a machine shared with other simulations (schematic; ss_hot before runs A and B left out the calibration
+counter's ripple chain). The first settling run settled 147.5, 39.5 and 111.5 ns after closing and held
+94, 121 and 103 cycles at tt, ss_hot and ff_cold; run B counted 24 ring cycles in every fb cycle and its
+vctrl step rose 62.0, 48.1 and 77.3 µV per ps of lag (r² 0.993, 0.999 and 0.990). The model came within
+2.05, 2.81 and 2.30 % of the first settling run, 2.49, 2.72 and 1.42 % of the second, and 5.38, 5.16 and
+4.78 % of run B's slope. At ff_cold the operating point of both settling runs does not converge, and they
+start from given voltages.
 
 The ss_hot and ff_cold figures of the ring bench come from the ring bench command run outside signoff
 with a header equal to signoff's; the tt figures are from `signoff sim`. The model's gain at VMID of each
@@ -122,8 +116,10 @@ curves at tt, `make noise` the phase noise by source at ss_hot, `make signoff` r
 specification's ranges (outside CI, into build/crossings). `.ci/run` runs `make test` and `signoff run`
 and prints signoff/pending.
 
-Each bench runs as many ngspice processes at once as its share of the cores while signoff runs every
-bench at every corner (one on 8 cores); MAHCLK_WORKERS sets another count for a bench run by hand.
+Every ngspice process of every bench first takes one of the machine's cores, a lock file in
+$TMPDIR/mahclk-ngspice-cores (mahclk/spice.py, core()), so that all the benches that signoff runs at once
+never start more ngspice processes than there are cores, and a core that one bench leaves idle goes to
+another. MAHCLK_WORKERS limits a bench run by hand to fewer.
 
 ## Calibration
 
@@ -143,25 +139,32 @@ follows the supply and the passive spread.
    search for M = 24 and the trim from the quantised gain counts;
 2. an op run of the bias block, the tracker and the pump, whose node voltages start the transistor runs
    (the whole loop has no operating point of its own, because of the divider's dynamic flops);
-3. run A, 9 ns of the whole loop on transistors with the pump off, for fb's timing and the divider delay;
+3. run A, 9 ns of the whole loop on transistors with the pump off, for fb's timing and the divider delay,
+   beside the settling runs;
 4. two settling runs: detector, pump, filter, bias and tracker on transistors, ring and divider behavioural
    (spice/behavioural/ringdiv.sp, fitted to this corner's curve, the tracker's slope, the ring's
    capacitance and leakage on vctrl, and the divider delay), closed at 5 ns with fb 1 ns late for 130
-   reference cycles, and with fb 0.5 ns early for 40. The first has settled when 64 cycles in a row end
-   inside 80 ps. A settling run whose operating point does not converge starts instead from the bias
-   point and the preset (uic), and the second serves only the comparison, so where it fails the
-   comparison is left out;
+   reference cycles, and with fb 0.75 ns early for 40. In the second the reference starts at 3.5 ns, so
+   that the run starts with fb far from an edge and fb's first edge meets the detector ahead of the
+   reference's. The first has settled when 64 cycles in a row end inside 80 ps. A settling run whose
+   operating point does not converge starts instead from the bias point and the preset (uic), and the
+   second serves only the comparison, so where it fails the comparison is left out;
 5. run B, every block on transistors with the tracker enabled for ten reference cycles, started from the
    locking voltage with ref placed 80 ps ahead of fb's second edge and the pump held off until the
    detector pairs the edges as in lock. It needs 24 ring cycles in every fb cycle, and a pump correction
    of the right sign: the step of vctrl across each pump pulse (averaged over whole ring periods) must
-   rise with fb's lag along a fitted line with r² of at least 0.7;
+   rise with fb's lag along a fitted line with r² of at least 0.7. Runs A and B leave out the
+   calibration counter's ripple chain, which a low en holds still while locked (288 of the loop's 1,129
+   transistors); its clock gate and clear buffer stay in, so pre keeps its load;
 6. the comparison: the model's phase-step response against both settling runs, and its vctrl step per
    picosecond of lag against run B's fitted slope, each as a share; model_error_pct is the worst.
 
 `locked = 1` only when the first settling run has settled and run B holds both rules. The comparison is
-printed only where every part could be made. A transistor or settling run that stops with a time step too
-small runs again at a 2 ps, then a 1 ps, maximum step.
+printed only where every part could be made. Every run starts with a charge tolerance of 1e-16 and a 5 ps
+maximum step. A run of the whole loop that stops with a time step too small runs again at 2 ps, then with
+a tolerance of 1e-17 at 2 ps and 1 ps, and run B starts where run A ended. A settling run goes to 1e-17 at
+5 ps, then 2 ps and 1 ps, and one started from given voltages begins at 1e-17
+(doc/failures/lock-transistor-time-step.rst).
 
 ## Documents
 
