@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import tempfile
+import threading
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -293,32 +294,76 @@ def workers():
 CORE_FOLDER = Path(os.environ.get("MAHCLK_CORE_FOLDER") or tempfile.gettempdir()) / "mahclk-ngspice-cores"
 CORE_POLL_S = 0.2
 
+# a bench on the sign-off's longest path asks first
+PRIORITY = {"first": False}
+
+
+def ask_first():
+    """Every later core() of this process, and of the workers it starts, goes ahead of the runs of
+    benches that do not ask first."""
+    PRIORITY["first"] = True
+
+
+def _waiting_first(waiting):
+    """Whether a run that asks first is waiting for a core: its file in waiting is locked. Files
+    that no live run holds are removed."""
+    for path in waiting.glob("*"):
+        try:
+            handle = os.open(path, os.O_RDONLY)
+        except OSError:
+            continue
+        try:
+            fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        finally:
+            os.close(handle)
+        with contextlib.suppress(OSError):
+            path.unlink()
+    return False
+
 
 @contextlib.contextmanager
-def core(folder=None, cores=None):
+def core(folder=None, cores=None, first=None):
     """Holds one of the machine's cores for one ngspice process. A core is an exclusive flock on one
     of cores lock files, which the kernel releases when its holder ends, so the ngspice processes of
-    every bench on the machine together never outnumber the cores, and the cores that no run holds
-    go to whichever bench asks first."""
+    every bench on the machine together never outnumber the cores. A free core goes to a run that
+    asks first (ask_first) while one waits, and otherwise to whichever run asks."""
     folder = Path(folder or CORE_FOLDER)
     cores = cores or os.cpu_count() or 1
+    first = PRIORITY["first"] if first is None else first
+    waiting = folder / "waiting"
     try:
-        folder.mkdir(parents=True, exist_ok=True)
+        waiting.mkdir(parents=True, exist_ok=True)
     except OSError as err:
         raise SimulationError(f"no folder for the core locks at {folder}: {err}")
+    # the mark is locked before it is moved into waiting, so no other run takes it for a stale one
+    mark = None
+    if first:
+        name = f"{os.getpid()}-{threading.get_ident()}-{time.monotonic_ns()}"
+        mark = os.open(folder / name, os.O_RDWR | os.O_CREAT, 0o666)
+        fcntl.flock(mark, fcntl.LOCK_EX)
+        os.replace(folder / name, waiting / name)
     held = None
-    while held is None:
-        for index in range(cores):
-            handle = os.open(folder / f"core{index}", os.O_RDWR | os.O_CREAT, 0o666)
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                os.close(handle)
-                continue
-            held = handle
-            break
-        else:
-            time.sleep(CORE_POLL_S)
+    try:
+        while held is None:
+            if first or not _waiting_first(waiting):
+                for index in range(cores):
+                    handle = os.open(folder / f"core{index}", os.O_RDWR | os.O_CREAT, 0o666)
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        os.close(handle)
+                        continue
+                    held = handle
+                    break
+            if held is None:
+                time.sleep(CORE_POLL_S)
+    finally:
+        if mark is not None:
+            with contextlib.suppress(OSError):
+                (waiting / name).unlink()
+            os.close(mark)
     try:
         yield index
     finally:

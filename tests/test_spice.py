@@ -376,6 +376,28 @@ def test_core_hands_out_each_core_once(tmp_path):
     waiter.join()
 
 
+def test_core_goes_first_to_a_run_that_asks_first(tmp_path):
+    import threading
+    order = []
+
+    def wait(label, first):
+        with spice.core(tmp_path, 1, first=first):
+            order.append(label)
+
+    with spice.core(tmp_path, 1):
+        plain = threading.Thread(target=wait, args=("plain", False), daemon=True)
+        plain.start()
+        plain.join(0.5)
+        urgent = threading.Thread(target=wait, args=("first", True), daemon=True)
+        urgent.start()
+        urgent.join(0.5)
+        assert order == []
+    urgent.join(10.0)
+    plain.join(10.0)
+    assert order == ["first", "plain"]
+    assert list((tmp_path / "waiting").glob("*")) == []
+
+
 def test_core_fails_without_its_folder(tmp_path):
     blocker = tmp_path / "file"
     blocker.write_text("")

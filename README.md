@@ -119,7 +119,8 @@ and prints signoff/pending.
 Every ngspice process of every bench first takes one of the machine's cores, a lock file in
 $TMPDIR/mahclk-ngspice-cores (mahclk/spice.py, core()), so that all the benches that signoff runs at once
 never start more ngspice processes than there are cores, and a core that one bench leaves idle goes to
-another. MAHCLK_WORKERS limits a bench run by hand to fewer.
+another. The lock bench, the longest path of a sign-off, asks first: while one of its runs waits, a free
+core goes to it. MAHCLK_WORKERS limits a bench run by hand to fewer.
 
 ## Calibration
 
