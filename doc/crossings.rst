@@ -3,7 +3,7 @@ Crossing runs
 
 Each block bench was run once outside sign-off at the crossings that the specification's ranges allow, by
 the bench command under a scratch header equal to signoff's but for the corner values. These are schematic
-figures. The lock bench has not been run at the crossings.
+figures. The lock bench ran once at each crossing through `signoff sim --at` (below).
 
 Ring bench
 ----------
@@ -71,6 +71,36 @@ ff, 125 °C, 0.665 V, R and C -20 %          29.96     32.57        49.664      
 ==========================================  ========  ===========  ===========  ============
 
 The phases crossings ran before the gating run's en windows were lengthened (doc/failures/phases-gate-ratio-window.rst).
+
+Lock bench
+----------
+
+`signoff sim signoff/mahclk.toml lock` with the crossing's `--corner` and `--at` settings as in the
+Makefile's crossings target, 2026-12-21, on the lock bench of commit a27aafa less its last two changes (a
+failed operating point is not retried at other steps, and a settling run started from given voltages
+begins at the tighter tolerance), which change how long a run takes, not what it finds. Schematic, with
+the settling run's ring and dividers behavioural.
+
+==========================================  ======  ==========  ======  ==============  =======  ========
+Crossing                                    locked  settled     held    run B slope     model    power
+                                                    (ns)        cycles  (µV/ps, r²)     error    (mW)
+                                                                                        (%)
+==========================================  ======  ==========  ======  ==============  =======  ========
+ss, -40 °C, 0.665 V, R and C +20 %          --      --          --      --              --       --
+ff, 125 °C, 0.665 V, R and C -20 %          1       111.5       103     87.8, 0.992     4.69     1.324
+ss, 125 °C, R and C -20 %                   1       119.5       101     120.0, 0.991    6.18     1.298
+ff, -40 °C, 0.735 V, R and C +20 %          1       35.5        122     32.3, 0.995     6.02     1.344
+==========================================  ======  ==========  ======  ==============  =======  ========
+
+At ss and -40 °C the bench stopped in its block measurements: the operating point of the bias block
+alone (blocks.presets) did not converge, ngspice naming the power-down inverter's node (xbias0.pdb), with
+gmin and source stepping both failing. The lock bench ran no further there, and the model bench, which
+makes the same measurement, would stop the same way. This is a miss: the bias block's operating point at
+that crossing is not mended.
+
+At ff, -40 °C with R and C +20 % the band's gain at the locking voltage is 6.87 GHz/V and the trim sits at
+its floor (0), so that crossing has no trim left for a faster ring. The model error is the worst of the
+model against the two settling runs and run B's slope, as in the sign-off.
 
 Drift after calibration
 -----------------------

@@ -31,12 +31,16 @@ bench writes).
 Bench run times
 ---------------
 
-signoff runs every bench at every corner at once, 19 runs on the configuration of 2026-12-21, so each bench
-runs one ngspice process at a time on 8 cores (mahclk/spice.py, workers(): the cores over the concurrent
-runs, at least one). Every transient takes its maximum step from the period of what it measures, 50 steps a
-cycle, except where the kit's devices need less: the settling run keeps 5 ps, because with 20 ps or 80 ps
-Newton fails at the reference driver's edges (settling decks at tt, 2026-12-21), and the pump bench's loop
-runs keep 1 ps for their picosecond charge balance.
+signoff runs every bench at every corner, 19 runs on the configuration of 2026-12-21, eight at a time on
+8 cores. Every ngspice process of every bench first takes one of the machine's cores, an exclusive lock
+on one of eight files (mahclk/spice.py, core()), so the benches together never run more ngspice
+processes than there are cores, and a core left idle by one bench goes to another. The lock bench asks
+first, because it is the longest path: while one of its runs waits, a free core goes to it. Within the
+lock bench, the two settling runs go beside runs A and B. Every transient takes its maximum step from the
+period of what it measures, 50 steps a cycle, except where the kit's devices need less: the settling and
+whole-loop runs start at 5 ps, because with 20 ps or 80 ps Newton fails at the reference driver's edges
+(settling decks at tt, 2026-12-21), and the pump bench's loop runs keep 1 ps for their picosecond charge
+balance.
 
 The CPU of each bench at one corner is the sum of ngspice's analysis time over its runs, from the bench runs
 of 2026-12-21 (`signoff sim` one corner at a time, on a machine shared with other simulations). The plan's
@@ -46,7 +50,8 @@ budget is given beside each.
 Bench      Budget      Measured CPU a corner        Runs
 =========  ==========  ===========================  ===========================================
 ring       10 min      6.6 to 8.1 min               148 ring runs (bands, tracker, drift ends)
-divider    8 min       14.6 to 20.2 min             24 runs, two fb cycles judged at each S
+divider    8 min       12.4 min tt, 12.8 ss_hot,    7 runs: the nine ratios in one deck a ring
+                       11.2 ff_cold (2026-12-21)    setting, two frames judged at each S
 pump       5 min       5.1 to 6.3 min               17 runs
 phases     7 min       2.5 to 3.0 min               24 runs, 20 of them mismatch seeds
 model      6 min       3.5 to 7.2 min, and about    block measurements, 45 to 62 ring runs, the

@@ -2,26 +2,46 @@
 divider delay."""
 
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
 from mahclk import blocks, measure, spice
 
-SWALLOW_COUNTS = range(9)
 VHI_SHARE = 0.65
 INTERVALS = 2
 RELEASE_S = 0.3e-9
-PROBE_S = 6e-9
-PROBE_SETTLE_S = 4e-9
 
-# the probes' step is sized for a ring faster than any corner gives
-FASTEST_GUESS_S = 100e-12
+# every swallow count in turn in one deck a ring setting, INTERVALS frames each, so that the ring
+# and prescaler start once. S = 8 comes first, right after the release, where a swallow counter
+# that kept its count through the reset once miscounted.
+SWALLOW_ORDER = (8, 7, 6, 5, 4, 3, 2, 1, 0)
+
+# the first fb fall comes one to six ring cycles after the release (up to a prescaler cycle and
+# the divider delay); S moves on halfway through the last frame of each count, and a reload
+# closer than the guard to a change cannot be judged
+FIRST_FALL_CYCLES = 3
+CHANGE_GUARD_CYCLES = 2
+
+# run length past the judged frames: a prescaler cycle before the first counted edge, 1 % on the
+# probed period, and the divider delay with room for the slow corner
+LEAD_CYCLES = 4
+PERIOD_MARGIN = 1.01
+DELAY_BOUND_S = 0.2e-9
+
+# probe length, settle and a ring period shorter than any corner gives, at VHI and at the rail;
+# the footer's ground settles within 4 ns at VHI (ss_hot) and 1 ns at the rail
+PROBES = {VHI_SHARE: (6e-9, 4e-9, 80e-12), 1.0: (2.5e-9, 1.5e-9, 25e-12)}
+
+# the kit's devices can stop a run with a time step too small; such a run is repeated once with
+# the tighter charge tolerance, which doubles a run's CPU and so is kept off the first try
+TOLERANCE = ".option chgtol=1e-17"
 
 # counting window, fed from the ring through the prescaler at /2
 CLEAR_S = 0.3e-9
 WINDOW_START_S = 0.6e-9
 WINDOW_S = 10e-9
-READ_DELAY_S = 1e-9
+READ_DELAY_S = 0.3e-9
 TAIL_S = 1.5e-9
 GUARD_S = 20e-12
 
@@ -57,13 +77,21 @@ def step_input(net, times, start_high):
 
 def ring_section(setting):
     """Ring at band 0 with vctrl and vtrack held by sources. Every run starts from zero (uic),
-    because the divider's dynamic flops leave the operating point undecided, with one stage low
-    and the footer's ground at its running level (setting: vctrl, vtrack, ground)."""
-    vctrl, vtrack, ground = setting
+    because the divider's dynamic flops leave the operating point undecided. The ring starts one
+    edge away from running, stages 1 and 3 at the footer's ground and stage 2 at vdd, so that it
+    runs at its settled period from the first cycles (setting: vctrl, vtrack, ground). Where the
+    setting also gives the mean levels of tap3 and lvlin, the level shifter's coupling capacitor
+    starts charged to their difference and the output toggles from the first cycle; otherwise
+    lvlin starts at mid-supply and settles within a few tenths of a nanosecond."""
+    vctrl, vtrack, ground, *shifter = setting
+    if shifter:
+        tap3, lvlin = shifter
+        shifter_start = f"v(xring.tap3)={tap3:.5f} v(xring.lvlin)={lvlin:.5f}"
+    else:
+        shifter_start = "v(xring.lvlin)={vdd/2}"
     return f"""
 vddring vddring 0 {{vdd}}
 vddin vddin 0 {{vdd}}
-.option chgtol=1e-17
 
 * ring at band 0
 vctrl vctrl 0 {vctrl:.6g}
@@ -82,12 +110,24 @@ cw_ringb ringb 0 {{1f*wire}}
 Npostp postin ring vddring vddring pmos_lvt l=20n nfin=2 $ post-divider input gate
 Npostn postin ring 0 0 nmos_lvt l=20n nfin=2 $ post-divider input gate
 cw_postin postin 0 {{0.15f*wire}}
-.ic v(xring.s1)=0 v(xring.vgnd)={ground:.5f}
+.ic v(xring.s1)={ground:.5f} v(xring.s2)={{vdd}} v(xring.s3)={ground:.5f} v(xring.vgnd)={ground:.5f}
+.ic {shifter_start} v(xring.lvl)={{vdd/2}}
 """
 
 
-def ratio_body(swallow, setting):
-    bits = "".join(static_input(f"s{bit}", (swallow >> bit) & 1) for bit in range(4))
+def swallow_inputs(order, changes):
+    """The swallow count bits, each from its level in order[0] and toggled at every change where
+    the next count differs in that bit."""
+    lines = ""
+    for bit in range(4):
+        levels = [(swallow >> bit) & 1 for swallow in order]
+        times = [time for time, before, after in zip(changes, levels, levels[1:]) if before != after]
+        lines += step_input(f"s{bit}", times, levels[0]) if times else static_input(f"s{bit}", levels[0])
+    return lines
+
+
+def ratio_body(order, changes, setting):
+    bits = swallow_inputs(order, changes)
     return ring_section(setting) + f"""
 * divider on its own supply
 vdd vdd 0 {{vdd}}
@@ -185,56 +225,155 @@ def stop_time(seconds):
     return f"{np.ceil(seconds / 10e-12) * 10:.0f}p"
 
 
-def ratio_length(swallow, freq):
-    """Run length for the fb edges that bound the judged intervals, the first one a whole count
-    after the release."""
-    return RELEASE_S + (INTERVALS + 1.15) * (16 + swallow) / freq + 0.2e-9
+def ratio_length(order, freq):
+    """Run length up to the fb fall that closes the last judged frame. The first count starts at the
+    first pre edge after the release, which the program counter held at its end of count (fb high)."""
+    cycles = LEAD_CYCLES + INTERVALS * sum(16 + swallow for swallow in order) * PERIOD_MARGIN
+    return RELEASE_S + cycles / freq + DELAY_BOUND_S
+
+
+def schedule(order, freq):
+    """Times at which the swallow count moves on to the next of order, halfway through the last
+    frame of each count as the probed frequency predicts it."""
+    changes = []
+    cycles = FIRST_FALL_CYCLES
+    for swallow in order[:-1]:
+        cycles += INTERVALS * (16 + swallow)
+        changes.append(RELEASE_S + (cycles - (16 + swallow) / 2) / freq)
+    return changes
 
 
 class RatioRun:
-    def __init__(self, swallow, share, freq, setting=None):
-        self.swallow = swallow
+    def __init__(self, order, share, freq, setting=None):
+        self.order = tuple(order)
         self.share = share
         self.freq = freq
         self.setting = setting
+        self.stretch = 1.0
         self.result = None
 
     def name(self):
-        return f"s{self.swallow}_{'rail' if self.share == 1.0 else 'vhi'}"
+        setting = "rail" if self.share == 1.0 else "vhi"
+        name = f"s{self.order[0]}_{setting}" if len(self.order) == 1 else f"ratios_{setting}"
+        return name if self.stretch == 1.0 else f"{name}_longer"
 
     def deck(self, corner):
-        stop = ratio_length(self.swallow, self.freq)
-        title = f"divider ratio, swallow {self.swallow}, vctrl {self.share:.2f} vdd"
-        return spice.deck(title, corner, ratio_body(self.swallow, self.setting),
+        stop = ratio_length(self.order, self.freq) * self.stretch
+        title = f"divider ratios, swallow {' '.join(map(str, self.order))}, vctrl {self.share:.2f} vdd"
+        return spice.deck(title, corner, ratio_body(self.order, schedule(self.order, self.freq), self.setting),
                           analysis=f"tran 1p {stop_time(stop)} 0 {spice.max_step(1 / self.freq)} uic",
                           vectors=["v(ring)", "v(pre)", "v(fb)", "v(xpre.q1)", "i(vdd)"])
 
-    def frames(self, vdd):
-        """The ring edges, and after the release every fb rising edge with the ring edge that launched it."""
+    def frames(self, vdd, edge):
+        """The ring edges, and after the release every fb edge of one direction (rise or fall)
+        with the pre edge and the ring edge that launched it."""
         r = self.result
         level = vdd / 2
         ring = measure.crossings(r["time"], r["v(ring)"], level, "rise")
-        fb = measure.crossings(r["time"], r["v(fb)"], level, "rise", start=RELEASE_S)
+        fb = measure.crossings(r["time"], r["v(fb)"], level, edge, start=RELEASE_S)
         if fb.size == 0:
-            return ring, fb, fb
+            return ring, fb, fb, fb
         pre = measure.latest_before(measure.crossings(r["time"], r["v(pre)"], level, "rise"), fb)
         flop = measure.latest_before(measure.crossings(r["time"], r["v(xpre.q1)"], level, "rise"), pre)
         launch = measure.latest_before(ring, flop)
-        return ring, fb, launch
+        return ring, fb, pre, launch
+
+    def falls_needed(self):
+        return INTERVALS * len(self.order) + 1
+
+    def short(self, vdd):
+        return self.frames(vdd, "fall")[1].size < self.falls_needed()
+
+    def swallow_at(self, times):
+        """The scheduled swallow count at each reload time. A reload within the guard of a change
+        could load either count, so it cannot be judged."""
+        changes = np.array(schedule(self.order, self.freq))
+        times = np.atleast_1d(np.asarray(times, dtype=float))
+        if changes.size and times.size:
+            nearest = np.min(np.abs(times[:, None] - changes[None, :]), axis=1)
+            if np.any(nearest < CHANGE_GUARD_CYCLES / self.freq):
+                raise measure.MeasureError(f"{self.name()}: a swallow count change lies within "
+                                           f"{CHANGE_GUARD_CYCLES} ring cycles of a reload")
+        return np.array(self.order)[np.searchsorted(changes, times)]
+
+    def judged(self, vdd):
+        """Judged frames as (swallow count loaded, ring cycles counted, edge) tuples, and the fb
+        rises inside them with their launching ring edges. A fall frame runs from one fb fall to
+        the next, with the count loaded at the pre edge that launched the first; the falls start
+        with the first after the release, whose frame is the first whole count from the reset. A
+        rise frame, from the rise before one fall to the rise before the next, is judged where the
+        counts either side of its first rise load the same S, because the fb pulse is one pre
+        cycle of the count that ends, two ring cycles long or three at S = 8."""
+        ring, falls, reloads, fall_launch = self.frames(vdd, "fall")
+        needed = self.falls_needed()
+        falls, reloads, fall_launch = falls[:needed], reloads[:needed], fall_launch[:needed]
+        loaded = self.swallow_at(reloads)
+        frames = []
+        if falls.size >= 2:
+            counts = measure.cycles_between(ring, fall_launch)
+            frames += [(int(swallow), int(count), "fall") for swallow, count in zip(loaded, counts)]
+
+        _, rises, _, rise_launch = self.frames(vdd, "rise")
+        inside = (rises > falls[0]) & (rises < falls[-1]) if falls.size else np.zeros(rises.size, bool)
+        rises, rise_launch = rises[inside], rise_launch[inside]
+        # the fall each rise comes before
+        following = np.searchsorted(falls, rises)
+        for first in range(rises.size - 1):
+            index = following[first]
+            if following[first + 1] == index + 1 and loaded[index - 1] == loaded[index]:
+                count = measure.cycles_between(ring, rise_launch[first:first + 2])[0]
+                frames.append((int(loaded[index]), int(count), "rise"))
+        return frames, falls, rises, rise_launch
+
+
+def tolerant(text):
+    title, rest = text.split("\n", 1)
+    return f"{title}\n{TOLERANCE}\n{rest}"
+
+
+def run_job(job):
+    """One deck, and once more with the tighter charge tolerance if it stopped with a time step
+    too small. The CPU of the stopped try is kept in the result."""
+    text, name, folder = job
+    try:
+        return spice.run(text, name, folder)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"divider: {name} stopped with a time step too small, repeated with {TOLERANCE}", file=sys.stderr)
+        log = folder / name / "ngspice.log"
+        spent = spice.rusage_figures(log.read_text())[0] if log.exists() else float("nan")
+    result = spice.run(tolerant(text), f"{name}_tolerant", folder)
+    if np.isfinite(spent):
+        result.cpu_s += spent
+    return result
+
+
+def run_all(jobs):
+    if len(jobs) == 1:
+        return [run_job(jobs[0])]
+    with ProcessPoolExecutor(max_workers=min(spice.workers(), len(jobs))) as pool:
+        return list(pool.map(run_job, jobs))
 
 
 def simulate_ratios(corner, runs):
     jobs = [(run.deck(corner), run.name(), corner.workdir / "runs") for run in runs]
-    for run, result in zip(runs, spice.run_many(jobs)):
+    for run, result in zip(runs, run_all(jobs)):
         run.result = result
 
 
 def ratio_errors(run, vdd):
-    ring, fb, launch = run.frames(vdd)
-    counts = measure.cycles_between(ring, launch[:INTERVALS + 1]) if launch.size >= 2 else np.array([], int)
-    wrong = int(np.sum(counts != 16 + run.swallow))
-    missing = INTERVALS - counts.size
-    print(f"divider: {run.name()} counts {counts.tolist()}", file=sys.stderr)
+    """Judged frames that miscount 16 + S ring cycles, and frames missing: INTERVALS between fb
+    falls and one fewer between rises for every swallow count of the run."""
+    frames, _, _, _ = run.judged(vdd)
+    wrong = sum(count != 16 + swallow for swallow, count, _ in frames)
+    missing = 0
+    for swallow in run.order:
+        falls = [count for loaded, count, edge in frames if loaded == swallow and edge == "fall"]
+        rises = [count for loaded, count, edge in frames if loaded == swallow and edge == "rise"]
+        missing += max(0, INTERVALS - len(falls)) + max(0, INTERVALS - 1 - len(rises))
+        print(f"divider: {run.name()} S = {swallow} counts {falls} between fb falls, {rises} between rises",
+              file=sys.stderr)
     return wrong + missing
 
 
@@ -313,6 +452,13 @@ def ring_frequency(result, vdd, start):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def shifter_levels(result, start):
+    """Mean levels of tap3 and lvlin from start to the end of a probe."""
+    t = result["time"]
+    return tuple(measure.charge(t, result[name], start, t[-1]) / (t[-1] - start)
+                 for name in ("v(xring.tap3)", "v(xring.lvlin)"))
+
+
 def main():
     corner = spice.Corner.from_env()
     corner.workdir.mkdir(parents=True, exist_ok=True)
@@ -324,61 +470,63 @@ def main():
     held = {VHI_SHARE: (VHI_SHARE * corner.vdd, vtpre), 1.0: (corner.vdd, corner.vdd)}
 
     # ring frequency and the footer's running ground at both settings, which size and start every run
-    probes = [(spice.deck(f"divider probe, vctrl {share:.2f} vdd", corner, probe_body((*held[share], 0.0)),
-                          analysis=f"tran 1p {stop_time(PROBE_S)} 0 {spice.max_step(FASTEST_GUESS_S)} uic",
-                          vectors=["v(ring)", "v(xring.vgnd)"]),
-               f"probe_{'rail' if share == 1.0 else 'vhi'}", folder) for share in shares]
-    probe_results = spice.run_many(probes)
-    freqs = {share: ring_frequency(result, corner.vdd, PROBE_SETTLE_S) for share, result in zip(shares, probe_results)}
-    settings = {share: (*held[share], float(result["v(xring.vgnd)"][-1]))
+    probes = []
+    for share in shares:
+        length, _, fastest = PROBES[share]
+        probes.append((spice.deck(f"divider probe, vctrl {share:.2f} vdd", corner, probe_body((*held[share], 0.0)),
+                                  analysis=f"tran 1p {stop_time(length)} 0 {spice.max_step(fastest)} uic",
+                                  vectors=["v(ring)", "v(xring.vgnd)", "v(xring.tap3)", "v(xring.lvlin)"]),
+                       f"probe_{'rail' if share == 1.0 else 'vhi'}", folder))
+    probe_results = run_all(probes)
+    freqs = {share: ring_frequency(result, corner.vdd, PROBES[share][1]) for share, result in zip(shares, probe_results)}
+    settings = {share: (*held[share], float(result["v(xring.vgnd)"][-1]), *shifter_levels(result, PROBES[share][1]))
                 for share, result in zip(shares, probe_results)}
 
     # every ratio, the counting window and the counter alone
-    runs = [RatioRun(swallow, share, freqs[share] / 1.03, settings[share])
-            for share in shares for swallow in SWALLOW_COUNTS]
+    runs = [RatioRun(SWALLOW_ORDER, share, freqs[share], settings[share]) for share in shares]
     window = spice.deck("calibration counter window", corner, count_body(settings[VHI_SHARE]),
                         analysis=f"tran 1p {stop_time(WINDOW_START_S + WINDOW_S + READ_DELAY_S + TAIL_S)} 0 "
                                  f"{spice.max_step(1 / freqs[VHI_SHARE])} uic",
                         vectors=["v(pre)", "v(en)"] + [f"v(q{bit})" for bit in range(BITS)])
     jobs = [(run.deck(corner), run.name(), folder) for run in runs]
     jobs += [(window, "counter_window", folder)] + counter_runs(corner)
-    results = spice.run_many(jobs)
+    results = run_all(jobs)
     for run, result in zip(runs, results):
         run.result = result
     window_result, wrap_result, hold_result = results[len(runs):]
 
-    # a run that ran short of fb edges is repeated once at the frequency it showed
+    # a run that ran short of fb edges is repeated once, longer, with the same swallow count changes
     cpu = sum(result.cpu_s for result in probe_results + results)
-    short = [run for run in runs if run.frames(corner.vdd)[2].size < INTERVALS + 1]
+    short = [run for run in runs if run.short(corner.vdd)]
     if short:
         for run in short:
-            run.freq = ring_frequency(run.result, corner.vdd, RELEASE_S) / 1.2
+            run.stretch = 1.2
         print(f"divider: {len(short)} runs repeated longer", file=sys.stderr)
         simulate_ratios(corner, short)
         cpu += sum(run.result.cpu_s for run in short)
 
     errors = {share: sum(ratio_errors(run, corner.vdd) for run in runs if run.share == share) for share in shares}
 
-    # delay from the launching ring edge to fb, every judged frame at VHI
-    delays = []
-    for run in runs:
-        if run.share == VHI_SHARE:
-            _, fb, launch = run.frames(corner.vdd)
-            delays += list((fb - launch)[:INTERVALS + 1])
-    if not delays:
+    # delay from the launching ring edge to the fb rise, every judged rise at VHI
+    vhi = next(run for run in runs if run.share == VHI_SHARE)
+    frames, falls, rises, launch = vhi.judged(corner.vdd)
+    delays = rises - launch
+    if delays.size == 0:
         raise measure.MeasureError("no fb edge to time")
 
     # divider supply over the judged frames of the longest ratio at VHI
-    longest = next(run for run in runs if run.share == VHI_SHARE and run.swallow == max(SWALLOW_COUNTS))
-    _, fb, _ = longest.frames(corner.vdd)
-    if fb.size < INTERVALS + 1:
-        raise measure.MeasureError("too few fb edges for the power")
-    power = measure.average_power(longest.result["time"], longest.result["i(vdd)"], corner.vdd, fb[0], fb[INTERVALS])
+    loaded = [swallow for swallow, _, edge in frames if edge == "fall"]
+    longest = [index for index in range(len(loaded) - INTERVALS + 1)
+               if loaded[index:index + INTERVALS] == [max(vhi.order)] * INTERVALS]
+    if not longest:
+        raise measure.MeasureError("no judged frames of the longest ratio for the power")
+    power = measure.average_power(vhi.result["time"], vhi.result["i(vdd)"], corner.vdd,
+                                  falls[longest[0]], falls[longest[0] + INTERVALS])
 
     window_errors, window_moved = count_window(corner, window_result)
     wrap_errors, hold_moved = counter_figures(corner, wrap_result, hold_result)
 
-    print(f"divider: {len(probe_results) + len(results) + len(short)} runs, cpu {cpu:.0f} s", file=sys.stderr)
+    print(f"divider: {len(probe_results) + len(results) + len(short)} runs", file=sys.stderr)
 
     values = {
         "ratio_errors": errors[VHI_SHARE],
@@ -389,6 +537,7 @@ def main():
         "divider_power_uw": 1e6 * power,
         "ring_vhi_ghz": freqs[VHI_SHARE] / 1e9,
         "ring_rail_ghz": freqs[1.0] / 1e9,
+        "cpu_s": float(cpu),
     }
     for name, value in values.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
