@@ -34,47 +34,56 @@ Bench run times
 signoff runs every bench at every corner, 19 runs on the configuration of 2026-12-21, eight at a time on
 8 cores. Every ngspice process of every bench first takes one of the machine's cores, an exclusive lock
 on one of eight files (mahclk/spice.py, core()), so the benches together never run more ngspice
-processes than there are cores, and a core left idle by one bench goes to another. The lock bench asks
-first, because it is the longest path: while one of its runs waits, a free core goes to it. Within the
-lock bench, the two settling runs go beside runs A and B. Every transient takes its maximum step from the
+processes than there are cores, and a core left idle by one bench goes to another. A free core goes to
+the bench that started first among those waiting. Within the lock bench, the two settling runs go beside
+runs A and B. Every transient takes its maximum step from the
 period of what it measures, 50 steps a cycle, except where the kit's devices need less: the settling and
 whole-loop runs start at 5 ps, because with 20 ps or 80 ps Newton fails at the reference driver's edges
 (settling decks at tt, 2026-12-21), and the pump bench's loop runs keep 1 ps for their picosecond charge
 balance.
 
-The CPU of each bench at one corner is the sum of ngspice's analysis time over its runs, from the bench runs
-of 2026-12-21 (`signoff sim` one corner at a time, on a machine shared with other simulations). The plan's
-budget is given beside each.
+The CPU of each bench at one corner is the sum of ngspice's analysis time over its runs, failed attempts
+included, in the CI check run of `.ci/run` on a fresh clone of commit c05bba4 with an empty HOME
+(2026-12-21, 8 cores, no other simulation on the machine). Every core was busy for most of that run, and
+a busy machine costs more CPU a Newton iteration than an idle one, so these figures are larger than those
+of the same decks run alone. The plan's budget is given beside each.
 
 =========  ==========  ===========================  ===========================================
-Bench      Budget      Measured CPU a corner        Runs
+Bench      Budget      CPU a corner, tt, ss_hot,    Runs
+                       ff_cold (min)
 =========  ==========  ===========================  ===========================================
-ring       10 min      6.6 to 8.1 min               148 ring runs (bands, tracker, drift ends)
-divider    8 min       12.4 min tt, 12.8 ss_hot,    7 runs: the nine ratios in one deck a ring
-                       11.2 ff_cold (2026-12-21)    setting, two frames judged at each S
-pump       5 min       5.1 to 6.3 min               17 runs
-phases     7 min       2.5 to 3.0 min               24 runs, 20 of them mismatch seeds
-model      6 min       3.5 to 7.2 min, and about    block measurements, 45 to 62 ring runs, the
-                       9 min more for the jitter    controller's cold start on Icarus, and the
-                       estimate at M = 16 and 24    jitter estimate
-lock       40 min      65 min at tt                 measurements as the model bench, the settling
-                                                    runs (855 s and 330 s), runs A and B (2,387 s)
-logic      2 min       2 min, one run               Icarus and cocotb, no ngspice
+ring       10 min      9.6, 10.5, 7.6               148 ring runs (bands, tracker, drift ends)
+divider    8 min       11.4, 10.9, 11.5             7 runs: the nine ratios in one deck a ring
+                                                    setting, two frames judged at each S
+pump       5 min       8.5, 8.2, 8.0                17 runs
+phases     7 min       3.8, 3.9, 4.7                24 runs, 20 of them mismatch seeds
+model      6 min       19.3, 19.4, 23.0             block measurements, ring runs, the jitter
+                                                    estimate at M = 16 and 24 (the noise decks
+                                                    count only their last analysis)
+lock       40 min      53.7, 46.1, 68.8             measurements as the model bench, the settling
+                                                    runs (1,349, 1,336 and 1,719 s; 461, 388 and
+                                                    592 s), runs A and B (1,292, 917 and 1,678 s)
+logic      2 min       one run, no ngspice          Icarus and cocotb
 =========  ==========  ===========================  ===========================================
 
-The divider and lock benches are over their budgets. The lock bench sets the sign-off's wall time, because
-its runs are serial under the worker share and signoff starts it after the block benches.
+The divider, pump, model and lock benches are over their budgets. The divider's judged ring cycles alone
+cost about 410 s a corner (doc/failures/divider-bench-time.rst).
 
 Sign-off run time
 -----------------
 
-`.ci/run` on a fresh clone with an empty HOME (commit 587aff6, 2026-12-21, 8 cores) took 3,575 s (59.6
-minutes), of which `signoff run` took 3,538 s. Its ngspice runs add up to 11,202 CPU-seconds (187
-CPU-minutes): ring 299 to 400 s a corner, divider 737 to 997, pump 267 to 306, phases 149 to 153, model
-597 to 714 (the noise decks count only their last analysis) and lock 3,015 s at tt. The lock bench stopped
-early at ss_hot (992 s) and ff_cold (282 s), so a whole run needs about 77 CPU-minutes more, near 265 in
-all, and its wall time is set by the lock bench at ff_cold, which starts about 13 minutes into the run.
-Both are over the plan's 45 minutes and near its 280 CPU-minutes.
+That CI check run took 3,236 s (53.9 minutes) and ended SIGNOFF OPEN, with only the three rows of the
+controller's flow open; `signoff run` took 3,169 s of it. Its ngspice runs add up to 19,722 CPU-seconds
+(329 CPU-minutes), and all its processes to 19,911 s of user time. Both are over the plan's 45 minutes
+and 280 CPU-minutes, the faults not yet counted.
+
+The wall time is set by the lock bench at ff_cold, whose own runs took 33 minutes but which started 22.5
+minutes into the run. signoff runs eight bench runs at once, in the order of the specification's rows,
+and the lock bench at ff_cold is the eighteenth. In that run the lock benches took a free core first
+while one of their runs waited, so that the ring and model benches, which held signoff's places, ran 20
+and 31 minutes. A free core now goes to the bench that started first instead, so that the benches end in
+signoff's order and the lock benches start sooner; that policy came after the CI check run, was checked by
+its tests and one bench run (pump at tt), and its effect on the whole run is not measured.
 
 Whole-loop settling on transistors
 ----------------------------------

@@ -861,8 +861,6 @@ def compared(params, setup, result, error, cycles, vdd):
 
 
 def main():
-    # the lock bench is the sign-off's longest path
-    spice.ask_first()
     corner = spice.Corner.from_env()
     corner.workdir.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd

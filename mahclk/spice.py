@@ -294,20 +294,25 @@ def workers():
 CORE_FOLDER = Path(os.environ.get("MAHCLK_CORE_FOLDER") or tempfile.gettempdir()) / "mahclk-ngspice-cores"
 CORE_POLL_S = 0.2
 
-# a bench on the sign-off's longest path asks first
-PRIORITY = {"first": False}
+# benches are served in the order they started, which is signoff's order of its rows
+START_ENV = "MAHCLK_BENCH_START"
 
 
-def ask_first():
-    """Every later core() of this process, and of the workers it starts, goes ahead of the runs of
-    benches that do not ask first."""
-    PRIORITY["first"] = True
+def bench_start():
+    """When this bench started, in ns: set once by bench_main and inherited by its workers."""
+    return int(os.environ.setdefault(START_ENV, str(time.time_ns())))
 
 
-def _waiting_first(waiting):
-    """Whether a run that asks first is waiting for a core: its file in waiting is locked. Files
-    that no live run holds are removed."""
+def _older_waiting(waiting, start):
+    """Whether a run of a bench that started before start waits for a core: its mark in waiting,
+    named after its bench's start, is locked. Marks that no live run holds are removed."""
     for path in waiting.glob("*"):
+        try:
+            theirs = int(path.name.split("-")[0])
+        except ValueError:
+            continue
+        if theirs >= start:
+            continue
         try:
             handle = os.open(path, os.O_RDONLY)
         except OSError:
@@ -324,30 +329,30 @@ def _waiting_first(waiting):
 
 
 @contextlib.contextmanager
-def core(folder=None, cores=None, first=None):
+def core(folder=None, cores=None, start=None):
     """Holds one of the machine's cores for one ngspice process. A core is an exclusive flock on one
     of cores lock files, which the kernel releases when its holder ends, so the ngspice processes of
-    every bench on the machine together never outnumber the cores. A free core goes to a run that
-    asks first (ask_first) while one waits, and otherwise to whichever run asks."""
+    every bench on the machine together never outnumber the cores. A free core goes to the bench that
+    started first among those waiting, so that signoff's earlier benches end first and free their
+    places for its later ones."""
     folder = Path(folder or CORE_FOLDER)
     cores = cores or os.cpu_count() or 1
-    first = PRIORITY["first"] if first is None else first
+    start = bench_start() if start is None else start
     waiting = folder / "waiting"
     try:
         waiting.mkdir(parents=True, exist_ok=True)
     except OSError as err:
         raise SimulationError(f"no folder for the core locks at {folder}: {err}")
+
     # the mark is locked before it is moved into waiting, so no other run takes it for a stale one
-    mark = None
-    if first:
-        name = f"{os.getpid()}-{threading.get_ident()}-{time.monotonic_ns()}"
-        mark = os.open(folder / name, os.O_RDWR | os.O_CREAT, 0o666)
-        fcntl.flock(mark, fcntl.LOCK_EX)
-        os.replace(folder / name, waiting / name)
+    name = f"{start:020d}-{os.getpid()}-{threading.get_ident()}-{time.monotonic_ns()}"
+    mark = os.open(folder / name, os.O_RDWR | os.O_CREAT, 0o666)
+    fcntl.flock(mark, fcntl.LOCK_EX)
+    os.replace(folder / name, waiting / name)
     held = None
     try:
         while held is None:
-            if first or not _waiting_first(waiting):
+            if not _older_waiting(waiting, start):
                 for index in range(cores):
                     handle = os.open(folder / f"core{index}", os.O_RDWR | os.O_CREAT, 0o666)
                     try:
@@ -360,10 +365,9 @@ def core(folder=None, cores=None, first=None):
             if held is None:
                 time.sleep(CORE_POLL_S)
     finally:
-        if mark is not None:
-            with contextlib.suppress(OSError):
-                (waiting / name).unlink()
-            os.close(mark)
+        with contextlib.suppress(OSError):
+            (waiting / name).unlink()
+        os.close(mark)
     try:
         yield index
     finally:
@@ -389,6 +393,7 @@ def bench_main(main):
     """Runs a bench's main; any failure is reported and ends the process non-zero."""
     import sys
     import traceback
+    os.environ[START_ENV] = str(time.time_ns())
     try:
         main()
     except Exception:

@@ -376,26 +376,42 @@ def test_core_hands_out_each_core_once(tmp_path):
     waiter.join()
 
 
-def test_core_goes_first_to_a_run_that_asks_first(tmp_path):
+def test_core_goes_to_the_bench_that_started_first(tmp_path):
     import threading
     order = []
 
-    def wait(label, first):
-        with spice.core(tmp_path, 1, first=first):
+    def wait(label, start):
+        with spice.core(tmp_path, 1, start=start):
             order.append(label)
 
-    with spice.core(tmp_path, 1):
-        plain = threading.Thread(target=wait, args=("plain", False), daemon=True)
-        plain.start()
-        plain.join(0.5)
-        urgent = threading.Thread(target=wait, args=("first", True), daemon=True)
-        urgent.start()
-        urgent.join(0.5)
+    with spice.core(tmp_path, 1, start=50):
+        younger = threading.Thread(target=wait, args=("younger", 300), daemon=True)
+        younger.start()
+        younger.join(0.5)
+        older = threading.Thread(target=wait, args=("older", 200), daemon=True)
+        older.start()
+        older.join(0.5)
         assert order == []
-    urgent.join(10.0)
-    plain.join(10.0)
-    assert order == ["first", "plain"]
+    older.join(10.0)
+    younger.join(10.0)
+    assert order == ["older", "younger"]
     assert list((tmp_path / "waiting").glob("*")) == []
+
+
+def test_core_removes_marks_that_no_run_holds(tmp_path):
+    (tmp_path / "waiting").mkdir()
+    (tmp_path / "waiting" / f"{1:020d}-1-1-1").write_text("")
+    with spice.core(tmp_path, 1, start=100) as index:
+        assert index == 0
+    assert list((tmp_path / "waiting").glob("*")) == []
+
+
+def test_bench_start_is_kept_for_the_workers(monkeypatch):
+    monkeypatch.setenv(spice.START_ENV, "1234")
+    assert spice.bench_start() == 1234
+    monkeypatch.delenv(spice.START_ENV)
+    first = spice.bench_start()
+    assert spice.bench_start() == first
 
 
 def test_core_fails_without_its_folder(tmp_path):

@@ -36,19 +36,20 @@ reference page.
 ## Results
 
 Every figure below is from the schematic (transistors, pre-layout) or from the model on parameters measured
-on the schematic, by the named bench at the named corner with `signoff sim signoff/mahclk.toml BENCH
---corner CORNER` on 2026-12-21, unless the row says otherwise. Corners are tt (0.70 V, 25 °C), ss_hot
+on the schematic, by the named bench at the named corner, from the CI check run of `.ci/run` on a fresh
+clone of commit c05bba4 with an empty HOME (2026-12-21, SIGNOFF OPEN with only the flow's three rows
+open), unless the row says otherwise. Corners are tt (0.70 V, 25 °C), ss_hot
 (0.665 V, 125 °C, R and C +20 %) and ff_cold (0.735 V, -40 °C, R and C -20 %). The CI run of `signoff run`
 measures all of them again on every landing, and its report (build/signoff/mahclk/report.json) is the
 authority.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
-| ring_low_edge, f_low_ghz | ≤ 4.0 GHz | 2.521 | 1.961 | 3.476 | ring, schematic |
-| ring_high_edge, f_high_ghz | ≥ 6.0 GHz | 8.633 | 7.804 | 10.060 | ring, schematic |
+| ring_low_edge, f_low_ghz | ≤ 4.0 GHz | 2.521 | 1.962 | 3.476 | ring, schematic |
+| ring_high_edge, f_high_ghz | ≥ 6.0 GHz | 8.633 | 7.806 | 10.060 | ring, schematic |
 | band_overlap, overlap_pct | ≥ 30 % | 206 | 112 | 408 | ring, schematic |
 | band_landing, landing_margin_mv | ≥ 0 mV | 31.8 | 20.4 | 56.3 | ring, schematic |
-| drift_margin (own row) | ≥ 0 | 0.341 | 0.073 | 0.527 | ring, schematic |
+| drift_margin (own row) | ≥ 0 | 0.341 | 0.073 | 0.526 | ring, schematic |
 | divider_ratios, ratio_errors | 0 | 0 | 0 | 0 | divider, schematic |
 | divider_ratios_rail, ratio_errors_rail | 0 | 0 | 0 | 0 | divider, schematic |
 | static_phase_error, phase_error_ps | ≤ 50 ps | 30.4 | 21.4 | 18.0 | pump, schematic |
@@ -56,30 +57,28 @@ authority.
 | lock_window, window_errors | 0 | 0 | 0 | 0 | pump, schematic |
 | nonoverlap_gap, gap_ps (20 seeds) | ≥ 15 ps | 31.4 | 43.8 | 24.5 | phases, schematic with mismatch |
 | half_rate_duty, duty_pct (stretch) | 48 to 52 % | 50.36 | 50.64 | 50.29 | phases, schematic with mismatch |
-| crossover_low, crossover_min_mhz | ≥ 6 MHz | 7.28 | 7.93 | 8.45 | model, every M after trim |
-| crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.23 | 10.10 | 10.03 | model, every M after trim |
-| phase_margin, phase_margin_deg | ≥ 50° | 57.1 | 54.4 | 56.5 | model, Tref/2 sampling delay and divider delay |
-| (model) phase_margin_exact_deg | | 63.5 | 61.0 | 61.5 | model, exact per-cycle loop |
+| crossover_low, crossover_min_mhz | ≥ 6 MHz | 8.04 | 7.93 | 8.45 | model, every M after trim |
+| crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.94 | 10.10 | 10.03 | model, every M after trim |
+| phase_margin, phase_margin_deg | ≥ 50° | 56.3 | 54.4 | 56.5 | model, Tref/2 sampling delay and divider delay |
+| (model) phase_margin_exact_deg | | 63.1 | 61.0 | 61.5 | model, exact per-cycle loop |
 | cold_start, cold_start_us | ≤ 8 µs | 4.34 | 4.37 | 4.28 | model bench: controller RTL on Icarus around the model, slowest M |
-| random_jitter, jitter_ps | ≤ 5 ps | 2.51 | 3.33 | 1.97 | estimate from .noise and impulse sensitivity, worst of M = 16 and 24; ss_hot from the model bench, tt and ff_cold from `python3 -m mahclk.noise` |
+| random_jitter, jitter_ps | ≤ 5 ps | 2.50 | 3.33 | 1.96 | estimate from .noise and impulse sensitivity, worst of M = 16 and 24, model bench |
 | lock_typical, lock_corners, locked | 1 | 1 | 1 | 1 | lock, settling run and transistor run |
-| model_agreement, model_error_pct | ≤ 20 % | 5.38 | 5.16 | 4.78 | lock, model against the settling runs and run B |
+| model_agreement, model_error_pct | ≤ 20 % | 5.38 | 4.93 | 4.78 | lock, model against the settling runs and run B |
 | power, power_mw | ≤ 15 mW at tt | 1.295 | 1.092 | 1.572 | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
 | logic_bench, failures | 0 at tt | 0 | | | logic, controller RTL on Icarus around the model |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | logic, reset test with fb stopped |
 | flow, reset, bring-up | | not built | | | the controller's OpenROAD flow and the bring-up code |
 
-The lock figures come from `signoff sim signoff/mahclk.toml lock --corner CORNER` runs of 2026-12-21 on
-a machine shared with other simulations (schematic; ss_hot before runs A and B left out the calibration
-counter's ripple chain). The first settling run settled 147.5, 39.5 and 111.5 ns after closing and held
-94, 121 and 103 cycles at tt, ss_hot and ff_cold; run B counted 24 ring cycles in every fb cycle and its
-vctrl step rose 62.0, 48.1 and 77.3 µV per ps of lag (r² 0.993, 0.999 and 0.990). The model came within
-2.05, 2.81 and 2.30 % of the first settling run, 2.49, 2.72 and 1.42 % of the second, and 5.38, 5.16 and
+In the same run the first settling run settled 147.5, 39.5 and 111.5 ns after closing and held 94, 121
+and 103 cycles at tt, ss_hot and ff_cold; run B counted 24 ring cycles in every fb cycle and its vctrl
+step rose 62.0, 48.2 and 77.3 µV per ps of lag (r² 0.993, 0.999 and 0.990). The model came within 2.05,
+2.81 and 2.30 % of the first settling run, 2.49, 2.72 and 1.42 % of the second, and 5.38, 4.93 and
 4.78 % of run B's slope. At ff_cold the operating point of both settling runs does not converge, and they
-start from given voltages.
+start from given voltages. The lock bench at the crossings of the specification's ranges is in
+doc/crossings.rst.
 
-The ss_hot and ff_cold figures of the ring bench come from the ring bench command run outside signoff
-with a header equal to signoff's; the tt figures are from `signoff sim`. The model's gain at VMID of each
+The model's gain at VMID of each
 mode's band is 1.98 to 4.82 GHz/V over the three corners (2.02, 3.14 and 4.47 GHz/V at M = 16, 20 and
 24 at tt): a fixed varactor's gain rises with the square of the ring frequency, so the 1.5:1 span of M
 cannot fit a 2:1 window of gain, and the trim takes up the rest (8 + trim from 15 at M = 16 to 10 at
@@ -119,8 +118,9 @@ and prints signoff/pending.
 Every ngspice process of every bench first takes one of the machine's cores, a lock file in
 $TMPDIR/mahclk-ngspice-cores (mahclk/spice.py, core()), so that all the benches that signoff runs at once
 never start more ngspice processes than there are cores, and a core that one bench leaves idle goes to
-another. The lock bench, the longest path of a sign-off, asks first: while one of its runs waits, a free
-core goes to it. MAHCLK_WORKERS limits a bench run by hand to fewer.
+another. A free core goes to the bench that started first among those waiting, so the benches end in
+signoff's order and free its places for the later ones, the lock bench last among them. MAHCLK_WORKERS
+limits a bench run by hand to fewer.
 
 ## Calibration
 

@@ -6,5 +6,5 @@ palette by mahclk/png.py. All are schematic figures from runs of 2026-12-21.
 | File | Generator | Contents |
 |---|---|---|
 | tuning_tt.png | `make tuning` (ring bench at tt, mahclk/ring.py) | ring frequency of all 64 bands at VLO, VMID and VHI with the tracker at its preset |
-| lock_tt.png | `make` (lock bench at tt, mahclk/lock.py) | vctrl, and fb's offset from ref in the settling run beside the model's; from the run before the settling run was lengthened to 130 cycles |
+| lock_tt.png | `make` (lock bench at tt, mahclk/lock.py) | vctrl, and fb's offset from ref in the settling run beside the model's; from the lock bench at tt in the CI check run of commit c05bba4 |
 | phase_noise_ss_hot.png | `make noise` (model bench at ss_hot, mahclk/jitter.py) | phase noise by source at M = 16, an estimate |
