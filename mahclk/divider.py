@@ -2,7 +2,6 @@
 divider delay."""
 
 import sys
-from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -350,10 +349,7 @@ def run_job(job):
 
 
 def run_all(jobs):
-    if len(jobs) == 1:
-        return [run_job(jobs[0])]
-    with ProcessPoolExecutor(max_workers=min(spice.workers(), len(jobs))) as pool:
-        return list(pool.map(run_job, jobs))
+    return spice.run_each(run_job, jobs)
 
 
 def simulate_ratios(corner, runs):

@@ -605,12 +605,16 @@ def locked_top(netlist, top):
     return idle + "\n\n" + pll + "\n"
 
 
+def transistor_deck(title, corner, body, stop):
+    """A deck of the whole loop on the top level as it stands in lock, from given voltages (uic)."""
+    return spice.deck(title, corner, locked_top(corner.netlist.read_text(), TOP.read_text()) + body,
+                      analysis=f"tran 1p {stop:.6g} 0 {RUNGS[0][1]} uic", vectors=TRANSISTOR_VECTORS)
+
+
 def transistor_start(corner, band, trim, vlock, bias, ring=None):
     """Run A: the whole loop with the pump off and no reference, to find fb's edges."""
-    text = spice.deck("mahclk transistor loop, pump off", corner,
-                      locked_top(corner.netlist.read_text(), TOP.read_text())
-                      + transistor_body(corner, band, trim, vlock, None, bias, ring),
-                      analysis=f"tran 1p {START_RUN:.6g} 0 {RUNGS[0][1]} uic", vectors=TRANSISTOR_VECTORS)
+    text = transistor_deck("mahclk transistor loop, pump off", corner,
+                           transistor_body(corner, band, trim, vlock, None, bias, ring), START_RUN)
     return run_stepped(text, "lock_transistor_a", corner.workdir)
 
 
@@ -663,10 +667,8 @@ def transistor_locked(corner, band, trim, vlock, bias, run_a, ring=None, rungs=T
     ref_first = first_reference_edge(run_a, corner.vdd)
     enable_at = pump_enable_time(run_a, corner.vdd, ref_first)
     stop = ref_first + (TRANSISTOR_CYCLES + 1.6) * REF_PERIOD
-    text = spice.deck("mahclk transistor loop, ten reference cycles", corner,
-                      locked_top(corner.netlist.read_text(), TOP.read_text())
-                      + transistor_body(corner, band, trim, vlock, ref_first, bias, ring, enable_at),
-                      analysis=f"tran 1p {stop:.6g} 0 {RUNGS[0][1]} uic", vectors=TRANSISTOR_VECTORS)
+    text = transistor_deck("mahclk transistor loop, ten reference cycles", corner,
+                           transistor_body(corner, band, trim, vlock, ref_first, bias, ring, enable_at), stop)
     return run_stepped(text, "lock_transistor_b", corner.workdir, rungs)[0]
 
 

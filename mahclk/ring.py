@@ -4,7 +4,6 @@ import argparse
 import csv
 import shutil
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -160,10 +159,7 @@ def _run_or_error(job):
 
 def run_all(jobs):
     """Like spice.run_many, but a failed simulation comes back as its error."""
-    if len(jobs) == 1:
-        return [_run_or_error(jobs[0])]
-    with ProcessPoolExecutor(max_workers=min(spice.workers(), len(jobs))) as pool:
-        return list(pool.map(_run_or_error, jobs))
+    return spice.run_each(_run_or_error, jobs)
 
 
 class Simulator:

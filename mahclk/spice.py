@@ -381,12 +381,18 @@ def max_step(period, steps_per_cycle=50):
     return f"{period / steps_per_cycle:.4g}"
 
 
+def run_each(function, jobs):
+    """function(job) for every job, in parallel processes as workers() allows; the results in the
+    jobs' order."""
+    if len(jobs) == 1:
+        return [function(jobs[0])]
+    with ProcessPoolExecutor(max_workers=min(workers(), len(jobs))) as pool:
+        return list(pool.map(function, jobs))
+
+
 def run_many(jobs):
     """jobs: (text, name, workdir) tuples, run one ngspice process each in parallel."""
-    if len(jobs) == 1:
-        return [run(*jobs[0])]
-    with ProcessPoolExecutor(max_workers=min(workers(), len(jobs))) as pool:
-        return list(pool.map(_run_job, jobs))
+    return run_each(_run_job, jobs)
 
 
 def bench_main(main):
