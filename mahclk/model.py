@@ -292,7 +292,7 @@ def main():
     # noise from .noise, shaped by the sampled loop at the lowest and highest M
     totals = {}
     for m in JITTER_MODES:
-        settings = noise.lock_settings(corner, m)
+        settings = noise.lock_settings(corner, m, band=mode_bands[m])
         trim = next(case.trim for case in cases[m] if case.where == "vmid" and case.pump == "up")
         sources = noise.measure_sources(corner, m, settings, trim=trim)
         shaping, _, _ = noise.loop_for(sources, corner, params["divider_delay_s"])

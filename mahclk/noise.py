@@ -869,13 +869,20 @@ def tracker_figures(result, folder):
 
 # the whole set of sources at one corner and mode
 
-def lock_settings(corner, m):
+def lock_settings(corner, m, band=None):
     """Band and lock point of a mode: the band from the controller's search with the tracker at its
-    preset, then vctrl at VMID and vtrack where the tracker leaves it once locked."""
+    preset, then vctrl at VMID and vtrack where the tracker leaves it once locked. Where band is
+    given (the model bench's search on the bank it measured at the same corner), the ring runs once
+    in that band, for the ring-supply voltage that the lock point starts from."""
     vmid, vtpre = bias_taps(corner)
     target = m * REF_HZ
     folder = corner.workdir / f"m{m}"
-    band, supply_volts = search_band(corner, target, vmid, vtpre, folder)
+    if band is None:
+        band, supply_volts = search_band(corner, target, vmid, vtpre, folder)
+    else:
+        _, ends = ring_frequencies(corner, [band], [(vmid, vtpre)], SEARCH_SLOWEST * target, SEARCH_FASTEST * target,
+                                   f"search_band{band:02d}", SEARCH_CYCLES, None, folder)
+        supply_volts = ends[0]
     point = lock_point(corner, band, target, vmid, vtpre, supply_volts, folder)
     return {"band": band, "vctrl_v": vmid, "vmid_v": vmid, "vtpre_v": vtpre, **point}
 

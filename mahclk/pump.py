@@ -140,6 +140,10 @@ cw_sel0 vsel0 0 {{0.15f*wire}}
 """
 
 
+# the loop runs' maximum step: the pump's edges are held to picoseconds by the truncation error,
+# and between them the detector, pump and filter are still
+LOOP_STEP = "2p"
+
 LOOP_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(xlf.mid)", "i(vpump)", "v(early)",
                 "v(late)", "v(xpfd.refd)", "v(xpfd.fbd)"]
 
@@ -147,7 +151,7 @@ LOOP_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(xlf.mid)", "
 def loop_job(corner, name, preset, offset, release=True, stop=STOP):
     title = f"pump {name}: {preset}, fb {offset * 1e12:+.1f} ps behind ref"
     text = spice.deck(title, corner, loop_body(corner, preset, offset, release),
-                      analysis=f"tran 1p {stop:.6g} 0 1p", vectors=LOOP_VECTORS)
+                      analysis=f"tran 1p {stop:.6g} 0 {LOOP_STEP}", vectors=LOOP_VECTORS)
     return (text, name, corner.workdir / "runs")
 
 
