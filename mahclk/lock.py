@@ -53,12 +53,18 @@ TOP = spice.SPICE / "pll.sp"
 # failures at ff_cold with the smaller step, the settling run, five times longer, with the tighter
 # tolerance
 TRANSISTOR_RUNGS = (("1e-16", "5p"), ("1e-16", "2p"), ("1e-17", "2p"), ("1e-17", "1p"))
-SETTLING_RUNGS = (("1e-16", "5p"), ("1e-17", "5p"), ("1e-17", "2p"), ("1e-17", "1p"))
 RUNGS = TRANSISTOR_RUNGS
+
+# the settling runs' detector and pump are still for most of each reference cycle, and their steps
+# there are set by the maximum step; with the truncation error held seven times tighter (SETTLING_TRTOL)
+# the step shrinks ahead of each edge, so a 20 ps maximum serves where alone it stops Newton at the
+# first fb edge (doc/failures/lock-settling-step.rst)
+SETTLING_TRTOL = ".option trtol=1"
+SETTLING_RUNGS = (("1e-16", "20p"), ("1e-16", "5p"), ("1e-17", "5p"), ("1e-17", "2p"), ("1e-17", "1p"))
 
 # at ff_cold both settling runs, started from given voltages where the operating point fails, stopped
 # at 1e-16, so such a start takes the tighter tolerance at once
-UIC_RUNGS = SETTLING_RUNGS[1:]
+UIC_RUNGS = (("1e-17", "20p"),) + SETTLING_RUNGS[2:]
 
 # the pump's step on vctrl: ring periods averaged before and after each pulse, and the guards
 # that keep the pulse (detector reset and pump switching) out of both
@@ -265,6 +271,7 @@ def settling_deck(corner, setup, error, cycles, ref_start=REF_START):
     body = f"""
 .include {spice.SPICE / 'behavioural' / 'ringdiv.sp'}
 {TOLERANCES}
+{SETTLING_TRTOL}
 {DRIVER}
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
@@ -866,6 +873,9 @@ def main():
     corner = spice.Corner.from_env()
     corner.workdir.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
+
+    # its settling and whole-loop runs are the sign-off's longest, so its runs take free cores first
+    spice.lead_bench()
 
     # parameters from the block measurements, as the model bench makes them
     setup = loop_parameters(corner)

@@ -297,10 +297,23 @@ CORE_POLL_S = 0.2
 # benches are served in the order they started, which is signoff's order of its rows
 START_ENV = "MAHCLK_BENCH_START"
 
+# a leading bench (the lock bench, whose settling and whole-loop runs last tens of minutes and set the
+# end of a sign-off) counts as started this long before it did, so that its runs go before every
+# other bench's, and leading benches among themselves in the order they started
+LEAD_NS = 10 ** 15
+LEAD_ENV = "MAHCLK_BENCH_LEADS"
+
 
 def bench_start():
     """When this bench started, in ns: set once by bench_main and inherited by its workers."""
     return int(os.environ.setdefault(START_ENV, str(time.time_ns())))
+
+
+def lead_bench():
+    """This bench and the workers it starts lead from now on (LEAD_NS); a second call changes nothing."""
+    if os.environ.get(LEAD_ENV) != "1":
+        os.environ[START_ENV] = str(bench_start() - LEAD_NS)
+        os.environ[LEAD_ENV] = "1"
 
 
 def _older_waiting(waiting, start):
@@ -334,7 +347,7 @@ def core(folder=None, cores=None, start=None):
     of cores lock files, which the kernel releases when its holder ends, so the ngspice processes of
     every bench on the machine together never outnumber the cores. A free core goes to the bench that
     started first among those waiting, so that signoff's earlier benches end first and free their
-    places for its later ones."""
+    places for its later ones, and a leading bench (lead_bench) counts as started long before."""
     folder = Path(folder or CORE_FOLDER)
     cores = cores or os.cpu_count() or 1
     start = bench_start() if start is None else start
@@ -400,6 +413,7 @@ def bench_main(main):
     import sys
     import traceback
     os.environ[START_ENV] = str(time.time_ns())
+    os.environ.pop(LEAD_ENV, None)
     try:
         main()
     except Exception:

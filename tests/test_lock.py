@@ -734,10 +734,10 @@ def test_run_stepped_tightens_the_tolerance_then_the_step(monkeypatch):
     assert texts == [".option chgtol=1e-16"] * 2 + [".option chgtol=1e-17"] * 2
 
 
-def test_settling_runs_tighten_the_tolerance_first(monkeypatch):
-    decks = stepped_runs(monkeypatch, 1)
+def test_settling_runs_shorten_the_step_then_tighten_the_tolerance(monkeypatch):
+    decks = stepped_runs(monkeypatch, 2)
     assert lock.run_stepped(DECK, "a", "w", lock.SETTLING_RUNGS)[1] == ("1e-17", "5p")
-    assert decks == ["tran 1p 9e-09 0 5p uic", "tran 1p 9e-09 0 5p uic"]
+    assert decks == ["tran 1p 9e-09 0 20p uic", "tran 1p 9e-09 0 5p uic", "tran 1p 9e-09 0 5p uic"]
 
 
 def test_later_rungs_start_where_the_last_run_served():
@@ -759,7 +759,7 @@ def test_run_stepped_starts_where_told(monkeypatch):
 
 
 def test_run_stepped_needs_the_tolerance_line_to_tighten(monkeypatch):
-    stepped_runs(monkeypatch, 1)
+    stepped_runs(monkeypatch, 2)
     with pytest.raises(lock.measure.MeasureError):
         lock.run_stepped(DECK.replace(".option chgtol=1e-16\n", ""), "a", "w", lock.SETTLING_RUNGS)
 
@@ -871,7 +871,8 @@ def test_run_settling_starts_from_given_voltages_at_the_tighter_tolerance(monkey
     monkeypatch.setattr(lock, "run_stepped", run_stepped)
     assert lock.run_settling(SETTLING, "s", "w", 0.7, {"vpre": 0.35}) == "run"
     assert calls == [(False, lock.SETTLING_RUNGS), (True, lock.UIC_RUNGS)]
-    assert lock.UIC_RUNGS[0] == ("1e-17", "5p")
+    assert lock.UIC_RUNGS[0] == ("1e-17", "20p")
+    assert lock.UIC_RUNGS[1:] == lock.SETTLING_RUNGS[2:]
 
 
 def test_run_settling_gives_none_only_where_not_needed(monkeypatch):

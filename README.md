@@ -119,8 +119,9 @@ Every ngspice process of every bench first takes one of the machine's cores, a l
 $TMPDIR/mahclk-ngspice-cores (mahclk/spice.py, core()), so that all the benches that signoff runs at once
 never start more ngspice processes than there are cores, and a core that one bench leaves idle goes to
 another. A free core goes to the bench that started first among those waiting, so the benches end in
-signoff's order and free its places for the later ones, the lock bench last among them. MAHCLK_WORKERS
-limits a bench run by hand to fewer.
+signoff's order and free its places for the later ones. The lock bench leads: its runs count as started
+long before any other bench's, because its settling and whole-loop runs are the sign-off's longest and
+it is the last to start. MAHCLK_WORKERS limits a bench run by hand to fewer.
 
 ## Calibration
 
@@ -161,11 +162,13 @@ follows the supply and the passive spread.
    picosecond of lag against run B's fitted slope, each as a share; model_error_pct is the worst.
 
 `locked = 1` only when the first settling run has settled and run B holds both rules. The comparison is
-printed only where every part could be made. Every run starts with a charge tolerance of 1e-16 and a 5 ps
-maximum step. A run of the whole loop that stops with a time step too small runs again at 2 ps, then with
-a tolerance of 1e-17 at 2 ps and 1 ps, and run B starts where run A ended. A settling run goes to 1e-17 at
-5 ps, then 2 ps and 1 ps, and one started from given voltages begins at 1e-17
-(doc/failures/lock-transistor-time-step.rst).
+printed only where every part could be made. Every run starts with a charge tolerance of 1e-16. A run of
+the whole loop starts with a 5 ps maximum step, and one that stops with a time step too small runs again
+at 2 ps, then with a tolerance of 1e-17 at 2 ps and 1 ps, and run B starts where run A ended
+(doc/failures/lock-transistor-time-step.rst). The settling runs hold the truncation error seven times
+tighter (trtol = 1) and start with a 20 ps maximum step; one that stops goes to 5 ps, then to 1e-17 at
+5 ps, 2 ps and 1 ps, and one started from given voltages begins at 1e-17 and 20 ps
+(doc/failures/lock-settling-step.rst).
 
 ## Documents
 
