@@ -874,9 +874,6 @@ def main():
     corner.workdir.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
 
-    # its settling and whole-loop runs are the sign-off's longest, so its runs take free cores first
-    spice.lead_bench()
-
     # parameters from the block measurements, as the model bench makes them
     setup = loop_parameters(corner)
     table = model_table(corner, setup)

@@ -113,6 +113,9 @@ def main():
     vdd = corner.vdd
     spent = {}
 
+    # no bench waits on this one, so its runs take the cores that the others leave
+    spice.yield_bench()
+
     # bias taps, pump, tracker, lock window, filter preset
     taps = blocks.presets(corner)
     vmid, vtpre = round(taps["vmid"], 5), round(taps["vtpre"], 5)

@@ -112,9 +112,16 @@ def deck(title, corner, body, *, analysis, vectors, seed=None, include_top=False
     return _deck(title, corner, body, writes, seed, include_top)
 
 
+# 10 pS from every node to ground in an operating point: the kit's OSDI devices add no gmin, and at
+# -40 C the off devices of a stack leave its inner node so nearly floating that Newton fails there
+# (doc/failures/spice-cold-operating-point.rst); an operating point gives only node voltages, and the
+# shunt draws at most 7 pA a node, against the nanoamperes of the ring's leakage on vctrl
+OP_SHUNT = ".option rshunt=1e11"
+
+
 def op_deck(title, corner, body):
     """A deck that finds the operating point and prints every node voltage to op.txt."""
-    return _deck(title, corner, body, ["op", "print all > op.txt"], None, False)
+    return _deck(title, corner, OP_SHUNT + "\n" + body, ["op", "print all > op.txt"], None, False)
 
 
 def _deck(title, corner, body, commands, seed, include_top):
@@ -297,11 +304,12 @@ CORE_POLL_S = 0.2
 # benches are served in the order they started, which is signoff's order of its rows
 START_ENV = "MAHCLK_BENCH_START"
 
-# a leading bench (the lock bench, whose settling and whole-loop runs last tens of minutes and set the
-# end of a sign-off) counts as started this long before it did, so that its runs go before every
-# other bench's, and leading benches among themselves in the order they started
-LEAD_NS = 10 ** 15
-LEAD_ENV = "MAHCLK_BENCH_LEADS"
+# a bench that yields (the model bench: long in CPU, but no bench waits for it) counts as started this
+# long after it did, so that its runs take the cores that every other bench leaves, and the lock
+# benches, which signoff starts after it and whose settling and whole-loop runs set the end of a
+# sign-off, go first; yielding benches among themselves keep the order they started in
+YIELD_NS = 10 ** 15
+YIELD_ENV = "MAHCLK_BENCH_YIELDS"
 
 
 def bench_start():
@@ -309,11 +317,12 @@ def bench_start():
     return int(os.environ.setdefault(START_ENV, str(time.time_ns())))
 
 
-def lead_bench():
-    """This bench and the workers it starts lead from now on (LEAD_NS); a second call changes nothing."""
-    if os.environ.get(LEAD_ENV) != "1":
-        os.environ[START_ENV] = str(bench_start() - LEAD_NS)
-        os.environ[LEAD_ENV] = "1"
+def yield_bench():
+    """This bench and the workers it starts yield from now on (YIELD_NS); a second call changes
+    nothing."""
+    if os.environ.get(YIELD_ENV) != "1":
+        os.environ[START_ENV] = str(bench_start() + YIELD_NS)
+        os.environ[YIELD_ENV] = "1"
 
 
 def _older_waiting(waiting, start):
@@ -347,7 +356,7 @@ def core(folder=None, cores=None, start=None):
     of cores lock files, which the kernel releases when its holder ends, so the ngspice processes of
     every bench on the machine together never outnumber the cores. A free core goes to the bench that
     started first among those waiting, so that signoff's earlier benches end first and free their
-    places for its later ones, and a leading bench (lead_bench) counts as started long before."""
+    places for its later ones, and a bench that yields (yield_bench) counts as started long after."""
     folder = Path(folder or CORE_FOLDER)
     cores = cores or os.cpu_count() or 1
     start = bench_start() if start is None else start
@@ -413,7 +422,7 @@ def bench_main(main):
     import sys
     import traceback
     os.environ[START_ENV] = str(time.time_ns())
-    os.environ.pop(LEAD_ENV, None)
+    os.environ.pop(YIELD_ENV, None)
     try:
         main()
     except Exception:

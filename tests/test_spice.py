@@ -398,30 +398,30 @@ def test_core_goes_to_the_bench_that_started_first(tmp_path):
     assert list((tmp_path / "waiting").glob("*")) == []
 
 
-def test_a_leading_bench_goes_before_an_older_one(tmp_path, monkeypatch):
+def test_a_yielding_bench_goes_after_a_younger_one(tmp_path, monkeypatch):
     import threading
     order = []
     monkeypatch.setenv(spice.START_ENV, "5000000000000000")
-    monkeypatch.delenv(spice.LEAD_ENV, raising=False)
-    spice.lead_bench()
-    spice.lead_bench()
-    assert spice.bench_start() == 5_000_000_000_000_000 - spice.LEAD_NS
+    monkeypatch.delenv(spice.YIELD_ENV, raising=False)
+    spice.yield_bench()
+    spice.yield_bench()
+    assert spice.bench_start() == 5_000_000_000_000_000 + spice.YIELD_NS
 
     def wait(label, start):
         with spice.core(tmp_path, 1, start=start):
             order.append(label)
 
     with spice.core(tmp_path, 1, start=1):
-        older = threading.Thread(target=wait, args=("older", 4_500_000_000_000_000), daemon=True)
-        older.start()
-        older.join(0.5)
-        leading = threading.Thread(target=wait, args=("leading", None), daemon=True)
-        leading.start()
-        leading.join(0.5)
+        yielding = threading.Thread(target=wait, args=("yielding", None), daemon=True)
+        yielding.start()
+        yielding.join(0.5)
+        younger = threading.Thread(target=wait, args=("younger", 5_500_000_000_000_000), daemon=True)
+        younger.start()
+        younger.join(0.5)
         assert order == []
-    leading.join(10.0)
-    older.join(10.0)
-    assert order == ["leading", "older"]
+    younger.join(10.0)
+    yielding.join(10.0)
+    assert order == ["younger", "yielding"]
 
 
 def test_core_removes_marks_that_no_run_holds(tmp_path):

@@ -119,9 +119,9 @@ Every ngspice process of every bench first takes one of the machine's cores, a l
 $TMPDIR/mahclk-ngspice-cores (mahclk/spice.py, core()), so that all the benches that signoff runs at once
 never start more ngspice processes than there are cores, and a core that one bench leaves idle goes to
 another. A free core goes to the bench that started first among those waiting, so the benches end in
-signoff's order and free its places for the later ones. The lock bench leads: its runs count as started
-long before any other bench's, because its settling and whole-loop runs are the sign-off's longest and
-it is the last to start. MAHCLK_WORKERS limits a bench run by hand to fewer.
+signoff's order and free its places for the later ones. The model bench yields: its runs count as
+started long after any other bench's, because no bench waits on it, while the lock benches, which signoff
+starts after it, hold the sign-off's longest runs. MAHCLK_WORKERS limits a bench run by hand to fewer.
 
 ## Calibration
 
