@@ -376,51 +376,40 @@ def test_core_hands_out_each_core_once(tmp_path):
     waiter.join()
 
 
-def test_core_goes_to_the_bench_that_started_first(tmp_path):
+def served_order(folder, waiting):
+    """The order in which runs that start waiting for a held core, one after another, get it: waiting
+    holds (label, bench start) pairs, None for this process's own bench start."""
     import threading
-    order = []
+    order, threads = [], []
 
     def wait(label, start):
-        with spice.core(tmp_path, 1, start=start):
+        with spice.core(folder, 1, start=start):
             order.append(label)
 
-    with spice.core(tmp_path, 1, start=50):
-        younger = threading.Thread(target=wait, args=("younger", 300), daemon=True)
-        younger.start()
-        younger.join(0.5)
-        older = threading.Thread(target=wait, args=("older", 200), daemon=True)
-        older.start()
-        older.join(0.5)
+    with spice.core(folder, 1, start=1):
+        for label, start in waiting:
+            thread = threading.Thread(target=wait, args=(label, start), daemon=True)
+            thread.start()
+            thread.join(0.5)
+            threads.append(thread)
         assert order == []
-    older.join(10.0)
-    younger.join(10.0)
-    assert order == ["older", "younger"]
+    for thread in threads:
+        thread.join(10.0)
+    return order
+
+
+def test_core_goes_to_the_bench_that_started_first(tmp_path):
+    assert served_order(tmp_path, [("younger", 300), ("older", 200)]) == ["older", "younger"]
     assert list((tmp_path / "waiting").glob("*")) == []
 
 
 def test_a_yielding_bench_goes_after_a_younger_one(tmp_path, monkeypatch):
-    import threading
-    order = []
     monkeypatch.setenv(spice.START_ENV, "5000000000000000")
     monkeypatch.delenv(spice.YIELD_ENV, raising=False)
     spice.yield_bench()
     spice.yield_bench()
     assert spice.bench_start() == 5_000_000_000_000_000 + spice.YIELD_NS
-
-    def wait(label, start):
-        with spice.core(tmp_path, 1, start=start):
-            order.append(label)
-
-    with spice.core(tmp_path, 1, start=1):
-        yielding = threading.Thread(target=wait, args=("yielding", None), daemon=True)
-        yielding.start()
-        yielding.join(0.5)
-        younger = threading.Thread(target=wait, args=("younger", 5_500_000_000_000_000), daemon=True)
-        younger.start()
-        younger.join(0.5)
-        assert order == []
-    younger.join(10.0)
-    yielding.join(10.0)
+    order = served_order(tmp_path, [("yielding", None), ("younger", 5_500_000_000_000_000)])
     assert order == ["younger", "yielding"]
 
 
