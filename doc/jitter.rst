@@ -19,7 +19,8 @@ Lock point
 ----------
 
 The band is the one that the controller's binary search lands on, with vctrl at VMID and the tracker at its
-preset. The estimate then holds vctrl at VMID, where the tracker keeps it once locked, and moves vtrack
+preset; in the model bench it is the band that the bench's own search chose on the bank it measured at the
+same corner, and the noise command (python3 -m mahclk.noise) runs the search on its own rings. The estimate then holds vctrl at VMID, where the tracker keeps it once locked, and moves vtrack
 until the band runs at M·f_ref within 0.2 %. The fine gain Kv is taken there from vctrl ± 20 mV, and the
 tracker gain Kt from vtrack ± 10 mV.
 

@@ -63,8 +63,9 @@ SETTLING_TRTOL = ".option trtol=1"
 SETTLING_RUNGS = (("1e-16", "20p"), ("1e-16", "5p"), ("1e-17", "5p"), ("1e-17", "2p"), ("1e-17", "1p"))
 
 # at ff_cold both settling runs, started from given voltages where the operating point fails, stopped
-# at 1e-16, so such a start takes the tighter tolerance at once
-UIC_RUNGS = (("1e-17", "20p"),) + SETTLING_RUNGS[2:]
+# at 1e-16, so such a start takes the tighter tolerance at once; there the 20 ps step saved nothing
+# and at the ss, -40 C crossing it stopped, so such a start takes 5 ps
+UIC_RUNGS = SETTLING_RUNGS[2:]
 
 # the pump's step on vctrl: ring periods averaged before and after each pulse, and the guards
 # that keep the pulse (detector reset and pump switching) out of both

@@ -871,8 +871,7 @@ def test_run_settling_starts_from_given_voltages_at_the_tighter_tolerance(monkey
     monkeypatch.setattr(lock, "run_stepped", run_stepped)
     assert lock.run_settling(SETTLING, "s", "w", 0.7, {"vpre": 0.35}) == "run"
     assert calls == [(False, lock.SETTLING_RUNGS), (True, lock.UIC_RUNGS)]
-    assert lock.UIC_RUNGS[0] == ("1e-17", "20p")
-    assert lock.UIC_RUNGS[1:] == lock.SETTLING_RUNGS[2:]
+    assert lock.UIC_RUNGS[0] == ("1e-17", "5p")
 
 
 def test_run_settling_gives_none_only_where_not_needed(monkeypatch):

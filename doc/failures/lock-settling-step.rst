@@ -26,5 +26,8 @@ steps stayed near 5 ps and the iterations rose by 3 %. trtol = 2 with 20 ps stop
 and trtol = 1 with 40 ps at 1.5 ns.
 
 The settling decks now carry trtol = 1 and try 20 ps first; a run that stops goes on to 5 ps at the
-same charge tolerance, then down the ladder as before (doc/failures/lock-transistor-time-step.rst).
+same charge tolerance, then down the ladder as before (doc/failures/lock-transistor-time-step.rst). A
+run started from given voltages begins at 1e-17 and 5 ps, as before: at ff_cold the 20 ps step saved
+nothing there, and at the ss, -40 °C crossing (lock bench, `--corner ss_hot --at temp=-40`,
+2026-12-21) the first settling run stopped at 1e-17 and 20 ps and went on at 5 ps.
 The runs of the whole loop keep the default trtol: their steps are set by the ring, not the maximum.

@@ -167,7 +167,7 @@ the whole loop starts with a 5 ps maximum step, and one that stops with a time s
 at 2 ps, then with a tolerance of 1e-17 at 2 ps and 1 ps, and run B starts where run A ended
 (doc/failures/lock-transistor-time-step.rst). The settling runs hold the truncation error seven times
 tighter (trtol = 1) and start with a 20 ps maximum step; one that stops goes to 5 ps, then to 1e-17 at
-5 ps, 2 ps and 1 ps, and one started from given voltages begins at 1e-17 and 20 ps
+5 ps, 2 ps and 1 ps, and one started from given voltages begins at 1e-17 and 5 ps
 (doc/failures/lock-settling-step.rst).
 
 ## Documents
