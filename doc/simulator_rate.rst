@@ -35,12 +35,14 @@ signoff runs every bench at every corner, 19 runs on the configuration of 2026-1
 8 cores. Every ngspice process of every bench first takes one of the machine's cores, an exclusive lock
 on one of eight files (mahclk/spice.py, core()), so the benches together never run more ngspice
 processes than there are cores, and a core left idle by one bench goes to another. A free core goes to
-the bench that started first among those waiting. Within the lock bench, the two settling runs go beside
-runs A and B. Every transient takes its maximum step from the
-period of what it measures, 50 steps a cycle, except where the kit's devices need less: the settling and
-whole-loop runs start at 5 ps, because with 20 ps or 80 ps Newton fails at the reference driver's edges
-(settling decks at tt, 2026-12-21), and the pump bench's loop runs keep 1 ps for their picosecond charge
-balance.
+the bench that started first among those waiting, except that the model bench yields: its runs count as
+started long after every other bench's, because no bench waits on it, while the lock benches, which
+signoff starts after it, hold the longest runs. Within the lock bench, the two settling runs go beside
+runs A and B. Every transient takes its maximum step from the period of what it measures, 50 steps a
+cycle, except where the kit's devices need less: the whole-loop runs start at 5 ps, the settling runs
+at 20 ps with the truncation error held seven times tighter (doc/failures/lock-settling-step.rst), and
+the pump bench's loop runs at 2 ps, which moved the static phase error by at most 0.26 ps and the
+spur by at most 0.09 dB from their values at 1 ps (pump bench at the three corners, 2026-12-21).
 
 The CPU of each bench at one corner is the sum of ngspice's analysis time over its runs, failed attempts
 included, in the CI check run of `.ci/run` on a fresh clone of commit c05bba4 with an empty HOME
