@@ -76,27 +76,30 @@ Lock bench
 ----------
 
 `signoff sim signoff/mahclk.toml lock` with the crossing's `--corner` and `--at` settings as in the
-Makefile's crossings target, 2026-12-21, on the lock bench of commit a27aafa less its last two changes (a
-failed operating point is not retried at other steps, and a settling run started from given voltages
-begins at the tighter tolerance), which change how long a run takes, not what it finds. Schematic, with
-the settling run's ring and dividers behavioural.
+Makefile's crossings target, 2026-12-21, the first row as given below the table and the others on the
+lock bench of commit a27aafa less its last two changes (a failed operating point is not retried at other
+steps, and a settling run started from given voltages begins at the tighter tolerance), which change how
+long a run takes, not what it finds. Schematic, with the settling run's ring and dividers behavioural.
 
 ==========================================  ======  ==========  ======  ==============  =======  ========
 Crossing                                    locked  settled     held    run B slope     model    power
                                                     (ns)        cycles  (µV/ps, r²)     error    (mW)
                                                                                         (%)
 ==========================================  ======  ==========  ======  ==============  =======  ========
-ss, -40 °C, 0.665 V, R and C +20 %          --      --          --      --              --       --
+ss, -40 °C, 0.665 V, R and C +20 %          1       203.5       80      40.6, 0.995     6.31     1.063
 ff, 125 °C, 0.665 V, R and C -20 %          1       111.5       103     87.8, 0.992     4.69     1.324
 ss, 125 °C, R and C -20 %                   1       119.5       101     120.0, 0.991    6.18     1.298
 ff, -40 °C, 0.735 V, R and C +20 %          1       35.5        122     32.3, 0.995     6.02     1.344
 ==========================================  ======  ==========  ======  ==============  =======  ========
 
-At ss and -40 °C the bench stopped in its block measurements: the operating point of the bias block
-alone (blocks.presets) did not converge, ngspice naming the power-down inverter's node (xbias0.pdb), with
-gmin and source stepping both failing. The lock bench ran no further there, and the model bench, which
-makes the same measurement, would stop the same way. This is a miss: the bias block's operating point at
-that crossing is not mended.
+At ss and -40 °C the bench first stopped in its block measurements: the operating point of the bias
+block alone (blocks.presets) did not converge, ngspice naming the power-down inverter's node
+(xbias0.pdb), with gmin and source stepping both failing. Every operating point now carries a 10 pS
+shunt on each node (doc/failures/spice-cold-operating-point.rst), and the row above is the lock bench of
+commit 2628889 at that crossing (`signoff sim signoff/mahclk.toml lock --corner ss_hot --at temp=-40`,
+2026-12-21): band 3, trim 4, 4.48 GHz/V at the locking voltage. Both settling runs started from given
+voltages; the first stopped at 1e-17 and 20 ps, 178 ns in, and ran again at 5 ps, which led to the
+5 ps start for such runs. The other three rows ran on the lock bench of commit a27aafa, as above.
 
 At ff, -40 °C with R and C +20 % the band's gain at the locking voltage is 6.87 GHz/V and the trim sits at
 its floor (0), so that crossing has no trim left for a faster ring. The model error is the worst of the
@@ -108,5 +111,5 @@ Drift after calibration
 The ring bench holds the drift case in its own row, drift_margin, at every corner: band and trim are
 chosen at each of the four supply-temperature ends with the worst landing, for M = 16 and 24, and the
 tracker must bring the ring back to M·fref at VMID at the opposite end within its range, with the local
-gain there within ±15 % of its value at calibration. The lock bench has not been run at the crossings
-(signoff/pending, crossings-lock).
+gain there within ±15 % of its value at calibration. The lock bench ran at the four crossings
+(above).
