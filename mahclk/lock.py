@@ -56,11 +56,13 @@ TRANSISTOR_RUNGS = (("1e-16", "5p"), ("1e-16", "2p"), ("1e-17", "2p"), ("1e-17",
 RUNGS = TRANSISTOR_RUNGS
 
 # the settling runs' detector and pump are still for most of each reference cycle, and their steps
-# there are set by the maximum step; with the truncation error held seven times tighter (SETTLING_TRTOL)
-# the step shrinks ahead of each edge, so a 20 ps maximum serves where alone it stops Newton at the
-# first fb edge (doc/failures/lock-settling-step.rst)
+# there are set by the maximum step; with the truncation error held seven times tighter (trtol = 1,
+# the third item of a settling rung, against ngspice's 7) the step shrinks ahead of each edge, so a
+# 20 ps maximum serves where alone it stops Newton at the first fb edge; at 5 ps the tighter
+# truncation error only adds steps (doc/failures/lock-settling-step.rst)
 SETTLING_TRTOL = ".option trtol=1"
-SETTLING_RUNGS = (("1e-16", "20p"), ("1e-16", "5p"), ("1e-17", "5p"), ("1e-17", "2p"), ("1e-17", "1p"))
+SETTLING_RUNGS = (("1e-16", "20p", "1"), ("1e-16", "5p", "7"), ("1e-17", "5p", "7"), ("1e-17", "2p", "7"),
+                  ("1e-17", "1p", "7"))
 
 # at ff_cold both settling runs, started from given voltages where the operating point fails, stopped
 # at 1e-16, so such a start takes the tighter tolerance at once; there the 20 ps step saved nothing
@@ -635,18 +637,25 @@ def later_rungs(rung, rungs=TRANSISTOR_RUNGS):
 
 def run_stepped(text, name, workdir, rungs=None):
     """Runs a transistor-loop deck, and where Newton fails with a time step too small, runs it again
-    at the next rung of rungs, a tighter charge tolerance or a smaller maximum step. Returns the
-    result and the rung that served; each retry is printed."""
+    at the next rung of rungs, a tighter charge tolerance or a smaller maximum step, and for a
+    settling deck the truncation error of the rung. Returns the result and the rung that served;
+    each retry is printed."""
     rungs = rungs or RUNGS
-    for index, (tolerance, step) in enumerate(rungs):
+    for index, rung in enumerate(rungs):
+        tolerance, step = rung[:2]
         stepped = re.sub(rf"^(tran \S+ \S+ 0 ){RUNGS[0][1]}( uic)?$", rf"\g<1>{step}\g<2>", text, flags=re.M)
         if stepped == text and step != RUNGS[0][1]:
             raise measure.MeasureError(f"{name}: the deck has no tran line with a {RUNGS[0][1]} maximum step")
         tolerant = re.sub(rf"^\.option chgtol={RUNGS[0][0]}$", f".option chgtol={tolerance}", stepped, flags=re.M)
         if tolerant == stepped and tolerance != RUNGS[0][0]:
             raise measure.MeasureError(f"{name}: the deck has no charge tolerance of {RUNGS[0][0]}")
+        if len(rung) > 2:
+            timed = re.sub(rf"^{re.escape(SETTLING_TRTOL)}$", f".option trtol={rung[2]}", tolerant, flags=re.M)
+            if timed == tolerant and f".option trtol={rung[2]}" != SETTLING_TRTOL:
+                raise measure.MeasureError(f"{name}: the deck has no line {SETTLING_TRTOL!r}")
+            tolerant = timed
         try:
-            return spice.run(tolerant, name, workdir), (tolerance, step)
+            return spice.run(tolerant, name, workdir), rung
         except spice.SimulationError as err:
             # a failed operating point is no matter of the time step
             message = str(err).lower()

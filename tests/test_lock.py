@@ -736,8 +736,23 @@ def test_run_stepped_tightens_the_tolerance_then_the_step(monkeypatch):
 
 def test_settling_runs_shorten_the_step_then_tighten_the_tolerance(monkeypatch):
     decks = stepped_runs(monkeypatch, 2)
-    assert lock.run_stepped(DECK, "a", "w", lock.SETTLING_RUNGS)[1] == ("1e-17", "5p")
+    trtols = []
+    recorded = lock.spice.run
+
+    def run(text, name, workdir):
+        trtols.append([line for line in text.splitlines() if "trtol" in line])
+        return recorded(text, name, workdir)
+    monkeypatch.setattr(lock.spice, "run", run)
+    deck = DECK.replace(".option chgtol=1e-16\n", f".option chgtol=1e-16\n{lock.SETTLING_TRTOL}\n")
+    assert lock.run_stepped(deck, "a", "w", lock.SETTLING_RUNGS)[1] == ("1e-17", "5p", "7")
     assert decks == ["tran 1p 9e-09 0 20p uic", "tran 1p 9e-09 0 5p uic", "tran 1p 9e-09 0 5p uic"]
+    assert trtols == [[".option trtol=1"], [".option trtol=7"], [".option trtol=7"]]
+
+
+def test_a_settling_rung_needs_the_truncation_line(monkeypatch):
+    stepped_runs(monkeypatch, 1)
+    with pytest.raises(lock.measure.MeasureError):
+        lock.run_stepped(DECK, "a", "w", lock.SETTLING_RUNGS)
 
 
 def test_later_rungs_start_where_the_last_run_served():
@@ -871,7 +886,7 @@ def test_run_settling_starts_from_given_voltages_at_the_tighter_tolerance(monkey
     monkeypatch.setattr(lock, "run_stepped", run_stepped)
     assert lock.run_settling(SETTLING, "s", "w", 0.7, {"vpre": 0.35}) == "run"
     assert calls == [(False, lock.SETTLING_RUNGS), (True, lock.UIC_RUNGS)]
-    assert lock.UIC_RUNGS[0] == ("1e-17", "5p")
+    assert lock.UIC_RUNGS[0] == ("1e-17", "5p", "7")
 
 
 def test_run_settling_gives_none_only_where_not_needed(monkeypatch):

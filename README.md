@@ -166,9 +166,9 @@ printed only where every part could be made. Every run starts with a charge tole
 the whole loop starts with a 5 ps maximum step, and one that stops with a time step too small runs again
 at 2 ps, then with a tolerance of 1e-17 at 2 ps and 1 ps, and run B starts where run A ended
 (doc/failures/lock-transistor-time-step.rst). The settling runs hold the truncation error seven times
-tighter (trtol = 1) and start with a 20 ps maximum step; one that stops goes to 5 ps, then to 1e-17 at
-5 ps, 2 ps and 1 ps, and one started from given voltages begins at 1e-17 and 5 ps
-(doc/failures/lock-settling-step.rst).
+tighter (trtol = 1) and start with a 20 ps maximum step; one that stops goes to 5 ps at the default
+truncation error, then to 1e-17 at 5 ps, 2 ps and 1 ps, and one started from given voltages begins at
+1e-17 and 5 ps (doc/failures/lock-settling-step.rst).
 
 ## Documents
 
