@@ -45,7 +45,7 @@ the pump bench's loop runs at 2 ps, which moved the static phase error by at mos
 spur by at most 0.09 dB from their values at 1 ps (pump bench at the three corners, 2026-12-21).
 
 The CPU of each bench at one corner is the sum of ngspice's analysis time over its runs, failed attempts
-included, in the CI check run of `.ci/run` on a fresh clone of commit c05bba4 with an empty HOME
+included, in the CI check run of `.ci/run` on a fresh clone of commit b1c345f with an empty HOME
 (2026-12-21, 8 cores, no other simulation on the machine). Every core was busy for most of that run, and
 a busy machine costs more CPU a Newton iteration than an idle one, so these figures are larger than those
 of the same decks run alone. The plan's budget is given beside each.
@@ -54,38 +54,57 @@ of the same decks run alone. The plan's budget is given beside each.
 Bench      Budget      CPU a corner, tt, ss_hot,    Runs
                        ff_cold (min)
 =========  ==========  ===========================  ===========================================
-ring       10 min      9.6, 10.5, 7.6               148 ring runs (bands, tracker, drift ends)
-divider    8 min       11.4, 10.9, 11.5             7 runs: the nine ratios in one deck a ring
+ring       10 min      8.5, 10.3, 6.8               148 ring runs (bands, tracker, drift ends)
+divider    8 min       10.5, 10.1, 12.2             7 runs: the nine ratios in one deck a ring
                                                     setting, two frames judged at each S
-pump       5 min       8.5, 8.2, 8.0                17 runs
-phases     7 min       3.8, 3.9, 4.7                24 runs, 20 of them mismatch seeds
-model      6 min       19.3, 19.4, 23.0             block measurements, ring runs, the jitter
+pump       5 min       5.0, 4.9, 4.3                17 runs, the loop runs at a 2 ps maximum step
+phases     7 min       3.9, 4.1, 4.1                24 runs, 20 of them mismatch seeds
+model      6 min       16.9, 16.5, 18.4             block measurements, ring runs, the jitter
                                                     estimate at M = 16 and 24 (the noise decks
                                                     count only their last analysis)
-lock       40 min      53.7, 46.1, 68.8             measurements as the model bench, the settling
-                                                    runs (1,349, 1,336 and 1,719 s; 461, 388 and
-                                                    592 s), runs A and B (1,292, 917 and 1,678 s)
+lock       40 min      40.1, 31.3, 57.7             measurements as the model bench, the settling
+                                                    runs (849, 695 and 1,461 s; 251, 234 and
+                                                    416 s), runs A and B (1,213, 864 and 1,479 s)
 logic      2 min       one run, no ngspice          Icarus and cocotb
 =========  ==========  ===========================  ===========================================
 
-The divider, pump, model and lock benches are over their budgets. The divider's judged ring cycles alone
-cost about 410 s a corner (doc/failures/divider-bench-time.rst).
+The divider, model and lock benches are over their own budgets, and the sum is within the plan's. The
+divider's judged ring cycles alone cost about 410 s a corner (doc/failures/divider-bench-time.rst). The
+lock bench at ff_cold is the longest: its settling runs start from given voltages at the tighter charge
+tolerance, where the 20 ps step saves nothing (doc/failures/lock-settling-step.rst), and its runs A and B
+need a 2 ps step.
 
 Sign-off run time
 -----------------
 
-That CI check run took 3,236 s (53.9 minutes) and ended SIGNOFF OPEN, with only the three rows of the
-controller's flow open; `signoff run` took 3,169 s of it. Its ngspice runs add up to 19,722 CPU-seconds
-(329 CPU-minutes), and all its processes to 19,911 s of user time. Both are over the plan's 45 minutes
-and 280 CPU-minutes, the faults not yet counted.
+That CI check run took 2,490 s (41.5 minutes) and ended SIGNOFF OPEN, with only the three rows of the
+controller's flow open; `signoff run` took 2,434 s of its spec group. Its ngspice runs add up to 15,943
+CPU-seconds (265.7 CPU-minutes), and all its processes to 16,173 s of user time. Both are within the
+plan's 45 minutes and 280 CPU-minutes; the faults are not built yet and have the remaining 14.3
+CPU-minutes (signoff/pending, ci-budget).
 
-The wall time is set by the lock bench at ff_cold, whose own runs took 33 minutes but which started 22.5
-minutes into the run. signoff runs eight bench runs at once, in the order of the specification's rows,
-and the lock bench at ff_cold is the eighteenth. In that run the lock benches took a free core first
-while one of their runs waited, so that the ring and model benches, which held signoff's places, ran 20
-and 31 minutes. A free core now goes to the bench that started first instead, so that the benches end in
-signoff's order and the lock benches start sooner; that policy came after the CI check run, was checked by
-its tests and one bench run (pump at tt), and its effect on the whole run is not measured.
+Bench runs started and ended (minutes from the start of `signoff run`, from the times of their files):
+ring 0 to 9.6, 10.9 and 11.0; pump 0 to 1.7 and 2.5, and 1.7 to 8.4 at ff_cold; divider 0 to 5.3, 6.8 and
+8.1; phases 2.5 to 11.0; model 8.1 to 33.4, 8.4 to 35.0 and 9.4 to 40.1; lock 9.6 to 32.3, 10.2 to 26.5
+and 10.9 to 40.6 at ff_cold; logic 11.0 to 12.9. The lock bench at ff_cold sets the end: its first
+settling run, about 24 minutes alone, starts once its block measurements are done.
+
+Earlier runs of the whole `.ci/run`, each on a fresh clone with an empty HOME, machine otherwise idle:
+
+===========  ========  ==========  ==========================================================
+Commit       Wall      ngspice     What changed
+             (min)     (CPU-min)
+===========  ========  ==========  ==========================================================
+c05bba4      53.9      328.7       a free core to the lock bench's runs first; the ring benches
+                                   ran 22 minutes and the lock bench at ff_cold started at 21
+b10fdda      62.9      --          a free core to the bench that started first (the landing run;
+                                   its CPU was not kept)
+d6534b7      50.3      272.8       settling runs at trtol = 1 with 20 ps, falling to 5 ps still at
+                                   trtol = 1, which cost ff_cold 2,183 s; the pump's loop runs at
+                                   2 ps; the jitter estimate without its own band search; the
+                                   model bench yields
+b1c345f      41.5      265.7       trtol = 1 only with the 20 ps step
+===========  ========  ==========  ==========================================================
 
 Whole-loop settling on transistors
 ----------------------------------

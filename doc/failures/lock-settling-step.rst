@@ -27,11 +27,11 @@ and trtol = 1 with 40 ps at 1.5 ns.
 
 The settling decks now try trtol = 1 with 20 ps first; a run that stops goes on to 5 ps at the same
 charge tolerance and the default trtol, then down the ladder as before
-(doc/failures/lock-transistor-time-step.rst). A run started from given voltages begins at 1e-17 and
-5 ps with the default trtol, as before: at ff_cold the 20 ps step saved nothing there, and at the ss,
--40 °C crossing (lock bench, `--corner ss_hot --at temp=-40`, 2026-12-21) the first settling run
-stopped at 1e-17 and 20 ps, 178 ns in, and went on at 5 ps. In the CI check run of commit d6534b7,
-which kept trtol = 1 at 5 ps, the ff_cold settling runs took 655,055 and 225,111 Newton iterations
-(2,183 and 734 s), against 439,630 and 142,387 with the default trtol at 5 ps (lock bench at ff_cold, 2026-12-21): at 5 ps the
-tighter truncation error only adds steps, so each rung now carries its own.
-The runs of the whole loop keep the default trtol: their steps are set by the ring, not the maximum.
+(doc/failures/lock-transistor-time-step.rst). A run started from given voltages begins at 1e-17 and 5 ps
+with the default trtol, as before: at ff_cold the 20 ps step saved nothing there, and at the ss, -40 °C
+crossing (lock bench, `--corner ss_hot --at temp=-40`, 2026-12-21) the first settling run stopped at
+1e-17 and 20 ps, 178 ns in, and went on at 5 ps. In the CI check run of commit d6534b7, which kept trtol
+= 1 at 5 ps, the ff_cold settling runs took 655,055 and 225,111 Newton iterations (2,183 and 734 s),
+against 439,630 and 142,387 with the default trtol at 5 ps (lock bench at ff_cold, 2026-12-21): at 5 ps
+the tighter truncation error only adds steps, so each rung now carries its own. The runs of the whole
+loop keep the default trtol: their steps are set by the ring, not the maximum.

@@ -37,7 +37,7 @@ reference page.
 
 Every figure below is from the schematic (transistors, pre-layout) or from the model on parameters measured
 on the schematic, by the named bench at the named corner, from the CI check run of `.ci/run` on a fresh
-clone of commit c05bba4 with an empty HOME (2026-12-21, SIGNOFF OPEN with only the flow's three rows
+clone of commit b1c345f with an empty HOME (2026-12-21, SIGNOFF OPEN with only the flow's three rows
 open), unless the row says otherwise. Corners are tt (0.70 V, 25 °C), ss_hot
 (0.665 V, 125 °C, R and C +20 %) and ff_cold (0.735 V, -40 °C, R and C -20 %). The CI run of `signoff run`
 measures all of them again on every landing, and its report (build/signoff/mahclk/report.json) is the
@@ -52,8 +52,8 @@ authority.
 | drift_margin (own row) | ≥ 0 | 0.341 | 0.073 | 0.526 | ring, schematic |
 | divider_ratios, ratio_errors | 0 | 0 | 0 | 0 | divider, schematic |
 | divider_ratios_rail, ratio_errors_rail | 0 | 0 | 0 | 0 | divider, schematic |
-| static_phase_error, phase_error_ps | ≤ 50 ps | 30.4 | 21.4 | 18.0 | pump, schematic |
-| reference_spur, spur_dbc | ≤ -32 dBc | -48.5 | -59.6 | -40.3 | pump, schematic, ring gain of band 0 |
+| static_phase_error, phase_error_ps | ≤ 50 ps | 30.4 | 21.4 | 18.3 | pump, schematic |
+| reference_spur, spur_dbc | ≤ -32 dBc | -48.5 | -59.6 | -40.4 | pump, schematic, ring gain of band 0 |
 | lock_window, window_errors | 0 | 0 | 0 | 0 | pump, schematic |
 | nonoverlap_gap, gap_ps (20 seeds) | ≥ 15 ps | 31.4 | 43.8 | 24.5 | phases, schematic with mismatch |
 | half_rate_duty, duty_pct (stretch) | 48 to 52 % | 50.36 | 50.64 | 50.29 | phases, schematic with mismatch |
@@ -64,17 +64,17 @@ authority.
 | cold_start, cold_start_us | ≤ 8 µs | 4.34 | 4.37 | 4.28 | model bench: controller RTL on Icarus around the model, slowest M |
 | random_jitter, jitter_ps | ≤ 5 ps | 2.50 | 3.33 | 1.96 | estimate from .noise and impulse sensitivity, worst of M = 16 and 24, model bench |
 | lock_typical, lock_corners, locked | 1 | 1 | 1 | 1 | lock, settling run and transistor run |
-| model_agreement, model_error_pct | ≤ 20 % | 5.38 | 4.93 | 4.78 | lock, model against the settling runs and run B |
+| model_agreement, model_error_pct | ≤ 20 % | 5.53 | 5.14 | 4.92 | lock, model against the settling runs and run B |
 | power, power_mw | ≤ 15 mW at tt | 1.295 | 1.092 | 1.572 | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
 | logic_bench, failures | 0 at tt | 0 | | | logic, controller RTL on Icarus around the model |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | logic, reset test with fb stopped |
 | flow, reset, bring-up | | not built | | | the controller's OpenROAD flow and the bring-up code |
 
-In the same run the first settling run settled 147.5, 39.5 and 111.5 ns after closing and held 94, 121
+In the same run the first settling run settled 151.5, 39.5 and 111.5 ns after closing and held 93, 121
 and 103 cycles at tt, ss_hot and ff_cold; run B counted 24 ring cycles in every fb cycle and its vctrl
-step rose 62.0, 48.2 and 77.3 µV per ps of lag (r² 0.993, 0.999 and 0.990). The model came within 2.05,
-2.81 and 2.30 % of the first settling run, 2.49, 2.72 and 1.42 % of the second, and 5.38, 4.93 and
-4.78 % of run B's slope. At ff_cold the operating point of both settling runs does not converge, and they
+step rose 61.9, 48.1 and 77.2 µV per ps of lag (r² 0.993, 0.999 and 0.990). The model came within 1.99,
+2.79 and 2.30 % of the first settling run, 2.63, 2.71 and 1.43 % of the second, and 5.53, 5.14 and
+4.92 % of run B's slope. At ff_cold the operating point of both settling runs does not converge, and they
 start from given voltages. The lock bench at the crossings of the specification's ranges is in
 doc/crossings.rst.
 
