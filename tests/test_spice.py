@@ -405,7 +405,8 @@ def test_core_goes_to_the_bench_that_started_first(tmp_path):
 
 def test_a_yielding_bench_goes_after_a_younger_one(tmp_path, monkeypatch):
     monkeypatch.setenv(spice.START_ENV, "5000000000000000")
-    monkeypatch.delenv(spice.YIELD_ENV, raising=False)
+    # set through monkeypatch, so that the mark yield_bench leaves is removed after the test
+    monkeypatch.setenv(spice.YIELD_ENV, "0")
     spice.yield_bench()
     spice.yield_bench()
     assert spice.bench_start() == 5_000_000_000_000_000 + spice.YIELD_NS
