@@ -1,6 +1,6 @@
 .subckt cp vdd vss up upb dn dnb trim3 trim2 trim1 trim0 en ibias vctrl
 
-* bias mirrors, one unit is 8 uA
+* bias mirrors, one unit is the bias block's ILSB (5.5 uA at tt)
 Nbd ibias ibias vss vss nmos_lvt l=40n nfin=2 $ takes ibias from the bias block
 Nref vbp ibias vss vss nmos_lvt l=40n nfin=2 $ one unit for the pmos mirror
 Nbp vbp vbp vdd vdd pmos_lvt l=40n nfin=4 $ pmos unit diode

@@ -68,7 +68,7 @@ authority.
 | power, power_mw | ≤ 15 mW at tt | 1.295 | 1.092 | 1.572 | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
 | logic_bench, failures | 0 at tt | 0 | | | logic, controller RTL on Icarus around the model |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | logic, reset test with fb stopped |
-| flow, reset, bring-up | | not built | | | the controller's OpenROAD flow and the bring-up code |
+| flow, bring-up | | not built | | | the controller's OpenROAD flow and the bring-up code |
 
 In the same run the first settling run settled 151.5, 39.5 and 111.5 ns after closing and held 93, 121
 and 103 cycles at tt, ss_hot and ff_cold; run B counted 24 ring cycles in every fb cycle and its vctrl
