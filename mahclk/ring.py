@@ -41,6 +41,13 @@ SLOPE_STEP_V = 0.01
 NOISE_POINTS_HZ = (1e4, 1e6)
 TRACK_CAP_F = 40e-12
 
+# supply pushing: vdd either side of the corner's, at the lock point of M = 20. The off bits' bank
+# plates float and keep moving for twenty cycles and more, so these runs settle longer than the leak run
+PUSH_STEP_V = 0.01
+PUSH_RATIO = 20
+PUSH_SETTLE_CYCLES = 30
+PUSH_CYCLES = 8
+
 # period guesses of the first runs, short so that the first try never steps too coarsely
 GUESS_FAST_S = 100e-12
 GUESS_SLOW_S = 250e-12
@@ -56,15 +63,16 @@ def band_pins(band):
 
 
 class Ring:
-    """One ring oscillator of a run, at its band, vctrl and vtrack, with the period expected of it
-    and the footer node's start value."""
+    """One ring oscillator of a run, at its band, vctrl and vtrack, with the period expected of it,
+    the footer node's start value and its own supply's offset from the corner's vdd."""
 
-    def __init__(self, band, vctrl, vtrack, period, vgnd):
+    def __init__(self, band, vctrl, vtrack, period, vgnd, supply_offset=0.0):
         self.band = int(band)
         self.vctrl = float(vctrl)
         self.vtrack = float(vtrack)
         self.period = float(period)
         self.vgnd = float(vgnd)
+        self.supply_offset = float(supply_offset)
         self.freq = None
         self.vgnd_seen = None
         self.leak = None
@@ -72,6 +80,12 @@ class Ring:
 
     def key(self):
         return (self.band, round(self.vctrl, 6), round(self.vtrack, 6))
+
+    def supply(self):
+        """The value of the ring's own supply source in the deck."""
+        if self.supply_offset == 0:
+            return "{vdd}"
+        return f"{{vdd{self.supply_offset:+.6g}}}"
 
 
 class Run:
@@ -101,7 +115,7 @@ class Run:
         lines = ["vdd vdd 0 {vdd}", ".option rshunt=1e12"]
         for index, ring in enumerate(self.rings):
             lines.append(f"""
-vddring{index} vddring{index} 0 {{vdd}}
+vddring{index} vddring{index} 0 {ring.supply()}
 vctrl{index} vctrl{index} 0 {ring.vctrl:.6g}
 vtrack{index} vtrack{index} 0 {ring.vtrack:.6g}
 cw_vctrl{index} vctrl{index} 0 {{2f*wire}}
@@ -146,7 +160,7 @@ cw_outb{index} outb{index} 0 {{1f*wire}}
             ring.freq = self.cycles / span
             ring.vgnd_seen = measure.charge(t, self.result[f"v(xring{index}.vgnd)"], window[0], window[-1]) / span
             ring.leak = -measure.charge(t, self.result[f"i(vctrl{index})"], window[0], window[-1]) / span
-            ring.power = -vdd * measure.charge(t, self.result[f"i(vddring{index})"], window[0], window[-1]) / span
+            ring.power = -(vdd + ring.supply_offset) * measure.charge(t, self.result[f"i(vddring{index})"], window[0], window[-1]) / span
         return short, coarse
 
 
@@ -488,6 +502,30 @@ def local_gain(low, high, step=GAIN_STEP_V):
     return gain
 
 
+def lock_vctrl(points, target):
+    """vctrl at which a band runs at target, interpolated linearly between the two measured points
+    that bracket it. points are (vctrl, frequency) pairs in any order, and the frequency must rise
+    with vctrl."""
+    points = sorted((float(v), float(f)) for v, f in points)
+    if len(points) < 2 or not all(np.isfinite(v) and np.isfinite(f) for v, f in points) or not np.isfinite(target):
+        raise measure.MeasureError("lock point needs two or more finite points and a finite target")
+    volts, freqs = np.array(points).T
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise measure.MeasureError("band curve must rise with vctrl, one point a voltage")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise measure.MeasureError(f"{target / 1e9:.3f} GHz lies outside the band's measured curve")
+    return float(np.interp(target, freqs, volts))
+
+
+def supply_pushing(f_low, f_high, step=PUSH_STEP_V):
+    """Frequency change per volt of supply, from the ring run at vdd - step and at vdd + step."""
+    if f_low is None or f_high is None:
+        raise measure.MeasureError("pushing needs a frequency at each supply")
+    if not (np.isfinite(f_low) and np.isfinite(f_high) and f_low > 0 and f_high > 0) or not step > 0:
+        raise measure.MeasureError("pushing needs two running frequencies and a positive step")
+    return (f_high - f_low) / (2 * step)
+
+
 def flatness(gain_mid, gains_apart):
     """Largest share by which the gains away from the point differ from the gain at it."""
     if not gains_apart or gain_mid <= 0 or not np.isfinite(gain_mid):
@@ -627,8 +665,19 @@ def main():
     band20 = modes[20]
     leak_run = Run("leak", [Ring(band20, v, vtpre, 1 / curves[band20][i], found[(band20, round(v, 6), round(vtpre, 6))].vgnd_seen)
                             for i, v in enumerate(presets)], settle=LONG_SETTLE_CYCLES, cycles=LEAK_CYCLES)
-    sim.run([leak_run])
+
+    # supply pushing at the lock point of M = 20, vctrl and vtrack held as the filter and the hold
+    # capacitor hold them over a supply step, beside the leakage run
+    gain20 = next(run for run in runs if run.rings[0].band == band20)
+    points = list(zip(presets, curves[band20])) + [(ring.vctrl, ring.freq) for ring in gain20.rings[:2]]
+    vlock = lock_vctrl(points, PUSH_RATIO * REF_HZ)
+    vgnd20 = found[(band20, round(vmid, 6), round(vtpre, 6))].vgnd_seen
+    push_runs = [Run(f"push{name}", [Ring(band20, vlock, vtpre, 1 / (PUSH_RATIO * REF_HZ), vgnd20, offset)],
+                     settle=PUSH_SETTLE_CYCLES, cycles=PUSH_CYCLES)
+                 for name, offset in (("low", -PUSH_STEP_V), ("mid", 0.0), ("high", PUSH_STEP_V))]
+    sim.run([leak_run] + push_runs)
     leaks = [ring.leak for ring in leak_run.rings]
+    f_low, f_lock, f_high = (run.rings[0].freq for run in push_runs)
 
     cap = TRACK_CAP_F * corner.cscale
     unity = [tracked_unity_hz(gain["gm_s"], slopes[m], kv_modes[m], cap) for m in slopes]
@@ -649,6 +698,9 @@ def main():
     values["ring_leak_vhi_na"] = leaks[2] * 1e9
     values["ring_power_mw"] = 1e3 * found[(0, round(vhi, 6), round(vtpre, 6))].power
     values["ilsb_ua"] = taps["ibias"] * 1e6
+    values["pushing_mhz_per_mv"] = supply_pushing(f_low, f_high) / 1e9
+    values["pushing_band"] = band20
+    values["pushing_vctrl_v"] = vlock
 
     # drift after calibration at the four supply and temperature ends
     if not args.no_drift:
@@ -670,6 +722,9 @@ def main():
           f"{candidates[-1]}, error {error_hz / 1e6:.1f} MHz", file=sys.stderr)
     for m in MODES:
         print(f"ring: M = {m} lands on band {modes[m]}, local gain {kv_modes[m] / 1e9:.3f} GHz/V", file=sys.stderr)
+    print(f"ring: M = {PUSH_RATIO} locks on band {band20} at vctrl {vlock:.4f} V (interpolated), "
+          f"{f_lock / 1e9:.4f} GHz there at {corner.vdd:.3f} V, {f_low / 1e9:.4f} and {f_high / 1e9:.4f} GHz "
+          f"at -{1e3 * PUSH_STEP_V:.0f} and +{1e3 * PUSH_STEP_V:.0f} mV", file=sys.stderr)
     for m in slopes:
         print(f"ring: band {modes[m]} (M = {m}) tracker slope {slopes[m] / 1e9:.2f} GHz/V, range "
               f"+{100 * ups[m]:.1f} % / -{100 * downs[m]:.1f} %", file=sys.stderr)
@@ -686,7 +741,7 @@ def main():
         shutil.copyfile(corner.workdir / "tuning.png", args.plot)
 
     for name, value in values.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

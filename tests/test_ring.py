@@ -226,6 +226,65 @@ def test_flatness_rejects_garbled_input(mid, apart):
         ring.flatness(mid, apart)
 
 
+# lock point and supply pushing
+
+# a band curve in GHz: the presets and VMID +- 20 mV
+BAND_CURVE = [(0.245, 4.5e9), (0.33, 4.9e9), (0.37, 5.1e9), (0.455, 5.6e9), (0.35, 4.98e9)]
+
+
+@pytest.mark.parametrize("target, vctrl", [(5.0e9, 0.35 + 0.02 * 0.02 / 0.12), (5.3e9, 0.37 + 0.085 * 0.4),
+                                           (4.7e9, 0.245 + 0.085 * 0.5), (4.5e9, 0.245), (5.6e9, 0.455)])
+def test_lock_vctrl_between_the_bracketing_points(target, vctrl):
+    assert ring.lock_vctrl(BAND_CURVE, target) == near(vctrl)
+    assert ring.lock_vctrl(list(reversed(BAND_CURVE)), target) == near(vctrl)
+
+
+@pytest.mark.parametrize("target", [4.49e9, 5.61e9, math.nan])
+def test_lock_vctrl_rejects_a_target_off_the_curve(target):
+    with pytest.raises(MeasureError):
+        ring.lock_vctrl(BAND_CURVE, target)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.245, 5.6e9), (0.35, 5.0e9), (0.455, 4.5e9)],
+    [(0.245, 4.5e9), (0.35, 5.2e9), (0.37, 5.1e9), (0.455, 5.6e9)],
+    [(0.245, 4.5e9), (0.35, 4.9e9), (0.35, 5.1e9), (0.455, 5.6e9)],
+    [(0.245, 4.5e9), (0.35, math.nan), (0.455, 5.6e9)],
+    [(0.35, 5.0e9)],
+    [],
+])
+def test_lock_vctrl_rejects_a_garbled_curve(points):
+    with pytest.raises(MeasureError):
+        ring.lock_vctrl(points, 5.0e9)
+
+
+def test_supply_pushing_in_both_directions():
+    assert ring.supply_pushing(4.95e9, 5.05e9) == near(5.0e9)
+    assert ring.supply_pushing(5.05e9, 4.95e9) == near(-5.0e9)
+    assert ring.supply_pushing(4.95e9, 5.05e9, step=0.02) == near(2.5e9)
+    assert ring.supply_pushing(5.0e9, 5.0e9) == 0.0
+
+
+@pytest.mark.parametrize("low, high, step", [(None, 5.05e9, 0.01), (4.95e9, None, 0.01), (math.nan, 5.05e9, 0.01),
+                                             (4.95e9, 0.0, 0.01), (4.95e9, 5.05e9, 0.0)])
+def test_supply_pushing_rejects_a_missing_or_stopped_ring(low, high, step):
+    with pytest.raises(MeasureError):
+        ring.supply_pushing(low, high, step)
+
+
+def test_ring_supply_offset_in_the_deck(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    cells = tmp_path / "cells.sp"
+    cells.write_text("* cells\n")
+    corner = spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0, 0.012, header, cells, tmp_path)
+    rings = [ring.Ring(5, 0.35, 0.36, 200e-12, 0.3, offset) for offset in (-0.01, 0.0, 0.01)]
+    lines = ring.Run("push", rings).deck(corner).splitlines()
+    assert [line for line in lines if line.startswith("vddring")] == [
+        "vddring0 vddring0 0 {vdd-0.01}", "vddring1 vddring1 0 {vdd}", "vddring2 vddring2 0 {vdd+0.01}"]
+    assert "vdd vdd 0 {vdd}" in lines
+
+
 # tracker
 
 def tracker_sweep(gm, offset, vmid=0.35, full=30e-9):
@@ -341,6 +400,13 @@ def test_run_reads_frequency_leak_and_power():
     assert rings[0].leak == pytest.approx(3e-9, rel=1e-6)
     assert rings[0].power == pytest.approx(2e-4 * VDD, rel=1e-6)
     assert rings[0].vgnd_seen == pytest.approx(0.3, rel=1e-6)
+
+
+def test_run_reads_power_at_the_ring_supply():
+    rings = [ring.Ring(5, 0.35, 0.36, 200e-12, 0.3, 0.01)]
+    run = run_with([square(200e-12, 3e-9)], rings)
+    run.read(VDD)
+    assert rings[0].power == pytest.approx(2e-4 * (VDD + 0.01), rel=1e-6)
 
 
 def test_run_finds_a_short_ring_and_its_period():
