@@ -124,12 +124,13 @@ def main():
     (window_late, window_early), spent["window"] = blocks.lock_window(corner)
     force_tau, spent["preset"] = blocks.force_time_constant(corner)
 
-    # bank: band 0 and each one-bit band across the control range, sized from bands 0 and 32 at VMID
+    # bank: band 0 and each one-bit band at the presets and at both rails, sized from bands 0 and 32 at
+    # VMID. Acquisition swings vctrl from rail to rail, so the loop model needs the ring's gain out there
     probes = [(0, vmid, vtpre), (32, vmid, vtpre)]
     rings = blocks.Rings(corner)
     probe, _ = rings.measure(probes, folder="probe", size=1, cycles=FAST_CYCLES,
                              guess_hz={point: PROBE_HZ for point in probes})
-    bank_volts = sorted({round(v, 5) for v in (taps["vlo"], vmid, taps["vhi"])})
+    bank_volts = sorted({round(v, 5) for v in (0.0, taps["vlo"], vmid, taps["vhi"], vdd)})
     fast, slow = 1 / probe[(0, vmid, vtpre)], 1 / probe[(32, vmid, vtpre)]
     guesses = {(b, v, vtpre): bank_guess(fast + b / 32 * (slow - fast), v, vmid, vdd)
                for b in BANK_BANDS for v in bank_volts}

@@ -1,9 +1,12 @@
-"""Writes the model parameters of each corner into mahclk/params/<corner>.json, either copied from a
-model bench run or, while that bench does not run, generated from nominal values."""
+"""Writes the model parameters of each corner into mahclk/params/<corner>.json, copied from a model
+bench run, which the file then names by its command, commit and date. The nominal set, generated from
+the plan's values, serves only where no model bench run exists."""
 
 import argparse
+import datetime
 import json
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -177,7 +180,20 @@ def nominal(corner):
     }
 
 
-def copy(corner, run, name):
+def run_commit(run):
+    """The commit of the clone that holds a run folder; a clone with changes names no commit."""
+    def git(*args):
+        done = subprocess.run(["git", "-C", str(run), *args], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise ValueError(f"{run} is not inside a git clone: {done.stderr.strip()}")
+        return done.stdout.strip()
+
+    if git("status", "--porcelain", "--untracked-files=no"):
+        raise ValueError(f"the clone that holds {run} has uncommitted changes, so no commit made its run")
+    return git("rev-parse", "--short=7", "HEAD")
+
+
+def copy(corner, run, name, commit, date):
     """Parameters written by the model bench at one corner, with the run named in the file."""
     found = run / "spec" / "model" / corner / name
     if not found.exists():
@@ -185,9 +201,16 @@ def copy(corner, run, name):
     params = json.loads(found.read_text())
     if params.get("corner") != corner:
         raise ValueError(f"{found} holds corner {params.get('corner')!r}, not {corner}")
-    params["source"] = "model bench, schematic block measurements at this corner"
-    params["run"] = str(found.relative_to(ROOT) if found.is_relative_to(ROOT) else found)
+    params["source"] = ("written by python3 -m mahclk.params copy from the model bench run named under run: "
+                        "schematic block measurements at this corner")
+    params["run"] = {"command": f"signoff sim signoff/mahclk.toml model --corner {corner}",
+                     "commit": commit, "date": date}
     return params
+
+
+def file_date(path):
+    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    return stamp.date().isoformat()
 
 
 def rounded(value):
@@ -214,11 +237,16 @@ def main():
     sub = parser.add_subparsers(dest="how", required=True)
     sub.add_parser("nominal", help="generate from nominal values")
     copying = sub.add_parser("copy", help="copy from a model bench run")
-    copying.add_argument("--run", type=Path, default=MODEL_RUN)
+    copying.add_argument("--run", type=Path, default=MODEL_RUN, help="the run's --out folder")
     copying.add_argument("--name", default="params.json")
     args = parser.parse_args()
+    commit = run_commit(args.run) if args.how == "copy" else None
     for corner in CORNERS:
-        params = nominal(corner) if args.how == "nominal" else copy(corner, args.run, args.name)
+        if args.how == "nominal":
+            params = nominal(corner)
+        else:
+            date = file_date(args.run / "spec" / "model" / corner / args.name)
+            params = copy(corner, args.run, args.name, commit, date)
         print(write(params).relative_to(ROOT), file=sys.stderr)
 
 
