@@ -24,27 +24,83 @@ per volt of vtrack, so the ring answers vctrl with Kv·(1 + ωt/s), ωt = Kt·gm
 
    L(s) = Icp·Kv·Z(s)·(1 + ωt/s) / (M·s)
 
-Two forms of it are evaluated, and the bench prints both margins:
+L(s) is held as a python-control transfer function (``LoopGain.transfer``). Two forms of it are
+evaluated, and the bench prints both margins:
 
 ==========================  ====================================================================
 Figure                      Loop
 ==========================  ====================================================================
 phase_margin_deg            L(s)·exp(-s·(T/2 + τd)): the continuous loop with half a reference
                             period for the sampling and the divider delay τd. This is the bound
-                            that the specification's row holds.
+                            that the specification's row holds. A pure delay has no rational
+                            form, so the delay is applied to the frequency response, which is
+                            held as frequency-response data, control.frd(L(jω)·exp(-jω(T/2 +
+                            τd)), ω), on the margin grid below (``bound_response``).
 phase_margin_exact_deg      The exact per-cycle loop. The charge of each cycle is an impulse at
                             the reference edge, and fb samples the ring's phase τd before its
                             edge: L(z) = Σ T·l(nT - τd)·z^-n over n ≥ 1, with l(t) the impulse
-                            response of L(s). It is built as a discrete state-space system.
+                            response of L(s). With A, B and C the realisation of L(s) that
+                            control.tf2ss gives, it is the discrete state-space system
+                            control.ss(Φ, B, c, 0, dt=T), where Φ = expm(A·T) and
+                            c = T·C·expm(A·(T - τd)) (``SampledLoop``).
 ==========================  ====================================================================
 
-The crossover rows (crossover_min_mhz, crossover_max_mhz) are those of the continuous form, where |L|
-falls through 1. The delay does not change the magnitude, so both forms cross within a few per cent of
-each other.
+The crossover rows (crossover_min_mhz, crossover_max_mhz) are those of the continuous form. The delay
+does not change the magnitude, so both forms cross within a few per cent of each other.
 
 The closed-loop phase-step response (``step_errors``) is the exact per-cycle loop's sequence of
 fb-minus-ref errors, one a reference cycle, after the reference moves ahead by the step. It is the
-model's side of the comparison with the transistor loop.
+response of the closed discrete loop, E(z)/R(z) = 1/(1 + L(z)) (control.feedback), to a step of the
+reference at edge 0, read at every reference edge by control.forced_response. It is the model's side
+of the comparison with the transistor loop.
+
+Margins
+-------
+
+The crossover is the lowest frequency between 1 kHz and half the reference at which |L| falls through
+1, and the phase margin is 180° plus the phase of L there. control.stability_margins, called with
+returnall, lists every crossing of |L| through 1 with its phase margin. The model keeps the lowest
+crossing that it can confirm on the response itself: |L| within 0.1 % of 1, above 1 at a frequency
+0.01 % lower and below 1 at one 0.01 % higher. Without returnall control returns the crossing of least
+margin, which is a different rule wherever there are several. The margin stops with an error when |L|
+at 1 kHz is not above 1, because a crossing below the grid would be missed.
+
+For frequency-response data control solves |L| = 1 on a cubic spline through the points, so the grid
+sets the accuracy. It has 100 points a decade from 1 kHz to 0.999 of half the reference (511 points
+at 250 MHz). The spline's error falls with the fourth power of the spacing. The table gives the
+largest error over the 192 cases of tt against a root found on L itself, on the parameters of the
+model bench run below. At 100 points a decade a case takes about 40 ms of CPU, and the mode cases of
+one corner about 35 s, against 14 s with the root search of commit cc6029c (both on a loaded
+machine).
+
+=================  ======================  ==================
+Points a decade    Crossover (relative)    Phase margin (°)
+=================  ======================  ==================
+25                 5.5e-6                  1.5e-4
+50                 3.5e-7                  9.7e-6
+100                2.2e-8                  6.0e-7
+200                1.4e-9                  3.8e-8
+=================  ======================  ==================
+
+For the discrete system control finds the crossings as the roots of |L(z)|² = 1 on the unit circle
+(method poly), with no grid.
+
+The tracked loop has three integrators. Its phase starts near -270° and rises through -180° near
+sqrt(ωt/(R1·C1)), at 68 to 231 kHz over the cases of the three corners, where |L| is 465 to 2,969.
+control lists that point as a phase crossing with a gain margin far below 1, because the loop is only
+conditionally stable there, so the model reads no gain margin. |L| falls steadily through it, and in
+every case of the three corners (528 cases, both forms) control returned exactly one crossing of |L|
+through 1, which is the one kept. For the discrete system it also lists up to two false phase
+crossings below 230 kHz, where the triple pole at z = 1 leaves the roots of its polynomial inexact
+(the phase there lies up to 74° from -180°). They touch only the gain margin, and a false crossing of
+|L| through 1 from the same source would fail the check on the response.
+
+The model's rows must agree with those of commit cc6029c, which found the crossing by a root search on
+L itself and built the exact loop from a canonical form of its own, within 1e-6 relative in every
+crossover and 1e-5° in every phase margin. Trims, bands, Kv and the case behind each row must be
+identical. On the parameters of the three corners from the model bench run below, every case agreed
+within 2.5e-8 and 8e-7° in the continuous form and within 8e-10 and 1.1e-8° in the exact form, and the
+40 rows that the bench printed at each corner came out the same to their four decimals.
 
 Trim
 ----
@@ -170,33 +226,53 @@ a run with a ten times shorter step, while the gain over 20 mV agreed within 0.2
 Results
 -------
 
-The figures below are from the model with its parameters measured on the schematic, by scratch runs of
-the bench (``signoff sim`` with the sign-off corners, header and cells, on a configuration that adds the
-bench, which signoff/mahclk.toml does not list yet): tt and ss_hot from one run, ff_cold from a second
-after a fix to the ring runs' restart. The ring, bias and tracker were first cuts of their new design,
-so the figures will move with them.
+The figures below are from the model with its parameters measured on the schematic, by the model bench
+run of commit cc6029c, ``signoff sim signoff/mahclk.toml model --corner tt,ss_hot,ff_cold``
+(2026-12-21). Its blocks are those of the sign-off run of commit b1c345f that the README quotes. Rows
+named "bench" are the bench's own, from the model of cc6029c. Rows named "python-control" were
+computed from the same run's params.json by the model as described here, outside the bench.
 
-=========================  ============  ============  ============  ===========
-Figure                     tt            ss_hot        ff_cold       Limit
-=========================  ============  ============  ============  ===========
-crossover_min_mhz          7.60          7.42          7.83          ≥ 6
-crossover_max_mhz          10.70         9.90          9.11          ≤ 12
-phase_margin_deg           56.6          54.8          56.2          ≥ 50
-phase_margin_exact_deg     63.2          61.3          60.8
-trim, M = 16 to 24         7 to 2        8 to 4        6 to 1
-ILSB (µA)                  5.80          4.71          7.24
-divider delay (ps)         93.8          125.8         73.6
-lock window (ps)           128.4         185.4         91.4
-ring capacitance (fF)      9.6           8.6           12.3
-tracker gm (µS), C (pF)    0.102, 40.0   0.081, 48.0   0.132, 32.0
-tracker reach down, up     -42 %, +60 %  -42 %, +60 %  -25 %, +60 %
-bench CPU (s)              259           232           448
-=========================  ============  ============  ============  ===========
+======================================  ============  ============  ============  ===========
+Figure                                  tt            ss_hot        ff_cold       Limit
+======================================  ============  ============  ============  ===========
+crossover_min_mhz, bench                8.0438        7.9298        8.4529        ≥ 6
+crossover_min_mhz, python-control       8.0438        7.9298        8.4529        ≥ 6
+crossover_max_mhz, bench                10.9436       10.1036       10.0296       ≤ 12
+crossover_max_mhz, python-control       10.9436       10.1036       10.0296       ≤ 12
+phase_margin_deg, bench                 56.2662       54.4270       56.5159       ≥ 50
+phase_margin_deg, python-control        56.2662       54.4270       56.5159       ≥ 50
+phase_margin_exact_deg, bench           63.0664       60.9985       61.5328
+phase_margin_exact_deg, python-control  63.0664       60.9985       61.5328
+ILSB (µA)                               5.53          4.50          7.24
+divider delay (ps)                      93.8          125.6         73.6
+lock window (ps)                        128.4         185.4         91.4
+ring capacitance (fF)                   9.56          8.57          12.30
+tracker gm (µS), C (pF)                 0.102, 40.0   0.081, 48.0   0.132, 32.0
+tracker reach down, up                  -42 %, +60 %  -42 %, +60 %  -25 %, +60 %
+bench CPU (s)                           309           262           468
+======================================  ============  ============  ============  ===========
 
-At tt and ss_hot the lowest crossover comes from M = 16 with the band landing slow, where the ring's
-gain above VMID falls (1.8 GHz/V against 2.0 at VMID), and the highest from the tracker's low end,
-where the fine gain over frequency rises. At ff_cold the lowest comes from the tracker's high end and
-the highest from a fast landing. The gain counts give Δc of about 50 at M = 24 (34 mV between the gain
-presets), so the two window phases often allow two trim codes. At ff_cold the ring stopped before the
-tracker reached -42 %, and three of the nine curve runs had to be repeated with the tighter charge
-tolerance, which put the bench over its 6 minutes of CPU.
+Each mode's trim, Kv (GHz/V) and crossover (MHz) at VMID with the up current (m16_trim to
+m24_kv_ghz_per_v) are below, from the bench. The python-control rows are the same to every digit
+shown.
+
+====  ====================  ====================  ====================
+M     tt                    ss_hot                ff_cold
+====  ====================  ====================  ====================
+16    9, 2.0196, 9.0191     10, 1.9811, 8.8752    7, 2.1660, 9.2984
+17    8, 2.2226, 8.8162     9, 2.2728, 9.0401     6, 2.4462, 9.2360
+18    7, 2.4702, 8.6919     8, 2.4732, 8.7834     6, 2.7038, 9.5997
+19    7, 2.7888, 9.2437     7, 2.8297, 8.9186     4, 3.0693, 8.9303
+20    5, 3.1342, 8.6186     6, 3.0815, 8.6515     4, 3.3826, 9.3054
+21    5, 3.3741, 8.8178     6, 3.4331, 9.1222     4, 3.6245, 9.4766
+22    4, 3.7774, 8.7129     5, 3.6375, 8.6322     3, 4.0328, 9.2549
+23    4, 4.0829, 8.9826     5, 3.9665, 8.9640     3, 4.3722, 9.5625
+24    3, 4.4663, 8.6656     5, 4.2090, 9.0991     2, 4.8220, 9.2289
+====  ====================  ====================  ====================
+
+At tt the lowest crossover comes from M = 17 with the band landing slow and the down current (Kv
+2.057 GHz/V against 2.223 at VMID), and the highest crossover and both least margins from M = 21 at
+the tracker's low end with the up current, where the fine gain over frequency rises. At ss_hot the same kinds of case set the rows, from M = 16 and M = 23. At ff_cold the lowest
+crossover and both least margins come from M = 19 at the tracker's high end with the down current, and
+the highest crossover from M = 16 with the band landing fast. The two window phases of the gain count
+allow two trim codes in seven of the nine modes at tt and ss_hot and in three at ff_cold.

@@ -4,12 +4,13 @@ phase-step response, and a per-reference-cycle time-domain loop."""
 import heapq
 import json
 import math
+import warnings
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import control
 import numpy as np
 import scipy.linalg
-import scipy.optimize
 
 from mahclk import measure
 
@@ -35,6 +36,10 @@ NOMINAL_REF_HZ = 250e6
 
 # substep of the phase integral inside a reference cycle
 SUBSTEP_S = 25e-12
+
+# response data for the margins, from 1 kHz to half the reference
+MARGIN_LOW_HZ = 1e3
+MARGIN_POINTS_PER_DECADE = 100
 
 
 class ParamError(ValueError):
@@ -424,6 +429,9 @@ class LoopGain:
             denominator = np.polymul(denominator, [1.0, 0.0])
         return numerator, np.trim_zeros(denominator, "f")
 
+    def transfer(self):
+        return control.tf(*self.polynomials())
+
 
 def impedance(freq, r1, c1, c2):
     s = 2j * np.pi * np.asarray(freq, dtype=float)
@@ -434,41 +442,34 @@ def impedance(freq, r1, c1, c2):
 def open_loop(freq, gain, delay=None):
     """Continuous open-loop gain at freq (Hz), with a pure delay (default: the Tref/2 bound plus the
     divider delay)."""
-    freq = np.asarray(freq, dtype=float)
-    s = 2j * np.pi * freq
-    numerator, denominator = gain.polynomials()
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
     delay = gain.bound_delay if delay is None else delay
-    return np.polyval(numerator, s) / np.polyval(denominator, s) * np.exp(-s * delay)
+    return gain.transfer()(s) * np.exp(-s * delay)
 
 
-def _state_space(numerator, denominator):
-    """Controllable canonical form of a strictly proper transfer function."""
-    denominator = np.asarray(denominator, dtype=float)
-    numerator = np.asarray(numerator, dtype=float)
-    lead = denominator[0]
-    denominator = denominator / lead
-    numerator = numerator / lead
-    order = denominator.size - 1
-    if numerator.size > order:
-        raise ParamError("open loop is not strictly proper")
-    numerator = np.concatenate((np.zeros(order - numerator.size), numerator))
-    a = np.zeros((order, order))
-    a[0, :] = -denominator[1:]
-    a[1:, :-1] = np.eye(order - 1)
-    b = np.zeros((order, 1))
-    b[0, 0] = 1.0
-    c = numerator.reshape(1, order)
-    return a, b, c
+def margin_grid(ref_hz, low=MARGIN_LOW_HZ):
+    """Frequencies (Hz) of the response data that margins are read from: MARGIN_POINTS_PER_DECADE
+    from low to just under half the reference."""
+    high = 0.5 * ref_hz * 0.999
+    if not 0 < low < high:
+        raise ParamError(f"margin grid: {low} Hz does not lie below half the reference")
+    points = int(math.ceil(MARGIN_POINTS_PER_DECADE * math.log10(high / low))) + 1
+    return np.geomspace(low, high, points)
 
 
-@dataclass(frozen=True)
+def bound_response(gain, low=MARGIN_LOW_HZ):
+    """L(jω)·exp(-jω(T/2 + τd)) as frequency-response data on the margin grid."""
+    freq = margin_grid(gain.ref_hz, low)
+    return control.frd(open_loop(freq, gain), 2 * np.pi * freq)
+
+
+@dataclass(frozen=True, eq=False)
 class SampledLoop:
     """Exact per-cycle loop: the pump's charge Icp·(t_fb - t_ref) lands once a reference cycle, the
     filter and ring answer continuously, and fb samples the ring's phase a divider delay before
-    each edge. L(z) = Σ T·l(nT - τd)·z^-n, n ≥ 1, with l(t) the impulse response of L(s)."""
-    phi: np.ndarray
-    b: np.ndarray
-    c: np.ndarray
+    each edge. L(z) = Σ T·l(nT - τd)·z^-n, n ≥ 1, with l(t) the impulse response of L(s), is the
+    discrete system x' = Φ·x + b·e, y = c·x with Φ = expm(A·T) and c = T·C·expm(A·(T - τd))."""
+    system: control.StateSpace
     period: float
 
     @classmethod
@@ -477,61 +478,89 @@ class SampledLoop:
 
     @classmethod
     def from_polynomials(cls, numerator, denominator, ref_hz, delay=0.0):
-        a, b, c = _state_space(numerator, denominator)
         period = 1.0 / ref_hz
         if not 0 <= delay < period:
             raise ParamError("divider delay must lie within a reference period")
+        a, b, c, d = control.ssdata(control.tf2ss(control.tf(numerator, denominator)))
+        if np.any(d != 0):
+            raise ParamError("open loop is not strictly proper")
         phi = scipy.linalg.expm(a * period)
         c_out = period * c @ scipy.linalg.expm(a * (period - delay))
-        return cls(phi, b, c_out, period)
+        return cls(control.ss(phi, b, c_out, 0, dt=period), period)
 
     def response(self, freq):
-        z = np.exp(2j * np.pi * np.atleast_1d(np.asarray(freq, dtype=float)) * self.period)
-        eye = np.eye(self.phi.shape[0])
-        values = [(self.c @ np.linalg.solve(zz * eye - self.phi, self.b))[0, 0] for zz in z]
-        return np.array(values) if np.ndim(freq) else values[0]
+        z = np.exp(2j * np.pi * np.asarray(freq, dtype=float) * self.period)
+        return self.system(z)
 
     def step_errors(self, step, cycles):
         """fb minus ref at each reference edge after the reference moves ahead by step at edge 0."""
-        state = np.zeros((self.phi.shape[0], 1))
-        errors = np.empty(cycles)
-        for n in range(cycles):
-            errors[n] = step - (self.c @ state)[0, 0]
-            state = self.phi @ state + self.b * errors[n]
-        return errors
+        closed = control.feedback(1, self.system)
+        times = self.period * np.arange(cycles)
+        return control.forced_response(closed, times, np.full(cycles, float(step))).outputs
 
 
 def sampled_open_loop(freq, gain):
     return SampledLoop.from_gain(gain).response(freq)
 
 
-def margin(response, ref_hz, low=1e3):
-    """Crossover (Hz) and phase margin (degrees) of an open-loop response function of frequency.
-    The crossover is the first fall of |L| through 1 below half the reference."""
-    high = 0.5 * ref_hz * 0.999
-    grid = np.geomspace(low, high, 400)
-    magnitude = np.abs(response(grid))
-    if not np.all(np.isfinite(magnitude)):
-        raise ParamError("open loop is not finite")
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0 or below[0] == 0:
-        raise ParamError("open loop does not cross unity between 1 kHz and half the reference")
-    index = below[0]
-    crossing = scipy.optimize.brentq(lambda f: math.log(abs(response(f))), grid[index - 1], grid[index],
-                                     xtol=1e-6, rtol=1e-12)
-    phase = math.degrees(np.angle(response(crossing)))
-    return crossing, 180.0 + (phase if phase <= 0 else phase - 360.0)
+def margin(response, ref_hz, low=MARGIN_LOW_HZ):
+    """Crossover (Hz) and phase margin (degrees) of an open loop: a function of frequency (Hz),
+    frequency-response data, or a control system. The crossover is the first fall of |L| through 1
+    between low and half the reference."""
+    if isinstance(response, control.LTI) and not isinstance(response, control.FrequencyResponseData):
+        system = response
+        if system.isdtime():
+            evaluate = lambda omega: system(np.exp(1j * omega * system.dt))
+        else:
+            evaluate = lambda omega: system(1j * omega)
+        # control warns when its gain margin search evaluates the loop at the integrators' pole
+        # (z = 1); that side is read nowhere, so the warning is dropped
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", RuntimeWarning)
+            _, phases, _, _, crossings, _ = control.stability_margins(system, returnall=True, method="poly")
+    else:
+        if isinstance(response, control.FrequencyResponseData):
+            values, omega = response.frdata[0, 0], response.omega
+        else:
+            freq = margin_grid(ref_hz, low)
+            values, omega = np.asarray(response(freq), dtype=complex), 2 * np.pi * freq
+        if not np.all(np.isfinite(values)):
+            raise ParamError("open loop is not finite")
+        data = control.frd(values, omega, smooth=True)
+        evaluate = lambda omega: data(1j * omega)
+        _, phases, _, _, crossings, _ = control.stability_margins(data, returnall=True)
+
+    if not abs(evaluate(2 * np.pi * low)) > 1:
+        raise ParamError(f"open loop lies below unity at {low:.3g} Hz")
+    crossings, phases = np.atleast_1d(crossings), np.atleast_1d(phases)
+    index = _first_fall(crossings, evaluate, 2 * np.pi * low, np.pi * ref_hz)
+    if index is None:
+        raise ParamError(f"open loop does not fall through unity between {low:.3g} Hz and half the reference")
+    return float(crossings[index]) / (2 * np.pi), float(phases[index])
+
+
+def _first_fall(crossings, evaluate, low, high):
+    """Index of the lowest crossing in (low, high) where |L| is 1 and falls. control returns every
+    root of |L| = 1 that it finds, and the roots of the discrete polynomial are kept within a loose
+    distance of the unit circle, so each one is tried on the response itself."""
+    for index in np.argsort(crossings):
+        omega = crossings[index]
+        if not low < omega < high:
+            continue
+        before, here, after = (abs(evaluate(omega * scale)) for scale in (1 - 1e-4, 1.0, 1 + 1e-4))
+        if abs(here - 1) < 1e-3 and before > 1 > after:
+            return int(index)
+    return None
 
 
 def continuous_margin(gain):
     """Crossover and phase margin with the Tref/2 sampling bound and the divider delay."""
-    return margin(lambda f: open_loop(f, gain), gain.ref_hz)
+    return margin(bound_response(gain), gain.ref_hz)
 
 
 def sampled_margin(gain):
     """Crossover and phase margin of the exact per-cycle loop."""
-    loop = SampledLoop.from_gain(gain)
-    return margin(loop.response, gain.ref_hz)
+    return margin(SampledLoop.from_gain(gain).system, gain.ref_hz)
 
 
 def step_errors(gain, step, cycles):

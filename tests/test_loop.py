@@ -2,6 +2,7 @@ import copy
 import json
 import math
 
+import control
 import numpy as np
 import pytest
 
@@ -116,6 +117,79 @@ def test_tracking_path_costs_margin():
     assert plain - phase == pytest.approx(math.degrees(2 * math.pi * 20e3 / (2 * math.pi * crossover)), rel=0.05)
 
 
+def test_transfer_function_is_the_pump_filter_and_ring():
+    gain = LoopGain(icp=100e-6, kv=3e9, m=20, r1=5e3, c1=17e-12, c2=1e-12, ref_hz=REF)
+    f = 8e6
+    s = 2j * math.pi * f
+    expected = 100e-6 * 3e9 * loop.impedance(f, 5e3, 17e-12, 1e-12) / (20 * s)
+    assert complex(gain.transfer()(s)) == pytest.approx(expected, rel=1e-12)
+    assert loop.open_loop(f, gain) == pytest.approx(expected * np.exp(-s * gain.bound_delay), rel=1e-12)
+
+
+def test_margin_of_a_continuous_system_matches_the_closed_form():
+    icp, kv, m, r1, c1 = 100e-6, 3e9, 20, 5e3, 17e-12
+    gain = LoopGain(icp=icp, kv=kv, m=m, r1=r1, c1=c1, c2=0.0, ref_hz=REF)
+    k, tau = icp * kv / (m * c1), r1 * c1
+    omega = math.sqrt((k * k * tau * tau + math.sqrt(k ** 4 * tau ** 4 + 4 * k * k)) / 2)
+    crossover, phase = loop.margin(gain.transfer(), REF)
+    assert crossover == near(omega / (2 * math.pi), rel=1e-9)
+    assert phase == near(math.degrees(math.atan(omega * tau)), rel=1e-9)
+
+
+def test_bound_response_holds_the_delay_on_the_grid():
+    gain, _, _ = optimum_gain(divider_delay=150e-12)
+    data = loop.bound_response(gain)
+    freq = data.omega / (2 * math.pi)
+    assert freq[0] == near(1e3) and freq[-1] == near(0.5 * REF * 0.999)
+    assert np.max(freq[1:] / freq[:-1]) <= 10 ** (1 / 100) * (1 + 1e-12)
+    assert data.frdata[0, 0] == pytest.approx(loop.open_loop(freq, gain), rel=1e-12)
+
+
+def test_margin_takes_the_first_fall_of_several():
+    # |L| = f0/f falls through 1 at f0, and a bump near 30 MHz lifts it above 1 again; the later
+    # crossings carry less margin, so the least margin would pick them
+    f0, bump, tau = 1e6, 30e6, 2e-9
+
+    def response(f):
+        f = np.asarray(f, dtype=float)
+        lift = 1 + 100 * np.exp(-np.log(f / bump) ** 2 / 0.09)
+        return f0 / (1j * f) * lift * np.exp(-2j * math.pi * f * tau)
+
+    magnitude = np.abs(response(np.geomspace(20e6, 50e6, 200)))
+    assert magnitude.max() > 2
+    crossover, phase = loop.margin(response, REF)
+    assert crossover == near(f0)
+    assert phase == near(90 - 360 * f0 * tau)
+
+
+def test_margin_rejects_a_loop_below_unity_or_not_finite():
+    with pytest.raises(ParamError):
+        loop.margin(lambda f: 1e2 / (1j * np.asarray(f)), REF)
+    with pytest.raises(ParamError):
+        loop.margin(lambda f: np.full(np.shape(f), np.nan), REF)
+    # stays above 1 up to half the reference
+    with pytest.raises(ParamError):
+        loop.margin(lambda f: np.asarray(f) / 1e2 + 0j, REF, low=1e3)
+
+
+def test_tracked_loop_keeps_the_crossing_above_its_low_frequency_region():
+    # three integrators: the phase rises through -180° near sqrt(ωt/(R1·C1)), far below crossover
+    # and with |L| in the hundreds
+    gain, _, _ = optimum_gain(divider_delay=150e-12)
+    tracked = LoopGain(**{**gain.__dict__, "track_rate": 2 * math.pi * 20e3})
+    plain, _ = loop.continuous_margin(gain)
+    crossover, _ = loop.continuous_margin(tracked)
+    assert crossover == pytest.approx(plain, rel=0.02)
+    _, _, _, phase_crossings, gain_crossings, _ = control.stability_margins(loop.bound_response(tracked),
+                                                                           returnall=True)
+    low = np.min(phase_crossings) / (2 * math.pi)
+    assert low == pytest.approx(math.sqrt(2 * math.pi * 20e3 / (5e3 * 17e-12)) / (2 * math.pi), rel=0.1)
+    assert abs(loop.open_loop(low, tracked)) > 100
+    assert np.atleast_1d(gain_crossings) / (2 * math.pi) == pytest.approx([crossover], rel=1e-9)
+    exact, _ = loop.sampled_margin(tracked)
+    assert exact == pytest.approx(crossover, rel=0.02)
+
+
 def test_loop_gain_rejects_bad_constants():
     with pytest.raises(ParamError):
         LoopGain(icp=-1e-6, kv=3e9, m=20, r1=5e3, c1=17e-12, c2=1e-12, ref_hz=REF)
@@ -152,6 +226,30 @@ def test_sampled_double_integrator_with_delay():
     for n in range(6):
         expected.append(1.0 - sum(T * k * ((n - j) * T - delay) * expected[j] for j in range(n)))
     assert errors == pytest.approx(expected, rel=1e-9)
+
+
+def test_sampled_proportional_loop_margin():
+    # L(z) = kT/(z - 1): |z - 1| = 2·sin(ωT/2) = kT, and the phase is -(90° + ωT/2)
+    k = 0.3 / T
+    sampled = SampledLoop.from_polynomials([k], [1.0, 0.0], REF)
+    omega = 2 / T * math.asin(k * T / 2)
+    for response in (sampled.system, sampled.response):
+        crossover, phase = loop.margin(response, REF)
+        assert crossover == near(omega / (2 * math.pi))
+        assert phase == near(90 - math.degrees(omega * T / 2))
+
+
+def test_sampled_double_integrator_rings_at_a_quarter_of_the_reference():
+    # L(s) = K/s² gives L(z) = K·T²·z/(z - 1)², and K·T² = 2 puts the closed loop's poles at ±j:
+    # the error repeats 1, -1, -1, 1 without decay
+    sampled = SampledLoop.from_polynomials([2 / T ** 2], [1.0, 0.0, 0.0], REF)
+    errors = sampled.step_errors(10e-12, 12)
+    assert errors == pytest.approx(10e-12 * np.tile([1, -1, -1, 1], 3), rel=1e-9, abs=1e-21)
+
+
+def test_sampled_loop_rejects_a_loop_that_is_not_strictly_proper():
+    with pytest.raises(ParamError):
+        SampledLoop.from_polynomials([1.0, 0.0], [1.0, 1e6], REF)
 
 
 def test_sampled_loop_rejects_a_long_delay():
