@@ -333,13 +333,34 @@ class Params:
 
     def band_hz(self, band, vctrl):
         """Ring frequency of a band with the tracker at its preset. A measured band follows its points
-        and, beyond them, the bank's shape scaled to meet the last point."""
+        and, beyond them, the bank's shape scaled to meet the last point. Any other band takes the
+        bank's sum of bits plus the period by which the measured bands nearest in code, below and
+        above, miss that sum, interpolated in code: the bits do not add exactly, and a bare sum beside
+        measured neighbours can make the bank run backwards between two codes."""
         band = _band_code(band, "band")
         curve = self.band_curve(band)
         vctrl = np.asarray(vctrl, dtype=float)
-        bank = self.bank.freq(band, vctrl)
         if curve is None:
-            return bank
+            return 1.0 / (self.bank.period(band, vctrl) + self._bank_miss(band, vctrl))
+        return self._measured_hz(band, curve, vctrl)
+
+    def _bank_miss(self, band, vctrl):
+        measured = [code for code in range(1 << BAND_BITS) if self.band_curve(code) is not None]
+        below = max((code for code in measured if code < band), default=None)
+        above = min((code for code in measured if code > band), default=None)
+
+        def miss(code):
+            return 1.0 / self._measured_hz(code, self.band_curve(code), vctrl) - self.bank.period(code, vctrl)
+
+        if below is None and above is None:
+            return np.zeros_like(vctrl)
+        if below is None or above is None:
+            return miss(above if below is None else below)
+        share = (band - below) / (above - below)
+        return (1 - share) * miss(below) + share * miss(above)
+
+    def _measured_hz(self, band, curve, vctrl):
+        bank = self.bank.freq(band, vctrl)
         low, high = curve.vctrl[0], curve.vctrl[-1]
         below = bank * (curve.freq[0] / self.bank.freq(band, low))
         above = bank * (curve.freq[-1] / self.bank.freq(band, high))

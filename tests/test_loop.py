@@ -379,7 +379,7 @@ def test_unreadable_parameter_file_raises(tmp_path):
 def test_band_frequency_from_bank_and_curve():
     table = synthetic_params()
     params = Params.from_dict(table)
-    assert params.band_hz(5, 0.3) == near(1 / synthetic_period(5, 0.3))
+    assert params.band_hz(5, 0.31) == near(1 / synthetic_period(5, 0.31))
     band = params.modes[20].band
 
     # a measured curve 2 % above the bank is followed inside and scaled beyond its points
@@ -389,6 +389,32 @@ def test_band_frequency_from_bank_and_curve():
     assert params.band_hz(band, 0.35) == near(1.02 / synthetic_period(band, 0.35))
     assert params.band_hz(band, 0.22) == near(1.02 / synthetic_period(band, 0.22))
     assert params.band_hz(band, 0.48) == near(1.02 / synthetic_period(band, 0.48))
+
+
+def bank_with_slow_neighbours(low_extra, high_extra):
+    """Bands 13 and 15 measured low_extra and high_extra seconds slower than the bank's sum of bits."""
+    table = synthetic_params()
+    table["modes"] = {}
+    for band, extra in ((13, low_extra), (15, high_extra)):
+        volts = [0.3, 0.35, 0.4]
+        table["bands"][str(band)] = {"vctrl_v": volts,
+                                     "freq_hz": [1 / (synthetic_period(band, v) + extra) for v in volts]}
+    return Params.from_dict(table)
+
+
+def test_unmeasured_band_takes_its_neighbours_miss_of_the_bank():
+    # band 14 lies halfway, so it takes the mean of 4 ps and 8 ps
+    params = bank_with_slow_neighbours(4e-12, 8e-12)
+    assert params.band_hz(14, 0.35) == near(1 / (synthetic_period(14, 0.35) + 6e-12))
+    assert params.band_hz(13, 0.35) > params.band_hz(14, 0.35) > params.band_hz(15, 0.35)
+
+    # the other order, and a band beyond the last measured one keeps that one's miss
+    params = bank_with_slow_neighbours(8e-12, 4e-12)
+    assert params.band_hz(14, 0.35) == near(1 / (synthetic_period(14, 0.35) + 6e-12))
+    assert params.band_hz(40, 0.35) == near(1 / (synthetic_period(40, 0.35) + 4e-12))
+
+    # and one below the first measured band keeps that band's miss
+    assert params.band_hz(1, 0.35) == near(1 / (synthetic_period(1, 0.35) + 8e-12))
 
 
 def test_tracker_speeds_the_ring_along_its_curve():
