@@ -42,11 +42,11 @@ tuning: venv
 	cp $(SIM).ring/spec/ring/tt/tuning.png doc/plots/tuning_tt.png
 
 
-# phase noise by source at ss_hot, M = 16, an estimate from the model bench
+# phase noise of phi1d by source at ss_hot in the worse of M = 16 and 24, an estimate from the model bench
 noise: venv
 	MAHCLK_WORKERS=$(BENCH_WORKERS) signoff sim $(CONFIG) model --corner ss_hot
 	mkdir -p doc/plots
-	cp $(SIM).model/spec/model/ss_hot/jitter_m16.png doc/plots/phase_noise_ss_hot.png
+	cp $(SIM).model/spec/model/ss_hot/jitter_worst.png doc/plots/phase_noise_ss_hot.png
 
 # each block's shortest bench and the lock bench once at the crossings of the specification's
 # ranges, outside sign-off; a bench that fails is recorded and the rest go on

@@ -2,18 +2,23 @@ Random jitter estimate
 ======================
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. The random jitter of
-mahclk is therefore an estimate: the ring's phase noise comes from its impulse sensitivity and the device
-noise along its cycle, and every other source from ``.noise`` at its operating point. Each source is shaped
-by the closed loop, and the sum is integrated from 10 kHz to 125 MHz at the ring frequency, so that
-σt = σφ / (2π·f_ring). Every printed name and line carries the word estimate. A noiseless transient is never
-quoted as random jitter.
+mahclk is therefore an estimate, and it is the jitter of phi1d, the clock that the converter samples with.
+The ring's phase noise comes from its impulse sensitivity and the device noise along its cycle, the loop's
+other sources from ``.noise`` at their operating points, and the feedback divider, the post-divider, the
+phase generator and the buffers from ``.noise`` at the switching points of their edges. The ring and the
+loop's sources are shaped by the closed loop, the feedback divider enters the loop at fb, and the output
+path adds its own timing noise after the loop. The sum is integrated from 10 kHz to 125 MHz at the output
+carrier, so that σt = σφ / (2π·f_out). Every printed name and line carries the word estimate. A noiseless
+transient is never quoted as random jitter.
 
 mahclk/noise.py makes the ngspice runs and mahclk/jitter.py does the shaping, the integration and the plot.
 A bench that has its own band, lock point, gains and trim (the model bench) passes them to
-``noise.measure_sources(corner, m, settings, trim)``, then the sources and a ``jitter.Loop`` that holds its
-open-loop gain L(f) to ``jitter.from_sources(loop, sources, plot_path)``, which returns the jitter of each
-source and the total. ``python -m mahclk.noise --corner NAME --mode M`` runs the whole estimate outside
-sign-off on a scratch header equal to sign-off's, and finds the band and lock point itself.
+``noise.measure_sources(corner, m, settings, trim)``, measures the divider and output path once with
+``noise.measure_path(corner, settings, m)``, and passes the sources, with the path under ``path``, and a
+``jitter.Loop`` that holds its open-loop gain L(f) to ``jitter.from_sources(loop, sources, plot_path)``,
+which returns the jitter of each part and the total. ``python -m mahclk.noise --corner NAME --mode M`` runs
+the whole estimate outside sign-off on a scratch header equal to sign-off's, and finds the band and lock
+point itself (``--ring-only`` leaves out the divider and output path).
 
 Lock point
 ----------
@@ -76,19 +81,93 @@ In lock the pump legs reach vctrl only for the on-time ton of each reference per
 taken as (ton/T_ref)·S_on + (1 − ton/T_ref)·S_off. For the flicker part this overstates the noise by
 T_ref/ton, since a slow current gated so passes only the square of the fraction.
 
+Feedback divider and output path
+--------------------------------
+
+One transient a corner gives the switching points. The ring, held by sources at the lock point of the lowest
+M (M = 16, started as in the impulse-sensitivity run), clocks the feedback divider (prescaler, swallow
+counter at S = 0 and program counter, with the calibration counter as a load, its count held by a low
+enable) and the output path (post-divider at /4, phase generator and buffers into 100 fF a phase), wired and
+loaded as in the top level (spice/pll.sp). The program counter's reset is released at 0.3 ns and the output
+enable raised at 0.1 ns, each through a logic driver. The blocks are flattened into the deck, so that every
+node has a name. The run lasts 1.4·M ring periods after the release, with a maximum step of a hundredth of
+the ring period.
+
+From the last rising edge of fb and the last rising and falling edges of phi1d, the edges are traced back to
+the ring's output. At each node, of the nodes that can set its edges (the gates of the transistors on it and
+the far ends of their channels), the one that crossed mid-supply last before it, within 150 ps, is taken.
+At ss_hot the traces are:
+
+=============  ================================================================================================
+Edge           Nodes from the ring's output on
+=============  ================================================================================================
+fb rising      ring, prescaler ckb, ck, d1, y1, q1, q1b, q1d, preb, pre, program counter ckb, ck, bit 2 slave
+               node, q2, dec, fbb, fb
+phi1d rising   ring, post-divider inb, ck, ckb, q1 slave node, q1, outa, fout, phase generator inb, n2, l2a,
+               ph2, l2c, ph2d, l2e, l2f, l2g, d2, n1, l1a, ph1, l1c, ph1d, buffer b1da, b1db, b1dc, phi1d
+phi1d falling  ring to fout as above, phase generator inb, ina, n1, l1a, ph1, l1c, ph1d, buffer b1da, b1db,
+               b1dc, phi1d
+=============  ================================================================================================
+
+The rising edge of phi1 waits for the falling phi2d through the feedback delay, so it passes 27 edges, and
+the falling edge, which the input starts directly, passes 19. The swallow counter sets only which ring edge
+ends a count, and its mode control settles between ring edges, so no edge of it sets fb's timing. The edge
+of the ring's output is common to both paths and is counted once, in the output path.
+
+For every traced edge, .noise runs at the times at which the node crosses 10, 30 and 50 % of its swing. The
+transistors on the node are copied with each other terminal held by a source at its voltage from the
+transient, and the node is held through a sense, which reads the devices' current I into the node (from the
+operating point) and its noise current. The white level W and the flicker coefficient K (density K/f) are
+solved from the density at 1 MHz and 1 GHz. Each operating point is checked as the ring's are.
+
+A node crosses mid-swing when the devices have put a given charge on it, at the net current I = C·dV/dt
+(its capacitance times its slew). A charge q put on the node before the crossing leaves it q/C higher for
+the rest of the edge, so the crossing moves by
+
+    Δt = −q / (C·dV/dt) = −q / I,
+
+which is earlier for a charge in the direction of the edge. A noise current of one-sided density W(t)
+gathered from the start of the edge t_s to the crossing t_c puts on a charge of variance ∫W/2 dt, and its
+flicker part, slow against the edge, a charge (∫√K dt)·x with x of density 1/f. Each edge therefore has
+
+    σt² = ∫ W(t)/2 dt / I²,    F = (∫ √K(t) dt)² / I²,
+
+with W and √K linear between the points and level beyond them, and t_s = t_c − (swing/2)/(dV/dt), where an
+edge of the same slew would start. For a constant current I charging C, the known case of the tests, this
+gives σt² = W·t_c/(2I²) with t_c = C·V/(2I). A falling edge has a negative I, and a node whose devices drive
+against its edge at the crossing fails the run. The edges of a path add in power, since each node's noise
+comes from its own transistors.
+
+Edges at a rate f_e with independent white errors of variance σt² form a sampled sequence whose one-sided
+timing density is 2σt²/f_e, flat from 0 to f_e/2, and the flicker adds F/f. On a carrier f_c this is a
+phase density (2π·f_c)²·S_t(f). The fb edge comes at f_ref, so its 2σt²/f_ref holds up to 125 MHz, the top of
+the band.
+
+The divider's timing noise at fb is to the loop the ring's own: referred to the ring's phase it is M times
+its phase at f_ref, (2π·M·f_ref)²·S_t, and it is shaped like the pump's. The output path comes after the
+loop and adds unshaped at the output rate f_out = f_ring/N. An ideal divider passes the ring's timing
+jitter unchanged and divides its phase by N, so the loop's output phase noise is carried to phi1d as
+Sφ/N². The white floor of the output path, integrated to 125 MHz, is the share 2·(125 MHz − 10 kHz)/f_out
+of its edges' variance, and every output edge is retimed by the same gates at any ratio, so /4, the lowest
+output rate, is the worst setting of each mode: 1.0 GHz at M = 16 and 1.5 GHz at M = 24. The divider and
+output path are measured once, at M = 16, and used for both modes, because the circuits and their edges are
+the same and only the rate differs. The noisier of phi1d's two edges, by white variance, is taken.
+
 Shaping
 -------
 
-With L(f) the open-loop gain, each source becomes output phase noise at the ring:
+With L(f) the open-loop gain and N the post-divider's ratio, each source becomes phase noise at phi1d:
 
 =================  ===============================================================
 Source             Sφ,out(f)
 =================  ===============================================================
-ring               Sφ,ring · |1/(1+L)|²
-ring supply        S_v · (Kt/f)² · |1/(1+L)|²
-pump and bias      S_i · |(2π·M/Icp) · L/(1+L)|²
-filter R1          S_v · |H_R1|² · (Kv/f)² · |1/(1+L)|²
-tracker            S_i · |1/(2πf·C_t)|² · (Kt/f)² · |1/(1+L)|²
+ring               Sφ,ring · |1/(1+L)|² / N²
+ring supply        S_v · (Kt/f)² · |1/(1+L)|² / N²
+pump and bias      S_i · |(2π·M/Icp) · L/(1+L)|² / N²
+filter R1          S_v · |H_R1|² · (Kv/f)² · |1/(1+L)|² / N²
+tracker            S_i · |1/(2πf·C_t)|² · (Kt/f)² · |1/(1+L)|² / N²
+feedback divider   (2π·M·f_ref)² · (2σt²/f_ref + F/f) · |L/(1+L)|² / N²
+output path        (2π·f_out)² · (2σt²/f_out + F/f), for each of its blocks
 =================  ===============================================================
 
 H_R1 = Z_C2/(R1 + Z_C1 + Z_C2) carries a voltage in series with R1 to vctrl, C2 holding the ring's
@@ -101,11 +180,53 @@ The standalone run takes the sampled loop of mahclk/loop.py with the trim that p
 Results
 -------
 
+The figures below are an estimate from the model bench at ss_hot, the corner that is worst for jitter
+(``signoff sim signoff/mahclk.toml model --corner ss_hot`` with MAHCLK_WORKERS=2, 2026-12-21, work tree on
+commit 54726f6), on the schematic blocks. The band and trim are the bench's own (band 22 and trim 10 at
+M = 16, band 7 and trim 4 at M = 24), the post-divider is at /4, and jitter is in ps rms of phi1d from
+10 kHz to 125 MHz.
+
+=================  ===================  ===================
+Part               M = 16, 1.0 GHz      M = 24, 1.5 GHz
+=================  ===================  ===================
+ring               2.338                2.309
+ring supply        2.199                2.126
+pump and bias      0.779                0.813
+filter R1          0.371                0.537
+tracker            0.112                0.113
+feedback divider   0.232                0.226
+ring driver        0.075                0.061
+post-divider       0.145                0.118
+phase generator    0.187                0.153
+buffers            0.077                0.063
+total              3.344                3.303
+=================  ===================  ===================
+
+The worst mode is M = 16, and jitter_ps is 3.344 ps against the specification's 5 ps. The divider and the
+output path together give 0.35 ps, which in power moves the ring and loop's 3.326 ps by 0.018 ps. Per edge,
+fb's timing error is 615 fs rms and phi1d's 520 fs on its rising edge (401 fs on its falling edge), of
+which the ring driver gives 150 fs, the post-divider 289, the phase generator 374 and the buffers 154. The
+largest single edges are the slow nodes driven by 9 to 28 µA: the program counter's q2 (376 fs) and its
+slave node (263 fs), the post-divider's slave node (230 fs) and the phase generator's n2 (204 fs). The
+flicker of the output path gives 0.012 ps over the band. As a check of I = C·dV/dt, the drive current over
+the slew at phi1d gives 130 fF, which is its 120 fF load at ss_hot with 5 fF of wire and the buffer's drains.
+
+The divider and output path cost 76 s of CPU at ss_hot, once a corner: 68 s for the transient (2,385 time
+steps) and 1 to 2 s for each of the three .noise decks. The bench's whole jitter estimate took 462 s for
+both modes.
+
+tt and ff_cold were not run again with the divider and output path. Their sign-off figures (CI run of commit
+b1c345f, 2.50 and 1.96 ps, model bench) count the ring and the loop's sources only, at the ring frequency.
+
+Ring and loop alone
+~~~~~~~~~~~~~~~~~~~
+
 The table gives the estimate from ``python -m mahclk.noise`` at each sign-off corner and at both ends of
 the ring's range, on the schematic blocks (pfd, cp, lf, bias, ring and track as in spice/ at the time of
-the run) under scratch headers equal to sign-off's. Kv is the fine gain and Kt the ring frequency per volt
-of vtrack at the lock point, and the crossover and margin are those of the sampled loop without a divider
-delay. Jitter is in ps rms from 10 kHz to 125 MHz.
+the run) under scratch headers equal to sign-off's, before the divider and output path were part of it.
+Kv is the fine gain and Kt the ring frequency per volt of vtrack at the lock point, and the crossover and
+margin are those of the sampled loop without a divider delay. Jitter is in ps rms from 10 kHz to 125 MHz
+at the ring frequency.
 
 =======  ==  ====  =======  =======  ====  =========  ======  =====  ======  ========  =====  =======  =====
 Corner   M   Band  Kv       Kt       Trim  Crossover  Margin  Ring   Ring    Pump and  R1     Tracker  Total
@@ -119,15 +240,15 @@ ff_cold  24  23    4.83     78.4     2     9.26       62.3    1.12   1.46    0.5
 ff_cold  16  54    2.16     53.3     6     8.74       61.8    1.10   1.53    0.49      0.27   0.19     1.97
 =======  ==  ====  =======  =======  ====  =========  ======  =====  ======  ========  =====  =======  =====
 
-The worst case is ss_hot at M = 16, 3.38 ps against the specification's 5 ps. The free-running ring gives
--78 to -88 dBc/Hz at 1 MHz with a flicker corner (a3/a2) of 3.5 to 6.2 kHz, and Γrms is 1.2 to 1.4 and
-Γdc -0.7 to -0.9 (Γ normalised to the mean capacitance of s1 times its swing). The ring supply, which has
-no share of its own in the budget, is about as large as the ring: the footer's noise, referred to its gate,
-meets a tracker gain of 38 to 78 GHz/V, 13 to 25 times the fine gain. The ring supply's sensitivity from
-its kicks equals 2π·Kt/gm of the footer within 0.3 % in all six runs, two figures from unrelated runs.
-The tail after a kick dies in one to five cycles and the fit of the edges misses by 37 fs at most. The
-estimate costs 4 to 5 minutes of CPU for each corner and mode, half of it in the kick run.
+The free-running ring gives -78 to -88 dBc/Hz at 1 MHz with a flicker corner (a3/a2) of 3.5 to 6.2 kHz,
+and Γrms is 1.2 to 1.4 and Γdc -0.7 to -0.9 (Γ normalised to the mean capacitance of s1 times its swing).
+The ring supply, which has no share of its own in the budget, is about as large as the ring: the footer's
+noise, referred to its gate, meets a tracker gain of 38 to 78 GHz/V, 13 to 25 times the fine gain. The ring
+supply's sensitivity from its kicks equals 2π·Kt/gm of the footer within 0.3 % in all six runs, two figures
+from unrelated runs. The tail after a kick dies in one to five cycles and the fit of the edges misses by
+37 fs at most. The ring and loop's sources cost 4 to 5 minutes of CPU for each corner and mode, half of it
+in the kick run.
 
 The budget allows 3.0 ps for the ring, 1.5 for pump and bias, 1.0 for R1, 0.5 for the tracker and 1.0 for
-the dividers and buffers, with an ideal reference. The dividers, the post-divider, the phase generator and
-the buffers are not in this estimate, and neither is the reference.
+the dividers and buffers, with an ideal reference. At ss_hot the dividers and buffers take 0.35 ps of
+theirs. The reference is not in the estimate.

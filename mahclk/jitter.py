@@ -1,5 +1,6 @@
 """Random-jitter estimate from simulated device noise and sensitivities, shaped by the closed loop."""
 
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -118,6 +119,71 @@ def ring_spectrum(freq, a2, a3):
     return a2 / freq ** 2 + a3 / freq ** 3
 
 
+# edge timing
+
+def edge_timing(times, white, flicker, start, stop, current):
+    """Timing noise of one edge from the noise current into its node at points of its transition
+    (times): its white level W (A²/Hz, one-sided) and flicker coefficient K (A², density K/f). A
+    charge q put on the node before its mid crossing moves that crossing by -q/I, I being the net
+    current that the devices drive into the node there (the node's capacitance times its slew), and
+    the node gathers noise from start to stop (its mid crossing). W and √K are taken as linear
+    between the points and level beyond them. Returns the white variance ∫(W/2)dt/I² (s²) and the
+    flicker coefficient (∫√K dt)²/I² (s², timing density F/f)."""
+    times = np.asarray(times, dtype=float)
+    white = np.asarray(white, dtype=float)
+    flicker = np.asarray(flicker, dtype=float)
+    if times.ndim != 1 or times.size == 0 or white.shape != times.shape or flicker.shape != times.shape:
+        raise JitterError("an edge needs one white level and one flicker coefficient at each point")
+    if not all(np.all(np.isfinite(values)) for values in (times, white, flicker, [start, stop, current])):
+        raise JitterError("edge inputs hold non-finite values")
+    if np.any(np.diff(times) <= 0) or not stop > start:
+        raise JitterError("edge points must rise in time and the window must be positive")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise JitterError("noise levels cannot be negative")
+    if current == 0:
+        raise JitterError("an edge needs a drive current")
+    span = np.unique(np.concatenate(([start, stop], times[(times > start) & (times < stop)])))
+    white_charge = _trapezoid(span, np.interp(span, times, white)) / 2
+    flicker_charge = _trapezoid(span, np.interp(span, times, np.sqrt(flicker)))
+    return float(white_charge / current ** 2), float(flicker_charge ** 2 / current ** 2)
+
+
+def timing_per_charge(current):
+    """Shift of an edge's mid crossing (s) per coulomb put on its node: a charge in the direction of
+    the edge (positive on a rising node, whose devices drive a positive current) brings it earlier."""
+    if not (np.isfinite(current) and current != 0):
+        raise JitterError("an edge needs a finite, non-zero drive current")
+    return -1 / current
+
+
+@dataclass(frozen=True)
+class EdgeNoise:
+    """Timing noise of one edge in each cycle of a clock of rate (Hz): the white variance of an edge
+    (s²), independent from edge to edge, and the flicker coefficient (s², timing density F/f)."""
+    rate: float
+    white_s2: float
+    flicker_s2: float = 0.0
+
+    def __post_init__(self):
+        if not (np.isfinite(self.rate) and self.rate > 0):
+            raise JitterError("an edge rate must be positive")
+        for value in (self.white_s2, self.flicker_s2):
+            if not (np.isfinite(value) and value >= 0):
+                raise JitterError("edge timing noise must be finite and not negative")
+
+    def timing(self, freq):
+        """One-sided timing density (s²/Hz) of the sampled edges below half their rate: the white
+        variance spreads evenly over 0 to rate/2."""
+        freq = np.asarray(freq, dtype=float)
+        if np.any(freq <= 0) or np.any(freq > self.rate / 2 * (1 + 1e-9)):
+            raise JitterError(f"edges at {self.rate:.4g} Hz carry timing noise up to {self.rate / 2:.4g} Hz only")
+        return 2 * self.white_s2 / self.rate + self.flicker_s2 / freq
+
+    def phase(self, freq, carrier):
+        """Phase density (rad²/Hz) of the timing noise on a carrier."""
+        return (2 * np.pi * carrier) ** 2 * self.timing(freq)
+
+
 # loop shaping
 
 def filter_impedance(freq, r1, c1, c2):
@@ -179,11 +245,12 @@ class Loop:
         return value
 
 
-def shaped(loop, freq, ring=None, supply=None, pump=None, r1=None, tracker=None):
+def shaped(loop, freq, ring=None, supply=None, pump=None, r1=None, tracker=None, divider=None):
     """Output phase noise (rad²/Hz at the ring) of each source given, on the frequency grid.
     ring: (a2, a3); supply: gate noise of the ring's vtrack devices (V²/Hz); pump: current noise
     into vctrl (A²/Hz); r1: voltage noise in series with R1 (V²/Hz); tracker: current noise into its
-    hold capacitor (A²/Hz)."""
+    hold capacitor (A²/Hz); divider: the timing noise of fb's edges (EdgeNoise at the fb rate), which
+    the loop takes for the ring's own, M times its phase at fb."""
     freq = np.asarray(freq, dtype=float)
     gain = loop.gain(freq)
     high_pass = np.abs(1 / (1 + gain)) ** 2
@@ -191,6 +258,9 @@ def shaped(loop, freq, ring=None, supply=None, pump=None, r1=None, tracker=None)
     out = {}
     if ring is not None:
         out["ring"] = ring_spectrum(freq, *ring) * high_pass
+    if divider is not None:
+        carrier = loop.m * divider.rate
+        out["feedback divider"] = divider.phase(freq, carrier) * np.abs(gain / (1 + gain)) ** 2
     if pump is not None:
         out["pump and bias"] = pump.at(freq) * np.abs(2 * np.pi * loop.m / loop.icp * gain / (1 + gain)) ** 2
     if r1 is not None:
@@ -216,25 +286,40 @@ class Estimate:
     spectra: dict
     jitter_s: dict = field(default_factory=dict)
     total_s: float = 0.0
+    ratio: int = 1
+
+    @property
+    def carrier(self):
+        return self.f_ring / self.ratio
 
     def lines(self, prefix=""):
-        rows = [f"{prefix}jitter_estimate_{name.replace(' ', '_')}_ps = {value * 1e12:.3f}"
+        rows = [f"{prefix}jitter_estimate_{re.sub(r'[^0-9A-Za-z]+', '_', name)}_ps = {value * 1e12:.3f}"
                 for name, value in self.jitter_s.items()]
         rows.append(f"{prefix}jitter_estimate_total_ps = {self.total_s * 1e12:.3f}")
         return rows
 
 
-def estimate(loop, f_ring, f_low=F_LOW, f_high=F_HIGH, plot_path=None, title="", **sources):
+def estimate(loop, f_ring, f_low=F_LOW, f_high=F_HIGH, plot_path=None, title="", output=None, ratio=1, **sources):
     """Rms jitter (s) of each source and of their sum over [f_low, f_high], as an Estimate. sources
-    as for shaped(); the ring's must be given."""
+    as for shaped(); the ring's must be given. With output (a part name to the EdgeNoise of its
+    edges at the output rate) the estimate is of the clock after the post-divider's ratio: the loop's
+    phase noise, which an ideal divider passes with its timing, is divided by ratio², and the output
+    path's timing noise, which no loop corrects, is added at the output carrier."""
     if sources.get("ring") is None:
         raise JitterError("the ring's phase noise must be given")
+    if not (isinstance(ratio, (int, np.integer)) and ratio >= 1):
+        raise JitterError("the post-divider ratio must be a whole number of one or more")
     freq = grid(f_low, f_high)
-    spectra = shaped(loop, freq, **sources)
-    result = Estimate(f_ring, freq, spectra)
+    spectra = {name: density / ratio ** 2 for name, density in shaped(loop, freq, **sources).items()}
+    carrier = f_ring / ratio
+    for name, edges in (output or {}).items():
+        if abs(edges.rate / carrier - 1) > 1e-6:
+            raise JitterError(f"{name}: edges at {edges.rate:.6g} Hz on a {carrier:.6g} Hz output")
+        spectra[name] = edges.phase(freq, carrier)
+    result = Estimate(f_ring, freq, spectra, ratio=ratio)
     for name, density in spectra.items():
-        result.jitter_s[name] = rms_jitter(density, freq, f_ring, f_low, f_high)
-    result.total_s = rms_jitter(sum(spectra.values()), freq, f_ring, f_low, f_high)
+        result.jitter_s[name] = rms_jitter(density, freq, carrier, f_low, f_high)
+    result.total_s = rms_jitter(sum(spectra.values()), freq, carrier, f_low, f_high)
     if plot_path is not None:
         plot(result, plot_path, title)
     return result
@@ -252,9 +337,10 @@ def plot(result, path, title=""):
         axes.semilogx(result.freq, dbc_per_hz(density), label=f"{name}, {result.jitter_s[name] * 1e12:.2f} ps")
     axes.semilogx(result.freq, dbc_per_hz(sum(result.spectra.values())), "k", linewidth=2,
                   label=f"total, {result.total_s * 1e12:.2f} ps rms")
-    axes.set_xlabel("offset from the ring frequency (Hz)")
+    axes.set_xlabel("offset from the ring frequency (Hz)" if result.ratio == 1 else
+                    f"offset from the {result.carrier / 1e9:.3g} GHz output, ring /{result.ratio} (Hz)")
     axes.set_ylabel("phase noise estimate (dBc/Hz)")
-    axes.set_title(title or f"closed-loop phase noise estimate at {result.f_ring / 1e9:.2f} GHz")
+    axes.set_title(title or f"closed-loop phase noise estimate at {result.carrier / 1e9:.2f} GHz")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -266,7 +352,9 @@ def plot(result, path, title=""):
 
 def from_sources(loop, sources, plot_path=None, title="", f_low=F_LOW, f_high=F_HIGH):
     """The estimate from a set of measured sources, as noise.measure_sources gives them. loop must
-    hold the pump current of the trim that the pump's noise was taken at."""
+    hold the pump current of the trim that the pump's noise was taken at. Where the sources hold the
+    divider and output path (path, as noise.measure_path gives it), the estimate is of phi1d at the
+    post-divider's ratio."""
     try:
         pump = sources["pump"]
         on = Spectrum(pump["freq_hz"], pump["on_a2_per_hz"])
@@ -279,7 +367,14 @@ def from_sources(loop, sources, plot_path=None, title="", f_low=F_LOW, f_high=F_
         if sources.get("tracker"):
             tracker = Spectrum(sources["tracker"]["freq_hz"], sources["tracker"]["a2_per_hz"])
         f_ring = sources["f_ring_hz"]
+        divider, output, ratio = None, None, 1
+        if sources.get("path"):
+            path = sources["path"]
+            ratio = path["ratio"]
+            divider = EdgeNoise(sources["ref_hz"], path["divider"]["white_s2"], path["divider"]["flicker_s2"])
+            output = {name: EdgeNoise(f_ring / ratio, part["white_s2"], part["flicker_s2"])
+                      for name, part in path["output"]["parts"].items()}
     except (KeyError, IndexError, TypeError) as err:
         raise JitterError(f"noise sources incomplete: {err!r}")
-    return estimate(loop, f_ring, f_low, f_high, plot_path, title, ring=ring, supply=supply, pump=gated,
-                    r1=r1, tracker=tracker)
+    return estimate(loop, f_ring, f_low, f_high, plot_path, title, output=output, ratio=ratio, ring=ring,
+                    supply=supply, pump=gated, r1=r1, tracker=tracker, divider=divider)

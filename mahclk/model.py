@@ -293,22 +293,36 @@ def main():
     values.update({"cold_start_us": cold_us, "cold_start_m": cold_m, "cold_start_cases_passed": int(cold_passed)})
 
     # random jitter, an estimate: ring impulse sensitivity and .noise, pump, bias, R1 and tracker
-    # noise from .noise, shaped by the sampled loop at the lowest and highest M
-    totals = {}
+    # noise from .noise, shaped by the sampled loop at the lowest and highest M; the feedback divider
+    # and the output path from .noise at their switching points, once at the lowest M
+    jitter_start = noise.children_cpu()
+    totals, results, path = {}, {}, None
     for m in JITTER_MODES:
         settings = noise.lock_settings(corner, m, band=mode_bands[m])
+        if path is None:
+            path = noise.measure_path(corner, settings, m)
+            print(f"jitter: divider and output path at M = {m}, /{path['ratio']}, band {path['band']}, "
+                  f"{path['output']['edge']} the noisier phi1d edge, cpu {path['cpu_s']:.0f} s", file=sys.stderr)
         trim = next(case.trim for case in cases[m] if case.where == "vmid" and case.pump == "up")
         sources = noise.measure_sources(corner, m, settings, trim=trim)
+        sources["path"] = path
         shaping, _, _ = noise.loop_for(sources, corner, params["divider_delay_s"])
         result = jitter.from_sources(shaping, sources, plot_path=corner.workdir / f"jitter_m{m}.png",
-                                     title=f"phase noise estimate, {corner.name}, M = {m}, schematic")
-        totals[m] = result.total_s
+                                     title=f"phase noise estimate of phi1d, {corner.name}, M = {m}, "
+                                           f"/{path['ratio']}, schematic")
+        (corner.workdir / f"jitter_sources_m{m}.json").write_text(json.dumps(sources, indent=1, default=float))
+        totals[m], results[m] = result.total_s, result
         for line in result.lines(f"m{m}_"):
             print(line)
     worst_m = max(totals, key=totals.get)
-    print(f"jitter_ps is an estimate from .noise and the ring's impulse sensitivity, worst of M = "
-          f"{', '.join(str(m) for m in JITTER_MODES)} (M = {worst_m}), 10 kHz to 125 MHz")
+    (corner.workdir / "jitter_worst.png").write_bytes((corner.workdir / f"jitter_m{worst_m}.png").read_bytes())
+    print(f"jitter_ps is an estimate from .noise and the ring's impulse sensitivity of phi1d's "
+          f"{path['output']['edge'].split()[-1]} edge, the whole path from the ring through the post-divider at "
+          f"/{path['ratio']} and the feedback divider, worst of M = {', '.join(str(m) for m in JITTER_MODES)} "
+          f"(M = {worst_m}, {results[worst_m].carrier / 1e9:.3f} GHz), 10 kHz to 125 MHz")
     values["jitter_ps"] = 1e12 * totals[worst_m]
+    values["jitter_path_cpu_s"] = path["cpu_s"]
+    values["jitter_cpu_s"] = noise.children_cpu() - jitter_start
 
     for name, value in values.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")

@@ -1,5 +1,6 @@
 """Noise sources behind the random-jitter estimate: the ring's impulse sensitivity and device noise
-along its cycle, and the .noise of the ring supply, pump, bias, filter and tracker."""
+along its cycle, the .noise of the ring supply, pump, bias, filter and tracker, and the .noise of the
+feedback divider and the output path at their switching points."""
 
 import argparse
 import json
@@ -72,7 +73,8 @@ TRIM_CODES = 16
 CROSSOVER_SET_HZ = 8.9e6
 
 LIMITS = spice.ROOT / "signoff" / "mahclk.limits.toml"
-CELLS = ("pfd", "cp", "lf", "bias", "ring", "track")
+CELLS = ("pfd", "cp", "lf", "bias", "ring", "track", "prescaler", "swallow", "progcnt", "calcnt", "postdiv",
+         "nonoverlap", "clkbuf")
 DRIVER = """
 .subckt noise_driver vdd vss in out
 Np out in vdd vdd pmos_lvt l=20n nfin=3 $ source impedance of a clock buffer
@@ -867,6 +869,425 @@ def tracker_figures(result, folder):
             "gm_s": gm, "cap_f": abs(admittance.imag) / (2 * np.pi * f)}
 
 
+# feedback divider and output path
+
+PATH_CELLS = ("prescaler", "swallow", "progcnt", "calcnt", "postdiv", "nonoverlap", "clkbuf")
+POST_SELECT = {2: (0, 0), 3: (0, 1), 4: (1, 0)}
+
+# the post-divider setting of the estimate: every output edge is retimed by the same gates whatever
+# the ratio, and the white floor integrated to 125 MHz is the larger share of it the lower the output
+# rate, so /4 is the worst of each mode
+POST_RATIO = 4
+
+# which instance each flattened node belongs to, and the part of the estimate that it counts in
+PATH_PARTS = {"ring": "ring driver", "pre": "feedback divider", "sw": "feedback divider",
+              "prog": "feedback divider", "cal": "feedback divider", "post": "post-divider",
+              "phase": "phase generator", "buf": "buffers"}
+DIVIDER_PART = "feedback divider"
+
+PATH_RELEASE = 0.3e-9
+PATH_ENABLE = 0.1e-9
+PATH_STEPS = 100
+PATH_LOAD = "100f"
+
+# edges of one chain lie within this of each other, and an edge's levels within this share of the
+# ring period of its mid crossing
+TRACE_LONGEST = 150e-12
+EDGE_SPAN = 0.3
+EDGE_LEVELS = (0.1, 0.3, 0.5, 0.7)
+NOISE_LEVELS = (0.1, 0.3, 0.5)
+PATH_SWEEP = "dec 1 1e5 1e10"
+PATH_FLICKER_AT = 1e6
+PATH_WHITE_AT = 1e9
+
+
+def subckt_ports(text, name):
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise spice.SimulationError(f"no subcircuit {name!r} in the netlist")
+
+
+def flatten(text, cell, prefix, nodes):
+    """Element lines of one instance of cell, its subcircuits expanded, with its ports on nodes and
+    every inner node and element named under prefix, so that a deck can reach each node by name."""
+    ports = subckt_ports(text, cell)
+    if len(ports) != len(nodes):
+        raise spice.SimulationError(f"{cell} has {len(ports)} ports, {len(nodes)} given")
+    mapping = dict(zip(ports, nodes))
+
+    def node(word):
+        word = word.lower()
+        if word in mapping:
+            return mapping[word]
+        return "0" if word in ("0", "gnd") else f"{prefix}_{word}"
+
+    lines = []
+    for line in subckt_lines(text, cell):
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            lines += flatten(text, words[-1].lower(), f"{prefix}_{words[0][1:].lower()}",
+                             [node(word) for word in words[1:-1]])
+            continue
+        count = {"n": 4, "c": 2, "r": 2}.get(kind)
+        if count is None or len(words) < count + 2:
+            raise spice.SimulationError(f"{cell}: cannot copy the element line {line!r}")
+        lines.append(" ".join([f"{words[0][0]}{prefix}_{words[0][1:].lower()}"]
+                              + [node(word) for word in words[1:1 + count]] + words[1 + count:]))
+    return lines
+
+
+def channel_graph(lines, fixed=("vdd", "0")):
+    """For every node that a transistor's channel touches, the nodes that can set its edges: the
+    gates of those transistors and the far ends of their channels."""
+    graph = {}
+    for line in lines:
+        words = line.split()
+        if words[0][0].lower() != "n":
+            continue
+        drain, gate, source = words[1:4]
+        for near, far in ((drain, source), (source, drain)):
+            if near in fixed:
+                continue
+            graph.setdefault(near, set()).update(other for other in (gate, far) if other not in fixed)
+    return graph
+
+
+def touching(lines, node):
+    """Transistor lines with any terminal on node."""
+    return [line for line in lines if line.split()[0][0].lower() == "n" and node in line.split()[1:5]]
+
+
+@dataclass
+class PathDesign:
+    """The ring and the blocks it clocks, as the top level wires them: every element of the
+    flattened blocks, the ring's own devices on its output, and the ring's lock point."""
+    lines: list
+    ring_lines: list
+    ring_gate: str
+    band: int
+    swallow: int
+    ratio: int
+    settings: dict
+
+
+def path_design(corner, settings, m, ratio=POST_RATIO):
+    text = corner.netlist.read_text()
+    missing = [cell for cell in PATH_CELLS + ("ring",) if not has_subckt(text, cell)]
+    if missing:
+        raise spice.SimulationError(f"the netlist lacks {', '.join(missing)}")
+    swallow = m - 16
+    if not 0 <= swallow <= 8 or ratio not in POST_SELECT:
+        raise spice.SimulationError(f"no divider setting for M = {m}, /{ratio}")
+    sel1, sel0 = POST_SELECT[ratio]
+    swallow_pins = ["vdd" if (swallow >> bit) & 1 else "0" for bit in reversed(range(4))]
+    counts = [f"cnt{bit}" for bit in reversed(range(12))]
+    lines = (flatten(text, "prescaler", "pre", ["vdd", "0", "ring", "mc", "pre"])
+             + flatten(text, "swallow", "sw", ["vdd", "0", "pre", "fb"] + swallow_pins + ["mc"])
+             + flatten(text, "progcnt", "prog", ["vdd", "0", "pre", "rst", "fb"])
+             + flatten(text, "calcnt", "cal", ["vdd", "0", "pre", "0", "0"] + counts)
+             + flatten(text, "postdiv", "post", ["vdd", "0", "ring", "vdd" if sel1 else "0", "vdd" if sel0 else "0",
+                                                 "out_en", "fout"])
+             + flatten(text, "nonoverlap", "phase", ["vdd", "0", "fout", "out_en", "ph1", "ph2", "ph1d", "ph2d"])
+             + flatten(text, "clkbuf", "buf", ["vdd", "0", "ph1", "ph2", "ph1d", "ph2d", "phi1", "phi2", "phi1d",
+                                               "phi2d"]))
+
+    # the ring's devices on its output, with their gate under its instance name
+    layout = ring_layout(text)
+    out = layout.ports[-2]
+    names = {port: node for port, node in zip(layout.ports, ["vdd", "0"])}
+    ring_lines, gates = [], set()
+    for line in subckt_lines(text, "ring"):
+        words = line.split()
+        if words[0][0].lower() != "n" or out not in [word.lower() for word in (words[1], words[3])]:
+            continue
+        terminals = []
+        for word in words[1:5]:
+            word = word.lower()
+            terminals.append("ring" if word == out else names.get(word, f"xring.{word}"))
+        gates.add(terminals[1])
+        ring_lines.append(" ".join([f"{words[0][0]}ring_{words[0][1:].lower()}"] + terminals + words[5:]))
+    if len(gates) != 1 or not ring_lines:
+        raise spice.SimulationError(f"the ring's output is not driven by one inverter: gates {sorted(gates)}")
+    return PathDesign(lines, ring_lines, gates.pop(), settings["band"], swallow, ratio, settings)
+
+
+PATH_WIRES = """
+cw_vctrl vctrl 0 {2f*wire}
+cw_vtrack vtrack 0 {2f*wire}
+cw_ring ring 0 {1f*wire}
+cw_ringb ringb 0 {1f*wire}
+cw_pre pre 0 {1f*wire}
+cw_fb fb 0 {2f*wire}
+cw_mc mc 0 {0.15f*wire}
+cw_fout fout 0 {0.15f*wire}
+cw_ph1 ph1 0 {0.15f*wire}
+cw_ph2 ph2 0 {0.15f*wire}
+cw_ph1d ph1d 0 {0.15f*wire}
+cw_ph2d ph2d 0 {0.15f*wire}
+cw_phi1 phi1 0 {5f*wire}
+cw_phi2 phi2 0 {5f*wire}
+cw_phi1d phi1d 0 {5f*wire}
+cw_phi2d phi2d 0 {5f*wire}
+"""
+
+
+def path_nodes(design):
+    nodes = []
+    for line in design.lines:
+        for word in line.split()[1:5 if line[0].lower() == "n" else 3]:
+            if word not in ("vdd", "0") and word not in nodes and not re.match(r"cal_xbit\d", word):
+                nodes.append(word)
+    return ["ring", design.ring_gate] + [node for node in nodes if node != "ring"]
+
+
+def path_deck(corner, design):
+    """The ring at the mode's lock point clocking the feedback divider (the calibration counter as a
+    load, its count held) and the output path into 100 fF a phase, as the top level wires them. The
+    program counter's reset is released after a few ring cycles and the output enable raised at once."""
+    from mahclk import blocks
+
+    settings = design.settings
+    period = 1 / settings["ring_hz"]
+    m = 16 + design.swallow
+    stop = PATH_RELEASE + 1.4 * m * period
+    step = spice.max_step(period, PATH_STEPS)
+    loads = "\n".join(f"cload_{phase} {phase} 0 {{{PATH_LOAD}*cscale}}" for phase in ("phi1", "phi2", "phi1d", "phi2d"))
+    body = f"""
+{blocks.DRIVER}
+vdd vdd 0 {{vdd}}
+{band_sources(design.band, corner.vdd)}
+vctrl vctrl 0 {settings['vctrl_v']:.6g}
+vtrack vtrack 0 {settings['vtrack_v']:.6g}
+xring vdd 0 vctrl vtrack band5 band4 band3 band2 band1 band0 ring ringb ring
+{blocks.driven("rst", blocks.step_source([PATH_RELEASE], True))}
+{blocks.driven("out_en", blocks.step_source([PATH_ENABLE], False))}
+
+* feedback divider, calibration counter and output path, flattened so that every node has a name
+{chr(10).join(design.lines)}
+{PATH_WIRES}
+{loads}
+.ic v(xring.{KICK_NODE})=0 v(xring.{ring_layout(corner.netlist.read_text()).supply})={settings['supply_v']:.6g}
+"""
+    vectors = [f"v({node})" for node in path_nodes(design)]
+    return spice.deck(f"divider and output path at band {design.band}, M = {m}, /{design.ratio}", corner, body,
+                      analysis=f"tran {step} {blocks.stop_time(stop)} 0 {step} uic", vectors=vectors)
+
+
+def trace(t, waves, graph, node, time, source, vdd, longest=TRACE_LONGEST):
+    """The edges that set one edge of node at time, back to an edge of source: at each node, of the
+    nodes that can set its edges, the one that crossed mid-supply last before it, within longest.
+    Returns (node, time) pairs from source on."""
+    chain = [(node, time)]
+    while node != source:
+        best = None
+        for other in sorted(graph.get(node, ())):
+            if other not in waves or other in {step[0] for step in chain}:
+                continue
+            edges = measure.crossings(t, waves[other], vdd / 2, "both", stop=time)
+            if edges.size and time - edges[-1] < longest and (best is None or edges[-1] > best[1]):
+                best = (other, float(edges[-1]))
+        if best is None:
+            raise measure.MeasureError(f"no edge within {longest * 1e12:.0f} ps sets {node} at {time * 1e9:.4f} ns")
+        node, time = best
+        chain.append(best)
+    return chain[::-1]
+
+
+def edge_points(t, v, time, span, levels=EDGE_LEVELS):
+    """An edge's swing, direction (+1 rising), the times at which it crosses each share of its swing
+    (levels) and its slew between 30 and 70 %."""
+    inside = (t >= time - span) & (t <= time + span)
+    low, high = float(np.min(v[inside])), float(np.max(v[inside]))
+    direction = 1.0 if np.interp(time + 1e-12, t, v) > np.interp(time - 1e-12, t, v) else -1.0
+    start, end = (low, high) if direction > 0 else (high, low)
+    times = []
+    for share in levels:
+        found = measure.crossings(t, v, start + share * (end - start), "rise" if direction > 0 else "fall",
+                                  time - span, time + span)
+        if found.size == 0:
+            raise measure.MeasureError(f"the edge at {time * 1e9:.4f} ns never crosses {share:.0%} of its swing")
+        times.append(float(found[np.argmin(np.abs(found - time))]))
+    times = np.array(times)
+    if np.any(np.diff(times) <= 0):
+        raise measure.MeasureError(f"the edge at {time * 1e9:.4f} ns is not monotonic")
+    slew = direction * (levels[-1] - levels[1]) * (high - low) / (times[-1] - times[1])
+    return high - low, direction, times, slew
+
+
+def path_holds(t, waves, node, times, lines):
+    """The nodes of the transistors on node, and their voltages at each of times."""
+    near = sorted({word for line in touching(lines, node) for word in line.split()[1:5]} - {"vdd", "0"})
+    missing = [word for word in near if word not in waves]
+    if missing:
+        raise measure.MeasureError(f"{node}: no waveform of {', '.join(missing)}")
+    return near, [{word: float(np.interp(time, t, waves[word])) for word in near} for time in times]
+
+
+def path_noise_deck(corner, design, edges, title):
+    """For each edge, the transistors on its node copied with every other terminal held by a source
+    and the node held through a sense, all in one deck. At each of the edge's points, with the nodes
+    at their voltages there: the operating point, the devices' current into the node and its noise
+    current."""
+    lines = design.lines + design.ring_lines
+    body, commands = [], ["option klu=0"]
+    for index, edge in enumerate(edges):
+        tag = f"k{index}"
+
+        def name(word):
+            return word if word in ("vdd", "0") else f"{tag}_{word.replace('.', '_')}"
+
+        for line in touching(lines, edge["node"]):
+            words = line.split()
+            body.append(" ".join([f"{words[0]}_{tag}"] + [name(word) for word in words[1:5]] + words[5:]))
+        body += [f"vhold_{tag} hold_{tag} 0 dc 0 ac 1", f"vsense_{tag} hold_{tag} {name(edge['node'])} 0",
+                 f"hsense_{tag} sense_{tag} 0 vsense_{tag} 1"]
+        body += [f"vhold_{name(word)} {name(word)} 0 dc 0" for word in edge["near"] if word != edge["node"]]
+        for j, hold in enumerate(edge["holds"]):
+            commands += [f"alter vhold_{tag} dc = {hold[edge['node']]:.6g}"]
+            commands += [f"alter vhold_{name(word)} dc = {hold[word]:.6g}" for word in edge["near"]
+                         if word != edge["node"]]
+            commands += ["op", f"print all > op_{tag}_{j}.txt", f"wrdata current_{tag}_{j}.txt i(vsense_{tag})",
+                         f"noise v(sense_{tag}) vhold_{tag} {PATH_SWEEP}", "setplot previous",
+                         f"wrdata noise_{tag}_{j}.txt onoise_spectrum"]
+    return spice.deck(title, corner, "vdd vdd 0 {vdd}\n" + "\n".join(body), analysis="\n".join(commands),
+                      vectors=["onoise_spectrum"])
+
+
+def white_and_flicker(freq, whole, f_flicker=PATH_FLICKER_AT, f_white=PATH_WHITE_AT):
+    """White level W and flicker coefficient K of a density W + K/f (units²/Hz), from its values at
+    f_flicker and f_white."""
+    freq = np.asarray(freq, dtype=float)
+    whole = np.asarray(whole, dtype=float)
+    if freq.ndim != 1 or freq.shape != whole.shape or freq.size < 2 or np.any(np.diff(freq) <= 0):
+        raise measure.MeasureError("a noise density needs a rising frequency axis and one value a frequency")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(whole))) or np.any(whole < 0):
+        raise measure.MeasureError("noise densities must be finite and not negative")
+    if not (freq[0] <= f_flicker < f_white <= freq[-1]):
+        raise measure.MeasureError("the white or flicker frequency lies outside the sweep")
+    low, high = (float(np.exp(np.interp(np.log(f), np.log(freq), np.log(np.maximum(whole, 1e-300)))))
+                 for f in (f_flicker, f_white))
+    flicker = (low - high) / (1 / f_flicker - 1 / f_white)
+    white = high - flicker / f_white
+    if flicker < -1e-6 * low or white < -1e-6 * high:
+        raise measure.MeasureError("the density falls faster or rises with frequency, not white plus flicker")
+    return max(white, 0.0), max(flicker, 0.0)
+
+
+def part_of(node, lines):
+    """The instance whose transistors drive node, as a part of the estimate."""
+    owners = set()
+    for line in touching(lines, node):
+        words = line.split()
+        if node in (words[1], words[3]):
+            owners.add(words[0][1:].split("_")[0])
+    parts = {PATH_PARTS.get(owner) for owner in owners}
+    if len(parts) != 1 or None in parts:
+        raise measure.MeasureError(f"{node} is driven by {sorted(owners)}, not one part")
+    return parts.pop()
+
+
+def path_edges(t, waves, design, node, time, span, vdd):
+    lines = design.lines + design.ring_lines
+    edges = []
+    for name, at in trace(t, waves, channel_graph(lines), node, time, "ring", vdd):
+        swing, direction, times, slew = edge_points(t, waves[name], at, span)
+        points = times[:len(NOISE_LEVELS)]
+        near, holds = path_holds(t, waves, name, points, lines)
+        edges.append({"node": name, "time_s": at, "part": part_of(name, lines), "direction": direction,
+                      "swing_v": swing, "slew_v_per_s": slew, "point_s": points.tolist(),
+                      "window_s": [float(points[-1] - 0.5 * swing / abs(slew)), float(points[-1])],
+                      "near": near, "holds": holds})
+    return edges
+
+
+def path_edge_figures(folder, edges, vdd):
+    """Each edge's drive current, its noise at its points, and its timing noise."""
+    for index, edge in enumerate(edges):
+        tag = f"k{index}"
+        white, flicker = [], []
+        for j in range(len(edge["holds"])):
+            check_operating_point(Path(folder) / f"op_{tag}_{j}.txt", vdd)
+            columns = spice.read_columns(Path(folder) / f"noise_{tag}_{j}.txt")
+            level, coefficient = white_and_flicker(columns["frequency"], density(columns, "onoise_spectrum"))
+            white.append(level)
+            flicker.append(coefficient)
+
+        # the sense carries current from the hold into the node, against the devices' current
+        current = -read_point(Path(folder) / f"current_{tag}_{len(edge['holds']) - 1}.txt")[1].real
+        if current * edge["direction"] <= 0:
+            raise measure.MeasureError(f"{edge['node']}: its devices drive {current:.3g} A at the mid crossing of a "
+                                       f"{'rising' if edge['direction'] > 0 else 'falling'} edge")
+        variance, flicker_s2 = jitter.edge_timing(edge["point_s"], white, flicker, *edge["window_s"], current)
+        edge.update({"current_a": current, "cap_f": current / edge["slew_v_per_s"], "white_a2_per_hz": white,
+                     "flicker_a2": flicker, "white_s2": variance, "flicker_s2": flicker_s2})
+        for key in ("near", "holds"):
+            edge.pop(key)
+    return edges
+
+
+def part_sums(edges):
+    parts = {}
+    for edge in edges:
+        white, flicker = parts.get(edge["part"], (0.0, 0.0))
+        parts[edge["part"]] = (white + edge["white_s2"], flicker + edge["flicker_s2"])
+    return {name: {"white_s2": white, "flicker_s2": flicker} for name, (white, flicker) in parts.items()}
+
+
+def noisier(chains):
+    """The name of the chain of edges whose white timing variances add up to the most."""
+    if not chains or any(not edges for edges in chains.values()):
+        raise measure.MeasureError("no edges to compare")
+    return max(chains, key=lambda name: sum(edge["white_s2"] for edge in chains[name]))
+
+
+def measure_path(corner, settings, m, ratio=POST_RATIO):
+    """Timing noise of the feedback divider's fb edge and of phi1d's edges, the ring at the lock point
+    of mode m (settings as lock_settings gives them) and the post-divider at ratio. The divider counts
+    the edges from the prescaler's clock to fb; the output path those from the ring's output to phi1d,
+    of whichever phi1d edge is the noisier."""
+    before = children_cpu()
+    design = path_design(corner, settings, m, ratio)
+    folder = corner.workdir / "path"
+    result = spice.run(path_deck(corner, design), "path", folder)
+    t = result["time"]
+    waves = {node: result[f"v({node})"] for node in path_nodes(design)}
+    vdd = corner.vdd
+    span = EDGE_SPAN / settings["ring_hz"]
+    last = t[-1] - 2 * span
+
+    chains = {}
+    fb = measure.crossings(t, waves["fb"], vdd / 2, "rise", PATH_RELEASE, last)
+    if fb.size == 0:
+        raise measure.MeasureError("fb did not rise after the counter's release")
+    chains["fb rise"] = path_edges(t, waves, design, "fb", float(fb[-1]), span, vdd)
+    for direction in ("rise", "fall"):
+        found = measure.crossings(t, waves["phi1d"], vdd / 2, direction, stop=last)
+        if found.size < 2:
+            raise measure.MeasureError(f"phi1d gave {found.size} {direction} edges, need two")
+        chains[f"phi1d {direction}"] = path_edges(t, waves, design, "phi1d", float(found[-1]), span, vdd)
+    divider = [edge for edge in chains["fb rise"] if edge["part"] == DIVIDER_PART]
+
+    jobs = [(path_noise_deck(corner, design, edges, f"noise of the {name} edges"), name.replace(" ", "_"), folder)
+            for name, edges in (("divider", divider), ("phi1d rise", chains["phi1d rise"]),
+                                ("phi1d fall", chains["phi1d fall"]))]
+    spice.run_many(jobs)
+    divider = path_edge_figures(folder / "divider", divider, vdd)
+    outputs = {direction: path_edge_figures(folder / f"phi1d_{direction}", chains[f"phi1d {direction}"], vdd)
+               for direction in ("rise", "fall")}
+    if any(edge["part"] != DIVIDER_PART for edge in chains["fb rise"][1:]) or \
+            any(edge["part"] == DIVIDER_PART for edges in outputs.values() for edge in edges):
+        raise measure.MeasureError("the traced fb and phi1d edges cross between the divider and the output path")
+    worst = noisier(outputs)
+    return {"m": m, "ratio": ratio, "band": design.band, "ring_hz": settings["ring_hz"],
+            "divider": dict(part_sums(divider)[DIVIDER_PART], edges=divider),
+            "output": {"edge": f"phi1d {worst}", "parts": part_sums(outputs[worst]), "edges": outputs[worst],
+                       "other_edges": outputs["fall" if worst == "rise" else "rise"]},
+            "cpu_s": children_cpu() - before}
+
+
 # the whole set of sources at one corner and mode
 
 def lock_settings(corner, m, band=None):
@@ -999,22 +1420,29 @@ def main():
     parser.add_argument("--mode", type=int, action="append", help="ratio M (default 24)")
     parser.add_argument("--divider-delay", type=float, default=0.0, help="divider delay (s) in the loop gain")
     parser.add_argument("--folder", default=str(spice.ROOT / "build" / "work" / "noise" / "runs"))
+    parser.add_argument("--ring-only", action="store_true",
+                        help="the ring's output, without the feedback divider and output path")
     args = parser.parse_args()
 
     for name in args.corner or ["tt"]:
         corner = scratch_corner(name, args.folder)
-        for m in args.mode or [24]:
+        path = None
+        for m in sorted(args.mode or [24]):
             # the simulators' own analysis times miss every analysis but the last of a deck, so the
             # cost is taken from the finished child processes instead
             before = children_cpu()
             settings = lock_settings(corner, m)
+            if not args.ring_only and path is None:
+                path = measure_path(corner, settings, m)
             sources = measure_sources(corner, m, settings)
             sources["cpu_s"] = children_cpu() - before
+            sources["path"] = path
             shaping, crossover, margin = loop_for(sources, corner, args.divider_delay)
             sources.update({"crossover_hz": crossover, "phase_margin_deg": margin})
             label = f"{name}_m{m}"
             result = jitter.from_sources(shaping, sources, plot_path=corner.workdir / f"jitter_{label}.png",
-                                         title=f"phase noise estimate, {name}, M = {m}, schematic")
+                                         title=f"phase noise estimate, {name}, M = {m}"
+                                               + (f", /{path['ratio']}" if path else "") + ", schematic")
             sources["jitter_estimate_s"] = dict(result.jitter_s, total=result.total_s)
             (corner.workdir / f"sources_{label}.json").write_text(json.dumps(sources, indent=1, default=float))
             print(f"estimate at {name}, M = {m}: band {settings['band']}, vtrack {settings['vtrack_v']:.4f} V, "

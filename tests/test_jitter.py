@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mahclk import jitter, noise
+from mahclk import jitter, measure, noise
 from mahclk.jitter import JitterError, Spectrum
 from mahclk.measure import MeasureError
 from mahclk.spice import SimulationError
@@ -520,3 +520,295 @@ def test_estimate_from_measured_sources():
     expected = math.sqrt(gain * 0.0125 * 8e-22 * CROSSOVER * band_atan(CROSSOVER)) / (2 * math.pi * 6e9)
     assert result.jitter_s["pump and bias"] == near(expected, 1e-4)
     assert result.total_s == near(math.sqrt(sum(value ** 2 for value in result.jitter_s.values())), 1e-4)
+
+
+# edge timing
+
+def test_white_current_on_a_ramp_gives_the_closed_form_variance():
+    # a current I charging C from 0 crosses V/2 at tc = C·V/(2I); a white current of one-sided level
+    # W puts a charge of variance W·tc/2 on the node by then, and the crossing moves by -q/I
+    cap, slew, swing, white = 1.2e-15, 40e9, 0.7, 3e-24
+    current = cap * slew
+    crossing = swing / 2 / slew
+    times = np.linspace(0.0, crossing, 3)
+    variance, flicker = jitter.edge_timing(times, np.full(3, white), np.zeros(3), 0.0, crossing, current)
+    assert variance == near(white * cap * swing / 2 / (2 * current ** 3), 1e-12)
+    assert variance == near(white * swing / (4 * cap ** 2 * slew ** 3), 1e-12)
+    assert flicker == 0.0
+
+
+def test_edge_noise_is_level_beyond_its_points_and_linear_between():
+    # W rises from 1 to 3 (units of 1e-24) over the points; the window reaches 2 ps before the first
+    times = np.array([10e-12, 20e-12])
+    white = np.array([1e-24, 3e-24])
+    variance, _ = jitter.edge_timing(times, white, np.zeros(2), 8e-12, 20e-12, 50e-6)
+    charge = 1e-24 * 2e-12 + 0.5 * (1e-24 + 3e-24) * 10e-12
+    assert variance == near(charge / 2 / 50e-6 ** 2, 1e-12)
+
+
+def test_edge_flicker_adds_the_root_of_its_coefficient():
+    times = np.array([0.0, 10e-12])
+    flicker = np.array([4e-16, 16e-16])
+    _, coefficient = jitter.edge_timing(times, np.zeros(2), flicker, 0.0, 10e-12, 20e-6)
+    assert coefficient == near((0.5 * (2e-8 + 4e-8) * 10e-12) ** 2 / 20e-6 ** 2, 1e-12)
+
+
+@pytest.mark.parametrize("current", [30e-6, -30e-6])
+def test_charge_along_an_edge_brings_it_earlier(current):
+    # a node charged at the current crosses mid-swing earlier by q/|I| with q more charge in the
+    # direction of its edge, and later with q against it
+    cap, swing, charge = 1e-15, 0.7, 0.02e-15
+    t = np.linspace(0.0, 40e-12, 40001)
+    start = 0.0 if current > 0 else swing
+    edge = "rise" if current > 0 else "fall"
+    plain = measure.crossings(t, start + current * t / cap, swing / 2, edge)[0]
+    pushed = measure.crossings(t, start + (current * t + np.sign(current) * charge) / cap, swing / 2, edge)[0]
+    assert pushed - plain == pytest.approx(jitter.timing_per_charge(current) * np.sign(current) * charge, rel=1e-4)
+    assert pushed < plain
+
+
+@pytest.mark.parametrize("times, white, flicker, start, stop, current", [
+    ([0.0, 1e-11], [1e-24], [0.0, 0.0], 0.0, 1e-11, 1e-5),
+    ([0.0, 1e-11], [1e-24, 1e-24], [0.0], 0.0, 1e-11, 1e-5),
+    ([1e-11, 0.0], [1e-24, 1e-24], [0.0, 0.0], 0.0, 1e-11, 1e-5),
+    ([0.0, 1e-11], [1e-24, -1e-24], [0.0, 0.0], 0.0, 1e-11, 1e-5),
+    ([0.0, 1e-11], [1e-24, 1e-24], [0.0, -1e-16], 0.0, 1e-11, 1e-5),
+    ([0.0, 1e-11], [1e-24, np.nan], [0.0, 0.0], 0.0, 1e-11, 1e-5),
+    ([0.0, 1e-11], [1e-24, 1e-24], [0.0, 0.0], 1e-11, 1e-11, 1e-5),
+    ([0.0, 1e-11], [1e-24, 1e-24], [0.0, 0.0], 0.0, 1e-11, 0.0),
+    ([], [], [], 0.0, 1e-11, 1e-5),
+])
+def test_garbled_edge_inputs_raise(times, white, flicker, start, stop, current):
+    with pytest.raises(JitterError):
+        jitter.edge_timing(times, white, flicker, start, stop, current)
+
+
+def test_timing_per_charge_needs_a_current():
+    for current in (0.0, np.nan):
+        with pytest.raises(JitterError):
+            jitter.timing_per_charge(current)
+
+
+def test_edge_noise_spreads_its_variance_up_to_half_its_rate():
+    edges = jitter.EdgeNoise(250e6, (0.6e-12) ** 2)
+    freq = np.geomspace(1e3, 125e6, 5)
+    assert jitter.integrate(freq, edges.timing(freq), 1e3, 125e6) == near((0.6e-12) ** 2 * (1 - 1e3 / 125e6), 1e-9)
+    with pytest.raises(JitterError):
+        edges.timing(np.array([126e6]))
+
+
+def test_edge_flicker_is_a_timing_density_over_frequency():
+    edges = jitter.EdgeNoise(1e9, 0.0, 2e-28)
+    assert edges.timing(np.array([1e4, 1e6])) == near([2e-32, 2e-34], 1e-12)
+    assert edges.phase(np.array([1e6]), 1e9) == near([(2 * math.pi * 1e9) ** 2 * 2e-34], 1e-12)
+
+
+@pytest.mark.parametrize("rate, white, flicker", [(0.0, 1e-26, 0.0), (1e9, -1e-26, 0.0), (1e9, 1e-26, np.nan)])
+def test_garbled_edge_noise_raises(rate, white, flicker):
+    with pytest.raises(JitterError):
+        jitter.EdgeNoise(rate, white, flicker)
+
+
+def test_divider_noise_is_low_passed_at_m_times_its_phase():
+    # fb's white timing noise 2σ²/f_ref is the ring's own timing noise to the loop, which follows it
+    # inside the crossover: the timing jitter is the same whatever M
+    sigma = 0.6e-12
+    for m in (16, 24):
+        loop = shaping(m=m)
+        result = jitter.estimate(loop, m * 250e6, ring=(0.0, 0.0), divider=jitter.EdgeNoise(250e6, sigma ** 2))
+        expected = math.sqrt(2 * sigma ** 2 / 250e6 * CROSSOVER * band_atan(CROSSOVER))
+        assert result.jitter_s["feedback divider"] == near(expected, 1e-4)
+
+
+def test_output_path_adds_unshaped_at_the_output_rate():
+    sigma = 0.5e-12
+    result = jitter.estimate(shaping(), 6e9, ring=(4e3, 0.0), ratio=4,
+                             output={"buffers": jitter.EdgeNoise(1.5e9, sigma ** 2)})
+    assert result.carrier == 1.5e9
+    assert result.jitter_s["buffers"] == near(sigma * math.sqrt(2 * (F_HIGH - F_LOW) / 1.5e9), 1e-6)
+    assert result.total_s == near(math.hypot(result.jitter_s["ring"], result.jitter_s["buffers"]), 1e-4)
+
+
+def test_ideal_divider_keeps_the_ring_timing_and_divides_its_phase():
+    ring_only = jitter.estimate(shaping(), 6e9, ring=(4e3, 1e8))
+    divided = jitter.estimate(shaping(), 6e9, ring=(4e3, 1e8), ratio=4, output={})
+    assert divided.jitter_s["ring"] == near(ring_only.jitter_s["ring"], 1e-12)
+    assert divided.spectra["ring"] == near(ring_only.spectra["ring"] / 16, 1e-12)
+
+
+def test_lower_output_rate_integrates_more_of_the_white_floor():
+    edges = {rate: jitter.estimate(shaping(), 4 * rate, ring=(0.0, 0.0), ratio=4,
+                                   output={"buffers": jitter.EdgeNoise(rate, 1e-24)}).jitter_s["buffers"]
+             for rate in (1.0e9, 1.5e9)}
+    assert edges[1.0e9] / edges[1.5e9] == near(math.sqrt(1.5), 1e-9)
+
+
+def test_output_edges_must_run_at_the_output_rate():
+    with pytest.raises(JitterError):
+        jitter.estimate(shaping(), 6e9, ring=(4e3, 0.0), ratio=2, output={"buffers": jitter.EdgeNoise(1.5e9, 1e-26)})
+    with pytest.raises(JitterError):
+        jitter.estimate(shaping(), 6e9, ring=(4e3, 0.0), ratio=0)
+
+
+def test_estimate_from_sources_with_the_path():
+    flat = {"freq_hz": [1e3, 1e10]}
+    part = {"white_s2": 0.25e-24, "flicker_s2": 0.0}
+    sources = {
+        "ref_hz": 250e6, "f_ring_hz": 6e9,
+        "ring": {"a2_rad2_hz": 4e3, "a3_rad2_hz2": 0.0},
+        "pump": dict(flat, on_a2_per_hz=[8e-22, 8e-22], off_a2_per_hz=[0.0, 0.0], on_time_s=50e-12),
+        "filter": dict(flat, r1_v2_per_hz=[8.28e-17, 8.28e-17]),
+        "supply": dict(flat, v2_per_hz=[4e-18, 4e-18]),
+        "tracker": dict(flat, a2_per_hz=[1e-25, 1e-25]),
+        "path": {"ratio": 4, "divider": {"white_s2": 0.36e-24, "flicker_s2": 0.0},
+                 "output": {"parts": {"post-divider": part, "buffers": part}}},
+    }
+    result = jitter.from_sources(shaping(kt=5e10, track_cap=40e-12), sources)
+    assert {"feedback divider", "post-divider", "buffers"} <= set(result.jitter_s)
+    assert result.carrier == 1.5e9
+    assert result.jitter_s["buffers"] == near(0.5e-12 * math.sqrt(2 * (F_HIGH - F_LOW) / 1.5e9), 1e-6)
+    assert result.total_s == near(math.sqrt(sum(value ** 2 for value in result.jitter_s.values())), 1e-4)
+    assert "m16_jitter_estimate_post_divider_ps = " in "\n".join(result.lines("m16_"))
+    del sources["path"]["divider"]
+    with pytest.raises(JitterError):
+        jitter.from_sources(shaping(kt=5e10, track_cap=40e-12), sources)
+
+
+# divider and output path netlists and edges
+
+CELLS = """
+.subckt inv vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=2 $ pull-up
+Nn y a vss vss nmos_lvt l=20n nfin=2
+.ends inv
+.subckt chain vdd vss in out
+x1 vdd vss in mid inv
+x2 vdd vss mid out inv
+cw mid vss {0.15f*wire}
+.ends chain
+"""
+
+
+def test_flatten_names_every_inner_node_and_element():
+    lines = noise.flatten(CELLS, "chain", "path", ["vdd", "0", "ring", "fout"])
+    assert lines == ["Npath_1_p path_mid ring vdd vdd pmos_lvt l=20n nfin=2",
+                     "Npath_1_n path_mid ring 0 0 nmos_lvt l=20n nfin=2",
+                     "Npath_2_p fout path_mid vdd vdd pmos_lvt l=20n nfin=2",
+                     "Npath_2_n fout path_mid 0 0 nmos_lvt l=20n nfin=2",
+                     "cpath_w path_mid 0 {0.15f*wire}"]
+    graph = noise.channel_graph(lines)
+    assert graph == {"path_mid": {"ring"}, "fout": {"path_mid"}}
+
+
+def test_flatten_rejects_what_it_cannot_copy():
+    with pytest.raises(SimulationError):
+        noise.flatten(CELLS, "chain", "path", ["vdd", "0", "ring"])
+    with pytest.raises(SimulationError):
+        noise.flatten(CELLS, "buffer", "path", ["vdd", "0", "ring", "fout"])
+    with pytest.raises(SimulationError):
+        noise.flatten(CELLS.replace("cw mid", "lw mid").replace("{0.15f*wire}", ""), "chain", "path",
+                      ["vdd", "0", "ring", "fout"])
+
+
+def ramp(t, at, rise=10e-12, high=0.7, falling=False):
+    v = np.clip((t - at) / rise + 0.5, 0.0, 1.0) * high
+    return high - v if falling else v
+
+
+def test_trace_follows_the_latest_input_back_to_the_source():
+    t = np.linspace(0.0, 400e-12, 4001)
+    graph = {"fb": {"dec"}, "dec": {"q2", "q3b"}, "q2": {"ck"}, "q3b": {"ck"}, "ck": {"ring"}}
+    for late, early in (("q2", "q3b"), ("q3b", "q2")):
+        waves = {"ring": ramp(t, 100e-12), "ck": ramp(t, 130e-12, falling=True), late: ramp(t, 190e-12),
+                 early: ramp(t, 160e-12), "dec": ramp(t, 220e-12, falling=True), "fb": ramp(t, 250e-12)}
+        chain = noise.trace(t, waves, graph, "fb", 250e-12, "ring", 0.7)
+        assert [node for node, _ in chain] == ["ring", "ck", late, "dec", "fb"]
+        assert [at for _, at in chain] == pytest.approx([100e-12, 130e-12, 190e-12, 220e-12, 250e-12], abs=1e-15)
+
+
+def test_trace_without_a_recent_edge_raises():
+    t = np.linspace(0.0, 400e-12, 4001)
+    waves = {"ring": ramp(t, 20e-12), "fb": ramp(t, 300e-12)}
+    with pytest.raises(MeasureError):
+        noise.trace(t, waves, {"fb": {"ring"}}, "fb", 300e-12, "ring", 0.7)
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_edge_points_of_a_ramp(falling):
+    t = np.linspace(0.0, 200e-12, 20001)
+    swing, direction, times, slew = noise.edge_points(t, ramp(t, 100e-12, 20e-12, falling=falling), 100e-12, 60e-12)
+    assert swing == pytest.approx(0.7)
+    assert direction == (-1.0 if falling else 1.0)
+    assert times == pytest.approx(100e-12 + 20e-12 * (np.array(noise.EDGE_LEVELS) - 0.5), abs=1e-16)
+    assert slew == pytest.approx(direction * 0.7 / 20e-12, rel=1e-6)
+
+
+def test_white_and_flicker_from_two_frequencies():
+    freq = np.geomspace(1e5, 1e10, 6)
+    white, flicker = noise.white_and_flicker(freq, 2e-24 + 3e-17 / freq)
+    assert (white, flicker) == (near(2e-24, 1e-9), near(3e-17, 1e-9))
+
+
+@pytest.mark.parametrize("whole", [np.full(6, np.nan), np.full(5, 1e-24), 1e-24 * np.geomspace(1, 10, 6),
+                                   -np.full(6, 1e-24)])
+def test_white_and_flicker_reject_garbled_densities(whole):
+    with pytest.raises(MeasureError):
+        noise.white_and_flicker(np.geomspace(1e5, 1e10, 6), whole)
+
+
+def test_noisier_edge_in_both_orders():
+    quiet, loud = [{"white_s2": 1e-26}, {"white_s2": 1e-26}], [{"white_s2": 3e-26}]
+    assert noise.noisier({"rise": quiet, "fall": loud}) == "fall"
+    assert noise.noisier({"rise": loud, "fall": quiet}) == "rise"
+    with pytest.raises(MeasureError):
+        noise.noisier({"rise": [], "fall": loud})
+
+
+def test_part_of_a_node_needs_one_owner():
+    lines = ["Npost_inp post_inb ring vdd vdd pmos_lvt", "Nphase_ap fout post_x vdd vdd pmos_lvt",
+             "Npost_ap fout post_y 0 0 nmos_lvt", "Nbuf_a phi1d ph1d vdd vdd pmos_lvt"]
+    assert noise.part_of("post_inb", lines) == "post-divider"
+    assert noise.part_of("phi1d", lines) == "buffers"
+    with pytest.raises(MeasureError):
+        noise.part_of("fout", lines)
+    with pytest.raises(MeasureError):
+        noise.part_of("ring", lines)
+
+
+def edge_files(folder, sense_amps, white=4e-24, flicker=2e-17):
+    freq = np.geomspace(1e5, 1e10, 6)
+    for j in range(3):
+        (folder / f"op_k0_{j}.txt").write_text("hold_k0 = 3.3e-01\nk0_x = 6.6e-01\n")
+        rows = "".join(f" {f:.6e} {math.sqrt(white + flicker / f):.6e}\n" for f in freq)
+        (folder / f"noise_k0_{j}.txt").write_text(" frequency onoise_spectrum\n" + rows)
+    (folder / "current_k0_2.txt").write_text(f" vdd i(vsense_k0)\n 0.665 {sense_amps:.6e}\n")
+
+
+def held_edge(direction):
+    return {"node": "pre_ckb", "direction": direction, "slew_v_per_s": direction * 50e9, "point_s": [1e-12, 3e-12, 5e-12],
+            "window_s": [0.0, 5e-12],
+            "near": ["pre_ckb"], "holds": [{"pre_ckb": 0.3}] * 3}
+
+
+def test_path_edge_figures_from_the_held_runs(tmp_path):
+    # the sense reads the hold's current into the node, so +35 µA there is a falling edge's pull-down
+    edge_files(tmp_path, 35e-6)
+    edge = noise.path_edge_figures(tmp_path, [held_edge(-1.0)], 0.665)[0]
+    assert edge["current_a"] == near(-35e-6, 1e-6)
+    assert edge["white_s2"] == near(4e-24 * 5e-12 / 2 / 35e-6 ** 2, 1e-5)
+    assert edge["flicker_s2"] == near(2e-17 * (5e-12) ** 2 / 35e-6 ** 2, 1e-5)
+    assert edge["cap_f"] == near(0.7e-15, 1e-6)
+    assert "holds" not in edge
+
+
+def test_path_edge_driven_against_its_direction_raises(tmp_path):
+    edge_files(tmp_path, 35e-6)
+    with pytest.raises(MeasureError):
+        noise.path_edge_figures(tmp_path, [held_edge(1.0)], 0.665)
+
+
+def test_path_edge_with_a_missing_run_raises(tmp_path):
+    edge_files(tmp_path, 35e-6)
+    (tmp_path / "noise_k0_1.txt").unlink()
+    with pytest.raises(SimulationError):
+        noise.path_edge_figures(tmp_path, [held_edge(-1.0)], 0.665)
