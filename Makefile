@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # a bench run alone by a make target may use two cores; signoff run gives each its share
 BENCH_WORKERS ?= 2
 
-.PHONY: all lock test signoff plots tuning noise crossings limits venv clean
+.PHONY: all lock test signoff plots tuning noise crossings $(addprefix crossing-,$(CROSSINGS)) limits venv clean
 
 all: lock
 
@@ -57,12 +57,17 @@ crossing_ff_hot_low := --corner ff_cold --at temp=125 --at vdd=0.665
 crossing_ss_passives_low := --corner ss_hot --at rscale=0.8 --at cscale=0.8
 crossing_ff_passives_high := --corner ff_cold --at rscale=1.2 --at cscale=1.2
 
-crossings: venv
+# each crossing is a target of its own, so `make -j4 crossings` runs the four side by side; the
+# core locks keep the ngspice processes to the machine's cores
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+$(addprefix crossing-,$(CROSSINGS)): crossing-%: venv
 	mkdir -p build/crossings
-	$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),\
-	  signoff sim $(CONFIG) $(bench) $(crossing_$(crossing)) --out build/crossings/$(crossing)-$(bench) \
-	    > build/crossings/$(crossing)-$(bench).log 2>&1 \
-	    || echo "$(crossing) $(bench) failed" >> build/crossings/failed.txt;))
+	rm -f build/crossings/$*-failed.txt
+	$(foreach bench,$(CROSSING_BENCHES),\
+	  signoff sim $(CONFIG) $(bench) $(crossing_$*) --out build/crossings/$*-$(bench) \
+	    > build/crossings/$*-$(bench).log 2>&1 \
+	    || echo "$* $(bench) failed" >> build/crossings/$*-failed.txt;)
 
 # refresh the copy of the locked limits
 limits:
