@@ -4,8 +4,9 @@ Controller
 The controller brings the loop up and watches it. It powers the bias, searches the ring's band,
 measures the ring's gain and trims the pump current from it, closes the loop, detects lock, and
 starts the tracker. It drops the pump and gates the outputs when lock or the reference is lost,
-and then calibrates again. It is synthesisable SystemVerilog in rtl/, clocked by the reference,
-with an APB3 register port on the same clock.
+and then calibrates again. A loop that does not lock within a bounded time is calibrated once
+more and then left with the outputs gated. It is synthesisable SystemVerilog in rtl/, clocked by
+the reference, with an APB3 register port on the same clock.
 
 =====================  ============================================================================
 File                   Contents
@@ -95,10 +96,11 @@ END_LOW/HI  2 counts of 70            VLO and VHI counts of code 0 or 63
 GAIN        counts of 266 and 294     counts at VMID and at the gain tap
 TRIM        16                        trim computed, one code a cycle
 CLOSE       32                        vctrl back to VMID
-ACQUIRE     until lock                force released, pump on, tracker preset released
+ACQUIRE     until lock, 4096 at most  force released, pump on, tracker preset released
 LOCKED      until unlock              out_en high, track_en high when CTRL.tracking is set
 FAIL        until restart             search_fail, outputs gated, vctrl held at VMID
 LOST        while ref_lost            pump off, vctrl and vtrack hold, outputs gated
+NO_LOCK     until restart             acquire_fail, outputs gated, vctrl held at VMID
 ==========  ========================  =============================================================
 
 A count settles for 4 cycles after a band change or 32 after a preset change, clears the counter
@@ -151,6 +153,30 @@ unlock bit in STATUS is then set, track_en drops, and the sequencer returns to P
 two retiming flops and the registered outputs, out_en falls at the sixth reference edge after the
 first edge at which early or late is high.
 
+Acquisition bound
+-----------------
+
+ACQUIRE lasts at most ACQUIRE_CYCLES, 4096 reference cycles (16.4 µs), counted by a 12-bit
+down-counter that is loaded as the loop closes. This is nearly four times the slowest cold start
+of the model bench, 4.37 µs or about 1,100 cycles at ss_hot with the calibration included (model,
+CI check run of commit b1c345f), so a loop that acquires slowly is not cut short. A loop that can
+never meet the lock rule, because its pump delivers nothing or its band has landed beyond the
+fine range, would otherwise wait in ACQUIRE for good with no status bit.
+
+When the bound runs out for the first time, the sequencer clears calibrated and returns to
+PRESET, and the band search, gain count and trim run again, as after a loss of lock. When the
+second ACQUIRE also runs out, the sequencer enters NO_LOCK and stays there. NO_LOCK holds the
+same safe state as FAIL. The pump is off, the preset switch holds vctrl at VMID, the tracker is
+held at its preset, out_en is low and the bias stays powered. The band and trim of the last
+calibration are kept, so BAND, TRIM and COUNT can still be read, and calibrated stays high.
+
+The acquire_fail bit in STATUS is set while the sequencer is in NO_LOCK and stays set after it
+has left, until a one is written to it. A write of one while the sequencer is still in NO_LOCK
+has no effect. NO_LOCK is left by a write of CTRL.restart or of MODE, which calibrates again from
+PRESET with two attempts, by a loss of the reference (through LOST), or by clearing CTRL.enable.
+A lock, a restart, a loss of the reference and a low enable all clear the record of the first
+miss, so only the ACQUIRE that directly follows a miss can end in NO_LOCK.
+
 Watchdog
 --------
 
@@ -170,10 +196,11 @@ sequencer restarts at PRESET.
 Restarts
 --------
 
-A write of CTRL.restart, a MODE write, a loss of lock and the return of the reference all restart
-calibration at PRESET, with the outputs gated and the tracker preset. A restart during OFF or BIAS
-changes nothing, since the search that follows the bias takes the new settings, and the bias keeps
-its 64 cycles. Clearing CTRL.enable returns to OFF at once.
+A write of CTRL.restart, a MODE write, a loss of lock, the return of the reference and the first
+miss of the acquisition bound all restart calibration at PRESET, with the outputs gated and the
+tracker preset. A restart also leaves FAIL and NO_LOCK. A restart during OFF or BIAS changes
+nothing, since the search that follows the bias takes the new settings, and the bias keeps its
+64 cycles. Clearing CTRL.enable returns to OFF at once.
 
 Registers
 ---------
@@ -189,8 +216,9 @@ Address  Name     Fields                                          Reset     Acce
 0x04     MODE     [3:0] s (0 to 8), [5:4] post (0 to 2)           0x08      RW, a write restarts
 0x08     BAND     [5:0] band in use                               0x20      R, a write sets the manual band
 0x0C     TRIM     [3:0] trim in use                               0x8       R, a write sets the manual trim
-0x10     STATUS   [0] locked, [1] calibrated, [2] search_fail,    0         R, [3] and [4] W1C
-                  [3] ref_lost, [4] unlock, [11:8] state
+0x10     STATUS   [0] locked, [1] calibrated, [2] search_fail,    0         R, [3], [4] and [5] W1C
+                  [3] ref_lost, [4] unlock, [5] acquire_fail,
+                  [12:8] state
 0x14     COUNT    [11:0] search count of the band kept,           0         R
                   [27:16] gain count difference Δc
 0x18     TARGET   [15:0] trim constant, [19:16] search window,    0x850259  RW
@@ -203,7 +231,8 @@ The trim constant scales with the gain window, so both are written together. Wit
 set the search is left out and the BAND value is used; with manual trim the gain measurement is
 left out and the TRIM value is used. The state field reads 0 OFF, 1 BIAS, 2 PRESET, 3 SEARCH,
 4 PICK, 5 ZERO, 6 and 7 END_LOW and END_HIGH, 8 and 9 the two gain counts, 10 TRIM, 11 CLOSE,
-12 ACQUIRE, 13 LOCKED, 14 FAIL and 15 LOST.
+12 ACQUIRE, 13 LOCKED, 14 FAIL, 15 LOST and 16 NO_LOCK. A sticky bit is set again at once while
+its cause lasts, so a write of one clears it only once the cause has gone.
 
 Logic bench
 -----------
@@ -216,13 +245,14 @@ follows the band, vctrl and the tracker (at 125 MHz fb has an edge every other r
 the early and late flags, and the calibration counter, which reads unknown while it counts. The
 controller's outputs are read every cycle, and one that is unknown stops the case. Every wait is
 bounded by a count of reference cycles. The cases run in four Icarus simulations side by side and
-took 25 to 41 s on the shared machine.
+took 14 to 18 s each on the shared machine (cocotb's real time, run of 2026-12-21 on the
+measured parameters).
 
 The parameters come from mahclk/params/<corner>.json. ``python3 -m mahclk.params copy`` writes
 them from a model bench run (build/signoff/mahclk.sim.model), with the run named in the file.
-Until the model bench runs they are generated by ``python3 -m mahclk.params nominal`` from the
-plan's nominal values and the first-cut figures of the README, and their ``source`` field says so.
-The logic bench figures below rest on those generated values.
+Before the model bench had run they were generated by ``python3 -m mahclk.params nominal`` from
+the plan's nominal values and the first-cut figures of the README, and the ``source`` field says
+which kind a file holds. The results below are given on both.
 
 =====================  ========================================================================
 Case                   Expected
@@ -252,7 +282,19 @@ mode_write_locked      MODE write in lock: outputs gated, tracker preset at once
                        with the right band and trim
 restart_calibration    restart during the search: PRESET, 32 quiet cycles, search from code 32,
                        lock
+acquire_bound          pump's up and down currents crossed, so vctrl runs to a rail: ACQUIRE
+                       ends after 4096 cycles, a second calibration counts as many windows as
+                       the first, the second ACQUIRE ends after 4096 cycles in NO_LOCK with
+                       acquire_fail and calibrated set, pump off, vctrl at VMID, tracker preset
+                       and out_en low, nothing more for 600 cycles. acquire_fail survives a
+                       write of one in NO_LOCK and the restart, the mended loop locks, and a
+                       write of one then clears the bit
 =====================  ========================================================================
+
+The pump's currents are crossed in acquire_bound rather than removed. With no pump, a ring that
+closes near the target stays near it, and in a sweep of the plant alone fb stayed inside the
+window for 64 cycles or more after 10 to 16 of 201 closings, enough to assert lock (failure note
+"Dead pump that can lock").
 
 The bench prints ``failures`` (rows logic_bench, 0 allowed) and ``unknown_outputs`` (row
 logic_reset, 0 allowed), and the slowest cold start over the modes as ``cold_start_us`` with its
@@ -262,27 +304,36 @@ counts as a failure.
 Results
 -------
 
-Logic bench, tt, model with the generated nominal parameters, run of 2026-12-21 in
-build/work/logic/bench.
+Logic bench (``signoff sim signoff/mahclk.toml logic``), tt, model, with the acquisition bound,
+runs of 2026-12-21. The generated column is the nominal parameter set, and the measured column
+the set copied from the model bench runs of commit f5ffe57.
 
-===========================================  =====================
-Figure                                       Value
-===========================================  =====================
-failures                                     0
-unknown_outputs                              0
-slowest cold start over the modes            4.31 µs at M = 21
-slowest cold start over the closing phases   4.34 µs, M = 24
-cold start with band 0 or 63 kept            5.08 µs, 5.13 µs
-relock after the reference returns           4.12 µs at most
-vctrl at lock, landing low and high          -100.4 mV, +99.1 mV
-vctrl 20 µs after tracking starts            -18.2 mV, +19.2 mV
-largest fb error while tracking              28.4 ps, 23.8 ps
-===========================================  =====================
+===========================================  ====================  ====================
+Figure                                       Generated             Measured
+===========================================  ====================  ====================
+failures                                     0                     2
+unknown_outputs                              0                     0
+slowest cold start over the modes            4.31 µs at M = 21     4.30 µs at M = 23
+slowest cold start over the closing phases   4.34 µs, M = 24       4.32 µs, M = 24
+cold start with band 0 or 63 kept            5.08 µs, 5.13 µs      5.09 µs, 4.93 µs
+relock after the reference returns           4.12 µs at most       3.98 µs at most
+vctrl at lock, landing low and high          -100.4 mV, +99.1 mV   -99.8 mV, +98.8 mV
+vctrl 20 µs after tracking starts            -18.2 mV, +19.2 mV    -50.1 mV, +50.9 mV
+largest fb error while tracking              28.4 ps, 23.8 ps      3.3 ps, 12.7 ps
+ACQUIRE before each miss, pump crossed       4096 cycles, twice    4096 cycles, twice
+vctrl at the end of ACQUIRE, pump crossed    +350 mV (vdd)         +356 mV (vdd)
+reset to acquire_fail, pump crossed          40.18 µs              40.18 µs
+lock after the restart, pump mended          4.03 µs               3.99 µs
+===========================================  ====================  ====================
+
+On the measured set the two failures are track_landing_low and track_landing_high. Both hold
+lock, but vctrl comes back to only about half the landing in 20 µs, because the measured tracker
+is slower than the generated one (failure note "Tracker landing on measured parameters").
 
 Synthesis
 ---------
 
 Icarus (``iverilog -g2012``) and Yosys with read_slang both read the RTL. A Yosys synthesis to a
-generic netlist (``read_slang rtl/*.sv --top mahclk_ctrl; synth -top mahclk_ctrl``) gives 2085
-cells, 238 of them flip-flops, with no latch and no check failure. The design holds no initial
-block.
+generic netlist (``read_slang rtl/*.sv --top mahclk_ctrl; synth -top mahclk_ctrl; check -assert``,
+2026-12-21, with the acquisition bound) gives 2185 cells, 253 of them flip-flops, with no latch
+and no check failure. The design holds no initial block.

@@ -21,8 +21,11 @@ COLD_START_CYCLES = 3000
 # register addresses and bits
 CTRL, MODE, STATUS = 0x00, 0x04, 0x10
 ENABLE, RESTART, TRACKING = 1, 2, 16
-LOCKED, SEARCH_FAIL, REF_LOST, UNLOCK = 1, 4, 8, 16
-STATE_PRESET, STATE_SEARCH = 2, 3
+LOCKED, CALIBRATED, SEARCH_FAIL, REF_LOST, UNLOCK, ACQUIRE_FAIL = 1, 2, 4, 8, 16, 32
+STATE_PRESET, STATE_SEARCH, STATE_NO_LOCK = 2, 3, 16
+
+# ACQUIRE's bound in the controller
+ACQUIRE_CYCLES = 4096
 
 # early seen to out_en low: two retiming flops, four cycles outside the window, then the sequencer
 UNLOCK_LATENCY = 6
@@ -315,6 +318,10 @@ def at_closing(action):
             done.append(start)
             action(bench)
     return hook
+
+
+def state_of(status):
+    return status >> 8 & 31
 
 
 async def cold_start(bench, swallow=SWALLOW_MAX, cycles=COLD_START_CYCLES):
@@ -670,6 +677,88 @@ async def search_fail_fast(dut):
     await search_fail(dut, "search_fail_fast", 63, "vlo", 1.05)
 
 
+@cocotb.test()
+async def acquire_bound(dut):
+    """The pump's up and down currents crossed, so that the loop runs vctrl to a rail and never
+    locks: each ACQUIRE ends at its bound, the first miss calibrates again, the second sets
+    acquire_fail with the pump off and the outputs gated. A restart with the pump mended locks."""
+    bench = Bench(dut)
+    p = bench.params
+    up, down = p.pump_up, p.pump_dn
+
+    # crossed rather than dead: with no pump a ring that closes near the target stays near it, or
+    # drifts slowly through it on its leakage, and can meet the lock rule by chance
+    p.pump_up, p.pump_dn = -down, -up
+    problems = []
+    figures = {}
+
+    def watch(bench, start):
+        if bench.values["pump_en"]:
+            attempt = len(bench.rises["pump_en"])
+            figures[f"vctrl_end_{attempt}_mv"] = (bench.plant.vctrl - p.presets["vmid"]) * 1e3
+
+    bench.hooks.append(watch)
+    try:
+        await bench.reset()
+        windows = []
+        for attempt in (1, 2):
+            counted = len(bench.rises.get("cnt_en", []))
+            if await bench.until(lambda: bench.values["pump_en"], COLD_START_CYCLES) is None:
+                raise AssertionError(f"the loop did not close for attempt {attempt}")
+            windows.append(len(bench.rises["cnt_en"]) - counted)
+            if await bench.until(lambda: not bench.values["pump_en"], ACQUIRE_CYCLES + 8) is None:
+                raise AssertionError(f"ACQUIRE outlasted its bound in attempt {attempt}")
+            held = (bench.falls["pump_en"][-1] - bench.rises["pump_en"][-1]) // REF_PS
+            figures[f"acquire_cycles_{attempt}"] = held
+            if held != ACQUIRE_CYCLES:
+                problems.append(f"attempt {attempt}: ACQUIRE held {held} cycles")
+            status = await bench.read(STATUS)
+            expected = (STATE_PRESET, 0) if attempt == 1 else (STATE_NO_LOCK, ACQUIRE_FAIL | CALIBRATED)
+            if (state_of(status), status & (ACQUIRE_FAIL | CALIBRATED)) != expected:
+                problems.append(f"attempt {attempt}: STATUS {status:#x} after the miss")
+        bench.hooks.remove(watch)
+        figures["acquire_fail_us"] = (bench.falls["pump_en"][-1] - bench.release_ps) * 1e-6
+        if windows[0] < 8 or windows[1] != windows[0]:
+            problems.append(f"counting windows {windows[0]} in the calibration, {windows[1]} in the recalibration")
+
+        # the failed state holds: no third closing, no counting, outputs gated, vctrl forced to VMID
+        await bench.wait_cycles(600)
+        if len(bench.rises["pump_en"]) != 2 or len(bench.rises["cnt_en"]) != sum(windows):
+            problems.append("the controller left the failed state by itself")
+        if "out_en" in bench.rises:
+            problems.append("out_en rose")
+        values = bench.values
+        if (values["pump_en"] or values["out_en"] or values["track_en"] or not values["force_en"]
+                or not values["track_pre"] or values["vsel"] != 1):
+            problems.append("pump, tracker or outputs not in the safe state")
+        figures["vctrl_held_mv"] = (bench.plant.vctrl - p.presets["vmid"]) * 1e3
+        if abs(figures["vctrl_held_mv"]) > 5:
+            problems.append(f"vctrl {figures['vctrl_held_mv']:.1f} mV from VMID in the failed state")
+
+        # the bit cannot be cleared while the failure lasts, and stays after the restart until cleared
+        await bench.write(STATUS, ACQUIRE_FAIL)
+        if not await bench.read(STATUS) & ACQUIRE_FAIL:
+            problems.append("acquire_fail cleared in the failed state")
+        p.pump_up, p.pump_dn = up, down
+        await bench.write(CTRL, ENABLE | RESTART | TRACKING)
+        status = await bench.read(STATUS)
+        if state_of(status) != STATE_PRESET or not status & ACQUIRE_FAIL:
+            problems.append(f"STATUS {status:#x} after the restart")
+        restart = bench.cycles
+        if await bench.until(lambda: bench.values["out_en"], COLD_START_CYCLES) is None:
+            problems.append("no lock after the restart")
+        else:
+            figures["relock_us"] = (bench.cycles - restart) * REF_PS * 1e-6
+            await bench.write(STATUS, ACQUIRE_FAIL)
+            status = await bench.read(STATUS)
+            if status & ACQUIRE_FAIL or not status & LOCKED:
+                problems.append(f"STATUS {status:#x} after the write-one")
+    finally:
+        bench.stop()
+    record("acquire_bound", not problems, "; ".join(problems), **figures)
+    assert not problems, problems
+
+
 async def track_landing(dut, case, side):
     """ss_hot, M = 16, the band landing at the limit (0.15 vdd from VMID): after lock the tracker
     pulls vctrl back to VMID, and lock must hold for 20 us after tracking starts."""
@@ -757,11 +846,11 @@ async def restart_calibration(dut):
     try:
         await bench.reset()
         await bench.wait_cycles(150)
-        state = (await bench.read(STATUS)) >> 8 & 15
+        state = state_of(await bench.read(STATUS))
         if state != STATE_SEARCH:
             problems.append(f"state {state} rather than the search before the restart")
         await bench.write(CTRL, ENABLE | RESTART | TRACKING)
-        state = (await bench.read(STATUS)) >> 8 & 15
+        state = state_of(await bench.read(STATUS))
         if state != STATE_PRESET:
             problems.append(f"state {state} after the restart")
         if await bench.until(lambda: bench.values["cnt_en"], 24) is not None:

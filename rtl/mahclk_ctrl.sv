@@ -59,9 +59,10 @@ module mahclk_ctrl #(
   logic        unlock;
   logic        calibrated;
   logic        search_fail;
+  logic        acquire_fail;
   logic [11:0] search_count;
   logic [11:0] gain_delta;
-  logic [3:0]  state_code;
+  logic [4:0]  state_code;
   logic        pump_en_seq;
   logic        track_en_seq;
   logic        out_en_seq;
@@ -132,6 +133,7 @@ module mahclk_ctrl #(
       .locked      (locked & ~lost),
       .calibrated  (calibrated),
       .search_fail (search_fail),
+      .acquire_fail(acquire_fail),
       .lost        (lost_ref),
       .unlock      (unlock),
       .search_count(search_count),
@@ -170,6 +172,7 @@ module mahclk_ctrl #(
       .lock_run    (lock_run),
       .calibrated  (calibrated),
       .search_fail (search_fail),
+      .acquire_fail(acquire_fail),
       .search_count(search_count),
       .gain_delta  (gain_delta),
       .state_code  (state_code)

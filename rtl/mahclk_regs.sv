@@ -34,11 +34,12 @@ module mahclk_regs #(
     input  logic        locked,
     input  logic        calibrated,
     input  logic        search_fail,
+    input  logic        acquire_fail,
     input  logic        lost,
     input  logic        unlock,
     input  logic [11:0] search_count,
     input  logic [11:0] gain_delta,
-    input  logic [3:0]  state_code
+    input  logic [4:0]  state_code
 );
 
   localparam logic [2:0] CTRL = 3'd0, MODE = 3'd1, BAND = 3'd2, TRIM = 3'd3, STATUS = 3'd4, COUNT = 3'd5,
@@ -48,6 +49,7 @@ module mahclk_regs #(
   logic       write;
   logic       lost_seen;
   logic       unlock_seen;
+  logic       acquire_fail_seen;
 
   assign word    = paddr[4:2];
   assign write   = psel && penable && pwrite;
@@ -56,20 +58,21 @@ module mahclk_regs #(
 
   always_ff @(posedge pclk or negedge presetn) begin
     if (!presetn) begin
-      enable      <= 1'b1;
-      restart     <= 1'b0;
-      manual_band <= 1'b0;
-      manual_trim <= 1'b0;
-      tracking    <= 1'b1;
-      swallow     <= RESET_SWALLOW;
-      post        <= RESET_POST;
-      band_manual <= '0;
-      trim_manual <= '0;
-      trim_target <= TRIM_TARGET;
-      search_log2 <= SEARCH_LOG2;
-      gain_log2   <= GAIN_LOG2;
-      lost_seen   <= 1'b0;
-      unlock_seen <= 1'b0;
+      enable            <= 1'b1;
+      restart           <= 1'b0;
+      manual_band       <= 1'b0;
+      manual_trim       <= 1'b0;
+      tracking          <= 1'b1;
+      swallow           <= RESET_SWALLOW;
+      post              <= RESET_POST;
+      band_manual       <= '0;
+      trim_manual       <= '0;
+      trim_target       <= TRIM_TARGET;
+      search_log2       <= SEARCH_LOG2;
+      gain_log2         <= GAIN_LOG2;
+      lost_seen         <= 1'b0;
+      unlock_seen       <= 1'b0;
+      acquire_fail_seen <= 1'b0;
     end else begin
       restart <= 1'b0;
       if (write) begin
@@ -100,8 +103,10 @@ module mahclk_regs #(
       // sticky bits: an event in the same cycle as the write-one wins
       if (write && word == STATUS && pwdata[3]) lost_seen <= 1'b0;
       if (write && word == STATUS && pwdata[4]) unlock_seen <= 1'b0;
+      if (write && word == STATUS && pwdata[5]) acquire_fail_seen <= 1'b0;
       if (lost) lost_seen <= 1'b1;
       if (unlock) unlock_seen <= 1'b1;
+      if (acquire_fail) acquire_fail_seen <= 1'b1;
     end
   end
 
@@ -113,7 +118,8 @@ module mahclk_regs #(
         MODE:    prdata = {26'd0, post, swallow};
         BAND:    prdata = {26'd0, band};
         TRIM:    prdata = {28'd0, trim};
-        STATUS:  prdata = {20'd0, state_code, 3'd0, unlock_seen, lost_seen, search_fail, calibrated, locked};
+        STATUS:  prdata = {19'd0, state_code, 2'd0, acquire_fail_seen, unlock_seen, lost_seen, search_fail,
+                           calibrated, locked};
         COUNT:   prdata = {4'd0, gain_delta, 4'd0, search_count};
         TARGET:  prdata = {8'd0, gain_log2, search_log2, trim_target};
         default: prdata = '0;

@@ -1,9 +1,10 @@
 module mahclk_seq #(
-    parameter int BIAS_CYCLES   = 64,
-    parameter int PRESET_CYCLES = 32,
-    parameter int BAND_CYCLES   = 4,
-    parameter int CLEAR_CYCLES  = 2,
-    parameter int READ_CYCLES   = 4
+    parameter int BIAS_CYCLES    = 64,
+    parameter int PRESET_CYCLES  = 32,
+    parameter int BAND_CYCLES    = 4,
+    parameter int CLEAR_CYCLES   = 2,
+    parameter int READ_CYCLES    = 4,
+    parameter int ACQUIRE_CYCLES = 4096
 ) (
     input  logic        refclk,
     input  logic        rst_n,
@@ -38,28 +39,30 @@ module mahclk_seq #(
     output logic        lock_run,
     output logic        calibrated,
     output logic        search_fail,
+    output logic        acquire_fail,
     output logic [11:0] search_count,
     output logic [11:0] gain_delta,
-    output logic [3:0]  state_code
+    output logic [4:0]  state_code
 );
 
-  typedef enum logic [3:0] {
-    OFF      = 4'd0,
-    BIAS     = 4'd1,
-    PRESET   = 4'd2,
-    SEARCH   = 4'd3,
-    PICK     = 4'd4,
-    ZERO     = 4'd5,
-    END_LOW  = 4'd6,
-    END_HIGH = 4'd7,
-    GAIN_MID = 4'd8,
-    GAIN_TAP = 4'd9,
-    TRIM     = 4'd10,
-    CLOSE    = 4'd11,
-    ACQUIRE  = 4'd12,
-    LOCKED   = 4'd13,
-    FAIL     = 4'd14,
-    LOST     = 4'd15
+  typedef enum logic [4:0] {
+    OFF      = 5'd0,
+    BIAS     = 5'd1,
+    PRESET   = 5'd2,
+    SEARCH   = 5'd3,
+    PICK     = 5'd4,
+    ZERO     = 5'd5,
+    END_LOW  = 5'd6,
+    END_HIGH = 5'd7,
+    GAIN_MID = 5'd8,
+    GAIN_TAP = 5'd9,
+    TRIM     = 5'd10,
+    CLOSE    = 5'd11,
+    ACQUIRE  = 5'd12,
+    LOCKED   = 5'd13,
+    FAIL     = 5'd14,
+    LOST     = 5'd15,
+    NO_LOCK  = 5'd16
   } state_t;
 
   typedef enum logic [2:0] {
@@ -75,6 +78,8 @@ module mahclk_seq #(
   state_t      state, state_d;
   phase_t      phase, phase_d;
   logic [7:0]  timer, timer_d;
+  logic [11:0] acquire_left, acquire_left_d;
+  logic        retried, retried_d;
   logic [2:0]  bit_index, bit_index_d;
   logic [5:0]  code, code_d;
   logic [5:0]  band_d;
@@ -123,6 +128,8 @@ module mahclk_seq #(
     state_d        = state;
     phase_d        = phase;
     timer_d        = timer;
+    acquire_left_d = acquire_left;
+    retried_d      = retried;
     bit_index_d    = bit_index;
     code_d         = code;
     band_d         = band;
@@ -175,8 +182,9 @@ module mahclk_seq #(
             state_d = PRESET;
             timer_d = 8'(PRESET_CYCLES - 1);
           end else if (state == CLOSE) begin
-            state_d      = ACQUIRE;
-            calibrated_d = 1'b1;
+            state_d        = ACQUIRE;
+            acquire_left_d = 12'(ACQUIRE_CYCLES - 1);
+            calibrated_d   = 1'b1;
           end else if (manual_band) begin
             band_d = band_manual;
             if (manual_trim) begin
@@ -308,7 +316,23 @@ module mahclk_seq #(
         end
       end
 
-      ACQUIRE: if (locked) state_d = LOCKED;
+      // a loop that misses lock within the bound is calibrated once more, then left gated
+      ACQUIRE: begin
+        acquire_left_d = acquire_left - 12'd1;
+        if (locked) begin
+          state_d   = LOCKED;
+          retried_d = 1'b0;
+        end else if (acquire_left == 12'd0) begin
+          if (retried) begin
+            state_d = NO_LOCK;
+          end else begin
+            state_d      = PRESET;
+            timer_d      = 8'(PRESET_CYCLES - 1);
+            calibrated_d = 1'b0;
+            retried_d    = 1'b1;
+          end
+        end
+      end
 
       LOCKED: if (unlock) begin
         state_d      = PRESET;
@@ -332,6 +356,7 @@ module mahclk_seq #(
       vsel_d        = VMID;
       calibrated_d  = 1'b0;
       search_fail_d = 1'b0;
+      retried_d     = 1'b0;
     end
     if (lost) begin
       state_d       = LOST;
@@ -339,6 +364,7 @@ module mahclk_seq #(
       vsel_d        = VMID;
       calibrated_d  = 1'b0;
       search_fail_d = 1'b0;
+      retried_d     = 1'b0;
     end
     if (!enable) begin
       state_d       = OFF;
@@ -346,6 +372,7 @@ module mahclk_seq #(
       vsel_d        = VMID;
       calibrated_d  = 1'b0;
       search_fail_d = 1'b0;
+      retried_d     = 1'b0;
     end
     if (state_d == PRESET) search_fail_d = 1'b0;
   end
@@ -355,6 +382,8 @@ module mahclk_seq #(
       state        <= OFF;
       phase        <= IDLE;
       timer        <= '0;
+      acquire_left <= '0;
+      retried      <= 1'b0;
       bit_index    <= '0;
       code         <= '0;
       band         <= 6'd32;
@@ -384,6 +413,8 @@ module mahclk_seq #(
       state        <= state_d;
       phase        <= phase_d;
       timer        <= timer_d;
+      acquire_left <= acquire_left_d;
+      retried      <= retried_d;
       bit_index    <= bit_index_d;
       code         <= code_d;
       band         <= band_d;
@@ -414,6 +445,7 @@ module mahclk_seq #(
     end
   end
 
-  assign state_code = state;
+  assign state_code   = state;
+  assign acquire_fail = state == NO_LOCK;
 
 endmodule
