@@ -19,7 +19,7 @@ Nt2 s2 nbias vss vss nmos_lvt l=200n nfin=1 $ tail of the vmid side
 * tracked loop's unity gain at every corner
 Nin1 d1 vctrl s1 vss nmos_lvt l=200n nfin=4 $ input, long for offset and flicker
 Nin2 d2 vmid s2 vss nmos_lvt l=200n nfin=4 $ input, long for offset and flicker
-rdeg s1 s2 {20meg*rscale}
+rdeg s1 s2 {12meg*rscale} $ tracked loop near 10 kHz at ss_hot and M = 16, so vctrl is back within half a landing in 20 us
 
 * mirrors to the output, current out when vctrl is above vmid
 * each mirror leg has its own source resistor, which holds the copies to their diodes although
