@@ -305,30 +305,31 @@ Results
 -------
 
 Logic bench (``signoff sim signoff/mahclk.toml logic``), tt, model, with the acquisition bound,
-runs of 2026-12-21. The generated column is the nominal parameter set, and the measured column
-the set copied from the model bench runs of commit f5ffe57.
+runs of 2026-12-21. The measured column is the committed parameter set, copied from the model bench
+runs of commit 3d3a0a3 (tracker degeneration 12 MΩ), and the generated column is the nominal set that
+served before the model bench ran, kept for comparison.
 
 ===========================================  ====================  ====================
-Figure                                       Generated             Measured
+Figure                                       Measured              Generated
 ===========================================  ====================  ====================
-failures                                     0                     2
+failures                                     0                     0
 unknown_outputs                              0                     0
-slowest cold start over the modes            4.31 µs at M = 21     4.30 µs at M = 23
-slowest cold start over the closing phases   4.34 µs, M = 24       4.32 µs, M = 24
-cold start with band 0 or 63 kept            5.08 µs, 5.13 µs      5.09 µs, 4.93 µs
-relock after the reference returns           4.12 µs at most       3.98 µs at most
-vctrl at lock, landing low and high          -100.4 mV, +99.1 mV   -99.8 mV, +98.8 mV
-vctrl 20 µs after tracking starts            -18.2 mV, +19.2 mV    -50.1 mV, +50.9 mV
-largest fb error while tracking              28.4 ps, 23.8 ps      3.3 ps, 12.7 ps
+slowest cold start over the modes            4.30 µs at M = 23     4.31 µs at M = 21
+slowest cold start over the closing phases   4.32 µs, M = 24       4.34 µs, M = 24
+cold start with band 0 or 63 kept            5.09 µs, 4.93 µs      5.08 µs, 5.13 µs
+relock after the reference returns           3.97 µs at most       4.12 µs at most
+vctrl at lock, landing low and high          -99.8 mV, +98.8 mV    -100.4 mV, +99.1 mV
+vctrl 20 µs after tracking starts            -36.5 mV, +37.4 mV    -18.2 mV, +19.2 mV
+largest fb error while tracking              4.8 ps, 12.7 ps       28.4 ps, 23.8 ps
 ACQUIRE before each miss, pump crossed       4096 cycles, twice    4096 cycles, twice
-vctrl at the end of ACQUIRE, pump crossed    +350 mV (vdd)         +356 mV (vdd)
+vctrl at the end of ACQUIRE, pump crossed    +356 mV (vdd)         +350 mV (vdd)
 reset to acquire_fail, pump crossed          40.18 µs              40.18 µs
-lock after the restart, pump mended          4.03 µs               3.99 µs
+lock after the restart, pump mended          3.99 µs               4.03 µs
 ===========================================  ====================  ====================
 
-On the measured set the two failures are track_landing_low and track_landing_high. Both hold
-lock, but vctrl comes back to only about half the landing in 20 µs, because the measured tracker
-is slower than the generated one (failure note "Tracker landing on measured parameters").
+On the first measured sets the tracker's degeneration was 20 MΩ, and track_landing_low and
+track_landing_high failed: vctrl came back only to -50.1 and +50.9 mV in 20 µs (failure note
+"Tracker landing on measured parameters").
 
 Synthesis
 ---------

@@ -4,9 +4,8 @@ Design review
 The plan was reviewed before design by reading and hand calculation, with no simulation. Each row below is a
 fault that the review showed with a failing case, the fix taken, and the test or run that covers it now. A
 second reading of the plan against the specification added rows 12 to 17, and each of those was then run on
-the shortest bench that could show it. "Not built" means that the part holding the fix does not exist yet.
-Its rule is written in the part's description (doc/controller.rst, doc/model.rst), and the case is listed in
-signoff/pending.
+the shortest bench that could show it. Logic bench cases are those of doc/controller.rst, run by the bench
+``logic`` in every sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -24,46 +23,51 @@ signoff/pending.
      - blocks lock
      - The calibration counter counts prescaler pulses (eight per fb cycle), the nearer of the two final
        neighbours is kept, and half the largest step plus one count must fit in half the control range.
-     - Row band_landing (ring bench, every corner). The controller's landing cases are not built.
+     - Row band_landing (ring bench, every corner); logic bench cases cold_start_modes (band within two
+       counts of the target) and track_landing_low and track_landing_high.
    * - 2
      - search_fail was judged at VMID, so an end band that reaches 6.0 GHz only above VMID (ss_hot, M = 24)
        or 4.0 GHz only below it (ff_cold, M = 16) was rejected although the ring covers it.
      - blocks lock
      - Codes 0 and 63 are kept when the target lies between their VLO and VHI counts.
-     - Controller, not built.
+     - Logic bench cases end_code_0 and end_code_63, and search_fail_slow and search_fail_fast for the
+       bands that miss.
    * - 3
      - In lock the fb and ref edges coincide, so a watchdog sampling ref with fb tripped after every lock,
        Gray counts read one off, and two equal lock windows came one time in four.
      - blocks holding lock
      - The reference marker toggles, and fb-domain values are sampled, on the falling edge of ref.
-     - Controller, not built.
+     - Logic bench cases fb_alias (fb at 250 MHz with its edges on the reference's) and cold_start_modes
+       (lock held after it is asserted).
    * - 4
      - The fb-domain flops had a synchronous reset and no clock during reset, so they left reset unknown.
      - misses logic_reset
      - Asynchronous assert and a two-flop synchronised release in each clock domain.
-     - Row logic_reset, not built.
+     - Row logic_reset (logic bench case reset_fb_stopped, unknown_outputs).
    * - 5
      - With the reference lost, the sequencer froze with locked and out_en still asserted while the
        detector pumped the ring down by 7 %.
      - misses loss-of-reference handling
      - ref_lost in the fb domain clears pump_en, locked and out_en asynchronously, drives a pin and stays
        sticky in STATUS.
-     - Controller and bring-up, not built.
+     - Logic bench case reference_stop. The bring-up case is not built and is listed in signoff/pending
+       under bringup.
    * - 6
      - Lock was judged by equal counts in 32-cycle windows, so a loop 1 % to 2 % off frequency could assert
        lock and never reach the two-count unlock.
      - misses cold_start in substance
      - Lock needs 64 cycles inside a 150 ps phase window (early and late from the detector) and a running
        count difference of zero.
-     - The detector's window is built and measured (pump bench, window_early_ps, window_late_ps). The
-       controller's cases are not built.
+     - Row lock_window (pump bench, every corner); logic bench cases frequency_offset (1 % and 0.1 % fast
+       with vctrl stuck, lock never asserted) and lead_after_lock.
    * - 7
      - Gain counts of 256 fb cycles gave a count difference of 13 to 40 (5 % to 16 % error) and the trim
        could not reach 8 + trim = 25 at ss_hot and M = 24, so the crossover fell to about 6 MHz.
      - misses crossover_low
      - The calibration counter (difference 100 to 300 pulses), ILSB set for 8 + trim near 13.5 nominal, and
        the model's trim taken from quantised counts.
-     - Rows crossover_low and crossover_high, model not built.
+     - Rows crossover_low and crossover_high (model bench, every corner and mode, trim from quantised
+       counts); logic bench case cold_start_modes (trim within one code of the plant's counts).
    * - 8
      - The phases bench fed 3.0 GHz into the post-divider, which is the 1.5 GHz mode.
      - misses nonoverlap_gap
@@ -85,7 +89,8 @@ signoff/pending.
        at ss_hot before any trim error.
      - degrades margin
      - Icp R1 Kv / (2 pi M) is set to 8.9 MHz.
-     - The lock bench sets its trim from this constant. Crossover rows, model not built.
+     - The TARGET register and the lock bench's trim follow from this set point; rows crossover_low and
+       crossover_high (model bench, every corner and mode).
    * - 12
      - A loop that closes with fb more than half a reference cycle late (or slips one cycle during
        acquisition) pulls its fb edge across the falling-edge sample and leaves the running count
@@ -93,7 +98,8 @@ signoff/pending.
      - blocks lock
      - While locked is low, the difference is cleared on every cycle outside the phase window. Cold start is
        run with initial errors across plus and minus 4 ns.
-     - Controller, not built. Listed in signoff/pending.
+     - Logic bench cases cold_start_phases (fb's first edge 0.5 to 3.5 ns either side of the reference)
+       and cycle_slip.
    * - 13
      - Sampling both up and dn 150 ps after ref cannot see fb leading, because the detector resets both 50 ps
        after ref arrives. Any lead looked like lock.
@@ -109,22 +115,23 @@ signoff/pending.
      - loses lock in the field
      - A drift budget after calibration, met by regulating or compensating the ring supply or by a wider
        tuning range, and a row that holds the band while supply and temperature cross their ranges.
-     - Still open, and shown on the schematic: with the band chosen at 0.735 V the ring reaches only
-       5.75 GHz at VHI at 0.665 V (25 °C, tt), and 4.47 GHz when it also heats from -40 to 125 °C
-       (`make drift`, doc/crossings.rst). Listed in signoff/pending.
+     - The tracking path of rows 21 and 27, which moves the ring's footer after lock. Row drift_margin
+       (ring bench, every corner) holds the band and trim chosen at one supply and temperature end at
+       the other.
    * - 15
      - A reference marker toggled every cycle aliases when fb runs near 125 MHz, which a ring near 3.0 GHz at
        M = 24 reaches in the band search at ss_hot, so ref_lost rises with the reference present.
      - blocks lock on some dies
      - The marker toggles every fourth reference cycle, and the watchdog is tested with fb at 125 MHz.
-     - Controller, not built. Listed in signoff/pending.
+     - Logic bench case fb_alias (fb at 62.5, 125, 125.5 and 500 MHz).
    * - 16
      - The gain taken as the average between VLO and VHI hides the local slope of an S-shaped varactor curve,
        which near VHI can be 26 % below the average, so a reported 7.2 MHz crossover can really be 5.3 MHz.
      - misses crossover_low
      - The local gain at closely spaced voltages, and crossover and margin per mode at its locked voltage
        with the worst landing.
-     - Model, not built. Listed in signoff/pending.
+     - Rows crossover_low, crossover_high and phase_margin (model bench, every corner and mode, each
+       mode's local curve at 20 mV spacing, both landing ends).
    * - 17
      - Acquisition can drive vctrl well above VHI, where the divider was never proven, and a prescaler that
        drops pulses there latches the loop at the rail.
@@ -226,3 +233,52 @@ more by hand. Rows 18 to 29 are the faults found, in the same form.
      - blocks landing on a small host
      - A budget of 280 CPU-minutes with the faults, and the ring and divider benches cut first.
      - CI run time and CPU sum in doc/simulator_rate.rst.
+
+Third review, after the controller, the model and the corners
+-------------------------------------------------------------
+
+The landing that built the controller, the loop model and the corners was read as a whole: its netlists,
+the lock transient, the phase-noise plot, the RTL and a sign-off of a fresh clone. Every row met there
+was met again, and the model's trims and margins were reproduced by an independent calculation from the
+model bench's parameters. Rows 30 to 33 are the faults found between the parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - ACQUIRE waited for lock with no bound. A loop that never meets the lock rule (a pump that delivers
+       nothing, or a band landed beyond the fine range at a crossing) left the controller in ACQUIRE for
+       good, with no status bit and the outputs enabled.
+     - loses lock in the field, silently
+     - ACQUIRE is bounded in reference cycles. The first miss recalibrates once, and the second sets the
+       sticky STATUS bit acquire_fail and gates the outputs.
+     - Logic bench case acquire_bound, whose plant has the pump's up and down currents crossed, so
+       that vctrl runs to a rail and lock is never met.
+   * - 31
+     - random_jitter stopped at the ring. The converter samples on phi1d, behind the post-divider, the
+       phase generator and the buffers outside the loop, whose noise adds unshaped, and the feedback
+       divider's noise was left out too.
+     - misses random_jitter in substance
+     - Each block's noise is estimated from .noise at its switching points. The feedback divider's part is
+       shaped by the loop, and the output path's adds unshaped.
+     - Row random_jitter (model bench, every corner); the parts in doc/jitter.rst and the phase-noise plot.
+   * - 32
+     - The logic bench ran on nominal plants (a pump unit of 8 µA against 5.5 µA measured, first-cut band
+       ends), so its cases proved the controller on a loop that was not the design.
+     - degrades the logic bench
+     - mahclk/params/<corner>.json are copied from a named model bench run at each corner.
+     - Rows logic_bench and logic_reset on those plants.
+   * - 33
+     - The model took its margins from its own root finder and canonical form, while the specification
+       names python-control for it.
+     - misses the specification's toolset
+     - The continuous loop is a python-control transfer function with its delay applied as
+       frequency-response data, and the exact loop a discrete state-space system. Margins and the phase
+       step come from python-control.
+     - tests/test_loop.py; the model rows within the tolerance stated in doc/model.rst.

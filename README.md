@@ -30,8 +30,11 @@ ground, so the loop stays at VMID, where its gain was trimmed, while supply and 
 
 The controller (rtl/, SystemVerilog, clocked by ref with an APB3 register port) brings the loop up: bias
 settle, preset to VMID with the tracker at its preset, a six-step band search on the calibration counter,
-the gain count and trim, loop closing, lock detection and then tracking. doc/controller.rst is its
-reference page.
+the gain count and trim, loop closing, lock detection and then tracking. A loop that has not locked
+4096 reference cycles after closing is calibrated once more, and after a second miss the outputs stay
+gated with acquire_fail set in STATUS. doc/controller.rst is its reference page. The controller's bench
+closes it around the loop model on parameters that the model bench measured at each corner
+(mahclk/params, written by `python3 -m mahclk.params copy`, which names the run).
 
 ## Results
 
@@ -86,8 +89,8 @@ M = 24 at tt).
 
 Plots, schematic: doc/plots/tuning_tt.png (every band at VLO, VMID and VHI with the tracker at its
 preset, ring bench at tt; `make tuning`), doc/plots/lock_tt.png (vctrl and fb's offset in the settling
-run at tt; `make`) and doc/plots/phase_noise_ss_hot.png (phase noise by source, estimate, model bench at
-ss_hot, M = 16; `make noise`).
+run at tt; `make`) and doc/plots/phase_noise_ss_hot.png (phase noise of phi1d by source, estimate, model
+bench at ss_hot in the worse mode, M = 16 with the post-divider at /4; `make noise`).
 
 signoff/pending lists every row that is not met or not built, with its reason.
 
@@ -111,8 +114,8 @@ make test   # pytest cases of the measurement code and the model
 Both create build/venv on first use and install into it the Python packages that the benches and tests
 import: numpy, scipy, control, matplotlib, pillow, pytest and cocotb. `make tuning` redraws the tuning
 curves at tt, `make noise` the phase noise by source at ss_hot, `make signoff` runs the whole sign-off, and
-`make crossings` runs the ring, divider, pump, phases and lock benches at the crossings of the
-specification's ranges (outside CI, into build/crossings). `.ci/run` runs `make test` and `signoff run`
+`make -j4 crossings` runs the ring, divider, pump, phases and lock benches at the four crossings of the
+specification's ranges side by side (outside CI, into build/crossings). `.ci/run` runs `make test` and `signoff run`
 and prints signoff/pending.
 
 Every ngspice process of every bench first takes one of the machine's cores, a lock file in

@@ -7,4 +7,4 @@ palette by mahclk/png.py. All are schematic figures from runs of 2026-12-21.
 |---|---|---|
 | tuning_tt.png | `make tuning` (ring bench at tt, mahclk/ring.py) | ring frequency of all 64 bands at VLO, VMID and VHI with the tracker at its preset |
 | lock_tt.png | `make` (lock bench at tt, mahclk/lock.py) | vctrl, and fb's offset from ref in the settling run beside the model's; from the lock bench at tt in the CI check run of commit c05bba4 |
-| phase_noise_ss_hot.png | `make noise` (model bench at ss_hot, mahclk/jitter.py) | phase noise by source at M = 16, an estimate |
+| phase_noise_ss_hot.png | `make noise` (model bench at ss_hot, mahclk/jitter.py) | phase noise of phi1d by source, from the ring and loop through the feedback divider, post-divider, phase generator and buffers, in the worse of M = 16 and 24 (M = 16, /4), an estimate |
