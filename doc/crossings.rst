@@ -1,109 +1,116 @@
 Crossing runs
 =============
 
-Each block bench was run once outside sign-off at the crossings that the specification's ranges allow, by
-the bench command under a scratch header equal to signoff's but for the corner values. These are schematic
-figures. The lock bench ran once at each crossing through `signoff sim --at` (below).
+Each block's shortest bench and the lock bench were run once, outside sign-off, at the four crossings of
+the specification's ranges, by ``make -j4 crossings`` on a clean clone of commit 3d3a0a3 (2026-12-21).
+The blocks of that commit are those of this design, the tracker with its 12 MΩ degeneration included.
+Each bench ran as ``signoff sim signoff/mahclk.toml BENCH`` with the crossing's settings below. Every
+figure is from the schematic, and the lock bench's settling runs have the ring and dividers behavioural,
+as in the sign-off.
+
+==================  ====================================================  ===================================
+Crossing            Settings                                              Conditions
+==================  ====================================================  ===================================
+ss_cold             ``--corner ss_hot --at temp=-40``                     ss, 0.665 V, -40 °C, R and C +20 %
+ff_hot_low          ``--corner ff_cold --at temp=125 --at vdd=0.665``     ff, 0.665 V, 125 °C, R and C -20 %
+ss_passives_low     ``--corner ss_hot --at rscale=0.8 --at cscale=0.8``   ss, 0.665 V, 125 °C, R and C -20 %
+ff_passives_high    ``--corner ff_cold --at rscale=1.2 --at cscale=1.2``  ff, 0.735 V, -40 °C, R and C +20 %
+==================  ====================================================  ===================================
+
+Two results of this run are misses, and both are listed in signoff/pending. At ss_cold the divider
+miscounts three ratios with the ring at the rail. At ff_passives_high the ring, divider and lock benches
+stopped on a simulator failure, so that crossing has no ring, divider or lock figures. Every other bench
+ran, and every row that it prints was met.
 
 Ring bench
 ----------
 
-Ring, bias block and tracker of 2026-12-21, the ring bench command run under a scratch header equal to
-signoff's but for the corner values (`make crossings` gives the same runs through `signoff sim --at`).
-Schematic figures.
+==================  =======  ========  ========  ========  =======  ========  ========  ===========
+Crossing            f_low    f_high    overlap   landing   drift    Kv flat   ILSB      pushing
+                    (GHz)    (GHz)     (%)       (mV)      margin   (%)       (µA)      (MHz/mV)
+==================  =======  ========  ========  ========  =======  ========  ========  ===========
+ss_cold             1.691    7.125     89.0      14.3      0.073    23.1      4.23      -1.84
+ff_hot_low          3.652    9.912     353.0     42.1      0.526    8.7       6.79      -1.94
+ss_passives_low     3.328    9.610     144.7     5.7       0.273    19.5      6.51      -0.32
+ff_passives_high    stopped: a ring run ended with "Timestep too small" after its retry at a finer step
+==================  =======  ========  ========  ========  =======  ========  ========  ===========
 
-==========================================  =======  ========  ===========  ===========  ========
-Crossing                                    f_low    f_high    overlap      landing      ILSB
-                                            (GHz)    (GHz)     (%)          (mV)         (µA)
-==========================================  =======  ========  ===========  ===========  ========
-ss, -40 °C, 0.665 V, R and C +20 %          1.69     7.12      89           14.3         4.23
-ff, 125 °C, 0.665 V, R and C -20 %          3.65     9.91      353          42.1         6.79
-ss, 125 °C, R and C -20 %                   3.33     9.61      145          5.6          6.51
-ff, -40 °C, 0.735 V, R and C +20 %          1.96     7.69      325          63.7         4.87
-==========================================  =======  ========  ===========  ===========  ========
-
-Every crossing covers 4.0 to 6.0 GHz with the tracker at its preset and a positive landing margin, so the
-landing fault of the first ring at ss and -40 °C (-36.9 mV) is gone. The local gain at VMID stays within
-±15 % over VMID ± the landing at the three corners but not at ss and -40 °C (23 %) or at ss with R and C
--20 % (19 %), and at ff, -40 °C, R and C +20 % it reaches 3.09 to 6.90 GHz/V. These runs came before the
-last two fixes of the ring bench (leakage read over 8 cycles, short runs lengthened rather than coarsened),
-which do not change the four figures of the table.
+Every crossing that ran covers 4.0 to 6.0 GHz with the tracker at its preset, with positive landing and
+drift margins. The local gain at VMID moves by more than the plan's ±15 % over VMID ± the landing at
+ss_cold and ss_passives_low (Kv flat), which signoff/pending lists as ring-gain-flatness. The tracker's
+unity gain at M = 20 is 11.6, 15.6 and 18.7 kHz at the three crossings that ran.
 
 Divider bench
 -------------
 
-The divider and pump crossings below ran on the first ring and bias of 2026-12-20 and have not been run
-again on the present ones.
+==================  ============  =================  ============  ===========  ============
+Crossing            ratio_errors  ratio_errors_rail  count_errors  delay (ps)   rail ring
+                                                                                (GHz)
+==================  ============  =================  ============  ===========  ============
+ss_cold             0             3                  0             109.7        22.33
+ff_hot_low          0             0                  0             91.9         23.34
+ss_passives_low     0             0                  0             127.3        18.43
+ff_passives_high    stopped: the operating point of the first transient did not converge
+==================  ============  =================  ============  ===========  ============
 
-==========================================  ============  ================  =============  ===========
-Crossing                                    ratio_errors  ratio_errors_rail  count_errors  delay (ps)
-==========================================  ============  ================  =============  ===========
-ss, -40 °C, 0.665 V, R and C -20 %          0             0                 0              107.8
-ff, 125 °C, 0.665 V, R and C +20 %          0             0                 0              90.7
-==========================================  ============  ================  =============  ===========
+At ss_cold three of the nine ratios are miscounted with vctrl and vtrack at vdd, where the fastest band
+runs at 22.3 GHz. Every ratio counts with the ring at VHI (7.19 GHz).
 
 Pump bench
 ----------
 
-==========================================  ==========================  ============  ==============
-Crossing                                    phase error VLO/VMID/VHI    spur (dBc)    window_errors
-                                            (ps)
-==========================================  ==========================  ============  ==============
-ss, -40 °C, R and C +20 %                   -14.5 / 1.8 / 16.9          -44.6         0
-ff, 125 °C, 0.665 V, R and C -20 %          -6.6 / 5.4 / 18.0           -34.5         0
-ss, 125 °C, R and C -20 %                   -18.8 / -0.8 / 16.0         -45.9         0
-ff, -40 °C, R and C +20 %                   -7.0 / 0.8 / 22.8           -40.3         0
-==========================================  ==========================  ============  ==============
+==================  ==========================  ============  ==============  ===========
+Crossing            phase error VLO/VMID/VHI    spur (dBc)    window_errors   window (ps)
+                    (ps)
+==================  ==========================  ============  ==============  ===========
+ss_cold             -11.6 / -15.6 / 17.4        -52.5         0               214.8
+ff_hot_low          -20.0 / -10.5 / 12.7        -46.1         0               231.0
+ss_passives_low     -24.3 / -6.7 / 11.8         -60.1         0               289.0
+ff_passives_high    -13.8 / 16.3 / 42.1         -43.4         0               152.8
+==================  ==========================  ============  ==============  ===========
+
+The largest static phase error, 42.1 ps at VHI at ff_passives_high, lies within the specification's
+50 ps. There the varactors draw 375 nA from vctrl at VHI (326 nA at VMID), against 1 to 23 nA at the hot
+crossings.
 
 Phases bench
 ------------
 
-The first two rows are from 2026-12-20. The third is `signoff sim signoff/mahclk.toml phases --corner
-ff_cold --at temp=125 --at vdd=0.665` of 2026-12-21, with the maximum step at a fiftieth of the input
-period.
-
-==========================================  ========  ===========  ===========  ============
-Crossing                                    gap (ps)  nominal gap  duty (%)     gate errors
-==========================================  ========  ===========  ===========  ============
-ss, -40 °C, 0.665 V, R and C -20 %          35.04     38.37        50.549       0
-ff, 125 °C, 0.665 V, R and C +20 %          29.44     32.24        50.329       0
-ff, 125 °C, 0.665 V, R and C -20 %          29.96     32.57        49.664       0
-==========================================  ========  ===========  ===========  ============
-
-The phases crossings ran before the gating run's en windows were lengthened (doc/failures/phases-gate-ratio-window.rst).
+==================  ========  ===========  ===========  ============  ===========
+Crossing            gap (ps)  nominal gap  duty (%)     gate errors   power (mW)
+==================  ========  ===========  ===========  ============  ===========
+ss_cold             35.63     39.45        50.623       0             0.776
+ff_hot_low          29.96     32.57        49.664       0             0.606
+ss_passives_low     42.13     45.67        50.644       0             0.574
+ff_passives_high    24.41     25.91        50.292       0             0.992
+==================  ========  ===========  ===========  ============  ===========
 
 Lock bench
 ----------
 
-`signoff sim signoff/mahclk.toml lock` with the crossing's `--corner` and `--at` settings as in the
-Makefile's crossings target, 2026-12-21, the first row as given below the table and the others on the
-lock bench of commit a27aafa less its last two changes (a failed operating point is not retried at other
-steps, and a settling run started from given voltages begins at the tighter tolerance), which change how
-long a run takes, not what it finds. Schematic, with the settling run's ring and dividers behavioural.
+==================  ======  ====  ====  ==========  ======  ==============  =======  ========
+Crossing            locked  band  trim  settled     held    run B slope     model    power
+                                        (ns)        cycles  (µV/ps, r²)     error    (mW)
+                                                                            (%)
+==================  ======  ====  ====  ==========  ======  ==============  =======  ========
+ss_cold             1       3     4     203.5       80      40.8, 0.996     5.87     1.063
+ff_hot_low          1       25    4     111.5       103     87.5, 0.991     4.96     1.324
+ss_passives_low     1       22    10    123.5       100     120.0, 0.991    6.18     1.298
+ff_passives_high    stopped: the operating point of the bias block's first transient did not converge
+==================  ======  ====  ====  ==========  ======  ==============  =======  ========
 
-==========================================  ======  ==========  ======  ==============  =======  ========
-Crossing                                    locked  settled     held    run B slope     model    power
-                                                    (ns)        cycles  (µV/ps, r²)     error    (mW)
-                                                                                        (%)
-==========================================  ======  ==========  ======  ==============  =======  ========
-ss, -40 °C, 0.665 V, R and C +20 %          1       203.5       80      40.6, 0.995     6.31     1.063
-ff, 125 °C, 0.665 V, R and C -20 %          1       111.5       103     87.8, 0.992     4.69     1.324
-ss, 125 °C, R and C -20 %                   1       119.5       101     120.0, 0.991    6.18     1.298
-ff, -40 °C, 0.735 V, R and C +20 %          1       35.5        122     32.3, 0.995     6.02     1.344
-==========================================  ======  ==========  ======  ==============  =======  ========
+Where it ran, the loop locked, run B counted 24 ring cycles in every fb cycle with a correction of the
+right sign, and the model agreed within the specification's 20 %.
 
-At ss and -40 °C the bench first stopped in its block measurements: the operating point of the bias
-block alone (blocks.presets) did not converge, ngspice naming the power-down inverter's node
-(xbias0.pdb), with gmin and source stepping both failing. Every operating point now carries a 10 pS
-shunt on each node (doc/failures/spice-cold-operating-point.rst), and the row above is the lock bench of
-commit 2628889 at that crossing (`signoff sim signoff/mahclk.toml lock --corner ss_hot --at temp=-40`,
-2026-12-21): band 3, trim 4, 4.48 GHz/V at the locking voltage. Both settling runs started from given
-voltages; the first stopped at 1e-17 and 20 ps, 178 ns in, and ran again at 5 ps, which led to the
-5 ps start for such runs. The other three rows ran on the lock bench of commit a27aafa, as above.
+Operating point at ff_passives_high
+-----------------------------------
 
-At ff, -40 °C with R and C +20 % the band's gain at the locking voltage is 6.87 GHz/V and the trim sits at
-its floor (0), so that crossing has no trim left for a faster ring. The model error is the worst of the
-model against the two settling runs and run B's slope, as in the sign-off.
+The divider and lock benches stopped in the operating point of their first transient, ngspice naming
+nodes of the bias block (singular matrix at xbias0.lob, then "Timestep too small" at xbias0.pdb), and the
+ring bench stopped in a transient of band 63 after its retry at a finer step. The same benches run at
+the three sign-off corners and at the other three crossings, and the lock bench of commit a27aafa
+locked at this crossing before the operating points gained their 10 pS shunts
+(doc/failures/spice-cold-operating-point.rst).
 
 Drift after calibration
 -----------------------
@@ -111,5 +118,4 @@ Drift after calibration
 The ring bench holds the drift case in its own row, drift_margin, at every corner: band and trim are
 chosen at each of the four supply-temperature ends with the worst landing, for M = 16 and 24, and the
 tracker must bring the ring back to M·fref at VMID at the opposite end within its range, with the local
-gain there within ±15 % of its value at calibration. The lock bench ran at the four crossings
-(above).
+gain there within ±15 % of its value at calibration. Its figures at the crossings are in the ring table.

@@ -209,8 +209,10 @@ track                 gm and input offset from a sweep of vctrl with vtrack held
                       output range where the full output current has halved, the capacitance from a
                       ramp of vtrack, and a sweep of the M = 20 band across vtrack (curve: ring
                       frequency and fine gain over frequency, each relative to the preset; reach_v)
-bands, bank           band 0 and the six one-bit bands at VLO, VMID and VHI: period0 and each bit's
-                      added period
+bands, bank           band 0 and the six one-bit bands at 0 V, VLO, VMID, VHI and vdd: period0 and
+                      each bit's added period. A band that was not measured takes the bank's sum plus
+                      the period by which the measured bands nearest in code miss that sum,
+                      interpolated in code
 modes                 each mode's band from the controller's search run step by step on measured rings
                       at VMID, and its curve at 20 mV spacing over VMID ± 0.1 V and the gain presets
 ====================  ====================================================================================

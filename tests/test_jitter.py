@@ -503,9 +503,10 @@ def test_operating_point_outside_the_supplies_raises(tmp_path):
         noise.check_operating_point(tmp_path / "missing.txt", 0.665)
 
 
-def test_estimate_from_measured_sources():
+def loop_sources():
+    """Flat sources of the ring and the loop, as the noise runs give them."""
     flat = {"freq_hz": [1e3, 1e10]}
-    sources = {
+    return {
         "ref_hz": 250e6, "f_ring_hz": 6e9,
         "ring": {"a2_rad2_hz": 4e3, "a3_rad2_hz2": 0.0},
         "pump": dict(flat, on_a2_per_hz=[8e-22, 8e-22], off_a2_per_hz=[0.0, 0.0], on_time_s=50e-12),
@@ -513,6 +514,10 @@ def test_estimate_from_measured_sources():
         "supply": dict(flat, v2_per_hz=[4e-18, 4e-18]),
         "tracker": dict(flat, a2_per_hz=[1e-25, 1e-25]),
     }
+
+
+def test_estimate_from_measured_sources():
+    sources = loop_sources()
     result = jitter.from_sources(shaping(kt=5e10, track_cap=40e-12), sources)
     assert set(result.jitter_s) == {"ring", "pump and bias", "filter R1", "ring supply", "tracker"}
     # the pump reaches vctrl for 50 ps of every 4 ns
@@ -651,18 +656,9 @@ def test_output_edges_must_run_at_the_output_rate():
 
 
 def test_estimate_from_sources_with_the_path():
-    flat = {"freq_hz": [1e3, 1e10]}
     part = {"white_s2": 0.25e-24, "flicker_s2": 0.0}
-    sources = {
-        "ref_hz": 250e6, "f_ring_hz": 6e9,
-        "ring": {"a2_rad2_hz": 4e3, "a3_rad2_hz2": 0.0},
-        "pump": dict(flat, on_a2_per_hz=[8e-22, 8e-22], off_a2_per_hz=[0.0, 0.0], on_time_s=50e-12),
-        "filter": dict(flat, r1_v2_per_hz=[8.28e-17, 8.28e-17]),
-        "supply": dict(flat, v2_per_hz=[4e-18, 4e-18]),
-        "tracker": dict(flat, a2_per_hz=[1e-25, 1e-25]),
-        "path": {"ratio": 4, "divider": {"white_s2": 0.36e-24, "flicker_s2": 0.0},
-                 "output": {"parts": {"post-divider": part, "buffers": part}}},
-    }
+    sources = dict(loop_sources(), path={"ratio": 4, "divider": {"white_s2": 0.36e-24, "flicker_s2": 0.0},
+                                         "output": {"parts": {"post-divider": part, "buffers": part}}})
     result = jitter.from_sources(shaping(kt=5e10, track_cap=40e-12), sources)
     assert {"feedback divider", "post-divider", "buffers"} <= set(result.jitter_s)
     assert result.carrier == 1.5e9
