@@ -360,10 +360,10 @@ class Rings:
 
 # bias taps
 
-def preset_body(vdd):
-    """One bias block for each preset code, its ibias into the pump's mirror diode."""
+def preset_body(vdd, codes=range(4)):
+    """One bias block for each of the given preset codes, its ibias into the pump's mirror diode."""
     blocks = []
-    for code in range(4):
+    for code in codes:
         sel1, sel0 = bits(code, 2)
         blocks.append(f"""
 vsel1_{code} sel1_{code} 0 {vdd * sel1:.6g}
@@ -381,10 +381,19 @@ vpd pd 0 0
 """
 
 
+def _preset_op(job):
+    return spice.run_op(*job)
+
+
 def presets(corner):
     """Preset voltages of the four vsel codes and the static vmid and vtpre taps."""
-    voltages = spice.run_op(spice.op_deck("model bias presets", corner, preset_body(corner.vdd)),
-                            "presets", corner.workdir / "blocks")
+    # one deck a code: at ff, -40 C with R +20 % the four blocks in one deck ran out of Newton
+    # iterations in gmin stepping, while each block alone converged
+    jobs = [(spice.op_deck(f"model bias preset {code}", corner, preset_body(corner.vdd, [code])),
+             f"presets{code}", corner.workdir / "blocks") for code in range(4)]
+    voltages = {}
+    for found in spice.run_each(_preset_op, jobs):
+        voltages.update(found)
     try:
         vsel = [voltages[f"vpre{code}"] for code in range(4)]
         vmid, vtpre = voltages["vmid0"], voltages["vtpre0"]

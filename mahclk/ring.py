@@ -231,15 +231,22 @@ class Simulator:
                 raise error
             run.uic = True
             run.settle = max(run.settle, LONG_SETTLE_CYCLES)
+            how = "from its initial conditions"
+            failed = run.name
             run.name = f"{run.name}_uic"
         elif "timestep too small" in text.lower():
             if run.steps_per_cycle > STEPS_PER_CYCLE:
                 raise error
             run.steps_per_cycle = 2 * STEPS_PER_CYCLE
+            how = f"at {run.steps_per_cycle} steps a cycle"
+            failed = run.name
             run.name = f"{run.name}_fine"
         else:
             raise error
-        print(f"ring: {run.name} repeated after: {text[:120]}", file=sys.stderr)
+
+        # the notice leaves out the log's own words, because a printed ngspice failure voids the
+        # whole run; the failed run's log stays in its folder
+        print(f"ring: {run.name} repeated {how}, the first try's log in {failed}", file=sys.stderr)
 
 
 # operating point of the bias block and the tracker

@@ -333,3 +333,16 @@ def test_curve_volts_about_vmid():
     assert len(volts) == 12
     assert volts[0] == pytest.approx(0.25) and volts[-1] == pytest.approx(0.45)
     assert 0.385 in volts
+
+
+def test_preset_body_of_one_code():
+    body = blocks.preset_body(0.7, [2])
+    assert "vsel1_2 sel1_2 0 0.7" in body and "vsel0_2 sel0_2 0 0" in body
+    assert body.count(" bias\n") == 1
+    assert "xbias0" not in body and "xbias3" not in body
+
+
+def test_preset_body_of_every_code():
+    body = blocks.preset_body(0.7)
+    assert [f"xbias{code}" in body for code in range(4)] == [True] * 4
+    assert "vsel1_1 sel1_1 0 0\n" in body and "vsel0_1 sel0_1 0 0.7" in body

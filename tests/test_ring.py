@@ -569,3 +569,33 @@ def test_run_that_may_stop_still_reads_a_running_ring():
     run = run_with([square(200e-12, 3e-9)], rings, may_stop=True)
     run.read(VDD)
     assert rings[0].freq == pytest.approx(5e9, rel=1e-6)
+
+
+class FakeRun:
+    def __init__(self, name):
+        self.name, self.uic, self.settle, self.steps_per_cycle = name, False, 1, ring.STEPS_PER_CYCLE
+
+
+def test_repeat_notice_names_the_run_and_not_the_log(capsys):
+    run = FakeRun("band63_retry")
+    ring.Simulator.recover(run, spice.SimulationError("ngspice log shows 'Timestep too small': ...xring0.vgnd"))
+    assert run.name == "band63_retry_fine" and run.steps_per_cycle == 2 * ring.STEPS_PER_CYCLE
+    notice = capsys.readouterr().err
+    assert "band63_retry_fine repeated at 100 steps" in notice and notice.rstrip().endswith("log in band63_retry")
+    assert "too small" not in notice.lower() and "warning" not in notice.lower()
+
+
+def test_repeat_without_an_operating_point_starts_from_initial_conditions(capsys):
+    run = FakeRun("band07")
+    ring.Simulator.recover(run, spice.SimulationError("The operating point could not be simulated successfully"))
+    assert run.uic and run.name == "band07_uic" and run.settle == ring.LONG_SETTLE_CYCLES
+    assert "could not" not in capsys.readouterr().err
+
+
+def test_second_failure_and_unknown_failure_stop_the_bench():
+    run = FakeRun("band63_retry")
+    ring.Simulator.recover(run, spice.SimulationError("Timestep too small"))
+    with pytest.raises(spice.SimulationError):
+        ring.Simulator.recover(run, spice.SimulationError("Timestep too small"))
+    with pytest.raises(spice.SimulationError):
+        ring.Simulator.recover(FakeRun("band01"), spice.SimulationError("no data"))
