@@ -17,10 +17,13 @@ ss_passives_low     ``--corner ss_hot --at rscale=0.8 --at cscale=0.8``   ss, 0.
 ff_passives_high    ``--corner ff_cold --at rscale=1.2 --at cscale=1.2``  ff, 0.735 V, -40 °C, R and C +20 %
 ==================  ====================================================  ===================================
 
-Two results of this run are misses, and both are listed in signoff/pending. At ss_cold the divider
-miscounts three ratios with the ring at the rail. At ff_passives_high the ring, divider and lock benches
-stopped on a simulator failure, so that crossing has no ring, divider or lock figures. Every other bench
-ran, and every row that it prints was met.
+Two results of this run were misses. At ss_cold the divider miscounts three ratios with the ring at
+the rail, which signoff/pending lists. At ff_passives_high the ring, divider and lock benches stopped on
+a simulator failure, for two causes that lay in the benches, and once these were mended the whole
+crossing ran again, by ``make crossing-ff_passives_high`` on a clean clone of commit 1143193 (2026-12-21), whose blocks
+are those of 3d3a0a3. The tables give that second run for ff_passives_high, and a section below gives
+what the first run found there. Every other bench ran in the first run, and every row that it prints
+was met but the divider's rail row at ss_cold.
 
 Ring bench
 ----------
@@ -32,13 +35,13 @@ Crossing            f_low    f_high    overlap   landing   drift    Kv flat   IL
 ss_cold             1.691    7.125     89.0      14.3      0.073    23.1      4.23      -1.84
 ff_hot_low          3.652    9.912     353.0     42.1      0.526    8.7       6.79      -1.94
 ss_passives_low     3.328    9.610     144.7     5.7       0.273    19.5      6.51      -0.32
-ff_passives_high    stopped: a ring run ended with "Timestep too small" after its retry at a finer step
+ff_passives_high    1.965    7.687     325.1     63.7      0.468    4.3       4.87      -3.73
 ==================  =======  ========  ========  ========  =======  ========  ========  ===========
 
 Every crossing that ran covers 4.0 to 6.0 GHz with the tracker at its preset, with positive landing and
 drift margins. The local gain at VMID moves by more than the plan's ±15 % over VMID ± the landing at
 ss_cold and ss_passives_low (Kv flat), which signoff/pending lists as ring-gain-flatness. The tracker's
-unity gain at M = 20 is 11.6, 15.6 and 18.7 kHz at the three crossings that ran.
+unity gain at M = 20 is 11.6, 15.6, 18.7 and 9.0 kHz at the four crossings.
 
 Divider bench
 -------------
@@ -50,7 +53,7 @@ Crossing            ratio_errors  ratio_errors_rail  count_errors  delay (ps)   
 ss_cold             0             3                  0             109.7        22.33
 ff_hot_low          0             0                  0             91.9         23.34
 ss_passives_low     0             0                  0             127.3        18.43
-ff_passives_high    stopped: the operating point of the first transient did not converge
+ff_passives_high    0             0                  0             73.0         32.29
 ==================  ============  =================  ============  ===========  ============
 
 At ss_cold three of the nine ratios are miscounted with vctrl and vtrack at vdd, where the fastest band
@@ -96,21 +99,26 @@ Crossing            locked  band  trim  settled     held    run B slope     mode
 ss_cold             1       3     4     203.5       80      40.8, 0.996     5.87     1.063
 ff_hot_low          1       25    4     111.5       103     87.5, 0.991     4.96     1.324
 ss_passives_low     1       22    10    123.5       100     120.0, 0.991    6.18     1.298
-ff_passives_high    stopped: the operating point of the bias block's first transient did not converge
+ff_passives_high    1       4     0     35.5        122     32.2, 0.995     6.37     1.344
 ==================  ======  ====  ====  ==========  ======  ==============  =======  ========
 
-Where it ran, the loop locked, run B counted 24 ring cycles in every fb cycle with a correction of the
-right sign, and the model agreed within the specification's 20 %.
+At every crossing the loop locked, run B counted 24 ring cycles in every fb cycle with a correction of
+the right sign, and the model agreed within the specification's 20 %. At ff_passives_high the band's
+gain at the locking voltage is 6.87 GHz/V and the trim sits at its floor (0), so that crossing has no
+trim left for a faster ring.
 
-Operating point at ff_passives_high
------------------------------------
+First run at ff_passives_high
+------------------------------
 
-The divider and lock benches stopped in the operating point of their first transient, ngspice naming
-nodes of the bias block (singular matrix at xbias0.lob, then "Timestep too small" at xbias0.pdb), and the
-ring bench stopped in a transient of band 63 after its retry at a finer step. The same benches run at
-the three sign-off corners and at the other three crossings, and the lock bench of commit a27aafa
-locked at this crossing before the operating points gained their 10 pS shunts
-(doc/failures/spice-cold-operating-point.rst).
+In the run of 3d3a0a3 the divider and lock benches stopped in the bias block's preset operating point,
+ngspice naming nodes of its select decoder and power-down inverter (singular matrix at xbias0.lob, then
+"Timestep too small" at xbias0.pdb). That deck held four bias blocks, one for each vsel code, and at this
+crossing Newton needed more iterations than ngspice allows at one gmin step. Each block alone converges,
+and a supply ramp settles every block at the same voltages, so the circuit has one state there. The
+preset deck is now one deck a code (doc/failures/spice-preset-operating-point.rst). The ring bench had
+repeated a run of band 63 at 100 steps a cycle, and that repeat ran, but its notice quoted ngspice's
+"Timestep too small", which voids the run. The notice now names the first try instead
+(doc/failures/ring-timestep.rst).
 
 Drift after calibration
 -----------------------
