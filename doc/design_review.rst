@@ -206,7 +206,8 @@ more by hand. Rows 18 to 29 are the faults found, in the same form.
        (C1 + C2)·ωt·ΔV/(Icp·fref). At ss_hot, M = 16, 4 GHz/V, a landing 0.10 V low and ωt = 2π·85 kHz it
        is 123 ps, outside the lock window with the static error added, so unlock trips right after lock.
      - blocks lock
-     - The tracker's unity-gain frequency is held near 2π·20 kHz or below.
+     - The tracker's unity gain is bounded by that offset. With its 12 MΩ degeneration it lies at 4.4 to
+       30 kHz over the corners and modes, where the offset at a 0.15·vdd landing is 4 to 11 ps.
      - Logic bench cases track_landing_low and track_landing_high (ss_hot, M = 16, lock held 20 µs
        after tracking starts).
    * - 26

@@ -180,16 +180,24 @@ The standalone run takes the sampled loop of mahclk/loop.py with the trim that p
 Results
 -------
 
-The figures below are an estimate from the model bench at ss_hot, the corner that is worst for jitter
-(``signoff sim signoff/mahclk.toml model --corner ss_hot`` with MAHCLK_WORKERS=2, 2026-12-21, work tree on
-commit 54726f6), on the schematic blocks. The band and trim are the bench's own (band 22 and trim 10 at
-M = 16, band 7 and trim 4 at M = 24), the post-divider is at /4, and jitter is in ps rms of phi1d from
-10 kHz to 125 MHz.
+The figures below are an estimate from the model bench in the CI check run of ``.ci/run`` on a fresh
+clone of commit 1143193 (2026-12-22), on the schematic blocks. The band and trim are the bench's own,
+the post-divider is at /4, and jitter is in ps rms of phi1d from 10 kHz to 125 MHz.
+
+=======  ==========================  ==========================  ==========
+Corner   M = 16, 1.0 GHz             M = 24, 1.5 GHz             jitter_ps
+=======  ==========================  ==========================  ==========
+tt       2.507 (band 31, trim 9)     2.512 (band 11, trim 3)     2.512
+ss_hot   3.345 (band 22, trim 10)    3.304 (band 7, trim 4)      3.345
+ff_cold  1.924 (band 54, trim 7)     1.968 (band 23, trim 2)     1.968
+=======  ==========================  ==========================  ==========
+
+The parts at ss_hot, the corner that is worst for jitter:
 
 =================  ===================  ===================
 Part               M = 16, 1.0 GHz      M = 24, 1.5 GHz
 =================  ===================  ===================
-ring               2.338                2.309
+ring               2.339                2.309
 ring supply        2.199                2.126
 pump and bias      0.779                0.813
 filter R1          0.371                0.537
@@ -199,24 +207,23 @@ ring driver        0.075                0.061
 post-divider       0.145                0.118
 phase generator    0.187                0.153
 buffers            0.077                0.063
-total              3.344                3.303
+total              3.345                3.304
 =================  ===================  ===================
 
-The worst mode is M = 16, and jitter_ps is 3.344 ps against the specification's 5 ps. The divider and the
-output path together give 0.35 ps, which in power moves the ring and loop's 3.326 ps by 0.018 ps. Per edge,
-fb's timing error is 615 fs rms and phi1d's 520 fs on its rising edge (401 fs on its falling edge), of
-which the ring driver gives 150 fs, the post-divider 289, the phase generator 374 and the buffers 154. The
-largest single edges are the slow nodes driven by 9 to 28 µA: the program counter's q2 (376 fs) and its
-slave node (263 fs), the post-divider's slave node (230 fs) and the phase generator's n2 (204 fs). The
-flicker of the output path gives 0.012 ps over the band. As a check of I = C·dV/dt, the drive current over
-the slew at phi1d gives 130 fF, which is its 120 fF load at ss_hot with 5 fF of wire and the buffer's drains.
+The worst mode is M = 16 at ss_hot, and jitter_ps is 3.345 ps against the specification's 5 ps. The
+divider and the output path together give 0.35 ps, which in power moves the ring and loop's 3.33 ps by
+0.02 ps. At tt and ff_cold they give 0.21 and 0.15 ps at M = 16. Per edge at ss_hot, fb's timing error is
+615 fs rms and phi1d's 520 fs on its rising edge (401 fs on its falling edge), of which the ring driver
+gives 150 fs, the post-divider 289, the phase generator 374 and the buffers 154 (model bench at ss_hot,
+``signoff sim signoff/mahclk.toml model --corner ss_hot``, 2026-12-21, on the same blocks). The largest
+single edges are the slow nodes driven by 9 to 28 µA: the program counter's q2 (376 fs) and its slave
+node (263 fs), the post-divider's slave node (230 fs) and the phase generator's n2 (204 fs). The flicker
+of the output path gives 0.012 ps over the band. As a check of I = C·dV/dt, the drive current over the
+slew at phi1d gives 130 fF, which is its 120 fF load at ss_hot with 5 fF of wire and the buffer's drains.
 
-The divider and output path cost 76 s of CPU at ss_hot, once a corner: 68 s for the transient (2,385 time
-steps) and 1 to 2 s for each of the three .noise decks. The bench's whole jitter estimate took 462 s for
-both modes.
-
-tt and ff_cold were not run again with the divider and output path. Their sign-off figures (CI run of commit
-b1c345f, 2.50 and 1.96 ps, model bench) count the ring and the loop's sources only, at the ring frequency.
+The divider and output path cost 70 to 79 s of CPU a corner, once a corner: most of it in the transient,
+and 1 to 2 s for each of the three .noise decks. The bench's whole jitter estimate took 442 to 508 s for
+both modes (CI check run above).
 
 Ring and loop alone
 ~~~~~~~~~~~~~~~~~~~

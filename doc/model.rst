@@ -69,7 +69,8 @@ For frequency-response data control solves |L| = 1 on a cubic spline through the
 sets the accuracy. It has 100 points a decade from 1 kHz to 0.999 of half the reference (511 points
 at 250 MHz). The spline's error falls with the fourth power of the spacing. The table gives the
 largest error over the 192 cases of tt against a root found on L itself, on the parameters of the
-model bench run below. At 100 points a decade a case takes about 40 ms of CPU, and the mode cases of
+model bench run of commit cc6029c (``signoff sim signoff/mahclk.toml model --corner tt,ss_hot,ff_cold``,
+2026-12-21). At 100 points a decade a case takes about 40 ms of CPU, and the mode cases of
 one corner about 35 s, against 14 s with the root search of commit cc6029c (both on a loaded
 machine).
 
@@ -98,7 +99,7 @@ crossings below 230 kHz, where the triple pole at z = 1 leaves the roots of its 
 The model's rows must agree with those of commit cc6029c, which found the crossing by a root search on
 L itself and built the exact loop from a canonical form of its own, within 1e-6 relative in every
 crossover and 1e-5° in every phase margin. Trims, bands, Kv and the case behind each row must be
-identical. On the parameters of the three corners from the model bench run below, every case agreed
+identical. On the parameters of the three corners from that model bench run of cc6029c, every case agreed
 within 2.5e-8 and 8e-7° in the continuous form and within 8e-10 and 1.1e-8° in the exact form, and the
 40 rows that the bench printed at each corner came out the same to their four decimals.
 
@@ -229,52 +230,49 @@ Results
 -------
 
 The figures below are from the model with its parameters measured on the schematic, by the model bench
-run of commit cc6029c, ``signoff sim signoff/mahclk.toml model --corner tt,ss_hot,ff_cold``
-(2026-12-21). Its blocks are those of the sign-off run of commit b1c345f that the README quotes. Rows
-named "bench" are the bench's own, from the model of cc6029c. Rows named "python-control" were
-computed from the same run's params.json by the model as described here, outside the bench.
+in the CI check run of ``.ci/run`` on a fresh clone of commit 1143193 (2026-12-22), the sign-off's own
+``signoff run`` at the three corners. The model's rows agreed with the root search of commit cc6029c
+within the tolerance above on the parameters of that commit's run; the parameters here differ from
+those by the bank measured at both rails and the tracker's 12 MΩ degeneration.
 
 ======================================  ============  ============  ============  ===========
 Figure                                  tt            ss_hot        ff_cold       Limit
 ======================================  ============  ============  ============  ===========
-crossover_min_mhz, bench                8.0438        7.9298        8.4529        ≥ 6
-crossover_min_mhz, python-control       8.0438        7.9298        8.4529        ≥ 6
-crossover_max_mhz, bench                10.9436       10.1036       10.0296       ≤ 12
-crossover_max_mhz, python-control       10.9436       10.1036       10.0296       ≤ 12
-phase_margin_deg, bench                 56.2662       54.4270       56.5159       ≥ 50
-phase_margin_deg, python-control        56.2662       54.4270       56.5159       ≥ 50
-phase_margin_exact_deg, bench           63.0664       60.9985       61.5328
-phase_margin_exact_deg, python-control  63.0664       60.9985       61.5328
+crossover_min_mhz                       8.2433        8.0746        8.4286        ≥ 6
+crossover_max_mhz                       10.9787       9.9494        9.9609        ≤ 12
+phase_margin_deg                        56.2069       54.7017       56.4798       ≥ 50
+phase_margin_exact_deg                  63.0284       61.1754       61.4852
+cold_start_us                           4.299         4.263         4.267         ≤ 8
 ILSB (µA)                               5.53          4.50          7.24
 divider delay (ps)                      93.8          125.6         73.6
 lock window (ps)                        128.4         185.4         91.4
 ring capacitance (fF)                   9.56          8.57          12.30
-tracker gm (µS), C (pF)                 0.102, 40.0   0.081, 48.0   0.132, 32.0
+tracker gm (µS), C (pF)                 0.153, 40.0   0.120, 48.0   0.199, 32.0
 tracker reach down, up                  -42 %, +60 %  -42 %, +60 %  -25 %, +60 %
-bench CPU (s)                           309           262           468
 ======================================  ============  ============  ============  ===========
 
 Each mode's trim, Kv (GHz/V) and crossover (MHz) at VMID with the up current (m16_trim to
-m24_kv_ghz_per_v) are below, from the bench. The python-control rows are the same to every digit
-shown.
+m24_kv_ghz_per_v) are below, from the same run.
 
 ====  ====================  ====================  ====================
 M     tt                    ss_hot                ff_cold
 ====  ====================  ====================  ====================
-16    9, 2.0196, 9.0191     10, 1.9811, 8.8752    7, 2.1660, 9.2984
-17    8, 2.2226, 8.8162     9, 2.2728, 9.0401     6, 2.4462, 9.2360
-18    7, 2.4702, 8.6919     8, 2.4732, 8.7834     6, 2.7038, 9.5997
-19    7, 2.7888, 9.2437     7, 2.8297, 8.9186     4, 3.0693, 8.9303
-20    5, 3.1342, 8.6186     6, 3.0815, 8.6515     4, 3.3826, 9.3054
-21    5, 3.3741, 8.8178     6, 3.4331, 9.1222     4, 3.6245, 9.4766
-22    4, 3.7774, 8.7129     5, 3.6375, 8.6322     3, 4.0328, 9.2549
-23    4, 4.0829, 8.9826     5, 3.9665, 8.9640     3, 4.3722, 9.5625
-24    3, 4.4663, 8.6656     5, 4.2090, 9.0991     2, 4.8220, 9.2289
+16    9, 2.0249, 9.0407     10, 1.9811, 8.8753    7, 2.1663, 9.2996
+17    8, 2.2205, 8.8085     9, 2.2701, 9.0305     6, 2.4457, 9.2344
+18    7, 2.4725, 8.6993     8, 2.4731, 8.7830     6, 2.7044, 9.6017
+19    7, 2.7888, 9.2437     7, 2.8294, 8.9179     4, 3.0754, 8.9463
+20    5, 3.1341, 8.6184     6, 3.0826, 8.6541     4, 3.3826, 9.3053
+21    5, 3.3740, 8.8175     5, 3.4329, 8.5446     4, 3.6207, 9.4677
+22    4, 3.7789, 8.7160     5, 3.6366, 8.6303     3, 4.0321, 9.2536
+23    4, 4.0825, 8.9819     5, 3.9660, 8.9630     2, 4.3717, 8.7817
+24    3, 4.4661, 8.6652     4, 4.2093, 8.4789     2, 4.8217, 9.2284
 ====  ====================  ====================  ====================
 
-At tt the lowest crossover comes from M = 17 with the band landing slow and the down current (Kv
-2.057 GHz/V against 2.223 at VMID), and the highest crossover and both least margins from M = 21 at
-the tracker's low end with the up current, where the fine gain over frequency rises. At ss_hot the same kinds of case set the rows, from M = 16 and M = 23. At ff_cold the lowest
-crossover and both least margins come from M = 19 at the tracker's high end with the down current, and
-the highest crossover from M = 16 with the band landing fast. The two window phases of the gain count
-allow two trim codes in seven of the nine modes at tt and ss_hot and in three at ff_cold.
+At tt the lowest crossover comes from M = 20 with the band landing slow and the down current (Kv
+3.055 GHz/V against 3.134 at VMID), and the highest crossover and both least margins from M = 21 at the
+tracker's low end with the up current, where the fine gain over frequency rises. At ss_hot the lowest
+crossover comes from M = 24 with the band landing fast and the down current, and the highest crossover
+and both least margins from M = 17 at the tracker's low end with the up current. At ff_cold the lowest
+crossover and the least exact margin come from M = 23 and the least bound margin from M = 19, all at the
+tracker's high end with the down current, and the highest crossover from M = 16 with the band landing
+fast.

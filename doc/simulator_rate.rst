@@ -45,8 +45,8 @@ the pump bench's loop runs at 2 ps, which moved the static phase error by at mos
 spur by at most 0.09 dB from their values at 1 ps (pump bench at the three corners, 2026-12-21).
 
 The CPU of each bench at one corner is the sum of ngspice's analysis time over its runs, failed attempts
-included, in the CI check run of `.ci/run` on a fresh clone of commit b1c345f with an empty HOME
-(2026-12-21, 8 cores, no other simulation on the machine). Every core was busy for most of that run, and
+included, in the CI check run of `.ci/run` on a fresh clone of commit 1143193 with an empty HOME
+(2026-12-22, 8 cores, no other simulation on the machine). Every core was busy for most of that run, and
 a busy machine costs more CPU a Newton iteration than an idle one, so these figures are larger than those
 of the same decks run alone. The plan's budget is given beside each.
 
@@ -54,40 +54,44 @@ of the same decks run alone. The plan's budget is given beside each.
 Bench      Budget      CPU a corner, tt, ss_hot,    Runs
                        ff_cold (min)
 =========  ==========  ===========================  ===========================================
-ring       10 min      8.5, 10.3, 6.8               148 ring runs (bands, tracker, drift ends)
-divider    8 min       10.5, 10.1, 12.2             7 runs: the nine ratios in one deck a ring
+ring       10 min      9.2, 11.3, 8.7               148 to 153 ring runs (bands, tracker, drift
+                                                    ends, supply pushing)
+divider    8 min       7.0, 11.0, 10.4              7 runs: the nine ratios in one deck a ring
                                                     setting, two frames judged at each S
-pump       5 min       5.0, 4.9, 4.3                17 runs, the loop runs at a 2 ps maximum step
-phases     7 min       3.9, 4.1, 4.1                24 runs, 20 of them mismatch seeds
-model      6 min       16.9, 16.5, 18.4             block measurements, ring runs, the jitter
-                                                    estimate at M = 16 and 24 (the noise decks
-                                                    count only their last analysis)
-lock       40 min      40.1, 31.3, 57.7             measurements as the model bench, the settling
-                                                    runs (849, 695 and 1,461 s; 251, 234 and
-                                                    416 s), runs A and B (1,213, 864 and 1,479 s)
-logic      2 min       one run, no ngspice          Icarus and cocotb
+pump       5 min       4.6, 4.7, 3.2                17 runs, the loop runs at a 2 ps maximum step
+phases     7 min       2.7, 2.8, 2.8                24 runs, 20 of them mismatch seeds
+model      6 min       14.2, 14.1, 16.5             block measurements, ring runs with the bank at
+                                                    both rails, the jitter estimate at M = 16 and
+                                                    24 with the dividers and output path (the
+                                                    noise decks count only their last analysis)
+lock       40 min      35.4, 23.6, 40.1             measurements as the model bench, the settling
+                                                    runs (979, 494 and 987 s; 189, 177 and
+                                                    330 s), runs A and B (890, 683 and 1,017 s)
+logic      2 min       one run, no ngspice          Icarus and cocotb, 93 s
 =========  ==========  ===========================  ===========================================
 
 The divider, model and lock benches are over their own budgets, and the sum is within the plan's. The
 divider's judged ring cycles alone cost about 410 s a corner (doc/failures/divider-bench-time.rst). The
 lock bench at ff_cold is the longest: its settling runs start from given voltages at the tighter charge
 tolerance, where the 20 ps step saves nothing (doc/failures/lock-settling-step.rst), and its runs A and B
-need a 2 ps step.
+need a 2 ps step. The divider and output path of the jitter estimate add 70 to 79 s a corner to the
+model bench.
 
 Sign-off run time
 -----------------
 
-That CI check run took 2,490 s (41.5 minutes) and ended SIGNOFF OPEN, with only the three rows of the
-controller's flow open; `signoff run` took 2,434 s of its spec group. Its ngspice runs add up to 15,943
-CPU-seconds (265.7 CPU-minutes), and all its processes to 16,173 s of user time. Both are within the
-plan's 45 minutes and 280 CPU-minutes; the faults are not built yet and have the remaining 14.3
+That CI check run took 2,056 s (34.3 minutes) and ended SIGNOFF OPEN, with only the three rows of the
+controller's flow open; `signoff run` took 2,014 s of its spec group. Its ngspice runs add up to 13,333
+CPU-seconds (222.2 CPU-minutes), and all its processes to 13,457 s of user time. Both are within the
+plan's 45 minutes and 280 CPU-minutes; the faults are not built yet and have the remaining 57.8
 CPU-minutes (signoff/pending, ci-budget).
 
 Bench runs started and ended (minutes from the start of `signoff run`, from the times of their files):
-ring 0 to 9.6, 10.9 and 11.0; pump 0 to 1.7 and 2.5, and 1.7 to 8.4 at ff_cold; divider 0 to 5.3, 6.8 and
-8.1; phases 2.5 to 11.0; model 8.1 to 33.4, 8.4 to 35.0 and 9.4 to 40.1; lock 9.6 to 32.3, 10.2 to 26.5
-and 10.9 to 40.6 at ff_cold; logic 11.0 to 12.9. The lock bench at ff_cold sets the end: its first
-settling run, about 24 minutes alone, starts once its block measurements are done.
+ring 0 to 9.3, 8.1 and 6.9; pump 0 to 1.8 and 6.9, and 1.8 to 8.5 at ff_cold; divider 0 to 10.2, 5.0 and
+8.0; phases 5.0 to 10.1; model 8.0 to 28.9, 8.1 to 30.4 and 8.5 to 33.6; lock 9.1 to 27.4, 9.3 to 22.3
+and 9.7 to 30.6 at ff_cold; logic 10.1 to 11.7 (tt, ss_hot and ff_cold in that order where three are
+given). The model bench at ff_cold now sets the end. It yields its cores to the others, so it ran its
+jitter estimate after the lock benches had ended.
 
 Earlier runs of the whole `.ci/run`, each on a fresh clone with an empty HOME, machine otherwise idle:
 
@@ -104,6 +108,10 @@ d6534b7      50.3      272.8       settling runs at trtol = 1 with 20 ps, fallin
                                    2 ps; the jitter estimate without its own band search; the
                                    model bench yields
 b1c345f      41.5      265.7       trtol = 1 only with the 20 ps step
+1143193      34.3      222.2       the jitter estimate with the dividers and output path, the bank
+                                   at both rails, supply pushing, the tracker at 12 MΩ; the lock
+                                   benches took 5 to 18 fewer CPU-minutes a corner than in the
+                                   run of b1c345f
 ===========  ========  ==========  ==========================================================
 
 Whole-loop settling on transistors

@@ -40,8 +40,8 @@ closes it around the loop model on parameters that the model bench measured at e
 
 Every figure below is from the schematic (transistors, pre-layout) or from the model on parameters measured
 on the schematic, by the named bench at the named corner, from the CI check run of `.ci/run` on a fresh
-clone of commit b1c345f with an empty HOME (2026-12-21, SIGNOFF OPEN with only the flow's three rows
-open), unless the row says otherwise. Corners are tt (0.70 V, 25 °C), ss_hot
+clone of commit 1143193 with an empty HOME (2026-12-22, 34.3 minutes, SIGNOFF OPEN with only the flow's
+three rows open), unless the row says otherwise. Corners are tt (0.70 V, 25 °C), ss_hot
 (0.665 V, 125 °C, R and C +20 %) and ff_cold (0.735 V, -40 °C, R and C -20 %). The CI run of `signoff run`
 measures all of them again on every landing, and its report (build/signoff/mahclk/report.json) is the
 authority.
@@ -53,6 +53,7 @@ authority.
 | band_overlap, overlap_pct | ≥ 30 % | 206 | 112 | 408 | ring, schematic |
 | band_landing, landing_margin_mv | ≥ 0 mV | 31.8 | 20.4 | 56.3 | ring, schematic |
 | drift_margin (own row) | ≥ 0 | 0.341 | 0.073 | 0.526 | ring, schematic |
+| (no row) supply pushing, MHz/mV | | -2.01 | -1.72 | -2.32 | ring, schematic, M = 20 lock point, tracker at its preset, vdd ± 10 mV |
 | divider_ratios, ratio_errors | 0 | 0 | 0 | 0 | divider, schematic |
 | divider_ratios_rail, ratio_errors_rail | 0 | 0 | 0 | 0 | divider, schematic |
 | static_phase_error, phase_error_ps | ≤ 50 ps | 30.4 | 21.4 | 18.3 | pump, schematic |
@@ -60,32 +61,34 @@ authority.
 | lock_window, window_errors | 0 | 0 | 0 | 0 | pump, schematic |
 | nonoverlap_gap, gap_ps (20 seeds) | ≥ 15 ps | 31.4 | 43.8 | 24.5 | phases, schematic with mismatch |
 | half_rate_duty, duty_pct (stretch) | 48 to 52 % | 50.36 | 50.64 | 50.29 | phases, schematic with mismatch |
-| crossover_low, crossover_min_mhz | ≥ 6 MHz | 8.04 | 7.93 | 8.45 | model, every M after trim |
-| crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.94 | 10.10 | 10.03 | model, every M after trim |
-| phase_margin, phase_margin_deg | ≥ 50° | 56.3 | 54.4 | 56.5 | model, Tref/2 sampling delay and divider delay |
-| (model) phase_margin_exact_deg | | 63.1 | 61.0 | 61.5 | model, exact per-cycle loop |
-| cold_start, cold_start_us | ≤ 8 µs | 4.34 | 4.37 | 4.28 | model bench: controller RTL on Icarus around the model, slowest M |
-| random_jitter, jitter_ps | ≤ 5 ps | 2.50 | 3.33 | 1.96 | estimate from .noise and impulse sensitivity, worst of M = 16 and 24, model bench |
+| crossover_low, crossover_min_mhz | ≥ 6 MHz | 8.24 | 8.07 | 8.43 | model, every M after trim |
+| crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.98 | 9.95 | 9.96 | model, every M after trim |
+| phase_margin, phase_margin_deg | ≥ 50° | 56.2 | 54.7 | 56.5 | model, Tref/2 sampling delay and divider delay |
+| (model) phase_margin_exact_deg | | 63.0 | 61.2 | 61.5 | model, exact per-cycle loop |
+| cold_start, cold_start_us | ≤ 8 µs | 4.30 | 4.26 | 4.27 | model bench: controller RTL on Icarus around the model, slowest M |
+| random_jitter, jitter_ps | ≤ 5 ps | 2.51 | 3.34 | 1.97 | estimate of phi1d from .noise and impulse sensitivity: ring, loop, feedback divider, post-divider at /4, phase generator and buffers, worst of M = 16 and 24, model bench |
 | lock_typical, lock_corners, locked | 1 | 1 | 1 | 1 | lock, settling run and transistor run |
-| model_agreement, model_error_pct | ≤ 20 % | 5.53 | 5.14 | 4.92 | lock, model against the settling runs and run B |
-| power, power_mw | ≤ 15 mW at tt | 1.295 | 1.092 | 1.572 | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
-| logic_bench, failures | 0 at tt | 0 | | | logic, controller RTL on Icarus around the model |
+| model_agreement, model_error_pct | ≤ 20 % | 5.37 | 4.73 | 4.92 | lock, model against the settling runs and run B |
+| power, power_mw | ≤ 15 mW at tt | 1.295 | 1.092 | 1.571 | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
+| logic_bench, failures | 0 at tt | 0 | | | logic, controller RTL on Icarus around the model on the measured parameters |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | logic, reset test with fb stopped |
 | flow, bring-up | | not built | | | the controller's OpenROAD flow and the bring-up code |
 
-In the same run the first settling run settled 151.5, 39.5 and 111.5 ns after closing and held 93, 121
+In the same run the first settling run settled 143.5, 39.5 and 111.5 ns after closing and held 95, 121
 and 103 cycles at tt, ss_hot and ff_cold; run B counted 24 ring cycles in every fb cycle and its vctrl
-step rose 61.9, 48.1 and 77.2 µV per ps of lag (r² 0.993, 0.999 and 0.990). The model came within 1.99,
-2.79 and 2.30 % of the first settling run, 2.63, 2.71 and 1.43 % of the second, and 5.53, 5.14 and
+step rose 62.0, 48.3 and 77.2 µV per ps of lag (r² 0.993, 0.999 and 0.990). The model came within 2.84,
+2.79 and 2.30 % of the first settling run, 2.64, 2.70 and 1.43 % of the second, and 5.37, 4.73 and
 4.92 % of run B's slope. At ff_cold the operating point of both settling runs does not converge, and they
-start from given voltages. The lock bench at the crossings of the specification's ranges is in
-doc/crossings.rst.
+start from given voltages. The benches at the crossings of the specification's ranges are in
+doc/crossings.rst: every one locks and meets its rows there, but for the divider's rail row at ss and
+-40 °C (signoff/pending).
 
 The model's gain at VMID of each
-mode's band is 1.98 to 4.82 GHz/V over the three corners (2.02, 3.14 and 4.47 GHz/V at M = 16, 20 and
+mode's band is 1.98 to 4.82 GHz/V over the three corners (2.02, 3.13 and 4.47 GHz/V at M = 16, 20 and
 24 at tt): a fixed varactor's gain rises with the square of the ring frequency, so the 1.5:1 span of M
-cannot fit a 2:1 window of gain, and the trim takes up the rest (8 + trim from 15 at M = 16 to 10 at
-M = 24 at tt).
+cannot fit a 2:1 window of gain, and the trim takes up the rest (8 + trim from 17 at M = 16 to 11 at
+M = 24 at tt). After lock the tracker re-centres vctrl with a unity gain of 6.8, 13.6 and 24.5 kHz at
+M = 20 (ring bench, ss_hot, tt and ff_cold), well below the loop's crossover.
 
 Plots, schematic: doc/plots/tuning_tt.png (every band at VLO, VMID and VHI with the tracker at its
 preset, ring bench at tt; `make tuning`), doc/plots/lock_tt.png (vctrl and fb's offset in the settling
