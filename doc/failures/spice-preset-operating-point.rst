@@ -25,4 +25,6 @@ spent 72 s before it failed.
 With this change the divider bench at that crossing (`signoff sim signoff/mahclk.toml divider --corner
 ff_cold --at rscale=1.2 --at cscale=1.2` on a scratch copy of commit 3d3a0a3, 2026-12-21) met
 divider_ratios and divider_ratios_rail (0 errors, 827.8 s of CPU), and the lock bench's pump, tracker,
-lock window and bias-point runs at the crossing converged. The lock bench was not run through.
+lock window and bias-point runs at the crossing converged. The whole crossing then ran again by
+``make crossing-ff_passives_high`` on commit 1143193 (2026-12-21), and every bench met its rows there,
+the lock bench locking with a model error of 6.37 % (doc/crossings.rst).
