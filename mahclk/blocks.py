@@ -381,10 +381,6 @@ vpd pd 0 0
 """
 
 
-def _preset_op(job):
-    return spice.run_op(*job)
-
-
 def presets(corner):
     """Preset voltages of the four vsel codes and the static vmid and vtpre taps."""
     # one deck a code: at ff, -40 C with R +20 % the four blocks in one deck ran out of Newton
@@ -392,7 +388,7 @@ def presets(corner):
     jobs = [(spice.op_deck(f"model bias preset {code}", corner, preset_body(corner.vdd, [code])),
              f"presets{code}", corner.workdir / "blocks") for code in range(4)]
     voltages = {}
-    for found in spice.run_each(_preset_op, jobs):
+    for found in spice.run_ops(jobs):
         voltages.update(found)
     try:
         vsel = [voltages[f"vpre{code}"] for code in range(4)]

@@ -967,6 +967,7 @@ class PathDesign:
     lines: list
     ring_lines: list
     ring_gate: str
+    ring_supply: str
     band: int
     swallow: int
     ratio: int
@@ -1011,7 +1012,7 @@ def path_design(corner, settings, m, ratio=POST_RATIO):
         ring_lines.append(" ".join([f"{words[0][0]}ring_{words[0][1:].lower()}"] + terminals + words[5:]))
     if len(gates) != 1 or not ring_lines:
         raise spice.SimulationError(f"the ring's output is not driven by one inverter: gates {sorted(gates)}")
-    return PathDesign(lines, ring_lines, gates.pop(), settings["band"], swallow, ratio, settings)
+    return PathDesign(lines, ring_lines, gates.pop(), layout.supply, settings["band"], swallow, ratio, settings)
 
 
 PATH_WIRES = """
@@ -1069,7 +1070,7 @@ xring vdd 0 vctrl vtrack band5 band4 band3 band2 band1 band0 ring ringb ring
 {chr(10).join(design.lines)}
 {PATH_WIRES}
 {loads}
-.ic v(xring.{KICK_NODE})=0 v(xring.{ring_layout(corner.netlist.read_text()).supply})={settings['supply_v']:.6g}
+.ic v(xring.{KICK_NODE})=0 v(xring.{design.ring_supply})={settings['supply_v']:.6g}
 """
     vectors = [f"v({node})" for node in path_nodes(design)]
     return spice.deck(f"divider and output path at band {design.band}, M = {m}, /{design.ratio}", corner, body,

@@ -226,20 +226,19 @@ class Simulator:
         a longer settle. A time step too small during the run, which the kit's devices give at some
         bias points at 50 steps a cycle, is repeated at 100 steps a cycle."""
         text = str(error)
+        failed = run.name
         if "initial timepoint" in text or "could not be simulated" in text:
             if run.uic:
                 raise error
             run.uic = True
             run.settle = max(run.settle, LONG_SETTLE_CYCLES)
             how = "from its initial conditions"
-            failed = run.name
             run.name = f"{run.name}_uic"
         elif "timestep too small" in text.lower():
             if run.steps_per_cycle > STEPS_PER_CYCLE:
                 raise error
             run.steps_per_cycle = 2 * STEPS_PER_CYCLE
             how = f"at {run.steps_per_cycle} steps a cycle"
-            failed = run.name
             run.name = f"{run.name}_fine"
         else:
             raise error

@@ -261,6 +261,10 @@ def _run_job(job):
     return run(*job)
 
 
+def _run_op_job(job):
+    return run_op(*job)
+
+
 CONFIG = ROOT / "signoff" / "mahclk.toml"
 
 
@@ -415,6 +419,11 @@ def run_each(function, jobs):
 def run_many(jobs):
     """jobs: (text, name, workdir) tuples, run one ngspice process each in parallel."""
     return run_each(_run_job, jobs)
+
+
+def run_ops(jobs):
+    """jobs: (op_deck text, name, workdir) tuples, run in parallel; each one's node voltages."""
+    return run_each(_run_op_job, jobs)
 
 
 def bench_main(main):
