@@ -158,8 +158,9 @@ Acquisition bound
 
 ACQUIRE lasts at most ACQUIRE_CYCLES, 4096 reference cycles (16.4 µs), counted by a 12-bit
 down-counter that is loaded as the loop closes. This is nearly four times the slowest cold start
-of the model bench, 4.37 µs or about 1,100 cycles at ss_hot with the calibration included (model,
-CI check run of commit b1c345f), so a loop that acquires slowly is not cut short. A loop that can
+of the model bench with the calibration included, 4.37 µs or about 1,100 cycles at ss_hot when
+the bound was set (model, CI check run of commit b1c345f) and 4.30 µs at tt now (CI check run of
+commit 1143193), so a loop that acquires slowly is not cut short. A loop that can
 never meet the lock rule, because its pump delivers nothing or its band has landed beyond the
 fine range, would otherwise wait in ACQUIRE for good with no status bit.
 

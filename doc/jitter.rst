@@ -111,8 +111,10 @@ phi1d falling  ring to fout as above, phase generator inb, ina, n1, l1a, ph1, l1
 
 The rising edge of phi1 waits for the falling phi2d through the feedback delay, so it passes 27 edges, and
 the falling edge, which the input starts directly, passes 19. The swallow counter sets only which ring edge
-ends a count, and its mode control settles between ring edges, so no edge of it sets fb's timing. The edge
-of the ring's output is common to both paths and is counted once, in the output path.
+ends a count, and at the lock point its mode control settles between ring edges, so no edge of it sets
+fb's timing. With the ring at the rail at ss and -40 °C it does not settle in time
+(doc/failures/divider-mode-control-rail.rst). The edge of the ring's output is common to both paths and
+is counted once, in the output path.
 
 For every traced edge, .noise runs at the times at which the node crosses 10, 30 and 50 % of its swing. The
 transistors on the node are copied with each other terminal held by a source at its voltage from the
