@@ -91,7 +91,11 @@ ring 0 to 9.3, 8.1 and 6.9; pump 0 to 1.8 and 6.9, and 1.8 to 8.5 at ff_cold; di
 8.0; phases 5.0 to 10.1; model 8.0 to 28.9, 8.1 to 30.4 and 8.5 to 33.6; lock 9.1 to 27.4, 9.3 to 22.3
 and 9.7 to 30.6 at ff_cold; logic 10.1 to 11.7 (tt, ss_hot and ff_cold in that order where three are
 given). The model bench at ff_cold now sets the end. It yields its cores to the others, so it ran its
-jitter estimate after the lock benches had ended.
+jitter estimate after the lock benches had ended, and that estimate runs its two modes one after the
+other. The next run of the same benches (052ad67, below) took 9 minutes longer, 43.5 minutes, with
+every figure equal: the run time varies by that much between runs, and the margin to 45 minutes is
+small. Running the two modes' jitter estimates side by side would shorten the model bench's tail; it
+is not done yet.
 
 Earlier runs of the whole `.ci/run`, each on a fresh clone with an empty HOME, machine otherwise idle:
 
@@ -112,6 +116,10 @@ b1c345f      41.5      265.7       trtol = 1 only with the 20 ps step
                                    at both rails, supply pushing, the tracker at 12 MΩ; the lock
                                    benches took 5 to 18 fewer CPU-minutes a corner than in the
                                    run of b1c345f
+052ad67      43.5      242.0       the same benches as 1143193 (the preset decks run through
+                                   spice.run_ops), every figure equal; the model bench at
+                                   ff_cold took 22.5 CPU-minutes against 16.5 and set the end at
+                                   42.5 minutes, and the lock bench at ff_cold 48.0 against 40.1
 ===========  ========  ==========  ==========================================================
 
 Whole-loop settling on transistors
