@@ -10,7 +10,12 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # a bench run alone by a make target may use two cores; signoff run gives each its share
 BENCH_WORKERS ?= 2
 
-.PHONY: all lock test signoff plots tuning noise crossings $(addprefix crossing-,$(CROSSINGS)) limits venv clean
+# the crossings of the specification's ranges, and the benches and corners of the doubled-load runs
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+WIRELOAD_BENCHES := ring divider pump phases lock model
+WIRELOAD_CORNERS := tt,ss_hot,ff_cold
+
+.PHONY: all lock test signoff plots tuning noise crossings $(addprefix crossing-,$(CROSSINGS)) wireload wireload-report $(addprefix wireload-,$(WIRELOAD_BENCHES)) limits venv clean
 
 all: lock
 
@@ -32,6 +37,8 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv
+	mkdir -p build/signoff
+	$(PYTHON) -m mahclk.wireload stamp build/signoff/mahclk.run "signoff run $(CONFIG)"
 	signoff run $(CONFIG)
 
 plots: tuning lock noise
@@ -51,7 +58,6 @@ noise: venv
 # each block's shortest bench and the lock bench once at the crossings of the specification's
 # ranges, outside sign-off; a bench that fails is recorded and the rest go on
 CROSSING_BENCHES := ring divider pump phases lock
-CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 crossing_ss_cold := --corner ss_hot --at temp=-40
 crossing_ff_hot_low := --corner ff_cold --at temp=125 --at vdd=0.665
 crossing_ss_passives_low := --corner ss_hot --at rscale=0.8 --at cscale=0.8
@@ -68,6 +74,26 @@ $(addprefix crossing-,$(CROSSINGS)): crossing-%: venv
 	  signoff sim $(CONFIG) $(bench) $(crossing_$*) --out build/crossings/$*-$(bench) \
 	    > build/crossings/$*-$(bench).log 2>&1 \
 	    || echo "$* $(bench) failed" >> build/crossings/$*-failed.txt;)
+
+# every bench at every corner with the estimated wire loads doubled, the stand-in for a layout,
+# outside CI; a bench that fails is recorded and the rest go on. The report compares these runs
+# with the sign-off's own run of the same commit (`make signoff`, build/signoff/mahclk at wire = 1).
+
+wireload: $(addprefix wireload-,$(WIRELOAD_BENCHES))
+	$(MAKE) wireload-report
+
+$(addprefix wireload-,$(WIRELOAD_BENCHES)): wireload-%: venv
+	mkdir -p build/wireload
+	rm -f build/wireload/$*-failed.txt
+	$(PYTHON) -m mahclk.wireload stamp build/wireload/$*.run \
+	  "signoff sim $(CONFIG) $* --corner $(WIRELOAD_CORNERS) --at wire=2"
+	signoff sim $(CONFIG) $* --corner $(WIRELOAD_CORNERS) --at wire=2 --out build/wireload/$* \
+	  > build/wireload/$*.log 2>&1 || echo "$* failed" > build/wireload/$*-failed.txt
+
+# doc/wireload.rst from the sign-off's run at wire = 1 and the runs above at wire = 2
+wireload-report: venv
+	$(PYTHON) -m mahclk.wireload report --single build/signoff/mahclk --doubled build/wireload \
+	  --out doc/wireload.rst
 
 # refresh the copy of the locked limits
 limits:
