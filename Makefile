@@ -90,10 +90,12 @@ $(addprefix wireload-,$(WIRELOAD_BENCHES)): wireload-%: venv
 	signoff sim $(CONFIG) $* --corner $(WIRELOAD_CORNERS) --at wire=2 --out build/wireload/$* \
 	  > build/wireload/$*.log 2>&1 || echo "$* failed" > build/wireload/$*-failed.txt
 
-# doc/wireload.rst from the sign-off's run at wire = 1 and the runs above at wire = 2
+# doc/wireload.rst from a run at wire = 1 (the sign-off's own by default) and the runs above at wire = 2;
+# every run folder must carry its stamp (FOLDER.run), which names it in the report
+WIRELOAD_SINGLE ?= build/signoff/mahclk
 wireload-report: venv
-	$(PYTHON) -m mahclk.wireload report --single build/signoff/mahclk --doubled build/wireload \
-	  --out doc/wireload.rst
+	$(PYTHON) -m mahclk.wireload report --out doc/wireload.rst \
+	  --runs $(WIRELOAD_SINGLE) $(addprefix build/wireload/,$(WIRELOAD_BENCHES))
 
 # refresh the copy of the locked limits
 limits:
