@@ -794,14 +794,19 @@ def plot(settle, result, corner, path, model_errors=None):
     png.shrink(path)
 
 
-def divider_delay(run, vdd):
-    """Delay from the last ring edge before each fb edge, taken from the transistor run."""
+def divider_delay(run, vdd, expected=None):
+    """Delay from the launching ring edge to each fb edge, taken from the transistor run. The
+    launching edge is the last ring edge before fb, or, given the expected delay, the ring edge
+    whose delay lies nearest it, because a delay longer than a ring period would otherwise wrap."""
     time = run["time"]
     ring_edges = measure.crossings(time, run["v(xpll.ring)"], 0.5 * vdd, "rise")
     if ring_edges.size == 0:
         raise measure.MeasureError("the ring did not run")
     fb_edges = measure.crossings(time, run["v(fb)"], 0.5 * vdd, "rise", start=ring_edges[0])
-    delays = [fb - ring_edges[ring_edges < fb][-1] for fb in fb_edges]
+    delays = []
+    for fb in fb_edges:
+        before = fb - ring_edges[ring_edges < fb]
+        delays.append(before[-1] if expected is None else before[np.argmin(np.abs(before - expected))])
     if not delays:
         raise measure.MeasureError("no fb edge after the ring started")
     return float(np.median(delays))
@@ -938,7 +943,7 @@ def main():
     plot(first, settle_runs[0], corner, corner.workdir / "lock.png", first_model)
     print("run settling: transistor pfd cp lf bias track, behavioural ring and dividers fitted to this corner's "
           "block measurements, closed with fb 1 ns late")
-    print(f"settling_divider_delay_ps = {divider_delay(run_a, vdd) * 1e12:.1f}")
+    print(f"settling_divider_delay_ps = {divider_delay(run_a, vdd, setup['delay']) * 1e12:.1f}")
     print(f"settling_settle_ns = {first['settle_ns']:.1f}")
     print(f"settling_held_cycles = {first['held_cycles']}")
     print(f"settling_final_error_ps = {first['final_error_ps']:.2f}")

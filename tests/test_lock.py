@@ -449,6 +449,13 @@ def test_divider_delay_from_the_last_ring_edge():
     assert lock.divider_delay(delay_run([120e-12] * 5), VDD) == near(120e-12, 1e-6)
 
 
+def test_divider_delay_longer_than_a_ring_period():
+    run = delay_run([RING_PERIOD + 10e-12] * 5)
+    assert lock.divider_delay(run, VDD, RING_PERIOD + 4e-12) == near(RING_PERIOD + 10e-12, 1e-6)
+    assert lock.divider_delay(run, VDD, 20e-12) == near(10e-12, 1e-6)
+    assert lock.divider_delay(delay_run([35e-12] * 5), VDD, 40e-12) == near(35e-12, 1e-6)
+
+
 def test_divider_delay_is_a_median():
     assert lock.divider_delay(delay_run([60e-12, 35e-12, 35e-12, 35e-12, 90e-12]), VDD) == near(35e-12, 1e-6)
 
