@@ -356,6 +356,24 @@ def mode_lines(figures, corners, index):
     return lines, summary
 
 
+def ring_headroom(figures, rows, corners):
+    """How far the ring's top may still slow, beyond the doubled loads, before ring_high_edge fails."""
+    row = next((row for row in rows if row.name == "ring_high_edge"), None)
+    if row is None or row.least is None:
+        return []
+    out = []
+    for corner in corners:
+        single, _, _ = figures.value(row.bench, row.figure, corner, WIRES[0])
+        double, _, _ = figures.value(row.bench, row.figure, corner, WIRES[1])
+        if single is None or double is None:
+            out.append(f"- {corner}: the ring's top is not known at both wires.")
+            continue
+        out.append(f"- {corner}: the doubled loads slow the ring's top to {double / single:.3f} of its speed at "
+                   f"wire = 1, and {row.name} holds while it keeps at least {row.least / double:.3f} of its speed "
+                   f"at wire = 2 ({row.least / single:.3f} of its speed at wire = 1).")
+    return out + [""]
+
+
 def report(runs, rows, corners):
     figures = Figures(runs)
     index = run_index(runs)
@@ -444,6 +462,7 @@ def report(runs, rows, corners):
             parts.append(f"{name} {number(single)} {unit} at wire = 1 and {number(double)} {unit} at wire = 2")
         out.append(f"- {corner}: " + "; ".join(parts) + " (ring bench).")
     out.append("")
+    out += ring_headroom(figures, rows, corners)
     out += table(["Corner", "wire", "M", "Band", "Trim", "Gain at VMID, GHz/V", "Crossover, MHz", "Run"], lines)
     return "\n".join(out).rstrip() + "\n", missed, unmeasured
 
