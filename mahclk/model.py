@@ -269,6 +269,7 @@ def main():
         values[f"m{m}_band"] = mode_bands[m]
         values[f"m{m}_crossover_mhz"] = vmid_case.crossover_hz / 1e6
         values[f"m{m}_kv_ghz_per_v"] = vmid_case.kv / 1e9
+        values[f"m{m}_phase_margin_deg"] = min(case.margin_deg for case in found)
     values.update({
         "ilsb_ua": 1e6 * float(np.mean(np.diff(pump_up))),
         "pump_mismatch_pct": 100 * float(np.max(np.abs(np.array(pump_up) - pump_dn) / np.array(pump_up))),

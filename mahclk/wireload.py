@@ -345,10 +345,11 @@ def mode_lines(figures, corners, index):
                 trim = values.get(f"m{m}_trim")
                 kv = values.get(f"m{m}_kv_ghz_per_v")
                 crossover = values.get(f"m{m}_crossover_mhz")
+                margin = values.get(f"m{m}_phase_margin_deg")
                 if trim is not None:
                     trims.append(int(trim))
                 lines.append([corner, f"{wire:g}", str(m), number(band), number(trim), number(kv),
-                              number(crossover), f"[{index[id(run)]}]"])
+                              number(crossover), number(margin), f"[{index[id(run)]}]"])
             if len(trims) != len(MODES):
                 summary.append((corner, wire, None, "the model bench did not print every mode's trim"))
             else:
@@ -440,7 +441,9 @@ def report(runs, rows, corners):
             "",
             "The model bench measures the bank, the ring's gain, the pump and the divider at each corner and "
             "wire, searches the band and trims the pump for every mode as the controller does, and gives each "
-            f"mode's crossover. The trim code is 0 to {TRIM_CODES - 1} (Icp = ILSB (8 + trim)).",
+            "mode's crossover at VMID and its least phase margin over every trim that the counts allow, both pump "
+            "currents and the operating points of the fine path (VMID, the lock voltage, the worst landing "
+            f"either side and both ends of the tracker's reach). The trim code is 0 to {TRIM_CODES - 1} (Icp = ILSB (8 + trim)).",
             ""]
     for corner, wire, span, why in summary:
         if span is None:
@@ -463,7 +466,8 @@ def report(runs, rows, corners):
         out.append(f"- {corner}: " + "; ".join(parts) + " (ring bench).")
     out.append("")
     out += ring_headroom(figures, rows, corners)
-    out += table(["Corner", "wire", "M", "Band", "Trim", "Gain at VMID, GHz/V", "Crossover, MHz", "Run"], lines)
+    out += table(["Corner", "wire", "M", "Band", "Trim", "Gain at VMID, GHz/V", "Crossover, MHz",
+                  "Least margin, deg", "Run"], lines)
     return "\n".join(out).rstrip() + "\n", missed, unmeasured
 
 
