@@ -3,6 +3,7 @@ crossover and phase margin of every mode after trim."""
 
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -297,15 +298,27 @@ def main():
     # noise from .noise, shaped by the sampled loop at the lowest and highest M; the feedback divider
     # and the output path from .noise at their switching points, once at the lowest M
     jitter_start = noise.children_cpu()
-    totals, results, path = {}, {}, None
+    taps = noise.bias_taps(corner)
+    trims = {m: next(case.trim for case in cases[m] if case.where == "vmid" and case.pump == "up")
+             for m in JITTER_MODES}
+
+    # both modes and the path side by side, because the jitter runs end the model bench, and the
+    # model bench ends a sign-off
+    first = JITTER_MODES[0]
+    with ThreadPoolExecutor(max_workers=len(JITTER_MODES) + 1) as pool:
+        settings = dict(zip(JITTER_MODES, pool.map(
+            lambda m: noise.lock_settings(corner, m, band=mode_bands[m], taps=taps), JITTER_MODES)))
+        path_run = pool.submit(noise.measure_path, corner, settings[first], first)
+        source_runs = {m: pool.submit(noise.measure_sources, corner, m, settings[m], trim=trims[m])
+                       for m in JITTER_MODES}
+        path = path_run.result()
+        measured = {m: run.result() for m, run in source_runs.items()}
+    print(f"jitter: divider and output path at M = {first}, /{path['ratio']}, band {path['band']}, "
+          f"{path['output']['edge']} the noisier phi1d edge, cpu {path['cpu_s']:.0f} s", file=sys.stderr)
+
+    totals, results = {}, {}
     for m in JITTER_MODES:
-        settings = noise.lock_settings(corner, m, band=mode_bands[m])
-        if path is None:
-            path = noise.measure_path(corner, settings, m)
-            print(f"jitter: divider and output path at M = {m}, /{path['ratio']}, band {path['band']}, "
-                  f"{path['output']['edge']} the noisier phi1d edge, cpu {path['cpu_s']:.0f} s", file=sys.stderr)
-        trim = next(case.trim for case in cases[m] if case.where == "vmid" and case.pump == "up")
-        sources = noise.measure_sources(corner, m, settings, trim=trim)
+        sources = measured[m]
         sources["path"] = path
         shaping, _, _ = noise.loop_for(sources, corner, params["divider_delay_s"])
         result = jitter.from_sources(shaping, sources, plot_path=corner.workdir / f"jitter_m{m}.png",

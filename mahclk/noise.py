@@ -1249,7 +1249,6 @@ def measure_path(corner, settings, m, ratio=POST_RATIO):
     of mode m (settings as lock_settings gives them) and the post-divider at ratio. The divider counts
     the edges from the prescaler's clock to fb; the output path those from the ring's output to phi1d,
     of whichever phi1d edge is the noisier."""
-    before = children_cpu()
     design = path_design(corner, settings, m, ratio)
     folder = corner.workdir / "path"
     result = spice.run(path_deck(corner, design), "path", folder)
@@ -1274,7 +1273,7 @@ def measure_path(corner, settings, m, ratio=POST_RATIO):
     jobs = [(path_noise_deck(corner, design, edges, f"noise of the {name} edges"), name.replace(" ", "_"), folder)
             for name, edges in (("divider", divider), ("phi1d rise", chains["phi1d rise"]),
                                 ("phi1d fall", chains["phi1d fall"]))]
-    spice.run_many(jobs)
+    noise_runs = spice.run_many(jobs)
     divider = path_edge_figures(folder / "divider", divider, vdd)
     outputs = {direction: path_edge_figures(folder / f"phi1d_{direction}", chains[f"phi1d {direction}"], vdd)
                for direction in ("rise", "fall")}
@@ -1286,17 +1285,18 @@ def measure_path(corner, settings, m, ratio=POST_RATIO):
             "divider": dict(part_sums(divider)[DIVIDER_PART], edges=divider),
             "output": {"edge": f"phi1d {worst}", "parts": part_sums(outputs[worst]), "edges": outputs[worst],
                        "other_edges": outputs["fall" if worst == "rise" else "rise"]},
-            "cpu_s": children_cpu() - before}
+            "cpu_s": result.cpu_s + sum(run.cpu_s for run in noise_runs)}
 
 
 # the whole set of sources at one corner and mode
 
-def lock_settings(corner, m, band=None):
+def lock_settings(corner, m, band=None, taps=None):
     """Band and lock point of a mode: the band from the controller's search with the tracker at its
     preset, then vctrl at VMID and vtrack where the tracker leaves it once locked. Where band is
     given (the model bench's search on the bank it measured at the same corner), the ring runs once
-    in that band, for the ring-supply voltage that the lock point starts from."""
-    vmid, vtpre = bias_taps(corner)
+    in that band, for the ring-supply voltage that the lock point starts from. taps, VMID and the
+    tracker preset as bias_taps gives them, lets modes run side by side without sharing its run."""
+    vmid, vtpre = bias_taps(corner) if taps is None else taps
     target = m * REF_HZ
     folder = corner.workdir / f"m{m}"
     if band is None:

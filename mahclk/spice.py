@@ -2,6 +2,7 @@
 
 import contextlib
 import fcntl
+import multiprocessing
 import os
 import re
 import subprocess
@@ -412,7 +413,10 @@ def run_each(function, jobs):
     jobs' order."""
     if len(jobs) == 1:
         return [function(jobs[0])]
-    with ProcessPoolExecutor(max_workers=min(workers(), len(jobs))) as pool:
+    # a process forked while another thread holds a lock inherits it held, so runs started from a
+    # thread of the bench are spawned
+    context = None if threading.current_thread() is threading.main_thread() else multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=min(workers(), len(jobs)), mp_context=context) as pool:
         return list(pool.map(function, jobs))
 
 
