@@ -18,38 +18,39 @@ Nx1n2 c1 q2d vss vss nmos_lvt l=20n nfin=2 $ two-high pull-down
 Ny1p y1 ck vdd vdd pmos_lvt l=20n nfin=2 $ precharge within half a cycle
 Ny1nx y1 x1 d1 vss nmos_lvt l=20n nfin=3 $ fast evaluate limits the output dip
 Ny1nc d1 ck vss vss nmos_lvt l=20n nfin=3 $ fast evaluate limits the output dip
-Nq1p q1 y1 vdd vdd pmos_lvt l=20n nfin=2 $ drives one inverter
-Nq1nc q1 ck e1 vss nmos_lvt l=20n nfin=2 $ drives one inverter
-Nq1ny e1 y1 vss vss nmos_lvt l=20n nfin=2 $ drives one inverter
+Nq1p q1 y1 vdd vdd pmos_lvt l=20n nfin=3 $ drives the hold chain and the output, wire doubled
+Nq1nc q1 ck e1 vss nmos_lvt l=20n nfin=3 $ drives the hold chain and the output, wire doubled
+Nq1ny e1 y1 vss vss nmos_lvt l=20n nfin=3 $ drives the hold chain and the output, wire doubled
 
 * second flop, q2 takes q1
-Nx2pd a2 q1n vdd vdd pmos_lvt l=20n nfin=2 $ two-high pull-up
-Nx2pc x2 ck a2 vdd pmos_lvt l=20n nfin=2 $ two-high pull-up
+Nx2pd a2 q1n vdd vdd pmos_lvt l=20n nfin=3 $ x2 rises within the low half-cycle at the rail
+Nx2pc x2 ck a2 vdd pmos_lvt l=20n nfin=3 $ x2 rises within the low half-cycle at the rail
 Nx2n x2 q1n vss vss nmos_lvt l=20n nfin=1 $ single device pull-down
 Ny2p y2 ck vdd vdd pmos_lvt l=20n nfin=2 $ precharge within half a cycle
 Ny2nx y2 x2 d2 vss nmos_lvt l=20n nfin=2 $ evaluate within half a cycle
 Ny2nc d2 ck vss vss nmos_lvt l=20n nfin=2 $ evaluate within half a cycle
-Nq2p q2 y2 vdd vdd pmos_lvt l=20n nfin=2 $ drives one inverter
-Nq2nc q2 ck e2 vss nmos_lvt l=20n nfin=2 $ drives one inverter
-Nq2ny e2 y2 vss vss nmos_lvt l=20n nfin=2 $ drives one inverter
+Nq2p q2 y2 vdd vdd pmos_lvt l=20n nfin=3 $ drives the hold chain, wire doubled
+Nq2nc q2 ck e2 vss nmos_lvt l=20n nfin=3 $ drives the hold chain, wire doubled
+Nq2ny e2 y2 vss vss nmos_lvt l=20n nfin=3 $ drives the hold chain, wire doubled
 
 * hold delays
 * a flop output falls as soon as the clock rises, while the next stage-one pull-up is still on,
 * so every flop input is taken two or three inverters behind the flop outputs
-Nd1ap q1b q1 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-Nd1an q1b q1 vss vss nmos_lvt l=20n nfin=1 $ delay stage
-Nd1bp q1d q1b vdd vdd pmos_lvt l=20n nfin=2 $ drives the first flop and two inverters
-Nd1bn q1d q1b vss vss nmos_lvt l=20n nfin=2 $ drives the first flop and two inverters
-Nd1cp q1n q1d vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-Nd1cn q1n q1d vss vss nmos_lvt l=20n nfin=1 $ delay stage
-Nd2ap q2b q2 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-Nd2an q2b q2 vss vss nmos_lvt l=20n nfin=1 $ delay stage
-Nd2bp q2d q2b vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-Nd2bn q2d q2b vss vss nmos_lvt l=20n nfin=1 $ delay stage
+Nd1ap q1b q1 vdd vdd pmos_lvt l=20n nfin=2 $ delay stage, fast against its wire
+Nd1an q1b q1 vss vss nmos_lvt l=20n nfin=2 $ delay stage, fast against its wire
+Nd1bp q1d q1b vdd vdd pmos_lvt l=20n nfin=3 $ drives the first flop and the flop-2 delay stage
+Nd1bn q1d q1b vss vss nmos_lvt l=20n nfin=3 $ drives the first flop and the flop-2 delay stage
+Nd1cp q1n q1d vdd vdd pmos_lvt l=20n nfin=2 $ delay stage into the wider x2 stage
+Nd1cn q1n q1d vss vss nmos_lvt l=20n nfin=2 $ delay stage into the wider x2 stage
+Nd2ap q2b q2 vdd vdd pmos_lvt l=20n nfin=2 $ delay stage, fast against its wire
+Nd2an q2b q2 vss vss nmos_lvt l=20n nfin=2 $ delay stage, fast against its wire
+Nd2bp q2d q2b vdd vdd pmos_lvt l=20n nfin=2 $ x1 settles within the low half-cycle at /3
+Nd2bn q2d q2b vss vss nmos_lvt l=20n nfin=2 $ x1 settles within the low half-cycle at /3
 
-* output
-Nop preb q1d vdd vdd pmos_lvt l=20n nfin=2 $ light load on q1d
-Non preb q1d vss vss nmos_lvt l=20n nfin=2 $ light load on q1d
+* output, taken from q1 itself: pre and the mode control it starts come two inverters earlier than
+* from q1d, in time for the mode decision at the rail
+Nop preb q1 vdd vdd pmos_lvt l=20n nfin=2 $ light load on q1
+Non preb q1 vss vss nmos_lvt l=20n nfin=2 $ light load on q1
 Nprep pre preb vdd vdd pmos_lvt l=20n nfin=5 $ pre wire and three counter clocks
 Npren pre preb vss vss nmos_lvt l=20n nfin=5 $ pre wire and three counter clocks
 

@@ -1,12 +1,12 @@
 .subckt progcnt vdd vss pre rst fb
 
 * clock and reset buffers
-Nckbp ckb pre vdd vdd pmos_lvt l=20n nfin=2 $ four flops on one phase
-Nckbn ckb pre vss vss nmos_lvt l=20n nfin=2 $ four flops on one phase
-Nckp ck ckb vdd vdd pmos_lvt l=20n nfin=2 $ four flops on one phase
-Nckn ck ckb vss vss nmos_lvt l=20n nfin=2 $ four flops on one phase
-Nrsbp rstb rst vdd vdd pmos_lvt l=20n nfin=1 $ four static gates, not timed
-Nrsbn rstb rst vss vss nmos_lvt l=20n nfin=1 $ four static gates, not timed
+Nckbp ckb pre vdd vdd pmos_lvt l=20n nfin=2 $ five flops on one phase
+Nckbn ckb pre vss vss nmos_lvt l=20n nfin=2 $ five flops on one phase
+Nckp ck ckb vdd vdd pmos_lvt l=20n nfin=2 $ five flops on one phase
+Nckn ck ckb vss vss nmos_lvt l=20n nfin=2 $ five flops on one phase
+Nrsbp rstb rst vdd vdd pmos_lvt l=20n nfin=1 $ five static gates, not timed
+Nrsbn rstb rst vss vss nmos_lvt l=20n nfin=1 $ five static gates, not timed
 
 * johnson ring of four, eight states
 * reset holds the end-of-count state 0001, so fb stays high and a running pre reloads the swallow
@@ -15,18 +15,23 @@ xbit0 vdd vss q3b ck ckb rst rstb q0 progcnt_flop
 xbit1 vdd vss q0 ck ckb rst rstb q1 progcnt_flop
 xbit2 vdd vss q1 ck ckb rst rstb q2 progcnt_flop
 xbit3 vdd vss q2 ck ckb rst rstb q3 progcnt_setflop
-Nq3bp q3b q3 vdd vdd pmos_lvt l=20n nfin=1 $ one pass gate and the decode
-Nq3bn q3b q3 vss vss nmos_lvt l=20n nfin=1 $ one pass gate and the decode
+Nq3bp q3b q3 vdd vdd pmos_lvt l=20n nfin=1 $ one pass gate
+Nq3bn q3b q3 vss vss nmos_lvt l=20n nfin=1 $ one pass gate
 
-* end of count, state 0001 only
-Ndep1 de1 q3b vdd vdd pmos_lvt l=20n nfin=2 $ two-high pull-up
-Ndep2 dec q2 de1 vdd pmos_lvt l=20n nfin=2 $ two-high pull-up
-Nden1 dec q3b vss vss nmos_lvt l=20n nfin=1 $ parallel pull-down
-Nden2 dec q2 vss vss nmos_lvt l=20n nfin=1 $ parallel pull-down
-Nfbbp fbb dec vdd vdd pmos_lvt l=20n nfin=2 $ taper toward the output
-Nfbbn fbb dec vss vss nmos_lvt l=20n nfin=2 $ taper toward the output
-Nfbp fb fbb vdd vdd pmos_lvt l=20n nfin=5 $ 2 fF wire, detector and swallow reload
-Nfbn fb fbb vss vss nmos_lvt l=20n nfin=5 $ 2 fF wire, detector and swallow reload
+* end of count, registered: a fifth flop takes "the next state is 0001" (state 0011, q2 and not q1),
+* so fb is two inverters behind a flop and the decode has a whole pre cycle to settle
+Nq2bp q2b q2 vdd vdd pmos_lvt l=20n nfin=1 $ one gate, a whole pre cycle to settle
+Nq2bn q2b q2 vss vss nmos_lvt l=20n nfin=1 $ one gate, a whole pre cycle to settle
+Nenp1 ena q1 vdd vdd pmos_lvt l=20n nfin=2 $ nor, two-high pull-up
+Nenp2 en q2b ena vdd pmos_lvt l=20n nfin=2 $ nor, two-high pull-up
+Nenn1 en q1 vss vss nmos_lvt l=20n nfin=1 $ nor, one pass gate load
+Nenn2 en q2b vss vss nmos_lvt l=20n nfin=1 $ nor, one pass gate load
+* reset sets the flop, so fb is high through the reset as before
+xend vdd vss en ck ckb rst rstb fbr progcnt_setflop
+Nfbbp fbb fbr vdd vdd pmos_lvt l=20n nfin=3 $ taper from the flop toward the output
+Nfbbn fbb fbr vss vss nmos_lvt l=20n nfin=3 $ taper from the flop toward the output
+Nfbp fb fbb vdd vdd pmos_lvt l=20n nfin=8 $ 2 fF wire, detector and the swallow reload gates
+Nfbn fb fbb vss vss nmos_lvt l=20n nfin=8 $ 2 fF wire, detector and the swallow reload gates
 
 * wire load
 cw_ckb ckb vss {0.15f*wire}
@@ -37,8 +42,10 @@ cw_q1 q1 vss {0.15f*wire}
 cw_q2 q2 vss {0.15f*wire}
 cw_q3 q3 vss {0.15f*wire}
 cw_q3b q3b vss {0.15f*wire}
-cw_de1 de1 vss {0.15f*wire}
-cw_dec dec vss {0.15f*wire}
+cw_q2b q2b vss {0.15f*wire}
+cw_en en vss {0.15f*wire}
+cw_ena ena vss {0.15f*wire}
+cw_fbr fbr vss {0.15f*wire}
 cw_fbb fbb vss {0.15f*wire}
 .ends progcnt
 

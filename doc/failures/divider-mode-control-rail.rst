@@ -34,9 +34,11 @@ With the mend, rail decks made by hand for tt (24.75 GHz), ss_hot (18.41 GHz) an
 also counted every ratio right, with mc falling 23.2 ps (tt) and 31.9 ps (ss_hot) before the deciding
 edge.
 
-The mend is not in spice/prescaler.sp yet, because it moves the divider delay that the model, lock and
-jitter figures take, and every bench that holds the divider must then run again at every corner and
-crossing. signoff/pending lists the miss as crossing-ss-cold-divider-rail.
+The mend went into spice/prescaler.sp together with the doubled-load mend of the prescaler and the
+program counter (doc/failures/divider-rail-doubled-load.rst), and every bench that holds the divider
+ran again. With it the divider bench at this crossing, on a scratch clone of commit 43e4760 with the
+two mended cells (2026-12-22), counted every ratio at VHI and at the rail (ratio_errors 0 and
+ratio_errors_rail 0, ring at 22.33 GHz, divider delay 90.8 ps).
 
 The rail setting itself lies far beyond what the loop can reach at this crossing. With vctrl at vdd and
 vtrack at its preset the band runs at 7.33 GHz, and the worst drift case of the ring bench needs vtrack at
