@@ -41,6 +41,10 @@ SETTLED_WINDOW = 80e-12
 HELD_CYCLES = 64
 TRANSISTOR_CYCLES = 10
 SMALL_OFFSET = 80e-12
+
+# fb edges of the transistor runs are taken from here on: an edge before it comes from the divider
+# flops settling out of the start at 0 V (a set flop may start fb high), not from a count
+FB_EDGES_FROM_S = 0.3e-9
 START_RUN = 9e-9
 
 # runs A and B leave out the calibration counter's ripple chain, which a low en holds still
@@ -571,7 +575,7 @@ def first_reference_edge(run, vdd):
     not always M ring periods either. ref is placed on the second fb edge and starts one period
     before it, still ahead of the first fb edge, so that the detector pairs the edges as it does
     in lock."""
-    fb_edges = measure.crossings(run["time"], run["v(fb)"], 0.5 * vdd, "rise", start=0.3e-9)
+    fb_edges = measure.crossings(run["time"], run["v(fb)"], 0.5 * vdd, "rise", start=FB_EDGES_FROM_S)
     if fb_edges.size < 2:
         raise measure.MeasureError("fb did not run in the transistor loop")
     first = fb_edges[1] - SMALL_OFFSET - REF_PERIOD
@@ -669,7 +673,7 @@ def pump_enable_time(run, vdd, ref_first):
     """Midway between fb's first edge and ref's second. The detector pairs ref's first edge with
     fb's first, whose gap belongs to the dividers' start, and that pulse would move vctrl by as
     much as the offset that run B sets, so the pump is enabled only after it."""
-    fb_edges = measure.crossings(run["time"], run["v(fb)"], 0.5 * vdd, "rise", start=0.3e-9)
+    fb_edges = measure.crossings(run["time"], run["v(fb)"], 0.5 * vdd, "rise", start=FB_EDGES_FROM_S)
     if fb_edges.size == 0:
         raise measure.MeasureError("fb did not run in the transistor loop")
     start, stop = fb_edges[0], ref_first + REF_PERIOD
@@ -740,7 +744,7 @@ def transistor_figures(run, vdd):
     time = run["time"]
     half = 0.5 * vdd
     ref_edges = measure.crossings(time, run["v(ref)"], half, "rise")
-    fb_edges = measure.crossings(time, run["v(fb)"], half, "rise")
+    fb_edges = measure.crossings(time, run["v(fb)"], half, "rise", start=FB_EDGES_FROM_S)
     ring_edges = measure.crossings(time, run["v(xpll.ring)"], half, "rise")
     if ref_edges.size < TRANSISTOR_CYCLES + 2:
         raise measure.MeasureError(f"{ref_edges.size} reference edges in the transistor run")

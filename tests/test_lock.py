@@ -259,10 +259,11 @@ def test_first_reference_edge_rejects(rises):
 # ten transistor cycles
 
 def transistor_run(offsets, vsteps, ring_start=0.4e-9, launch=10, drop=(), extra=(), fb_count=None,
-                   current=-2e-3, garble=None, ripple=0.0, drift=0.0):
+                   current=-2e-3, garble=None, ripple=0.0, drift=0.0, fb_start=()):
     """Ring at 6 GHz, fb 30 ps after every 24th ring edge from launch on, ref offsets[j] ahead of
     fb edge j. vctrl steps by vsteps[j] 100 ps after ref edge j, drifts by drift (V/s) and
-    carries a ripple of peak amplitude ripple at the ring's frequency."""
+    carries a ripple of peak amplitude ripple at the ring's frequency. fb_start: (rise, fall) pulses
+    of fb before its first count, as the divider flops give them settling out of the start."""
     ring = ring_start + np.arange(400) * RING_PERIOD
     fb = ring[launch::24][:12] + 30e-12
     ref = fb[:len(offsets)] - np.asarray(offsets)
@@ -281,7 +282,7 @@ def transistor_run(offsets, vsteps, ring_start=0.4e-9, launch=10, drop=(), extra
     level += drift * grid + ripple * np.sin(2 * np.pi * (grid - ring_start) / RING_PERIOD)
     run = result({
         "v(ref)": train(ref, 2e-9, stop),
-        "v(fb)": train(fb, 2e-9, stop),
+        "v(fb)": wave(list(fb_start) + [(rise, rise + 2e-9) for rise in fb], stop),
         "v(xpll.ring)": wave(sorted(ring_pulses), stop),
         "v(xpll.vctrl)": (grid, level),
     })
@@ -323,6 +324,17 @@ def test_transistor_figures_skip_the_start_up_cycle():
     assert figures["ring_cycles"][:10] == [24] * 10
     assert figures["count_errors"] == 0
     assert figures["step_fit_r2"] == near(1.0, 1e-9)
+    assert figures["right_sign"] is True
+
+
+def test_transistor_figures_skip_a_start_pulse_of_fb():
+    """fb high at the start, from a set flop settling out of 0 V, is no divider count: the first
+    counted fb cycle still starts at the second counted edge, and its wrong count is not judged."""
+    first_wrong = [-5e-3] + pump(OFFSETS[1:])
+    run = transistor_run(OFFSETS, first_wrong, drop={10 + 5}, fb_start=[(0.01e-9, 0.2e-9)])
+    figures = lock.transistor_figures(run, VDD)
+    assert figures["ring_cycles"][:10] == [24] * 10
+    assert figures["count_errors"] == 0
     assert figures["right_sign"] is True
 
 
