@@ -346,3 +346,51 @@ def test_preset_body_of_every_code():
     body = blocks.preset_body(0.7)
     assert [f"xbias{code}" in body for code in range(4)] == [True] * 4
     assert "vsel1_1 sel1_1 0 0\n" in body and "vsel0_1 sel0_1 0 0.7" in body
+
+
+# divider delay run repeated with the tighter tolerance
+
+def test_divider_delay_repeats_a_stopped_run_with_the_tighter_tolerance(tmp_path, monkeypatch):
+    from mahclk import spice
+    header = tmp_path / "header.spice"
+    header.write_text("* ff_cold\n.param vdd=0.735\n")
+    cells = tmp_path / "cells.sp"
+    cells.write_text("* cells\n")
+    corner = spice.Corner("ff_cold", "ff", 0.735, -40.0, 0.8, 0.8, 1.0, 0.012, header, cells, tmp_path)
+    runs = []
+
+    class Result(dict):
+        cpu_s = 2.0
+
+    def run(text, name, folder):
+        runs.append((text, name))
+        if len(runs) == 1:
+            (folder / name).mkdir(parents=True)
+            (folder / name / "ngspice.log").write_text("Total analysis time (seconds) = 3.5\n")
+            raise spice.SimulationError("ngspice log shows 'Timestep too small': ...")
+        return Result()
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(blocks, "launch_delays", lambda result, vdd: [60e-12])
+    delays, cpu = blocks.divider_delay(corner, 5, 0.35, 0.36, 8, 6e9, 0.1)
+    assert delays == [60e-12] and cpu == near(5.5)
+    assert [name for _, name in runs] == ["divider", "divider_tolerant"]
+    assert blocks.TOLERANCES not in runs[0][0]
+    first, second = runs[1][0].splitlines()[:2]
+    assert first == runs[0][0].splitlines()[0] and second == blocks.TOLERANCES
+
+
+def test_divider_delay_raises_other_failures(tmp_path, monkeypatch):
+    from mahclk import spice
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    cells = tmp_path / "cells.sp"
+    cells.write_text("* cells\n")
+    corner = spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0, 0.012, header, cells, tmp_path)
+
+    def run(text, name, folder):
+        raise spice.SimulationError("ngspice log shows 'singular matrix'")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        blocks.divider_delay(corner, 5, 0.35, 0.36, 8, 6e9, 0.1)

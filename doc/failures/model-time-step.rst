@@ -11,3 +11,10 @@ from a state taken in the middle of an edge stopped at its first step (ss_hot). 
 a quarter period after a rising edge of out, with the output loads, and a ring run that stops is run
 again with the tighter tolerance, from the same states, then from a plain start (one stage low and the
 regulated ground at a seed) if that fails as well.
+
+With the mended divider cells (doc/failures/divider-rail-doubled-load.rst), the model bench's divider
+delay run, a ring with the whole divider, stopped the same way at ff_cold 0.57 ns into the run, on the
+ring's regulated ground and a bank switch node (``make signoff`` on a clean clone of commit 4cb6d7f,
+2026-12-22), and so did the lock bench, which takes the same run. The same deck with the tighter
+tolerance ran to its end. A divider delay run that stops in a time step too small is now run once
+more with that tolerance (mahclk/blocks.py, divider_delay; tests/test_blocks.py has the case).
