@@ -17,8 +17,8 @@ ss_passives_low     ``--corner ss_hot --at rscale=0.8 --at cscale=0.8``   ss, 0.
 ff_passives_high    ``--corner ff_cold --at rscale=1.2 --at cscale=1.2``  ff, 0.735 V, -40 °C, R and C +20 %
 ==================  ====================================================  ===================================
 
-Two results of this run were misses. At ss_cold the divider miscounts three ratios with the ring at
-the rail, which signoff/pending lists. At ff_passives_high the ring, divider and lock benches stopped on
+Two results of this run were misses. At ss_cold the divider miscounted three ratios with the ring at
+the rail; the mended divider counts them all (section below). At ff_passives_high the ring, divider and lock benches stopped on
 a simulator failure, for two causes that lay in the benches, and once these were mended the whole
 crossing ran again, by ``make crossing-ff_passives_high`` on a clean clone of commit 1143193 (2026-12-21), whose blocks
 are those of 3d3a0a3. The tables give that second run for ff_passives_high, and a section below gives
@@ -56,8 +56,9 @@ ss_passives_low     0             0                  0             127.3        
 ff_passives_high    0             0                  0             73.0         32.29
 ==================  ============  =================  ============  ===========  ============
 
-At ss_cold three of the nine ratios are miscounted with vctrl and vtrack at vdd, where the fastest band
-runs at 22.3 GHz. Every ratio counts with the ring at VHI (7.19 GHz).
+At ss_cold three of the nine ratios were miscounted with vctrl and vtrack at vdd, where the fastest band
+runs at 22.3 GHz. Every ratio counted with the ring at VHI (7.19 GHz). The section on the mended divider
+below gives the run of the divider that followed.
 
 Pump bench
 ----------
@@ -106,6 +107,23 @@ At every crossing the loop locked, run B counted 24 ring cycles in every fb cycl
 the right sign, and the model agreed within the specification's 20 %. At ff_passives_high the band's
 gain at the locking voltage is 6.87 GHz/V and the trim sits at its floor (0), so that crossing has no
 trim left for a faster ring.
+
+The mended divider at ss_cold
+-----------------------------
+
+The prescaler and the program counter were mended for the rail with doubled wire loads
+(doc/failures/divider-rail-doubled-load.rst), which also takes in the mend for this crossing
+(doc/failures/divider-mode-control-rail.rst). The two benches that hold the divider ran again at ss_cold
+only: the divider bench (``signoff sim signoff/mahclk.toml divider --corner ss_hot --at temp=-40`` on a
+clean clone of commit 4cb6d7f, 2026-12-22) and the lock bench (the same with ``lock``, on a clean clone of
+commit e961a72, whose circuits are those of 4cb6d7f, 2026-12-22). The other crossings were not run again
+with the mended divider.
+
+The divider counted every ratio at VHI and at the rail (ratio_errors 0, ratio_errors_rail 0,
+count_errors 0), with the ring at 22.33 GHz at the rail and a divider delay of 90.8 ps (109.7 ps before).
+The lock bench locked (band 3, trim 4): the first settling run settled 203.5 ns after closing and held 80
+cycles, run B counted 24 ring cycles in every fb cycle with a slope of 40.5 µV/ps (r² 0.996), the model
+error was 6.42 % and the power 1.065 mW.
 
 First run at ff_passives_high
 ------------------------------

@@ -182,16 +182,17 @@ The standalone run takes the sampled loop of mahclk/loop.py with the trim that p
 Results
 -------
 
-The figures below are an estimate from the model bench in the CI check run of ``.ci/run`` on a fresh
-clone of commit 1143193 (2026-12-22), on the schematic blocks. The band and trim are the bench's own,
+The figures below are an estimate from the model bench in the sign-off run (``make signoff``) on a clean
+clone of commit e961a72 (2026-12-22), on the schematic blocks with the mended divider
+(doc/failures/divider-rail-doubled-load.rst). doc/wireload.rst gives them with every wire load doubled. The band and trim are the bench's own,
 the post-divider is at /4, and jitter is in ps rms of phi1d from 10 kHz to 125 MHz.
 
 =======  ==========================  ==========================  ==========
 Corner   M = 16, 1.0 GHz             M = 24, 1.5 GHz             jitter_ps
 =======  ==========================  ==========================  ==========
-tt       2.507 (band 31, trim 9)     2.512 (band 11, trim 3)     2.512
-ss_hot   3.345 (band 22, trim 10)    3.304 (band 7, trim 4)      3.345
-ff_cold  1.924 (band 54, trim 7)     1.968 (band 23, trim 2)     1.968
+tt       2.505 (band 31, trim 9)     2.510 (band 11, trim 3)     2.510
+ss_hot   3.339 (band 22, trim 10)    3.299 (band 7, trim 4)      3.339
+ff_cold  1.923 (band 54, trim 7)     1.967 (band 23, trim 2)     1.967
 =======  ==========================  ==========================  ==========
 
 The parts at ss_hot, the corner that is worst for jitter:
@@ -199,33 +200,36 @@ The parts at ss_hot, the corner that is worst for jitter:
 =================  ===================  ===================
 Part               M = 16, 1.0 GHz      M = 24, 1.5 GHz
 =================  ===================  ===================
-ring               2.339                2.309
-ring supply        2.199                2.126
+ring               2.338                2.308
+ring supply        2.198                2.125
 pump and bias      0.779                0.813
 filter R1          0.371                0.537
 tracker            0.112                0.113
-feedback divider   0.232                0.226
+feedback divider   0.176                0.171
 ring driver        0.075                0.061
 post-divider       0.145                0.118
 phase generator    0.187                0.153
 buffers            0.077                0.063
-total              3.345                3.304
+total              3.339                3.299
 =================  ===================  ===================
 
-The worst mode is M = 16 at ss_hot, and jitter_ps is 3.345 ps against the specification's 5 ps. The
-divider and the output path together give 0.35 ps, which in power moves the ring and loop's 3.33 ps by
-0.02 ps. At tt and ff_cold they give 0.21 and 0.15 ps at M = 16. Per edge at ss_hot, fb's timing error is
-615 fs rms and phi1d's 520 fs on its rising edge (401 fs on its falling edge), of which the ring driver
-gives 150 fs, the post-divider 289, the phase generator 374 and the buffers 154 (model bench at ss_hot,
-``signoff sim signoff/mahclk.toml model --corner ss_hot``, 2026-12-21, on the same blocks). The largest
-single edges are the slow nodes driven by 9 to 28 µA: the program counter's q2 (376 fs) and its slave
-node (263 fs), the post-divider's slave node (230 fs) and the phase generator's n2 (204 fs). The flicker
-of the output path gives 0.012 ps over the band. As a check of I = C·dV/dt, the drive current over the
-slew at phi1d gives 130 fF, which is its 120 fF load at ss_hot with 5 fF of wire and the buffer's drains.
+The worst mode is M = 16 at ss_hot, and jitter_ps is 3.339 ps against the specification's 5 ps. The
+divider and the output path together give 0.31 ps, which in power moves the ring and loop's 3.32 ps by
+0.01 ps. At tt and ff_cold they give 0.19 and 0.13 ps at M = 16. Per edge at ss_hot, fb's timing error is
+466 fs rms (615 fs with the divider before its mend), of which the largest single edges are the program
+counter's end-of-count flop, its slave node (274 fs) and its output fbr (172 fs), and the prescaler's d1
+(173 fs) and q1 (157 fs), from the same run. phi1d's timing error, from blocks that the mend did not
+touch, is 520 fs on its rising edge (401 fs on its falling edge), of which the ring driver gives 150 fs,
+the post-divider 289, the phase generator 374 and the buffers 154 (model bench at ss_hot,
+``signoff sim signoff/mahclk.toml model --corner ss_hot``, 2026-12-21, on the same output path). The
+largest single edges there are the post-divider's slave node (230 fs) and the phase generator's n2
+(204 fs). The flicker of the output path gives 0.012 ps over the band. As a check of I = C·dV/dt, the
+drive current over the slew at phi1d gives 130 fF, which is its 120 fF load at ss_hot with 5 fF of wire
+and the buffer's drains.
 
-The divider and output path cost 70 to 79 s of CPU a corner, once a corner: most of it in the transient,
-and 1 to 2 s for each of the three .noise decks. The bench's whole jitter estimate took 442 to 508 s for
-both modes (CI check run above).
+The divider and output path cost 39 to 45 s of ngspice analysis time a corner, once a corner: most of it
+in the transient, and 1 to 2 s for each of the three .noise decks. The bench's whole jitter estimate took
+296 to 322 s of CPU for both modes (sign-off run above), with both modes and the path run side by side.
 
 Ring and loop alone
 ~~~~~~~~~~~~~~~~~~~

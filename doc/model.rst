@@ -230,21 +230,23 @@ Results
 -------
 
 The figures below are from the model with its parameters measured on the schematic, by the model bench
-in the CI check run of ``.ci/run`` on a fresh clone of commit 1143193 (2026-12-22), the sign-off's own
-``signoff run`` at the three corners. The model's rows agreed with the root search of commit cc6029c
-within the tolerance above on the parameters of that commit's run; the parameters here differ from
-those by the bank measured at both rails and the tracker's 12 MΩ degeneration.
+in the sign-off run (``make signoff``, that is ``signoff run signoff/mahclk.toml``) on a clean clone of
+commit e961a72 (2026-12-22) at the three corners. The model's rows agreed with the root search of commit
+cc6029c within the tolerance above on the parameters of that commit's run; the parameters here differ
+from those by the bank measured at both rails, the tracker's 12 MΩ degeneration and the mended divider's
+shorter delay (doc/failures/divider-rail-doubled-load.rst). doc/wireload.rst gives the same figures with
+every wire load doubled.
 
 ======================================  ============  ============  ============  ===========
 Figure                                  tt            ss_hot        ff_cold       Limit
 ======================================  ============  ============  ============  ===========
 crossover_min_mhz                       8.2433        8.0746        8.4286        ≥ 6
 crossover_max_mhz                       10.9787       9.9494        9.9609        ≤ 12
-phase_margin_deg                        56.2069       54.7017       56.4798       ≥ 50
-phase_margin_exact_deg                  63.0284       61.1754       61.4852
+phase_margin_deg                        56.2690       54.7807       56.5221       ≥ 50
+phase_margin_exact_deg                  63.0660       61.2308       61.5078
 cold_start_us                           4.299         4.263         4.267         ≤ 8
 ILSB (µA)                               5.53          4.50          7.24
-divider delay (ps)                      93.8          125.6         73.6
+divider delay (ps)                      78.1          103.5         59.7
 lock window (ps)                        128.4         185.4         91.4
 ring capacitance (fF)                   9.56          8.57          12.30
 tracker gm (µS), C (pF)                 0.153, 40.0   0.120, 48.0   0.199, 32.0

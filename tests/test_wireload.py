@@ -125,3 +125,18 @@ def test_the_ring_headroom_beyond_the_doubled_loads():
     text, _, _ = build()
     assert ("- tt: the doubled loads slow the ring's top to 0.799 of its speed at wire = 1, and ring_high_edge "
             "holds while it keeps at least 0.870 of its speed at wire = 2 (0.695 of its speed at wire = 1).") in text
+
+
+# the parameter copy names the stamped run
+
+def test_params_copy_names_the_stamped_run(tmp_path):
+    from mahclk.params.__main__ import run_command
+    run = tmp_path / "mahclk"
+    run.mkdir()
+    assert run_command(run, "tt") == "signoff sim signoff/mahclk.toml model --corner tt"
+    (tmp_path / "mahclk.run").write_text("command = signoff run signoff/mahclk.toml\ncommit = 0000000\n"
+                                         "clean = 1\ndate = 2026-12-22\n")
+    assert run_command(run, "ss_hot") == "signoff run signoff/mahclk.toml, bench model at ss_hot"
+    (tmp_path / "mahclk.run").write_text("command = signoff run\n")
+    with pytest.raises(wireload.WireloadError):
+        run_command(run, "tt")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mahclk import loop
+from mahclk import loop, wireload
 
 FOLDER = Path(__file__).resolve().parent
 ROOT = FOLDER.parent.parent
@@ -203,9 +203,16 @@ def copy(corner, run, name, commit, date):
         raise ValueError(f"{found} holds corner {params.get('corner')!r}, not {corner}")
     params["source"] = ("written by python3 -m mahclk.params copy from the model bench run named under run: "
                         "schematic block measurements at this corner")
-    params["run"] = {"command": f"signoff sim signoff/mahclk.toml model --corner {corner}",
-                     "commit": commit, "date": date}
+    params["run"] = {"command": run_command(run, corner), "commit": commit, "date": date}
     return params
+
+
+def run_command(run, corner):
+    """The command that made the run: from its stamp (FOLDER.run) where it has one, as `make signoff`
+    and `make wireload` write it, and otherwise the model bench run alone at that corner."""
+    if Path(str(run).rstrip("/") + ".run").is_file():
+        return f"{wireload.read_stamp(run).command}, bench model at {corner}"
+    return f"signoff sim signoff/mahclk.toml model --corner {corner}"
 
 
 def file_date(path):

@@ -39,49 +39,64 @@ closes it around the loop model on parameters that the model bench measured at e
 ## Results
 
 Every figure below is from the schematic (transistors, pre-layout) or from the model on parameters measured
-on the schematic, by the named bench at the named corner, from the CI check run of `.ci/run` on a fresh
-clone of commit 1143193 with an empty HOME (2026-12-22, 34.3 minutes, SIGNOFF OPEN with only the flow's
-three rows open), unless the row says otherwise. Corners are tt (0.70 V, 25 °C), ss_hot
+on the schematic, by the named bench at the named corner, from the sign-off run (`make signoff`, which runs
+`signoff run signoff/mahclk.toml`) on a clean clone of commit e961a72 (2026-12-22, SIGNOFF OPEN with only
+the flow's three rows open), unless the row says otherwise. Corners are tt (0.70 V, 25 °C), ss_hot
 (0.665 V, 125 °C, R and C +20 %) and ff_cold (0.735 V, -40 °C, R and C -20 %). The CI run of `signoff run`
 measures all of them again on every landing, and its report (build/signoff/mahclk/report.json) is the
 authority.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench and source |
-|---|---|---|---|---|---|
-| ring_low_edge, f_low_ghz | ≤ 4.0 GHz | 2.521 | 1.962 | 3.476 | ring, schematic |
-| ring_high_edge, f_high_ghz | ≥ 6.0 GHz | 8.633 | 7.806 | 10.060 | ring, schematic |
-| band_overlap, overlap_pct | ≥ 30 % | 206 | 112 | 408 | ring, schematic |
-| band_landing, landing_margin_mv | ≥ 0 mV | 31.8 | 20.4 | 56.3 | ring, schematic |
-| drift_margin (own row) | ≥ 0 | 0.341 | 0.073 | 0.526 | ring, schematic |
-| (no row) supply pushing, MHz/mV | | -2.01 | -1.72 | -2.32 | ring, schematic, M = 20 lock point, tracker at its preset, vdd ± 10 mV |
-| divider_ratios, ratio_errors | 0 | 0 | 0 | 0 | divider, schematic |
-| divider_ratios_rail, ratio_errors_rail | 0 | 0 | 0 | 0 | divider, schematic |
-| static_phase_error, phase_error_ps | ≤ 50 ps | 30.4 | 21.4 | 18.3 | pump, schematic |
-| reference_spur, spur_dbc | ≤ -32 dBc | -48.5 | -59.6 | -40.4 | pump, schematic, ring gain of band 0 |
-| lock_window, window_errors | 0 | 0 | 0 | 0 | pump, schematic |
-| nonoverlap_gap, gap_ps (20 seeds) | ≥ 15 ps | 31.4 | 43.8 | 24.5 | phases, schematic with mismatch |
-| half_rate_duty, duty_pct (stretch) | 48 to 52 % | 50.36 | 50.64 | 50.29 | phases, schematic with mismatch |
-| crossover_low, crossover_min_mhz | ≥ 6 MHz | 8.24 | 8.07 | 8.43 | model, every M after trim |
-| crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.98 | 9.95 | 9.96 | model, every M after trim |
-| phase_margin, phase_margin_deg | ≥ 50° | 56.2 | 54.7 | 56.5 | model, Tref/2 sampling delay and divider delay |
-| (model) phase_margin_exact_deg | | 63.0 | 61.2 | 61.5 | model, exact per-cycle loop |
-| cold_start, cold_start_us | ≤ 8 µs | 4.30 | 4.26 | 4.27 | model bench: controller RTL on Icarus around the model, slowest M |
-| random_jitter, jitter_ps | ≤ 5 ps | 2.51 | 3.34 | 1.97 | estimate of phi1d from .noise and impulse sensitivity: ring, loop, feedback divider, post-divider at /4, phase generator and buffers, worst of M = 16 and 24, model bench |
-| lock_typical, lock_corners, locked | 1 | 1 | 1 | 1 | lock, settling run and transistor run |
-| model_agreement, model_error_pct | ≤ 20 % | 5.37 | 4.73 | 4.92 | lock, model against the settling runs and run B |
-| power, power_mw | ≤ 15 mW at tt | 1.295 | 1.092 | 1.571 | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
-| logic_bench, failures | 0 at tt | 0 | | | logic, controller RTL on Icarus around the model on the measured parameters |
-| logic_reset, unknown_outputs | 0 at tt | 0 | | | logic, reset test with fb stopped |
-| flow, bring-up | | not built | | | the controller's OpenROAD flow and the bring-up code |
+The column "wire = 2" gives each row's figure at the corner where its margin is least with every wire
+load doubled, the stand-in for a layout that ASAP7 cannot give an analog block (runs of `make wireload`
+on clean clones of commits 4cb6d7f and, for the lock bench, e961a72, whose circuits are the same,
+2026-12-22). doc/wireload.rst gives every corner, the margins at both wire loads, how far each moved, the
+figures that set a row, and each mode's trim, crossover and margin from the slower ring. Every row holds
+at wire = 2 at every corner.
 
-In the same run the first settling run settled 143.5, 39.5 and 111.5 ns after closing and held 95, 121
+| Row | Limit | tt | ss_hot | ff_cold | wire = 2 | Bench and source |
+|---|---|---|---|---|---|---|
+| ring_low_edge, f_low_ghz | ≤ 4.0 GHz | 2.521 | 1.962 | 3.476 | 3.404 ff_cold | ring, schematic |
+| ring_high_edge, f_high_ghz | ≥ 6.0 GHz | 8.633 | 7.806 | 10.060 | 6.994 ss_hot | ring, schematic |
+| band_overlap, overlap_pct | ≥ 30 % | 206 | 112 | 408 | 50.7 ss_hot | ring, schematic |
+| band_landing, landing_margin_mv | ≥ 0 mV | 31.8 | 20.4 | 56.3 | 12.0 ss_hot | ring, schematic |
+| drift_margin (own row) | ≥ 0 | 0.341 | 0.073 | 0.526 | 0.112 ss_hot | ring, schematic |
+| (no row) supply pushing, MHz/mV | | -2.01 | -1.72 | -2.32 | -1.94, -1.57, -2.19 | ring, schematic, M = 20 lock point, tracker at its preset, vdd ± 10 mV |
+| divider_ratios, ratio_errors | 0 | 0 | 0 | 0 | 0 at every corner | divider, schematic |
+| divider_ratios_rail, ratio_errors_rail | 0 | 0 | 0 | 0 | 0 at every corner | divider, schematic |
+| static_phase_error, phase_error_ps | ≤ 50 ps | 30.4 | 21.4 | 18.3 | 34.9 tt | pump, schematic |
+| reference_spur, spur_dbc | ≤ -32 dBc | -48.5 | -59.6 | -40.4 | -39.5 ff_cold | pump, schematic, ring gain of band 0 |
+| lock_window, window_errors | 0 | 0 | 0 | 0 | 0 at every corner | pump, schematic |
+| nonoverlap_gap, gap_ps (20 seeds) | ≥ 15 ps | 31.4 | 43.8 | 24.5 | 31.6 ff_cold | phases, schematic with mismatch |
+| half_rate_duty, duty_pct (stretch) | 48 to 52 % | 50.36 | 50.64 | 50.29 | 50.69 ss_hot | phases, schematic with mismatch |
+| crossover_low, crossover_min_mhz | ≥ 6 MHz | 8.24 | 8.07 | 8.43 | 7.80 ss_hot | model, every M after trim |
+| crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.98 | 9.95 | 9.96 | 11.22 tt | model, every M after trim |
+| phase_margin, phase_margin_deg | ≥ 50° | 56.3 | 54.8 | 56.5 | 54.4 ss_hot | model, Tref/2 sampling delay and divider delay |
+| (model) phase_margin_exact_deg | | 63.1 | 61.2 | 61.5 | 61.0 ss_hot | model, exact per-cycle loop |
+| cold_start, cold_start_us | ≤ 8 µs | 4.30 | 4.26 | 4.27 | 4.28 tt | model bench: controller RTL on Icarus around the model, slowest M |
+| random_jitter, jitter_ps | ≤ 5 ps | 2.51 | 3.34 | 1.97 | 3.31 ss_hot | estimate of phi1d from .noise and impulse sensitivity: ring, loop, feedback divider, post-divider at /4, phase generator and buffers, worst of M = 16 and 24, model bench |
+| lock_typical, lock_corners, locked | 1 | 1 | 1 | 1 | 1 at every corner | lock, settling run and transistor run |
+| model_agreement, model_error_pct | ≤ 20 % | 5.64 | 5.63 | 5.21 | 6.93 tt | lock, model against the settling runs and run B |
+| power, power_mw | ≤ 15 mW at tt | 1.297 | 1.094 | 1.574 | 1.356 tt | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
+| logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the measured parameters |
+| logic_reset, unknown_outputs | 0 at tt | 0 | | | not run | logic, reset test with fb stopped |
+| flow, bring-up | | not built | | | | the controller's OpenROAD flow and the bring-up code |
+
+The doubled loads take most from the ring's top and the band overlap: at ss_hot the fastest band falls
+from 7.81 to 6.99 GHz, and ring_high_edge still holds while the ring keeps 0.86 of that speed. An
+extracted ring runs at 0.45 to 0.8 of its bare schematic, so the ring's top is the first row that a
+drawn layout puts at risk, and it should be laid out first. With every wire load doubled the divider at
+first lost its /3 and its reload at the rail at all three corners; the prescaler and program counter
+were mended for it (doc/failures/divider-rail-doubled-load.rst), and the figures above are of the mended
+divider at both wire loads.
+
+In the same run the first settling run settled 151.5, 39.5 and 111.5 ns after closing and held 93, 121
 and 103 cycles at tt, ss_hot and ff_cold; run B counted 24 ring cycles in every fb cycle and its vctrl
-step rose 62.0, 48.3 and 77.2 µV per ps of lag (r² 0.993, 0.999 and 0.990). The model came within 2.84,
-2.79 and 2.30 % of the first settling run, 2.64, 2.70 and 1.43 % of the second, and 5.37, 4.73 and
-4.92 % of run B's slope. At ff_cold the operating point of both settling runs does not converge, and they
+step rose 61.8, 47.9 and 77.0 µV per ps of lag (r² 0.993, 0.999 and 0.990). The model came within 1.99,
+2.77 and 2.31 % of the first settling run, 2.62, 2.71 and 1.41 % of the second, and 5.64, 5.63 and
+5.21 % of run B's slope. At ff_cold the operating point of both settling runs does not converge, and they
 start from given voltages. The benches at the crossings of the specification's ranges are in
-doc/crossings.rst: every one locks and meets its rows there, but for the divider's rail row at ss and
--40 °C (signoff/pending).
+doc/crossings.rst: every one locks and meets its rows there; the divider's rail row at ss and -40 °C,
+missed before, is met by the mended divider, with the divider and lock benches run again there.
 
 The model's gain at VMID of each
 mode's band is 1.98 to 4.82 GHz/V over the three corners (2.02, 3.13 and 4.47 GHz/V at M = 16, 20 and
@@ -93,7 +108,9 @@ M = 20 (ring bench, ss_hot, tt and ff_cold), well below the loop's crossover.
 Plots, schematic: doc/plots/tuning_tt.png (every band at VLO, VMID and VHI with the tracker at its
 preset, ring bench at tt; `make tuning`), doc/plots/lock_tt.png (vctrl and fb's offset in the settling
 run at tt; `make`) and doc/plots/phase_noise_ss_hot.png (phase noise of phi1d by source, estimate, model
-bench at ss_hot in the worse mode, M = 16 with the post-divider at /4; `make noise`).
+bench at ss_hot in the worse mode, M = 16 with the post-divider at /4; `make noise`). The last two are
+copied from the sign-off run of commit e961a72 named above, the first from a ring bench run at tt on a
+commit whose ring is this one.
 
 signoff/pending lists every row that is not met or not built, with its reason.
 
@@ -118,8 +135,12 @@ Both create build/venv on first use and install into it the Python packages that
 import: numpy, scipy, control, matplotlib, pillow, pytest and cocotb. `make tuning` redraws the tuning
 curves at tt, `make noise` the phase noise by source at ss_hot, `make signoff` runs the whole sign-off, and
 `make -j4 crossings` runs the ring, divider, pump, phases and lock benches at the four crossings of the
-specification's ranges side by side (outside CI, into build/crossings). `.ci/run` runs `make test` and `signoff run`
-and prints signoff/pending.
+specification's ranges side by side (outside CI, into build/crossings). `make -j6 wireload` runs every
+bench but the logic bench at the three corners with every wire load doubled (outside CI, into
+build/wireload, with each bench's log, a BENCH-failed.txt where it failed and a stamp naming the run),
+then writes doc/wireload.rst from those runs and the sign-off's own at wire = 1 (`make signoff` first;
+WIRELOAD_SINGLE names another run folder). It costs about as much as a sign-off. `.ci/run` runs
+`make test` and `signoff run` and prints signoff/pending.
 
 Every ngspice process of every bench first takes one of the machine's cores, a lock file in
 $TMPDIR/mahclk-ngspice-cores (mahclk/spice.py, core()), so that all the benches that signoff runs at once
@@ -186,6 +207,7 @@ truncation error, then to 1e-17 at 5 ps, 2 ps and 1 ps, and one started from giv
 | doc/jitter.rst | the random-jitter estimate from impulse sensitivity and .noise |
 | doc/simulator_rate.rst | measured ngspice rate, bench CPU and sign-off run time |
 | doc/crossings.rst | the benches run at the crossings of the specification's ranges |
+| doc/wireload.rst | every row and the figures that set one, at wire = 1 and with every wire load doubled (generated) |
 | doc/failures/ | a note for each design failure met, with cause and fix |
 
 The design follows the clock synthesizer described in M. Castro et al., "Phase locked loop-based clock
