@@ -45,59 +45,63 @@ the pump bench's loop runs at 2 ps, which moved the static phase error by at mos
 spur by at most 0.09 dB from their values at 1 ps (pump bench at the three corners, 2026-12-21).
 
 The CPU of each bench at one corner is the sum of ngspice's analysis time over its runs, failed attempts
-included, in the CI check run of `.ci/run` on a fresh clone of commit 1143193 with an empty HOME
-(2026-12-22, 8 cores, no other simulation on the machine). Every core was busy for most of that run, and
-a busy machine costs more CPU a Newton iteration than an idle one, so these figures are larger than those
-of the same decks run alone. The plan's budget is given beside each.
+included (the "Total analysis time" of every ngspice log in the bench's folder), in the CI check run of
+`.ci/run` on a fresh clone of commit 224251f with an empty HOME (2026-12-22, 8 cores, no other simulation
+on the machine). Every core was busy for most of that run, and a busy machine costs more CPU a Newton
+iteration than an idle one, so these figures are larger than those of the same decks run alone. The
+plan's budget is given beside each.
 
 =========  ==========  ===========================  ===========================================
 Bench      Budget      CPU a corner, tt, ss_hot,    Runs
                        ff_cold (min)
 =========  ==========  ===========================  ===========================================
-ring       10 min      9.2, 11.3, 8.7               148 to 153 ring runs (bands, tracker, drift
+ring       10 min      4.4, 5.2, 3.7                151 ring runs at tt (bands, tracker, drift
                                                     ends, supply pushing)
-divider    8 min       7.0, 11.0, 10.4              7 runs: the nine ratios in one deck a ring
+divider    8 min       5.4, 5.1, 5.2                7 runs: the nine ratios in one deck a ring
                                                     setting, two frames judged at each S
-pump       5 min       4.6, 4.7, 3.2                17 runs, the loop runs at a 2 ps maximum step
-phases     7 min       2.7, 2.8, 2.8                24 runs, 20 of them mismatch seeds
-model      6 min       14.2, 14.1, 16.5             block measurements, ring runs with the bank at
+pump       5 min       2.1, 2.0, 1.9                17 runs, the loop runs at a 2 ps maximum step
+phases     7 min       2.0, 1.7, 1.9                24 runs, 20 of them mismatch seeds
+model      6 min       8.9, 9.4, 11.1               block measurements, ring runs with the bank at
                                                     both rails, the jitter estimate at M = 16 and
-                                                    24 with the dividers and output path (the
-                                                    noise decks count only their last analysis)
-lock       40 min      35.4, 23.6, 40.1             measurements as the model bench, the settling
-                                                    runs (979, 494 and 987 s; 189, 177 and
-                                                    330 s), runs A and B (890, 683 and 1,017 s)
-logic      2 min       one run, no ngspice          Icarus and cocotb, 93 s
+                                                    24 with the dividers and output path side by
+                                                    side (the noise decks count only their last
+                                                    analysis)
+lock       40 min      19.2, 16.2, 27.1             measurements as the model bench, the settling
+                                                    runs (374, 327 and 642 s; 136, 131 and
+                                                    190 s), run B (582, 461 and 715 s) and run A
+logic      2 min       one run, no ngspice          Icarus and cocotb, 86 s
 =========  ==========  ===========================  ===========================================
 
-The divider, model and lock benches are over their own budgets, and the sum is within the plan's. The
-divider's judged ring cycles alone cost about 410 s a corner (doc/failures/divider-bench-time.rst). The
-lock bench at ff_cold is the longest: its settling runs start from given voltages at the tighter charge
-tolerance, where the 20 ps step saves nothing (doc/failures/lock-settling-step.rst), and its runs A and B
-need a 2 ps step. The divider and output path of the jitter estimate add 70 to 79 s a corner to the
-model bench.
+The model bench is over its own budget, and the sum is within the plan's. The same
+benches cost about half the CPU of the run of 1143193 below; the divider is smaller per corner since
+its mend, but the ring, pump and lock decks did not change, and this run's machine was started afresh
+the same day. Its rate per core against the earlier machine's was not measured on its own, so the
+halving is not claimed for the design. The lock bench at ff_cold is the longest: its settling runs start
+from given voltages at the tighter charge tolerance, where the 20 ps step saves nothing
+(doc/failures/lock-settling-step.rst), and its runs A and B need a 2 ps step. The divider and output
+path of the jitter estimate add 44 to 52 s of analysis time a corner to the model bench.
 
 Sign-off run time
 -----------------
 
-That CI check run took 2,056 s (34.3 minutes) and ended SIGNOFF OPEN, with only the three rows of the
-controller's flow open; `signoff run` took 2,014 s of its spec group. Its ngspice runs add up to 13,333
-CPU-seconds (222.2 CPU-minutes), and all its processes to 13,457 s of user time. Both are within the
-plan's 45 minutes and 280 CPU-minutes; the faults are not built yet and have the remaining 57.8
-CPU-minutes (signoff/pending, ci-budget).
+That CI check run took 1,249 s (20.8 minutes) from its start to its end and ended SIGNOFF OPEN, with
+only the three rows of the controller's flow open; `signoff run` took 1,207 s of its spec group. Its
+ngspice runs add up to 7,956 CPU-seconds (132.6 CPU-minutes). Both are within the plan's 45 minutes and
+280 CPU-minutes; the faults are not built yet and have the remaining 147 CPU-minutes (signoff/pending,
+ci-budget). Every figure of that run equals the sign-off run of commit e961a72 (``make signoff`` on a
+clean clone), whose circuits and benches are the same.
 
-Bench runs started and ended (minutes from the start of `signoff run`, from the times of their files):
-ring 0 to 9.3, 8.1 and 6.9; pump 0 to 1.8 and 6.9, and 1.8 to 8.5 at ff_cold; divider 0 to 10.2, 5.0 and
-8.0; phases 5.0 to 10.1; model 8.0 to 28.9, 8.1 to 30.4 and 8.5 to 33.6; lock 9.1 to 27.4, 9.3 to 22.3
-and 9.7 to 30.6 at ff_cold; logic 10.1 to 11.7 (tt, ss_hot and ff_cold in that order where three are
-given). The model bench at ff_cold now sets the end. It yields its cores to the others, so it ran its
-jitter estimate after the lock benches had ended, and that estimate runs its two modes one after the
-other. The next run of the same benches (052ad67, below) took 9 minutes longer, 43.5 minutes, with
-every figure equal: the run time varies by that much between runs, and the margin to 45 minutes is
-small. Running the two modes' jitter estimates side by side would shorten the model bench's tail; it
-is not done yet.
+Bench runs ended (minutes from the start of `signoff run`, from the times of their files): ring 4.3,
+4.2 and 5.0; pump 0.9, 0.5 and 4.3; divider 3.1, 2.5 and 4.9; phases 4.7, 5.1 and 5.4; model 15.0, 16.8
+and 20.1; lock 15.8, 13.7 and 18.9; logic 6.6 (tt, ss_hot and ff_cold in that order). The model bench at
+ff_cold still sets the end; it now runs the jitter estimates of its two modes and the divider and output
+path side by side, so its tail is shorter.
 
-Earlier runs of the whole `.ci/run`, each on a fresh clone with an empty HOME, machine otherwise idle:
+With every wire load doubled, `make -j6 wireload` (every bench but the logic bench, at the three
+corners) took 29.8 minutes on a clean clone of commit 4cb6d7f (2026-12-22), beside a `make signoff` run
+on the same machine, which took 29.5 minutes itself; the two together kept all 8 cores busy.
+
+Runs of the whole `.ci/run`, each on a fresh clone with an empty HOME, machine otherwise idle:
 
 ===========  ========  ==========  ==========================================================
 Commit       Wall      ngspice     What changed
@@ -120,6 +124,9 @@ b1c345f      41.5      265.7       trtol = 1 only with the 20 ps step
                                    spice.run_ops), every figure equal; the model bench at
                                    ff_cold took 22.5 CPU-minutes against 16.5 and set the end at
                                    42.5 minutes, and the lock bench at ff_cold 48.0 against 40.1
+224251f      20.8      132.6       the divider mended for doubled wire loads, the model bench's
+                                   jitter runs side by side, a new machine (see above); the
+                                   table above is this run
 ===========  ========  ==========  ==========================================================
 
 Whole-loop settling on transistors
