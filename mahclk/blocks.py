@@ -775,22 +775,9 @@ def divider_delay(corner, band, vctrl, vtrack, swallow, ring_hz, ground):
     text = spice.deck("model divider delay", corner, divider_body(band, vctrl, vtrack, swallow, ground),
                       analysis=f"tran {step} {stop_time(stop)} 0 {step} uic",
                       vectors=["v(ring)", "v(pre)", "v(fb)", "v(xpre.q1)"])
-    folder = corner.workdir / "blocks"
-    try:
-        result = spice.run(text, "divider", folder)
-    except spice.SimulationError as err:
-        # the ring with the divider can stop in a time step too small, as a ring alone can
-        # (doc/failures/model-time-step.rst); it is run once more with the tighter tolerance
-        if "timestep too small" not in str(err).lower():
-            raise
-        print(f"blocks: the divider delay run stopped with a time step too small, repeated with {TOLERANCES}",
-              file=sys.stderr)
-        log = folder / "divider" / "ngspice.log"
-        spent = spice.rusage_figures(log.read_text())[0] if log.exists() else float("nan")
-        title, rest = text.split("\n", 1)
-        result = spice.run(f"{title}\n{TOLERANCES}\n{rest}", "divider_tolerant", folder)
-        if np.isfinite(spent):
-            result.cpu_s += spent
+    # the ring with the divider can stop in a time step too small, as a ring alone can
+    # (doc/failures/model-time-step.rst); it is run once more with the tighter tolerance
+    result = spice.run_or_repeat(text, "divider", corner.workdir / "blocks", TOLERANCES, "blocks")
     return launch_delays(result, corner.vdd), result.cpu_s
 
 

@@ -326,26 +326,14 @@ class RatioRun:
 
 
 def tolerant(text):
-    title, rest = text.split("\n", 1)
-    return f"{title}\n{TOLERANCE}\n{rest}"
+    return spice.with_option(text, TOLERANCE)
 
 
 def run_job(job):
     """One deck, and once more with the tighter charge tolerance if it stopped with a time step
     too small. The CPU of the stopped try is kept in the result."""
     text, name, folder = job
-    try:
-        return spice.run(text, name, folder)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"divider: {name} stopped with a time step too small, repeated with {TOLERANCE}", file=sys.stderr)
-        log = folder / name / "ngspice.log"
-        spent = spice.rusage_figures(log.read_text())[0] if log.exists() else float("nan")
-    result = spice.run(tolerant(text), f"{name}_tolerant", folder)
-    if np.isfinite(spent):
-        result.cpu_s += spent
-    return result
+    return spice.run_or_repeat(text, name, folder, TOLERANCE, "divider")
 
 
 def run_all(jobs):

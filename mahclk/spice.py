@@ -6,6 +6,7 @@ import multiprocessing
 import os
 import re
 import subprocess
+import sys
 import tempfile
 import threading
 import time
@@ -197,6 +198,30 @@ def rusage_figures(log):
     cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", log)
     steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
     return (float(cpu.group(1)) if cpu else float("nan"), int(steps.group(1)) if steps else 0)
+
+
+def with_option(text, option):
+    """The deck with option on the line after its title."""
+    title, rest = text.split("\n", 1)
+    return f"{title}\n{option}\n{rest}"
+
+
+def run_or_repeat(text, name, workdir, option, who):
+    """One deck, and once more with option (a tighter tolerance) as NAME_tolerant if it stopped with a
+    time step too small, as the kit's devices can make a run do. The CPU of the stopped try is kept
+    in the result."""
+    try:
+        return run(text, name, workdir)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{who}: {name} stopped with a time step too small, repeated with {option}", file=sys.stderr)
+        log = Path(workdir) / name / "ngspice.log"
+        spent = rusage_figures(log.read_text())[0] if log.exists() else float("nan")
+    result = run(with_option(text, option), f"{name}_tolerant", workdir)
+    if np.isfinite(spent):
+        result.cpu_s += spent
+    return result
 
 
 def _run_deck(text, name, workdir, output):
