@@ -267,6 +267,9 @@ cold_start_modes       every M: lock within 8 µs, the band nearest the target w
 cycle_slip             fb drops a cycle 24 cycles after closing: lock asserted after the slip
 lead_after_lock        fb 1 ns early for two cycles keeps lock; held early, early is set and
                        out_en falls six cycles later, unlock in STATUS, track_en low
+slip_after_lock        fb drops a whole cycle twice in lock with vctrl held, each slip flagged
+                       for fewer than four cycles: the first keeps lock, the second makes the
+                       running difference two and unlocks, unlock in STATUS
 fb_alias               ref_lost stays low with fb at 62.5, 125, 125.5 and 500 MHz, and at
                        250 MHz with its edges on the reference's
 reference_stop         reference stopped for 2 µs in lock, four times across the marker's phases,

@@ -490,6 +490,37 @@ async def lead_after_lock(dut):
 
 
 @cocotb.test()
+async def slip_after_lock(dut):
+    """fb drops a whole cycle twice after lock, with vctrl held so that the phase comes straight
+    back inside the window: one slip keeps lock, the second makes the count two and unlocks."""
+    bench = Bench(dut)
+    problems = []
+    try:
+        if await cold_start(bench) is None:
+            raise AssertionError("no lock")
+        await bench.wait_cycles(20)
+
+        def slip(bench):
+            bench.plant.hold(True)
+            bench.plant.slip(bench.controls)
+
+        bench.next_cycle(slip)
+        if await bench.until(lambda: not bench.values["out_en"], 30) is not None:
+            problems.append("one slip unlocked")
+        bench.next_cycle(slip)
+        dropped = await bench.until(lambda: not bench.values["out_en"], 30)
+        status = await bench.read(STATUS)
+        if dropped is None:
+            problems.append("a second slip did not unlock")
+        if not status & UNLOCK:
+            problems.append("STATUS does not show unlock")
+    finally:
+        bench.stop()
+    record("slip_after_lock", not problems, "; ".join(problems))
+    assert not problems, problems
+
+
+@cocotb.test()
 async def fb_alias(dut):
     """ref_lost must stay low with the reference running, whatever fb's rate: 125 MHz, near it,
     half of it, and 250 MHz with fb's edges on the reference's."""

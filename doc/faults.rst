@@ -1,0 +1,46 @@
+Planted faults
+==============
+
+Each planted fault is a slip that a designer could make, kept as a patch in tests/faults/ and named by a
+[[fault]] entry in signoff/mahclk.toml. `signoff run` applies the patch to a copy of the project, reruns
+the one row that the entry names at every corner, and counts the fault as caught only if that row, met
+on the design as it stands, fails on the copy. Each patch begins with lines that say it is a deliberate
+test bug. The faults aim at the shortest bench that shows them, since each reruns its row three times.
+
+=========================  ==================  ==============================================  =========================
+Fault                      Row (bench)         Slip                                            Figure with the slip
+=========================  ==================  ==============================================  =========================
+pump_base_leg_half         crossover_low       the pump's source and sink base legs at half    5.57, 5.59 and 5.46 MHz
+                           (model)             their width, so Icp = ILSB·(4 + trim)           (tt, ss_hot, ff_cold),
+                                                                                               against 8.24, 8.07, 8.43
+early_samples_up           lock_window         the early flag's sampler takes up in place of   2 wrong flags (fb
+                           (pump)              dn as its data                                  leading by 300 ps and
+                                                                                               1 ns) at each corner,
+                                                                                               against 0
+lock_difference_cleared    logic_bench         the lock detector clears its running            1 failed case
+                           (logic)             difference in every flagged cycle after lock    (slip_after_lock)
+                                               too, as it may only before lock
+=========================  ==================  ==============================================  =========================
+
+The figures with the slips come from `signoff sim` runs of the model and pump benches at the three
+corners on clones of commit 2057848 with each patch applied (schematic, 2026-12-22), and from the logic
+bench's slip_after_lock case alone on Icarus with the patch applied to the commit that adds the case. The figures without come from the
+sign-off run of commit e961a72.
+
+The base legs carry 8 of the 8 + trim units of the pump current. The controller sets the trim from the
+ring's gain counted at two presets, which the slip does not touch, so the trim stays where it was and
+every mode's crossover falls by (4 + trim)/(8 + trim), 0.6 to 0.78 over the trims used.
+
+The lock detector's case fb drops a whole cycle twice after lock, with vctrl held so that its phase
+comes straight back inside the window. Each slip sets late for a cycle or two, fewer than the four that
+unlock, so only the running difference can see it. With the slip the difference is cleared in the flagged
+cycles and the second slip leaves lock asserted.
+
+A slip that was tried and not kept: the down path's pass gates in the pump (the delay match of the
+switch drive to the up side's inverters) left out, with the steering gates driven from dn and dnb
+directly. It moved the static phase error at tt from 30.4 ps to 30.7 ps and the lock-window flags not
+at all (pump bench at tt), so no row sees it. The pass gates match the switch edges, which
+affect the charge a cycle far less than the pump's mismatch and the varactors' leakage.
+
+The fourth fault of the specification, a layout slip, needs a drawn layout. No block is drawn, because
+ASAP7 has no rule decks for a drawn analog block, so it stays open in signoff/pending (fault-layout).

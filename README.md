@@ -207,6 +207,7 @@ truncation error, then to 1e-17 at 5 ps, 2 ps and 1 ps, and one started from giv
 | doc/jitter.rst | the random-jitter estimate from impulse sensitivity and .noise |
 | doc/simulator_rate.rst | measured ngspice rate, bench CPU and sign-off run time |
 | doc/crossings.rst | the benches run at the crossings of the specification's ranges |
+| doc/faults.rst | the planted faults, the row that catches each and its figure with the slip |
 | doc/wireload.rst | every row and the figures that set one, at wire = 1 and with every wire load doubled (generated) |
 | doc/failures/ | a note for each design failure met, with cause and fix |
 
