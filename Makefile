@@ -15,7 +15,7 @@ CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 WIRELOAD_BENCHES := ring divider pump phases lock model
 WIRELOAD_CORNERS := tt,ss_hot,ff_cold
 
-.PHONY: all lock test signoff plots tuning noise crossings $(addprefix crossing-,$(CROSSINGS)) wireload wireload-report $(addprefix wireload-,$(WIRELOAD_BENCHES)) limits venv clean
+.PHONY: all lock test signoff flow plots tuning noise crossings $(addprefix crossing-,$(CROSSINGS)) wireload wireload-report $(addprefix wireload-,$(WIRELOAD_BENCHES)) limits venv clean
 
 all: lock
 
@@ -40,6 +40,12 @@ signoff: venv
 	mkdir -p build/signoff
 	$(PYTHON) -m mahclk.wireload stamp build/signoff/mahclk.run "signoff run $(CONFIG)"
 	signoff run $(CONFIG)
+
+# the controller through the stock flow, its bench alone, then a drawing of the routed layout
+flow: venv
+	signoff sim $(CONFIG) flow --out build/flow-sim
+	"$$PYTHON_EXE" flow/draw.py
+	$(PYTHON) -c "from mahclk import png; png.shrink('doc/plots/controller.png')"
 
 plots: tuning lock noise
 

@@ -36,12 +36,48 @@ gated with acquire_fail set in STATUS. doc/controller.rst is its reference page.
 closes it around the loop model on parameters that the model bench measured at each corner
 (mahclk/params, written by `python3 -m mahclk.params copy`, which names the run).
 
+## Controller flow
+
+The controller is laid out on the ASAP7 cells by the stock OpenROAD flow (ORFS at $FLOW_HOME) from
+flow/config.mk and flow/constraint.sdc. Yosys reads rtl/*.sv through its slang frontend and maps them to
+the slow corner's cells, and the flow repairs timing at the slow and the fast corner with a hold margin
+of 20 ps. The repair after the clock tree runs in flow/post_cts.tcl, which reads the SDC again with the
+tree built, so that the port delays count from the tree's mean arrival. refclk is timed at 250 MHz.
+fbclk is timed at 1590 ps, the ring's fastest measured rate (10.06 GHz, ring bench at ff_cold) over 16.
+The APB and control ports have a quarter of the reference period outside. Every clock crossing and
+asynchronous input is bounded by one fb period at its synchroniser and has no hold check (doc/controller.rst
+lists the crossings). The fb domain's lost, which gates pump_en, track_en, out_en, ref_lost and the STATUS
+locked bit without a clock, is bounded in the same way at those outputs, and cnt[11:0] by one reference
+period. The core is placed at 40 % utilisation and a placement density of 0.60.
+
+The flow bench (`python3 -m mahclk.flow`, bench flow) runs the flow from an empty build/flow with two
+threads. It then times the routed design (6_final.odb with the flow's extracted 6_final.spef) in its own
+OpenROAD session (flow/sta.tcl), once with the slow Liberty and once with the fast, each with a 5 % derate
+early and late. It prints violations (the router's DRC violations and the nets that break the antenna
+rule, from the route log and the DRC report), setup_slack_ps and hold_slack_ps at the worse corner, each
+corner's own slacks, and the cell count, area and power from the flow's final report. Any missing report,
+unread figure or failed step stops it with a one-line reason. `make flow` runs the bench alone
+(into build/flow-sim) and then draws doc/plots/controller.png from 6_final.gds with flow/draw.py and
+the klayout module of $PYTHON_EXE. The flow's own `make lvs` fails as installed and is not used.
+
+| Figure | slow (WC) | fast (BC) |
+|---|---|---|
+| worst setup slack | 280.76 ps | 449.42 ps |
+| worst hold slack | 48.72 ps | 20.10 ps |
+| power | 0.71 mW | 1.14 mW |
+
+The routed controller has no DRC or antenna violation. It has 2,955 cells besides fill and tap cells and
+a design area of 346 µm² at 44 % utilisation. The power is the flow's estimate at its default switching
+activity. The worst setup path is the bound from lost to prdata[0], 1590 ps less the 1000 ps outside.
+These figures are from a run of `make flow` on the RTL of commit 2057848 (2026-12-22), which took 6.6
+minutes and 10.3 CPU-minutes beside other runs on three to four of the machine's eight cores.
+
 ## Results
 
 Every figure below is from the schematic (transistors, pre-layout) or from the model on parameters measured
 on the schematic, by the named bench at the named corner, from the sign-off run (`make signoff`, which runs
 `signoff run signoff/mahclk.toml`) on a clean clone of commit e961a72 (2026-12-22, SIGNOFF OPEN with only
-the flow's three rows open), unless the row says otherwise. Corners are tt (0.70 V, 25 °C), ss_hot
+the flow's three rows open), unless the row says otherwise; the flow's rows are from a run of its bench alone. Corners are tt (0.70 V, 25 °C), ss_hot
 (0.665 V, 125 °C, R and C +20 %) and ff_cold (0.735 V, -40 °C, R and C -20 %). The CI run of `signoff run`
 measures all of them again on every landing, and its report (build/signoff/mahclk/report.json) is the
 authority.
@@ -79,7 +115,10 @@ at wire = 2 at every corner.
 | power, power_mw | ≤ 15 mW at tt | 1.297 | 1.094 | 1.574 | 1.356 tt | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
 | logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the measured parameters |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | not run | logic, reset test with fb stopped |
-| flow, bring-up | | not built | | | | the controller's OpenROAD flow and the bring-up code |
+| flow_violations, violations | 0 | 0 | | | not run | flow: routed controller, DRC and antenna (`make flow` on the RTL of 2057848) |
+| setup_slack, setup_slack_ps | ≥ 0 ps | 280.76 | | | not run | flow: own OpenSTA at the slow and fast Liberty with a 5 % derate, worse of the two (slow) |
+| hold_slack, hold_slack_ps | ≥ 0 ps | 20.10 | | | not run | flow: as above, worse of the two (fast) |
+| bring-up | | not built | | | | the bring-up code |
 
 The doubled loads take most from the ring's top and the band overlap: at ss_hot the fastest band falls
 from 7.81 to 6.99 GHz, and ring_high_edge still holds while the ring keeps 0.86 of that speed. An
