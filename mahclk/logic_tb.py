@@ -334,6 +334,13 @@ async def cold_start(bench, swallow=SWALLOW_MAX, cycles=COLD_START_CYCLES):
     return (bench.rises["out_en"][-1] - bench.release_ps) * 1e-6
 
 
+async def hold_lock(bench, cycles=20):
+    """Cold start, then the given cycles in lock."""
+    if await cold_start(bench) is None:
+        raise AssertionError("no lock")
+    await bench.wait_cycles(cycles)
+
+
 # cases
 
 @cocotb.test()
@@ -450,9 +457,7 @@ async def lead_after_lock(dut):
     bench = Bench(dut)
     problems = []
     try:
-        if await cold_start(bench) is None:
-            raise AssertionError("no lock")
-        await bench.wait_cycles(20)
+        await hold_lock(bench)
 
         # a lead for two cycles, with vctrl held meanwhile so that the loop does not pull it in
         def lead(seconds, held):
@@ -496,9 +501,7 @@ async def slip_after_lock(dut):
     bench = Bench(dut)
     problems = []
     try:
-        if await cold_start(bench) is None:
-            raise AssertionError("no lock")
-        await bench.wait_cycles(20)
+        await hold_lock(bench)
 
         def slip(bench):
             bench.plant.hold(True)
