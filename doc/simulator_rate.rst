@@ -140,3 +140,10 @@ whole-transistor settling run would therefore take about 12,000 s (3.3 hours) of
 1.3 hours at the idle rate. This is an estimate from the measured rate, not a run. It is far beyond the
 30 minutes a corner that allows one run, so the settling run with the fitted behavioural ring and dividers,
 followed by ten reference cycles with every block on transistors, stands in for it at every corner.
+
+With the controller's flow bench and the three planted faults (doc/faults.rst), the CI check run of
+commit 02d8655 (fresh clone, empty HOME, machine otherwise idle, 2026-12-22) took 32 minutes and ended
+SIGNOFF PASS: spec group 1,092 s, faults group 835 s. Its ngspice runs, faults included, add up to
+123.5 CPU-minutes ("Total analysis time" summed over every ngspice.log that the run kept), within the
+plan's 45 minutes and 280 CPU-minutes. The flow bench alone took 6.6 minutes and 10.3 CPU-minutes in an
+earlier run beside other simulations (README, controller flow).
