@@ -87,8 +87,8 @@ Sign-off run time
 That CI check run took 1,249 s (20.8 minutes) from its start to its end and ended SIGNOFF OPEN, with
 only the three rows of the controller's flow open; `signoff run` took 1,207 s of its spec group. Its
 ngspice runs add up to 7,956 CPU-seconds (132.6 CPU-minutes). Both are within the plan's 45 minutes and
-280 CPU-minutes; the faults are not built yet and have the remaining 147 CPU-minutes (signoff/pending,
-ci-budget). Every figure of that run equals the sign-off run of commit e961a72 (``make signoff`` on a
+280 CPU-minutes; the faults were not built then and had the remaining 147 CPU-minutes (the run with
+them is given at the end of this page). Every figure of that run equals the sign-off run of commit e961a72 (``make signoff`` on a
 clean clone), whose circuits and benches are the same.
 
 Bench runs ended (minutes from the start of `signoff run`, from the times of their files): ring 4.3,

@@ -163,7 +163,9 @@ listed in signoff/pending. signoff/mahclk.limits.toml is a copy of the locked li
 ## Setup
 
 The machine needs ngspice 45, Icarus Verilog 13, the ASAP7 kit under $PDK_ROOT (models/osdi/bsimcmg.osdi
-and models/ngspice), signoff, Python 3.11 with venv, and GNU make. Two commands serve on a fresh machine:
+and models/ngspice), signoff, Python 3.11 with venv, and GNU make. The flow bench also needs Yosys,
+OpenROAD and OpenROAD-flow-scripts with its asap7 platform at $FLOW_HOME, and `make flow` draws its plot
+with the klayout module of $PYTHON_EXE. Two commands serve on a fresh machine:
 
 ```
 make        # closed-loop lock at tt, with its plot in doc/plots/lock_tt.png
