@@ -61,9 +61,10 @@ noise: venv
 	mkdir -p doc/plots
 	cp $(SIM).model/spec/model/ss_hot/jitter_worst.png doc/plots/phase_noise_ss_hot.png
 
-# each block's shortest bench and the lock bench once at the crossings of the specification's
-# ranges, outside sign-off; a bench that fails is recorded and the rest go on
-CROSSING_BENCHES := ring divider pump phases lock
+# each block's shortest bench, the lock bench and the model bench once at the crossings of the
+# specification's ranges, outside sign-off; a bench that fails is recorded and the rest go on. The model
+# bench gives the crossover, margin, cold start and jitter there, which the ring's gain flatness protects
+CROSSING_BENCHES := ring divider pump phases lock model
 crossing_ss_cold := --corner ss_hot --at temp=-40
 crossing_ff_hot_low := --corner ff_cold --at temp=125 --at vdd=0.665
 crossing_ss_passives_low := --corner ss_hot --at rscale=0.8 --at cscale=0.8

@@ -175,8 +175,8 @@ make test   # pytest cases of the measurement code and the model
 Both create build/venv on first use and install into it the Python packages that the benches and tests
 import: numpy, scipy, control, matplotlib, pillow, pytest and cocotb. `make tuning` redraws the tuning
 curves at tt, `make noise` the phase noise by source at ss_hot, `make signoff` runs the whole sign-off, and
-`make -j4 crossings` runs the ring, divider, pump, phases and lock benches at the four crossings of the
-specification's ranges side by side (outside CI, into build/crossings). `make -j6 wireload` runs every
+`make -j4 crossings` runs the ring, divider, pump, phases, lock and model benches at the four crossings of
+the specification's ranges side by side (outside CI, into build/crossings). `make -j6 wireload` runs every
 bench but the logic bench at the three corners with every wire load doubled (outside CI, into
 build/wireload, with each bench's log, a BENCH-failed.txt where it failed and a stamp naming the run),
 then writes doc/wireload.rst from those runs and the sign-off's own at wire = 1 (`make signoff` first;
