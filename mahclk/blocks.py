@@ -1,6 +1,8 @@
 """Block measurements behind the loop model's parameters, each on the corner's header and cells."""
 
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -241,7 +243,9 @@ def ring_groups(points, periods, size):
 
 class Rings:
     """Ring measurements of one bench at one corner. Every point measured is kept with its
-    frequency and regulated ground, which seeds the next runs of nearby points."""
+    frequency and regulated ground, which seeds the next runs of nearby points. The runs of one
+    measurement go side by side, and so may two measurements whose rings start from none of each
+    other's states."""
 
     def __init__(self, corner):
         self.corner = corner
@@ -250,6 +254,7 @@ class Rings:
         self.cpu = 0.0
         self.runs = 0
         self.nodes = ring_nodes(corner.netlist.read_text())
+        self.lock = threading.Lock()
 
     def seed(self, point):
         """Start of a ring: the saved state of the measured point nearest this one (same band and
@@ -295,50 +300,60 @@ class Rings:
                 raise measure.MeasureError(f"bad frequency guess {guess} for {point}")
             ranges[point] = (1 / low, 1 / high)
         runs = []
-        for number, group in enumerate(ring_groups(points, {point: ranges[point][0] for point in points}, size)):
-            step_index = group.index(cap_point) if cap_point in group else None
-            runs.append(RingRun(f"{folder} {number}", group, [self.seed(point) for point in group],
-                                max(ranges[point][0] for point in group), min(ranges[point][1] for point in group),
-                                cycles, self.nodes, step_index, tolerant=allow_stopped))
+        with self.lock:
+            for number, group in enumerate(ring_groups(points, {point: ranges[point][0] for point in points}, size)):
+                step_index = group.index(cap_point) if cap_point in group else None
+                runs.append(RingRun(f"{folder} {number}", group, [self.seed(point) for point in group],
+                                    max(ranges[point][0] for point in group), min(ranges[point][1] for point in group),
+                                    cycles, self.nodes, step_index, tolerant=allow_stopped))
 
-        pending = runs
+        # every run repeats on its own, as soon as it shows that it must
         tries = 2 if allow_stopped else RING_RETRIES
-        for attempt in range(tries):
-            if not pending:
-                break
-            print(f"model: {len(pending)} ring runs ({folder}), try {attempt + 1}", file=sys.stderr)
-            for run in pending:
-                name = run.label.replace(" ", "_") + f"_try{attempt + 1}"
-                try:
-                    run.result = spice.run(run.deck(self.corner), name, self.corner.workdir / folder)
-                except spice.SimulationError:
-                    # a bank switch node can end a run in a time step too small; run it again with
-                    # the tighter charge tolerance, and from a plain start if the saved one fails too
-                    run.tolerant = True
-                    try:
-                        run.result = spice.run(run.deck(self.corner), name + "_tolerant", self.corner.workdir / folder)
-                    except spice.SimulationError:
-                        run.states = [SEED_SHARE * self.corner.vdd] * len(run.points)
-                        run.result = spice.run(run.deck(self.corner), name + "_plain", self.corner.workdir / folder)
-                self.cpu += run.result.cpu_s
-                self.runs += 1
-            pending = [run for run in pending if self._again(run)]
+        print(f"model: {len(runs)} ring runs ({folder})", file=sys.stderr)
+        with ThreadPoolExecutor(max_workers=min(spice.workers(), len(runs))) as pool:
+            unfinished = list(pool.map(lambda run: self._tries(run, folder, tries), runs))
+        pending = [run for run, short in zip(runs, unfinished) if short]
         if pending and not allow_stopped:
             raise measure.MeasureError(f"ring runs {[run.label for run in pending]} ran short or unsettled "
                                        f"after {tries} tries")
 
         table = {}
         charge = None
-        for run in runs:
-            found, _ = run.readings(self.corner.vdd)
-            for index, (point, reading) in enumerate(zip(run.points, found)):
-                self.found[point] = reading if reading is None else reading[:2]
-                table[point] = None if reading is None else reading[0]
-                if reading is not None and index != run.step_index:
-                    self.states[point] = run.final_state(index)
-            if run.step_index is not None:
-                charge = run.ring_charge(self.corner.vdd)
+        with self.lock:
+            for run in runs:
+                found, _ = run.readings(self.corner.vdd)
+                for index, (point, reading) in enumerate(zip(run.points, found)):
+                    self.found[point] = reading if reading is None else reading[:2]
+                    table[point] = None if reading is None else reading[0]
+                    if reading is not None and index != run.step_index:
+                        self.states[point] = run.final_state(index)
+                if run.step_index is not None:
+                    charge = run.ring_charge(self.corner.vdd)
         return table, charge
+
+    def _tries(self, run, folder, tries):
+        """Runs one ring run until it needs no repeat, at most tries times; whether it still needs one."""
+        for attempt in range(tries):
+            if attempt:
+                print(f"model: {run.label} ({folder}), try {attempt + 1}", file=sys.stderr)
+            name = run.label.replace(" ", "_") + f"_try{attempt + 1}"
+            try:
+                run.result = spice.run(run.deck(self.corner), name, self.corner.workdir / folder)
+            except spice.SimulationError:
+                # a bank switch node can end a run in a time step too small; run it again with
+                # the tighter charge tolerance, and from a plain start if the saved one fails too
+                run.tolerant = True
+                try:
+                    run.result = spice.run(run.deck(self.corner), name + "_tolerant", self.corner.workdir / folder)
+                except spice.SimulationError:
+                    run.states = [SEED_SHARE * self.corner.vdd] * len(run.points)
+                    run.result = spice.run(run.deck(self.corner), name + "_plain", self.corner.workdir / folder)
+            with self.lock:
+                self.cpu += run.result.cpu_s
+                self.runs += 1
+            if not self._again(run):
+                return False
+        return True
 
     def _again(self, run):
         """Whether a run must be repeated, with its length, step and seeds set from what it showed."""

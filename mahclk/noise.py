@@ -1314,16 +1314,17 @@ def measure_sources(corner, m, settings, trim=None):
     vmid_v, kv_hz_per_v and slope_hz_per_v, and the ring frequency ring_hz and ring-supply voltage
     supply_v where known, as lock_settings gives them. The pump's noise is taken at trim, or where none
     is given, at the code that the crossover setting asks for."""
+    return with_pump_noise(corner, sources_but_pump(corner, m, settings), trim)
+
+
+def sources_but_pump(corner, m, settings):
+    """Every source of measure_sources but the pump's noise, which needs the trim. The model bench
+    runs these while it still measures the blocks of its loop model."""
     text = corner.netlist.read_text()
     band, vctrl, vtrack, vmid = (settings[key] for key in ("band", "vctrl_v", "vtrack_v", "vmid_v"))
     layout = ring_layout(text)
     tracked = has_subckt(text, "track")
     folder = corner.workdir / f"m{m}"
-
-    spice.run(pump_current_deck(corner, vctrl), "pump_currents", folder)
-    up, dn = pump_currents(folder / "pump_currents")
-    if trim is None:
-        trim, _ = choose_trim(up, dn, settings["kv_hz_per_v"], m, R1 * corner.rscale, CROSSOVER_SET_HZ)
 
     if "supply_v" not in settings or "ring_hz" not in settings:
         freqs, ends = ring_frequencies(corner, [band], [(vctrl, vtrack)], 0.6 * m * REF_HZ, 1.6 * m * REF_HZ,
@@ -1331,12 +1332,13 @@ def measure_sources(corner, m, settings, trim=None):
         settings = dict(settings, ring_hz=float(freqs[0]), supply_v=ends[0])
     period = 1 / settings["ring_hz"]
     jobs = [(isf_deck(corner, band, vctrl, vtrack, period, settings["supply_v"]), "isf", folder),
-            (pump_noise_deck(corner, vctrl, trim), "pump", folder), (on_time_deck(corner, vctrl), "on_time", folder),
-            (filter_deck(corner, vmid), "filter", folder)]
+            (pump_current_deck(corner, vctrl), "pump_currents", folder),
+            (on_time_deck(corner, vctrl), "on_time", folder), (filter_deck(corner, vmid), "filter", folder)]
     if tracked:
         jobs.append((tracker_deck(corner, vmid, vtrack), "tracker", folder))
     results = spice.run_many(jobs)
     isf_run, _, on_run, filter_run = results[:4]
+    up, dn = pump_currents(folder / "pump_currents")
 
     isf = isf_figures(isf_run, period, corner.vdd, layout)
     f_ring = 1 / isf["period"]
@@ -1353,7 +1355,6 @@ def measure_sources(corner, m, settings, trim=None):
     sensitivity = periodic_interp(isf["bias_phases"], isf["phases"], isf["sensitivity"])
     a2, a3 = jitter.ring_coefficients(sensitivity, white, flicker, len(STAGE_NODES), offsets)
     q_max = float(np.mean(node_cap)) * isf["swing"]
-    freq, on, off = pump_noise(folder / "pump")
     widths = on_time(on_run, corner.vdd)
     supply_out = density(supply_run.data, "onoise_spectrum")
     supply_in = density(supply_run.data, "inoise_spectrum")
@@ -1373,8 +1374,7 @@ def measure_sources(corner, m, settings, trim=None):
         "ring_cap_f": float(np.mean(vctrl_cap)),
         "supply": {"freq_hz": supply_run["frequency"].tolist(), "v2_per_hz": supply_in.tolist(),
                    "gm_s": float(np.sqrt(supply_out[0] / supply_in[0]))},
-        "pump": {"trim": trim, "up_a": up.tolist(), "dn_a": dn.tolist(), "freq_hz": freq.tolist(),
-                 "on_a2_per_hz": on.tolist(), "off_a2_per_hz": off.tolist(), "on_time_s": max(widths),
+        "pump": {"up_a": up.tolist(), "dn_a": dn.tolist(), "on_time_s": max(widths),
                  "up_width_s": widths[0], "dn_width_s": widths[1]},
         "filter": {key: value.tolist() for key, value in filter_figures(filter_run, corner).items()},
         "tracker": None,
@@ -1383,6 +1383,31 @@ def measure_sources(corner, m, settings, trim=None):
         sources["tracker"] = {key: (value.tolist() if isinstance(value, np.ndarray) else value)
                               for key, value in tracker_figures(results[4], folder / "tracker").items()}
     return sources
+
+
+def with_pump_noise(corner, sources, trim=None):
+    """sources as sources_but_pump gives them, with the pump's noise at trim, or where none is given,
+    at the code that the crossover setting asks for."""
+    m, pump = sources["m"], sources["pump"]
+    if trim is None:
+        trim, _ = choose_trim(pump["up_a"], pump["dn_a"], sources["kv_hz_per_v"], m, R1 * corner.rscale,
+                              CROSSOVER_SET_HZ)
+    folder = corner.workdir / f"m{m}"
+    spice.run(pump_noise_deck(corner, sources["vctrl_v"], trim), "pump", folder)
+    freq, on, off = pump_noise(folder / "pump")
+    pump = {"trim": trim, "up_a": pump["up_a"], "dn_a": pump["dn_a"], "freq_hz": freq.tolist(),
+            "on_a2_per_hz": on.tolist(), "off_a2_per_hz": off.tolist(),
+            **{key: pump[key] for key in ("on_time_s", "up_width_s", "dn_width_s")}}
+    return dict(sources, pump=pump)
+
+
+def counted(function, *args, **options):
+    """function's result and the CPU of the processes that it ran and waited for, in the process that
+    calls it. The model bench runs each part of its jitter estimate so in a worker process of its own,
+    because its other runs go on beside them."""
+    before = children_cpu()
+    result = function(*args, **options)
+    return result, children_cpu() - before
 
 
 # the estimate outside the model bench

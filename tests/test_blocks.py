@@ -394,3 +394,85 @@ def test_divider_delay_raises_other_failures(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         blocks.divider_delay(corner, 5, 0.35, 0.36, 8, 6e9, 0.1)
+
+
+# runs side by side
+
+def ring_corner(tmp_path):
+    from mahclk import spice
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    cells = tmp_path / "cells.sp"
+    cells.write_text(RING)
+    return spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0, 0.012, header, cells, tmp_path)
+
+
+def test_ring_runs_of_one_measurement_go_side_by_side(tmp_path, monkeypatch):
+    import threading
+    from mahclk import spice
+    together = threading.Barrier(3, timeout=10)
+    names = []
+
+    class Result(dict):
+        cpu_s = 2.5
+
+    def run(text, name, folder):
+        names.append(name)
+        together.wait()
+        return Result()
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(blocks.RingRun, "deck", lambda self, corner: "")
+    monkeypatch.setattr(blocks.RingRun, "readings",
+                        lambda self, vdd: ([(4e9 + point[0] * 1e8, 0.3, True) for point in self.points], 250e-12))
+    monkeypatch.setattr(blocks.RingRun, "final_state", lambda self, index: {"vgnd": 0.3 + self.points[index][0]})
+    points = [(band, 0.35, 0.4) for band in (1, 2, 3)]
+    rings = blocks.Rings(ring_corner(tmp_path))
+    table, charge = rings.measure(points, folder="bank")
+    assert sorted(names) == ["bank_0_try1", "bank_1_try1", "bank_2_try1"]
+    assert table == {point: 4e9 + point[0] * 1e8 for point in points} and charge is None
+    assert rings.runs == 3 and rings.cpu == near(7.5)
+    assert rings.seed((2, 0.36, 0.4)) == {"vgnd": 2.3}
+
+
+def test_a_ring_run_repeats_on_its_own(tmp_path, monkeypatch):
+    from mahclk import spice
+    names = []
+
+    class Result(dict):
+        cpu_s = 1.0
+
+    def run(text, name, folder):
+        names.append(name)
+        return Result()
+
+    # repeats that each band's run asks for
+    repeats = {1: 1, 2: 0}
+
+    def again(self, run):
+        band = run.points[0][0]
+        repeats[band] -= 1
+        return repeats[band] >= 0
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(blocks.RingRun, "deck", lambda self, corner: "")
+    monkeypatch.setattr(blocks.RingRun, "readings", lambda self, vdd: ([(4e9, 0.3, True)], 250e-12))
+    monkeypatch.setattr(blocks.RingRun, "final_state", lambda self, index: {"vgnd": 0.3})
+    monkeypatch.setattr(blocks.Rings, "_again", again)
+    rings = blocks.Rings(ring_corner(tmp_path))
+    rings.measure([(1, 0.35, 0.4), (2, 0.35, 0.4)], folder="search0")
+    assert sorted(names) == ["search0_0_try1", "search0_0_try2", "search0_1_try1"]
+    assert rings.runs == 3 and rings.cpu == near(3.0)
+
+    repeats[1] = 5
+    with pytest.raises(MeasureError):
+        rings.measure([(1, 0.36, 0.4)], folder="search1")
+    assert rings.runs == 3 + blocks.RING_RETRIES
+
+
+def test_tracker_sweep_sides_apart_only_beyond_a_step_of_the_preset():
+    steps = {(0.5, 0.2): 0.3, (0.5, 0.6): 0.5, (1.0, 0.2): 0.2, (1.0, 0.6): 0.6}
+    assert model.track_sides(steps, 0.4) == [[(0.5, 0.2), (1.0, 0.2)], [(0.5, 0.6), (1.0, 0.6)]]
+    near_preset = {**steps, (0.5, 0.6): 0.41}
+    assert model.track_sides(near_preset, 0.4) == [list(steps)]
+    assert model.track_sides({(0.5, 0.2): 0.3, (1.0, 0.2): 0.2}, 0.4) == [[(0.5, 0.2), (1.0, 0.2)]]

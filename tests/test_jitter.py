@@ -808,3 +808,37 @@ def test_path_edge_with_a_missing_run_raises(tmp_path):
     (tmp_path / "noise_k0_1.txt").unlink()
     with pytest.raises(SimulationError):
         noise.path_edge_figures(tmp_path, [held_edge(-1.0)], 0.665)
+
+
+# the pump's noise after the other sources
+
+def test_pump_noise_joins_the_other_sources_at_its_trim(tmp_path, monkeypatch):
+    from mahclk import spice
+    corner = spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0, 0.012, tmp_path / "header.spice",
+                          tmp_path / "cells.sp", tmp_path)
+    decks = []
+    monkeypatch.setattr(noise, "pump_noise_deck", lambda corner, vctrl, trim: f"trim {trim} at {vctrl}")
+    monkeypatch.setattr(spice, "run", lambda text, name, folder: decks.append((text, name, folder)))
+    monkeypatch.setattr(noise, "pump_noise", lambda folder: (np.array([1e3, 1e4]), np.array([2.0, 1.0]),
+                                                             np.array([0.5, 0.25])))
+    up = list(8e-6 * (8 + np.arange(16)))
+    sources = {"m": 24, "vctrl_v": 0.35, "kv_hz_per_v": 3e9, "ring_cap_f": 1e-15,
+               "pump": {"up_a": up, "dn_a": up, "on_time_s": 50e-12, "up_width_s": 40e-12, "dn_width_s": 50e-12}}
+    chosen = noise.with_pump_noise(corner, sources)
+    assert decks == [("trim 3 at 0.35", "pump", tmp_path / "m24")]
+    assert list(chosen["pump"]) == ["trim", "up_a", "dn_a", "freq_hz", "on_a2_per_hz", "off_a2_per_hz", "on_time_s",
+                                    "up_width_s", "dn_width_s"]
+    assert chosen["pump"]["off_a2_per_hz"] == [0.5, 0.25] and chosen["ring_cap_f"] == 1e-15
+    assert "trim" not in sources["pump"]
+    assert noise.with_pump_noise(corner, sources, trim=7)["pump"]["trim"] == 7
+    assert decks[-1][0] == "trim 7 at 0.35"
+
+
+def test_counted_takes_the_cpu_of_the_processes_run():
+    import subprocess
+    import sys
+    busy = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"
+    result, cpu = noise.counted(subprocess.run, [sys.executable, "-c", busy], check=True)
+    assert result.returncode == 0 and cpu >= 0.3
+    _, idle = noise.counted(sum, [1, 2])
+    assert idle == 0
