@@ -108,6 +108,34 @@ the right sign, and the model agreed within the specification's 20 %. At ff_pass
 gain at the locking voltage is 6.87 GHz/V and the trim sits at its floor (0), so that crossing has no
 trim left for a faster ring.
 
+Model bench
+-----------
+
+The model bench ran at the four crossings later, as ``signoff sim signoff/mahclk.toml model`` with each
+crossing's settings, side by side on a clean clone of commit 169be48 (2026-12-22), whose blocks are those
+of this design. The crossings of the other benches were not run again then. Every figure is the loop
+model on parameters measured on the schematic at the crossing, and the jitter is an estimate.
+
+==================  ==========  ==========  ========  ========  ==========  ========  ==========
+Crossing            crossover   crossover   margin    exact     cold start  slowest   jitter
+                    min (MHz)   max (MHz)   (°)       margin    (µs)        M         (ps)
+                                                      (°)
+==================  ==========  ==========  ========  ========  ==========  ========  ==========
+ss_cold             6.60        8.95        56.6      62.4      4.33        17        2.81
+ff_hot_low          8.41        11.58       56.2      61.5      4.24        23        2.33
+ss_passives_low     7.53        10.64       55.8      60.4      4.26        16        2.55
+ff_passives_high    8.10        9.97        54.8      61.2      4.33        17        2.66
+==================  ==========  ==========  ========  ========  ==========  ========  ==========
+
+Every crossing meets the rows of the model bench: crossover within 6 to 12 MHz, a margin of at least 50°
+with the Tref/2 sampling delay, a cold start within 8 µs and random jitter within 5 ps. The least
+crossover, 6.60 MHz at ss_cold, comes from M = 16 (band 16, trim 10) at the slow end of the landing with
+the pump's down current, where the local gain has fallen to 1.58 GHz/V. This is the flatness that
+signoff/pending lists as ring-gain-flatness (23.1 % at ss_cold in the ring table), and it leaves the
+crossover 0.60 MHz above its limit. The highest crossover, 11.58 MHz at ff_hot_low, comes from M = 17
+with the tracker at its low end. At ff_passives_high the trim of M = 24 is at its floor (0), as in the
+lock bench there.
+
 The mended divider at ss_cold
 -----------------------------
 

@@ -283,3 +283,43 @@ model bench's parameters. Rows 30 to 33 are the faults found between the parts.
        frequency-response data, and the exact loop a discrete state-space system. Margins and the phase
        step come from python-control.
      - tests/test_loop.py; the model rows within the tolerance stated in doc/model.rst.
+
+Fourth review, after the doubled loads, the flow and the faults
+---------------------------------------------------------------
+
+The landings that doubled the wire loads, laid out the controller and planted three faults were read as
+a whole: the divider's mend, the flow script and its constraints, the fault patches, the wire-load report,
+the plots and a sign-off of a fresh clone (green in 33 min 7 s on 8 idle cores, SIGNOFF PASS). The read
+found four faults. Rows 35 and 36 are taken here. Rows 34 and 37, a layout fault in the controller's flow
+and relock after a slip with the band and trim kept, concern the controller and are not taken yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The ring's varactors are SLVT devices, where the specification builds the IP on LVT FinFETs. The
+       LVT attempts on record were made before the footer and the tracker moved the ring's operating
+       point.
+     - departs from the specification's devices
+     - Three LVT attempts on the present ring, each through the ring bench at tt, ss_hot, ff_cold and
+       the ss, -40 °C crossing: the presets lower on the ladder, a PMOS varactor, and source and drain
+       biased through a source follower (doc/failures/ring-lvt-ladder.rst, ring-lvt-pmos.rst and
+       ring-lvt-follower.rst). None holds every row with the rest of the loop and margin, so the SLVT
+       varactors stay, and signoff/pending gives the attempts' best figures and the reason.
+     - Ring bench rows and drift_margin at every corner; kv_flat_pct; the model bench at the four
+       crossings (doc/crossings.rst).
+   * - 36
+     - The sign-off took 33 min 7 s on 8 idle cores against CI's aim of 30. The faults ran after the
+       spec group, and the model bench's rerun for the pump fault took 875 of their 877 s, because the
+       ring runs of each of its measurements ran one after another and its steps waited on each other.
+     - degrades CI
+     - The model bench runs its independent parts side by side, each run with the deck and starting
+       state it had. No run was removed or shortened, and no row was eased.
+     - The CI run time in doc/simulator_rate.rst; every circuit figure of the model bench equal before
+       and after the change at ff_cold.

@@ -81,6 +81,38 @@ from given voltages at the tighter charge tolerance, where the 20 ps step saves 
 (doc/failures/lock-settling-step.rst), and its runs A and B need a 2 ps step. The divider and output
 path of the jitter estimate add 44 to 52 s of analysis time a corner to the model bench.
 
+Model bench side by side
+------------------------
+
+The model bench runs its independent parts side by side. The ring runs of one measurement (the bank,
+each search step, the curves and each tracker level) run together, and a run that must be repeated
+starts again as soon as it has ended. The pump, tracker, lock-window and filter-preset runs go beside the
+first rings, the tracker's first runs beside the curves, and the low and high levels of the tracker
+sweep beside each other and the divider delay. The jitter estimate starts once the band search has
+chosen the bands of M = 16 and 24, so its lock points, its impulse-sensitivity and .noise runs and the
+divider and output path run beside the rest of the loop model. Only the pump's noise waits for the trim,
+and it runs beside the cold start. Every run keeps its deck, its folder and its starting state. In two
+runs at ff_cold (2026-12-22) all 93 decks and their accepted time points were the same as before the
+change, and so was every figure except cpu_s, jitter_path_cpu_s and jitter_cpu_s, which count the same
+runs as before and move with the machine's load.
+
+=================================  ========  ================
+Model bench at ff_cold             Before    After (two runs)
+=================================  ========  ================
+chain of runs, CPU (s)             613       132, 139
+chain of runs, wall (s)            638       135, 143
+bench, wall (s)                    810       270, 514
+other ngspice processes, mean      5.3       5.0, 6.1
+=================================  ========  ================
+
+The chain is the longest sequence of runs that wait on each other, each counted by its analysis time
+(CPU) or its elapsed time (wall), with the loop model and the cold start in the wall figure. Before the
+change the ring runs of a measurement ran one after another, and all of them count. The chain is now set
+by the jitter estimate of M = 16: the band search, its lock point and its impulse-sensitivity run of
+about 80 s. The model bench yields every core to the other benches, so on a shared machine its wall time
+is longer than its chain; these runs shared the machine with ring bench runs of other work. The lock
+bench measures its rings through the same code, so its ring runs of one measurement also go together.
+
 Sign-off run time
 -----------------
 

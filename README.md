@@ -5,7 +5,10 @@ It is an integer-N charge-pump PLL that multiplies a 250 MHz reference by M = 16
 three-stage inverter ring running at 4.0 to 6.0 GHz, divides the ring by 2, 3 or 4, and delivers four
 non-overlapping sampling phases of 1.0 to 3.0 GHz into 100 fF each. It is designed at transistor level on
 the ASAP7 FinFETs at 0.7 V ±5 %, -40 to 125 °C, as schematics with ideal resistors and capacitors and
-estimated wire loads. Every device is LVT except the ring's varactors, which are SLVT (see signoff/pending).
+estimated wire loads. Every device is LVT except the ring's three varactors, which are SLVT. Three LVT
+attempts on this ring (the presets lower on the ladder, a PMOS varactor, and source and drain biased
+through a source follower) each missed a row or left it without margin (doc/failures/ring-lvt-ladder.rst,
+ring-lvt-pmos.rst and ring-lvt-follower.rst), and signoff/pending keeps the item with their best figures.
 
 The loop keeps its bandwidth in every corner and mode. The pump current is referenced to a resistor of the
 same kind as the filter's R1, so Icp·R1 holds over the ±20 % passive spread, and its 4-bit trim
