@@ -159,6 +159,9 @@ b1c345f      41.5      265.7       trtol = 1 only with the 20 ps step
 224251f      20.8      132.6       the divider mended for doubled wire loads, the model bench's
                                    jitter runs side by side, a new machine (see above); the
                                    table above is this run
+02d8655      32.0      123.5       the controller's flow bench and the three planted faults
+2139e0d      23.7      156.8       the model bench's parts side by side (section above); spec
+                                   group 1,034 s, faults 358 s, SIGNOFF PASS
 ===========  ========  ==========  ==========================================================
 
 Whole-loop settling on transistors
@@ -179,3 +182,15 @@ SIGNOFF PASS: spec group 1,092 s, faults group 835 s. Its ngspice runs, faults i
 123.5 CPU-minutes ("Total analysis time" summed over every ngspice.log that the run kept), within the
 plan's 45 minutes and 280 CPU-minutes. The flow bench alone took 6.6 minutes and 10.3 CPU-minutes in an
 earlier run beside other simulations (README, controller flow).
+
+The CI check run of commit 2139e0d (fresh clone, empty HOME, machine otherwise idle, 2026-12-22) took
+1,421 s (23.7 minutes) from the start of `.ci/run` to its end and ended SIGNOFF PASS: `make test` passed
+949 cases, the spec group took 1,034 s and the faults group 358 s, against 1,082 s and 877 s in the last
+run before the change. Every figure of the spec group equals the README's table. The spec group now ends
+with the lock bench at ff_cold (17.2 minutes after the start of `signoff run`), while the model benches
+ended at 12.1, 14.4 and 15.8 minutes (tt, ss_hot and ff_cold). In the faults group the model bench's rerun
+for the pump fault, three corners side by side, no longer sets the length alone. The ngspice runs, faults
+included, add up to 156.8 CPU-minutes (the "Total analysis time" of every ngspice.log the run kept),
+more than the 123.5 of 02d8655 because every core is busy for more of the run and a busy core costs
+more CPU a Newton iteration (section above); the decks are the same.
+
