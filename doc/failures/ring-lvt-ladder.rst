@@ -164,5 +164,6 @@ revisited for the new gain.
 
 The design keeps its slvt varactors and the ladder of 0.35, 0.50, 0.55 and 0.65 of the supply. The
 ladder that holds the ring (the second) fails static_phase_error, and the one that holds the pump (the
-third) leaves 6.2 mV of landing margin, which the doubled wire loads take 8.4 mV from at ss_hot with the
-slvt ring (doc/wireload.rst). signoff/pending lists the varactor flavour with these figures.
+third) leaves 6.2 mV of landing margin, less than the 8.4 mV that doubled wire loads took from the
+landing margin of the slvt ring at ss_hot (doc/wireload.rst). signoff/pending lists the varactor flavour
+with these figures.
