@@ -16,10 +16,11 @@ TOP = "mahclk_ctrl"
 
 # cases in four simulations of about equal length, run side by side
 GROUPS = [
-    ["reset_fb_stopped", "cold_start_modes", "track_landing_low", "restart_calibration"],
-    ["cold_start_phases", "end_code_0", "end_code_63", "search_fail_slow", "search_fail_fast", "frequency_offset"],
-    ["track_landing_high", "reference_stop"],
-    ["acquire_bound", "cycle_slip", "lead_after_lock", "slip_after_lock", "fb_alias", "mode_write_locked"],
+    ["reset_fb_stopped", "cold_start_modes", "track_landing_low", "restart_calibration", "relock_bound"],
+    ["cold_start_phases", "end_code_0", "end_code_63", "search_fail_slow", "search_fail_fast", "frequency_offset",
+     "acquire_bound"],
+    ["track_landing_high", "reference_stop", "reference_edges_repeated"],
+    ["cycle_slip", "lead_after_lock", "slip_after_lock", "fb_alias", "mode_write_locked", "reference_edge_missing"],
 ]
 CASES = [case for group in GROUPS for case in group]
 

@@ -22,10 +22,11 @@ COLD_START_CYCLES = 3000
 CTRL, MODE, STATUS = 0x00, 0x04, 0x10
 ENABLE, RESTART, TRACKING = 1, 2, 16
 LOCKED, CALIBRATED, SEARCH_FAIL, REF_LOST, UNLOCK, ACQUIRE_FAIL = 1, 2, 4, 8, 16, 32
-STATE_PRESET, STATE_SEARCH, STATE_NO_LOCK = 2, 3, 16
+STATE_PRESET, STATE_SEARCH, STATE_LOCKED, STATE_NO_LOCK = 2, 3, 13, 16
 
-# ACQUIRE's bound in the controller
+# ACQUIRE's bound in the controller, and how long a relock must hold before another may follow
 ACQUIRE_CYCLES = 4096
+RELOCK_HOLD = 4096
 
 # early seen to out_en low: two retiming flops, four cycles outside the window, then the sequencer
 UNLOCK_LATENCY = 6
@@ -520,6 +521,150 @@ async def slip_after_lock(dut):
     finally:
         bench.stop()
     record("slip_after_lock", not problems, "; ".join(problems))
+    assert not problems, problems
+
+
+async def miss_reference_edge(bench, quarter, problems, search=False):
+    """One reference edge left out in lock, in the cycle after the marker's quarter count reads
+    quarter. Lock must come back without a band search (with one when search is set). Returns the
+    microseconds from the missing edge to lock again (0 when lock held) and those with out_en low."""
+    if await bench.until(lambda: int(bench.dut.quarter.value) == quarter, 8) is None:
+        problems.append(f"the quarter count never read {quarter}")
+        return None, None
+    kept = bench.values["band"], bench.values["trim"]
+    windows = len(bench.rises.get("cnt_en", []))
+    presets = len(bench.rises.get("track_pre", []))
+    bench.ref_running = False
+    missed = bench.cycles
+    await bench.wait_cycles(1)
+    bench.ref_running = True
+
+    if await bench.until(lambda: not bench.values["out_en"], 40) is None:
+        if search:
+            problems.append("lock held")
+        return 0.0, 0.0
+    gated = bench.cycles
+    if await bench.until(lambda: bench.values["out_en"], COLD_START_CYCLES) is None:
+        problems.append("no lock after the missing edge")
+        return None, None
+    searched = len(bench.rises.get("cnt_en", [])) != windows
+    preset = len(bench.rises.get("track_pre", [])) != presets
+    if searched != search:
+        problems.append("the band was searched again" if searched else "the band was not searched again")
+    if preset != search:
+        problems.append("the tracker was preset" if preset else "the tracker was not preset")
+    if not search and (bench.values["band"], bench.values["trim"]) != kept:
+        problems.append(f"band and trim {bench.values['band']}, {bench.values['trim']} after {kept}")
+    if bench.values["ref_lost"] or "ref_lost" in bench.rises:
+        problems.append("ref_lost rose")
+    return (bench.cycles - missed) * REF_PS * 1e-6, (bench.cycles - gated) * REF_PS * 1e-6
+
+
+@cocotb.test()
+async def reference_edge_missing(dut):
+    """One reference edge missing in lock, at each phase of the watchdog's marker and on each
+    corner's plant: lock comes back on the kept band and trim, without a search."""
+    problems = []
+    figures = {}
+    for corner in plant.CORNERS:
+        for quarter in range(4):
+            bench = Bench(dut, corner)
+            found = []
+            try:
+                if await cold_start(bench) is None:
+                    raise AssertionError(f"{corner}: no lock")
+                await bench.wait_cycles(200)
+                relock, gated = await miss_reference_edge(bench, quarter, found)
+                if relock is not None:
+                    figures[f"relock_{corner}_{quarter}_us"] = relock
+                    figures[f"gated_{corner}_{quarter}_us"] = gated
+                    await bench.wait_cycles(20)
+                    status = await bench.read(STATUS)
+                    if state_of(status) != STATE_LOCKED or not status & UNLOCK:
+                        found.append(f"STATUS {status:#x} after the relock")
+            finally:
+                bench.stop()
+            problems += [f"{corner}, quarter {quarter}: {problem}" for problem in found]
+    relocks = [value for name, value in figures.items() if name.startswith("relock_")]
+    gates = [value for name, value in figures.items() if name.startswith("gated_")]
+    record("reference_edge_missing", not problems and len(relocks) == 4 * len(plant.CORNERS),
+           "; ".join(problems), slowest_relock_us=max(relocks, default=-1), longest_gated_us=max(gates, default=-1),
+           **figures)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def reference_edges_repeated(dut):
+    """Missing reference edges in lock: one relocks on the kept band and trim, another after the
+    relock has held for RELOCK_HOLD cycles relocks again, a third soon after that relock calibrates
+    from the start, and a fourth after the calibration relocks."""
+    bench = Bench(dut)
+    problems = []
+    figures = {}
+    steps = [("first", 200, False), ("after_hold", RELOCK_HOLD + 100, False), ("soon_after", 200, True),
+             ("after_calibration", 200, False)]
+    try:
+        if await cold_start(bench) is None:
+            raise AssertionError("no lock")
+        for name, wait, search in steps:
+            await bench.wait_cycles(wait)
+            found = []
+            relock, _ = await miss_reference_edge(bench, 0, found, search)
+            problems += [f"{name}: {problem}" for problem in found]
+            if relock is None:
+                break
+            figures[f"relock_{name}_us"] = relock
+    finally:
+        bench.stop()
+    record("reference_edges_repeated", not problems and len(figures) == len(steps), "; ".join(problems), **figures)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def relock_bound(dut):
+    """A reference edge missing in lock while the pump's currents are crossed: the relock on the
+    kept band and trim ends at ACQUIRE's bound, the full calibration that follows misses too, and
+    the controller stops in NO_LOCK with acquire_fail."""
+    bench = Bench(dut)
+    p = bench.params
+    problems = []
+    figures = {}
+    try:
+        if await cold_start(bench) is None:
+            raise AssertionError("no lock")
+        await bench.wait_cycles(200)
+        windows = len(bench.rises["cnt_en"])
+        p.pump_up, p.pump_dn = -p.pump_dn, -p.pump_up
+        bench.ref_running = False
+        await bench.wait_cycles(1)
+        bench.ref_running = True
+
+        if await bench.until(lambda: not bench.values["out_en"], 40) is None:
+            raise AssertionError("lock held")
+        if await bench.until(lambda: not bench.values["pump_en"], ACQUIRE_CYCLES + 8) is None:
+            raise AssertionError("the relock outlasted its bound")
+        figures["relock_cycles"] = (bench.falls["pump_en"][-1] - bench.falls["out_en"][-1]) // REF_PS
+        if figures["relock_cycles"] != ACQUIRE_CYCLES:
+            problems.append(f"the relock held the loop closed {figures['relock_cycles']} cycles")
+        if len(bench.rises["cnt_en"]) != windows:
+            problems.append("the band was searched during the relock")
+        status = await bench.read(STATUS)
+        if (state_of(status), status & (ACQUIRE_FAIL | CALIBRATED)) != (STATE_PRESET, 0):
+            problems.append(f"STATUS {status:#x} after the relock's miss")
+
+        if await bench.until(lambda: bench.values["pump_en"], COLD_START_CYCLES) is None:
+            raise AssertionError("the loop did not close after the calibration")
+        if len(bench.rises["cnt_en"]) - windows < 8:
+            problems.append(f"{len(bench.rises['cnt_en']) - windows} counting windows in the calibration")
+        if await bench.until(lambda: not bench.values["pump_en"], ACQUIRE_CYCLES + 8) is None:
+            raise AssertionError("ACQUIRE outlasted its bound after the calibration")
+        status = await bench.read(STATUS)
+        if (state_of(status), status & (ACQUIRE_FAIL | CALIBRATED)) != (STATE_NO_LOCK, ACQUIRE_FAIL | CALIBRATED):
+            problems.append(f"STATUS {status:#x} after the second miss")
+        figures["unlock_to_fail_us"] = (bench.falls["pump_en"][-1] - bench.falls["out_en"][-1]) * 1e-6
+    finally:
+        bench.stop()
+    record("relock_bound", not problems, "; ".join(problems), **figures)
     assert not problems, problems
 
 

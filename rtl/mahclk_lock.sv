@@ -79,10 +79,12 @@ module mahclk_lock #(
       end else begin
         difference  <= difference_next;
         flagged_run <= flagged ? flagged_run + 3'd1 : 3'd0;
+        // the count starts again, because the sequencer may keep run high to relock
         if (slipped || (flagged && flagged_run == 3'(OUTSIDE_CYCLES - 1))) begin
           locked      <= 1'b0;
           unlock      <= 1'b1;
           flagged_run <= '0;
+          difference  <= '0;
         end
       end
     end

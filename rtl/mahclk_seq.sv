@@ -4,7 +4,8 @@ module mahclk_seq #(
     parameter int BAND_CYCLES    = 4,
     parameter int CLEAR_CYCLES   = 2,
     parameter int READ_CYCLES    = 4,
-    parameter int ACQUIRE_CYCLES = 4096
+    parameter int ACQUIRE_CYCLES = 4096,
+    parameter int RELOCK_HOLD    = 4096
 ) (
     input  logic        refclk,
     input  logic        rst_n,
@@ -80,6 +81,7 @@ module mahclk_seq #(
   logic [7:0]  timer, timer_d;
   logic [11:0] acquire_left, acquire_left_d;
   logic        retried, retried_d;
+  logic        relocked, relocked_d;
   logic [2:0]  bit_index, bit_index_d;
   logic [5:0]  code, code_d;
   logic [5:0]  band_d;
@@ -130,6 +132,7 @@ module mahclk_seq #(
     timer_d        = timer;
     acquire_left_d = acquire_left;
     retried_d      = retried;
+    relocked_d     = relocked;
     bit_index_d    = bit_index;
     code_d         = code;
     band_d         = band;
@@ -320,9 +323,11 @@ module mahclk_seq #(
       ACQUIRE: begin
         acquire_left_d = acquire_left - 12'd1;
         if (locked) begin
-          state_d   = LOCKED;
-          retried_d = 1'b0;
+          state_d        = LOCKED;
+          retried_d      = 1'b0;
+          acquire_left_d = 12'(RELOCK_HOLD - 1);
         end else if (acquire_left == 12'd0) begin
+          relocked_d = 1'b0;
           if (retried) begin
             state_d = NO_LOCK;
           end else begin
@@ -334,10 +339,20 @@ module mahclk_seq #(
         end
       end
 
-      LOCKED: if (unlock) begin
-        state_d      = PRESET;
-        timer_d      = 8'(PRESET_CYCLES - 1);
-        calibrated_d = 1'b0;
+      // a loss of lock with the reference present keeps band and trim and closes the loop again,
+      // unless the last such relock has not yet held for RELOCK_HOLD cycles
+      LOCKED: begin
+        if (acquire_left != 12'd0) acquire_left_d = acquire_left - 12'd1;
+        else relocked_d = 1'b0;
+        if (unlock && relocked) begin
+          state_d      = PRESET;
+          timer_d      = 8'(PRESET_CYCLES - 1);
+          calibrated_d = 1'b0;
+        end else if (unlock) begin
+          state_d        = ACQUIRE;
+          acquire_left_d = 12'(ACQUIRE_CYCLES - 1);
+          relocked_d     = 1'b1;
+        end
       end
 
       LOST: if (!lost) begin
@@ -374,7 +389,10 @@ module mahclk_seq #(
       search_fail_d = 1'b0;
       retried_d     = 1'b0;
     end
-    if (state_d == PRESET) search_fail_d = 1'b0;
+    if (state_d == PRESET) begin
+      search_fail_d = 1'b0;
+      relocked_d    = 1'b0;
+    end
   end
 
   always_ff @(posedge refclk or negedge rst_n) begin
@@ -384,6 +402,7 @@ module mahclk_seq #(
       timer        <= '0;
       acquire_left <= '0;
       retried      <= 1'b0;
+      relocked     <= 1'b0;
       bit_index    <= '0;
       code         <= '0;
       band         <= 6'd32;
@@ -415,6 +434,7 @@ module mahclk_seq #(
       timer        <= timer_d;
       acquire_left <= acquire_left_d;
       retried      <= retried_d;
+      relocked     <= relocked_d;
       bit_index    <= bit_index_d;
       code         <= code_d;
       band         <= band_d;
