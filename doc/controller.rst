@@ -3,9 +3,10 @@ Controller
 
 The controller brings the loop up and watches it. It powers the bias, searches the ring's band,
 measures the ring's gain and trims the pump current from it, closes the loop, detects lock, and
-starts the tracker. It drops the pump and gates the outputs when lock or the reference is lost,
-and then calibrates again. A loop that does not lock within a bounded time is calibrated once
-more and then left with the outputs gated. It is synthesisable SystemVerilog in rtl/, clocked by
+starts the tracker. When lock is lost with the reference present it gates the outputs and waits
+for lock again on the band and trim it has, and it calibrates again only when that fails or when
+the reference is lost. A loop that does not lock within a bounded time is calibrated once more and
+then left with the outputs gated. It is synthesisable SystemVerilog in rtl/, clocked by
 the reference, with an APB3 register port on the same clock.
 
 =====================  ============================================================================
@@ -96,7 +97,8 @@ END_LOW/HI  2 counts of 70            VLO and VHI counts of code 0 or 63
 GAIN        counts of 266 and 294     counts at VMID and at the gain tap
 TRIM        16                        trim computed, one code a cycle
 CLOSE       32                        vctrl back to VMID
-ACQUIRE     until lock, 4096 at most  force released, pump on, tracker preset released
+ACQUIRE     until lock, 4096 at most  force released, pump on, tracker preset released; also the
+                                      relock after a loss of lock, with the tracker held
 LOCKED      until unlock              out_en high, track_en high when CTRL.tracking is set
 FAIL        until restart             search_fail, outputs gated, vctrl held at VMID
 LOST        while ref_lost            pump off, vctrl and vtrack hold, outputs gated
@@ -149,9 +151,43 @@ Without this, a loop that closes with fb more than half a reference cycle late (
 one cycle during acquisition) pulls its fb edge across the sampling edge and leaves the
 difference at -1 for good, so lock is never asserted. Once locked, the difference is never
 cleared, and a value of ±2, or four consecutive cycles outside the window, is loss of lock. The
-unlock bit in STATUS is then set, track_en drops, and the sequencer returns to PRESET. With the
-two retiming flops and the registered outputs, out_en falls at the sixth reference edge after the
-first edge at which early or late is high.
+unlock bit in STATUS is then set, track_en drops, the difference starts again from zero, and the
+sequencer relocks (below). With the two retiming flops and the registered outputs, out_en falls at
+the sixth reference edge after the first edge at which early or late is high.
+
+Relock
+------
+
+A loss of lock with the reference present leaves the band and trim as they were, since neither
+depends on the phase. One missing reference edge, for example, puts the phase detector an edge
+behind the divider, so dn stays high for most of each cycle until the loop has slipped fb back by
+one cycle, and the lock detector sees four flagged cycles. The sequencer therefore goes from LOCKED
+straight to ACQUIRE. The pump stays on, vctrl is not forced, and the tracker holds vtrack where
+it was, so the loop pulls itself back from where it stood. ACQUIRE's bound and lock rule are those
+of a cold start, and out_en stays low from the unlock until the new lock.
+
+=====================================  ===============  =========================================
+Event in lock                          Next state       Then
+=====================================  ===============  =========================================
+unlock, reference present              ACQUIRE          band, trim and vtrack kept
+unlock within RELOCK_HOLD cycles       PRESET           full calibration
+of a relock's lock
+relock misses ACQUIRE's bound          PRESET           full calibration, one attempt left
+reference lost                         LOST             PRESET when it returns
+MODE write or CTRL.restart             PRESET           full calibration
+=====================================  ===============  =========================================
+
+RELOCK_HOLD is 4096 reference cycles (16.4 µs). A loop that loses lock again within that time of
+a relock is calibrated from the start, because repeated losses suggest that the band or trim no
+longer suits the ring rather than a disturbance of the reference. The relock counts as the first
+attempt, so a relock that misses the bound is followed by one full calibration, and a miss there
+ends in NO_LOCK with acquire_fail.
+
+On the measured plants of mahclk/params a missing reference edge gives lock again 0.468 µs after
+the edge at tt, 0.464 µs at ss_hot and 0.432 µs at ff_cold, the same at each of the watchdog
+marker's four phases, and out_en is low for 0.436, 0.432 and 0.400 µs of that. A full
+calibration from the same unlock took 3.908 µs at tt (logic bench, model, run of commit 06317d8
+of 2026-12-22).
 
 Acquisition bound
 -----------------
@@ -165,7 +201,7 @@ never meet the lock rule, because its pump delivers nothing or its band has land
 fine range, would otherwise wait in ACQUIRE for good with no status bit.
 
 When the bound runs out for the first time, the sequencer clears calibrated and returns to
-PRESET, and the band search, gain count and trim run again, as after a loss of lock. When the
+PRESET, and the band search, gain count and trim run again. When the
 second ACQUIRE also runs out, the sequencer enters NO_LOCK and stays there. NO_LOCK holds the
 same safe state as FAIL. The pump is off, the preset switch holds vctrl at VMID, the tracker is
 held at its preset, out_en is low and the bias stays powered. The band and trim of the last
@@ -197,9 +233,9 @@ sequencer restarts at PRESET.
 Restarts
 --------
 
-A write of CTRL.restart, a MODE write, a loss of lock, the return of the reference and the first
-miss of the acquisition bound all restart calibration at PRESET, with the outputs gated and the
-tracker preset. A restart also leaves FAIL and NO_LOCK. A restart during OFF or BIAS changes
+A write of CTRL.restart, a MODE write, the return of the reference, the first miss of the
+acquisition bound and a loss of lock within RELOCK_HOLD cycles of a relock all restart calibration
+at PRESET, with the outputs gated and the tracker preset. A restart also leaves FAIL and NO_LOCK. A restart during OFF or BIAS changes
 nothing, since the search that follows the bias takes the new settings, and the bias keeps its
 64 cycles. Clearing CTRL.enable returns to OFF at once.
 
@@ -246,8 +282,8 @@ follows the band, vctrl and the tracker (at 125 MHz fb has an edge every other r
 the early and late flags, and the calibration counter, which reads unknown while it counts. The
 controller's outputs are read every cycle, and one that is unknown stops the case. Every wait is
 bounded by a count of reference cycles. The cases run in four Icarus simulations side by side and
-took 14 to 18 s each on the shared machine (cocotb's real time, run of 2026-12-21 on the
-measured parameters).
+took 11 to 13 s each on the shared machine (cocotb's real time, run of commit 06317d8 of
+2026-12-22 on the measured parameters).
 
 The parameters come from mahclk/params/<corner>.json. ``python3 -m mahclk.params copy`` writes
 them from a model bench run (build/signoff/mahclk.sim.model), with the run named in the file.
@@ -270,6 +306,16 @@ lead_after_lock        fb 1 ns early for two cycles keeps lock; held early, earl
 slip_after_lock        fb drops a whole cycle twice in lock with vctrl held, each slip flagged
                        for fewer than four cycles: the first keeps lock, the second makes the
                        running difference two and unlocks, unlock in STATUS
+reference_edge_        one reference edge missing in lock, on each corner's plant at each of
+missing                the marker's four phases: lock again with no counting window, no
+                       tracker preset, band and trim unchanged and ref_lost low, then LOCKED
+                       with unlock in STATUS
+reference_edges_       missing edges at tt 200 cycles after lock, RELOCK_HOLD + 100 cycles after
+repeated               the relock, 200 cycles after that relock and 200 cycles after the lock
+                       that follows: relock, relock, full calibration, relock
+relock_bound           a missing edge with the pump's currents crossed: the relock holds the
+                       loop closed 4096 cycles with no search, then PRESET with calibrated clear,
+                       a full calibration, and NO_LOCK with acquire_fail and calibrated
 fb_alias               ref_lost stays low with fb at 62.5, 125, 125.5 and 500 MHz, and at
                        250 MHz with its edges on the reference's
 reference_stop         reference stopped for 2 µs in lock, four times across the marker's phases,
@@ -301,34 +347,40 @@ window for 64 cycles or more after 10 to 16 of 201 closings, enough to assert lo
 "Dead pump that can lock").
 
 The bench prints ``failures`` (rows logic_bench, 0 allowed) and ``unknown_outputs`` (row
-logic_reset, 0 allowed), and the slowest cold start over the modes as ``cold_start_us`` with its
-``cold_start_m``. It ends non-zero when Icarus or cocotb cannot run, and a case that does not run
+logic_reset, 0 allowed), the slowest cold start over the modes as ``cold_start_us`` with its
+``cold_start_m``, and the slowest relock after a missing edge as ``relock_us`` with the longest
+time out_en was low as ``relock_gated_us`` (neither has a row). It ends non-zero when Icarus or cocotb cannot run, and a case that does not run
 counts as a failure.
 
 Results
 -------
 
-Logic bench (``signoff sim signoff/mahclk.toml logic``), tt, model, with the acquisition bound,
-runs of 2026-12-21. The measured column is the committed parameter set, copied from the model bench
-runs of commit 3d3a0a3 (tracker degeneration 12 MΩ), and the generated column is the nominal set that
-served before the model bench ran, kept for comparison.
+Logic bench (``signoff sim signoff/mahclk.toml logic``), tt, model, runs of commit 06317d8 of
+2026-12-22. The measured column is the committed parameter set, copied from the model bench runs of
+commit e961a72, and the generated column is the nominal set (``python3 -m mahclk.params nominal``)
+that served before the model bench ran, kept for comparison. The relock figures cover the three
+corners' plants.
 
 ===========================================  ====================  ====================
 Figure                                       Measured              Generated
 ===========================================  ====================  ====================
 failures                                     0                     0
 unknown_outputs                              0                     0
-slowest cold start over the modes            4.30 µs at M = 23     4.31 µs at M = 21
+slowest cold start over the modes            4.30 µs at M = 23     4.33 µs at M = 16
 slowest cold start over the closing phases   4.32 µs, M = 24       4.34 µs, M = 24
-cold start with band 0 or 63 kept            5.09 µs, 4.93 µs      5.08 µs, 5.13 µs
-relock after the reference returns           3.97 µs at most       4.12 µs at most
-vctrl at lock, landing low and high          -99.8 mV, +98.8 mV    -100.4 mV, +99.1 mV
+cold start with band 0 or 63 kept            5.09 µs, 4.93 µs      5.00 µs, 5.19 µs
+relock after a missing reference edge        0.468 µs at most      0.568 µs at most
+out_en low after a missing reference edge    0.436 µs at most      0.536 µs at most
+second loss soon after a relock, to lock     3.91 µs               4.11 µs
+relock after the reference returns           4.03 µs at most       4.05 µs at most
+vctrl at lock, landing low and high          -99.8 mV, +98.8 mV    -100.3 mV, +99.1 mV
 vctrl 20 µs after tracking starts            -36.5 mV, +37.4 mV    -18.2 mV, +19.2 mV
-largest fb error while tracking              4.8 ps, 12.7 ps       28.4 ps, 23.8 ps
+largest fb error while tracking              4.8 ps, 12.8 ps       28.2 ps, 23.7 ps
 ACQUIRE before each miss, pump crossed       4096 cycles, twice    4096 cycles, twice
 vctrl at the end of ACQUIRE, pump crossed    +356 mV (vdd)         +350 mV (vdd)
 reset to acquire_fail, pump crossed          40.18 µs              40.18 µs
-lock after the restart, pump mended          3.99 µs               4.03 µs
+unlock to acquire_fail, pump crossed         36.34 µs              36.34 µs
+lock after the restart, pump mended          4.02 µs               4.07 µs
 ===========================================  ====================  ====================
 
 On the first measured sets the tracker's degeneration was 20 MΩ, and track_landing_low and
@@ -340,5 +392,5 @@ Synthesis
 
 Icarus (``iverilog -g2012``) and Yosys with read_slang both read the RTL. A Yosys synthesis to a
 generic netlist (``read_slang rtl/*.sv --top mahclk_ctrl; synth -top mahclk_ctrl; check -assert``,
-2026-12-21, with the acquisition bound) gives 2185 cells, 253 of them flip-flops, with no latch
-and no check failure. The design holds no initial block.
+commit 06317d8, 2026-12-22) gives 2199 cells, 254 of them flip-flops, with no latch and no check
+failure. The design holds no initial block.

@@ -154,6 +154,10 @@ def main():
     if modes is not None and modes["figures"].get("cold_start_us", -1) > 0:
         print(f"cold_start_us = {modes['figures']['cold_start_us']:.3f}")
         print(f"cold_start_m = {modes['figures']['cold_start_m']}")
+    relock = records.get("reference_edge_missing")
+    if relock is not None and relock["figures"].get("slowest_relock_us", -1) > 0:
+        print(f"relock_us = {relock['figures']['slowest_relock_us']:.3f}")
+        print(f"relock_gated_us = {relock['figures']['longest_gated_us']:.3f}")
     print(f"wall_s = {time.time() - began:.1f}")
 
 

@@ -65,15 +65,15 @@ the klayout module of $PYTHON_EXE. The flow's own `make lvs` fails as installed 
 
 | Figure | slow (WC) | fast (BC) |
 |---|---|---|
-| worst setup slack | 280.76 ps | 449.42 ps |
-| worst hold slack | 48.72 ps | 20.10 ps |
-| power | 0.71 mW | 1.14 mW |
+| worst setup slack | 268.05 ps | 442.80 ps |
+| worst hold slack | 54.85 ps | 22.31 ps |
+| power | 0.36 mW | 0.57 mW |
 
-The routed controller has no DRC or antenna violation. It has 2,955 cells besides fill and tap cells and
-a design area of 346 µm² at 44 % utilisation. The power is the flow's estimate at its default switching
+The routed controller has no DRC or antenna violation. It has 2,896 cells besides fill and tap cells and
+a design area of 343 µm² at 44 % utilisation. The power is the flow's estimate at its default switching
 activity. The worst setup path is the bound from lost to prdata[0], 1590 ps less the 1000 ps outside.
-These figures are from a run of `make flow` on the RTL of commit 2057848 (2026-12-22), which took 6.6
-minutes and 10.3 CPU-minutes beside other runs on three to four of the machine's eight cores.
+These figures are from a run of `make flow` on the RTL of commit 06317d8 (2026-12-22), which took 5.5
+minutes and 8.8 CPU-minutes beside another flow and a logic bench on the machine's eight cores.
 
 ## Results
 
@@ -118,9 +118,10 @@ at wire = 2 at every corner.
 | power, power_mw | ≤ 15 mW at tt | 1.297 | 1.094 | 1.574 | 1.356 tt | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
 | logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the measured parameters |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | not run | logic, reset test with fb stopped |
-| flow_violations, violations | 0 | 0 | | | not run | flow: routed controller, DRC and antenna (`make flow` on the RTL of 2057848) |
-| setup_slack, setup_slack_ps | ≥ 0 ps | 280.76 | | | not run | flow: own OpenSTA at the slow and fast Liberty with a 5 % derate, worse of the two (slow) |
-| hold_slack, hold_slack_ps | ≥ 0 ps | 20.10 | | | not run | flow: as above, worse of the two (fast) |
+| (no row) relock_us | | 0.468 | 0.464 | 0.432 | not run | logic, one reference edge missing in lock, each corner's measured plant, worst of the marker's four phases; out_en low 0.436 µs at most (logic bench of 06317d8) |
+| flow_violations, violations | 0 | 0 | | | not run | flow: routed controller, DRC and antenna (`make flow` on the RTL of 06317d8) |
+| setup_slack, setup_slack_ps | ≥ 0 ps | 268.05 | | | not run | flow: own OpenSTA at the slow and fast Liberty with a 5 % derate, worse of the two (slow) |
+| hold_slack, hold_slack_ps | ≥ 0 ps | 22.31 | | | not run | flow: as above, worse of the two (fast) |
 | bring-up | | not built | | | | the bring-up code |
 
 The doubled loads take most from the ring's top and the band overlap: at ss_hot the fastest band falls
