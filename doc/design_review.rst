@@ -290,8 +290,8 @@ Fourth review, after the doubled loads, the flow and the faults
 The landings that doubled the wire loads, laid out the controller and planted three faults were read as
 a whole: the divider's mend, the flow script and its constraints, the fault patches, the wire-load report,
 the plots and a sign-off of a fresh clone (green in 33 min 7 s on 8 idle cores, SIGNOFF PASS). The read
-found four faults. Rows 35 and 36 are taken here. Rows 34 and 37, a layout fault in the controller's flow
-and relock after a slip with the band and trim kept, concern the controller and are not taken yet.
+found four faults. Rows 35 and 36 were taken first, and rows 34 and 37, which concern the controller,
+after them.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +302,14 @@ and relock after a slip with the band and trim kept, concern the controller and 
      - Severity
      - Fix
      - Covered by
+   * - 34
+     - The fourth planted fault was listed as impossible because no analog block is drawn, although
+       the stock flow lays out the controller, and a layout fault is asked for where a layout exists.
+     - misses a part of the specification
+     - A slip in the controller's flow settings, the detailed router's pass limit left at 2 from a
+       trial run, kept as tests/faults/router_passes_capped.patch. The router stops after its third
+       pass with 39 DRC violations (doc/faults.rst).
+     - flow_violations in the faults group of the sign-off.
    * - 35
      - The ring's varactors are SLVT devices, where the specification builds the IP on LVT FinFETs. The
        LVT attempts on record were made before the footer and the tracker moved the ring's operating
@@ -323,3 +331,15 @@ and relock after a slip with the band and trim kept, concern the controller and 
        state it had. No run was removed or shortened, and no row was eased.
      - The CI run time in doc/simulator_rate.rst; every circuit figure of the model bench equal before
        and after the change at ff_cold.
+   * - 37
+     - One missing reference edge in lock leaves the phase detector an edge behind, so the lock
+       detector drops lock, and the controller calibrated band and trim again from the start, with
+       the outputs gated for 3.9 µs, although neither had changed.
+     - degrades availability
+     - A loss of lock with the reference present goes straight back to ACQUIRE with the band, trim
+       and vtrack kept and the pump on. A miss of ACQUIRE's bound there, or a second loss within
+       RELOCK_HOLD cycles of the relock, calibrates from the start, and a lost reference, a MODE
+       write and a restart still do. Lock comes back 0.468 µs after the missing edge at worst, with
+       out_en low for 0.436 µs (doc/controller.rst, section Relock).
+     - Logic bench cases reference_edge_missing (each corner's plant, each marker phase),
+       reference_edges_repeated and relock_bound.

@@ -20,12 +20,17 @@ early_samples_up           lock_window         the early flag's sampler takes up
 lock_difference_cleared    logic_bench         the lock detector clears its running            1 failed case
                            (logic)             difference in every flagged cycle after lock    (slip_after_lock)
                                                too, as it may only before lock
+router_passes_capped       flow_violations     the detailed router's pass limit                39 DRC violations,
+                           (flow)              (DETAILED_ROUTE_END_ITERATION) left at 2 from   against 0
+                                               a trial run
 =========================  ==================  ==============================================  =========================
 
 The figures with the slips come from `signoff sim` runs of the model and pump benches at the three
-corners on clones of commit 2057848 with each patch applied (schematic, 2026-12-22), and from the logic
-bench's slip_after_lock case alone on Icarus with the patch applied to the commit that adds the case. The figures without come from the
-sign-off run of commit e961a72.
+corners on clones of commit 2057848 with each patch applied (schematic, 2026-12-22), from the logic
+bench's slip_after_lock case alone on Icarus with the patch applied to a copy of commit 06317d8, and
+from a `signoff sim` run of the flow bench on a clone of commit 06317d8 with its patch applied. The
+figures without come from the sign-off run of commit e961a72, and for the flow from `make flow` on
+commit 06317d8.
 
 The base legs carry 8 of the 8 + trim units of the pump current. The controller sets the trim from the
 ring's gain counted at two presets, which the slip does not touch, so the trim stays where it was and
@@ -42,5 +47,17 @@ directly. It moved the static phase error at tt from 30.4 ps to 30.7 ps and the 
 at all (pump bench at tt), so no row sees it. The pass gates match the switch edges, which
 affect the charge a cycle far less than the pump's mismatch and the varactors' leakage.
 
-The fourth fault of the specification, a layout slip, needs a drawn layout. No block is drawn, because
-ASAP7 has no rule decks for a drawn analog block, so it stays open in signoff/pending (fault-layout).
+The controller is the one block that is laid out, by the stock flow, so the layout slip is planted in
+its flow settings. The detailed router clears the controller's routing in four passes, which leave 650,
+59, 39 and 0 violations on the RTL of commit 06317d8. The passes are numbered from 0 and the limit names
+the last one, so a limit of 2 stops the router after its third pass. The 39 violations left there
+(end-of-line keep-outs and spacings, metal and cut spacings, and three shorts) reach the route log and
+the DRC report. Placement, the clock tree and the timing repair run as before, so the slacks and the
+cell count equal those without the slip. On the RTL of commit a18e5ed the same slip left 22
+violations.
+
+Two other layout slips were tried and not kept. A pass limit of 3 still lets the fourth pass run. A
+placement density of 0.90 in place of 0.60 routed clean in four passes and raised both slacks. The hold
+and setup rows are hard to reach from the flow settings: before any repair the worst hold slack is
+-2.58 ps, so a wrong hold margin or a dropped repair step fails by a few picoseconds at most, and setup
+has 280 ps to spare (flow bench runs on clones of a18e5ed, 2026-12-22).

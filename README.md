@@ -71,7 +71,9 @@ the klayout module of $PYTHON_EXE. The flow's own `make lvs` fails as installed 
 
 The routed controller has no DRC or antenna violation. It has 2,896 cells besides fill and tap cells and
 a design area of 343 µm² at 44 % utilisation. The power is the flow's estimate at its default switching
-activity. The worst setup path is the bound from lost to prdata[0], 1590 ps less the 1000 ps outside.
+activity, so it is a rough figure. On the RTL of commit a18e5ed, before the relock path, the same flow
+gave 0.71 and 1.14 mW, almost all of the difference in the combinational share (0.57 against 0.23 mW at
+the slow corner), although the cell count moved by 2 %. The worst setup path is the bound from lost to prdata[0], 1590 ps less the 1000 ps outside.
 These figures are from a run of `make flow` on the RTL of commit 06317d8 (2026-12-22), which took 5.5
 minutes and 8.8 CPU-minutes beside another flow and a logic bench on the machine's eight cores.
 
