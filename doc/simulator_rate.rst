@@ -162,6 +162,8 @@ b1c345f      41.5      265.7       trtol = 1 only with the 20 ps step
 02d8655      32.0      123.5       the controller's flow bench and the three planted faults
 2139e0d      23.7      156.8       the model bench's parts side by side (section above); spec
                                    group 1,034 s, faults 358 s, SIGNOFF PASS
+590ba3e      23.3      158.1       the relock path and the fourth fault, whose flow run sits in
+                                   the faults group; spec group 992 s, faults 378 s, SIGNOFF PASS
 ===========  ========  ==========  ==========================================================
 
 Whole-loop settling on transistors
@@ -194,3 +196,9 @@ included, add up to 156.8 CPU-minutes (the "Total analysis time" of every ngspic
 more than the 123.5 of 02d8655 because every core is busy for more of the run and a busy core costs
 more CPU a Newton iteration (section above); the decks are the same.
 
+The CI check run of commit 590ba3e (fresh clone, empty HOME and a bare environment, machine otherwise
+idle, 2026-12-22) took 1,398 s (23.3 minutes) and ended SIGNOFF PASS with 4 of 4 faults caught: `make
+test` passed 949 cases, the spec group took 992 s and the faults group 378 s. The faults group now holds
+a second flow run, for the router's pass limit, which took 369 s on its two threads beside the model
+bench's rerun for the pump fault, so the group grew by 20 s. Every figure of the spec group equals the
+README's table. The ngspice runs, faults included, add up to 158.1 CPU-minutes.
