@@ -195,6 +195,12 @@ class Bench:
         for _ in range(count):
             await self.tick.wait()
 
+    async def skip_edge(self):
+        """The next cycle runs without its reference edge."""
+        self.ref_running = False
+        await self.wait_cycles(1)
+        self.ref_running = True
+
     async def until(self, condition, cycles):
         """Cycles waited until condition holds at the start of a cycle, or None after the bound."""
         for waited in range(cycles + 1):
@@ -534,10 +540,8 @@ async def miss_reference_edge(bench, quarter, problems, search=False):
     kept = bench.values["band"], bench.values["trim"]
     windows = len(bench.rises.get("cnt_en", []))
     presets = len(bench.rises.get("track_pre", []))
-    bench.ref_running = False
     missed = bench.cycles
-    await bench.wait_cycles(1)
-    bench.ref_running = True
+    await bench.skip_edge()
 
     if await bench.until(lambda: not bench.values["out_en"], 40) is None:
         if search:
@@ -635,9 +639,7 @@ async def relock_bound(dut):
         await bench.wait_cycles(200)
         windows = len(bench.rises["cnt_en"])
         p.pump_up, p.pump_dn = -p.pump_dn, -p.pump_up
-        bench.ref_running = False
-        await bench.wait_cycles(1)
-        bench.ref_running = True
+        await bench.skip_edge()
 
         if await bench.until(lambda: not bench.values["out_en"], 40) is None:
             raise AssertionError("lock held")
