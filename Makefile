@@ -15,9 +15,11 @@ CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 WIRELOAD_BENCHES := ring divider pump phases lock model
 WIRELOAD_CORNERS := tt,ss_hot,ff_cold
 
-.PHONY: all lock test signoff flow plots tuning noise crossings $(addprefix crossing-,$(CROSSINGS)) wireload wireload-report $(addprefix wireload-,$(WIRELOAD_BENCHES)) limits venv clean
+BRINGUP := build/bringup/mahclk_bringup
 
-all: lock
+.PHONY: all bringup lock test signoff flow plots tuning noise crossings $(addprefix crossing-,$(CROSSINGS)) wireload wireload-report $(addprefix wireload-,$(WIRELOAD_BENCHES)) limits venv clean
+
+all: bringup lock
 
 # python environment with the packages that the benches and tests import
 $(VENV)/.done:
@@ -26,6 +28,12 @@ $(VENV)/.done:
 	touch $@
 
 venv: $(VENV)/.done
+
+# the bring-up program for a host, which the logic bench drives through its bridge
+bringup: $(BRINGUP)
+
+$(BRINGUP): $(wildcard bringup/*.cpp bringup/*.h) bringup/Makefile
+	$(MAKE) -C bringup OUT=$(CURDIR)/build/bringup
 
 # closed loop at tt, with the lock transient plot
 lock: venv

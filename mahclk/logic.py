@@ -1,7 +1,8 @@
-"""Logic bench: the controller's cases on Icarus with cocotb, closed around the plant at tt."""
+"""Logic bench: the controller's cases and the bring-up program on Icarus with cocotb, closed around the plant."""
 
 import json
 import os
+import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
@@ -21,6 +22,8 @@ GROUPS = [
      "acquire_bound"],
     ["track_landing_high", "reference_stop", "reference_edges_repeated"],
     ["cycle_slip", "lead_after_lock", "slip_after_lock", "fb_alias", "mode_write_locked", "reference_edge_missing"],
+    ["bringup_modes_tt", "bringup_search_fail", "bringup_mode_change"],
+    ["bringup_modes_ss_hot", "bringup_acquire_fail", "bringup_reference_lost"],
 ]
 CASES = [case for group in GROUPS for case in group]
 
@@ -105,6 +108,16 @@ def build(folder, target):
                                log_file=folder / "build.log")
 
 
+def build_bringup(folder):
+    """The bring-up program, built by its own makefile into the run folder."""
+    out = Path(folder) / "bringup"
+    done = subprocess.run(["make", "-s", "-C", str(ROOT / "bringup"), f"OUT={out}"], capture_output=True, text=True)
+    program = out / "mahclk_bringup"
+    if done.returncode != 0 or not program.exists():
+        raise BenchError(f"the bring-up program did not build: {(done.stderr or done.stdout).strip()[-400:]}")
+    return program
+
+
 def cold_start(params_path, folder):
     """The controller's cold start at every M, closed around the loop model of one corner's
     parameters (a model bench run's params.json): (slowest time in us, its M, passed)."""
@@ -133,8 +146,10 @@ def main():
     target = loop.trim_target()
     began = time.time()
     build(folder, target)
+    environment = {"MAHCLK_BRINGUP": str(build_bringup(folder))}
     with ThreadPoolExecutor(max_workers=min(len(GROUPS), spice.share())) as pool:
-        runs = list(pool.map(lambda item: simulate(item[1], folder / f"group{item[0]}", target), enumerate(GROUPS)))
+        runs = list(pool.map(lambda item: simulate(item[1], folder / f"group{item[0]}", target, environment),
+                             enumerate(GROUPS)))
 
     records = read_records([run[0] for run in runs])
     results = judge(read_verdicts([run[1] for run in runs]), records)
@@ -158,6 +173,13 @@ def main():
     if relock is not None and relock["figures"].get("slowest_relock_us", -1) > 0:
         print(f"relock_us = {relock['figures']['slowest_relock_us']:.3f}")
         print(f"relock_gated_us = {relock['figures']['longest_gated_us']:.3f}")
+    starts = [records[case]["figures"].get("slowest_us", -1) for case in ("bringup_modes_tt", "bringup_modes_ss_hot")
+              if case in records]
+    if starts and min(starts) > 0:
+        print(f"bringup_start_us = {max(starts):.3f}")
+    lost = records.get("bringup_reference_lost")
+    if lost is not None and lost["figures"].get("relock_us", -1) > 0:
+        print(f"bringup_relock_us = {lost['figures']['relock_us']:.3f}")
     print(f"wall_s = {time.time() - began:.1f}")
 
 

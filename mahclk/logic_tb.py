@@ -2,6 +2,7 @@
 
 import json
 import os
+import subprocess
 
 import cocotb
 from cocotb.triggers import Event, Timer
@@ -27,6 +28,10 @@ STATE_PRESET, STATE_SEARCH, STATE_LOCKED, STATE_NO_LOCK = 2, 3, 13, 16
 # ACQUIRE's bound in the controller, and how long a relock must hold before another may follow
 ACQUIRE_CYCLES = 4096
 RELOCK_HOLD = 4096
+
+# cycles that an APB transfer from the bring-up may take before the bridge answers with a time-out
+BRIDGE_TIMEOUT_CYCLES = 8
+BRIDGE_REQUESTS = 200000
 
 # early seen to out_en low: two retiming flops, four cycles outside the window, then the sequencer
 UNLOCK_LATENCY = 6
@@ -1045,4 +1050,271 @@ async def restart_calibration(dut):
     finally:
         bench.stop()
     record("restart_calibration", not problems, "; ".join(problems))
+    assert not problems, problems
+
+
+class Bridge:
+    """The bring-up program (MAHCLK_BRINGUP) on a pipe: each register access that it sends becomes
+    an APB transfer, each wait reference cycles, and each of its results is handed to on_result
+    while the simulation stands at that point."""
+
+    def __init__(self, bench, actions, on_result=None):
+        program = os.environ.get("MAHCLK_BRINGUP")
+        if not program or not os.path.exists(program):
+            raise AssertionError(f"no bring-up program at {program!r} (MAHCLK_BRINGUP)")
+        self.bench = bench
+        self.on_result = on_result
+        self.results = []
+        self.writes = []
+        self.timeouts = 0
+        self.process = subprocess.Popen([program, *map(str, actions)], stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, text=True)
+
+    async def access(self, address, data, write):
+        bench = self.bench
+        transfer = Transfer(address, data, write)
+        bench.bus.append(transfer)
+        if await bench.until(lambda: transfer.done, BRIDGE_TIMEOUT_CYCLES) is None:
+            # a transfer already on the bus can't be taken back, and ends when ref returns
+            if transfer in bench.bus:
+                bench.bus.remove(transfer)
+            self.timeouts += 1
+            return "T"
+        if transfer.error or transfer.result is None:
+            return "E"
+        return f"D {int(transfer.result, 2):08x}" if not write else "K"
+
+    async def run(self):
+        """The program's exit code, after every request has been served."""
+        process = self.process
+        try:
+            for _ in range(BRIDGE_REQUESTS):
+                line = process.stdout.readline()
+                if not line:
+                    raise AssertionError("the bring-up program ended without its Q line")
+                kind, _, rest = line.rstrip("\n").partition(" ")
+                if kind == "R":
+                    reply = await self.access(int(rest, 16), 0, False)
+                elif kind == "W":
+                    address, data = (int(field, 16) for field in rest.split())
+                    self.writes.append((self.bench.cycles, address, data))
+                    reply = await self.access(address, data, True)
+                elif kind == "C":
+                    await self.bench.wait_cycles(int(rest))
+                    reply = "K"
+                elif kind == "M":
+                    cocotb.log.info(f"bring-up: {rest}")
+                    continue
+                elif kind == "A":
+                    action, result, *fields = rest.split()
+                    found = {"action": action, "result": result, "cycle": self.bench.cycles}
+                    found.update((key, int(value, 0)) for key, value in (field.split("=") for field in fields))
+                    self.results.append(found)
+                    cocotb.log.info(f"bring-up {action}: {result}, {fields}")
+                    if self.on_result is not None:
+                        self.on_result(len(self.results) - 1, found)
+                    continue
+                elif kind == "Q":
+                    return process.wait()
+                else:
+                    raise AssertionError(f"the bring-up program sent {line!r}")
+                process.stdin.write(reply + "\n")
+                process.stdin.flush()
+            raise AssertionError(f"the bring-up program made more than {BRIDGE_REQUESTS} requests")
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+    def restarts(self):
+        """Writes that restart calibration: CTRL with restart set."""
+        return sum(1 for _, address, data in self.writes if address == CTRL and data & RESTART)
+
+
+def mode_problems(bench, swallow, post):
+    problems = []
+    if bench.values["s"] != swallow or bench.values["post"] != post:
+        problems.append(f"s {bench.values['s']}, post {bench.values['post']}")
+    if not bench.values["out_en"]:
+        problems.append("out_en low")
+    problems += [check for check in (bench.band_error(), bench.trim_error()) if check]
+    return problems
+
+
+async def bringup_modes(dut, case, corner):
+    """The bring-up started at every M and post-divider code in turn, each from the off state."""
+    bench = Bench(dut, corner)
+    modes = [(swallow, post) for swallow in range(SWALLOW_MAX + 1) for post in range(3)]
+    actions = [item for swallow, post in modes for item in ("start", swallow, post)]
+    problems = []
+    times = []
+
+    def on_result(index, found):
+        swallow, post = modes[index]
+        label = f"M = {16 + swallow}, post {post}"
+        if found["result"] != "locked":
+            problems.append(f"{label}: {found['result']}")
+            return
+        problems.extend(f"{label}: {problem}" for problem in mode_problems(bench, swallow, post))
+        begun = bridge.results[index - 1]["cycle"] if index else start
+        times.append((found["cycle"] - begun) * REF_PS * 1e-6)
+
+    try:
+        await bench.reset()
+        start = bench.cycles
+        bridge = Bridge(bench, actions, on_result)
+        code = await bridge.run()
+    finally:
+        bench.stop()
+    if code != 0 or len(bridge.results) != len(modes):
+        problems.append(f"exit {code} after {len(bridge.results)} of {len(modes)} modes")
+    record(case, not problems, "; ".join(problems), slowest_us=max(times) if times else -1,
+           modes=len(times))
+    assert not problems, problems
+
+
+@cocotb.test()
+async def bringup_modes_tt(dut):
+    """Every mode at tt."""
+    await bringup_modes(dut, "bringup_modes_tt", "tt")
+
+
+@cocotb.test()
+async def bringup_modes_ss_hot(dut):
+    """Every mode on the ss_hot plant, the corner of least landing and drift margin."""
+    await bringup_modes(dut, "bringup_modes_ss_hot", "ss_hot")
+
+
+@cocotb.test()
+async def bringup_search_fail(dut):
+    """No band reaches the target: the bring-up reports search_fail, searches once more, and then
+    gives up with the outputs gated."""
+    bench = Bench(dut)
+    target = (16 + SWALLOW_MAX) * REF_HZ
+    bench.params.scale = 0.95 * target / bench.ring(0, bench.params.presets["vhi"])
+    problems = []
+    try:
+        await bench.reset()
+        bridge = Bridge(bench, ["start", SWALLOW_MAX, 0])
+        code = await bridge.run()
+        await bench.wait_cycles(200)
+        status = await bench.read(STATUS)
+    finally:
+        bench.stop()
+    found = bridge.results[-1] if bridge.results else {}
+    if code != 1 or found.get("result") != "search_fail":
+        problems.append(f"exit {code}, result {found.get('result')}")
+    if found.get("retries") != 1 or bridge.restarts() != 1:
+        problems.append(f"{found.get('retries')} retries reported, {bridge.restarts()} restarts written")
+    if not status & SEARCH_FAIL or state_of(status) != 14:
+        problems.append(f"STATUS {status:#x} after giving up")
+    if "out_en" in bench.rises or "pump_en" in bench.rises:
+        problems.append("pump or outputs enabled")
+    record("bringup_search_fail", not problems, "; ".join(problems),
+           searches=len(bench.rises.get("cnt_en", [])))
+    assert not problems, problems
+
+
+@cocotb.test()
+async def bringup_acquire_fail(dut):
+    """The pump's currents crossed: the controller's two attempts end in acquire_fail, which the
+    bring-up reports without waiting out its own bound."""
+    bench = Bench(dut)
+    p = bench.params
+    p.pump_up, p.pump_dn = -p.pump_dn, -p.pump_up
+    problems = []
+    try:
+        await bench.reset()
+        start = bench.cycles
+        bridge = Bridge(bench, ["start", SWALLOW_MAX, 0])
+        code = await bridge.run()
+        reported = bench.cycles - start
+    finally:
+        bench.stop()
+    found = bridge.results[-1] if bridge.results else {}
+    if code != 1 or found.get("result") != "acquire_fail":
+        problems.append(f"exit {code}, result {found.get('result')}")
+    if len(bench.rises.get("pump_en", [])) != 2 or bridge.restarts():
+        problems.append(f"{len(bench.rises.get('pump_en', []))} closings, {bridge.restarts()} restarts written")
+    if bench.values["out_en"] or bench.values["pump_en"] or "out_en" in bench.rises:
+        problems.append("pump or outputs enabled")
+    record("bringup_acquire_fail", not problems, "; ".join(problems), reported_us=reported * REF_PS * 1e-6)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def bringup_reference_lost(dut):
+    """The reference stops for 2 us while the bring-up watches lock: its accesses time out, it waits
+    for the reference, clears ref_lost, restarts and reports lock again."""
+    bench = Bench(dut)
+    problems = []
+    stopped = []
+
+    async def stop_reference():
+        await bench.wait_cycles(100)
+        bench.ref_running = False
+        stopped.append(bench.cycles)
+        await bench.wait_cycles(500)
+        bench.ref_running = True
+        stopped.append(bench.cycles)
+
+    def on_result(index, found):
+        if index == 0:
+            cocotb.start_soon(stop_reference())
+
+    try:
+        await bench.reset()
+        bridge = Bridge(bench, ["start", SWALLOW_MAX, 0, "watch", 4000], on_result)
+        code = await bridge.run()
+    finally:
+        bench.stop()
+    watch = bridge.results[-1] if len(bridge.results) == 2 else {}
+    if code != 0 or watch.get("result") != "locked":
+        problems.append(f"exit {code}, results {[found['result'] for found in bridge.results]}")
+    if len(stopped) != 2:
+        problems.append("the reference was not stopped and restored")
+    if not bridge.timeouts or watch.get("waits", 0) < 1 or watch.get("recoveries") != 1:
+        problems.append(f"{bridge.timeouts} time-outs, {watch.get('waits')} waits, "
+                        f"{watch.get('recoveries')} recoveries")
+    if "ref_lost" not in bench.rises or bench.values["ref_lost"] or not bench.values["out_en"]:
+        problems.append("ref_lost did not rise and fall, or out_en is low at the end")
+    restored_ps = bench.start_ps + stopped[1] * REF_PS if len(stopped) == 2 else None
+    relocks = [rise for rise in bench.rises.get("out_en", []) if restored_ps is not None and rise > restored_ps]
+    record("bringup_reference_lost", not problems, "; ".join(problems), timeouts=bridge.timeouts,
+           relock_us=(relocks[0] - restored_ps) * 1e-6 if relocks else -1)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def bringup_mode_change(dut):
+    """MODE changed by the bring-up while locked, twice: outputs gated, calibration at the new M,
+    lock again."""
+    bench = Bench(dut)
+    modes = [(SWALLOW_MAX, 0), (0, 1), (4, 2)]
+    problems = []
+    gates = []
+
+    def on_result(index, found):
+        if found["action"] == "watch":
+            gates.append(len(bench.falls.get("out_en", [])))
+            return
+        swallow, post = modes[index // 2]
+        if found["result"] != "locked":
+            problems.append(f"{found['action']} {swallow} {post}: {found['result']}")
+        else:
+            problems.extend(f"{found['action']} {swallow} {post}: {problem}"
+                            for problem in mode_problems(bench, swallow, post))
+
+    actions = ["start", *modes[0], "watch", 200, "mode", *modes[1], "watch", 200, "mode", *modes[2], "watch", 200]
+    try:
+        await bench.reset()
+        bridge = Bridge(bench, actions, on_result)
+        code = await bridge.run()
+    finally:
+        bench.stop()
+    if code != 0 or len(bridge.results) != 6:
+        problems.append(f"exit {code} after {len(bridge.results)} results")
+    if gates != [0, 1, 2]:
+        problems.append(f"out_en fell {gates} times by each watch")
+    record("bringup_mode_change", not problems, "; ".join(problems))
     assert not problems, problems
