@@ -52,6 +52,14 @@ IDLE_FLOP = "calcnt_flop"
 IDLE_TIE = "1g"
 TOP = spice.SPICE / "pll.sp"
 
+# supply current by block in the transistor run
+BLOCKS = (("detector", ("xpfd",)), ("pump", ("xcp",)), ("loop_filter", ("xlf",)), ("bias", ("xbias",)),
+          ("tracker", ("xtrack",)), ("ring", ("xring",)),
+          ("feedback_divider", ("xpre", "xswallow", "xprog", "xcal")), ("post_divider", ("xpost",)),
+          ("phase_generator", ("xphase",)), ("buffers", ("xbuf",)))
+INSTANCES = [instance for _, instances in BLOCKS for instance in instances]
+POWER_TOLERANCE = 0.01
+
 # charge tolerance and maximum step, the first pair tried first; the kit's devices can fail Newton
 # under a looser tolerance or a longer step and not under the next. The whole loop gets past its
 # failures at ff_cold with the smaller step, the settling run, five times longer, with the tighter
@@ -564,6 +572,7 @@ cl_late late 0 0.5f
 .ic v(xpll.vctrl)={vlock:.6g} v(xpll.xlf.mid)={vlock:.6g}
 .ic v(xpll.xpfd.upl)={{vdd}} v(xpll.xpfd.dnl)={{vdd}}
 .ic {" ".join(f"v({name})={{vdd}}" for name in high)}
+.ic {" ".join(f"v(xpll.vdd_{name})={{vdd}}" for name in INSTANCES)}
 * the bias block, the pump and the tracker start at their own operating point, the ring where a
 * ring run of its band left it
 {chr(10).join(f".ic v(xpll.{name})={value:.6g}" for name, value in sorted(starts.items()))}
@@ -584,7 +593,12 @@ def first_reference_edge(run, vdd):
     return first
 
 
-TRANSISTOR_VECTORS = ["v(ref)", "v(fb)", "v(xpll.ring)", "v(xpll.vctrl)", "i(vdd)"]
+def supply_vector(instance):
+    return f"i(v.xpll.vsup_{instance})"
+
+
+TRANSISTOR_VECTORS = ["v(ref)", "v(fb)", "v(xpll.ring)", "v(xpll.vctrl)", "i(vdd)"] + [
+    supply_vector(instance) for instance in INSTANCES]
 
 
 def subckt_text(text, name):
@@ -595,10 +609,32 @@ def subckt_text(text, name):
     return found.group(0)
 
 
+def split_supply(pll):
+    """The top level with each instance on a supply node of its own (vdd_xpfd for xpfd), joined to
+    vdd through a zero-volt source (vsup_xpfd). The source's positive node is on the instance's
+    side, so its current has the sign of i(vdd)."""
+    found = sorted(name.lower() for name in re.findall(r"^(x\S+)\s", pll, re.I | re.M))
+    if found != sorted(INSTANCES):
+        raise measure.MeasureError(f"the top level's instances {' '.join(found)} are not those of the blocks")
+    split, count = re.subn(r"^(x\S+)(\s+)vdd(?=\s)", lambda m: f"{m[1]}{m[2]}vdd_{m[1].lower()}", pll,
+                           flags=re.I | re.M)
+    if count != len(INSTANCES):
+        raise measure.MeasureError(f"{len(INSTANCES) - count} instances of the top level lack vdd as their first node")
+
+    # whatever else still reaches vdd would draw outside every block
+    body = re.sub(r"^\.subckt\b.*\n(?:\+.*\n)*", "", split, flags=re.I | re.M)
+    if any("vdd" in line.lower().split() for line in body.splitlines() if not line.startswith("*")):
+        raise measure.MeasureError("the top level joins vdd other than through its instances' supply nodes")
+
+    sources = "\n".join(f"vsup_{name} vdd_{name} vdd 0" for name in INSTANCES)
+    return re.sub(r"^(\.ends\b)", f"\n* supply by instance\n{sources}\n\\g<1>", split, count=1, flags=re.I | re.M)
+
+
 def locked_top(netlist, top):
     """The top level as it stands in lock, for runs A and B: the calibration counter keeps its clock
     gate and clear buffer, whose inputs are pre, en and clr, and its ripple chain, which the low en
-    holds still, is left out, each output it leaves undriven tied low through IDLE_TIE."""
+    holds still, is left out, each output it leaves undriven tied low through IDLE_TIE. Every
+    instance draws from its own supply node (split_supply)."""
     counter = subckt_text(netlist, "calcnt")
     ports = counter.splitlines()[0].split()[2:]
     chain = re.findall(rf"^x\S+\s.*\s{IDLE_FLOP}\s*$", counter, re.I | re.M)
@@ -614,6 +650,7 @@ def locked_top(netlist, top):
     if len(counters) != 1:
         raise measure.MeasureError(f"the top level has {len(counters)} calibration counters, not one")
     pll = re.sub(r"^(x\S+\s.*\s)calcnt\s*$", r"\g<1>calcnt_idle", pll, flags=re.I | re.M)
+    pll = split_supply(pll)
     pll = re.sub(r"^(\.subckt\s+)pll\b", r"\g<1>pll_locked", pll, flags=re.I | re.M)
     pll = re.sub(r"^\.ends\b[^\n]*$", ".ends pll_locked", pll, flags=re.I | re.M)
     return idle + "\n\n" + pll + "\n"
@@ -758,7 +795,8 @@ def transistor_figures(run, vdd):
     cycles = np.arange(1, ref_edges.size)
     steps = pump_steps(time, vctrl, ring_edges, ref_edges, offsets, cycles)
     fit = correction_fit(offsets[cycles] * 1e12, steps * 1e3)
-    power = measure.average_power(time, run["i(vdd)"], vdd, start=ref_edges[0], stop=ref_edges[-1])
+    window = (ref_edges[0], ref_edges[-1])
+    power = measure.average_power(time, run["i(vdd)"], vdd, *window)
     return {
         "ring_cycles": counts,
         "count_errors": sum(1 for c in counts[:TRANSISTOR_CYCLES] if c != M) + max(0, TRANSISTOR_CYCLES - len(counts)),
@@ -770,7 +808,30 @@ def transistor_figures(run, vdd):
         "balance_offset_ps": fit["balance"],
         "right_sign": fit["right"],
         "power_mw": power * 1e3,
+        "power_window": window,
     }
+
+
+def block_power(run, vdd, window, total_mw):
+    """Supply power of each block in mW over the window of the total, from its instances' supply
+    sources. The blocks together must come within POWER_TOLERANCE of the total."""
+    shares = {}
+    for block, instances in BLOCKS:
+        power = 0.0
+        for instance in instances:
+            name = supply_vector(instance)
+            try:
+                current = run[name]
+            except KeyError:
+                raise measure.MeasureError(f"the transistor run has no supply current {name}")
+            if not np.all(np.isfinite(current)):
+                raise measure.MeasureError(f"the supply current {name} holds non-finite values")
+            power += measure.average_power(run["time"], current, vdd, *window)
+        shares[block] = power * 1e3
+    total = sum(shares.values())
+    if not abs(total - total_mw) <= POWER_TOLERANCE * abs(total_mw):
+        raise measure.MeasureError(f"the blocks draw {total:.4f} mW together, {total_mw:.4f} mW from vdd")
+    return shares
 
 
 def plot(settle, result, corner, path, model_errors=None):
@@ -959,6 +1020,7 @@ def main():
         print(f"settling_second_cpu_s = {settle_runs[1].cpu_s:.1f}")
 
     figures = transistor_figures(run_b, vdd)
+    shares = block_power(run_b, vdd, figures["power_window"], figures["power_mw"])
     print("run transistor: every block as transistors, the tracker enabled, ten reference cycles started in lock")
     print("ring cycles per reference cycle: " + " ".join(str(c) for c in figures["ring_cycles"]), file=sys.stderr)
     print("fb - ref (ps): " + " ".join(f"{x:.1f}" for x in figures["offsets_ps"]), file=sys.stderr)
@@ -975,6 +1037,8 @@ def main():
         print("the correction is undecided: too few cycles or too little spread of phase offset", file=sys.stderr)
     print(f"transistor_cpu_s = {run_a.cpu_s + run_b.cpu_s:.1f}")
     print(f"power_mw = {figures['power_mw']:.3f}")
+    for block, power in shares.items():
+        print(f"power_{block}_mw = {power:.3f}")
 
     locked = int(first["settled"] == 1 and figures["count_errors"] == 0 and figures["right_sign"])
     print(f"locked = {locked}")

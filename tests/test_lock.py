@@ -894,6 +894,72 @@ def test_locked_top_rejects(garble):
         lock.locked_top(counter, top)
 
 
+def test_locked_top_gives_every_instance_its_own_supply():
+    counter = (lock.spice.SPICE / "calcnt.sp").read_text()
+    pll = lock.subckt_text(lock.locked_top(counter, lock.TOP.read_text()), "pll_locked")
+    for name in lock.INSTANCES:
+        assert re.search(rf"^{name} vdd_{name} vss ", pll, re.M)
+        assert re.search(rf"^vsup_{name} vdd_{name} vdd 0$", pll, re.M)
+        assert f"i(v.xpll.vsup_{name})" in lock.TRANSISTOR_VECTORS
+    assert len(re.findall(r"\svdd(?:\s|$)", pll)) == 1 + len(lock.INSTANCES)
+    assert sorted(lock.INSTANCES) == sorted(re.findall(r"^(x\S+) ", lock.TOP.read_text(), re.M))
+    body = lock.transistor_body(SimpleNamespace(vdd=VDD), 11, 3, 0.335, 3.41e-9, {"ibias": 0.2})
+    assert all(f"v(xpll.vdd_{name})={{vdd}}" in body for name in lock.INSTANCES)
+
+
+@pytest.mark.parametrize("garble", ["extra", "missing", "second port", "decoupling"])
+def test_split_supply_rejects(garble):
+    pll = lock.subckt_text(lock.TOP.read_text(), "pll")
+    if garble == "extra":
+        pll = pll.replace("* long nets", "xspare vdd vss ring spare prescaler\n* long nets")
+    elif garble == "missing":
+        pll = re.sub(r"^xbuf .*\n", "", pll, flags=re.M)
+    elif garble == "second port":
+        pll = pll.replace("xlf vdd vss ", "xlf vss vdd ")
+    else:
+        pll = pll.replace("* long nets", "cdec vdd vss 1p\n* long nets")
+    with pytest.raises(MeasureError):
+        lock.split_supply(pll)
+
+
+def supply_run(currents, total=None, start=2e-9, stop=8e-9):
+    """Constant supply currents by instance inside [start, stop] and ten times larger outside it;
+    i(vdd) is their sum unless given."""
+    time = np.linspace(0.0, 10e-9, 1001)
+    inside = (time >= start) & (time <= stop)
+    run = {"time": time}
+    for name in lock.INSTANCES:
+        level = currents.get(name, -1e-4)
+        run[lock.supply_vector(name)] = np.where(inside, level, 10 * level)
+    run["i(vdd)"] = sum(run[lock.supply_vector(name)] for name in lock.INSTANCES) if total is None else total
+    return run
+
+
+def test_block_power_over_the_window_of_the_total():
+    run = supply_run({"xlf": 0.0, "xring": -5e-4, "xpre": -2e-4, "xcal": -1e-4})
+    total = measure.average_power(run["time"], run["i(vdd)"], VDD, 2e-9, 8e-9) * 1e3
+    shares = lock.block_power(run, VDD, (2e-9, 8e-9), total)
+    assert list(shares) == [block for block, _ in lock.BLOCKS]
+    assert shares["loop_filter"] == 0.0
+    assert shares["ring"] == near(0.35)
+    assert shares["feedback_divider"] == near((2e-4 + 1e-4 + 1e-4 + 1e-4) * VDD * 1e3)
+    assert sum(shares.values()) == near(total)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "sum"])
+def test_block_power_rejects(garble):
+    run = supply_run({})
+    total = measure.average_power(run["time"], run["i(vdd)"], VDD, 2e-9, 8e-9) * 1e3
+    if garble == "missing":
+        del run[lock.supply_vector("xcal")]
+    elif garble == "nan":
+        run[lock.supply_vector("xbuf")][500] = math.nan
+    else:
+        total *= 1.02
+    with pytest.raises(MeasureError):
+        lock.block_power(run, VDD, (2e-9, 8e-9), total)
+
+
 def test_run_settling_starts_from_given_voltages_at_the_tighter_tolerance(monkeypatch):
     calls = []
 
