@@ -1,0 +1,718 @@
+Datasheet
+=========
+
+mahclk is the sampling-clock synthesizer IP of a reconfigurable oversampled ADC. It is an integer-N
+charge-pump PLL that multiplies a 250 MHz reference by M = 16 + S (S = 0 to 8) in a three-stage inverter
+ring running at 4.0 to 6.0 GHz, divides the ring by 2, 3 or 4, and delivers four non-overlapping sampling
+phases of 1.0 to 3.0 GHz into 100 fF each. It is designed on the ASAP7 FinFETs for one supply of 0.7
+V ± 5 % from -40 to 125 °C. The analog part is a set of pre-layout schematics with ideal resistors and
+capacitors and estimated wire loads. Every device is LVT except the ring's three varactors, which are
+SLVT. A synthesisable SystemVerilog controller, clocked by the reference, calibrates the loop, detects
+lock, watches the reference and is reached through an APB3 register port.
+
+Design
+------
+
+The loop keeps its bandwidth in every corner and mode. The pump current is referenced to a resistor of
+the same kind as the filter's R1, so Icp·R1 holds over the ±20 % spread of the passives, and the
+controller sets the pump's 4-bit trim (Icp = ILSB·(8 + trim)) from the ring's gain, which it counts at
+two presets about VMID. After lock a slow tracking path integrates vctrl - VMID onto a hold capacitor and
+moves the footer that regulates the ring's ground. The loop therefore stays at VMID, where its gain was
+trimmed, while supply and temperature drift, and it keeps the band that it chose at start-up. Every stage
+of the ring still rises to vdd, so the varactors, which invert from the stage's high level, keep their
+C-V step where the presets put it.
+
+::
+
+     ref ─►┌─────┐ up  ┌──────┐ icp ┌─────────┐ vctrl ┌──────────────┐ ring ┌─────────┐ fout ┌────────────┐ ┌────────┐ phi1 phi2
+           │ pfd ├────►│  cp  ├────►│   lf    ├───┬──►│ ring, 3 inv  ├──┬──►│ postdiv ├─────►│ nonoverlap ├►│ clkbuf ├─► phi1d phi2d
+      fb ─►│ win ├────►│ trim │     │ R1 C1 C2│   │   │ varactor+bank│  │   │ /2 /3 /4│      └────────────┘ └────────┘ 100 fF each
+       ▲   └──┬──┘ dn  └──▲───┘     └──▲──────┘   │   └──────▲───────┘  │   └─────────┘
+       │      │ early, late            │ presets  │  ┌───────┴┐ vtrack  │
+       │  ┌───┴─┐         │            │          └─►│ track  │ footer  │
+       │  │bias ├─────────┴────────────┴────────────►│ ∫ vmid │         ▼
+       │  └─────┘                                    └────────┘   ┌──────────┐   ┌─────────┐
+       │                                                      pre ┌─┤prescaler │──►│ swallow │ S = 0..8
+       │                                                          │ │ 2/3 TSPC │◄──│ progcnt │ /8
+       │                                    calcnt (12 bit) ◄─────┘ └──────────┘   └────┬────┘
+       └─────────────────────────────────────── fb = ring / (16 + S) ◄──────────────────┘
+
+The analog top (spice/pll.sp) instantiates one subcircuit a block, each with vdd and vss as its first two
+pins.
+
+===================  =============  ====================================================================================================
+Block                Schematic      Contents
+===================  =============  ====================================================================================================
+Detector             pfd.sp         two resettable flops and an AND gate, with the early and late flags of the lock window
+Pump                 cp.sp          current-steering legs of 8 + trim units, transmission gate on the down path to match the up path's
+                                    delay
+Filter               lf.sp          R1 in series with C1, C2 to ground, and the switch that holds vctrl and C1 at the selected preset
+Bias                 bias.sp        pump reference current, preset ladder, VMID, the tracker's preset, start-up and power-down
+Tracker              track.sp       transconductor that integrates vctrl - VMID onto its hold capacitor (vtrack)
+Ring                 ring.sp        three inverters on an NMOS footer driven by vtrack, MOS varactors on vctrl, 6-bit binary capacitor
+                                    bank
+Prescaler            prescaler.sp   TSPC 2/3
+Swallow counter      swallow.sp     4 bits, holds 0 to 8
+Program counter      progcnt.sp     /8 with end-of-count reset, its output is fb
+Calibration counter  calcnt.sp      12-bit ripple counter of prescaler pulses, counting while cnt_en is high
+Post-divider         postdiv.sp     /2 at 50 %, /3 and /4, enable retimed in its own clock domain
+Phase generator      nonoverlap.sp  cross-coupled NOR pair with delay lines, giving phi1, phi2 and the delayed phi1d, phi2d
+Buffer tree          clkbuf.sp      tapered buffers, one a phase, into 100 fF
+===================  =============  ====================================================================================================
+
+The design values below are those of the schematics and the RTL. Every resistor and capacitor moves by
++20 % at ss_hot and by -20 % at ff_cold.
+
+========================  ====================================================  ====================
+Item                      Nominal                                               File
+========================  ====================================================  ====================
+R1, C1, C2                5 kΩ, 17 pF, 0.85 pF                                  lf.sp
+Tracker hold capacitor    40 pF                                                 track.sp
+Pump unit current         ILSB = 0.15·vdd / rref, rref = 19.5 kΩ                bias.sp
+Pump current              Icp = ILSB·(8 + trim), trim 0 to 15                   cp.sp
+Presets                   VLO 0.35, VMID 0.50, gain tap 0.55, VHI 0.65 of vdd   bias.sp
+Trim constant             TARGET = 596 (TRIM_TARGET)                            rtl/mahclk_ctrl.sv
+========================  ====================================================  ====================
+
+Calibration and tracking
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The band is found by a binary search at VMID with the tracker at its preset. The calibration counter
+counts prescaler pulses, eight for every fb cycle, over a window of 32 reference cycles, so a ring at
+exactly M·fref gives 256. The search tries each bit of the band code from the top (code 32 first), and a
+count above 256 keeps the bit under test, because a set bit adds bank capacitance and slows the ring.
+After six trials both the final code and its slower neighbour have been counted, and the one nearer the
+target is kept. A final code of 0 or 63 is counted again at VLO and VHI and kept only when the target
+lies between those two counts. Otherwise the search has failed.
+
+The ring's gain is then counted over 256 reference cycles at VMID and at the gain tap 0.05·vdd above it.
+The count difference Δc is proportional to Kv/M, and the trim is the code 0 to 15 for which (8 + trim)·Δc
+lies nearest the TARGET register. TARGET follows from a set crossover of 8.9 MHz. The tap step and
+ILSB·R1 both follow the supply, so one value serves every corner. The controller then returns vctrl to
+VMID, releases the preset, turns the pump on and waits for lock.
+
+Lock is asserted after 64 consecutive reference cycles with neither early nor late set and with the
+running difference of reference and fb cycles at zero. The tracker's preset is released when the loop
+closes, and the tracker starts to integrate when lock is first asserted, provided CTRL.tracking is set.
+It re-centres vctrl with a unity gain of 6.8 to 24.5 kHz at M = 20 over the three corners (ring bench,
+[A]), well below the loop's crossover of 8 to 11 MHz. The model bench checks the loop at the ends of the
+tracker's reach, 42 % below and 60 % above the preset frequency at tt and ss_hot and 25 % below and 60 %
+above at ff_cold, where the tracker's output range is reached first ([A]). In the ring bench a band and
+trim chosen at one end of supply and temperature and run at the other must be brought back to VMID by the
+tracker within its range (row drift_margin).
+
+Modes
+~~~~~
+
+MODE.s sets S, so the loop runs at M = 16 + S, and MODE.post selects the post-divider. Reset selects
+S = 8 and /2, the 3.0 GHz mode. The /2, /3 and /4 outputs step by 125, 83.3 and 62.5 MHz. Each mode's
+band, trim and gain after calibration are given under Electrical characteristics.
+
+===  ====  ==========  ================  ================  ================
+S    M     Ring (GHz)  post 0, /2 (GHz)  post 1, /3 (GHz)  post 2, /4 (GHz)
+===  ====  ==========  ================  ================  ================
+0    16    4.00        2.000             1.333             1.000
+1    17    4.25        2.125             1.417             1.0625
+2    18    4.50        2.250             1.500             1.125
+3    19    4.75        2.375             1.583             1.1875
+4    20    5.00        2.500             1.667             1.250
+5    21    5.25        2.625             1.750             1.3125
+6    22    5.50        2.750             1.833             1.375
+7    23    5.75        2.875             1.917             1.4375
+8    24    6.00        3.000             2.000             1.500
+===  ====  ==========  ================  ================  ================
+
+phi1 and phi2 are non-overlapping phases at the output rate, and phi1d and phi2d are their delayed
+copies. All four are held low while out_en is low. The post-divider and the phase generator retime out_en
+on their own clocks, so a change of out_en never cuts a pulse short, and the phases bench counts no
+gating error at any corner ([A]).
+
+Ports
+-----
+
+Analog top
+~~~~~~~~~~
+
+The subcircuit pll in spice/pll.sp has the pins below. Buses are written bit by bit, most significant bit
+first. Every control input is driven by the controller pin in the last column.
+
+===============  ======  ========================================================================  ====================
+Pin              Dir     Meaning                                                                   Controller
+===============  ======  ========================================================================  ====================
+vdd              supply  0.7 V ± 5 %                                                               supply
+vss              supply  ground                                                                    supply
+ref              in      250 MHz reference, 2 fF wire estimate on the net                          refclk (same source)
+fb               out     ring divided by M, from the program counter, 2 fF wire estimate           fbclk
+early            out     dn still high a window delay after fb's edge (fb leads)                   early
+late             out     up still high a window delay after the reference edge (fb lags)           late
+phi1, phi2       out     sampling phases, 100 fF each with a 5 fF wire estimate                    none
+phi1d, phi2d     out     delayed sampling phases, same load                                        none
+cnt11 ... cnt0   out     calibration count, static once cnt_en has fallen                          cnt[11:0]
+band5 ... band0  in      band code, a 1 adds bank capacitance (lower frequency)                    band[5:0]
+trim3 ... trim0  in      pump trim, Icp = ILSB·(8 + trim)                                          trim[3:0]
+s3 ... s0        in      swallow count 0 to 8, M = 16 + S                                          s[3:0]
+post1, post0     in      0 /2, 1 /3, 2 /4, changed only while out_en is low                        post[1:0]
+pump_en          in      pump enabled, loop closed                                                 pump_en
+force            in      vctrl and C1 held at the preset selected by vsel                          force_en
+vsel1, vsel0     in      0 VLO, 1 VMID, 2 VHI, 3 the gain tap                                      vsel[1:0]
+track_en         in      tracker integrating                                                       track_en
+track_pre        in      tracker held at its preset, over track_en                                 track_pre
+cnt_en           in      calibration window                                                        cnt_en
+cnt_clr          in      calibration counter clear                                                 cnt_clr
+out_en           in      output phases enabled                                                     out_en
+pd               in      power-down of the bias block, also holds the program counter in reset     pd
+===============  ======  ========================================================================  ====================
+
+Controller
+~~~~~~~~~~
+
+mahclk_ctrl (rtl/mahclk_ctrl.sv) has the ports below. force and ref are SystemVerilog keywords, so the
+pins that drive the filter's preset switch and take the reference are named force_en and refclk.
+
+===============  =====  ==============================================================  =================
+Port             Dir    Meaning                                                         Analog top
+===============  =====  ==============================================================  =================
+refclk           in     250 MHz reference, also the APB clock                           ref
+fbclk            in     divided ring                                                    fb
+rst_n            in     reset, asserted low, asynchronous                               none
+psel, penable    in     APB3 select and enable                                          none
+pwrite           in     APB3 write                                                      none
+paddr[4:0]       in     APB3 byte address                                               none
+pwdata[31:0]     in     APB3 write data                                                 none
+prdata[31:0]     out    APB3 read data                                                  none
+pready           out    always high, no wait states                                     none
+pslverr          out    high for an access to 0x1C                                      none
+early, late      in     phase outside the lock window, asynchronous                     early, late
+cnt[11:0]        in     calibration count                                               cnt11 ... cnt0
+band[5:0]        out    band code                                                       band5 ... band0
+trim[3:0]        out    pump trim                                                       trim3 ... trim0
+s[3:0]           out    swallow count                                                   s3 ... s0
+post[1:0]        out    post-divider code                                               post1, post0
+pump_en          out    pump enabled                                                    pump_en
+force_en         out    vctrl held at the preset                                        force
+vsel[1:0]        out    preset select                                                   vsel1, vsel0
+track_en         out    tracker integrating                                             track_en
+track_pre        out    tracker held at its preset                                      track_pre
+cnt_en           out    calibration window                                              cnt_en
+cnt_clr          out    counter clear                                                   cnt_clr
+out_en           out    output phases enabled                                           out_en
+pd               out    analog power-down                                               pd
+ref_lost         out    reference lost, set from the fb domain without a reference      none
+                        clock
+===============  =====  ==============================================================  =================
+
+Supplies and connection
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The IP has one supply, vdd at 0.7 V ± 5 % with its ground vss, which the analog top and the controller's
+standard cells share. The controller's outputs connect pin for pin to the analog top's inputs as listed,
+and the reference source drives both ref and refclk. rst_n, the APB3 port and ref_lost go to the rest of
+the SoC.
+
+Every controller output comes from a flop clocked on the rising edge of refclk, except ref_lost, which
+comes from the fb domain. The fb domain's lost also gates pump_en, track_en, out_en and the locked status
+bit directly, so that they drop without a reference clock. The flow constrains the controller's outputs
+and the APB3 port to a quarter of the reference period (1 ns) outside the controller. early and late are
+asynchronous and pass a two-flop synchroniser, and cnt is read at the fourth reference edge after cnt_en
+has fallen, once the ripple counter has settled. The fb domain is timed at 1590 ps, the ring's fastest
+measured rate (10.06 GHz, ring bench at ff_cold, [A]) over 16. The flow timed the controller at the slow
+and fast corners of the kit's cell library, not at the analog corners of this datasheet.
+
+While rst_n is low, pd, force_en, track_pre and cnt_clr are high, pump_en, track_en, cnt_en and out_en
+are low, band is 32, trim is 8 and vsel selects VMID. Reset is released through a two-flop synchroniser
+in each clock domain, so the fb domain holds its outputs defined while fb does not run.
+
+Registers
+---------
+
+Addresses are byte addresses on paddr[4:0]. Every access completes without wait states, and an access to
+0x1C ends with pslverr. The register port is clocked by the reference, so it stops when the reference is
+lost, and an access that never completes means that there is no reference.
+
+=======  ======  ================================================================  ========  ==================================
+Address  Name    Fields                                                            Reset     Access
+=======  ======  ================================================================  ========  ==================================
+0x00     CTRL    [0] enable, [1] restart, [2] manual band, [3] manual trim, [4]    0x11      RW, restart reads 0
+                 tracking
+0x04     MODE    [3:0] s (0 to 8), [5:4] post (0 to 2)                             0x08      RW, a write restarts calibration
+0x08     BAND    [5:0] band in use                                                 0x20      R, a write sets the manual band
+0x0C     TRIM    [3:0] trim in use                                                 0x8       R, a write sets the manual trim
+0x10     STATUS  [0] locked, [1] calibrated, [2] search_fail, [3] ref_lost, [4]    0         R, [3] to [5] sticky, write 1 to
+                 unlock, [5] acquire_fail, [12:8] state                                      clear
+0x14     COUNT   [11:0] search count of the band kept, [27:16] gain count          0         R
+                 difference Δc
+0x18     TARGET  [15:0] trim constant, [19:16] search window, [23:20] gain         0x850254  RW
+                 window, both windows as log2 of reference cycles
+=======  ======  ================================================================  ========  ==================================
+
+A value of s above 8 is written as 8, and a post code of 3 as 2. Windows above 256 cycles are used as
+256, because the counter has 12 bits, and the search target is 8 times the search window. The trim
+constant scales with the gain window, so the two are written together. With manual band set the search is
+left out and the band written to BAND is used, and with manual trim the gain count is left out and the
+trim written to TRIM is used. The reset of TARGET holds the trim constant 596 with windows of 32 and 256
+cycles.
+
+The state field reads 0 OFF, 1 BIAS, 2 PRESET, 3 SEARCH, 4 PICK, 5 ZERO, 6 END_LOW, 7 END_HIGH, 8 and 9
+the two gain counts, 10 TRIM, 11 CLOSE, 12 ACQUIRE, 13 LOCKED, 14 FAIL, 15 LOST and 16 NO_LOCK. A sticky
+bit is set again at once while its cause lasts, so a write of one clears it only once the cause has gone.
+
+Start-up and recovery
+---------------------
+
+The sequencer starts when reset is released, because CTRL.enable resets high. Each count of the
+calibration counter settles for 4 reference cycles after a band change or 32 after a preset change,
+clears the counter for 2, counts for the window and reads cnt 4 cycles after the window. The times below
+are at 250 MHz (4 ns a cycle).
+
+==================  =========================  =================  ================================================================================
+State               Cycles                     Time               Action
+==================  =========================  =================  ================================================================================
+OFF                 1                          4 ns               pd high, counter cleared, left at once while CTRL.enable is set
+BIAS                64                         256 ns             pd low, vctrl forced to VMID, tracker at its preset
+PRESET              32                         128 ns             as BIAS, and the restart point of every recalibration
+SEARCH              6 × 42 = 252               1.008 µs           band search at VMID, window 32 cycles, target count 256
+PICK                1                          4 ns               the nearer of the final code and its slower neighbour
+ZERO                42                         168 ns             band 0 counted, only when every trial was too slow
+END_LOW, END_HIGH   2 × 70 = 140               560 ns             VLO and VHI counts, only for a final code of 0 or 63
+GAIN                266 + 294 = 560            2.240 µs           counts of 256 cycles at VMID and at the gain tap
+TRIM                16                         64 ns              trim computed, one code a cycle
+CLOSE               32                         128 ns             vctrl back to VMID
+ACQUIRE             at least 64, at most 4096  256 ns to 16.4 µs  force released, pump on, tracker preset released, lock detection over 64 clean
+                                                                  cycles
+LOCKED              until unlock                                  out_en high, track_en high when CTRL.tracking is set
+==================  =========================  =================  ================================================================================
+
+Without ZERO and the end-code counts the calibration takes about 960 cycles (3.8 µs) from reset to the
+loop closing. Reset to lock asserted took 4.263, 4.299 and 4.267 µs at ss_hot, tt and ff_cold in the
+slowest mode (model bench, controller RTL on Icarus around the loop model, [A]), against the
+specification's 8 µs. With band 0 or band 63 kept, which adds the end-code counts, the logic bench gave
+5.091 and 4.931 µs at tt ([A]).
+
+The table below gives the controller's response to each event after start-up and to a failed calibration.
+The times are from the logic bench of [A], which runs the controller's RTL on Icarus around the per-cycle
+loop model on the parameters measured by the model bench of the sign-off run of e961a72 [C] at each
+corner.
+
+==================  ====================================  ============================================================  ========================================
+Event               Detection                             Response                                                      Measured
+==================  ====================================  ============================================================  ========================================
+Loss of lock        running difference at ±2, or four     unlock set, track_en low, LOCKED to ACQUIRE on the kept       one missing reference edge: lock again
+                    consecutive cycles outside the        band, trim and vtrack with the pump on, out_en low from the   after 0.432 to 0.468 µs, out_en low for
+                    window                                sixth reference edge after the first flagged one until lock   0.400 to 0.436 µs over the three
+                                                                                                                        corners' plants
+Repeated loss       a second loss within RELOCK_HOLD      PRESET and a full calibration                                 lock 3.908 µs after the second loss at
+                    (4096 cycles, 16.4 µs) of a relock                                                                  tt
+Relock timeout      a relock that misses ACQUIRE's bound  PRESET and a full calibration with one attempt left
+                    of 4096 cycles
+Reference lost      16 fb cycles with no change of the    ref_lost high, and pump_en, track_en, out_en and the locked   lock at most 4.028 µs after the
+                    reference marker, which toggles       bit drop without a clock, vctrl and vtrack hold. When the     reference returns at tt
+                    every fourth reference cycle          reference returns STATUS keeps ref_lost and the sequencer
+                                                          calibrates from PRESET
+MODE write          a write of MODE or of CTRL.restart    outputs gated and the tracker preset at once, then a full     lock at M = 16 4.012 µs after the write
+                                                          calibration at the new mode                                   at tt
+Search failed       a final code of 0 or 63 whose VLO     FAIL with search_fail set, pump off, outputs gated and vctrl  cases search_fail_slow and
+                    and VHI counts do not hold the        at VMID until a restart or a MODE write                       search_fail_fast pass
+                    target between them
+Acquisition failed  ACQUIRE runs out twice                after the first miss calibrated is cleared and the loop is    pump currents crossed: acquire_fail
+                                                          calibrated again. After the second the sequencer stays in     40.18 µs after reset and 36.34 µs after
+                                                          NO_LOCK with acquire_fail set, pump off, vctrl at VMID, the   the unlock at tt
+                                                          tracker preset, out_en low and the bias on, with BAND, TRIM
+                                                          and COUNT still readable
+Enable cleared      a write of 0 to CTRL.enable           OFF at once, with pd high
+==================  ====================================  ============================================================  ========================================
+
+NO_LOCK is left by a write of CTRL.restart or MODE, by a loss of the reference or by clearing
+CTRL.enable, and acquire_fail stays set until a one is written to it after NO_LOCK has been left.
+
+Electrical characteristics
+--------------------------
+
+The figures come from the runs below. Schematic figures are transistor-level simulations of the
+pre-layout schematics in ngspice. Model figures come from the loop model on parameters that the same
+bench measured on the schematic at the same corner, and estimates are labelled as such. Nothing here
+comes from an extracted layout of the analog blocks.
+
+=====  ==============================================================================================================
+Run    What was run
+=====  ==============================================================================================================
+[A]    The CI run of 878739f, the CI check run (signoff run signoff/mahclk.toml) on a fresh clone of commit 878739f,
+       2026-12-22, with the verdict SIGNOFF PASS. Benches ring, divider, pump, phases, model and lock at tt, ss_hot
+       and ff_cold, and the logic and flow benches once.
+[B]    make flow on the RTL of commit 06317d8, 2026-12-22. The RTL and flow settings are the same at 878739f, and the
+       flow bench of [A] gave the same figures.
+[C]    The sign-off run (make signoff) on a clean clone of commit e961a72, 2026-12-22. Its row figures equal those of
+       [A].
+[D]    make wireload, the ring, divider, pump, phases, model and lock benches with every wire load doubled
+       (wire = 2), on clean clones of commit 4cb6d7f for ring, divider, pump, phases and model and of e961a72 for
+       lock, 2026-12-22 (doc/wireload.rst).
+[E]    make -j4 crossings on a clean clone of commit 3d3a0a3, 2026-12-21, with ff_passives_high run again by make
+       crossing-ff_passives_high on commit 1143193, 2026-12-21 (doc/crossings.rst).
+[F]    The model bench at the four crossings on a clean clone of commit 169be48, 2026-12-22.
+[G]    The divider bench on commit 4cb6d7f and the lock bench on commit e961a72 at ss_cold with the mended divider,
+       2026-12-22.
+[H]    The ring bench run at tt behind the tuning plot, committed with 587aff6, 2026-12-21. The ring and bias block
+       have not changed since.
+=====  ==============================================================================================================
+
+In the table min and max are taken over tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, R and C +20 %) and
+ff_cold (0.735 V, -40 °C, R and C -20 %), and typ is tt. Each corner's value comes from that corner's
+log. The limit is the specification's unless it is marked as the project's own row. A figure without a
+limit has no row. The logic and flow benches run once, so their figure stands under typ.
+
+==========================  ================================================  =======  ==============  =======  ======  =================  ==================================
+Parameter                   Condition                                         Min      Typ             Max      Unit    Limit              Source
+==========================  ================================================  =======  ==============  =======  ======  =================  ==================================
+Ring, lowest frequency      every band at VLO to VHI, tracker at its preset   1.962    2.521           3.476    GHz     ≤ 4.0              ring, schematic, [A]
+Ring, highest frequency     as above                                          7.806    8.633           10.060   GHz     ≥ 6.0              ring, schematic, [A]
+Band overlap                least overlap of adjacent bands, share of the     112.3    206.2           408.1    %       ≥ 30               ring, schematic, [A]
+                            band step
+Landing margin              control range left each side of VMID after the    20.44    31.76           56.33    mV      ≥ 0                ring, schematic, [A]
+                            worst search landing
+Drift margin                band and trim chosen at one supply and            0.073    0.341           0.526            ≥ 0, own row       ring, schematic, [A]
+                            temperature end and run at the opposite one,
+                            M = 16 and 24
+Ring gain at VMID, least    over the locking bands                            1.993    2.025           2.125    GHz/V                      ring, schematic, [A]
+Ring gain at VMID, most     over the locking bands                            4.223    4.469           4.829    GHz/V                      ring, schematic, [A]
+Ring gain flatness          change of the local gain over VMID ± the landing  7.11     10.47           11.16    %                          ring, schematic, [A]
+                            error
+Supply pushing              M = 20 lock point, vdd ± 10 mV                    -2.322   -2.010          -1.724   MHz/mV                     ring, schematic, [A]
+Tracker unity gain          tracked loop at M = 20                            6.84     13.57           24.53    kHz                        ring, schematic, [A]
+Pump unit current ILSB                                                        4.493    5.512           7.197    µA                         ring, schematic, [A]
+Pump current                vctrl at VMID, trim 6 (14·ILSB), mean of up and   62.91    77.34           101.28   µA                         pump, schematic, [A]
+                            down
+Pump mismatch               up against down, vctrl at VMID, trim 6            1.54     1.97            3.31     %                          pump, schematic, [A]
+Divider ratio errors        M = 16 to 24, fastest band at VHI                 0        0               0                0                  divider, schematic, [A]
+Divider ratio errors, rail  M = 16 to 24, fastest band with vctrl at vdd      0        0               0                0, own row         divider, schematic, [A]
+                            (18.4 to 32.3 GHz)
+Divider delay               ring edge to fb                                   60.48    78.13           104.5    ps                         divider, schematic, [A]
+Static phase error          largest of VLO, VMID and VHI, untrimmed, nominal  18.25    30.38           30.38    ps      ≤ 50               pump, schematic, [A]
+                            matching
+Reference spur              worst of VLO, VMID and VHI, with the gain of      -59.56   -48.47          -40.35   dBc     ≤ -32              pump, schematic, [A]
+                            band 0 (5.4 to 10.5 GHz/V)
+Lock window errors          flags for fb 300 ps and 1 ns early and late,      0        0               0                0, own row         pump, schematic, [A]
+                            none within 50 ps
+Lock window, early          fb lead at which early starts to set              90.4     127.3           184.6    ps                         pump, schematic, [A]
+Lock window, late           fb lag at which late starts to set                92.1     130.0           188.4    ps                         pump, schematic, [A]
+Non-overlap gap             3.0 GHz mode, least over phase pairs and 20       24.52    31.44           43.78    ps      ≥ 15               phases, schematic, [A]
+                            mismatch seeds (12 mV)
+Non-overlap gap, nominal    3.0 GHz mode, no mismatch                         25.92    33.61           47.54    ps                         phases, schematic, [A]
+Duty cycle, /2              seed farthest from 50 % of 20                     50.29    50.36           50.64    %       48 to 52, stretch  phases, schematic, [A]
+Output errors               post-divider ratios and out_en gating             0        0               0                                   phases, schematic, [A]
+Crossover, lowest           every mode after trim, both pump currents,        8.07     8.24            8.43     MHz     ≥ 6                model, [A]
+                            landing and tracker ends
+Crossover, highest          as above                                          9.95     10.98           10.98    MHz     ≤ 12               model, [A]
+Phase margin                as above, with a Tref/2 sampling delay and the    54.78    56.27           56.52    °       ≥ 50               model, [A]
+                            divider delay
+Phase margin, exact         as above, exact per-cycle loop                    61.23    63.07           63.07    °                          model, [A]
+Trim code                   allowed by the counts over the modes              2        3 to 10         11                                  model, [A]
+Ring gain in each mode      at VMID in the band of each mode                  1.981    2.025 to 4.466  4.822    GHz/V                      model, [A]
+Cold start                  reset to lock asserted, slowest mode              4.263    4.299           4.299    µs      ≤ 8                model bench, controller RTL, [A]
+Relock                      one reference edge missing in lock, slowest of    0.432    0.468           0.468    µs                         logic, model, [A]
+                            the marker's four phases
+Outputs gated in relock     as above                                          0.400    0.436           0.436    µs                         logic, model, [A]
+Random jitter               phi1d, 10 kHz to 125 MHz, worst of M = 16 and 24  1.967    2.510           3.340    ps rms  ≤ 5                estimate, model bench, [A]
+                            at /4
+Lock on transistors         settling run and ten cycles of the whole loop     1        1               1                1                  lock, schematic, [A]
+Settling time               first settling run, closing with fb 1 ns late to  39.5     151.5           151.5    ns                         lock, schematic, [A]
+                            64 cycles inside 80 ps
+Model agreement             worst of the phase-step and vctrl-step            5.21     5.64            5.64     %       ≤ 20               lock, model against schematic, [A]
+                            comparisons
+Power                       analog top in lock, 3.0 GHz mode, four phases     1.094    1.297           1.574    mW      ≤ 15 at tt         lock, schematic, [A]
+                            into 100 fF
+Logic bench failures        21 cases, one with a calibration that cannot               0                                0                  logic bench, model, [A]
+                            succeed
+Unknown outputs             reset with fb stopped                                      0                                0                  logic bench, RTL, [A]
+Flow violations             routing DRC and antenna                                    0                                0                  flow, routed controller, [B]
+Setup slack                 slow cell library, 5 % derate                              268.05                   ps      ≥ 0                flow, routed controller, [B]
+Hold slack                  fast cell library, 5 % derate                              22.31                    ps      ≥ 0                flow, routed controller, [B]
+==========================  ================================================  =======  ==============  =======  ======  =================  ==================================
+
+The ring's frequencies, band overlap and landing margin are taken with the tracker at its preset, the
+state in which the band is chosen. The ring gain at VMID in the locking bands spans about 2.0 to 4.8
+GHz/V, wider than the 2 to 4 GHz/V given in the architecture plan, section Loop. A fixed varactor's gain
+rises with the square of the ring frequency, so the 1.5:1 span of M cannot fit a 2:1 window of gain, and
+the trim takes up the rest. The reference spur is taken with the gain of band 0, the fastest band, which
+is above that of any locking band. The static phase error is set at VLO at tt and ss_hot and at VHI at
+ff_cold, and the spur at VLO at tt and at VMID at the other two. The relock figures come from the logic
+bench at tt, run on each corner's measured plant. The power is the analog top's supply power in the
+ten-cycle transistor run (run B) with the ring at 6 GHz and the post-divider at /2. It does not include
+the controller.
+
+The settling run has the detector, pump, filter, bias and tracker on transistors and the ring and
+dividers behavioural, fitted to each corner's block measurements. The whole loop on transistors was run
+for ten reference cycles started in lock, where it counted 24 ring cycles in every fb cycle and corrected
+in the right sense, with a vctrl step of 61.8, 47.9 and 77.0 µV per ps of lag at tt, ss_hot and ff_cold
+(r² 0.993, 0.999 and 0.990). At ff_cold the operating point of the settling runs does not converge, and
+they start from given voltages.
+
+Each mode after calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench runs the controller's band search on the bank that it measured at each corner and takes
+each mode's trim from the counts that the controller would read. The table gives the band, the trims that
+the counts allow at the two extreme window phases, and the ring gain at VMID in that band (model on
+schematic measurements, [A]).
+
+===  =======  =======  ========  =======  =======  ========  =======  =======  ========
+M    tt band  tt trim  tt Kv     ss_hot   ss_hot   ss_hot    ff_cold  ff_cold  ff_cold
+                       (GHz/V)   band     trim     Kv        band     trim     Kv
+                                                   (GHz/V)                     (GHz/V)
+===  =======  =======  ========  =======  =======  ========  =======  =======  ========
+16   31       9, 10    2.025     22       10, 11   1.981     54       7, 8     2.166
+17   28       8, 9     2.221     19       9, 10    2.270     48       6, 7     2.446
+18   25       7, 8     2.473     17       8, 9     2.473     44       6        2.704
+19   22       7        2.789     15       7        2.829     39       4, 5     3.075
+20   19       5, 6     3.134     13       6, 7     3.083     35       4        3.383
+21   17       5, 6     3.374     11       5, 6     3.433     32       4        3.621
+22   15       4, 5     3.779     10       5, 6     3.637     29       3        4.032
+23   13       4        4.083     8        5        3.966     26       2, 3     4.372
+24   11       3, 4     4.466     7        4, 5     4.209     23       2        4.822
+===  =======  =======  ========  =======  =======  ========  =======  =======  ========
+
+Every trim lies inside 0 to 15 at the three corners. The lock bench of [A] in the 3.0 GHz mode chose band
+11 and trim 4 at tt, band 7 and trim 5 at ss_hot, and band 23 and trim 2 at ff_cold.
+
+Random jitter
+-------------
+
+Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the model bench takes the ring's phase noise from its impulse sensitivity (small charge
+kicks in one transient) and from .noise at points along its cycle, the other loop sources from .noise at
+their operating points, and the feedback divider and the output path from .noise at the switching points
+of their edges. The ring and loop sources are shaped by the closed loop, and the output path adds after
+it, unshaped. doc/jitter.rst gives the method. The figure is the jitter of phi1d integrated from 10 kHz
+to 125 MHz with the post-divider at /4, which is the worst setting of each mode because it has the lowest
+output rate. The reference is taken as ideal and vdd as quiet.
+
+The table gives each source in ps rms at the three corners for M = 16 (1.0 GHz out) and M = 24 (1.5 GHz
+out), from the model bench of [A], beside the share that the architecture plan gives it (section
+Budgets). The total is the root of the sum of squares. The plan's budget gives 1.0 ps to the feedback
+divider, the ring driver, the post-divider, the phase generator and the buffers together.
+
+================  ==========  =======  =======  ==========  ==========  ===========  ===========
+Source            Budget      tt, 16   tt, 24   ss_hot, 16  ss_hot, 24  ff_cold, 16  ff_cold, 24
+================  ==========  =======  =======  ==========  ==========  ===========  ===========
+ring              3.0         1.542    1.526    2.338       2.308       1.065        1.117
+ring supply       none        1.834    1.816    2.198       2.125       1.486        1.458
+pump and bias     1.5         0.622    0.648    0.779       0.813       0.488        0.551
+filter R1         1.0         0.300    0.452    0.371       0.537       0.257        0.384
+tracker           0.5         0.144    0.146    0.112       0.113       0.179        0.176
+feedback divider  shared      0.110    0.108    0.176       0.171       0.079        0.079
+ring driver       shared      0.053    0.043    0.075       0.061       0.044        0.036
+post-divider      shared      0.086    0.070    0.145       0.118       0.057        0.046
+phase generator   shared      0.112    0.092    0.187       0.153       0.075        0.061
+buffers           shared      0.048    0.039    0.077       0.063       0.032        0.026
+total             3.7         2.505    2.510    3.339       3.299       1.923        1.967
+================  ==========  =======  =======  ==========  ==========  ===========  ===========
+
+The bands and trims of the estimate are 31 and 9, 11 and 3 at tt, 22 and 10, 7 and 4 at ss_hot, and 54
+and 7, 23 and 2 at ff_cold for M = 16 and 24. The worst case is M = 16 at ss_hot, 3.339 ps against the
+specification's 5 ps. The ring and the ring supply, which is the noise of the footer that regulates the
+ring's ground and has no share of its own in the plan's budget, are the largest parts at every corner.
+Together they give 3.21 ps at ss_hot and M = 16, above the 3.0 ps that the plan gave the ring. The
+feedback divider and the output path give 0.31 ps there, which moves the total by about 0.01 ps. The
+`phase noise plot`_ under Plots shows each source in that case.
+
+Supply pushing
+--------------
+
+Supply pushing is the ring's frequency change per millivolt of vdd at the lock point of M = 20, with
+vctrl at the lock voltage and vtrack at its preset, both held, from runs at vdd ± 10 mV about the
+corner's supply (ring bench). It has no row in the specification. A higher supply slows the ring. At tt a
+10 mV step on vdd moves the 5.0 GHz ring by about 20 MHz (0.4 %) before the loop corrects it. The random
+jitter above takes vdd as quiet, so noise on the supply adds through this figure.
+
+================  =====  =========  =================  =================  =========
+Corner            Band   vctrl (V)  wire = 1 (MHz/mV)  wire = 2 (MHz/mV)  Runs
+================  =====  =========  =================  =================  =========
+tt                19     0.3301     -2.010             -1.942             [A], [D]
+ss_hot            13     0.3180     -1.724             -1.573             [A], [D]
+ff_cold           35     0.3552     -2.322             -2.190             [A], [D]
+ss_cold                             -1.84                                 [E]
+ff_hot_low                          -1.94                                 [E]
+ss_passives_low                     -0.32                                 [E]
+ff_passives_high                    -3.73                                 [E]
+================  =====  =========  =================  =================  =========
+
+Doubled wire loads
+------------------
+
+ASAP7 has no rule decks for an analog layout, so no analog block of mahclk is drawn, and the estimated
+wire loads of the schematics stand in for extraction (0.15 fF on every local net and stated estimates on
+the longer ones). make wireload runs the ring, divider, pump, phases, model and lock benches at the three
+corners with every wire load doubled. The table gives each row at the corner where its margin at wire = 2
+is least, from [D], beside the same corner at wire = 1 from [C], whose figures equal those of [A].
+doc/wireload.rst gives every corner. Every row holds at wire = 2 at every corner.
+
+==========================  ==========  =======  ========  ========  =========
+Row                         Limit       Corner   wire = 1  wire = 2  Margin, 2
+==========================  ==========  =======  ========  ========  =========
+ring_low_edge (GHz)         ≤ 4.0       ff_cold  3.476     3.404     0.596
+ring_high_edge (GHz)        ≥ 6.0       ss_hot   7.806     6.994     0.994
+band_overlap (%)            ≥ 30        ss_hot   112.3     50.69     20.69
+band_landing (mV)           ≥ 0         ss_hot   20.44     12.01     12.01
+drift_margin, own           ≥ 0         ss_hot   0.073     0.112     0.112
+divider_ratios              0           all      0         0         0
+divider_ratios_rail, own    0           all      0         0         0
+static_phase_error (ps)     ≤ 50        tt       30.38     34.88     15.12
+reference_spur (dBc)        ≤ -32       ff_cold  -40.35    -39.51    7.51
+lock_window, own            0           all      0         0         0
+nonoverlap_gap (ps)         ≥ 15        ff_cold  24.52     31.64     16.64
+half_rate_duty (%)          48 to 52    ss_hot   50.64     50.69     1.31
+crossover_low (MHz)         ≥ 6         ss_hot   8.075     7.80      1.80
+crossover_high (MHz)        ≤ 12        tt       10.98     11.22     0.78
+phase_margin (°)            ≥ 50        ss_hot   54.78     54.40     4.40
+cold_start (µs)             ≤ 8         tt       4.299     4.283     3.717
+random_jitter (ps)          ≤ 5         ss_hot   3.340     3.309     1.691
+lock_corners                1           all      1         1         0
+model_agreement (%)         ≤ 20        tt       5.64      6.93      13.07
+power (mW)                  ≤ 15 at tt  tt       1.297     1.356     13.64
+==========================  ==========  =======  ========  ========  =========
+
+The doubled loads take most from the ring's top and the band overlap. At ss_hot the fastest band falls
+from 7.81 to 6.99 GHz, and ring_high_edge holds while the ring keeps at least 0.769 of its speed at
+wire = 1. The ring's top is therefore the first row that a drawn layout puts at risk. The ring's gain
+flatness, which has no row, rises to 15.26 % at tt and 15.38 % at ss_hot (listed under Limitations). The
+logic bench and the flow were not run with doubled loads, because wire scales only the analog schematics'
+estimates.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Each block's shortest bench and the lock bench were run once, outside sign-off, at the four crossings
+that the specification's ranges allow beyond the three corners, and the model bench later at the same
+crossings. ss_cold is the ss process at 0.665 V and -40 °C with R and C +20 %, ff_hot_low the ff process
+at 0.665 V and 125 °C with R and C -20 %, ss_passives_low ss_hot with R and C -20 %, and ff_passives_high
+ff_cold with R and C +20 %. Every figure is from the schematic, or from the model on schematic
+measurements, and the jitter is an estimate.
+
+========================  =========  =======  ==========  ===============  ================  ========
+Figure                    Limit      ss_cold  ff_hot_low  ss_passives_low  ff_passives_high  Runs
+========================  =========  =======  ==========  ===============  ================  ========
+f_low (GHz)               ≤ 4.0      1.691    3.652       3.328            1.965             [E]
+f_high (GHz)              ≥ 6.0      7.125    9.912       9.610            7.687             [E]
+overlap (%)               ≥ 30       89.0     353.0       144.7            325.1             [E]
+landing margin (mV)       ≥ 0        14.3     42.1        5.7              63.7              [E]
+drift margin              ≥ 0, own   0.073    0.526       0.273            0.468             [E]
+gain flatness (%)                    23.1     8.7         19.5             4.3               [E]
+ratio errors              0          0        0           0                0                 [E]
+ratio errors at the rail  0, own     0        0           0                0                 [E], [G]
+static phase error (ps)   ≤ 50       17.4     20.0        24.3             42.1              [E]
+reference spur (dBc)      ≤ -32      -52.5    -46.1       -60.1            -43.4             [E]
+window errors             0, own     0        0           0                0                 [E]
+non-overlap gap (ps)      ≥ 15       35.63    29.96       42.13            24.41             [E]
+duty, /2 (%)              48 to 52   50.623   49.664      50.644           50.292            [E]
+locked                    1          1        1           1                1                 [E], [G]
+model error (%)           ≤ 20       6.42     4.96        6.18             6.37              [E], [G]
+crossover, lowest (MHz)   ≥ 6        6.60     8.41        7.53             8.10              [F]
+crossover, highest (MHz)  ≤ 12       8.95     11.58       10.64            9.97              [F]
+phase margin (°)          ≥ 50       56.6     56.2        55.8             54.8              [F]
+cold start (µs)           ≤ 8        4.33     4.24        4.26             4.33              [F]
+random jitter (ps)        ≤ 5        2.81     2.33        2.55             2.66              [F]
+========================  =========  =======  ==========  ===============  ================  ========
+
+Every crossing meets every row, the divider's rail row at ss_cold with the mended divider. At ss_cold the
+divider first miscounted three ratios with the ring at the rail (22.3 GHz), and the prescaler and program
+counter were mended for it. The ss_cold column gives the mended divider's rail count and its lock bench
+run [G] (model error 6.42 %, 5.87 % before the mend). The other crossings were not run again with the
+mended divider. The lowest crossover, 6.60 MHz at ss_cold, comes from M = 16 at the slow end of the
+landing with the pump's down current, where the local gain has fallen to 1.58 GHz/V. This is where the
+gain flatness listed under Limitations shows. At ff_passives_high the lock bench's trim sits at its floor
+(0) with a gain of 6.87 GHz/V at the locking voltage, so that crossing has no trim left for a faster
+ring. The largest static phase error, 42.1 ps at VHI at ff_passives_high, lies within the specification's
+50 ps.
+
+Plots
+-----
+
+.. figure:: plots/tuning_tt.png
+
+   Ring frequency of all 64 bands at VLO, VMID and VHI with the tracker at its preset, at tt. Ring bench,
+   schematic, run [H]. The ring and bias block are those of [A], whose ring bench gives 2.521 and 8.633 GHz
+   for the lowest and highest frequencies at tt.
+
+.. figure:: plots/lock_tt.png
+
+   vctrl, and fb's offset from the reference beside the model's, in the first settling run at tt, closed
+   with fb 1 ns late. Lock bench of the sign-off run [C], with the detector, pump, filter, bias and tracker
+   on transistors and the ring and dividers behavioural (schematic), and the model. The run settled
+   151.5 ns after closing, as in [A].
+
+.. _phase noise plot:
+
+.. figure:: plots/phase_noise_ss_hot.png
+
+   Phase noise of phi1d by source at ss_hot, M = 16 with the post-divider at /4 (1.0 GHz), the worst case
+   of the random jitter. Estimate from .noise and the ring's impulse sensitivity on the schematic, model
+   bench of the sign-off run [C]. Every source's jitter in the legend equals that of the model bench of
+   [A] to the legend's two decimals.
+
+.. figure:: plots/controller.png
+
+   The controller routed by the stock OpenROAD flow on the ASAP7 cells, metal 1 to 6, drawn from the
+   flow's 6_final.gds by flow/draw.py. Run [B], make flow on the RTL of 06317d8. The routed design has
+   2,896 cells besides fill and tap cells and 343 µm² of design area at 44 % utilisation.
+
+Limitations
+-----------
+
+mahclk is a pre-layout design on the predictive ASAP7 models. Its resistors and capacitors are ideal
+elements with a ±20 % spread over the corners, among them the filter's 17 pF and the tracker's 40 pF, and
+its wire loads are estimates. No analog block has been drawn or extracted, and the only layout is the
+controller's, routed by the stock flow, whose own LVS step fails as installed and was not used. Mismatch
+is simulated only in the phases bench (20 seeds of a 12 mV threshold offset), and the static phase error
+is taken at nominal matching, as the specification asks.
+
+The closed loop has been simulated on transistors only in the two-run form described above. Cold start,
+calibration, tracking and every recovery have been run only on the model, with the controller's RTL on
+Icarus. The controller's RTL and the transistor blocks have not been simulated together, and the lock
+bench chooses its band and trim by the same search and trim rule written in Python. Random jitter is an
+estimate with an ideal reference and a quiet supply. The C++ bring-up code listed in the specification is
+not built at 878739f, and signoff/pending lists it. The fractional mode in the architecture plan is not
+built, and only the integer modes above exist.
+
+signoff/pending also lists the two items below, each with its best figures.
+
+Varactor flavour
+~~~~~~~~~~~~~~~~
+
+The ring's three varactors are SLVT devices, while every other device is LVT. Three LVT attempts on the
+present ring (ring bench at tt, ss_hot, ff_cold and the ss, -40 °C crossing, on clones with each change
+applied, 2026-12-22, run folders not kept) each missed a row or left it without margin.
+
+============================  ====================================================================================  ====================================
+Attempt                       Best figures                                                                          Record
+============================  ====================================================================================  ====================================
+Presets lower on the ladder   With VLO and VMID at 0.20 and 0.36 of vdd every ring figure held (least landing       doc/failures/ring-lvt-ladder.rst
+                              margin 33.1 mV, drift_margin 0.370), but static_phase_error was 61.01 ps at ss_hot,
+                              set at VLO where the pump's sink has 0.131 V. With 0.255 and 0.37 the pump held
+                              (47.16 ps), but the least landing margin was 6.2 mV and drift_margin at ss was not
+                              measured, because the tracker sweep found no operating point.
+PMOS LVT varactor             drift_margin -0.617 at best, gain flatness 50 % at the crossing                       doc/failures/ring-lvt-pmos.rst
+Source follower               Source and drain on an LVT follower from vctrl. Every figure held at the three        doc/failures/ring-lvt-follower.rst
+                              corners (least drift_margin 0.062), but the crossing run stopped on a ring still
+                              settling, and the loop model lacks the follower's pole and noise.
+============================  ====================================================================================  ====================================
+
+A vdd-referenced LVT step is flat when cold only with VMID at or below about 0.37 of vdd, and the landing
+reach of about 70 mV below VMID then puts VLO where the present pump's currents no longer match.
+
+Ring gain flatness
+~~~~~~~~~~~~~~~~~~
+
+The architecture plan (section Loop) asks that the ring's local gain at VMID stay within ±15 % over
+VMID ± the landing error. It holds at the three corners at wire = 1 (7.11 to 11.16 %, [A]) but not in
+these cases.
+
+==========================================  ============  ======
+Case                                        Gain change   Run
+==========================================  ============  ======
+ss, 0.665 V, -40 °C (ss_cold)               23.1 %        [E]
+ss with R and C -20 % (ss_passives_low)     19.5 %        [E]
+tt, every wire load doubled                 15.26 %       [D]
+ss_hot, every wire load doubled             15.38 %       [D]
+==========================================  ============  ======
+
+The crossover rows still hold at the four crossings, with a least crossover of 6.60 MHz at ss_cold for
+M = 16 ([F]). Of the LVT attempts the two ladders gave 11.4 and 14.6 % at the ss, -40 °C crossing, and
+neither was adopted.
