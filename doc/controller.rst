@@ -258,7 +258,7 @@ Address  Name     Fields                                          Reset     Acce
                   [12:8] state
 0x14     COUNT    [11:0] search count of the band kept,           0         R
                   [27:16] gain count difference Δc
-0x18     TARGET   [15:0] trim constant, [19:16] search window,    0x850259  RW
+0x18     TARGET   [15:0] trim constant, [19:16] search window,    0x850254  RW
                   [23:20] gain window, both as log2 of cycles
 =======  =======  ==============================================  ========  =========================
 
@@ -283,7 +283,8 @@ the early and late flags, and the calibration counter, which reads unknown while
 controller's outputs are read every cycle, and one that is unknown stops the case. Every wait is
 bounded by a count of reference cycles. The cases run in four Icarus simulations side by side and
 took 11 to 13 s each on the shared machine (cocotb's real time, run of commit 06317d8 of
-2026-12-22 on the measured parameters).
+2026-12-22 on the measured parameters). Two more simulations run the bring-up program against the
+same plant, and doc/bringup.rst gives those cases.
 
 The parameters come from mahclk/params/<corner>.json. ``python3 -m mahclk.params copy`` writes
 them from a model bench run (build/signoff/mahclk.sim.model), with the run named in the file.
@@ -306,11 +307,11 @@ lead_after_lock        fb 1 ns early for two cycles keeps lock; held early, earl
 slip_after_lock        fb drops a whole cycle twice in lock with vctrl held, each slip flagged
                        for fewer than four cycles: the first keeps lock, the second makes the
                        running difference two and unlocks, unlock in STATUS
-reference_edge_        one reference edge missing in lock, on each corner's plant at each of
+reference_edge\_       one reference edge missing in lock, on each corner's plant at each of
 missing                the marker's four phases: lock again with no counting window, no
                        tracker preset, band and trim unchanged and ref_lost low, then LOCKED
                        with unlock in STATUS
-reference_edges_       missing edges at tt 200 cycles after lock, RELOCK_HOLD + 100 cycles after
+reference_edges\_      missing edges at tt 200 cycles after lock, RELOCK_HOLD + 100 cycles after
 repeated               the relock, 200 cycles after that relock and 200 cycles after the lock
                        that follows: relock, relock, full calibration, relock
 relock_bound           a missing edge with the pump's currents crossed: the relock holds the
@@ -349,7 +350,8 @@ window for 64 cycles or more after 10 to 16 of 201 closings, enough to assert lo
 The bench prints ``failures`` (rows logic_bench, 0 allowed) and ``unknown_outputs`` (row
 logic_reset, 0 allowed), the slowest cold start over the modes as ``cold_start_us`` with its
 ``cold_start_m``, and the slowest relock after a missing edge as ``relock_us`` with the longest
-time out_en was low as ``relock_gated_us`` (neither has a row). It ends non-zero when Icarus or cocotb cannot run, and a case that does not run
+time out_en was low as ``relock_gated_us``, and the bring-up's slowest start as ``bringup_start_us``
+and its relock after the reference returns as ``bringup_relock_us`` (none has a row). It ends non-zero when Icarus or cocotb cannot run, and a case that does not run
 counts as a failure.
 
 Results

@@ -324,6 +324,59 @@ Enable cleared      a write of 0 to CTRL.enable           OFF at once, with pd h
 NO_LOCK is left by a write of CTRL.restart or MODE, by a loss of the reference or by clearing
 CTRL.enable, and acquire_fail stays set until a one is written to it after NO_LOCK has been left.
 
+Bring-up software
+-----------------
+
+The bring-up code in bringup/ (C++17, built with g++ by ``make``) programs a mode and takes the
+controller to lock through the register block. It reaches the bus only through a callback of read,
+write and wait functions, and counts every bound in reference cycles, so the same source runs on the
+SoC's processor and on a host against the simulation. doc/bringup.rst is its reference page.
+
+``start(mode)`` writes CTRL = 0, MODE and, when given, the trim constant in TARGET, reads each back,
+clears the sticky STATUS bits and sets CTRL.enable and CTRL.tracking. It then polls STATUS every 32
+cycles for up to 12,288 cycles, above the controller's own two attempts, and reads BAND, TRIM and COUNT
+at lock. ``change_mode(mode)`` writes MODE in lock and waits again, and ``supervise(cycles)`` watches
+lock for the given time.
+
+==========================  ===============================================================================
+Condition                   Handling by the bring-up code
+==========================  ===============================================================================
+search_fail                 reported, one restart written, and after a second failure ``search_fail`` is
+                            returned with the controller left in FAIL and the outputs gated
+acquire_fail                ``acquire_fail`` returned, the controller having gated the outputs after its
+                            two attempts
+register access times out   the reference is taken as missing and STATUS is polled every 32 cycles for up
+                            to 25,000 cycles, then the access is repeated, otherwise ``no_reference``
+ref_lost in STATUS          cleared; the controller calibrates again by itself, and a restart is written
+                            only from FAIL, NO_LOCK or OFF
+unlock in STATUS            counted and cleared while the controller relocks on its kept band and trim
+malformed reply, a          ``bus_error``, at once
+register that does not
+read back, undefined
+STATUS bits
+==========================  ===============================================================================
+
+The logic bench runs the host program against the model through a bridge that turns each access into
+an APB transfer on the controller's port ([I]). Every case passed.
+
+========================================================  ================================================
+Case                                                      Result, [I]
+========================================================  ================================================
+every M and post-divider code, 27 starts, tt plant        locked at each, band and trim as the plant's
+                                                          counts give, 4.37 to 4.51 µs from the call
+the same on the ss_hot plant                              locked at each, 4.37 to 4.51 µs
+no band reaches the target                                search_fail after one retry, outputs never enabled
+pump currents crossed                                     acquire_fail reported 40.35 µs after reset
+reference stopped for 2 µs while supervising              13 time-outs, one recovery, lock again 3.90 µs
+                                                          after the reference returned
+MODE changed twice in lock                                outputs gated once for each change, lock at each
+                                                          mode with the right band and trim
+========================================================  ================================================
+
+A test (tests/test_bringup.py, part of ``make test``) drives the program with a bus that times out,
+returns malformed lines or all-ones data, closes the pipe, or never shows lock. It must report an error
+and end within 5,000 requests, and it does.
+
 Electrical characteristics
 --------------------------
 
@@ -352,6 +405,10 @@ Run    What was run
        2026-12-22.
 [H]    The ring bench run at tt behind the tuning plot, committed with 587aff6, 2026-12-21. The ring and bias block
        have not changed since.
+[I]    The logic bench (signoff sim signoff/mahclk.toml logic) on commit 8fbde92, 2026-12-22, with the bring-up
+       cases. Its controller figures equal those of [A].
+[J]    The lock bench at tt (signoff sim signoff/mahclk.toml lock --corner tt) with the supply of each block on a
+       source of its own, the bench of commit 0ff1c38, 2026-12-22.
 =====  ==============================================================================================================
 
 In the table min and max are taken over tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, R and C +20 %) and
@@ -419,8 +476,9 @@ Model agreement             worst of the phase-step and vctrl-step            5.
                             comparisons
 Power                       analog top in lock, 3.0 GHz mode, four phases     1.094    1.297           1.574    mW      ≤ 15 at tt         lock, schematic, [A]
                             into 100 fF
-Logic bench failures        21 cases, one with a calibration that cannot               0                                0                  logic bench, model, [A]
-                            succeed
+Logic bench failures        27 cases, among them a search and an                       0                                0                  logic bench, model, [I]
+                            acquisition that cannot succeed
+Bring-up, start to lock     27 modes at the tt and ss_hot plants              4.37     4.51            4.51     µs                         logic bench, model, [I]
 Unknown outputs             reset with fb stopped                                      0                                0                  logic bench, RTL, [A]
 Flow violations             routing DRC and antenna                                    0                                0                  flow, routed controller, [B]
 Setup slack                 slow cell library, 5 % derate                              268.05                   ps      ≥ 0                flow, routed controller, [B]
@@ -471,6 +529,35 @@ M    tt band  tt trim  tt Kv     ss_hot   ss_hot   ss_hot    ff_cold  ff_cold  f
 
 Every trim lies inside 0 to 15 at the three corners. The lock bench of [A] in the 3.0 GHz mode chose band
 11 and trim 4 at tt, band 7 and trim 5 at ss_hot, and band 23 and trim 2 at ff_cold.
+
+Power by block
+--------------
+
+The supply power of each block comes from the lock bench's transistor run (run B) with the ring at 6 GHz
+(M = 24), the post-divider at /2 and the four phases into 100 fF, at tt. Each instance of the analog top
+draws through a zero-volt source of its own, and the power is averaged over the same reference cycles as
+the total (schematic, [J]). The blocks add to the total within rounding.
+
+=======================================  ========  =======
+Block                                    mW        Share
+=======================================  ========  =======
+buffer tree, with the 100 fF loads       0.712     55 %
+bias generator                           0.280     22 %
+ring                                     0.132     10 %
+charge pump                              0.092     7 %
+post-divider                             0.029     2 %
+feedback divider (prescaler, counters)   0.027     2 %
+phase generator                          0.022     2 %
+phase detector                           0.004     0.3 %
+tracker, loop filter                     < 0.001
+total                                    1.297
+=======================================  ========  =======
+
+The four loads alone take 4 × 100 fF × (0.7 V)² × 3.0 GHz = 0.59 mW. The controller is not included. The
+flow's estimate for it at its default switching activity is 0.36 mW at the slow and 0.57 mW at the fast
+corner of the cell library ([B]), a rough figure. The per-block sources move run B's time steps a little:
+in [J] the vctrl step slope was 61.60 µV/ps against 61.83 in [A], and model agreement 6.05 % against
+5.64 % at tt.
 
 Random jitter
 -------------
@@ -667,9 +754,9 @@ The closed loop has been simulated on transistors only in the two-run form descr
 calibration, tracking and every recovery have been run only on the model, with the controller's RTL on
 Icarus. The controller's RTL and the transistor blocks have not been simulated together, and the lock
 bench chooses its band and trim by the same search and trim rule written in Python. Random jitter is an
-estimate with an ideal reference and a quiet supply. The C++ bring-up code listed in the specification is
-not built at 878739f, and signoff/pending lists it. The fractional mode in the architecture plan is not
-built, and only the integer modes above exist.
+estimate with an ideal reference and a quiet supply. The bring-up code has run only against the model,
+through the logic bench's bridge. The fractional mode in the architecture plan is not built, and only the
+integer modes above exist.
 
 signoff/pending also lists the two items below, each with its best figures.
 

@@ -50,8 +50,7 @@ the shortest bench that could show it. Logic bench cases are those of doc/contro
      - misses loss-of-reference handling
      - ref_lost in the fb domain clears pump_en, locked and out_en asynchronously, drives a pin and stays
        sticky in STATUS.
-     - Logic bench case reference_stop. The bring-up case is not built and is listed in signoff/pending
-       under bringup.
+     - Logic bench cases reference_stop and, through the bring-up code, bringup_reference_lost.
    * - 6
      - Lock was judged by equal counts in 32-cycle windows, so a loop 1 % to 2 % off frequency could assert
        lock and never reach the two-count unlock.

@@ -1,0 +1,224 @@
+Bring-up
+========
+
+The bring-up code programs a mode, lets the controller calibrate, waits for lock and deals with the
+controller's failures and with a lost reference. It is C++17 in bringup/, with neither heap nor
+exceptions, so that the same source runs on the SoC's processor and on a host against the
+simulation. It reaches the register block only through a bus callback, and every wait is a count of
+reference cycles, so it needs no timer of its own.
+
+=====================  ============================================================================
+File                   Contents
+=====================  ============================================================================
+mahclk_bringup.h       register map, bus callback, results, bounds and the ``Bringup`` class
+mahclk_bringup.cpp     start, mode change and supervision
+host.cpp               ``mahclk_bringup``, the program for a host, with its bus on a pipe
+Makefile               g++ -std=c++17 -O2 -Wall -Wextra -Wpedantic -Werror, no target options
+=====================  ============================================================================
+
+``make bringup`` (part of ``make``) builds build/bringup/mahclk_bringup. The logic bench builds its
+own copy into its run folder with the same makefile.
+
+Interface
+---------
+
+The caller fills a ``mahclk::Bus`` with a context pointer and four functions. ``read`` and
+``write`` carry one APB access at a byte address and return ``ok``, ``timeout`` or ``error``.
+``wait`` spends the given number of reference cycles (4 ns each). ``report`` takes one line of text
+for a log and may be null.
+
+=======================================  =========================================================
+Call                                     Does
+=======================================  =========================================================
+``Bringup(bus, limits)``                 keeps the bus and the bounds
+``start({swallow, post})``               turns the controller off, programs the mode and calibrates
+                                         from the off state, then waits for lock
+``change_mode({swallow, post})``         writes MODE, which recalibrates with the outputs gated,
+                                         then waits for lock
+``supervise(cycles)``                    polls STATUS for the given cycles and recovers from a loss
+                                         of lock or of the reference
+``report()``                             result, last STATUS, band, trim, search and gain counts,
+                                         retries, reference waits and recoveries, unlocks, cycles
+=======================================  =========================================================
+
+M is 16 + swallow (swallow 0 to 8), and post 0, 1 and 2 divide the ring by 2, 3 and 4. Any other
+value returns ``bad_mode`` with no access made.
+
+==================  ===============================================================================
+Result              Meaning
+==================  ===============================================================================
+locked              STATUS shows locked and calibrated in the LOCKED state
+search_fail         no band reaches the target after the search and one more search; the controller
+                    is left in FAIL with the outputs gated and vctrl at VMID
+acquire_fail        the controller missed lock after its two calibrations and gated the outputs
+no_reference        the register port did not answer again within the reference bound, or the
+                    reference was lost more often than the recovery bound allows
+lock_timeout        none of the above within the lock bound
+bus_error           the bus reported an error, a reply could not be read, a register did not read
+                    back what was written, or STATUS held undefined bits or an undefined state
+bad_mode            swallow above 8 or post above 2
+==================  ===============================================================================
+
+==========================  =========  =============================================================
+Bound (``mahclk::Limits``)  Default    Reason
+==========================  =========  =============================================================
+poll_cycles                 32         STATUS polled every 32 reference cycles
+lock_cycles                 12288      above the controller's own two calibrations with their
+                                       4096-cycle acquisition bounds (40.4 µs to acquire_fail),
+                                       so that a loop which can't lock is reported as acquire_fail
+reference_cycles            25000      100 µs for the reference to return
+reference_recoveries        4          losses of the reference in one call
+search_retries              1          searches after the first that failed
+trim_target                 0          keeps the controller's TARGET; any other value is written
+==========================  =========  =============================================================
+
+Every access counts as two reference cycles (setup and access), so a count is a lower bound on the
+time spent. In the logic bench a start counted 1,010 to 1,044 cycles and took 1,092 to 1,128.
+
+Sequence
+--------
+
+``start`` runs these steps. Each write of CTRL, MODE and TARGET is read back, and a difference is a
+bus error.
+
+====  =========================================================================================
+Step  Action
+====  =========================================================================================
+1     CTRL = 0: the controller goes to OFF, powers the analog blocks down and gates the outputs
+2     TARGET[15:0] written when a trim target is given
+3     MODE = post << 4 | swallow
+4     STATUS = 0x38 clears the sticky ref_lost, unlock and acquire_fail
+5     CTRL = enable | tracking: bias settle, preset, band search, gain counts, trim, closing
+6     STATUS read every 32 cycles until locked, a failure, or the lock bound
+7     BAND, TRIM and COUNT read into the report, and the sticky unlock from acquisition cleared
+====  =========================================================================================
+
+While it waits the code acts on STATUS as follows.
+
+==============================================  =================================================
+Seen                                            Action
+==============================================  =================================================
+an access times out                             the reference is taken as missing: STATUS is read
+                                                every 32 cycles until it answers, within the
+                                                reference bound, and the access is repeated
+ref_lost                                        cleared; the controller calibrates again by itself
+                                                once the reference is back, and from FAIL, NO_LOCK
+                                                or OFF a restart is written
+search_fail or the FAIL state                   reported, and a restart written once; a second
+                                                failure ends with search_fail
+acquire_fail                                    reported; the controller has already made its two
+                                                attempts and gated the outputs
+locked and calibrated in LOCKED                 lock reported
+==============================================  =================================================
+
+``supervise`` polls STATUS at the same rate. On unlock it counts the event, clears the bit and waits
+for the controller's relock, and on ref_lost it waits as above. A loss of lock with the reference
+present is mended by the controller on the band and trim it has (doc/controller.rst), so the code
+never restarts a calibration for it.
+
+Host program and bridge
+-----------------------
+
+``mahclk_bringup ACTION...`` runs ``start S POST``, ``mode S POST`` and ``watch CYCLES`` in order and
+stops at the first that does not end in lock. Its bus is a line protocol on standard input and output.
+
+===========  ==================  =================================================================
+Direction    Line                Meaning
+===========  ==================  =================================================================
+to the bus   ``R aa``            read at byte address aa (hex)
+to the bus   ``W aa dddddddd``   write
+to the bus   ``C n``             wait n reference cycles
+to the bus   ``M text``          a report line
+to the bus   ``A action result   the result of one action with its report fields
+             fields``
+to the bus   ``Q code``          the end, with the exit code (0 every action locked, 1 otherwise)
+from the     ``D dddddddd``      read data
+bus
+from the     ``K``               write or wait done
+bus
+from the     ``T``               timed out
+bus
+===========  ==================  =================================================================
+
+Anything else from the bus, a line without its newline or the end of the pipe is a bus error. Usage
+errors exit with 2.
+
+The logic bench owns the other end (``Bridge`` in mahclk/logic_tb.py). Each access becomes one APB
+transfer on the controller's port in the simulation, and one that has not completed within 8
+reference cycles is answered with ``T``. A transfer already on the bus when the reference stops ends
+when it returns, as it would on the SoC. Each wait lets the plant run that many reference cycles, and
+each result is checked while the simulation stands at the point where the code reported it.
+
+Cases
+-----
+
+The logic bench runs these cases with the controller's other cases, and each counts in its
+``failures``. They run in two further Icarus simulations.
+
+======================  ===========================================================================
+Case                    Expected
+======================  ===========================================================================
+bringup_modes_tt        ``start`` at each of the 27 pairs of M (16 to 24) and post code (0 to 2) on
+                        the tt plant: lock, s and post as asked, out_en high, the band nearest the
+                        target within two counts and the trim within one code of the plant's own
+                        counts, exit code 0
+bringup_modes_ss_hot    the same on the ss_hot plant, the corner with the least landing and drift
+                        margin
+bringup_search_fail     the ring scaled so that band 0 at VHI is 5 % below the target: search_fail,
+                        one restart written and reported, FAIL with search_fail in STATUS, pump and
+                        outputs never enabled
+bringup_acquire_fail    the pump's currents crossed: acquire_fail after the controller's two
+                        closings, no restart written, pump and outputs off
+bringup_reference_lost  ``start`` then ``watch 4000``, with the reference stopped for 2 µs from 100
+                        cycles after lock: accesses time out, the code waits, sees ref_lost and
+                        reports lock again with one wait and one recovery, ref_lost low and out_en
+                        high at the end
+bringup_mode_change     ``start`` at M = 24 /2, then ``mode`` to M = 16 /3 and to M = 20 /4, each
+                        followed by ``watch 200``: out_en falls once for each change, lock at each
+                        mode with the right s, post, band and trim
+======================  ===========================================================================
+
+tests/test_bringup.py (part of ``make test``) drives the program from a stand-in bus that serves at
+most 5,000 requests. The program must end with ``Q`` and its exit code before that, with
+``no_reference`` when every access times out, ``bus_error`` for malformed replies, a partial line, a
+closed pipe, all-ones data, an undefined state code and a failing wait, ``lock_timeout`` when STATUS
+never shows lock, and ``bad_mode`` or a usage error for bad arguments.
+
+Results
+-------
+
+Logic bench of commit 8fbde92 (``signoff sim signoff/mahclk.toml logic``, model, measured
+parameters, 2026-12-22): every case passed. It prints the slowest start over both corners as
+``bringup_start_us`` and the relock after the reference returns as ``bringup_relock_us``.
+
+==============================================  ========================
+Figure                                          Value
+==============================================  ========================
+start to lock reported, 27 modes, tt            4.37 to 4.51 µs
+start to lock reported, 27 modes, ss_hot        4.37 to 4.51 µs
+reset to acquire_fail reported, pump crossed    40.35 µs
+bus time-outs while the reference was stopped   13
+reference back to lock again                    3.90 µs
+==============================================  ========================
+
+The times are quantised by the 36-cycle poll. Bands and trims chosen at each M, the same for every
+post code except where noted:
+
+====  ==========  ==========  ============  ============
+M     band, tt    trim, tt    band, ss_hot  trim, ss_hot
+====  ==========  ==========  ============  ============
+16    31          9           22            11, 10 at /3 and /4
+17    28          9           19            9
+18    25          8           17            8, 9 at /3 and /4
+19    22          7           15            7
+20    19          6           13            7
+21    17          5, 6 at     11            6
+                  /3 and /4
+22    15          4, 5 at     10, 9 at /3   6
+                  /3 and /4
+23    13          4           8             5
+24    11          3           7             5
+====  ==========  ==========  ============  ============
+
+A trim or band that differs between starts of the same M comes from the window's phase against the
+ring, which moves a count by one.

@@ -116,15 +116,16 @@ at wire = 2 at every corner.
 | cold_start, cold_start_us | ≤ 8 µs | 4.30 | 4.26 | 4.27 | 4.28 tt | model bench: controller RTL on Icarus around the model, slowest M |
 | random_jitter, jitter_ps | ≤ 5 ps | 2.51 | 3.34 | 1.97 | 3.31 ss_hot | estimate of phi1d from .noise and impulse sensitivity: ring, loop, feedback divider, post-divider at /4, phase generator and buffers, worst of M = 16 and 24, model bench |
 | lock_typical, lock_corners, locked | 1 | 1 | 1 | 1 | 1 at every corner | lock, settling run and transistor run |
-| model_agreement, model_error_pct | ≤ 20 % | 5.64 | 5.63 | 5.21 | 6.93 tt | lock, model against the settling runs and run B |
-| power, power_mw | ≤ 15 mW at tt | 1.297 | 1.094 | 1.574 | 1.356 tt | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF) |
-| logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the measured parameters |
+| model_agreement, model_error_pct | ≤ 20 % | 5.64 | 5.63 | 5.21 | 6.93 tt | lock, model against the settling runs and run B; 6.05 at tt with every block on its own supply source for the power by block (lock bench at tt of 0ff1c38) |
+| power, power_mw | ≤ 15 mW at tt | 1.297 | 1.094 | 1.574 | 1.356 tt | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF); by block in doc/datasheet.rst |
+| logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the measured parameters, 27 cases with the bring-up's six (logic bench of 8fbde92) |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | not run | logic, reset test with fb stopped |
 | (no row) relock_us | | 0.468 | 0.464 | 0.432 | not run | logic, one reference edge missing in lock, each corner's measured plant, worst of the marker's four phases; out_en low 0.436 µs at most (logic bench of 06317d8) |
 | flow_violations, violations | 0 | 0 | | | not run | flow: routed controller, DRC and antenna (`make flow` on the RTL of 06317d8) |
 | setup_slack, setup_slack_ps | ≥ 0 ps | 268.05 | | | not run | flow: own OpenSTA at the slow and fast Liberty with a 5 % derate, worse of the two (slow) |
 | hold_slack, hold_slack_ps | ≥ 0 ps | 22.31 | | | not run | flow: as above, worse of the two (fast) |
-| bring-up | | not built | | | | the bring-up code |
+| (no row) bringup_start_us | | 4.512 | | | not run | logic, the bring-up program through the register block, slowest of 27 starts at every M and post-divider code on the tt and on the ss_hot plant (logic bench of 8fbde92) |
+| (no row) bringup_relock_us | | 3.896 | | | not run | logic, reference stopped for 2 µs while the bring-up watches lock, from its return to lock (logic bench of 8fbde92) |
 
 The doubled loads take most from the ring's top and the band overlap: at ss_hot the fastest band falls
 from 7.81 to 6.99 GHz, and ring_high_edge still holds while the ring keeps 0.86 of that speed. An
@@ -159,6 +160,17 @@ commit whose ring is this one.
 
 signoff/pending lists every row that is not met or not built, with its reason.
 
+## Integration
+
+doc/datasheet.rst is the reference manual for a user of the IP: modes, ports, registers, start-up
+sequence, electrical characteristics over the corners, power by block, jitter by source and the
+limitations. The analog top is the subcircuit pll in spice/pll.sp and the controller is mahclk_ctrl in
+rtl/. Both run from one 0.7 V supply, the reference drives ref and refclk, and each controller output
+drives the analog pin of the same name (force_en drives force). The SoC reaches the controller through
+its APB3 port on the reference clock. The bring-up code in bringup/ (C++17, `make bringup`) programs a
+mode, waits for lock and handles a failed search, a failed acquisition and a lost reference through a
+bus callback, and doc/bringup.rst describes it.
+
 ## Sign-off
 
 `signoff` is a required tool, and `signoff run signoff/mahclk.toml` is the project's sign-off. Its last
@@ -169,13 +181,13 @@ listed in signoff/pending. signoff/mahclk.limits.toml is a copy of the locked li
 ## Setup
 
 The machine needs ngspice 45, Icarus Verilog 13, the ASAP7 kit under $PDK_ROOT (models/osdi/bsimcmg.osdi
-and models/ngspice), signoff, Python 3.11 with venv, and GNU make. The flow bench also needs Yosys,
+and models/ngspice), signoff, Python 3.11 with venv, GNU make and g++ with C++17. The flow bench also needs Yosys,
 OpenROAD and OpenROAD-flow-scripts with its asap7 platform at $FLOW_HOME, and `make flow` draws its plot
 with the klayout module of $PYTHON_EXE. Two commands serve on a fresh machine:
 
 ```
-make        # closed-loop lock at tt, with its plot in doc/plots/lock_tt.png
-make test   # pytest cases of the measurement code and the model
+make        # the bring-up program, and closed-loop lock at tt with its plot in doc/plots/lock_tt.png
+make test   # pytest cases of the measurement code, the model and the bring-up against broken buses
 ```
 
 Both create build/venv on first use and install into it the Python packages that the benches and tests
@@ -248,6 +260,8 @@ truncation error, then to 1e-17 at 5 ps, 2 ps and 1 ps, and one started from giv
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | the reference manual: design, modes, ports, registers, start-up, characteristics, limitations |
+| doc/bringup.rst | the bring-up code: interface, sequence, failure handling, bridge and cases |
 | doc/design_review.rst | faults found in the plan, their fixes and the runs that cover them |
 | doc/controller.rst | the controller: ports, registers, sequence, clock crossings and bench cases |
 | doc/model.rst | the loop model: equations, parameters, trim from counts and the rows it prints |
