@@ -407,8 +407,9 @@ Run    What was run
        have not changed since.
 [I]    The logic bench (signoff sim signoff/mahclk.toml logic) on commit 8fbde92, 2026-12-22, with the bring-up
        cases. Its controller figures equal those of [A].
-[J]    The lock bench at tt (signoff sim signoff/mahclk.toml lock --corner tt) with the supply of each block on a
-       source of its own, the bench of commit 0ff1c38, 2026-12-22.
+[J]    The CI check run of commit be92ef1, a fresh clone with an empty HOME, 2026-12-22, SIGNOFF PASS. Its lock
+       bench puts each block's supply on a source of its own. Every row's figure equals that of [A] except the
+       model agreement.
 =====  ==============================================================================================================
 
 In the table min and max are taken over tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, R and C +20 %) and
@@ -472,7 +473,7 @@ Random jitter               phi1d, 10 kHz to 125 MHz, worst of M = 16 and 24  1.
 Lock on transistors         settling run and ten cycles of the whole loop     1        1               1                1                  lock, schematic, [A]
 Settling time               first settling run, closing with fb 1 ns late to  39.5     151.5           151.5    ns                         lock, schematic, [A]
                             64 cycles inside 80 ps
-Model agreement             worst of the phase-step and vctrl-step            5.21     5.64            5.64     %       ≤ 20               lock, model against schematic, [A]
+Model agreement             worst of the phase-step and vctrl-step            5.24     6.05            6.05     %       ≤ 20               lock, model against schematic, [J]
                             comparisons
 Power                       analog top in lock, 3.0 GHz mode, four phases     1.094    1.297           1.574    mW      ≤ 15 at tt         lock, schematic, [A]
                             into 100 fF
@@ -534,30 +535,31 @@ Power by block
 --------------
 
 The supply power of each block comes from the lock bench's transistor run (run B) with the ring at 6 GHz
-(M = 24), the post-divider at /2 and the four phases into 100 fF, at tt. Each instance of the analog top
-draws through a zero-volt source of its own, and the power is averaged over the same reference cycles as
-the total (schematic, [J]). The blocks add to the total within rounding.
+(M = 24), the post-divider at /2 and the four phases into 100 fF. Each instance of the analog top draws
+through a zero-volt source of its own, and the power is averaged over the same reference cycles as the
+total (schematic, [J]). The blocks add to the total within rounding.
 
-=======================================  ========  =======
-Block                                    mW        Share
-=======================================  ========  =======
-buffer tree, with the 100 fF loads       0.712     55 %
-bias generator                           0.280     22 %
-ring                                     0.132     10 %
-charge pump                              0.092     7 %
-post-divider                             0.029     2 %
-feedback divider (prescaler, counters)   0.027     2 %
-phase generator                          0.022     2 %
-phase detector                           0.004     0.3 %
-tracker, loop filter                     < 0.001
-total                                    1.297
-=======================================  ========  =======
+=======================================  =======  ========  =======  ========
+Block                                    tt (mW)  tt share  ss_hot   ff_cold
+                                                            (mW)     (mW)
+=======================================  =======  ========  =======  ========
+buffer tree, with the 100 fF loads       0.712    55 %      0.633    0.800
+bias generator                           0.280    22 %      0.210    0.386
+ring                                     0.132    10 %      0.104    0.181
+charge pump                              0.092    7 %       0.077    0.107
+post-divider                             0.029    2 %       0.025    0.035
+feedback divider (prescaler, counters)   0.027    2 %       0.024    0.032
+phase generator                          0.022    2 %       0.018    0.027
+phase detector                           0.004    0.3 %     0.004    0.005
+tracker, loop filter                     < 0.001            < 0.001  < 0.001
+total                                    1.297              1.094    1.574
+=======================================  =======  ========  =======  ========
 
-The four loads alone take 4 × 100 fF × (0.7 V)² × 3.0 GHz = 0.59 mW. The controller is not included. The
-flow's estimate for it at its default switching activity is 0.36 mW at the slow and 0.57 mW at the fast
-corner of the cell library ([B]), a rough figure. The per-block sources move run B's time steps a little:
-in [J] the vctrl step slope was 61.60 µV/ps against 61.83 in [A], and model agreement 6.05 % against
-5.64 % at tt.
+The four loads alone take 4 × 100 fF × (0.7 V)² × 3.0 GHz = 0.59 mW at tt. The controller is not
+included. The flow's estimate for it at its default switching activity is 0.36 mW at the slow and
+0.57 mW at the fast corner of the cell library ([B]), a rough figure. The per-block sources move run B's
+time steps a little: the vctrl step slope at tt was 61.60 µV/ps in [J] against 61.83 in [A], and the
+model agreement 6.05, 5.31 and 5.24 % at tt, ss_hot and ff_cold against 5.64, 5.63 and 5.21 %.
 
 Random jitter
 -------------

@@ -202,3 +202,9 @@ test` passed 949 cases, the spec group took 992 s and the faults group 378 s. Th
 a second flow run, for the router's pass limit, which took 369 s on its two threads beside the model
 bench's rerun for the pump fault, so the group grew by 20 s. Every figure of the spec group equals the
 README's table. The ngspice runs, faults included, add up to 158.1 CPU-minutes.
+
+The CI check run of commit be92ef1 (fresh clone, empty HOME, machine otherwise idle, 2026-12-22) took
+1,518 s (25.3 minutes) and ended SIGNOFF PASS with 4 of 4 faults caught: `make test` passed 977 cases,
+the spec group took 1,072 s and the faults group 414 s. The logic bench, now with the bring-up's six
+cases in two more Icarus simulations, took 183 s against 105 s. The ngspice runs, faults included, add
+up to 166.7 CPU-minutes.

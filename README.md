@@ -116,7 +116,7 @@ at wire = 2 at every corner.
 | cold_start, cold_start_us | ≤ 8 µs | 4.30 | 4.26 | 4.27 | 4.28 tt | model bench: controller RTL on Icarus around the model, slowest M |
 | random_jitter, jitter_ps | ≤ 5 ps | 2.51 | 3.34 | 1.97 | 3.31 ss_hot | estimate of phi1d from .noise and impulse sensitivity: ring, loop, feedback divider, post-divider at /4, phase generator and buffers, worst of M = 16 and 24, model bench |
 | lock_typical, lock_corners, locked | 1 | 1 | 1 | 1 | 1 at every corner | lock, settling run and transistor run |
-| model_agreement, model_error_pct | ≤ 20 % | 5.64 | 5.63 | 5.21 | 6.93 tt | lock, model against the settling runs and run B; 6.05 at tt with every block on its own supply source for the power by block (lock bench at tt of 0ff1c38) |
+| model_agreement, model_error_pct | ≤ 20 % | 5.64 | 5.63 | 5.21 | 6.93 tt | lock, model against the settling runs and run B; 6.05, 5.31 and 5.24 with every block on its own supply source for the power by block (CI check run of be92ef1) |
 | power, power_mw | ≤ 15 mW at tt | 1.297 | 1.094 | 1.574 | 1.356 tt | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF); by block in doc/datasheet.rst |
 | logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the measured parameters, 27 cases with the bring-up's six (logic bench of 8fbde92) |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | not run | logic, reset test with fb stopped |
