@@ -110,16 +110,15 @@ bool Bringup::wait_reference()
     say("no answer from the register port: waiting up to %u cycles for the reference",
         static_cast<unsigned>(limits_.reference_cycles));
 
-    std::uint32_t waited = 0;
-    while (waited < limits_.reference_cycles) {
+    std::uint32_t begun = spent_;
+    while (spent_ - begun < limits_.reference_cycles) {
         if (!pause(limits_.poll_cycles))
             return false;
-        waited += limits_.poll_cycles + 2;
         spent_ += 2;
         std::uint32_t value = 0;
         BusStatus answer = bus_.read(bus_.context, reg::status, &value);
         if (answer == BusStatus::ok) {
-            say("the register port answers again after at least %u cycles", static_cast<unsigned>(waited));
+            say("the register port answers again after at least %u cycles", static_cast<unsigned>(spent_ - begun));
             return true;
         }
         if (answer == BusStatus::error)
@@ -202,8 +201,8 @@ Result Bringup::finish_lock()
 
 Result Bringup::wait_lock()
 {
-    std::uint32_t waited = 0;
-    while (waited < limits_.lock_cycles) {
+    std::uint32_t begun = spent_;
+    while (spent_ - begun < limits_.lock_cycles) {
         std::uint32_t value = 0;
         if (!read_status(&value))
             return report_.result;
@@ -221,7 +220,7 @@ Result Bringup::wait_lock()
             say("STATUS shows ref_lost: clearing it, %s", stuck ? "restarting" : "the controller calibrates again");
             if (!put(reg::status, status::ref_lost) || (stuck && !put(reg::ctrl, run | ctrl::restart)))
                 return report_.result;
-            waited = 0;
+            begun = spent_;
             continue;
         }
 
@@ -234,7 +233,7 @@ Result Bringup::wait_lock()
                 say("search_fail: no band reaches the target, searching once more");
                 if (!put(reg::ctrl, run | ctrl::restart))
                     return report_.result;
-                waited = 0;
+                begun = spent_;
                 continue;
             }
             return give_up(Result::search_fail, "no band reaches the target, outputs left gated");
@@ -246,7 +245,6 @@ Result Bringup::wait_lock()
 
         if (!pause(limits_.poll_cycles))
             return report_.result;
-        waited += limits_.poll_cycles + 2;
     }
     fail(Result::lock_timeout, "no lock within the bound");
     return report_.result;

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TOP = "mahclk_ctrl"
 
-# cases in four simulations of about equal length, run side by side
+# cases in six simulations, the last two driven by the bring-up program, run side by side
 GROUPS = [
     ["reset_fb_stopped", "cold_start_modes", "track_landing_low", "restart_calibration", "relock_bound"],
     ["cold_start_phases", "end_code_0", "end_code_63", "search_fail_slow", "search_fail_fast", "frequency_offset",
