@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TOP = "mahclk_ctrl"
 
-# cases in six simulations, the last two driven by the bring-up program, run side by side
+# cases in eight simulations, two of them driven by the bring-up program, run side by side
 GROUPS = [
     ["reset_fb_stopped", "cold_start_modes", "track_landing_low", "restart_calibration", "relock_bound"],
     ["cold_start_phases", "end_code_0", "end_code_63", "search_fail_slow", "search_fail_fast", "frequency_offset",
@@ -24,6 +24,8 @@ GROUPS = [
     ["cycle_slip", "lead_after_lock", "slip_after_lock", "fb_alias", "mode_write_locked", "reference_edge_missing"],
     ["bringup_modes_tt", "bringup_search_fail", "bringup_mode_change"],
     ["bringup_modes_ss_hot", "bringup_acquire_fail", "bringup_reference_lost"],
+    ["supply_step_locked", "supply_step_release", "slip_then_step", "stuck_control_drift"],
+    ["supply_ripple", "supply_margin"],
 ]
 CASES = [case for group in GROUPS for case in group]
 
@@ -147,9 +149,16 @@ def main():
     began = time.time()
     build(folder, target)
     environment = {"MAHCLK_BRINGUP": str(build_bringup(folder))}
-    with ThreadPoolExecutor(max_workers=min(len(GROUPS), spice.share())) as pool:
-        runs = list(pool.map(lambda item: simulate(item[1], folder / f"group{item[0]}", target, environment),
-                             enumerate(GROUPS)))
+
+    # each simulation holds one of the machine's cores, as an ngspice run does, so that the groups
+    # spread over the cores that the other benches leave idle
+    def run(item):
+        index, group = item
+        with spice.core():
+            return simulate(group, folder / f"group{index}", target, environment)
+
+    with ThreadPoolExecutor(max_workers=min(len(GROUPS), spice.workers())) as pool:
+        runs = list(pool.map(run, enumerate(GROUPS)))
 
     records = read_records([run[0] for run in runs])
     results = judge(read_verdicts([run[1] for run in runs]), records)
@@ -173,6 +182,18 @@ def main():
     if relock is not None and relock["figures"].get("slowest_relock_us", -1) > 0:
         print(f"relock_us = {relock['figures']['slowest_relock_us']:.3f}")
         print(f"relock_gated_us = {relock['figures']['longest_gated_us']:.3f}")
+    steps = records.get("supply_step_locked")
+    if steps is not None and steps["figures"].get("longest_outside", -1) >= 0:
+        print(f"step_outside_cycles = {steps['figures']['longest_outside']}")
+    margin = records.get("supply_margin")
+    if margin is not None and margin["figures"].get("least_step_mv", -1) > 0:
+        print(f"largest_step_mv = {margin['figures']['least_step_mv']}")
+        print(f"largest_ripple_mv = {margin['figures']['least_ripple_mv']}")
+    drift = records.get("stuck_control_drift")
+    if drift is not None:
+        gates = [value for name, value in drift["figures"].items() if name.endswith("_gated_after_cycles")]
+        if gates:
+            print(f"drift_gate_cycles = {max(gates)}")
     starts = [records[case]["figures"].get("slowest_us", -1) for case in ("bringup_modes_tt", "bringup_modes_ss_hot")
               if case in records]
     if starts and min(starts) > 0:

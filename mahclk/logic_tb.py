@@ -1,6 +1,7 @@
 """cocotb cases of the controller closed around the plant, run by mahclk.logic."""
 
 import json
+import math
 import os
 import subprocess
 
@@ -22,8 +23,8 @@ COLD_START_CYCLES = 3000
 # register addresses and bits
 CTRL, MODE, STATUS = 0x00, 0x04, 0x10
 ENABLE, RESTART, TRACKING = 1, 2, 16
-LOCKED, CALIBRATED, SEARCH_FAIL, REF_LOST, UNLOCK, ACQUIRE_FAIL = 1, 2, 4, 8, 16, 32
-STATE_PRESET, STATE_SEARCH, STATE_LOCKED, STATE_NO_LOCK = 2, 3, 13, 16
+LOCKED, CALIBRATED, SEARCH_FAIL, REF_LOST, UNLOCK, ACQUIRE_FAIL, EXCURSION = 1, 2, 4, 8, 16, 32, 64
+STATE_PRESET, STATE_SEARCH, STATE_ACQUIRE, STATE_LOCKED, STATE_NO_LOCK = 2, 3, 12, 13, 16
 
 # ACQUIRE's bound in the controller, and how long a relock must hold before another may follow
 ACQUIRE_CYCLES = 4096
@@ -33,9 +34,20 @@ RELOCK_HOLD = 4096
 BRIDGE_TIMEOUT_CYCLES = 8
 BRIDGE_REQUESTS = 200000
 
-# early seen to out_en low: two retiming flops, four cycles outside the window, then the sequencer
-UNLOCK_LATENCY = 6
+# early seen to out_en low: two retiming flops, DRIFT_CYCLES outside the window, then the sequencer
 LOCK_CYCLES = 64
+DRIFT_CYCLES = 32
+DRIFT_LATENCY = DRIFT_CYCLES + 2
+
+# supply pushing of the ring at the M = 20 lock point, MHz/mV (ring bench, schematic, sign-off run of
+# e961a72, the run that the committed plants come from); the plant's ring moves by it times the step
+PUSHING_MHZ_PER_MV = {"tt": -2.01, "ss_hot": -1.72, "ff_cold": -2.32}
+
+# supply steps and ripple inside the specification's +-5 %
+STEP_MV = 35
+RELEASE_CYCLES = 250
+RIPPLE_HZ = 5e6
+RIPPLE_MV = {"tt": 17, "ss_hot": 17, "ff_cold": 8}
 
 
 CONTROLS = ["band", "trim", "s", "post", "pump_en", "force_en", "vsel", "track_en", "track_pre",
@@ -95,6 +107,9 @@ class Bench:
         self.rises = {}
         self.falls = {}
         self.task = None
+        self.corner = corner or os.environ.get("MAHCLK_CORNER", "tt")
+        self.supply_mv = 0.0
+        self.flags = []
 
     def m(self):
         return 16 + self.values["s"]
@@ -104,6 +119,13 @@ class Bench:
 
     def ring(self, band, volts):
         return self.params.ring(band, volts)
+
+    def supply(self, millivolts):
+        """vdd moved by millivolts from the corner's own: every band of the ring moves by the
+        corner's pushing times the change."""
+        hertz_per_millivolt = PUSHING_MHZ_PER_MV[self.corner] * 1e6
+        self.params.offset_hz += hertz_per_millivolt * (millivolts - self.supply_mv)
+        self.supply_mv = millivolts
 
     # signals
 
@@ -177,6 +199,8 @@ class Bench:
                 hook(self, start)
 
             driven = self.bus_step(start)
+            if self.plant.last is not None:
+                self.flags.append(self.plant.last.early or self.plant.last.late)
             events = self.plant.cycle(self.controls, ref=self.ref_running, cnt_en=bool(v["cnt_en"]),
                                       cnt_clr=bool(v["cnt_clr"]))
             driven += [(min(max(round(time * 1e12), now), stop - 1), name, value) for time, name, value in events]
@@ -314,9 +338,9 @@ class Bench:
         return ""
 
     def lock_delay_error(self):
-        """Lock needs 64 clean cycles after the loop closes, and the retimed flags two more."""
+        """Lock needs a whole block of LOCK_CYCLES after the loop closes, and the sequencer one more."""
         cycles = (self.rises["out_en"][-1] - self.rises["pump_en"][-1]) // REF_PS
-        if cycles < LOCK_CYCLES + 2:
+        if cycles < LOCK_CYCLES + 1:
             return f"lock {cycles} cycles after closing"
         return ""
 
@@ -465,7 +489,8 @@ async def cycle_slip(dut):
 
 @cocotb.test()
 async def lead_after_lock(dut):
-    """fb leading by 1 ns after lock: two cycles keep lock, a held lead unlocks after four."""
+    """fb leading by 1 ns after lock: two cycles are an excursion that keeps lock, a held lead is
+    a drift and unlocks DRIFT_CYCLES after the flag."""
     bench = Bench(dut)
     problems = []
     try:
@@ -483,55 +508,379 @@ async def lead_after_lock(dut):
         bench.next_cycle(lead(-1e-9, False))
         if await bench.until(lambda: not bench.values["out_en"], 60) is not None:
             problems.append("two cycles outside the window unlocked")
+        status = await bench.read(STATUS)
+        if status & UNLOCK or not status & EXCURSION:
+            problems.append(f"STATUS {status:#x} after two cycles outside")
+        await bench.write(STATUS, EXCURSION)
 
-        # a held lead: early is retimed by two flops, then four cycles outside unlock, and out_en
+        # a held lead: early is retimed by two flops, DRIFT_CYCLES outside unlock, and out_en
         # follows the sequencer one cycle later
         bench.next_cycle(lead(1e-9, True))
         early = await bench.until(lambda: str(dut.early.value) == "1", 4)
-        dropped = await bench.until(lambda: not bench.values["out_en"], 20)
+        dropped = await bench.until(lambda: not bench.values["out_en"], DRIFT_LATENCY + 10)
         status = await bench.read(STATUS)
         if early is None:
             problems.append("early was not set")
         elif dropped is None:
             problems.append("a held lead did not unlock")
-        elif dropped != UNLOCK_LATENCY:
-            problems.append(f"out_en fell {dropped} cycles after early, not {UNLOCK_LATENCY}")
+        elif dropped != DRIFT_LATENCY:
+            problems.append(f"out_en fell {dropped} cycles after early, not {DRIFT_LATENCY}")
         if not status & UNLOCK:
             problems.append("STATUS does not show unlock")
         if bench.values["track_en"]:
             problems.append("track_en stayed high")
     finally:
         bench.stop()
-    record("lead_after_lock", not problems, "; ".join(problems))
+    record("lead_after_lock", not problems, "; ".join(problems), drift_cycles=dropped if dropped is not None else -1)
     assert not problems, problems
+
+
+def slip_held(bench):
+    """fb drops a whole cycle with vctrl held from then on, so that the phase comes straight back
+    inside the window; plant.hold(False) lets it go."""
+    def action(bench):
+        bench.plant.hold(True)
+        bench.plant.slip(bench.controls)
+    bench.next_cycle(action)
 
 
 @cocotb.test()
 async def slip_after_lock(dut):
-    """fb drops a whole cycle twice after lock, with vctrl held so that the phase comes straight
-    back inside the window: one slip keeps lock, the second makes the count two and unlocks."""
+    """fb drops a whole cycle after lock, its phase straight back inside the window: the slip alone
+    unlocks, and the loop relocks on the kept band and trim without a search."""
     bench = Bench(dut)
     problems = []
+    figures = {}
     try:
         await hold_lock(bench)
-
-        def slip(bench):
-            bench.plant.hold(True)
-            bench.plant.slip(bench.controls)
-
-        bench.next_cycle(slip)
-        if await bench.until(lambda: not bench.values["out_en"], 30) is not None:
-            problems.append("one slip unlocked")
-        bench.next_cycle(slip)
+        kept = bench.values["band"], bench.values["trim"]
+        windows = len(bench.rises.get("cnt_en", []))
+        slipped = bench.cycles
+        slip_held(bench)
         dropped = await bench.until(lambda: not bench.values["out_en"], 30)
-        status = await bench.read(STATUS)
         if dropped is None:
-            problems.append("a second slip did not unlock")
-        if not status & UNLOCK:
-            problems.append("STATUS does not show unlock")
+            problems.append("the slip did not unlock")
+        else:
+            figures["gated_after_cycles"] = bench.cycles - slipped
+            if await bench.until(lambda: bench.values["out_en"], COLD_START_CYCLES) is None:
+                problems.append("no relock after the slip")
+            else:
+                figures["relock_us"] = (bench.cycles - slipped) * REF_PS * 1e-6
+        figures["flagged_cycles"] = sum(bench.flags[slipped:slipped + 30])
+        status = await bench.read(STATUS)
+        if not status & UNLOCK or state_of(status) != STATE_LOCKED:
+            problems.append(f"STATUS {status:#x} after the slip")
+        if (bench.values["band"], bench.values["trim"]) != kept or len(bench.rises.get("cnt_en", [])) != windows:
+            problems.append("band and trim not kept, or the band searched again")
     finally:
         bench.stop()
-    record("slip_after_lock", not problems, "; ".join(problems))
+    record("slip_after_lock", not problems, "; ".join(problems), **figures)
+    assert not problems, problems
+
+
+STICKY = REF_LOST | UNLOCK | ACQUIRE_FAIL | EXCURSION
+
+
+async def lock_at(bench, swallow, settle=200):
+    """Cold start at M = 16 + swallow, then settle cycles in lock with STATUS's sticky bits cleared."""
+    if await cold_start(bench, swallow) is None:
+        raise AssertionError(f"{bench.corner}, M = {16 + swallow}: no lock")
+    await bench.wait_cycles(settle)
+    await bench.write(STATUS, STICKY)
+
+
+def worst_error_ps(bench, since_s):
+    errors = [abs(error) for start, error in bench.plant.errors if start >= since_s and error is not None]
+    return max(errors) * 1e12 if errors else -1
+
+
+async def supply_step(bench, millivolts, cycles):
+    """vdd stepped to millivolts from the corner's own, then cycles in that state: (cycles outside the
+    window, worst phase error in ps, STATUS at the end, with excursion then cleared)."""
+    begun = bench.cycles
+    since = bench.plant.time
+    bench.next_cycle(lambda bench: bench.supply(millivolts))
+    await bench.wait_cycles(cycles)
+    status = await bench.read(STATUS)
+    await bench.write(STATUS, EXCURSION)
+    return sum(bench.flags[begun:]), worst_error_ps(bench, since), status
+
+
+def held_problems(bench, status, gates, kept):
+    """Why the loop did not ride out a supply change: outputs gated, lock dropped, band or trim moved."""
+    problems = []
+    if len(bench.falls.get("out_en", [])) != gates:
+        problems.append("out_en fell")
+    if status & UNLOCK or state_of(status) != STATE_LOCKED:
+        problems.append(f"STATUS {status:#x}")
+    if (bench.values["band"], bench.values["trim"]) != kept:
+        problems.append(f"band and trim {bench.values['band']}, {bench.values['trim']} after {kept}")
+    return problems
+
+
+@cocotb.test()
+async def supply_step_locked(dut):
+    """vdd stepped by +STEP_MV and -STEP_MV in lock at M = 16 and 24 on each corner's plant, each held
+    400 cycles and released: a phase excursion, so out_en never falls, band and trim are kept, and the
+    excursion bit is set exactly when a cycle lay outside the window."""
+    problems = []
+    figures = {}
+    for corner in plant.CORNERS:
+        for swallow in (0, SWALLOW_MAX):
+            bench = Bench(dut, corner)
+            label = f"{corner}_m{16 + swallow}"
+            try:
+                await lock_at(bench, swallow)
+                kept = bench.values["band"], bench.values["trim"]
+                gates = len(bench.falls.get("out_en", []))
+                for name, millivolts in (("up", STEP_MV), ("up_release", 0), ("down", -STEP_MV),
+                                         ("down_release", 0)):
+                    flagged, worst, status = await supply_step(bench, millivolts, 400)
+                    figures[f"{label}_{name}_outside"] = flagged
+                    figures[f"{label}_{name}_error_ps"] = worst
+                    found = held_problems(bench, status, gates, kept)
+                    if bool(status & EXCURSION) != (flagged > 0):
+                        found.append(f"excursion {'not ' if flagged else ''}set with {flagged} cycles outside")
+                    problems += [f"{label}, {name}: {problem}" for problem in found]
+            finally:
+                bench.stop()
+    outside = [value for name, value in figures.items() if name.endswith("_outside")]
+    record("supply_step_locked", not problems, "; ".join(problems), longest_outside=max(outside, default=-1),
+           **figures)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def supply_step_release(dut):
+    """vdd stepped by +STEP_MV and by -STEP_MV in lock and released RELEASE_CYCLES (1 us) later, at
+    M = 16 and 24 on each corner's plant: no relock starts, so the release can't escalate to a
+    calibration, and out_en never falls."""
+    problems = []
+    figures = {}
+    for corner in plant.CORNERS:
+        for swallow in (0, SWALLOW_MAX):
+            bench = Bench(dut, corner)
+            label = f"{corner}_m{16 + swallow}"
+            try:
+                await lock_at(bench, swallow)
+                kept = bench.values["band"], bench.values["trim"]
+                gates = len(bench.falls.get("out_en", []))
+                closings = len(bench.rises.get("pump_en", []))
+                for name, millivolts in (("up", STEP_MV), ("down", -STEP_MV)):
+                    begun = bench.cycles
+                    bench.next_cycle(lambda bench, millivolts=millivolts: bench.supply(millivolts))
+                    await bench.wait_cycles(RELEASE_CYCLES)
+                    bench.next_cycle(lambda bench: bench.supply(0))
+                    await bench.wait_cycles(400)
+                    status = await bench.read(STATUS)
+                    figures[f"{label}_{name}_outside"] = sum(bench.flags[begun:])
+                    found = held_problems(bench, status, gates, kept)
+                    if len(bench.rises.get("pump_en", [])) != closings:
+                        found.append("the loop was opened")
+                    problems += [f"{label}, {name}: {problem}" for problem in found]
+            finally:
+                bench.stop()
+    record("supply_step_release", not problems, "; ".join(problems), **figures)
+    assert not problems, problems
+
+
+def ripple(millivolts, hertz):
+    """A hook that holds vdd at millivolts of sine ripple about the corner's own, sampled at the
+    middle of each reference cycle."""
+    def hook(bench, start):
+        middle = (start + HALF_PS) * 1e-12
+        bench.supply(millivolts * math.sin(2 * math.pi * hertz * middle))
+    return hook
+
+
+@cocotb.test()
+async def supply_ripple(dut):
+    """vdd rippling at 5 MHz (RIPPLE_MV, the corner's) on each corner's plant at M = 16 and 24: applied
+    in lock for 2500 cycles, and from reset through a cold start and 1500 cycles in lock. Lock is
+    reached and held, and the controller never reaches NO_LOCK."""
+    problems = []
+    figures = {}
+    for corner in plant.CORNERS:
+        amplitude = RIPPLE_MV[corner]
+        for swallow in (0, SWALLOW_MAX):
+            for start in ("locked", "cold"):
+                bench = Bench(dut, corner)
+                label = f"{corner}_m{16 + swallow}_{start}"
+                found = []
+                try:
+                    if start == "locked":
+                        await lock_at(bench, swallow)
+                        begun = bench.cycles
+                        bench.hooks.append(ripple(amplitude, RIPPLE_HZ))
+                        await bench.wait_cycles(2500)
+                    else:
+                        bench.hooks.append(ripple(amplitude, RIPPLE_HZ))
+                        time = await cold_start(bench, swallow)
+                        if time is None:
+                            found.append("no lock")
+                            figures[f"{label}_lock_us"] = -1
+                        else:
+                            figures[f"{label}_lock_us"] = time
+                            begun = bench.cycles
+                            await bench.wait_cycles(1500)
+                    status = await bench.read(STATUS)
+                    if not found:
+                        figures[f"{label}_outside_pct"] = 100 * sum(bench.flags[begun:]) / max(1, len(bench.flags[begun:]))
+                        if bench.falls.get("out_en"):
+                            found.append("out_en fell")
+                        if status & (UNLOCK | ACQUIRE_FAIL) or state_of(status) != STATE_LOCKED:
+                            found.append(f"STATUS {status:#x}")
+                finally:
+                    bench.stop()
+                problems += [f"{label}: {problem}" for problem in found]
+    record("supply_ripple", not problems, "; ".join(problems), **figures)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def supply_margin(dut):
+    """The largest supply step and 5 MHz ripple that keep the outputs running, on each corner's plant at
+    M = 16 and 24: steps up and down of rising size, each held 400 cycles and released, and ripple of
+    rising amplitude for 1000 cycles, each series ended by the first size that gates out_en. Every
+    corner must hold at least the specification's range."""
+    problems = []
+    figures = {}
+    steps = (35, 50, 70, 100, 140, 200)
+    amplitudes = (17, 25, 35, 50, 70)
+    for corner in plant.CORNERS:
+        for swallow in (0, SWALLOW_MAX):
+            label = f"{corner}_m{16 + swallow}"
+            for sign, name in ((1, "up"), (-1, "down")):
+                bench = Bench(dut, corner)
+                largest = 0
+                try:
+                    await lock_at(bench, swallow)
+                    for size in steps:
+                        await supply_step(bench, sign * size, 400)
+                        await supply_step(bench, 0, 400)
+                        if bench.falls.get("out_en"):
+                            break
+                        largest = size
+                finally:
+                    bench.stop()
+                figures[f"{label}_step_{name}_mv"] = largest
+            bench = Bench(dut, corner)
+            largest = 0
+            try:
+                await lock_at(bench, swallow)
+                for amplitude in amplitudes:
+                    hook = ripple(amplitude, RIPPLE_HZ)
+                    bench.hooks.append(hook)
+                    await bench.wait_cycles(1000)
+                    bench.hooks.remove(hook)
+                    bench.next_cycle(lambda bench: bench.supply(0))
+                    await bench.wait_cycles(200)
+                    if bench.falls.get("out_en"):
+                        break
+                    largest = amplitude
+            finally:
+                bench.stop()
+            figures[f"{label}_ripple_mv"] = largest
+            if min(figures[f"{label}_step_up_mv"], figures[f"{label}_step_down_mv"]) < STEP_MV:
+                problems.append(f"{label}: a step inside the range gated the outputs")
+            if largest < RIPPLE_MV[corner]:
+                problems.append(f"{label}: ripple inside the range gated the outputs")
+    record("supply_margin", not problems, "; ".join(problems),
+           least_step_mv=min((value for name, value in figures.items() if "_step_" in name), default=-1),
+           least_ripple_mv=min((value for name, value in figures.items() if name.endswith("_ripple_mv")),
+                               default=-1), **figures)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def stuck_control_drift(dut):
+    """vctrl stuck in lock with fb 0.1 % and 1 % fast: the phase walks out of the window without a slip,
+    and out_en must fall DRIFT_LATENCY cycles after the first flagged cycle reaches the pins. A walk
+    slow enough to cross the whole window inside one lock block can be locked again while the fault
+    lasts, so every later stretch of out_en high must end within LOCK_CYCLES + DRIFT_LATENCY cycles,
+    and the second loss within RELOCK_HOLD calibrates from the start."""
+    problems = []
+    figures = {}
+    for offset in (0.001, 0.01):
+        bench = Bench(dut)
+        label = f"fast_{offset * 100:g}_pct".replace(".", "_")
+
+        def stick(bench, offset=offset):
+            p = bench.params
+            bench.plant.hold()
+            p.offset_hz += (1 + offset) * bench.target_hz() - p.ring(bench.controls.band, bench.plant.vctrl)
+
+        try:
+            await lock_at(bench, SWALLOW_MAX)
+            stuck = bench.cycles
+            windows = len(bench.rises.get("cnt_en", []))
+            bench.next_cycle(stick)
+            flagged = await bench.until(lambda: str(dut.early.value) == "1" or str(dut.late.value) == "1", 400)
+            dropped = None if flagged is None else await bench.until(lambda: not bench.values["out_en"],
+                                                                      DRIFT_LATENCY + 10)
+            if flagged is None or dropped is None:
+                problems.append(f"{label}: {'no flag' if flagged is None else 'out_en stayed high'}")
+                continue
+            figures[f"{label}_flag_after_cycles"] = bench.cycles - stuck - dropped
+            figures[f"{label}_gated_after_cycles"] = bench.cycles - stuck
+            if dropped != DRIFT_LATENCY:
+                problems.append(f"{label}: out_en fell {dropped} cycles after the flag, not {DRIFT_LATENCY}")
+            status = await bench.read(STATUS)
+            if not status & UNLOCK:
+                problems.append(f"{label}: STATUS {status:#x} does not show unlock")
+
+            gated_ps = bench.falls["out_en"][-1]
+            await bench.wait_cycles(2 * ACQUIRE_CYCLES)
+            rises = [rise for rise in bench.rises.get("out_en", []) if rise > gated_ps]
+            falls = [fall for fall in bench.falls["out_en"] if fall > gated_ps]
+            if bench.values["out_en"]:
+                falls.append(bench.start_ps + bench.cycles * REF_PS)
+            spans = [(fall - rise) // REF_PS for rise, fall in zip(rises, falls)]
+            figures[f"{label}_enabled_again"] = len(rises)
+            figures[f"{label}_longest_enabled_cycles"] = max(spans, default=0)
+            if max(spans, default=0) > LOCK_CYCLES + DRIFT_LATENCY:
+                problems.append(f"{label}: out_en high {max(spans)} cycles with vctrl stuck")
+            if len(rises) > 1 and len(bench.rises.get("cnt_en", [])) == windows:
+                problems.append(f"{label}: out_en rose {len(rises)} times without a calibration")
+        finally:
+            bench.stop()
+    record("stuck_control_drift", not problems, "; ".join(problems), **figures)
+    assert not problems, problems
+
+
+@cocotb.test()
+async def slip_then_step(dut):
+    """A slip with fewer than four flagged cycles gates the outputs and relocks on the kept band and
+    trim; a 25 mV supply step after the relock is then an excursion, not a slip, and out_en holds."""
+    bench = Bench(dut)
+    problems = []
+    figures = {}
+    try:
+        await lock_at(bench, SWALLOW_MAX)
+        kept = bench.values["band"], bench.values["trim"]
+        slipped = bench.cycles
+        slip_held(bench)
+        if await bench.until(lambda: not bench.values["out_en"], 30) is None:
+            raise AssertionError("the slip did not unlock")
+        if await bench.until(lambda: bench.values["out_en"], COLD_START_CYCLES) is None:
+            raise AssertionError("no relock after the slip")
+        figures["slip_flagged_cycles"] = sum(bench.flags[slipped:bench.cycles])
+        if figures["slip_flagged_cycles"] >= 4:
+            problems.append(f"the slip flagged {figures['slip_flagged_cycles']} cycles")
+        bench.next_cycle(lambda bench: bench.plant.hold(False))
+        await bench.wait_cycles(200)
+        await bench.write(STATUS, STICKY)
+        gates = len(bench.falls.get("out_en", []))
+        for name, millivolts in (("up", 25), ("release", 0), ("down", -25), ("down_release", 0)):
+            flagged, worst, status = await supply_step(bench, millivolts, 400)
+            figures[f"step_{name}_outside"] = flagged
+            found = held_problems(bench, status, gates, kept)
+            if bool(status & EXCURSION) != (flagged > 0):
+                found.append(f"excursion {'not ' if flagged else ''}set with {flagged} cycles outside")
+            problems += [f"{name}: {problem}" for problem in found]
+    finally:
+        bench.stop()
+    record("slip_then_step", not problems, "; ".join(problems), **figures)
     assert not problems, problems
 
 

@@ -291,32 +291,6 @@ def _run_op_job(job):
     return run_op(*job)
 
 
-CONFIG = ROOT / "signoff" / "mahclk.toml"
-
-
-def concurrent_runs(config=CONFIG):
-    """Bench runs that signoff starts at once: every bench at every corner, and each bench
-    that no corner bears on once."""
-    import tomllib
-    with open(config, "rb") as handle:
-        settings = tomllib.load(handle)
-    limits = settings.get("include")
-    corners = settings.get("corner", [])
-    if limits:
-        with open(ROOT / limits, "rb") as handle:
-            corners = corners + tomllib.load(handle).get("corner", [])
-    benches = settings.get("bench", [])
-    if not corners or not benches:
-        raise SimulationError(f"{config} lists no corner or no bench")
-    return sum(1 if bench.get("no_corners") else len(corners) for bench in benches)
-
-
-def share():
-    """A bench's fixed share of the machine's cores while signoff runs every bench at every corner,
-    never less than one."""
-    return max(1, (os.cpu_count() or 1) // concurrent_runs())
-
-
 def workers():
     """Parallel runs that a bench may keep waiting for a core: every core, or MAHCLK_WORKERS for a
     bench run by hand, never above the cores. How many ngspice processes actually run is set by

@@ -57,6 +57,7 @@ module mahclk_ctrl #(
   logic        lock_run;
   logic        locked;
   logic        unlock;
+  logic        excursion;
   logic        calibrated;
   logic        search_fail;
   logic        acquire_fail;
@@ -136,6 +137,7 @@ module mahclk_ctrl #(
       .acquire_fail(acquire_fail),
       .lost        (lost_ref),
       .unlock      (unlock),
+      .excursion   (excursion),
       .search_count(search_count),
       .gain_delta  (gain_delta),
       .state_code  (state_code)
@@ -179,14 +181,15 @@ module mahclk_ctrl #(
   );
 
   mahclk_lock lock_detect (
-      .refclk (refclk),
-      .rst_n  (rst_ref_n),
-      .run    (lock_run),
-      .early  (early),
-      .late   (late),
-      .fb_gray(fb_gray),
-      .locked (locked),
-      .unlock (unlock)
+      .refclk   (refclk),
+      .rst_n    (rst_ref_n),
+      .run      (lock_run),
+      .early    (early),
+      .late     (late),
+      .fb_gray  (fb_gray),
+      .locked   (locked),
+      .unlock   (unlock),
+      .excursion(excursion)
   );
 
   // a lost reference stops the ref domain, so these drop from the fb domain without a clock

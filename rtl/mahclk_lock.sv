@@ -1,6 +1,8 @@
 module mahclk_lock #(
-    parameter int LOCK_CYCLES    = 64,
-    parameter int OUTSIDE_CYCLES = 4
+    parameter int LOCK_CYCLES   = 64,
+    parameter int INSIDE_CYCLES = 33,
+    parameter int LEAN_CYCLES   = 16,
+    parameter int DRIFT_CYCLES  = 32
 ) (
     input  logic       refclk,
     input  logic       rst_n,
@@ -9,7 +11,8 @@ module mahclk_lock #(
     input  logic       late,
     input  logic [3:0] fb_gray,
     output logic       locked,
-    output logic       unlock
+    output logic       unlock,
+    output logic       excursion
 );
 
   logic              early_sync;
@@ -20,10 +23,20 @@ module mahclk_lock #(
   logic [3:0]        fb_last;
   logic [3:0]        fb_step;
   logic signed [4:0] difference;
+  logic signed [4:0] anchor;
   logic signed [5:0] sum;
   logic signed [4:0] difference_next;
-  logic [6:0]        steady;
-  logic [2:0]        flagged_run;
+  logic signed [4:0] difference_kept;
+  logic [6:0]        block;
+  logic [6:0]        in_window;
+  logic [6:0]        in_window_next;
+  logic signed [7:0] lean;
+  logic signed [7:0] lean_next;
+  logic              balanced;
+
+  localparam logic signed [7:0] LEAN_LIMIT = 8'(LEAN_CYCLES);
+  logic [5:0]        outside_run;
+  logic              held_once;
   logic              flagged;
   logic              slipped;
 
@@ -52,39 +65,76 @@ module mahclk_lock #(
   assign sum = 6'(difference) + 6'sd1 - $signed({2'b00, fb_step});
   assign difference_next = sum > 6'sd15 ? 5'sd15 : (sum < -6'sd15 ? -5'sd15 : 5'(sum));
   assign flagged = early_sync | late_sync;
-  assign slipped = difference_next > 5'sd1 || difference_next < -5'sd1;
+
+  // only the first acquisition clears the difference in flagged cycles: a loop that closes more than
+  // half a cycle late would otherwise hold it at -1. A relock keeps it, so a loop still slipping
+  // can't relock.
+  assign difference_kept = (!held_once && flagged) ? 5'sd0 : difference_next;
+  assign in_window_next  = flagged ? in_window : in_window + 7'd1;
+  assign lean_next       = lean + (early_sync && !late_sync ? 8'sd1 : 8'sd0)
+                                - (late_sync && !early_sync ? 8'sd1 : 8'sd0);
+  assign balanced        = lean_next <= LEAN_LIMIT && lean_next >= -LEAN_LIMIT;
+  assign slipped         = difference_next != anchor;
 
   always_ff @(posedge refclk or negedge rst_n) begin
     if (!rst_n) begin
       fb_last     <= '0;
       difference  <= '0;
-      steady      <= '0;
-      flagged_run <= '0;
+      anchor      <= '0;
+      block       <= '0;
+      in_window   <= '0;
+      lean        <= '0;
+      outside_run <= '0;
+      held_once   <= 1'b0;
       locked      <= 1'b0;
       unlock      <= 1'b0;
+      excursion   <= 1'b0;
     end else begin
-      fb_last <= fb_count;
-      unlock  <= 1'b0;
+      fb_last   <= fb_count;
+      unlock    <= 1'b0;
+      excursion <= 1'b0;
       if (!run) begin
         difference  <= '0;
-        steady      <= '0;
-        flagged_run <= '0;
+        anchor      <= '0;
+        block       <= '0;
+        in_window   <= '0;
+        lean        <= '0;
+        outside_run <= '0;
+        held_once   <= 1'b0;
         locked      <= 1'b0;
       end else if (!locked) begin
-        // before lock a late closing or a slip must not leave the difference off zero for good
-        difference <= flagged ? 5'sd0 : difference_next;
-        if (flagged || difference_next != 5'sd0) steady <= '0;
-        else if (steady == 7'(LOCK_CYCLES - 1)) locked <= 1'b1;
-        else steady <= steady + 7'd1;
+        // lock at the end of a block in which the difference never moved, most cycles lay inside and
+        // the rest fell on both sides: a frequency error walks the phase out on one side only
+        difference <= difference_kept;
+        if (difference_kept != difference) begin
+          block     <= '0;
+          in_window <= '0;
+          lean      <= '0;
+        end else if (block == 7'(LOCK_CYCLES - 1)) begin
+          block     <= '0;
+          in_window <= '0;
+          lean      <= '0;
+          if (in_window_next >= 7'(INSIDE_CYCLES) && balanced) begin
+            locked      <= 1'b1;
+            held_once   <= 1'b1;
+            anchor      <= difference_kept;
+            outside_run <= '0;
+          end
+        end else begin
+          block     <= block + 7'd1;
+          in_window <= in_window_next;
+          lean      <= lean_next;
+        end
       end else begin
+        // in lock a slip or a long excursion drops lock; a short excursion is only reported
         difference  <= difference_next;
-        flagged_run <= flagged ? flagged_run + 3'd1 : 3'd0;
-        // the count starts again, because the sequencer may keep run high to relock
-        if (slipped || (flagged && flagged_run == 3'(OUTSIDE_CYCLES - 1))) begin
+        outside_run <= flagged ? outside_run + 6'd1 : '0;
+        if (slipped || (flagged && outside_run == 6'(DRIFT_CYCLES - 1))) begin
           locked      <= 1'b0;
           unlock      <= 1'b1;
-          flagged_run <= '0;
-          difference  <= '0;
+          outside_run <= '0;
+        end else if (flagged) begin
+          excursion <= 1'b1;
         end
       end
     end

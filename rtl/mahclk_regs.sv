@@ -37,6 +37,7 @@ module mahclk_regs #(
     input  logic        acquire_fail,
     input  logic        lost,
     input  logic        unlock,
+    input  logic        excursion,
     input  logic [11:0] search_count,
     input  logic [11:0] gain_delta,
     input  logic [4:0]  state_code
@@ -50,6 +51,7 @@ module mahclk_regs #(
   logic       lost_seen;
   logic       unlock_seen;
   logic       acquire_fail_seen;
+  logic       excursion_seen;
 
   assign word    = paddr[4:2];
   assign write   = psel && penable && pwrite;
@@ -73,6 +75,7 @@ module mahclk_regs #(
       lost_seen         <= 1'b0;
       unlock_seen       <= 1'b0;
       acquire_fail_seen <= 1'b0;
+      excursion_seen    <= 1'b0;
     end else begin
       restart <= 1'b0;
       if (write) begin
@@ -104,9 +107,11 @@ module mahclk_regs #(
       if (write && word == STATUS && pwdata[3]) lost_seen <= 1'b0;
       if (write && word == STATUS && pwdata[4]) unlock_seen <= 1'b0;
       if (write && word == STATUS && pwdata[5]) acquire_fail_seen <= 1'b0;
+      if (write && word == STATUS && pwdata[6]) excursion_seen <= 1'b0;
       if (lost) lost_seen <= 1'b1;
       if (unlock) unlock_seen <= 1'b1;
       if (acquire_fail) acquire_fail_seen <= 1'b1;
+      if (excursion) excursion_seen <= 1'b1;
     end
   end
 
@@ -118,8 +123,8 @@ module mahclk_regs #(
         MODE:    prdata = {26'd0, post, swallow};
         BAND:    prdata = {26'd0, band};
         TRIM:    prdata = {28'd0, trim};
-        STATUS:  prdata = {19'd0, state_code, 2'd0, acquire_fail_seen, unlock_seen, lost_seen, search_fail,
-                           calibrated, locked};
+        STATUS:  prdata = {19'd0, state_code, 1'b0, excursion_seen, acquire_fail_seen, unlock_seen, lost_seen,
+                           search_fail, calibrated, locked};
         COUNT:   prdata = {4'd0, gain_delta, 4'd0, search_count};
         TARGET:  prdata = {8'd0, gain_log2, search_log2, trim_target};
         default: prdata = '0;

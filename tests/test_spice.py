@@ -316,39 +316,6 @@ def test_run_op_fails_on_failed_operating_point(tmp_path):
         spice.run_op(spice.op_deck("short", corner, body), "short", tmp_path)
 
 
-def write_config(folder, corners, benches):
-    limits = folder / "limits.toml"
-    limits.write_text("".join(f'[[corner]]\nname = "c{index}"\n' for index in range(corners)))
-    config = folder / "config.toml"
-    config.write_text(f'include = "{limits}"\n' + "".join(
-        f'[[bench]]\nname = "b{index}"\n' + ('no_corners = "none"\n' if no_corners else "")
-        for index, no_corners in enumerate(benches)))
-    return config
-
-
-def test_concurrent_runs_count_every_bench_at_every_corner(tmp_path):
-    config = write_config(tmp_path, 3, [False, False, True])
-    assert spice.concurrent_runs(config) == 7
-
-
-def test_concurrent_runs_need_corners_and_benches(tmp_path):
-    with pytest.raises(spice.SimulationError):
-        spice.concurrent_runs(write_config(tmp_path, 0, [False]))
-    with pytest.raises(spice.SimulationError):
-        spice.concurrent_runs(write_config(tmp_path, 3, []))
-
-
-def test_concurrent_runs_of_the_project():
-    assert spice.concurrent_runs() >= 15
-
-
-@pytest.mark.parametrize("cores, runs, expected", [(8, 15, 1), (64, 15, 4), (2, 15, 1), (32, 15, 2)])
-def test_share_divides_the_cores_among_the_runs(monkeypatch, cores, runs, expected):
-    monkeypatch.setattr(spice.os, "cpu_count", lambda: cores)
-    monkeypatch.setattr(spice, "concurrent_runs", lambda: runs)
-    assert spice.share() == expected
-
-
 @pytest.mark.parametrize("cores, asked, expected", [
     (8, None, 8), (2, None, 2), (8, "3", 3), (8, "100", 8), (8, "0", 1)])
 def test_workers_are_the_cores_or_the_count_asked(monkeypatch, cores, asked, expected):
