@@ -136,10 +136,10 @@ int main(int argc, char **argv)
         const mahclk::Report &r = bringup.report();
         std::fprintf(stdout,
                      "A %s %s band=%u trim=%u search=%u gain=%u retries=%u waits=%u recoveries=%u "
-                     "unlocks=%u cycles=%u status=0x%08x\n",
+                     "unlocks=%u excursions=%u restarts=%u cycles=%u status=0x%08x\n",
                      action.kind.c_str(), mahclk::name(result), r.band, r.trim, r.search_count, r.gain_delta,
-                     r.search_retries, r.reference_waits, r.reference_recoveries, r.unlocks,
-                     static_cast<unsigned>(r.cycles), static_cast<unsigned>(r.status));
+                     r.search_retries, r.reference_waits, r.reference_recoveries, r.unlocks, r.excursions,
+                     r.restarts, static_cast<unsigned>(r.cycles), static_cast<unsigned>(r.status));
         std::fflush(stdout);
         std::fprintf(stderr, "mahclk_bringup: %s %s\n", action.kind.c_str(), mahclk::name(result));
         if (result != mahclk::Result::locked) {

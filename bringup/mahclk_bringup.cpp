@@ -1,5 +1,6 @@
 #include "mahclk_bringup.h"
 
+#include <algorithm>
 #include <cstdarg>
 #include <cstdio>
 
@@ -22,6 +23,8 @@ const char *name(Result result)
         return "bus_error";
     case Result::bad_mode:
         return "bad_mode";
+    case Result::unstable:
+        return "unstable";
     }
     return "unknown";
 }
@@ -55,6 +58,7 @@ void Bringup::begin()
 {
     report_ = Report();
     spent_ = 0;
+    unlocks_kept_ = 0;
 }
 
 bool Bringup::fail(Result result, const char *why)
@@ -187,10 +191,11 @@ Result Bringup::give_up(Result result, const char *why)
     return report_.result;
 }
 
-Result Bringup::finish_lock()
+// An unlock during a start or a mode change is history once locked. While watching, it is left
+// for the next poll, because it was set after the last clear and is a new loss of lock.
+Result Bringup::finish_lock(bool clear_unlock)
 {
-    // an unlock during acquisition is history once locked
-    if (!snapshot() || !put(reg::status, status::unlock))
+    if (!snapshot() || (clear_unlock && !put(reg::status, status::unlock)))
         return report_.result;
     report_.result = Result::locked;
     report_.cycles = spent_;
@@ -199,7 +204,7 @@ Result Bringup::finish_lock()
     return Result::locked;
 }
 
-Result Bringup::wait_lock()
+Result Bringup::wait_lock(bool clear_unlock)
 {
     std::uint32_t begun = spent_;
     while (spent_ - begun < limits_.lock_cycles) {
@@ -218,7 +223,10 @@ Result Bringup::wait_lock()
             ++report_.reference_recoveries;
             bool stuck = state == State::search_failed || state == State::no_lock || state == State::off;
             say("STATUS shows ref_lost: clearing it, %s", stuck ? "restarting" : "the controller calibrates again");
-            if (!put(reg::status, status::ref_lost) || (stuck && !put(reg::ctrl, run | ctrl::restart)))
+
+            // an unlock that comes with a lost reference belongs to it
+            if (!put(reg::status, value & (status::ref_lost | status::unlock)) ||
+                (stuck && !put(reg::ctrl, run | ctrl::restart)))
                 return report_.result;
             begun = spent_;
             continue;
@@ -241,7 +249,7 @@ Result Bringup::wait_lock()
 
         if (state == State::locked && (value & (status::locked | status::calibrated)) ==
                                           (status::locked | status::calibrated))
-            return finish_lock();
+            return finish_lock(clear_unlock);
 
         if (!pause(limits_.poll_cycles))
             return report_.result;
@@ -285,6 +293,17 @@ Result Bringup::change_mode(Mode mode)
     return wait_lock();
 }
 
+// records an unlock and tells whether the last unlock_limit of them came too close together
+bool Bringup::too_often()
+{
+    unsigned limit = std::min(limits_.unlock_limit, unlock_history);
+    if (limit == 0)
+        return false;
+    unlock_times_[unlocks_kept_ % limit] = spent_;
+    ++unlocks_kept_;
+    return unlocks_kept_ >= limit && spent_ - unlock_times_[unlocks_kept_ % limit] < limits_.unlock_window;
+}
+
 Result Bringup::supervise(std::uint32_t cycles)
 {
     begin();
@@ -296,15 +315,37 @@ Result Bringup::supervise(std::uint32_t cycles)
             return report_.result;
         if (value & status::acquire_fail)
             return give_up(Result::acquire_fail, "no lock after two calibrations, outputs gated");
-        if (value & status::unlock) {
+
+        // An unlock that comes with ref_lost belongs to the lost reference, and a drift flags cycles
+        // on its way to its unlock, so an excursion seen with either is not counted apart.
+        std::uint32_t seen = value & (status::unlock | status::excursion);
+        if (seen && !put(reg::status, seen))
+            return report_.result;
+        bool slip = (value & status::unlock) && !(value & status::ref_lost);
+        if ((value & status::excursion) && !(value & (status::unlock | status::ref_lost)))
+            ++report_.excursions;
+
+        if (slip) {
             ++report_.unlocks;
-            if (!(value & status::ref_lost))
+            if (!too_often()) {
                 say("loss of lock: waiting for the controller to lock again");
-            if (!put(reg::status, status::unlock))
-                return report_.result;
+            } else {
+                char why[96];
+                std::snprintf(why, sizeof why, "%u losses of lock within %u cycles",
+                              std::min(limits_.unlock_limit, unlock_history),
+                              static_cast<unsigned>(limits_.unlock_window));
+                if (report_.restarts >= limits_.unstable_restarts)
+                    return give_up(Result::unstable, why);
+                ++report_.restarts;
+                unlocks_kept_ = 0;
+                say("%s: restarting calibration", why);
+                if (!put(reg::ctrl, run | ctrl::restart))
+                    return report_.result;
+            }
         }
+
         if ((value & (status::ref_lost | status::unlock)) || !(value & status::locked)) {
-            if (wait_lock() != Result::locked)
+            if (wait_lock(false) != Result::locked)
                 return report_.result;
         }
     }

@@ -30,8 +30,9 @@ constexpr std::uint32_t search_fail = 1u << 2;
 constexpr std::uint32_t ref_lost = 1u << 3;
 constexpr std::uint32_t unlock = 1u << 4;
 constexpr std::uint32_t acquire_fail = 1u << 5;
-constexpr std::uint32_t sticky = ref_lost | unlock | acquire_fail;
-constexpr std::uint32_t defined = 0x1f3f;
+constexpr std::uint32_t excursion = 1u << 6;
+constexpr std::uint32_t sticky = ref_lost | unlock | acquire_fail | excursion;
+constexpr std::uint32_t defined = 0x1f7f;
 constexpr unsigned state_shift = 8;
 constexpr std::uint32_t state_mask = 0x1f;
 }  // namespace status
@@ -69,6 +70,7 @@ enum class Result {
     lock_timeout,
     bus_error,
     bad_mode,
+    unstable,
 };
 
 const char *name(Result result);
@@ -89,6 +91,17 @@ struct Limits {
     unsigned reference_recoveries = 4;
     unsigned search_retries = 1;
     std::uint32_t trim_target = 0;  // 0 keeps the controller's reset value
+
+    // A slip in the field is rare, so a loop whose last unlock_limit losses of lock span fewer than
+    // unlock_window cycles is taken as faulty. It gets a full calibration by CTRL.restart, because
+    // the controller recalibrates by itself only after two unlocks within RELOCK_HOLD (4096) cycles
+    // and merely relocks sparser ones on the same trim. Once unstable_restarts are spent in a call,
+    // the next such run is reported as unstable. Unlocks are read at the polls, so several between
+    // two polls would count as one, which can't happen while a poll and its read take less than
+    // the controller's 64-cycle lock block.
+    unsigned unlock_limit = 4;  // 1 to 16, 0 turns the check off
+    std::uint32_t unlock_window = 65536;
+    unsigned unstable_restarts = 1;
 };
 
 struct Report {
@@ -102,6 +115,8 @@ struct Report {
     unsigned reference_waits = 0;
     unsigned reference_recoveries = 0;
     unsigned unlocks = 0;
+    unsigned excursions = 0;
+    unsigned restarts = 0;
     std::uint32_t cycles = 0;
 };
 
@@ -115,7 +130,8 @@ public:
     // a MODE write in lock, which recalibrates with the outputs gated
     Result change_mode(Mode mode);
 
-    // watches lock for the given cycles, recovering from a lost reference or a loss of lock
+    // watches lock for the given cycles, recovering from a lost reference or a loss of lock, and
+    // reports a loop that loses lock too often as unstable
     Result supervise(std::uint32_t cycles);
 
     const Report &report() const { return report_; }
@@ -134,14 +150,19 @@ private:
     bool program_mode(Mode mode);
     bool snapshot();
     Result give_up(Result result, const char *why);
-    Result finish_lock();
-    Result wait_lock();
+    Result finish_lock(bool clear_unlock);
+    Result wait_lock(bool clear_unlock = true);
+    bool too_often();
     void say(const char *format, ...) __attribute__((format(printf, 2, 3)));
 
     Bus bus_;
     Limits limits_;
     Report report_;
     std::uint32_t spent_ = 0;
+
+    static constexpr unsigned unlock_history = 16;
+    std::uint32_t unlock_times_[unlock_history] = {};
+    unsigned unlocks_kept_ = 0;
 };
 
 }  // namespace mahclk

@@ -2,7 +2,7 @@ Bring-up
 ========
 
 The bring-up code programs a mode, lets the controller calibrate, waits for lock and deals with the
-controller's failures and with a lost reference. It is C++17 in bringup/, with neither heap nor
+controller's failures, with a lost reference and with a loop that keeps losing lock. It is C++17 in bringup/, with neither heap nor
 exceptions, so that the same source runs on the SoC's processor and on a host against the
 simulation. It reaches the register block only through a bus callback, and every wait is a count of
 reference cycles, so it needs no timer of its own.
@@ -35,10 +35,12 @@ Call                                     Does
                                          from the off state, then waits for lock
 ``change_mode({swallow, post})``         writes MODE, which recalibrates with the outputs gated,
                                          then waits for lock
-``supervise(cycles)``                    polls STATUS for the given cycles and recovers from a loss
-                                         of lock or of the reference
+``supervise(cycles)``                    polls STATUS for the given cycles, recovers from a loss
+                                         of lock or of the reference, counts excursions and reports
+                                         a loop that loses lock too often
 ``report()``                             result, last STATUS, band, trim, search and gain counts,
-                                         retries, reference waits and recoveries, unlocks, cycles
+                                         retries, reference waits and recoveries, unlocks,
+                                         excursions, restarts, cycles
 =======================================  =========================================================
 
 M is 16 + swallow (swallow 0 to 8), and post 0, 1 and 2 divide the ring by 2, 3 and 4. Any other
@@ -57,6 +59,8 @@ lock_timeout        none of the above within the lock bound
 bus_error           the bus reported an error, a reply could not be read, a register did not read
                     back what was written, or STATUS held undefined bits or an undefined state
 bad_mode            swallow above 8 or post above 2
+unstable            during ``supervise``, a second run of unlocks (see Supervision) after the restart
+                    that the first run caused; the controller is left running
 ==================  ===============================================================================
 
 ==========================  =========  =============================================================
@@ -70,6 +74,10 @@ reference_cycles            25000      100 µs for the reference to return
 reference_recoveries        4          losses of the reference in one call
 search_retries              1          searches after the first that failed
 trim_target                 0          keeps the controller's TARGET; any other value is written
+unlock_limit                4          unlocks that make a run when they fall within the window
+                                       (1 to 16, 0 turns the check off)
+unlock_window               65536      262 µs, 16 times the controller's RELOCK_HOLD
+unstable_restarts           1          restarts in one call of ``supervise`` before ``unstable``
 ==========================  =========  =============================================================
 
 Every access counts as two reference cycles (setup and access), so a count is a lower bound on the
@@ -87,7 +95,7 @@ Step  Action
 1     CTRL = 0: the controller goes to OFF, powers the analog blocks down and gates the outputs
 2     TARGET[15:0] written when a trim target is given
 3     MODE = post << 4 | swallow
-4     STATUS = 0x38 clears the sticky ref_lost, unlock and acquire_fail
+4     STATUS = 0x78 clears the sticky ref_lost, unlock, acquire_fail and excursion
 5     CTRL = enable | tracking: bias settle, preset, band search, gain counts, trim, closing
 6     STATUS read every 32 cycles until locked, a failure, or the lock bound
 7     BAND, TRIM and COUNT read into the report, and the sticky unlock from acquisition cleared
@@ -101,9 +109,9 @@ Seen                                            Action
 an access times out                             the reference is taken as missing: STATUS is read
                                                 every 32 cycles until it answers, within the
                                                 reference bound, and the access is repeated
-ref_lost                                        cleared; the controller calibrates again by itself
-                                                once the reference is back, and from FAIL, NO_LOCK
-                                                or OFF a restart is written
+ref_lost                                        cleared with any unlock; the controller calibrates
+                                                again by itself once the reference is back, and
+                                                from FAIL, NO_LOCK or OFF a restart is written
 search_fail or the FAIL state                   reported, and a restart written once; a second
                                                 failure ends with search_fail
 acquire_fail                                    reported; the controller has already made its two
@@ -111,16 +119,58 @@ acquire_fail                                    reported; the controller has alr
 locked and calibrated in LOCKED                 lock reported
 ==============================================  =================================================
 
-``supervise`` polls STATUS at the same rate. On unlock it counts the event, clears the bit and waits
-for the controller's relock, and on ref_lost it waits as above. A loss of lock with the reference
-present is mended by the controller on the band and trim it has (doc/controller.rst), so the code
-never restarts a calibration for it.
+Supervision
+-----------
+
+``supervise`` polls STATUS at the same rate and acts on what each poll shows. Sticky bits that it
+counts are cleared by writing them back.
+
+==============================================  =================================================
+Seen                                            Action
+==============================================  =================================================
+locked, no sticky bit                           nothing
+excursion alone                                 counted in ``excursions`` and cleared, with no
+                                                wait for lock
+unlock without ref_lost                         counted in ``unlocks``, cleared and checked
+                                                against the unlock rate, then a wait for the
+                                                controller's relock
+unlock with ref_lost, or ref_lost alone         both cleared and handled as a lost reference
+                                                (above), counted in ``recoveries`` only
+locked low                                      a wait for lock as in ``start``
+acquire_fail                                    reported as in ``start``
+==============================================  =================================================
+
+An excursion is a reference cycle outside the lock window in lock, as a supply step within the
+specified range can cause. It never gates the outputs, so the code only counts it. A drift sets the
+excursion bit on its way to the unlock, and an excursion seen in the same poll as an unlock is
+therefore not counted apart.
+
+A loss of lock with the reference present is mended by the controller on the band and trim it has
+(doc/controller.rst), and the controller calibrates from the start by itself when two come within
+RELOCK_HOLD (4096 cycles). A slip in the field is rare (a missing reference edge, a large
+disturbance), so a loop that keeps losing lock is faulty, and the SoC must be told that its clock is
+unstable. The code keeps the times of the last ``unlock_limit`` unlocks and treats them as a run when
+they span fewer than ``unlock_window`` cycles. The first run in a call writes CTRL.restart, because
+unlocks spaced wider than RELOCK_HOLD are only relocked by the controller on a trim that may no
+longer suit the ring. The full calibration gates the outputs for about 1,100 cycles. The history
+starts again after the restart, and a second run ends the call with ``unstable``. The controller is
+then left enabled, relocking by itself, and the decision to stop using the clock is the SoC's.
+
+Unlocks are read at the polls, so two between the same two polls would count as one. That can't
+happen at the default poll, because the controller needs a whole 64-cycle lock block to relock
+between two unlocks. A poll of more than about 60 cycles makes ``unlocks`` a lower bound and can
+let a run go unseen. An unlock set while the code waits for a relock is left in STATUS and counted
+at the next poll. The history covers one call only, since the code has no time base between calls,
+so the SoC should watch in calls of at least ``unlock_window`` cycles.
 
 Host program and bridge
 -----------------------
 
 ``mahclk_bringup ACTION...`` runs ``start S POST``, ``mode S POST`` and ``watch CYCLES`` in order and
 stops at the first that does not end in lock. Its bus is a line protocol on standard input and output.
+The ``A`` line gives the result's name and the report as ``band``, ``trim``, ``search``, ``gain``,
+``retries``, ``waits``, ``recoveries``, ``unlocks``, ``excursions``, ``restarts``, ``cycles`` and
+``status`` fields (key=value), and a reader should ignore keys it does not know.
 
 ===========  ==================  =================================================================
 Direction    Line                Meaning
@@ -178,11 +228,32 @@ bringup_mode_change     ``start`` at M = 24 /2, then ``mode`` to M = 16 /3 and t
                         mode with the right s, post, band and trim
 ======================  ===========================================================================
 
+No logic bench case drives slips, drifts or excursions during ``watch`` yet, so the unlock rate, its
+restart and the excursion count have been run only against the stand-ins below.
+
 tests/test_bringup.py (part of ``make test``) drives the program from a stand-in bus that serves at
-most 5,000 requests. The program must end with ``Q`` and its exit code before that, with
-``no_reference`` when every access times out, ``bus_error`` for malformed replies, a partial line, a
-closed pipe, all-ones data, an undefined state code and a failing wait, ``lock_timeout`` when STATUS
-never shows lock, and ``bad_mode`` or a usage error for bad arguments.
+most 5,000 requests, or 20,000 for the watches that span several unlock windows. The program must
+end with ``Q`` and its exit code before that, with ``no_reference`` when every access times out,
+``bus_error`` for malformed replies, a partial line, a closed pipe, all-ones data, an undefined state
+code or STATUS bit 7 and a failing wait, ``lock_timeout`` when STATUS never shows lock, and
+``bad_mode`` or a usage error for bad arguments. A stand-in controller that counts time as the code
+does (two cycles an access) covers supervision.
+
+=============================  ===================================================================
+Stand-in                       Expected
+=============================  ===================================================================
+excursion bit held             ``locked``, one excursion per poll, no unlock
+excursion every 200 cycles     ``locked``, 100 excursions in ``watch 20100``, no unlock, and BAND
+                               read only at the start's lock and the watch's end
+slip every 22,045 cycles       ``locked`` with four unlocks and no restart, the four spanning
+                               66,135 cycles
+the same with excursion set    the same, with no excursion counted
+slip every 21,645 cycles       ``unstable`` after eight unlocks, exactly one restart written
+slip 100 cycles after every    ``unstable`` after eight unlocks and one restart, within 10,000
+relock                         cycles of ``watch 50000``
+reference stopped for 500      ``locked``, one recovery, the unlock that came with ref_lost not
+cycles                         counted
+=============================  ===================================================================
 
 Results
 -------
