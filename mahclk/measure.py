@@ -87,6 +87,52 @@ def phase_error(t, ref, fb, level, start=None, stop=None, min_cycles=3):
     return float(np.mean(edge_offsets(ref_edges, fb_edges)))
 
 
+def edge_delays(t, reference, other, level, edge="rise", start=None, stop=None, min_edges=3):
+    """Signed delay from each edge of reference inside the window to the nearest edge of other in the
+    same direction (positive: other later). Edges of other are taken from the whole waveform, so an
+    edge late in the window still finds its partner. The delay must be under half a period."""
+    ref_edges = crossings(t, reference, level, edge, start, stop)
+    other_edges = crossings(t, other, level, edge)
+    if ref_edges.size < min_edges:
+        raise MeasureError(f"{ref_edges.size} reference edges, need {min_edges}")
+    offsets = edge_offsets(ref_edges, other_edges)
+
+    # two reference edges on one edge of other mean that other missed an edge
+    if np.unique(ref_edges + offsets).size != offsets.size:
+        raise MeasureError("an edge of other answers two reference edges")
+    return offsets
+
+
+def transition_times(t, v, low, high, edge="rise", start=None, stop=None, min_edges=3):
+    """Time that each complete edge inside the window spends between low and high: a rise from its
+    last crossing of low to its first crossing of high, a fall from its last crossing of high to its
+    first crossing of low. A pulse that turns back between the levels is not an edge."""
+    if not (np.isfinite(low) and np.isfinite(high) and low < high):
+        raise MeasureError("levels must be finite with low under high")
+    if edge == "rise":
+        begin_level, end_level = low, high
+    elif edge == "fall":
+        begin_level, end_level = high, low
+    else:
+        raise MeasureError(f"unknown edge {edge!r}")
+    begins = crossings(t, v, begin_level, edge)
+    ends = crossings(t, v, end_level, edge)
+
+    # each end takes the latest begin before it, and only the first end after a begin counts
+    index = np.searchsorted(begins, ends) - 1
+    first = index >= 0
+    first[1:] &= index[1:] != index[:-1]
+    begins, ends = begins[index[first]], ends[first]
+    inside = np.ones(ends.size, dtype=bool)
+    if start is not None:
+        inside &= begins >= start
+    if stop is not None:
+        inside &= ends <= stop
+    if np.count_nonzero(inside) < min_edges:
+        raise MeasureError(f"{np.count_nonzero(inside)} complete {edge} edges, need {min_edges}")
+    return ends[inside] - begins[inside]
+
+
 def nonoverlap_gaps(t, first, second, level, start=None, stop=None):
     """Every interval in which both phases lie below level, between one falling and the
     other rising. Overlap comes out negative."""

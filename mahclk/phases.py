@@ -131,6 +131,42 @@ def nominal_widths(result, level, start, stop):
     return widths
 
 
+def edge_figures(result, vdd, start, stop):
+    """Medians over one run's edges inside the window, in seconds. rise_NAME and fall_NAME are the
+    20 to 80 % transition times of each phase into its load. skew_EDGE_phi1 is the delay of phi1d
+    behind phi1 at half vdd on that edge, and skew_EDGE_phi2 the same for phi2d behind phi2. The
+    falling delay is the one that bottom-plate sampling relies on. skew_pairs is the falling delay of
+    the phi2 pair less that of the phi1 pair."""
+    t = result["time"]
+    figures = {}
+    for name in PHASES:
+        for edge in ("rise", "fall"):
+            times = measure.transition_times(t, result[f"v({name})"], 0.2 * vdd, 0.8 * vdd, edge, start, stop)
+            figures[f"{edge}_{name}"] = float(np.median(times))
+    for name in ("phi1", "phi2"):
+        for edge in ("fall", "rise"):
+            delays = measure.edge_delays(t, result[f"v({name})"], result[f"v({name}d)"], vdd / 2, edge, start, stop)
+            figures[f"skew_{edge}_{name}"] = float(np.median(delays))
+    figures["skew_pairs"] = figures["skew_fall_phi2"] - figures["skew_fall_phi1"]
+    return figures
+
+
+def edge_spread(runs):
+    """Slowest transition of any phase, and the least and greatest pair delays, over the edge_figures
+    of several runs."""
+    spread = {}
+    for edge in ("rise", "fall"):
+        spread[f"{edge}_max"] = measure.worst([run[f"{edge}_{name}"] for run in runs for name in PHASES], "max")
+    for edge in ("fall", "rise"):
+        delays = [run[f"skew_{edge}_{name}"] for run in runs for name in ("phi1", "phi2")]
+        spread[f"skew_{edge}_min"] = measure.worst(delays, "min")
+        spread[f"skew_{edge}_max"] = measure.worst(delays, "max")
+    pairs = [run["skew_pairs"] for run in runs]
+    spread["skew_pairs_min"] = measure.worst(pairs, "min")
+    spread["skew_pairs_max"] = measure.worst(pairs, "max")
+    return spread
+
+
 def enabled_stretches(enable_at, windows, stop):
     starts = [enable_at] + [high for _, high in windows]
     ends = [low for low, _ in windows] + [stop]
@@ -209,11 +245,25 @@ def main():
                  for ratio in (3, 4))
     ratios += ratio_errors(results["gate"], level, 2, GATE_ENABLE_AT, GATE_WINDOWS, GATE_STOP)
 
+    # output edges, per phase from the nominal run and as a spread over the seeds
+    # At tt the nominal pair delays come out up to 0.5 ps longer than with a tenth of the bench's
+    # time step, and the transition times 0.1 ps longer.
+    edges_nominal = edge_figures(nominal, corner.vdd, SETTLED, STOP)
+    edges_seeds = [edge_figures(results[f"seed{seed}"], corner.vdd, SETTLED, STOP) for seed in SEEDS]
+    spread = edge_spread(edges_seeds)
+
     cpu = sum(result.cpu_s for result in results.values())
     print(f"corner {corner.name}: {len(results)} runs, {cpu:.0f} s of ngspice CPU", file=sys.stderr)
     print(f"gap by seed (ps): {' '.join(f'{g * 1e12:.1f}' for g in gaps)}", file=sys.stderr)
     print(f"duty by seed (%): {' '.join(f'{d:.2f}' for d in duties)}", file=sys.stderr)
     print(f"power by block (mW): {' '.join(f'{block} {p * 1e3:.3f}' for block, p in powers.items())}",
+          file=sys.stderr)
+    print("falling delay phi1 to phi1d / phi2 to phi2d by seed (ps): "
+          + " ".join(f"{run['skew_fall_phi1'] * 1e12:.1f}/{run['skew_fall_phi2'] * 1e12:.1f}" for run in edges_seeds),
+          file=sys.stderr)
+    print("slowest rise / fall of the four phases by seed (ps): "
+          + " ".join(f"{max(run[f'rise_{name}'] for name in PHASES) * 1e12:.1f}/"
+                     f"{max(run[f'fall_{name}'] for name in PHASES) * 1e12:.1f}" for run in edges_seeds),
           file=sys.stderr)
 
     print(f"gap_ps = {min(gaps) * 1e12:.2f}")
@@ -222,6 +272,10 @@ def main():
     print(f"gate_errors = {gate}")
     print(f"ratio_errors_post = {ratios}")
     print(f"output_power_mw = {sum(powers.values()) * 1e3:.4f}")
+    for name, value in edges_nominal.items():
+        print(f"{name}_nominal_ps = {value * 1e12:.2f}")
+    for name, value in spread.items():
+        print(f"{name}_ps = {value * 1e12:.2f}")
 
 
 if __name__ == "__main__":

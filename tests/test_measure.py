@@ -449,3 +449,163 @@ def test_garbled_waveform_raises(call, garble):
     t, v = garbled_waveforms()[garble]
     with pytest.raises(MeasureError):
         waveform_calls()[call](t, v)
+
+
+# transition times and edge delays
+
+def shaped(highs, stop, rise, fall):
+    """Trapezoid from 0 to HIGH with its own rise and fall times, high over each (rise, fall) pair
+    of edge starts. A 20 to 80 % transition takes 0.6 of the edge, and the half level is crossed
+    half an edge after it starts."""
+    t, v = [0.0], [0.0]
+    for up, down in highs:
+        t += [up, up + rise, down, down + fall]
+        v += [0.0, HIGH, HIGH, 0.0]
+    t.append(stop)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+def shaped_clock(period, width, cycles, rise, fall, delay=100e-12):
+    highs = [(delay + k * period, delay + k * period + width) for k in range(cycles)]
+    return shaped(highs, delay + (cycles + 1) * period, rise, fall)
+
+
+def test_transition_times_tell_rise_from_fall():
+    t, v = shaped_clock(400e-12, 150e-12, 6, 20e-12, 35e-12)
+    rises = measure.transition_times(t, v, 0.2 * HIGH, 0.8 * HIGH, "rise")
+    falls = measure.transition_times(t, v, 0.2 * HIGH, 0.8 * HIGH, "fall")
+    assert rises == near(np.full(6, 12e-12), 1e-6)
+    assert falls == near(np.full(6, 21e-12), 1e-6)
+
+
+def test_transition_times_follow_the_levels():
+    t, v = shaped_clock(400e-12, 150e-12, 4, 20e-12, 20e-12)
+    assert measure.transition_times(t, v, 0.1 * HIGH, 0.9 * HIGH, "rise") == near(np.full(4, 16e-12), 1e-6)
+
+
+def test_transition_times_keep_whole_edges_in_window():
+    t, v = shaped_clock(400e-12, 150e-12, 6, 20e-12, 40e-12)
+    # the first rise starts at 100 ps and the fourth fall ends at 1.49 ns
+    rises = measure.transition_times(t, v, 0.2 * HIGH, 0.8 * HIGH, "rise", start=106e-12, stop=1.5e-9)
+    falls = measure.transition_times(t, v, 0.2 * HIGH, 0.8 * HIGH, "fall", start=0.0, stop=1.48e-9)
+    assert rises.size == 3
+    assert falls.size == 3
+
+
+def test_transition_times_of_uneven_edges():
+    """A rise that dips below the lower level again starts at its last crossing of it, and a rise
+    that dips below the upper level after reaching it ends at its first crossing."""
+    rise = [0.0, 100e-12, 110e-12, 115e-12, 130e-12, 150e-12]
+    level = [0.0, 0.0, 0.5 * HIGH, 0.1 * HIGH, 0.1 * HIGH, HIGH]
+    dip = [200e-12, 203e-12, 206e-12, 209e-12, 212e-12, 260e-12, 280e-12, 400e-12]
+    level_dip = [0.0, 0.9 * HIGH, 0.7 * HIGH, 0.9 * HIGH, HIGH, HIGH, 0.0, 0.0]
+    t = np.array(rise + [180e-12, 190e-12] + dip)
+    v = np.array(level + [HIGH, 0.0] + level_dip)
+    times = measure.transition_times(t, v, 0.2 * HIGH, 0.8 * HIGH, "rise", min_edges=2)
+    # 0.1 to 1.0 of HIGH over 20 ps, then 0 to 0.9 of HIGH over 3 ps
+    assert times == near([20e-12 * 0.6 / 0.9, 3e-12 * 0.6 / 0.9], 1e-6)
+
+
+def test_transition_times_skip_a_runt():
+    t, v = shaped_clock(400e-12, 150e-12, 4, 20e-12, 20e-12)
+    runt_t = np.array([1.8e-9, 1.81e-9, 1.82e-9])
+    runt_v = np.array([0.0, 0.5 * HIGH, 0.0])
+    keep = t < 1.75e-9
+    t = np.concatenate((t[keep], runt_t, [2.0e-9]))
+    v = np.concatenate((v[keep], runt_v, [0.0]))
+    assert measure.transition_times(t, v, 0.2 * HIGH, 0.8 * HIGH, "rise") == near(np.full(4, 12e-12), 1e-6)
+
+
+@pytest.mark.parametrize("low, high, edge", [
+    (0.8 * HIGH, 0.2 * HIGH, "rise"), (0.5 * HIGH, 0.5 * HIGH, "fall"), (math.nan, 0.8 * HIGH, "rise"),
+    (0.2 * HIGH, math.inf, "rise"), (0.2 * HIGH, 0.8 * HIGH, "up"),
+])
+def test_transition_times_reject_bad_levels(low, high, edge):
+    t, v = shaped_clock(400e-12, 150e-12, 4, 20e-12, 20e-12)
+    with pytest.raises(MeasureError):
+        measure.transition_times(t, v, low, high, edge)
+
+
+def test_transition_times_need_enough_edges():
+    t, v = shaped_clock(400e-12, 150e-12, 2, 20e-12, 20e-12)
+    with pytest.raises(MeasureError):
+        measure.transition_times(t, v, 0.2 * HIGH, 0.8 * HIGH, "rise")
+    with pytest.raises(MeasureError):
+        measure.transition_times(t, np.zeros_like(v), 0.2 * HIGH, 0.8 * HIGH, "fall", min_edges=1)
+    assert measure.transition_times(t, v, 0.2 * HIGH, 0.8 * HIGH, "rise", min_edges=2).size == 2
+
+
+def delayed_pair(rise_delay, fall_delay, cycles=6, period=400e-12, skip=()):
+    """reference and its copy, whose edges start rise_delay and fall_delay later, on one grid. The
+    copy leaves out the pulses numbered in skip."""
+    highs = [(100e-12 + k * period, 250e-12 + k * period) for k in range(cycles)]
+    stop = 100e-12 + (cycles + 1) * period
+    reference = shaped(highs, stop, 10e-12, 10e-12)
+    copies = [(up + rise_delay, down + fall_delay) for k, (up, down) in enumerate(highs) if k not in skip]
+    other = shaped(copies, stop, 10e-12, 10e-12)
+    t = np.union1d(reference[0], other[0])
+    return t, np.interp(t, *reference), np.interp(t, *other)
+
+
+def test_edge_delays_tell_rise_from_fall():
+    t, reference, other = delayed_pair(9e-12, 23e-12)
+    rises = measure.edge_delays(t, reference, other, LEVEL, "rise")
+    falls = measure.edge_delays(t, reference, other, LEVEL, "fall")
+    assert rises == near(np.full(6, 9e-12), 1e-6)
+    assert falls == near(np.full(6, 23e-12), 1e-6)
+
+
+def test_edge_delays_keep_sign():
+    t, reference, other = delayed_pair(-7e-12, 15e-12)
+    assert measure.edge_delays(t, reference, other, LEVEL, "rise") == near(np.full(6, -7e-12), 1e-6)
+    assert measure.edge_delays(t, other, reference, LEVEL, "fall") == near(np.full(6, -15e-12), 1e-6)
+
+
+def test_edge_delays_find_partners_beyond_the_window():
+    t, reference, other = delayed_pair(30e-12, 30e-12)
+    # the fourth reference rise crosses at 1.305 ns and its partner at 1.335 ns
+    delays = measure.edge_delays(t, reference, other, LEVEL, "rise", start=0.0, stop=1.32e-9)
+    assert delays == near(np.full(4, 30e-12), 1e-6)
+
+
+def test_edge_delays_of_a_missed_edge():
+    t, reference, other = delayed_pair(12e-12, 12e-12, skip={3})
+    with pytest.raises(MeasureError):
+        measure.edge_delays(t, reference, other, LEVEL, "rise")
+    with pytest.raises(MeasureError):
+        measure.edge_delays(t, reference, other, LEVEL, "fall")
+
+
+def test_edge_delays_need_enough_edges():
+    t, reference, other = delayed_pair(12e-12, 12e-12, cycles=2)
+    with pytest.raises(MeasureError):
+        measure.edge_delays(t, reference, other, LEVEL, "fall")
+    with pytest.raises(MeasureError):
+        measure.edge_delays(t, reference, np.zeros_like(other), LEVEL, "fall", min_edges=1)
+    with pytest.raises(MeasureError):
+        measure.edge_delays(t, reference, other, LEVEL, "both ways")
+
+
+def edge_timing_calls(t, v):
+    """The edge timing measures on one waveform, which also serves as its own delayed copy."""
+    partner = np.nan_to_num(v)
+    return {
+        "transition_times": lambda: measure.transition_times(t, v, 0.2 * HIGH, 0.8 * HIGH, "rise", min_edges=1),
+        "edge_delays reference": lambda: measure.edge_delays(t, v, partner, LEVEL, min_edges=1),
+        "edge_delays other": lambda: measure.edge_delays(t, partner, v, LEVEL, min_edges=1),
+    }
+
+
+def test_clean_waveform_is_accepted_for_edge_timing():
+    t, v = clock(1e-9, 0.5, 3, stop=3.5e-9)
+    for call in edge_timing_calls(t, v).values():
+        assert np.all(call() >= 0)
+
+
+@pytest.mark.parametrize("call", ["transition_times", "edge_delays reference", "edge_delays other"])
+@pytest.mark.parametrize("garble", garbled_waveforms().keys())
+def test_garbled_waveform_raises_for_edge_timing(call, garble):
+    t, v = garbled_waveforms()[garble]
+    with pytest.raises(MeasureError):
+        edge_timing_calls(t, v)[call]()

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from mahclk import phases
+from mahclk import measure, phases
 from mahclk.measure import MeasureError
-from synthetic import LEVEL, near, result, train, wave
+from synthetic import LEVEL, VDD, near, result, train, wave
 
 PERIOD = 1 / 3e9
 WIDTH = 130e-12
@@ -258,3 +258,148 @@ def test_gate_run_compares_whole_periods_in_every_stretch():
     assert len(stretches) == 3
     for start, end in stretches:
         assert int((end - start) / (2 * phases.INPUT_PERIOD)) - 2 >= 1
+
+
+# output edges
+
+# (rise, fall) edge of each phase, and (rise, fall) start of phi1d and phi2d behind phi1 and phi2
+SHAPES = {"phi1": (20e-12, 30e-12), "phi2": (22e-12, 34e-12), "phi1d": (24e-12, 38e-12), "phi2d": (26e-12, 42e-12)}
+LAGS = {"phi1d": (10e-12, 14e-12), "phi2d": (12e-12, 19e-12)}
+
+
+def shaped(highs, stop, rise, fall, slow=None):
+    """Trapezoid from 0 to VDD with its own rise and fall edges, high over each (rise, fall) pair of
+    edge starts. Its 20 to 80 % transitions take 0.6 of an edge, and it crosses the half level half
+    an edge after each start. slow gives one pulse a rise edge of its own, as (index, edge)."""
+    t, v = [0.0], [0.0]
+    for index, (up, down) in enumerate(highs):
+        edge = slow[1] if slow and slow[0] == index else rise
+        t += [up, up + edge, down, down + fall]
+        v += [0.0, VDD, VDD, 0.0]
+    t.append(stop)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+def edged(shapes=SHAPES, lags=LAGS, cycles=8, slow=None):
+    """The four phases with the edges of shapes and the lags of lags. slow gives one pulse of one
+    phase a rise edge of its own, as (phase, index, edge)."""
+    start = 0.1e-9
+    stop = start + (cycles + 1) * PERIOD
+    rises = start + np.arange(cycles) * PERIOD
+    highs = {"phi1": [(rise, rise + WIDTH) for rise in rises],
+             "phi2": [(rise + PERIOD / 2, rise + PERIOD / 2 + WIDTH) for rise in rises]}
+    for name, (rise_lag, fall_lag) in lags.items():
+        highs[name] = [(up + rise_lag, down + fall_lag) for up, down in highs[name[:-1]]]
+    return result({f"v({name})": shaped(highs[name], stop, *shapes[name],
+                                        slow=slow[1:] if slow and slow[0] == name else None)
+                   for name in phases.PHASES})
+
+
+def test_edge_figures_of_known_edges():
+    run = edged()
+    figures = phases.edge_figures(run, VDD, 0.0, run["time"][-1])
+    for name, (rise, fall) in SHAPES.items():
+        assert figures[f"rise_{name}"] == near(0.6 * rise, 1e-6)
+        assert figures[f"fall_{name}"] == near(0.6 * fall, 1e-6)
+
+    # each delay is the lag of the edge start plus half the difference of the edges
+    assert figures["skew_rise_phi1"] == near(10e-12 + (24e-12 - 20e-12) / 2, 1e-6)
+    assert figures["skew_fall_phi1"] == near(14e-12 + (38e-12 - 30e-12) / 2, 1e-6)
+    assert figures["skew_rise_phi2"] == near(12e-12 + (26e-12 - 22e-12) / 2, 1e-6)
+    assert figures["skew_fall_phi2"] == near(19e-12 + (42e-12 - 34e-12) / 2, 1e-6)
+    assert figures["skew_pairs"] == near(23e-12 - 18e-12, 1e-6)
+
+
+def test_edge_figures_keep_sign_of_an_early_copy():
+    run = edged(lags={"phi1d": (-6e-12, -9e-12), "phi2d": (3e-12, 2e-12)})
+    figures = phases.edge_figures(run, VDD, 0.0, run["time"][-1])
+    assert figures["skew_rise_phi1"] == near(-6e-12 + 2e-12, 1e-6)
+    assert figures["skew_fall_phi1"] == near(-9e-12 + 4e-12, 1e-6)
+    assert figures["skew_pairs"] == near((2e-12 + 4e-12) - (-9e-12 + 4e-12), 1e-6)
+
+
+def test_edge_figures_follow_vdd():
+    shapes = {name: (20e-12, 20e-12) for name in phases.PHASES}
+    run = edged(shapes=shapes)
+    for name in phases.PHASES:
+        run[f"v({name})"] = run[f"v({name})"] * 0.665 / VDD
+    figures = phases.edge_figures(run, 0.665, 0.0, run["time"][-1])
+    assert figures["rise_phi2d"] == near(12e-12, 1e-6)
+    assert figures["skew_fall_phi2"] == near(19e-12, 1e-6)
+
+
+def test_edge_figures_are_medians():
+    run = edged(shapes={name: (20e-12, 20e-12) for name in phases.PHASES}, slow=("phi2", 3, 60e-12))
+    figures = phases.edge_figures(run, VDD, 0.0, run["time"][-1])
+    assert figures["rise_phi2"] == near(12e-12, 1e-6)
+    times = measure.transition_times(run["time"], run["v(phi2)"], 0.2 * VDD, 0.8 * VDD, "rise")
+    assert np.max(times) == near(36e-12, 1e-6)
+
+
+def test_edge_figures_of_a_missing_or_flat_phase():
+    run = edged()
+    del run["v(phi2d)"]
+    with pytest.raises(KeyError):
+        phases.edge_figures(run, VDD, 0.0, run["time"][-1])
+    run = edged()
+    run["v(phi1d)"] = np.zeros_like(run["time"])
+    with pytest.raises(MeasureError):
+        phases.edge_figures(run, VDD, 0.0, run["time"][-1])
+
+
+def test_edge_figures_reject_non_finite():
+    run = edged()
+    run["v(phi2)"][25] = math.nan
+    with pytest.raises(MeasureError):
+        phases.edge_figures(run, VDD, 0.0, run["time"][-1])
+
+
+def test_edge_figures_need_three_edges():
+    run = edged(cycles=2)
+    with pytest.raises(MeasureError):
+        phases.edge_figures(run, VDD, 0.0, run["time"][-1])
+
+
+def figures(rise=24e-12, fall=21e-12, fall_delays=(7e-12, 7e-12), rise_delays=(7e-12, 7e-12), **changes):
+    run = {f"rise_{name}": rise for name in phases.PHASES}
+    run.update({f"fall_{name}": fall for name in phases.PHASES})
+    run.update({"skew_fall_phi1": fall_delays[0], "skew_fall_phi2": fall_delays[1],
+                "skew_rise_phi1": rise_delays[0], "skew_rise_phi2": rise_delays[1],
+                "skew_pairs": fall_delays[1] - fall_delays[0]})
+    run.update(changes)
+    return run
+
+
+def test_edge_spread_picks_either_order():
+    first = figures(rise_phi2d=26e-12, fall_phi1=19e-12, fall_delays=(5e-12, 8e-12), rise_delays=(9e-12, 6e-12))
+    second = figures(rise_phi1=25e-12, fall_phi2d=23e-12, fall_delays=(9e-12, 6e-12), rise_delays=(-2e-12, 7e-12))
+    expected = {
+        "rise_max": 26e-12, "fall_max": 23e-12,
+        "skew_fall_min": 5e-12, "skew_fall_max": 9e-12,
+        "skew_rise_min": -2e-12, "skew_rise_max": 9e-12,
+        "skew_pairs_min": -3e-12, "skew_pairs_max": 3e-12,
+    }
+    for runs in ([first, second], [second, first]):
+        spread = phases.edge_spread(runs)
+        assert spread.keys() == expected.keys()
+        for name, value in expected.items():
+            assert spread[name] == near(value, 1e-9), name
+
+
+def test_edge_spread_of_one_run():
+    spread = phases.edge_spread([figures(fall_delays=(6e-12, 8e-12))])
+    assert spread["skew_pairs_min"] == spread["skew_pairs_max"] == near(2e-12)
+    assert spread["skew_fall_min"] == near(6e-12)
+    assert spread["skew_fall_max"] == near(8e-12)
+
+
+def test_edge_spread_rejects_no_runs_or_bad_figures():
+    with pytest.raises(MeasureError):
+        phases.edge_spread([])
+    with pytest.raises(MeasureError):
+        phases.edge_spread([figures(), figures(rise_phi2=math.nan)])
+    run = figures()
+    del run["skew_rise_phi2"]
+    with pytest.raises(KeyError):
+        phases.edge_spread([run])
