@@ -4,7 +4,8 @@ Loop model
 The loop model (mahclk/loop.py) is a sampled description of the charge-pump loop at the 250 MHz
 reference (T = 4 ns). Its parameters are measured at one corner by the model bench (mahclk/model.py,
 with the block measurements in mahclk/blocks.py) and written as params.json in the bench's run folder.
-The model gives the crossover and phase margin of every mode after trim, the closed-loop phase-step
+The model gives the crossover and phase margin of every mode after trim, its closed-loop bandwidth and
+peaking, the jitter that the reference's own phase noise adds at the output, the closed-loop phase-step
 response, and a time-domain loop advanced one reference cycle at a time, around which the logic bench
 closes the controller.
 
@@ -141,6 +142,57 @@ track_max          has moved to 0.58 and 1.60 times its frequency at the preset,
 crossover_min_mhz and crossover_max_mhz are the lowest and highest crossover over all cases and modes,
 and the margins the least.
 
+Closed loop
+-----------
+
+The reference's phase reaches the output through the closed loop H = L/(1 + L). The model takes it
+from the exact per-cycle loop, H(z) = L(z)/(1 + L(z)) at z = exp(j2πfT), which carries the timing of
+the reference edges to that of the fb edges, the ring's phase sampled once a reference cycle
+(``closed_loop``, ``closed_loop_cases``). The continuous bound is not used, because its half-period
+delay is meant as a bound on the margin and overstates every figure. Between reference edges the
+ring's phase follows L(s) itself, and the transfer to it, L(jω)/(1 + L(z)), lies slightly below H(z),
+so the exact loop's figures are the larger. The model gave the figures of both other transfers
+against those of H(z) as below, over every case of the three corners, on the parameters committed in
+mahclk/params from the model bench run of commit e961a72 (Results below):
+
+=========================================  ================  ===============  ====================
+Transfer against H(z)                      Bandwidth         Peaking (dB)     Reference jitter
+=========================================  ================  ===============  ====================
+continuous bound, delay T/2 + τd           +8.8 to +13.1 %   +0.12 to +0.23   +3.2 to +5.9 %
+ring's phase between edges                 -2.1 to -1.0 %    -0.06 to -0.01   -2.6 to -1.0 %
+=========================================  ================  ===============  ====================
+
+Each figure is taken over the cases behind the crossover rows (every trim the counts allow, both
+currents and the six operating points above) and over M = 16 to 24:
+
+======================  ==================================================================================
+Figure                  Definition
+======================  ==================================================================================
+closed_loop_bw_min_mhz  least -3 dB bandwidth, the lowest frequency above 1 kHz at which |H|² falls
+                        through 1/2
+closed_loop_bw_max_mhz  greatest -3 dB bandwidth
+peaking_db              greatest 20·log10|H| from 1 kHz to half the reference
+reference_floor_dbc     white phase noise floor of the reference, single sideband (-150 dBc/Hz,
+                        ``REFERENCE_FLOOR_DBC``)
+reference_jitter_ps     greatest rms jitter that such a reference adds at the output, 10 kHz to 125 MHz
+======================  ==================================================================================
+
+The bandwidth is bracketed on the margin grid and then solved on H with a root search. The peak is the
+greatest point of the grid, refined by a bounded search between its neighbours. A loop that is 3 dB
+down at 1 kHz, or never falls 3 dB below half the reference, stops the bench with an error.
+
+The reference's one-sided phase density is S = 2·10^(L/10) rad²/Hz for a single-sideband level L, and
+the jitter it adds is
+
+   σ = sqrt(∫ S·|H(f)|² df) / (2π·fref),  from 10 kHz to 125 MHz
+
+The output's phase is M times that of fb and its period M times shorter, and the post-divider divides
+both alike, so neither ratio enters. The integral is that of the random-jitter estimate (mahclk/jitter.py,
+100 points a decade, exact for a power law between points), and its upper limit is half the reference.
+A flat H would pass 0.318 ps at -150 dBc/Hz. For another white floor the figure scales as
+10^((L + 150)/20), so a reference 10 dB noisier adds 3.16 times as much. jitter_ps holds no reference
+noise, and the two add in power.
+
 Per-cycle loop
 --------------
 
@@ -252,6 +304,24 @@ ring capacitance (fF)                   9.56          8.57          12.30
 tracker gm (µS), C (pF)                 0.153, 40.0   0.120, 48.0   0.199, 32.0
 tracker reach down, up                  -42 %, +60 %  -42 %, +60 %  -25 %, +60 %
 ======================================  ============  ============  ============  ===========
+
+The closed-loop rows were not printed by that run. They are the model's on the same run's parameters
+as committed in mahclk/params (tt.json, ss_hot.json and ff_cold.json, each naming the run), with TARGET
+596 and the -150 dBc/Hz reference.
+
+======================================  ============  ============  ============
+Figure                                  tt            ss_hot        ff_cold
+======================================  ============  ============  ============
+closed_loop_bw_min_mhz                  12.5835       12.7496       12.7377
+closed_loop_bw_max_mhz                  17.5861       16.2653       15.2852
+peaking_db                              1.4169        1.0990        1.9544
+reference_jitter_ps                     0.1368        0.1286        0.1352
+======================================  ============  ============  ============
+
+At every corner the least bandwidth and the greatest peaking come from the case of the lowest
+crossover, and the greatest bandwidth and reference jitter from that of the highest crossover (the
+cases are named below). In every case the peak lies at 2.9 to 4.5 MHz, between the filter's zero
+and the crossover.
 
 Each mode's trim, Kv (GHz/V) and crossover (MHz) at VMID with the up current (m16_trim to
 m24_kv_ghz_per_v) are below, from the same run.

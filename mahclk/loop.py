@@ -1,5 +1,5 @@
-"""Sampled model of the charge-pump loop: parameters of one corner, open-loop gain, margins, trim,
-phase-step response, and a per-reference-cycle time-domain loop."""
+"""Sampled model of the charge-pump loop: parameters of one corner, open-loop gain, margins,
+closed-loop response, trim, phase-step response, and a per-reference-cycle time-domain loop."""
 
 import heapq
 import json
@@ -11,8 +11,9 @@ from pathlib import Path
 import control
 import numpy as np
 import scipy.linalg
+import scipy.optimize
 
-from mahclk import measure
+from mahclk import jitter, measure
 
 SWALLOW_MAX = 8
 TRIM_CODES = 16
@@ -40,6 +41,9 @@ SUBSTEP_S = 25e-12
 # response data for the margins, from 1 kHz to half the reference
 MARGIN_LOW_HZ = 1e3
 MARGIN_POINTS_PER_DECADE = 100
+
+# white phase noise floor of the reference for the reference_jitter row, single sideband
+REFERENCE_FLOOR_DBC = -150.0
 
 
 class ParamError(ValueError):
@@ -648,10 +652,10 @@ class Case:
     sampled_margin_deg: float
 
 
-def mode_cases(params, m, target=None):
-    """Crossover and margin of one mode after trim: every trim the counts allow, the up and down
-    currents, and the local gain at VMID, at the lock voltage of the mode's band, at the worst
-    landing either side, and at both ends of the tracker's range."""
+def mode_gains(params, m, target=None):
+    """The loop of one mode after trim at every case, as (trim, pump, where, vctrl, LoopGain): every
+    trim the counts allow, the up and down currents, and the local gain at VMID, at the lock voltage
+    of the mode's band, at the worst landing either side, and at both ends of the tracker's range."""
     target = trim_target() if target is None else target
     if m not in params.modes:
         raise ParamError(f"modes: ratio {m} not measured")
@@ -681,7 +685,7 @@ def mode_cases(params, m, target=None):
     for end, level in zip(("min", "max"), params.track.reach):
         gains.append((f"track_{end}", vmid, float(params.track.gain_curve.at(level)) * relative * lock_hz))
 
-    cases = []
+    found = []
     for trim in trims:
         for pump, currents in (("up", params.pump_up), ("dn", params.pump_dn)):
             for where, volts, kv in gains:
@@ -691,10 +695,18 @@ def mode_cases(params, m, target=None):
                                 c2=params.c2 + params.ring_cap, ref_hz=params.ref_hz,
                                 divider_delay=params.divider_delay,
                                 track_rate=params.track.rate(kv, lock_hz))
-                crossover, phase = continuous_margin(gain)
-                sampled_crossover, sampled_phase = sampled_margin(gain)
-                cases.append(Case(m, trim, where, pump, volts, kv, crossover, phase,
-                                  sampled_crossover, sampled_phase))
+                found.append((trim, pump, where, volts, gain))
+    return found
+
+
+def mode_cases(params, m, target=None):
+    """Crossover and margin of one mode after trim, at every case of mode_gains."""
+    cases = []
+    for trim, pump, where, volts, gain in mode_gains(params, m, target):
+        crossover, phase = continuous_margin(gain)
+        sampled_crossover, sampled_phase = sampled_margin(gain)
+        cases.append(Case(m, trim, where, pump, volts, gain.kv, crossover, phase,
+                          sampled_crossover, sampled_phase))
     return cases
 
 
@@ -728,6 +740,125 @@ def worst_cases(cases):
         "crossover_max": max(cases, key=lambda case: case.crossover_hz),
         "margin": min(cases, key=lambda case: case.margin_deg),
         "sampled_margin": min(cases, key=lambda case: case.sampled_margin_deg),
+    }
+
+
+# closed loop and the reference
+
+def closed_loop(open_loop):
+    """H(f) = L/(1 + L) from an open loop given as a function of frequency (Hz)."""
+    if not callable(open_loop):
+        raise ParamError("the open loop must be a function of frequency")
+
+    def response(freq):
+        gain = np.asarray(open_loop(freq), dtype=complex)
+        if gain.shape != np.shape(freq) or not np.all(np.isfinite(gain)):
+            raise ParamError("open loop is not finite at every frequency")
+        return gain / (1 + gain)
+
+    return response
+
+
+def _squared(closed, freq):
+    if not callable(closed):
+        raise ParamError("the closed loop must be a function of frequency")
+    values = np.abs(np.asarray(closed(freq), dtype=complex)) ** 2
+    if values.shape != np.shape(freq) or not np.all(np.isfinite(values)):
+        raise ParamError("closed loop is not finite at every frequency")
+    return values
+
+
+def closed_loop_bandwidth(closed, ref_hz, low=MARGIN_LOW_HZ):
+    """-3 dB bandwidth (Hz): the lowest frequency between low and half the reference at which |H|²
+    falls through 1/2, found on the margin grid and then on H itself."""
+    freq = margin_grid(ref_hz, low)
+    excess = _squared(closed, freq) - 0.5
+    if not excess[0] > 0:
+        raise ParamError(f"closed loop lies 3 dB down or more at {low:.3g} Hz")
+    falls = np.flatnonzero((excess[:-1] > 0) & (excess[1:] <= 0))
+    if falls.size == 0:
+        raise ParamError("closed loop does not fall 3 dB below half the reference")
+    index = falls[0]
+    return float(scipy.optimize.brentq(lambda f: _squared(closed, f) - 0.5, freq[index], freq[index + 1],
+                                       xtol=1e-9 * freq[index], rtol=1e-12))
+
+
+def closed_loop_peaking(closed, ref_hz, low=MARGIN_LOW_HZ):
+    """Greatest 20·log10|H| (dB) between low and half the reference, on the margin grid and then
+    about the greatest point on H itself."""
+    freq = margin_grid(ref_hz, low)
+    squared = _squared(closed, freq)
+    index = int(np.argmax(squared))
+    peak = squared[index]
+    if 0 < index < freq.size - 1:
+        found = scipy.optimize.minimize_scalar(lambda f: -_squared(closed, f), method="bounded",
+                                               bounds=(freq[index - 1], freq[index + 1]),
+                                               options={"xatol": 1e-9 * freq[index]})
+        peak = max(peak, -float(found.fun))
+    if not peak > 0:
+        raise ParamError("closed loop passes nothing")
+    return 10 * math.log10(peak)
+
+
+def reference_jitter(closed, ref_hz, floor_dbc=REFERENCE_FLOOR_DBC, low=jitter.F_LOW, high=jitter.F_HIGH):
+    """Rms time jitter (s) that a reference of white phase noise floor_dbc (dBc/Hz, single
+    sideband) adds at the output: its phase density 2·10^(floor/10) rad²/Hz times |H|², integrated
+    from low to high, over 2π·fref. The output's phase is M times that of fb, and its period M
+    times shorter, so the ratio drops out."""
+    if isinstance(floor_dbc, bool) or not isinstance(floor_dbc, (int, float)) or not math.isfinite(floor_dbc):
+        raise ParamError(f"reference floor {floor_dbc!r} is not a level in dBc/Hz")
+    if isinstance(ref_hz, bool) or not isinstance(ref_hz, (int, float)) \
+            or not (math.isfinite(ref_hz) and ref_hz > 0):
+        raise ParamError(f"reference frequency {ref_hz!r} is not positive")
+    if not 0 < low < high <= 0.5 * ref_hz * (1 + 1e-9):
+        raise ParamError(f"jitter band {low:.3g} to {high:.3g} Hz must lie below half the reference")
+    freq = jitter.grid(low, high)
+    density = 2 * 10 ** (floor_dbc / 10) * _squared(closed, freq)
+    if not np.any(density > 0):
+        raise ParamError("closed loop passes nothing")
+    return math.sqrt(jitter.integrate(freq, density, low, high)) / (2 * math.pi * ref_hz)
+
+
+@dataclass(frozen=True)
+class ClosedCase:
+    m: int
+    trim: int
+    where: str
+    pump: str
+    vctrl: float
+    kv: float
+    bandwidth_hz: float
+    peaking_db: float
+    reference_jitter_s: float
+
+
+def closed_loop_cases(params, m, target=None, floor_dbc=REFERENCE_FLOOR_DBC):
+    """Bandwidth, peaking and reference jitter of the exact per-cycle loop of one mode after trim,
+    at every case of mode_gains."""
+    cases = []
+    for trim, pump, where, volts, gain in mode_gains(params, m, target):
+        closed = closed_loop(SampledLoop.from_gain(gain).response)
+        cases.append(ClosedCase(m, trim, where, pump, volts, gain.kv,
+                                closed_loop_bandwidth(closed, gain.ref_hz),
+                                closed_loop_peaking(closed, gain.ref_hz),
+                                reference_jitter(closed, gain.ref_hz, floor_dbc)))
+    return cases
+
+
+def worst_closed_cases(cases):
+    """The cases that set each closed-loop figure: least and greatest bandwidth, greatest peaking
+    and greatest reference jitter."""
+    cases = list(cases)
+    if not cases:
+        raise ParamError("no cases to judge")
+    for case in cases:
+        if not all(math.isfinite(v) for v in (case.bandwidth_hz, case.peaking_db, case.reference_jitter_s)):
+            raise ParamError(f"case {case} holds a non-finite figure")
+    return {
+        "bandwidth_min": min(cases, key=lambda case: case.bandwidth_hz),
+        "bandwidth_max": max(cases, key=lambda case: case.bandwidth_hz),
+        "peaking": max(cases, key=lambda case: case.peaking_db),
+        "reference_jitter": max(cases, key=lambda case: case.reference_jitter_s),
     }
 
 

@@ -1,5 +1,5 @@
 """Model bench: every block measurement of the loop model at one corner, its parameters, and the
-crossover and phase margin of every mode after trim."""
+crossover, phase margin and closed-loop response of every mode after trim."""
 
 import contextlib
 import json
@@ -343,14 +343,32 @@ def main():
                                                                        trim), source_runs[m], trims[m])
                      for m in JITTER_MODES}
 
+        # closed loop of every case, and what the reference's own noise adds through it
+        closed = [case for m in MODES for case in loop.closed_loop_cases(model, m, target)]
+        closed_worst = loop.worst_closed_cases(closed)
+        for name, case in closed_worst.items():
+            print(f"model: {name} from M {case.m}, trim {case.trim}, {case.where}, pump {case.pump}, "
+                  f"bandwidth {case.bandwidth_hz / 1e6:.3f} MHz, peaking {case.peaking_db:.3f} dB, "
+                  f"reference jitter {1e12 * case.reference_jitter_s:.4f} ps", file=sys.stderr)
+
         print("phase_margin_deg is the continuous loop with a Tref/2 sampling delay and the divider delay; "
               "phase_margin_exact_deg is the exact per-cycle loop")
+        print("closed_loop_bw_min_mhz, closed_loop_bw_max_mhz and peaking_db are the -3 dB bandwidth and peaking "
+              "of the exact per-cycle loop's reference-to-output phase transfer L(z)/(1 + L(z)) over every case "
+              "of M 16 to 24 after trim; reference_jitter_ps is the jitter that a reference with a white floor of "
+              "reference_floor_dbc (dBc/Hz, single sideband) adds at the output through it, worst case, "
+              "10 kHz to 125 MHz")
         print(f"TARGET register {target}")
         values = {
             "crossover_min_mhz": worst["crossover_min"].crossover_hz / 1e6,
             "crossover_max_mhz": worst["crossover_max"].crossover_hz / 1e6,
             "phase_margin_deg": worst["margin"].margin_deg,
             "phase_margin_exact_deg": worst["sampled_margin"].sampled_margin_deg,
+            "closed_loop_bw_min_mhz": closed_worst["bandwidth_min"].bandwidth_hz / 1e6,
+            "closed_loop_bw_max_mhz": closed_worst["bandwidth_max"].bandwidth_hz / 1e6,
+            "peaking_db": closed_worst["peaking"].peaking_db,
+            "reference_floor_dbc": loop.REFERENCE_FLOOR_DBC,
+            "reference_jitter_ps": 1e12 * closed_worst["reference_jitter"].reference_jitter_s,
         }
         for m, found in cases.items():
             vmid_case = next(case for case in found if case.where == "vmid" and case.pump == "up")

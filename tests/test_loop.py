@@ -321,6 +321,160 @@ def test_worst_cases_reject_empty_and_nan():
         loop.worst_cases([case(7e6, math.nan, 60.0, "a")])
 
 
+# closed loop and the reference
+
+FLOOR = 2 * 10 ** (-150 / 10)
+
+
+def test_first_order_loop_bandwidth_is_its_crossover():
+    # |H|² = fc²/(fc² + f²) falls to 1/2 at fc and never rises above 1
+    fc = 10e6
+    closed = loop.closed_loop(lambda f: fc / (1j * np.asarray(f)))
+    assert loop.closed_loop_bandwidth(closed, REF) == near(fc)
+    assert loop.closed_loop_peaking(closed, REF) == pytest.approx(0, abs=1e-6)
+
+
+def test_sampled_first_order_loop_bandwidth():
+    # H(z) = kT/(z - a), a = 1 - kT: |z - a|² = 2(kT)² gives cos ωT = (1 + a² - 2(kT)²)/(2a), and |H|
+    # is greatest at the low end of the grid, 1 kHz
+    low = 2 * math.pi * 1e3 * T
+    for kt in (0.3, 0.02):
+        closed = loop.closed_loop(SampledLoop.from_polynomials([kt / T], [1.0, 0.0], REF).response)
+        a = 1 - kt
+        omega = math.acos((1 + a * a - 2 * kt * kt) / (2 * a)) / T
+        assert loop.closed_loop_bandwidth(closed, REF) == near(omega / (2 * math.pi))
+        peak = 20 * math.log10(kt) - 10 * math.log10(1 - 2 * a * math.cos(low) + a * a)
+        assert loop.closed_loop_peaking(closed, REF) == near(peak)
+        assert -1e-4 < peak < 0
+
+    # with the loop slow against the reference, its bandwidth is its crossover
+    sampled = SampledLoop.from_polynomials([0.02 / T], [1.0, 0.0], REF)
+    crossover, _ = loop.margin(sampled.system, REF)
+    assert loop.closed_loop_bandwidth(loop.closed_loop(sampled.response), REF) == pytest.approx(crossover, rel=0.02)
+
+
+def test_type_two_loop_bandwidth_and_peaking():
+    # H = ωn²(1 + sτ)/(s² + 2ζωn·s + ωn²), ωn² = K and ζ = τωn/2. With x = ω²/ωn², |H|² is
+    # (1 + 4ζ²x)/((1 - x)² + 4ζ²x), which falls to 1/2 at x² - (2 + 4ζ²)x - 1 = 0 and peaks at
+    # 4ζ²x² + 2x - 2 = 0
+    icp, kv, m, r1, c1 = 100e-6, 3e9, 20, 2.5e3, 17e-12
+    gain = LoopGain(icp=icp, kv=kv, m=m, r1=r1, c1=c1, c2=0.0, ref_hz=REF)
+    omega_n = math.sqrt(icp * kv / (m * c1))
+    zeta = r1 * c1 * omega_n / 2
+    b = 1 + 2 * zeta ** 2
+    bandwidth = omega_n * math.sqrt(b + math.sqrt(b * b + 1)) / (2 * math.pi)
+    x = (math.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2)
+    peak = (1 + 4 * zeta ** 2 * x) / ((1 - x) ** 2 + 4 * zeta ** 2 * x)
+
+    closed = loop.closed_loop(lambda f: loop.open_loop(f, gain, delay=0.0))
+    assert loop.closed_loop_bandwidth(closed, REF) == near(bandwidth)
+    assert loop.closed_loop_peaking(closed, REF) == near(10 * math.log10(peak))
+    assert 10 * math.log10(peak) > 1
+
+    # a hundredth of the gain and ten times the zero's time constant keep ζ, and the exact per-cycle
+    # loop, ten times slower, nears the continuous one
+    slow = LoopGain(icp=icp / 100, kv=kv, m=m, r1=10 * r1, c1=c1, c2=0.0, ref_hz=REF)
+    sampled = loop.closed_loop(SampledLoop.from_gain(slow).response)
+    assert loop.closed_loop_bandwidth(sampled, REF) == pytest.approx(bandwidth / 10, rel=0.01)
+    assert loop.closed_loop_peaking(sampled, REF) == pytest.approx(10 * math.log10(peak), rel=0.01)
+
+
+def test_reference_jitter_of_a_flat_response():
+    # 2·10^-15 rad²/Hz over 10 kHz to 125 MHz is 2.49998e-7 rad², 0.3183 ps at 250 MHz
+    expected = math.sqrt(FLOOR * (125e6 - 10e3)) / (2 * math.pi * REF)
+    assert expected == pytest.approx(0.3183e-12, rel=1e-4)
+    flat = lambda f: np.ones(np.shape(f))
+    assert loop.reference_jitter(flat, REF) == near(expected)
+    assert loop.reference_jitter(lambda f: 0.5 * flat(f), REF) == near(expected / 2)
+    assert loop.reference_jitter(flat, REF, floor_dbc=-130) == near(10 * expected)
+
+
+def test_reference_jitter_of_a_first_order_loop():
+    # ∫ S·fc²/(fc² + f²) df = S·fc·(atan(f2/fc) - atan(f1/fc))
+    fc = 10e6
+    closed = loop.closed_loop(lambda f: fc / (1j * np.asarray(f)))
+    expected = math.sqrt(FLOOR * fc * (math.atan(125e6 / fc) - math.atan(10e3 / fc))) / (2 * math.pi * REF)
+    assert loop.reference_jitter(closed, REF) == pytest.approx(expected, rel=1e-4)
+
+
+def closed_case(bandwidth, peaking, jitter_s, where):
+    return loop.ClosedCase(20, 5, where, "up", VMID, 3e9, bandwidth, peaking, jitter_s)
+
+
+def test_worst_closed_cases_in_either_order():
+    cases = [closed_case(12e6, 1.2, 0.12e-12, "a"), closed_case(15e6, 0.9, 0.11e-12, "b"),
+             closed_case(13e6, 1.0, 0.14e-12, "c")]
+    for order in (cases, cases[::-1]):
+        worst = loop.worst_closed_cases(order)
+        assert worst["bandwidth_min"].where == "a"
+        assert worst["bandwidth_max"].where == "b"
+        assert worst["peaking"].where == "a"
+        assert worst["reference_jitter"].where == "c"
+
+
+def test_worst_closed_cases_reject_empty_and_nan():
+    with pytest.raises(ParamError):
+        loop.worst_closed_cases([])
+    with pytest.raises(ParamError):
+        loop.worst_closed_cases([closed_case(12e6, 1.2, math.nan, "a")])
+
+
+@pytest.mark.parametrize("floor", [None, "-150", math.nan, math.inf, True])
+def test_reference_jitter_rejects_a_garbled_floor(floor):
+    with pytest.raises(ParamError):
+        loop.reference_jitter(lambda f: np.ones(np.shape(f)), REF, floor_dbc=floor)
+
+
+def test_closed_loop_figures_reject_bad_responses():
+    flat = lambda f: np.ones(np.shape(f))
+    not_finite = loop.closed_loop(lambda f: np.full(np.shape(f), np.nan))
+    for figure in (loop.closed_loop_bandwidth, loop.closed_loop_peaking, loop.reference_jitter):
+        with pytest.raises(ParamError):
+            figure(not_finite, REF)
+        with pytest.raises(ParamError):
+            figure(None, REF)
+        with pytest.raises(ParamError):
+            figure(lambda f: 1.0, REF)
+    with pytest.raises(ParamError):
+        loop.closed_loop("L")
+
+    # never 3 dB down, or down already at the low end
+    with pytest.raises(ParamError):
+        loop.closed_loop_bandwidth(flat, REF)
+    with pytest.raises(ParamError):
+        loop.closed_loop_bandwidth(lambda f: 0.5 * flat(f), REF)
+
+    # no loop at all
+    for figure in (loop.closed_loop_bandwidth, loop.closed_loop_peaking, loop.reference_jitter):
+        with pytest.raises(ParamError):
+            figure(lambda f: 0 * flat(f), REF)
+
+    # 125 MHz lies above half a 200 MHz reference
+    with pytest.raises(ParamError):
+        loop.reference_jitter(flat, 200e6)
+    for ref_hz in (None, "250e6", math.nan, -REF):
+        with pytest.raises(ParamError):
+            loop.reference_jitter(flat, ref_hz)
+
+
+def test_closed_loop_cases_of_the_synthetic_ring():
+    params = Params.from_dict(synthetic_params())
+    cases = loop.closed_loop_cases(params, 20, target=600)
+    margins = loop.mode_cases(params, 20, target=600)
+    assert [(c.trim, c.pump, c.where, c.kv) for c in cases] == [(c.trim, c.pump, c.where, c.kv) for c in margins]
+
+    vmid = next(case for case in cases if case.where == "vmid" and case.pump == "up")
+    gain = LoopGain(icp=params.pump_up[vmid.trim], kv=vmid.kv, m=20, r1=5e3, c1=17e-12, c2=1.05e-12, ref_hz=REF,
+                    divider_delay=150e-12, track_rate=params.track.rate(vmid.kv, 20 * REF))
+    closed = loop.closed_loop(SampledLoop.from_gain(gain).response)
+    assert vmid.bandwidth_hz == near(loop.closed_loop_bandwidth(closed, REF))
+    assert vmid.peaking_db == near(loop.closed_loop_peaking(closed, REF))
+    assert vmid.reference_jitter_s == near(loop.reference_jitter(closed, REF))
+    crossover, _ = loop.sampled_margin(gain)
+    assert crossover < vmid.bandwidth_hz < 2 * crossover
+    assert 0 < vmid.reference_jitter_s < loop.reference_jitter(lambda f: np.ones(np.shape(f)), REF)
+
+
 # parameters
 
 def test_parameters_load(tmp_path):
