@@ -3,18 +3,20 @@ Controller
 
 The controller brings the loop up and watches it. It powers the bias, searches the ring's band,
 measures the ring's gain and trims the pump current from it, closes the loop, detects lock, and
-starts the tracker. When lock is lost with the reference present it gates the outputs and waits
-for lock again on the band and trim it has, and it calibrates again only when that fails or when
-the reference is lost. A loop that does not lock within a bounded time is calibrated once more and
-then left with the outputs gated. It is synthesisable SystemVerilog in rtl/, clocked by
-the reference, with an APB3 register port on the same clock.
+starts the tracker. When the loop slips a cycle or drifts out of the lock window with the reference
+present, it gates the outputs and waits for lock again on the band and trim it has, and it
+calibrates again only when that fails or when the reference is lost. A short phase excursion
+without a slip (a supply step inside the specification's range, for example) is only reported. A
+loop that does not lock within a bounded time is calibrated once more and then left with the
+outputs gated. It is synthesisable SystemVerilog in rtl/, clocked by the reference, with an APB3
+register port on the same clock.
 
 =====================  ============================================================================
 File                   Contents
 =====================  ============================================================================
 mahclk_ctrl.sv         top level: reset synchronisers, reference marker, output gating
 mahclk_seq.sv          sequencer, band search, gain measurement and trim
-mahclk_lock.sv         lock and loss-of-lock detection
+mahclk_lock.sv         lock detection, slips, drifts and phase excursions
 mahclk_fb.sv           fb domain: Gray-coded fb count and the loss-of-reference watchdog
 mahclk_regs.sv         APB3 register block
 mahclk_sync.sv         two-flop synchroniser
@@ -99,7 +101,7 @@ TRIM        16                        trim computed, one code a cycle
 CLOSE       32                        vctrl back to VMID
 ACQUIRE     until lock, 4096 at most  force released, pump on, tracker preset released; also the
                                       relock after a loss of lock, with the tracker held
-LOCKED      until unlock              out_en high, track_en high when CTRL.tracking is set
+LOCKED      until a slip or a drift   out_en high, track_en high when CTRL.tracking is set
 FAIL        until restart             search_fail, outputs gated, vctrl held at VMID
 LOST        while ref_lost            pump off, vctrl and vtrack hold, outputs gated
 NO_LOCK     until restart             acquire_fail, outputs gated, vctrl held at VMID
@@ -109,8 +111,8 @@ A count settles for 4 cycles after a band change or 32 after a preset change, cl
 for 2 cycles, counts for the window, and takes cnt at the fourth reference edge after cnt_en has
 fallen, which leaves the ripple counter time to settle. A count that follows an end-code check
 settles for 32 cycles, because vsel returns from VHI. From reset to lock the sequence takes about
-1000 cycles of calibration plus the acquisition and the 64 cycles of lock detection, 4.3 µs at
-tt on the model.
+1000 cycles of calibration plus the acquisition and at least one 64-cycle block of lock detection.
+It took 4.3 µs at tt on the model with the earlier lock rule (logic bench of commit 06317d8).
 
 Band search
 -----------
@@ -141,53 +143,112 @@ is the parameter TRIM_TARGET, 596 for the nominal tap step of 0.05·vdd and ILSB
 Lock detection
 --------------
 
-Lock needs 64 consecutive reference cycles with neither early nor late set and with the running
-difference of ref and fb cycles at zero. Each reference cycle adds one to the difference and
-subtracts the fb cycles counted since the last one, read from the Gray count sampled on the
-falling edge of ref. The difference is held within ±15.
+Lock is judged on two signals that mean different things. The detector's early and late flags,
+retimed by two flops, mark a reference cycle that lay outside the lock window (a flagged cycle).
+The running difference of reference and fb edges shows whether the loop has slipped a cycle. Each
+reference cycle adds one to it and subtracts the fb cycles counted since the last one, read from
+the Gray count sampled on the falling edge of ref, and it is held within ±15. mahclk_lock has
+these parameters.
 
-While locked is low, the difference is cleared in every cycle in which early or late is set.
-Without this, a loop that closes with fb more than half a reference cycle late (or that slips
-one cycle during acquisition) pulls its fb edge across the sampling edge and leaves the
-difference at -1 for good, so lock is never asserted. Once locked, the difference is never
-cleared, and a value of ±2, or four consecutive cycles outside the window, is loss of lock. The
-unlock bit in STATUS is then set, track_en drops, the difference starts again from zero, and the
-sequencer relocks (below). With the two retiming flops and the registered outputs, out_en falls at
-the sixth reference edge after the first edge at which early or late is high.
+=============  =====  ==================================================================
+Parameter      Value  Meaning
+=============  =====  ==================================================================
+LOCK_CYCLES    64     length of an acquisition block, in reference cycles
+INSIDE_CYCLES  33     cycles inside the window that a block needs for lock (more than half)
+LEAN_CYCLES    16     largest difference between early and late cycles in a block for lock
+DRIFT_CYCLES   32     flagged cycles in a row, in lock, that drop lock without a slip
+=============  =====  ==================================================================
+
+Lock is asserted at the end of a block of LOCK_CYCLES reference cycles in which the difference
+never moved, at least INSIDE_CYCLES cycles lay inside the window, and the cycles flagged early and
+those flagged late differ by at most LEAN_CYCLES. A change of the difference starts a new block at
+once, and a block that ends without meeting the other two is followed by a new one.
+
+The share inside is set by supply ripple. Ripple of ±17 mV at 5 MHz keeps 43 % of the cycles
+outside the window on the tt plant at M = 16, the worst of the corners and modes (supply_ripple),
+so a rule of most cycles inside must accept a block with 37 inside on average and fewer in some.
+A frequency error walks the phase out of the window on one side only, while ripple flags both
+sides in turn, and the lean rule uses that. A loop 0.1 % fast walks 4 ps a cycle and, after each
+time its fb edge passes the sampling edge, spends about 32 cycles inside and the rest of a block
+early (frequency_offset). A walk slow enough to cross the whole window within one block (257 ps
+at tt, 64 cycles at 0.1 %) can still be taken for lock. The drift rule below then gates it within
+DRIFT_CYCLES of leaving the window.
+
+During the first acquisition after the loop closes, the difference is cleared in every flagged
+cycle. Without this, a loop that closes with fb more than half a reference cycle late (or that
+slips one cycle during acquisition) pulls its fb edge across the sampling edge and holds the
+difference at -1 for good, so lock is never asserted. From the first lock on, the difference is
+kept through every relock until the sequencer opens the loop again (any state but ACQUIRE and
+LOCKED). A loop that slips again while it relocks therefore cannot relock until it has stopped
+slipping.
+
+In lock each cycle is judged against the value that the difference had when lock was last
+asserted.
+
+==========  ===================================================  ===============================
+Event       Condition in lock                                    Action
+==========  ===================================================  ===============================
+slip        the difference differs from its value at lock        lock dropped, relock (below)
+drift       DRIFT_CYCLES flagged cycles in a row without a slip  lock dropped, as for a slip
+excursion   a flagged cycle without a slip or a drift            excursion set, nothing else
+==========  ===================================================  ===============================
+
+A slip is a missing reference edge, an extra or missing fb edge, or a loop that has lost its
+phase. When lock is dropped, out_en and track_en fall, an unlock pulse sets the sticky unlock bit
+in STATUS, and the sequencer relocks on the band and trim it has. The new lock takes the
+difference as it then stands, so one slip is counted once and a later excursion is not taken for a
+slip.
+
+An excursion does not gate the outputs, start a relock or count toward RELOCK_HOLD. A supply step
+or ripple inside the ±5 % range moves the ring by its pushing times the step, and the phase leaves
+the window for some cycles without a slip. DRIFT_CYCLES lies above the longest excursion that a step
+inside the range makes (22 cycles for 35 mV at tt, M = 16). A loop
+whose control voltage is stuck with fb 0.1 % fast walks out of the window and is gated about 32
+cycles later. Without the drift rule it would run a wrong clock until its fb edge reached the
+sampling edge, 2 ns away, and moved the difference. With the two retiming flops and the registered
+outputs, a drift gates out_en at the 34th reference edge (DRIFT_CYCLES + 2) after the first edge at
+which early or late is high.
+
+The logic bench moves the plant's ring by each corner's supply pushing at the M = 20 lock point
+(-2.01, -1.72 and -2.32 MHz/mV at tt, ss_hot and ff_cold, ring bench, schematic, sign-off run of
+commit e961a72) times the supply change. A ±35 mV step keeps the detector outside the window for
+at most 22 cycles (tt, M = 16) and never slips a cycle, and the results below give the margins.
 
 Relock
 ------
 
 A loss of lock with the reference present leaves the band and trim as they were, since neither
-depends on the phase. One missing reference edge, for example, puts the phase detector an edge
-behind the divider, so dn stays high for most of each cycle until the loop has slipped fb back by
-one cycle, and the lock detector sees four flagged cycles. The sequencer therefore goes from LOCKED
-straight to ACQUIRE. The pump stays on, vctrl is not forced, and the tracker holds vtrack where
-it was, so the loop pulls itself back from where it stood. ACQUIRE's bound and lock rule are those
-of a cold start, and out_en stays low from the unlock until the new lock.
+depends on the phase. One missing reference edge, for example, moves the difference by one, which
+is a slip, and puts the phase detector an edge behind the divider, so dn stays high for most of
+each cycle until the loop has slipped fb back by one cycle. The sequencer therefore goes from
+LOCKED straight to ACQUIRE. The pump stays on, vctrl is not forced, and the tracker holds vtrack
+where it was, so the loop pulls itself back from where it stood. ACQUIRE's bound and block rule are
+those of a cold start, except that the difference is kept, and out_en stays low from the unlock
+until the new lock.
 
 =====================================  ===============  =========================================
 Event in lock                          Next state       Then
 =====================================  ===============  =========================================
-unlock, reference present              ACQUIRE          band, trim and vtrack kept
-unlock within RELOCK_HOLD cycles       PRESET           full calibration
-of a relock's lock
+excursion                              LOCKED           excursion set, outputs kept
+slip or drift, reference present       ACQUIRE          band, trim and vtrack kept
+slip or drift within RELOCK_HOLD       PRESET           full calibration
+cycles of a relock's lock
 relock misses ACQUIRE's bound          PRESET           full calibration, one attempt left
 reference lost                         LOST             PRESET when it returns
 MODE write or CTRL.restart             PRESET           full calibration
 =====================================  ===============  =========================================
 
-RELOCK_HOLD is 4096 reference cycles (16.4 µs). A loop that loses lock again within that time of
-a relock is calibrated from the start, because repeated losses suggest that the band or trim no
-longer suits the ring rather than a disturbance of the reference. The relock counts as the first
-attempt, so a relock that misses the bound is followed by one full calibration, and a miss there
-ends in NO_LOCK with acquire_fail.
+RELOCK_HOLD is 4096 reference cycles (16.4 µs). A loop that loses lock again within that time of a
+relock is calibrated from the start, because repeated losses suggest that the band or trim no
+longer suits the ring rather than a disturbance of the reference. An excursion does not count
+toward it. The relock counts as the first attempt, so a relock that misses the bound is followed by
+one full calibration, and a miss there ends in NO_LOCK with acquire_fail.
 
 On the measured plants of mahclk/params a missing reference edge gives lock again 0.468 µs after
 the edge at tt, 0.464 µs at ss_hot and 0.432 µs at ff_cold, the same at each of the watchdog
 marker's four phases, and out_en is low for 0.436, 0.432 and 0.400 µs of that. A full
 calibration from the same unlock took 3.908 µs at tt (logic bench, model, run of commit 06317d8
-of 2026-12-22).
+of 2026-12-22, with the earlier lock rule).
 
 Acquisition bound
 -----------------
@@ -253,9 +314,9 @@ Address  Name     Fields                                          Reset     Acce
 0x04     MODE     [3:0] s (0 to 8), [5:4] post (0 to 2)           0x08      RW, a write restarts
 0x08     BAND     [5:0] band in use                               0x20      R, a write sets the manual band
 0x0C     TRIM     [3:0] trim in use                               0x8       R, a write sets the manual trim
-0x10     STATUS   [0] locked, [1] calibrated, [2] search_fail,    0         R, [3], [4] and [5] W1C
+0x10     STATUS   [0] locked, [1] calibrated, [2] search_fail,    0         R, [3] to [6] W1C
                   [3] ref_lost, [4] unlock, [5] acquire_fail,
-                  [12:8] state
+                  [6] excursion, [12:8] state
 0x14     COUNT    [11:0] search count of the band kept,           0         R
                   [27:16] gain count difference Δc
 0x18     TARGET   [15:0] trim constant, [19:16] search window,    0x850254  RW
@@ -268,8 +329,10 @@ The trim constant scales with the gain window, so both are written together. Wit
 set the search is left out and the BAND value is used; with manual trim the gain measurement is
 left out and the TRIM value is used. The state field reads 0 OFF, 1 BIAS, 2 PRESET, 3 SEARCH,
 4 PICK, 5 ZERO, 6 and 7 END_LOW and END_HIGH, 8 and 9 the two gain counts, 10 TRIM, 11 CLOSE,
-12 ACQUIRE, 13 LOCKED, 14 FAIL, 15 LOST and 16 NO_LOCK. A sticky bit is set again at once while
-its cause lasts, so a write of one clears it only once the cause has gone.
+12 ACQUIRE, 13 LOCKED, 14 FAIL, 15 LOST and 16 NO_LOCK. ref_lost, unlock, acquire_fail and
+excursion are sticky. unlock records a slip or a drift, and excursion a flagged cycle in lock that
+was neither. A sticky bit is set again at once while its cause lasts, so a write of one clears it
+only once the cause has gone.
 
 Logic bench
 -----------
@@ -299,14 +362,34 @@ reset_fb_stopped       no output bit unknown during or after reset with fb stopp
 cold_start_phases      M = 24, fb's first edge after closing 0.5 to 3.5 ns after the reference
                        edge or 0.5 to 3.5 ns ahead of the next: lock within 8 µs at each
 cold_start_modes       every M: lock within 8 µs, the band nearest the target within two counts,
-                       the trim within one code of the plant's own counts, lock no sooner than 66
+                       the trim within one code of the plant's own counts, lock no sooner than 65
                        cycles after closing
 cycle_slip             fb drops a cycle 24 cycles after closing: lock asserted after the slip
-lead_after_lock        fb 1 ns early for two cycles keeps lock; held early, early is set and
-                       out_en falls six cycles later, unlock in STATUS, track_en low
-slip_after_lock        fb drops a whole cycle twice in lock with vctrl held, each slip flagged
-                       for fewer than four cycles: the first keeps lock, the second makes the
-                       running difference two and unlocks, unlock in STATUS
+lead_after_lock        fb 1 ns early for two cycles keeps lock and sets excursion; held early,
+                       a drift: out_en falls at the 34th edge after early, unlock in STATUS,
+                       track_en low
+slip_after_lock        fb drops a whole cycle in lock with vctrl held, flagged for fewer than
+                       four cycles: the one slip gates out_en, unlock in STATUS, relock with
+                       band and trim kept and no counting window
+slip_then_step         a slip flagged for fewer than four cycles gates and relocks, then
+                       steps of +25 and -25 mV, each released: out_en stays high, no unlock,
+                       excursion set exactly when a cycle lay outside
+supply_step_locked     steps of +35 and -35 mV in lock at M = 16 and 24 on each corner's
+                       plant, the ring moved by that corner's measured pushing times the step:
+                       out_en never falls, band and trim kept, excursion set exactly when a
+                       cycle lay outside (no cycle does at ss_hot, M = 24)
+supply_step_release    a step of +35 or -35 mV and its release 1 µs later, M = 16 and 24 on
+                       each corner's plant: out_en never falls, the loop is not opened
+supply_ripple          ±17 mV at 5 MHz (±8 mV at ff_cold) at M = 16 and 24 on each corner's
+                       plant, in lock and from a cold start: lock reached and held, never
+                       NO_LOCK
+supply_margin          steps of 35 to 200 mV up and down and 5 MHz ripple of 17 to 70 mV at
+                       M = 16 and 24 on each corner's plant, each series ended by the first
+                       size that gates out_en: at least ±35 mV and the corner's ripple held
+stuck_control_drift    vctrl stuck in lock with fb 0.1 % and 1 % fast: out_en falls at the
+                       34th edge after the first flagged cycle; while the fault lasts, out_en
+                       is never high for more than 98 cycles (LOCK_CYCLES + 34), and a second
+                       enable is followed by a full calibration
 reference_edge\_       one reference edge missing in lock, on each corner's plant at each of
 missing                the marker's four phases: lock again with no counting window, no
                        tracker preset, band and trim unchanged and ref_lost low, then LOCKED
@@ -358,10 +441,11 @@ Results
 -------
 
 Logic bench (``signoff sim signoff/mahclk.toml logic``), tt, model, runs of commit 06317d8 of
-2026-12-22. The measured column is the committed parameter set, copied from the model bench runs of
-commit e961a72, and the generated column is the nominal set (``python3 -m mahclk.params nominal``)
-that served before the model bench ran, kept for comparison. The relock figures cover the three
-corners' plants.
+2026-12-22, with the earlier lock rule (64 cycles in a row inside the window to lock, and four
+flagged cycles in a row or a difference of ±2 to unlock). The measured column is the committed
+parameter set, copied from the model bench runs of commit e961a72, and the generated column is the
+nominal set (``python3 -m mahclk.params nominal``) that served before the model bench ran, kept for
+comparison. The relock figures cover the three corners' plants.
 
 ===========================================  ====================  ====================
 Figure                                       Measured              Generated
@@ -389,6 +473,32 @@ On the first measured sets the tracker's degeneration was 20 MΩ, and track_land
 track_landing_high failed: vctrl came back only to -50.1 and +50.9 mV in 20 µs (failure note
 "Tracker landing on measured parameters").
 
+The present lock rule gives these figures (logic bench of commit 0551b4c, tt, ss_hot and ff_cold
+plants of mahclk/params, model, 2026-12-23). Every case passed, 33 in all.
+
+=====================================================  =============================================
+Figure                                                 Measured
+=====================================================  =============================================
+cycles outside the window after a ±35 mV step          22 (tt, M = 16), 0 to 21 elsewhere
+(supply_step_locked)
+largest step held, every corner and M = 16 and 24      ±50 mV (tt and ss_hot at M = 16; 70 to
+(supply_margin)                                        140 mV elsewhere)
+largest 5 MHz ripple held (supply_margin)              ±50 mV (ff_cold, M = 16; 70 mV elsewhere)
+cycles outside the window under the range's ripple     43 % (tt, M = 16), 0 elsewhere
+(supply_ripple)
+cold start under that ripple (supply_ripple)           4.355 µs at most, as without ripple
+vctrl stuck, fb 0.1 % fast: stuck to flagged, to       56, 90 cycles; enabled again once, for 32
+out_en low (stuck_control_drift)                       cycles
+vctrl stuck, fb 1 % fast                               5, 39 cycles; not enabled again
+one slip: out_en low, lock again (slip_after_lock)     5 cycles, 0.276 µs
+missing reference edge, lock again (worst corner)      0.548 µs, out_en low 0.528 µs
+cold start, slowest M (cold_start_modes)               4.355 µs
+=====================================================  =============================================
+
+The largest step and ripple are the largest of the sizes tried (35, 50, 70, 100, 140 and 200 mV;
+17, 25, 35, 50 and 70 mV) that kept out_en high, so the true limits lie between that size and the
+next. They are properties of the loop model with the measured pushing, not of a transistor run.
+
 Synthesis
 ---------
 
@@ -396,3 +506,58 @@ Icarus (``iverilog -g2012``) and Yosys with read_slang both read the RTL. A Yosy
 generic netlist (``read_slang rtl/*.sv --top mahclk_ctrl; synth -top mahclk_ctrl; check -assert``,
 commit 06317d8, 2026-12-22) gives 2199 cells, 254 of them flip-flops, with no latch and no check
 failure. The design holds no initial block.
+
+Layout flow
+-----------
+
+The controller is laid out on the ASAP7 cells by the stock OpenROAD flow (ORFS at $FLOW_HOME) from
+flow/config.mk and flow/constraint.sdc. Yosys reads ``rtl/*.sv`` through its slang frontend and maps
+them to the slow corner's cells, and the flow repairs timing at the slow and the fast corner with a
+hold margin of 20 ps. The repair after the clock tree runs in flow/post_cts.tcl, which reads the
+SDC again with the tree built, so that the port delays count from the tree's mean arrival. The core
+is placed at 40 % utilisation and a placement density of 0.60. The constraints are these, and the
+crossings are those listed under Clocks and reset.
+
+==========================================  =====================================================
+Path                                        Constraint
+==========================================  =====================================================
+refclk                                      250 MHz
+fbclk                                       1590 ps, the ring's fastest measured rate (10.06 GHz,
+                                            ring bench at ff_cold) over 16
+APB and control ports                       a quarter of the reference period outside
+clock crossings and asynchronous inputs     one fb period at the synchroniser, no hold check
+lost to pump_en, track_en, out_en,          one fb period at those outputs, since lost gates them
+ref_lost and the STATUS locked bit          without a clock
+cnt[11:0]                                   one reference period
+==========================================  =====================================================
+
+The flow bench (``python3 -m mahclk.flow``, bench ``flow``) runs the flow from an empty build/flow
+with two threads. It then times the routed design (6_final.odb with the flow's extracted
+6_final.spef) in its own OpenROAD session (flow/sta.tcl), once with the slow Liberty and once with
+the fast, each with a 5 % derate early and late. It prints violations (the router's DRC violations
+and the nets that break the antenna rule, from the route log and the DRC report), setup_slack_ps and
+hold_slack_ps at the worse corner, each corner's own slacks, and the cell count, area and power
+from the flow's final report. Any missing report, unread figure or failed step stops it with a
+one-line reason. ``make flow`` runs the bench alone (into build/flow-sim) and then draws
+doc/plots/controller.png from 6_final.gds with flow/draw.py and the klayout module of $PYTHON_EXE.
+The flow's own ``make lvs`` fails as installed and is not used.
+
+The figures below are from a run of ``make flow`` on the RTL of commit 0551b4c (2026-12-23), which
+took 5.9 minutes and 9.6 CPU-minutes beside the phases bench on the machine's eight cores.
+
+=================  =========  =========
+Figure             slow (WC)  fast (BC)
+=================  =========  =========
+worst setup slack  198.19 ps  406.64 ps
+worst hold slack   41.99 ps   18.89 ps
+power              0.34 mW    0.54 mW
+=================  =========  =========
+
+The routed controller has no DRC or antenna violation. It has 3,148 cells besides fill and tap
+cells and a design area of 378 µm² at 44 % utilisation. The worst setup path is the bound from lost
+to prdata[0], 1590 ps less the 1000 ps outside. The power is the flow's estimate at its default
+switching activity, so it is a rough figure. On the RTL of commit 06317d8, before the present lock
+rule, the same flow gave 2,896 cells, 343 µm², setup slacks of 268.05 and 442.80 ps and hold slacks
+of 54.85 and 22.31 ps. On the RTL of commit a18e5ed, before the relock path, it gave 0.71 and
+1.14 mW, almost all of the difference in the combinational share (0.57 against 0.23 mW at the slow
+corner), although the cell count moved by 2 %.

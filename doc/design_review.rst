@@ -342,3 +342,117 @@ after them.
        out_en low for 0.436 µs (doc/controller.rst, section Relock).
      - Logic bench cases reference_edge_missing (each corner's plant, each marker phase),
        reference_edges_repeated and relock_bound.
+
+Fifth review, after the relock, the layout fault, the LVT attempts, the bring-up and the datasheet
+--------------------------------------------------------------------------------------------------
+
+The landings that tried LVT varactors, brought CI inside its aim, added the relock on the kept band
+and trim and the layout fault, and wrote the C++ bring-up and the datasheet were read as a whole: the
+relock RTL, the bring-up source, the datasheet as a converter team would read it, the LVT failure
+notes, signoff/pending and a sign-off of a fresh clone (green in 27 min 1 s on 8 cores, SIGNOFF PASS
+with 25 of 25 items and 4 of 4 faults). Controller cases written for the review (a MODE write, a lost
+reference and a cleared enable during a relock) passed, each ending in a full calibration and lock
+with the right band and trim. The bring-up was run against stand-in controllers. The loop's response
+to a supply step and to ripple was calculated on the continuous loop model with the parameters of
+mahclk/params and the ring's supply pushing from the ring bench (schematic), and the figures of rows
+46 to 49 come from that calculation, not from a bench run. The relock path, the bring-up's bounds and
+the LVT analysis as far as it goes were found sound. Rows 43 to 46 are the faults found. The rows
+from 47 on come from a second reading of the fix for row 46 against the specification. No
+requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - A loop that loses lock every 100 reference cycles for 50,000 cycles is watched by
+       ``supervise``, which clears each unlock, counts 400 of them and returns locked. The SoC is
+       never told that its clock is unstable.
+     - hides a fault from the SoC
+     - ``supervise`` compares the losses of lock with a set rate. A loop that loses lock faster is
+       calibrated again by a restart a bounded number of times and then reported as unstable.
+     - Tests in tests/test_bringup.py with stand-in controllers that lose lock on each side of that
+       rate.
+   * - 44
+     - The README gave the controller's flow before its table of results, and the table names a
+       sign-off run of e961a72 that ended SIGNOFF OPEN, while every landing since has ended SIGNOFF
+       PASS with the same figures.
+     - misleads a new reader
+     - The README opens with what the IP is, its block diagram, the table of results and the two
+       commands. The flow's settings, bench and figures are in doc/controller.rst, section Layout
+       flow. The table keeps the run of e961a72 until it is refreshed from a CI check run.
+     - The README, read.
+   * - 45
+     - The datasheet gave no rise or fall time or skew for the four phases into 100 fF, no jitter per
+       unit of supply noise (the pushing is -1.7 to -2.3 MHz/mV), and no closed-loop bandwidth,
+       peaking or reference-noise transfer, so a converter team could not budget its supply or its
+       reference.
+     - leaves the user without figures it needs
+     - The datasheet gives the rise and fall times (20 to 80 %) and the pair skew of the phases, and
+       the closed-loop -3 dB bandwidth, the peaking and the jitter that a reference of stated phase
+       noise adds, each at the three corners with its run. Supply noise is covered only by the
+       measured pushing (datasheet, section Supply pushing).
+     - The datasheet's edge rates and pair skew (phases bench), and its closed-loop bandwidth,
+       peaking and reference-noise jitter (model bench).
+   * - 46
+     - A step of vdd in lock moves the ring by the pushing times the step. On the tt parameters at
+       M = 20 (Icp 71.9 µA, Kv 3.13 GHz/V) a 25 mV step, 3.6 % of vdd and inside the ±5 % range,
+       moves the ring by 50 MHz and gives a peak error of 164 ps at the detector 32 ns later, with 11
+       reference cycles outside the 128 ps window. At ff_cold and M = 16 a 15 mV step gives 10. Four
+       flagged cycles in a row were enough for unlock, so the controller gated the converter's
+       clock for about 0.44 µs, although the loop settles within about 100 ns and never slips a cycle.
+     - interrupts the converter's clock inside the specification's range
+     - A flagged cycle in lock without a slip is a phase excursion. It sets the sticky STATUS bit
+       excursion and leaves the outputs running. Lock is dropped only by a slip or by DRIFT_CYCLES
+       (32) flagged cycles in a row (doc/controller.rst, section Lock detection).
+     - Logic bench case supply_step_locked (±35 mV in lock at M = 16 and 24 on each corner's plant,
+       the ring moved by that corner's measured pushing times the step).
+   * - 47
+     - Had an unlock without a slip kept the outputs running but still started a relock, a 25 mV
+       load step would relock about 0.3 µs later and start RELOCK_HOLD. Its release 0.3 to 16.7 µs
+       later would then be a second unlock inside the hold and calibrate from the start, gating the
+       outputs for 3.9 µs, nine times what that fix saved.
+     - interrupts the clock
+     - An excursion neither starts a relock nor counts toward RELOCK_HOLD. It only sets excursion in
+       STATUS.
+     - Logic bench case supply_step_release (a step and its release 1 µs apart, out_en never
+       falls).
+   * - 48
+     - Supply ripple inside the ±5 % range keeps the detector outside the window for part of every
+       ripple period. ±17 mV at 5 MHz gives 141 ps against 128 ps at tt (M = 20), and ±8 mV gives
+       91 ps against 91 ps at ff_cold (M = 16). Under the earlier rule (four flagged cycles for unlock,
+       64 clean cycles for lock) the relock and the recalibration both ran out, and the controller
+       ended in NO_LOCK with the pump off and the clock gated for good, about 37 µs after the first
+       unlock. A cold start under the same ripple ended the same way.
+     - loses the clock for good
+     - Lock is asserted at the end of a block of 64 cycles in which the difference did not move,
+       at least 33 lay inside the window and the early and late cycles differ by at most 16, and in
+       lock only a slip or a drift drops it, so ripple alone does not drive the loop to NO_LOCK.
+     - Logic bench case supply_ripple (±17 mV at 5 MHz, ±8 mV at ff_cold, on each corner's plant,
+       in lock and from a cold start).
+   * - 49
+     - A slow drift (vctrl stuck with fb 0.1 % fast) walks the phase 4 ps a cycle and leaves the
+       window after about 30 cycles while the difference is still zero. Had an unlock without a slip
+       kept the outputs and the relock cleared the difference in every flagged cycle, four slips
+       would pass in 16.4 µs with the outputs running (41 at 1 % fast).
+     - runs a wrong clock
+     - The difference is kept through a relock, any change of it since the last lock is a slip and
+       gates the outputs, and DRIFT_CYCLES (32) flagged cycles in a row without a slip drop lock as
+       a slip does.
+     - Logic bench case stuck_control_drift (0.1 % and 1 % fast, out_en low at the 34th edge after
+       the first flagged cycle, and never high for more than 98 cycles while the fault lasts).
+   * - 51
+     - In lock only a difference of ±2 was an unlock, so a single slip with fewer than four flagged
+       cycles left it at -1. With excursions kept apart from slips by a difference other than zero,
+       the next harmless 25 mV step would unlock with the difference off zero, be taken for a slip
+       and gate the outputs.
+     - interrupts the clock
+     - A slip is any change of the difference from its value when lock was last asserted, so one
+       slip gates and relocks, and the new lock takes the difference as it then stands.
+     - Logic bench cases slip_then_step (a slip, a relock, then a 25 mV step that keeps out_en
+       high) and slip_after_lock (one slip gates).

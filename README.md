@@ -16,6 +16,16 @@ same kind as the filter's R1, so Icp·R1 holds over the ±20 % passive spread, a
 After lock a slow tracking path integrates vctrl - VMID and moves the footer that regulates the ring's
 ground, so the loop stays at VMID, where its gain was trimmed, while supply and temperature drift.
 
+The controller (rtl/, SystemVerilog, clocked by ref with an APB3 register port) brings the loop up: bias
+settle, preset to VMID with the tracker at its preset, a six-step band search on the calibration counter,
+the gain count and trim, loop closing, lock detection and then tracking. A loop that has not locked
+4096 reference cycles after closing is calibrated once more, and after a second miss the outputs stay
+gated with acquire_fail set in STATUS. The controller's bench closes it around the loop model on
+parameters that the model bench measured at each corner (mahclk/params, written by
+`python3 -m mahclk.params copy`, which names the run). doc/controller.rst is its reference page, and it
+also describes the controller's layout by the stock OpenROAD flow on the ASAP7 cells, the flow bench and
+`make flow`, with the routed design's timing, area and power.
+
 ```
  ref ─►┌─────┐ up  ┌──────┐ icp ┌─────────┐ vctrl ┌──────────────┐ ring ┌─────────┐ fout ┌────────────┐ ┌────────┐ phi1 phi2
        │ pfd ├────►│  cp  ├────►│   lf    ├───┬──►│ ring, 3 inv  ├──┬──►│ postdiv ├─────►│ nonoverlap ├►│ clkbuf ├─► phi1d phi2d
@@ -31,61 +41,16 @@ ground, so the loop stays at VMID, where its gain was trimmed, while supply and 
    └─────────────────────────────────────── fb = ring / (16 + S) ◄──────────────────┘
 ```
 
-The controller (rtl/, SystemVerilog, clocked by ref with an APB3 register port) brings the loop up: bias
-settle, preset to VMID with the tracker at its preset, a six-step band search on the calibration counter,
-the gain count and trim, loop closing, lock detection and then tracking. A loop that has not locked
-4096 reference cycles after closing is calibrated once more, and after a second miss the outputs stay
-gated with acquire_fail set in STATUS. doc/controller.rst is its reference page. The controller's bench
-closes it around the loop model on parameters that the model bench measured at each corner
-(mahclk/params, written by `python3 -m mahclk.params copy`, which names the run).
-
-## Controller flow
-
-The controller is laid out on the ASAP7 cells by the stock OpenROAD flow (ORFS at $FLOW_HOME) from
-flow/config.mk and flow/constraint.sdc. Yosys reads rtl/*.sv through its slang frontend and maps them to
-the slow corner's cells, and the flow repairs timing at the slow and the fast corner with a hold margin
-of 20 ps. The repair after the clock tree runs in flow/post_cts.tcl, which reads the SDC again with the
-tree built, so that the port delays count from the tree's mean arrival. refclk is timed at 250 MHz.
-fbclk is timed at 1590 ps, the ring's fastest measured rate (10.06 GHz, ring bench at ff_cold) over 16.
-The APB and control ports have a quarter of the reference period outside. Every clock crossing and
-asynchronous input is bounded by one fb period at its synchroniser and has no hold check (doc/controller.rst
-lists the crossings). The fb domain's lost, which gates pump_en, track_en, out_en, ref_lost and the STATUS
-locked bit without a clock, is bounded in the same way at those outputs, and cnt[11:0] by one reference
-period. The core is placed at 40 % utilisation and a placement density of 0.60.
-
-The flow bench (`python3 -m mahclk.flow`, bench flow) runs the flow from an empty build/flow with two
-threads. It then times the routed design (6_final.odb with the flow's extracted 6_final.spef) in its own
-OpenROAD session (flow/sta.tcl), once with the slow Liberty and once with the fast, each with a 5 % derate
-early and late. It prints violations (the router's DRC violations and the nets that break the antenna
-rule, from the route log and the DRC report), setup_slack_ps and hold_slack_ps at the worse corner, each
-corner's own slacks, and the cell count, area and power from the flow's final report. Any missing report,
-unread figure or failed step stops it with a one-line reason. `make flow` runs the bench alone
-(into build/flow-sim) and then draws doc/plots/controller.png from 6_final.gds with flow/draw.py and
-the klayout module of $PYTHON_EXE. The flow's own `make lvs` fails as installed and is not used.
-
-| Figure | slow (WC) | fast (BC) |
-|---|---|---|
-| worst setup slack | 268.05 ps | 442.80 ps |
-| worst hold slack | 54.85 ps | 22.31 ps |
-| power | 0.36 mW | 0.57 mW |
-
-The routed controller has no DRC or antenna violation. It has 2,896 cells besides fill and tap cells and
-a design area of 343 µm² at 44 % utilisation. The power is the flow's estimate at its default switching
-activity, so it is a rough figure. On the RTL of commit a18e5ed, before the relock path, the same flow
-gave 0.71 and 1.14 mW, almost all of the difference in the combinational share (0.57 against 0.23 mW at
-the slow corner), although the cell count moved by 2 %. The worst setup path is the bound from lost to prdata[0], 1590 ps less the 1000 ps outside.
-These figures are from a run of `make flow` on the RTL of commit 06317d8 (2026-12-22), which took 5.5
-minutes and 8.8 CPU-minutes beside another flow and a logic bench on the machine's eight cores.
-
 ## Results
 
 Every figure below is from the schematic (transistors, pre-layout) or from the model on parameters measured
 on the schematic, by the named bench at the named corner, from the sign-off run (`make signoff`, which runs
 `signoff run signoff/mahclk.toml`) on a clean clone of commit e961a72 (2026-12-22, SIGNOFF OPEN with only
-the flow's three rows open), unless the row says otherwise; the flow's rows are from a run of its bench alone. Corners are tt (0.70 V, 25 °C), ss_hot
-(0.665 V, 125 °C, R and C +20 %) and ff_cold (0.735 V, -40 °C, R and C -20 %). The CI run of `signoff run`
-measures all of them again on every landing, and its report (build/signoff/mahclk/report.json) is the
-authority.
+the flow's three rows open), unless the row says otherwise; the flow's rows are from a run of its bench alone.
+
+Corners are tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, R and C +20 %) and ff_cold (0.735 V, -40 °C, R
+and C -20 %). The CI run of `signoff run` measures all of them again on every landing, and its report
+(build/signoff/mahclk/report.json) is the authority.
 
 The column "wire = 2" gives each row's figure at the corner where its margin is least with every wire
 load doubled, the stand-in for a layout that ASAP7 cannot give an analog block (runs of `make wireload`
@@ -121,11 +86,26 @@ at wire = 2 at every corner.
 | logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the measured parameters, 27 cases with the bring-up's six (logic bench of 8fbde92) |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | not run | logic, reset test with fb stopped |
 | (no row) relock_us | | 0.468 | 0.464 | 0.432 | not run | logic, one reference edge missing in lock, each corner's measured plant, worst of the marker's four phases; out_en low 0.436 µs at most (logic bench of 06317d8) |
-| flow_violations, violations | 0 | 0 | | | not run | flow: routed controller, DRC and antenna (`make flow` on the RTL of 06317d8) |
-| setup_slack, setup_slack_ps | ≥ 0 ps | 268.05 | | | not run | flow: own OpenSTA at the slow and fast Liberty with a 5 % derate, worse of the two (slow) |
-| hold_slack, hold_slack_ps | ≥ 0 ps | 22.31 | | | not run | flow: as above, worse of the two (fast) |
+| flow_violations, violations | 0 | 0 | | | not run | flow: routed controller, DRC and antenna (`make flow` on the RTL of 0551b4c) |
+| setup_slack, setup_slack_ps | ≥ 0 ps | 198.19 | | | not run | flow: own OpenSTA at the slow and fast Liberty with a 5 % derate, worse of the two (slow) |
+| hold_slack, hold_slack_ps | ≥ 0 ps | 18.89 | | | not run | flow: as above, worse of the two (fast) |
 | (no row) bringup_start_us | | 4.512 | | | not run | logic, the bring-up program through the register block, slowest of 27 starts at every M and post-divider code on the tt and on the ss_hot plant (logic bench of 8fbde92) |
 | (no row) bringup_relock_us | | 3.896 | | | not run | logic, reference stopped for 2 µs while the bring-up watches lock, from its return to lock (logic bench of 8fbde92) |
+
+## Quick start
+
+On a fresh machine with the tools listed under Setup, two commands serve:
+
+```
+make        # the bring-up program, and closed-loop lock at tt with its plot in doc/plots/lock_tt.png
+make test   # pytest cases of the measurement code, the model and the bring-up against broken buses
+```
+
+Both create build/venv on first use and install into it the Python packages that the benches and tests
+import: numpy, scipy, control, matplotlib, pillow, pytest and cocotb. `make` then builds the bring-up
+program into build/bringup and runs the lock bench at tt, and `make test` runs the tests in tests/.
+
+## Notes on the results
 
 The doubled loads take most from the ring's top and the band overlap: at ss_hot the fastest band falls
 from 7.81 to 6.99 GHz, and ring_high_edge still holds while the ring keeps 0.86 of that speed. An
@@ -144,12 +124,11 @@ start from given voltages. The benches at the crossings of the specification's r
 doc/crossings.rst: every one locks and meets its rows there; the divider's rail row at ss and -40 °C,
 missed before, is met by the mended divider, with the divider and lock benches run again there.
 
-The model's gain at VMID of each
-mode's band is 1.98 to 4.82 GHz/V over the three corners (2.02, 3.13 and 4.47 GHz/V at M = 16, 20 and
-24 at tt): a fixed varactor's gain rises with the square of the ring frequency, so the 1.5:1 span of M
-cannot fit a 2:1 window of gain, and the trim takes up the rest (8 + trim from 17 at M = 16 to 11 at
-M = 24 at tt). After lock the tracker re-centres vctrl with a unity gain of 6.8, 13.6 and 24.5 kHz at
-M = 20 (ring bench, ss_hot, tt and ff_cold), well below the loop's crossover.
+The model's gain at VMID of each mode's band is 1.98 to 4.82 GHz/V over the three corners (2.02, 3.13 and
+4.47 GHz/V at M = 16, 20 and 24 at tt): a fixed varactor's gain rises with the square of the ring
+frequency, so the 1.5:1 span of M cannot fit a 2:1 window of gain, and the trim takes up the rest
+(8 + trim from 17 at M = 16 to 11 at M = 24 at tt). After lock the tracker re-centres vctrl with a unity gain
+of 6.8, 13.6 and 24.5 kHz at M = 20 (ring bench, ss_hot, tt and ff_cold), well below the loop's crossover.
 
 Plots, schematic: doc/plots/tuning_tt.png (every band at VLO, VMID and VHI with the tracker at its
 preset, ring bench at tt; `make tuning`), doc/plots/lock_tt.png (vctrl and fb's offset in the settling
@@ -183,23 +162,17 @@ listed in signoff/pending. signoff/mahclk.limits.toml is a copy of the locked li
 The machine needs ngspice 45, Icarus Verilog 13, the ASAP7 kit under $PDK_ROOT (models/osdi/bsimcmg.osdi
 and models/ngspice), signoff, Python 3.11 with venv, GNU make and g++ with C++17. The flow bench also needs Yosys,
 OpenROAD and OpenROAD-flow-scripts with its asap7 platform at $FLOW_HOME, and `make flow` draws its plot
-with the klayout module of $PYTHON_EXE. Two commands serve on a fresh machine:
+with the klayout module of $PYTHON_EXE. `make` and `make test` are given under Quick start.
 
-```
-make        # the bring-up program, and closed-loop lock at tt with its plot in doc/plots/lock_tt.png
-make test   # pytest cases of the measurement code, the model and the bring-up against broken buses
-```
-
-Both create build/venv on first use and install into it the Python packages that the benches and tests
-import: numpy, scipy, control, matplotlib, pillow, pytest and cocotb. `make tuning` redraws the tuning
-curves at tt, `make noise` the phase noise by source at ss_hot, `make signoff` runs the whole sign-off, and
-`make -j4 crossings` runs the ring, divider, pump, phases, lock and model benches at the four crossings of
-the specification's ranges side by side (outside CI, into build/crossings). `make -j6 wireload` runs every
-bench but the logic bench at the three corners with every wire load doubled (outside CI, into
-build/wireload, with each bench's log, a BENCH-failed.txt where it failed and a stamp naming the run),
-then writes doc/wireload.rst from those runs and the sign-off's own at wire = 1 (`make signoff` first;
-WIRELOAD_SINGLE names another run folder). It costs about as much as a sign-off. `.ci/run` runs
-`make test` and `signoff run` and prints signoff/pending.
+`make tuning` redraws the tuning curves at tt, `make noise` the phase noise by source at ss_hot,
+`make signoff` runs the whole sign-off, and `make -j4 crossings` runs the ring, divider, pump, phases, lock and
+model benches at the four crossings of the specification's ranges side by side (outside CI, into
+build/crossings). `make -j6 wireload` runs every bench but the logic bench at the three corners with every
+wire load doubled (outside CI, into build/wireload, with each bench's log, a BENCH-failed.txt where it
+failed and a stamp naming the run), then writes doc/wireload.rst from those runs and the sign-off's own at
+wire = 1 (`make signoff` first; WIRELOAD_SINGLE names another run folder). It costs about as much as a
+sign-off. `.ci/run` runs `make test` and `signoff run` and prints signoff/pending. `make flow` runs the
+controller's flow bench alone and draws the routed layout (doc/controller.rst, section Layout flow).
 
 Every ngspice process of every bench first takes one of the machine's cores, a lock file in
 $TMPDIR/mahclk-ngspice-cores (mahclk/spice.py, core()), so that all the benches that signoff runs at once
@@ -207,7 +180,8 @@ never start more ngspice processes than there are cores, and a core that one ben
 another. A free core goes to the bench that started first among those waiting, so the benches end in
 signoff's order and free its places for the later ones. The model bench yields: its runs count as
 started long after any other bench's, because no bench waits on it, while the lock benches, which signoff
-starts after it, hold the sign-off's longest runs. MAHCLK_WORKERS limits a bench run by hand to fewer.
+starts after it, hold the sign-off's longest runs. Each of the logic bench's eight Icarus simulations
+takes a core the same way. MAHCLK_WORKERS limits a bench run by hand to fewer.
 
 ## Calibration
 
@@ -263,7 +237,7 @@ truncation error, then to 1e-17 at 5 ps, 2 ps and 1 ps, and one started from giv
 | doc/datasheet.rst | the reference manual: design, modes, ports, registers, start-up, characteristics, limitations |
 | doc/bringup.rst | the bring-up code: interface, sequence, failure handling, bridge and cases |
 | doc/design_review.rst | faults found in the plan, their fixes and the runs that cover them |
-| doc/controller.rst | the controller: ports, registers, sequence, clock crossings and bench cases |
+| doc/controller.rst | the controller: ports, registers, sequence, lock rule, clock crossings, bench cases and layout flow |
 | doc/model.rst | the loop model: equations, parameters, trim from counts and the rows it prints |
 | doc/jitter.rst | the random-jitter estimate from impulse sensitivity and .noise |
 | doc/simulator_rate.rst | measured ngspice rate, bench CPU and sign-off run time |
