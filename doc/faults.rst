@@ -18,16 +18,16 @@ early_samples_up           lock_window         the early flag's sampler takes up
                                                                                                1 ns) at each corner,
                                                                                                against 0
 lock_difference_cleared    logic_bench         the lock detector clears its running            1 failed case
-                           (logic)             difference in every flagged cycle after lock    (slip_after_lock)
-                                               too, as it may only before lock
+                           (logic)             difference in every flagged cycle after lock    (slip_then_step)
+                                               too, as it may only in the first acquisition
 router_passes_capped       flow_violations     the detailed router's pass limit                39 DRC violations,
                            (flow)              (DETAILED_ROUTE_END_ITERATION) left at 2 from   against 0
                                                a trial run
 =========================  ==================  ==============================================  =========================
 
 The figures with the slips come from `signoff sim` runs of the model and pump benches at the three
-corners on clones of commit 2057848 with each patch applied (schematic, 2026-12-22), from the logic
-bench's slip_after_lock case alone on Icarus with the patch applied to a copy of commit 06317d8, and
+corners on clones of commit 2057848 with each patch applied (schematic, 2026-12-22), from the whole
+logic bench on Icarus with the patch applied to a copy of commit dd61e3f (2026-12-23), and
 from a `signoff sim` run of the flow bench on a clone of commit 06317d8 with its patch applied. The
 figures without come from the sign-off run of commit e961a72, and for the flow from `make flow` on
 commit 06317d8.
@@ -36,10 +36,13 @@ The base legs carry 8 of the 8 + trim units of the pump current. The controller 
 ring's gain counted at two presets, which the slip does not touch, so the trim stays where it was and
 every mode's crossover falls by (4 + trim)/(8 + trim), 0.6 to 0.78 over the trims used.
 
-The lock detector's case fb drops a whole cycle twice after lock, with vctrl held so that its phase
-comes straight back inside the window. Each slip sets late for a cycle or two, fewer than the four that
-unlock, so only the running difference can see it. With the slip the difference is cleared in the flagged
-cycles and the second slip leaves lock asserted.
+The lock detector's case drops one fb cycle in lock with vctrl held, so that the phase comes straight
+back inside the window and only the running difference sees the slip. The slip gates the outputs and the
+loop relocks with the difference one off its value at the first lock, which the new lock takes as its
+own. Supply steps of 25 mV up and down then follow, each released. With the slip the first flagged cycle
+of an excursion clears the difference, which no longer equals its value at lock, so the excursion is
+taken for a slip and gates the outputs, and the case fails. The other 32 cases pass with the slip,
+because after a first lock the difference stands at zero and clearing it changes nothing.
 
 A slip that was tried and not kept: the down path's pass gates in the pump (the delay match of the
 switch drive to the up side's inverters) left out, with the steering gates driven from dn and dnb
