@@ -91,15 +91,50 @@ lies nearest the TARGET register. TARGET follows from a set crossover of 8.9 MHz
 ILSB·R1 both follow the supply, so one value serves every corner. The controller then returns vctrl to
 VMID, releases the preset, turns the pump on and waits for lock.
 
-Lock is asserted after 64 consecutive reference cycles with neither early nor late set and with the
-running difference of reference and fb cycles at zero. The tracker's preset is released when the loop
-closes, and the tracker starts to integrate when lock is first asserted, provided CTRL.tracking is set.
+The tracker's preset is released when the loop closes, and the tracker starts to integrate when lock is
+first asserted (see Lock detection), provided CTRL.tracking is set.
 It re-centres vctrl with a unity gain of 6.8 to 24.5 kHz at M = 20 over the three corners (ring bench,
 [A]), well below the loop's crossover of 8 to 11 MHz. The model bench checks the loop at the ends of the
 tracker's reach, 42 % below and 60 % above the preset frequency at tt and ss_hot and 25 % below and 60 %
 above at ff_cold, where the tracker's output range is reached first ([A]). In the ring bench a band and
 trim chosen at one end of supply and temperature and run at the other must be brought back to VMID by the
 tracker within its range (row drift_margin).
+
+Lock detection
+~~~~~~~~~~~~~~
+
+The controller judges lock from two signals. The detector's early and late flags, retimed by two flops,
+mark a reference cycle whose fb edge lay outside the lock window (a flagged cycle). The running
+difference of reference and fb cycles, counted in the controller, shows whether the loop has slipped a
+cycle.
+
+Lock is asserted at the end of a block of 64 reference cycles in which the difference never moved, at
+least 33 cycles lay inside the window, and the cycles flagged early and those flagged late differ by at
+most 16. A change of the difference starts a new block at once. The last condition tells supply ripple,
+which flags cycles on both sides in turn, from a frequency error, which walks the phase out of the window
+on one side only. During the first acquisition after the loop closes the difference is cleared in every
+flagged cycle, so a loop that closes with fb more than half a reference cycle late can lock. From the
+first lock on the difference is kept through every relock, so a loop that is still slipping cannot
+relock.
+
+In lock every cycle is judged against the difference as it stood when lock was last asserted.
+
+=========  ===================================================  =========================================
+Event      Condition in lock                                    Action
+=========  ===================================================  =========================================
+slip       any change of the difference since the last lock     lock dropped, relock on the kept band and
+                                                                trim
+drift      32 flagged cycles in a row (DRIFT_CYCLES) without a  lock dropped, as for a slip
+           slip
+excursion  a flagged cycle that is neither                      STATUS.excursion set, nothing else
+=========  ===================================================  =========================================
+
+When lock is dropped, out_en and track_en fall and STATUS.unlock is set. A drift gates out_en at the
+34th reference edge after the first edge at which early or late is high, because of the two retiming
+flops and the registered outputs. The new lock takes the difference as it then stands, so one slip is
+counted once. An excursion leaves lock, the outputs and the tracker as they are, starts no relock and
+does not count toward RELOCK_HOLD (see Start-up and recovery). In the logic bench a supply step of
+±35 mV in lock gave excursions only (see Supply steps and ripple).
 
 Modes
 ~~~~~
@@ -237,8 +272,8 @@ Address  Name    Fields                                                         
 0x04     MODE    [3:0] s (0 to 8), [5:4] post (0 to 2)                             0x08      RW, a write restarts calibration
 0x08     BAND    [5:0] band in use                                                 0x20      R, a write sets the manual band
 0x0C     TRIM    [3:0] trim in use                                                 0x8       R, a write sets the manual trim
-0x10     STATUS  [0] locked, [1] calibrated, [2] search_fail, [3] ref_lost, [4]    0         R, [3] to [5] sticky, write 1 to
-                 unlock, [5] acquire_fail, [12:8] state                                      clear
+0x10     STATUS  [0] locked, [1] calibrated, [2] search_fail, [3] ref_lost, [4]    0         R, [3] to [6] sticky, write 1 to
+                 unlock, [5] acquire_fail, [6] excursion, [12:8] state                       clear
 0x14     COUNT   [11:0] search count of the band kept, [27:16] gain count          0         R
                  difference Δc
 0x18     TARGET  [15:0] trim constant, [19:16] search window, [23:20] gain         0x850254  RW
@@ -253,8 +288,10 @@ trim written to TRIM is used. The reset of TARGET holds the trim constant 596 wi
 cycles.
 
 The state field reads 0 OFF, 1 BIAS, 2 PRESET, 3 SEARCH, 4 PICK, 5 ZERO, 6 END_LOW, 7 END_HIGH, 8 and 9
-the two gain counts, 10 TRIM, 11 CLOSE, 12 ACQUIRE, 13 LOCKED, 14 FAIL, 15 LOST and 16 NO_LOCK. A sticky
-bit is set again at once while its cause lasts, so a write of one clears it only once the cause has gone.
+the two gain counts, 10 TRIM, 11 CLOSE, 12 ACQUIRE, 13 LOCKED, 14 FAIL, 15 LOST and 16 NO_LOCK. unlock
+records a slip or a drift, and excursion a flagged cycle in lock that was neither (see Lock detection). A
+sticky bit is set again at once while its cause lasts, so a write of one clears it only once the cause
+has gone.
 
 Start-up and recovery
 ---------------------
@@ -277,31 +314,46 @@ END_LOW, END_HIGH   2 × 70 = 140               560 ns             VLO and VHI c
 GAIN                266 + 294 = 560            2.240 µs           counts of 256 cycles at VMID and at the gain tap
 TRIM                16                         64 ns              trim computed, one code a cycle
 CLOSE               32                         128 ns             vctrl back to VMID
-ACQUIRE             at least 64, at most 4096  256 ns to 16.4 µs  force released, pump on, tracker preset released, lock detection over 64 clean
-                                                                  cycles
-LOCKED              until unlock                                  out_en high, track_en high when CTRL.tracking is set
+ACQUIRE             at least 64, at most 4096  256 ns to 16.4 µs  force released, pump on, tracker preset released, lock asserted at the end of
+                                                                  the first 64-cycle block that meets the lock rule
+LOCKED              until a slip or a drift                       out_en high, track_en high when CTRL.tracking is set, excursions only reported
 ==================  =========================  =================  ================================================================================
 
 Without ZERO and the end-code counts the calibration takes about 960 cycles (3.8 µs) from reset to the
 loop closing. Reset to lock asserted took 4.263, 4.299 and 4.267 µs at ss_hot, tt and ff_cold in the
 slowest mode (model bench, controller RTL on Icarus around the loop model, [A]), against the
 specification's 8 µs. With band 0 or band 63 kept, which adds the end-code counts, the logic bench gave
-5.091 and 4.931 µs at tt ([A]).
+5.091 and 4.931 µs at tt ([A]). Those runs had the earlier lock rule (64 cycles in a row inside the
+window). On the present rule the logic bench gave 4.355 µs in the slowest mode at tt, and no more than
+that from a cold start under supply ripple on any corner's plant ([M]).
 
 The table below gives the controller's response to each event after start-up and to a failed calibration.
-The times are from the logic bench of [A], which runs the controller's RTL on Icarus around the per-cycle
-loop model on the parameters measured by the model bench of the sign-off run of e961a72 [C] at each
-corner.
+The measured figures come from the logic bench, which runs the controller's RTL on Icarus around the
+per-cycle loop model on the parameters measured by the model bench of the sign-off run of e961a72 [C] at
+each corner. Those marked [M] are from its run on the present lock rule, and the others from that of [A],
+on the earlier rule.
 
 ==================  ====================================  ============================================================  ========================================
 Event               Detection                             Response                                                      Measured
 ==================  ====================================  ============================================================  ========================================
-Loss of lock        running difference at ±2, or four     unlock set, track_en low, LOCKED to ACQUIRE on the kept       one missing reference edge: lock again
-                    consecutive cycles outside the        band, trim and vtrack with the pump on, out_en low from the   after 0.432 to 0.468 µs, out_en low for
-                    window                                sixth reference edge after the first flagged one until lock   0.400 to 0.436 µs over the three
-                                                                                                                        corners' plants
-Repeated loss       a second loss within RELOCK_HOLD      PRESET and a full calibration                                 lock 3.908 µs after the second loss at
-                    (4096 cycles, 16.4 µs) of a relock                                                                  tt
+Excursion           a flagged cycle in lock without a     excursion set in STATUS, nothing else. Lock, the outputs and  ±35 mV supply step in lock: at most 22
+                    slip, fewer than 32 in a row          the tracker are kept, no relock starts and RELOCK_HOLD does   cycles outside the window, outputs kept,
+                                                          not count it                                                  no slip ([M])
+Slip                any change of the running difference  unlock set, track_en and out_en low, LOCKED to ACQUIRE on     one slip at tt: out_en low from the
+                    since the last lock, such as a        the kept band, trim and vtrack with the pump on. out_en       fifth reference edge, lock again after
+                    missing reference edge or an extra    stays low until lock                                          0.276 µs. One missing reference edge:
+                    or missing fb edge                                                                                  lock again after at most 0.548 µs,
+                                                                                                                        out_en low for 0.528 µs, over the three
+                                                                                                                        corners' plants ([M])
+Drift               32 flagged cycles in a row in lock    as for a slip, with out_en low at the 34th reference edge     vctrl stuck with fb 0.1 % fast: out_en
+                    without a slip (DRIFT_CYCLES)         after the first flagged one                                   low 90 cycles after the fault at tt.
+                                                                                                                        While the fault lasts out_en can be high
+                                                                                                                        once more, for at most 98 cycles (32
+                                                                                                                        seen), before the repeated loss
+                                                                                                                        calibrates from the start ([M])
+Repeated loss       a second slip or drift within         PRESET and a full calibration                                 lock 3.908 µs after the second loss at
+                    RELOCK_HOLD (4096 cycles, 16.4 µs)                                                                  tt ([A])
+                    of a relock
 Relock timeout      a relock that misses ACQUIRE's bound  PRESET and a full calibration with one attempt left
                     of 4096 cycles
 Reference lost      16 fb cycles with no change of the    ref_lost high, and pump_en, track_en, out_en and the locked   lock at most 4.028 µs after the
@@ -335,8 +387,12 @@ SoC's processor and on a host against the simulation. doc/bringup.rst is its ref
 ``start(mode)`` writes CTRL = 0, MODE and, when given, the trim constant in TARGET, reads each back,
 clears the sticky STATUS bits and sets CTRL.enable and CTRL.tracking. It then polls STATUS every 32
 cycles for up to 12,288 cycles, above the controller's own two attempts, and reads BAND, TRIM and COUNT
-at lock. ``change_mode(mode)`` writes MODE in lock and waits again, and ``supervise(cycles)`` watches
-lock for the given time.
+at lock. ``change_mode(mode)`` writes MODE in lock and waits again. ``supervise(cycles)`` watches lock
+for the given time, recovers from a loss of lock or of the reference, counts excursions and reports a
+loop that loses lock too often. Each call returns one result (``locked``, ``search_fail``,
+``acquire_fail``, ``no_reference``, ``lock_timeout``, ``bus_error``, ``bad_mode`` or ``unstable``).
+``report()`` gives that result with the last STATUS, the band, trim, search and gain counts, the
+retries, reference waits and recoveries, and the counts ``unlocks``, ``excursions`` and ``restarts``.
 
 ==========================  ===============================================================================
 Condition                   Handling by the bring-up code
@@ -349,15 +405,31 @@ register access times out   the reference is taken as missing and STATUS is poll
                             to 25,000 cycles, then the access is repeated, otherwise ``no_reference``
 ref_lost in STATUS          cleared; the controller calibrates again by itself, and a restart is written
                             only from FAIL, NO_LOCK or OFF
-unlock in STATUS            counted and cleared while the controller relocks on its kept band and trim
-malformed reply, a          ``bus_error``, at once
-register that does not
-read back, undefined
-STATUS bits
+excursion in STATUS         counted in ``excursions`` and cleared, with no wait for lock. A drift sets
+                            excursion on its way to the unlock, so an excursion seen in the same poll as an
+                            unlock is not counted apart
+unlock in STATUS            counted in ``unlocks``, cleared and checked against the unlock rate while the
+                            controller relocks on its kept band and trim
+unlocks too frequent        four unlocks within 65,536 cycles (262 µs) make a run. The first run in a call
+                            of ``supervise`` writes CTRL.restart, counted in ``restarts``, and the full
+                            calibration gates the outputs for about 1,100 cycles. The next run returns
+                            ``unstable`` with the controller left relocking by itself
+bus fault                   ``bus_error`` at once, for a malformed reply, a register that does not read
+                            back or undefined STATUS bits
 ==========================  ===============================================================================
 
+The rate is set by unlock_limit (4), unlock_window (65,536 cycles) and unstable_restarts (1) in
+``mahclk::Limits``. A slip in the field is rare, so a loop that keeps losing lock is taken as faulty. The
+restart is written because the controller calibrates from the start by itself only after two losses
+within RELOCK_HOLD and merely relocks sparser ones on a trim that may no longer suit the ring. After
+``unstable`` the decision to stop using the clock is the SoC's. Unlocks are read at the polls, so a poll
+of more than about 60 cycles makes ``unlocks`` a lower bound and can let a run go unseen. The history
+covers one call only, so the SoC should supervise in calls of at least 65,536 cycles.
+
 The logic bench runs the host program against the model through a bridge that turns each access into
-an APB transfer on the controller's port ([I]). Every case passed.
+an APB transfer on the controller's port ([I]). Every case passed. No logic bench case drives slips,
+drifts or excursions while the code supervises, so the unlock rate, its restart and the excursion count
+have run only against the stand-in controllers described below.
 
 ========================================================  ================================================
 Case                                                      Result, [I]
@@ -375,7 +447,12 @@ MODE changed twice in lock                                outputs gated once for
 
 A test (tests/test_bringup.py, part of ``make test``) drives the program with a bus that times out,
 returns malformed lines or all-ones data, closes the pipe, or never shows lock. It must report an error
-and end within 5,000 requests, and it does.
+and end within 5,000 requests, and it does. Stand-in controllers in the same test count time as the code
+does and cover supervision, with up to 20,000 requests for the watches that span several unlock
+windows. A held excursion bit, or an excursion every 200 cycles, must be counted with no unlock. Slips
+every 22,045 cycles, four of them spanning 66,135 cycles, must leave the loop locked with no restart,
+and slips every 21,645 cycles, or 100 cycles after every relock, must end in ``unstable`` after eight
+unlocks and exactly one restart.
 
 Electrical characteristics
 --------------------------
@@ -391,8 +468,8 @@ Run    What was run
 [A]    The CI run of 878739f, the CI check run (signoff run signoff/mahclk.toml) on a fresh clone of commit 878739f,
        2026-12-22, with the verdict SIGNOFF PASS. Benches ring, divider, pump, phases, model and lock at tt, ss_hot
        and ff_cold, and the logic and flow benches once.
-[B]    make flow on the RTL of commit 06317d8, 2026-12-22. The RTL and flow settings are the same at 878739f, and the
-       flow bench of [A] gave the same figures.
+[B]    make flow on the RTL of commit 06317d8, 2026-12-22, before the present lock rule. The RTL and flow settings
+       are the same at 878739f, and the flow bench of [A] gave the same figures. [N] replaces its figures.
 [C]    The sign-off run (make signoff) on a clean clone of commit e961a72, 2026-12-22. Its row figures equal those of
        [A].
 [D]    make wireload, the ring, divider, pump, phases, model and lock benches with every wire load doubled
@@ -410,12 +487,24 @@ Run    What was run
 [J]    The CI check run of commit be92ef1, a fresh clone with an empty HOME, 2026-12-22, SIGNOFF PASS. Its lock
        bench puts each block's supply on a source of its own. Every row's figure equals that of [A] except the
        model agreement.
+[K]    The phases bench on commit ac8280d, 2026-12-23, at tt, ss_hot and ff_cold, with 6.0 GHz into the post-divider
+       at /2 and 100 fF on each phase, at nominal matching and over 20 mismatch seeds.
+[L]    The model's exact per-cycle closed loop (closed_loop_cases in mahclk/loop.py) of commit 85ce9cd, on the
+       parameter sets committed in mahclk/params from the model bench runs of e961a72 [C], over every mode after
+       trim. The model bench prints the same figures, and no CI run has printed them yet.
+[M]    The logic bench on commit 0551b4c, 2026-12-23, with the present lock rule. It runs the controller's RTL on
+       Icarus around the loop model on the tt, ss_hot and ff_cold plants of mahclk/params, with the ring moved by
+       each corner's supply pushing measured in [C] times the supply change. Every one of its 33 cases passed.
+[N]    make flow on the RTL of commit 0551b4c, 2026-12-23, with the present lock rule. The controller plot is drawn
+       from this run.
 =====  ==============================================================================================================
 
 In the table min and max are taken over tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, R and C +20 %) and
 ff_cold (0.735 V, -40 °C, R and C -20 %), and typ is tt. Each corner's value comes from that corner's
 log. The limit is the specification's unless it is marked as the project's own row. A figure without a
-limit has no row. The logic and flow benches run once, so their figure stands under typ.
+limit has no row. The logic and flow benches run once, so their figure stands under typ. A logic bench
+figure taken on each corner's plant is placed as that corner's, and one given only as the worst of the
+three plants stands under max.
 
 ==========================  ================================================  =======  ==============  =======  ======  =================  ==================================
 Parameter                   Condition                                         Min      Typ             Max      Unit    Limit              Source
@@ -456,20 +545,63 @@ Non-overlap gap             3.0 GHz mode, least over phase pairs and 20       24
 Non-overlap gap, nominal    3.0 GHz mode, no mismatch                         25.92    33.61           47.54    ps                         phases, schematic, [A]
 Duty cycle, /2              seed farthest from 50 % of 20                     50.29    50.36           50.64    %       48 to 52, stretch  phases, schematic, [A]
 Output errors               post-divider ratios and out_en gating             0        0               0                                   phases, schematic, [A]
+Rise time, nominal          20 to 80 % of vdd, 3.0 GHz mode, 100 fF, no       13.6     24.2            43.4     ps                         phases, schematic, [K]
+                            mismatch, the four phases within 0.1 ps
+Rise time, slowest          slowest of the four phases over 20 mismatch       14.49    26.00           46.88    ps                         phases, schematic, [K]
+                            seeds
+Fall time, nominal          80 to 20 % of vdd, no mismatch                    12.8     21.35           35.15    ps                         phases, schematic, [K]
+Fall time, slowest          slowest of the four phases over 20 seeds          13.52    22.85           38.21    ps                         phases, schematic, [K]
+phi1d delay, falling        behind phi1 at vdd/2 on the falling               5.93     7.15            9.82     ps                         phases, schematic, [K]
+                            (bottom-plate) edge, no mismatch
+phi2d delay, falling        behind phi2, as above                             5.92     7.22            9.56     ps                         phases, schematic, [K]
+phi1d delay, rising         behind phi1 at vdd/2 on the rising edge, no       5.84     7.24            9.23     ps                         phases, schematic, [K]
+                            mismatch
+phi2d delay, rising         behind phi2, as above                             5.34     7.23            9.23     ps                         phases, schematic, [K]
+Pair delay, falling         either pair, least to greatest over 20 seeds      4.39     4.86 to 8.34    11.28    ps                         phases, schematic, [K]
+Pair delay, rising          either pair, least to greatest over 20 seeds      3.66     4.54 to 10.70   14.61    ps                         phases, schematic, [K]
+Pair skew, nominal          falling delay of the phi2 pair less that of the   -0.26    0.07            0.07     ps                         phases, schematic, [K]
+                            phi1 pair, no mismatch
+Pair skew over seeds        as above, least to greatest over 20 seeds         -5.37    -3.13 to 2.27   2.60     ps                         phases, schematic, [K]
 Crossover, lowest           every mode after trim, both pump currents,        8.07     8.24            8.43     MHz     ≥ 6                model, [A]
                             landing and tracker ends
 Crossover, highest          as above                                          9.95     10.98           10.98    MHz     ≤ 12               model, [A]
 Phase margin                as above, with a Tref/2 sampling delay and the    54.78    56.27           56.52    °       ≥ 50               model, [A]
                             divider delay
 Phase margin, exact         as above, exact per-cycle loop                    61.23    63.07           63.07    °                          model, [A]
+Bandwidth, least            closed-loop -3 dB, exact per-cycle loop, every    12.58    12.58           12.75    MHz                        model, [L]
+                            mode after trim, cases of the crossover rows
+Bandwidth, greatest         as above                                          15.29    17.59           17.59    MHz                        model, [L]
+Peaking                     greatest closed-loop gain over the same cases     1.10     1.42            1.95     dB                         model, [L]
 Trim code                   allowed by the counts over the modes              2        3 to 10         11                                  model, [A]
 Ring gain in each mode      at VMID in the band of each mode                  1.981    2.025 to 4.466  4.822    GHz/V                      model, [A]
-Cold start                  reset to lock asserted, slowest mode              4.263    4.299           4.299    µs      ≤ 8                model bench, controller RTL, [A]
+Cold start                  reset to lock asserted, slowest mode, earlier     4.263    4.299           4.299    µs      ≤ 8                model bench, controller RTL, [A]
+                            lock rule
+Cold start, present rule    reset to lock asserted, slowest mode, tt plant             4.355                    µs      ≤ 8                logic bench, model, [M]
 Relock                      one reference edge missing in lock, slowest of    0.432    0.468           0.468    µs                         logic, model, [A]
-                            the marker's four phases
+                            the marker's four phases, earlier lock rule
 Outputs gated in relock     as above                                          0.400    0.436           0.436    µs                         logic, model, [A]
+Relock, present rule        one reference edge missing in lock, worst of the                           0.548    µs                         logic bench, model, [M]
+                            three plants
+Gated, present rule         outputs gated in that relock                                               0.528    µs                         logic bench, model, [M]
+Relock after a slip         one slip in lock, tt plant, out_en low from the            0.276                    µs                         logic bench, model, [M]
+                            fifth reference edge
+Supply step, outside        cycles outside the window after a ±35 mV step in  14       22              22       cycles                     logic bench, model, [M]
+                            lock, worst of M = 16 and 24, outputs kept, no
+                            slip
+Supply step held, M = 16    largest step tried, up and down, that kept        50       50              100      mV                         logic bench, model, [M]
+                            out_en high (35 to 200 mV)
+Supply step held, M = 24    as above                                          70       70              140      mV                         logic bench, model, [M]
+Ripple held, M = 16         largest 5 MHz ripple amplitude tried that kept    50       70              70       mV                         logic bench, model, [M]
+                            out_en high (17 to 70 mV)
+Ripple held, M = 24         as above                                          70       70              70       mV                         logic bench, model, [M]
+Ripple, outside             share of cycles outside the window under ±17 mV   0        43              43       %                          logic bench, model, [M]
+                            at 5 MHz (±8 mV at ff_cold), lock reached and
+                            held, worst of M = 16 and 24
+Cold start under ripple     as above, reset to lock asserted                                           4.355    µs                         logic bench, model, [M]
 Random jitter               phi1d, 10 kHz to 125 MHz, worst of M = 16 and 24  1.967    2.510           3.340    ps rms  ≤ 5                estimate, model bench, [A]
                             at /4
+Reference jitter added      white reference floor of -150 dBc/Hz (single      0.129    0.137           0.137    ps rms                     model, [L]
+                            sideband), 10 kHz to 125 MHz, worst mode
 Lock on transistors         settling run and ten cycles of the whole loop     1        1               1                1                  lock, schematic, [A]
 Settling time               first settling run, closing with fb 1 ns late to  39.5     151.5           151.5    ns                         lock, schematic, [A]
                             64 cycles inside 80 ps
@@ -481,9 +613,9 @@ Logic bench failures        27 cases, among them a search and an                
                             acquisition that cannot succeed
 Bring-up, start to lock     27 modes at the tt and ss_hot plants              4.37     4.51            4.51     µs                         logic bench, model, [I]
 Unknown outputs             reset with fb stopped                                      0                                0                  logic bench, RTL, [A]
-Flow violations             routing DRC and antenna                                    0                                0                  flow, routed controller, [B]
-Setup slack                 slow cell library, 5 % derate                              268.05                   ps      ≥ 0                flow, routed controller, [B]
-Hold slack                  fast cell library, 5 % derate                              22.31                    ps      ≥ 0                flow, routed controller, [B]
+Flow violations             routing DRC and antenna                                    0                                0                  flow, routed controller, [N]
+Setup slack                 slow cell library, 5 % derate                              198.19                   ps      ≥ 0                flow, routed controller, [N]
+Hold slack                  fast cell library, 5 % derate                              18.89                    ps      ≥ 0                flow, routed controller, [N]
 ==========================  ================================================  =======  ==============  =======  ======  =================  ==================================
 
 The ring's frequencies, band overlap and landing margin are taken with the tracker at its preset, the
@@ -496,6 +628,18 @@ ff_cold, and the spur at VLO at tt and at VMID at the other two. The relock figu
 bench at tt, run on each corner's measured plant. The power is the analog top's supply power in the
 ten-cycle transistor run (run B) with the ring at 6 GHz and the post-divider at /2. It does not include
 the controller.
+
+The edge figures of [K] are medians over each run's edges into the 100 fF loads. The falling delay of
+each delayed phase behind its phase is the one that bottom-plate sampling relies on. Over the seeds the
+falling pair delays span 5.74 to 11.28 ps at ss_hot and 4.39 to 6.50 ps at ff_cold, the rising ones 5.47
+to 14.61 and 3.66 to 7.53 ps, and the pair skew -5.37 to 2.60 and -1.98 to 1.40 ps. At the bench's time
+step the pair delays read up to 0.5 ps long, as a run at tt with a tenth of the step showed.
+
+The rows marked present rule and the supply rows come from [M], whose controller has the lock rule
+given under Lock detection. [A] ran the earlier rule, under which 64 cycles in a row inside the window
+asserted lock and four flagged cycles in a row or a difference of ±2 dropped it. No model bench run has
+yet made the cold start on the present rule. The supply rows are discussed under Supply steps and
+ripple.
 
 The settling run has the detector, pump, filter, bias and tracker on transistors and the ring and
 dividers behavioural, fitted to each corner's block measurements. The whole loop on transistors was run
@@ -556,8 +700,8 @@ total                                    1.297              1.094    1.574
 =======================================  =======  ========  =======  ========
 
 The four loads alone take 4 × 100 fF × (0.7 V)² × 3.0 GHz = 0.59 mW at tt. The controller is not
-included. The flow's estimate for it at its default switching activity is 0.36 mW at the slow and
-0.57 mW at the fast corner of the cell library ([B]), a rough figure. The per-block sources move run B's
+included. The flow's estimate for it at its default switching activity is 0.34 mW at the slow and
+0.54 mW at the fast corner of the cell library ([N]), a rough figure. The per-block sources move run B's
 time steps a little: the vctrl step slope at tt was 61.60 µV/ps in [J] against 61.83 in [A], and the
 model agreement 6.05, 5.31 and 5.24 % at tt, ss_hot and ff_cold against 5.64, 5.63 and 5.21 %.
 
@@ -571,7 +715,7 @@ their operating points, and the feedback divider and the output path from .noise
 of their edges. The ring and loop sources are shaped by the closed loop, and the output path adds after
 it, unshaped. doc/jitter.rst gives the method. The figure is the jitter of phi1d integrated from 10 kHz
 to 125 MHz with the post-divider at /4, which is the worst setting of each mode because it has the lowest
-output rate. The reference is taken as ideal and vdd as quiet.
+output rate. The reference is taken as ideal and vdd as quiet (see Reference noise and Supply pushing).
 
 The table gives each source in ps rms at the three corners for M = 16 (1.0 GHz out) and M = 24 (1.5 GHz
 out), from the model bench of [A], beside the share that the architecture plan gives it (section
@@ -602,6 +746,16 @@ Together they give 3.21 ps at ss_hot and M = 16, above the 3.0 ps that the plan 
 feedback divider and the output path give 0.31 ps there, which moves the total by about 0.01 ps. The
 `phase noise plot`_ under Plots shows each source in that case.
 
+Reference noise
+~~~~~~~~~~~~~~~
+
+The reference's phase noise reaches the output through the closed loop, which the model takes from the
+exact per-cycle loop over the cases of the crossover rows ([L], model). Its -3 dB bandwidth lies between
+12.58 and 17.59 MHz with at most 1.95 dB of peaking, and a reference with a white floor of -150 dBc/Hz
+(single sideband) adds at most 0.137 ps rms from 10 kHz to 125 MHz. For another white floor L the added
+jitter scales by 10^((L + 150)/20), so a reference 10 dB noisier adds 3.16 times as much. It adds in
+power to the random jitter above, which takes the reference as ideal.
+
 Supply pushing
 --------------
 
@@ -622,6 +776,25 @@ ff_hot_low                          -1.94                                 [E]
 ss_passives_low                     -0.32                                 [E]
 ff_passives_high                    -3.73                                 [E]
 ================  =====  =========  =================  =================  =========
+
+Supply steps and ripple
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A step or ripple on vdd moves the ring by its pushing times the change, and the phase leaves the lock
+window for some cycles without a slip. In lock such cycles are excursions as long as fewer than 32 come
+in a row, and they set STATUS.excursion and leave the outputs running (see Lock detection). The logic
+bench ran steps and 5 MHz ripple in lock at M = 16 and 24 on each corner's plant, with the ring moved by
+that corner's pushing at the M = 20 lock point ([M], model).
+
+At every corner the outputs kept running through a step of ±50 mV or 5 MHz ripple of ±50 mV at M = 16,
+and through ±70 mV of either at M = 24 (rows Supply step held and Ripple held under Electrical
+characteristics). Each series ended at the first size that gated out_en, so the true limit lies between
+the size held and the next one tried (steps of 35, 50, 70, 100, 140 and 200 mV up and down, ripple of 17,
+25, 35, 50 and 70 mV). A step of ±35 mV, the whole ±5 % of the specification, kept the phase outside the
+window for at most 22 cycles and never slipped. Ripple of ±17 mV at 5 MHz (±8 mV at ff_cold) put 43 % of
+the cycles outside the window at tt and M = 16 and none elsewhere, and the loop reached lock from a cold
+start and held it. No other ripple frequency was run, and no transistor run of a supply step has been
+made (see Limitations).
 
 Doubled wire loads
 ------------------
@@ -739,8 +912,8 @@ Plots
 .. figure:: plots/controller.png
 
    The controller routed by the stock OpenROAD flow on the ASAP7 cells, metal 1 to 6, drawn from the
-   flow's 6_final.gds by flow/draw.py. Run [B], make flow on the RTL of 06317d8. The routed design has
-   2,896 cells besides fill and tap cells and 343 µm² of design area at 44 % utilisation.
+   flow's 6_final.gds by flow/draw.py. Run [N], make flow on the RTL of 0551b4c. The routed design has
+   3,148 cells besides fill and tap cells and 378 µm² of design area at 44 % utilisation.
 
 Limitations
 -----------
@@ -756,9 +929,17 @@ The closed loop has been simulated on transistors only in the two-run form descr
 calibration, tracking and every recovery have been run only on the model, with the controller's RTL on
 Icarus. The controller's RTL and the transistor blocks have not been simulated together, and the lock
 bench chooses its band and trim by the same search and trim rule written in Python. Random jitter is an
-estimate with an ideal reference and a quiet supply. The bring-up code has run only against the model,
-through the logic bench's bridge. The fractional mode in the architecture plan is not built, and only the
-integer modes above exist.
+estimate with an ideal reference, whose share is given apart ([L]). The bring-up code has run only
+against the model, through the logic bench's bridge, and its unlock rate, restart and excursion count
+only against the stand-in controllers of its test. The fractional mode in the architecture plan is not
+built, and only the integer modes above exist.
+
+The supply step and ripple figures come from the loop model with the ring's DC pushing measured on the
+schematic. No transistor run of a supply step or of ripple has been made. Supply noise is not yet in the
+jitter figure, because random_jitter takes vdd as quiet. A frequency walk of about 0.1 % (a stuck control
+voltage, for example) crosses the whole lock window within one 64-cycle block, so it can be taken for
+lock once, with out_en high for at most 98 cycles, before the drift rule gates it and the repeated loss
+calibrates from the start.
 
 signoff/pending also lists the two items below, each with its best figures.
 
