@@ -491,7 +491,8 @@ Run    What was run
        at /2 and 100 fF on each phase, at nominal matching and over 20 mismatch seeds.
 [L]    The model's exact per-cycle closed loop (closed_loop_cases in mahclk/loop.py) of commit 85ce9cd, on the
        parameter sets committed in mahclk/params from the model bench runs of e961a72 [C], over every mode after
-       trim. The model bench prints the same figures, and no CI run has printed them yet.
+       trim. The model benches of the CI check run of commit 87d6294 (2026-12-23, SIGNOFF PASS) printed the
+       same figures within 0.002 of their unit, and the same cold start of 4.355 µs at every corner as [M].
 [M]    The logic bench on commit 0551b4c, 2026-12-23, with the present lock rule. It runs the controller's RTL on
        Icarus around the loop model on the tt, ss_hot and ff_cold plants of mahclk/params, with the ring moved by
        each corner's supply pushing measured in [C] times the supply change. Every one of its 33 cases passed.

@@ -385,7 +385,7 @@ requirement was eased.
      - misleads a new reader
      - The README opens with what the IP is, its block diagram, the table of results and the two
        commands. The flow's settings, bench and figures are in doc/controller.rst, section Layout
-       flow. The table keeps the run of e961a72 until it is refreshed from a CI check run.
+       flow. The table gives the figures of the CI check run of commit 87d6294.
      - The README, read.
    * - 45
      - The datasheet gave no rise or fall time or skew for the four phases into 100 fF, no jitter per

@@ -208,3 +208,9 @@ The CI check run of commit be92ef1 (fresh clone, empty HOME, machine otherwise i
 the spec group took 1,072 s and the faults group 414 s. The logic bench, now with the bring-up's six
 cases in two more Icarus simulations, took 183 s against 105 s. The ngspice runs, faults included, add
 up to 166.7 CPU-minutes.
+
+The CI check run of commit 87d6294 (fresh clone, empty HOME and a bare environment, machine otherwise
+idle, 2026-12-23) took 1,521 s (25.3 minutes) and ended SIGNOFF PASS with 4 of 4 faults caught: `make
+test` passed 1,043 cases, the spec group took 1,048 s and the faults group 445 s. The logic bench, now 33
+cases in eight Icarus simulations that each hold a core as an ngspice run does, took 123 s in the spec
+group. The ngspice.log files that the run kept add up to 158.8 CPU-minutes of analysis.

@@ -44,9 +44,9 @@ also describes the controller's layout by the stock OpenROAD flow on the ASAP7 c
 ## Results
 
 Every figure below is from the schematic (transistors, pre-layout) or from the model on parameters measured
-on the schematic, by the named bench at the named corner, from the sign-off run (`make signoff`, which runs
-`signoff run signoff/mahclk.toml`) on a clean clone of commit e961a72 (2026-12-22, SIGNOFF OPEN with only
-the flow's three rows open), unless the row says otherwise; the flow's rows are from a run of its bench alone.
+on the schematic, by the named bench at the named corner, from the CI check run of commit 87d6294 (`.ci/run`
+on a fresh clone with an empty HOME, 2026-12-23, SIGNOFF PASS with 25 of 25 items and 4 of 4 faults), unless
+the row says otherwise.
 
 Corners are tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, R and C +20 %) and ff_cold (0.735 V, -40 °C, R
 and C -20 %). The CI run of `signoff run` measures all of them again on every landing, and its report
@@ -74,23 +74,31 @@ at wire = 2 at every corner.
 | lock_window, window_errors | 0 | 0 | 0 | 0 | 0 at every corner | pump, schematic |
 | nonoverlap_gap, gap_ps (20 seeds) | ≥ 15 ps | 31.4 | 43.8 | 24.5 | 31.6 ff_cold | phases, schematic with mismatch |
 | half_rate_duty, duty_pct (stretch) | 48 to 52 % | 50.36 | 50.64 | 50.29 | 50.69 ss_hot | phases, schematic with mismatch |
+| (no row) rise_max_ps, fall_max_ps | | 26.00, 22.85 | 46.88, 38.21 | 14.49, 13.52 | not run | phases, 20 to 80 % into 100 fF, slowest of the four phases over 20 seeds |
+| (no row) skew_fall_min_ps, _max_ps | | 4.86, 8.34 | 5.74, 11.28 | 4.39, 6.50 | not run | phases, phi1d behind phi1 and phi2d behind phi2 on the falling edge, over 20 seeds |
 | crossover_low, crossover_min_mhz | ≥ 6 MHz | 8.24 | 8.07 | 8.43 | 7.80 ss_hot | model, every M after trim |
 | crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.98 | 9.95 | 9.96 | 11.22 tt | model, every M after trim |
 | phase_margin, phase_margin_deg | ≥ 50° | 56.3 | 54.8 | 56.5 | 54.4 ss_hot | model, Tref/2 sampling delay and divider delay |
 | (model) phase_margin_exact_deg | | 63.1 | 61.2 | 61.5 | 61.0 ss_hot | model, exact per-cycle loop |
-| cold_start, cold_start_us | ≤ 8 µs | 4.30 | 4.26 | 4.27 | 4.28 tt | model bench: controller RTL on Icarus around the model, slowest M |
+| (model) closed_loop_bw_min_mhz, _max_mhz | | 12.58, 17.59 | 12.75, 16.26 | 12.74, 15.29 | not run | model, exact per-cycle loop, -3 dB of the reference-to-output phase transfer, every M after trim |
+| (model) peaking_db | | 1.42 | 1.10 | 1.95 | not run | model, as above, greatest over the modes |
+| (model) reference_jitter_ps | | 0.137 | 0.129 | 0.135 | not run | model, added by a reference with a -150 dBc/Hz white floor, 10 kHz to 125 MHz, worst mode |
+| cold_start, cold_start_us | ≤ 8 µs | 4.36 | 4.36 | 4.36 | 4.28 tt (earlier lock rule) | model bench: controller RTL on Icarus around the model, slowest M |
 | random_jitter, jitter_ps | ≤ 5 ps | 2.51 | 3.34 | 1.97 | 3.31 ss_hot | estimate of phi1d from .noise and impulse sensitivity: ring, loop, feedback divider, post-divider at /4, phase generator and buffers, worst of M = 16 and 24, model bench |
 | lock_typical, lock_corners, locked | 1 | 1 | 1 | 1 | 1 at every corner | lock, settling run and transistor run |
-| model_agreement, model_error_pct | ≤ 20 % | 5.64 | 5.63 | 5.21 | 6.93 tt | lock, model against the settling runs and run B; 6.05, 5.31 and 5.24 with every block on its own supply source for the power by block (CI check run of be92ef1) |
+| model_agreement, model_error_pct | ≤ 20 % | 6.05 | 5.31 | 5.24 | 6.93 tt | lock, model against the settling runs and run B, every block on its own supply source for the power by block |
 | power, power_mw | ≤ 15 mW at tt | 1.297 | 1.094 | 1.574 | 1.356 tt | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF); by block in doc/datasheet.rst |
-| logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the measured parameters, 27 cases with the bring-up's six (logic bench of 8fbde92) |
+| logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the measured parameters of the three corners, 33 cases with the bring-up's six |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | not run | logic, reset test with fb stopped |
-| (no row) relock_us | | 0.468 | 0.464 | 0.432 | not run | logic, one reference edge missing in lock, each corner's measured plant, worst of the marker's four phases; out_en low 0.436 µs at most (logic bench of 06317d8) |
-| flow_violations, violations | 0 | 0 | | | not run | flow: routed controller, DRC and antenna (`make flow` on the RTL of 0551b4c) |
+| (no row) relock_us | | 0.548 | | | not run | logic, one reference edge missing in lock, worst of the three corners' plants and the marker's four phases; out_en low 0.528 µs at most |
+| (no row) step_outside_cycles | | 22 | | | not run | logic, cycles outside the lock window after a ±35 mV supply step in lock, worst of the three plants at M = 16 and 24, outputs kept |
+| (no row) largest_step_mv, largest_ripple_mv | | 50, 50 | | | not run | logic, largest supply step and 5 MHz ripple amplitude tried that kept the outputs running on all three plants at M = 16 and 24 |
+| (no row) drift_gate_cycles | | 90 | | | not run | logic, vctrl stuck with fb 0.1 % fast to out_en low (34 cycles after the first flagged one) |
+| flow_violations, violations | 0 | 0 | | | not run | flow: routed controller, DRC and antenna |
 | setup_slack, setup_slack_ps | ≥ 0 ps | 198.19 | | | not run | flow: own OpenSTA at the slow and fast Liberty with a 5 % derate, worse of the two (slow) |
 | hold_slack, hold_slack_ps | ≥ 0 ps | 18.89 | | | not run | flow: as above, worse of the two (fast) |
-| (no row) bringup_start_us | | 4.512 | | | not run | logic, the bring-up program through the register block, slowest of 27 starts at every M and post-divider code on the tt and on the ss_hot plant (logic bench of 8fbde92) |
-| (no row) bringup_relock_us | | 3.896 | | | not run | logic, reference stopped for 2 µs while the bring-up watches lock, from its return to lock (logic bench of 8fbde92) |
+| (no row) bringup_start_us | | 4.512 | | | not run | logic, the bring-up program through the register block, slowest of 27 starts at every M and post-divider code on the tt and on the ss_hot plant |
+| (no row) bringup_relock_us | | 3.856 | | | not run | logic, reference stopped for 2 µs while the bring-up watches lock, from its return to lock |
 
 ## Quick start
 
@@ -115,11 +123,11 @@ first lost its /3 and its reload at the rail at all three corners; the prescaler
 were mended for it (doc/failures/divider-rail-doubled-load.rst), and the figures above are of the mended
 divider at both wire loads.
 
-In the same run the first settling run settled 151.5, 39.5 and 111.5 ns after closing and held 93, 121
-and 103 cycles at tt, ss_hot and ff_cold; run B counted 24 ring cycles in every fb cycle and its vctrl
-step rose 61.8, 47.9 and 77.0 µV per ps of lag (r² 0.993, 0.999 and 0.990). The model came within 1.99,
-2.77 and 2.31 % of the first settling run, 2.62, 2.71 and 1.41 % of the second, and 5.64, 5.63 and
-5.21 % of run B's slope. At ff_cold the operating point of both settling runs does not converge, and they
+In the CI check run of 87d6294 the first settling run settled 151.5, 39.5 and 111.5 ns after closing and
+held 93, 121 and 103 cycles at tt, ss_hot and ff_cold. Run B counted 24 ring cycles in every fb cycle and
+its vctrl step rose 61.6, 48.0 and 76.9 µV per ps of lag (r² 0.993, 0.999 and 0.990). The model came
+within 1.99, 2.77 and 2.31 % of the first settling run, 2.62, 2.71 and 1.41 % of the second, and 6.05,
+5.31 and 5.24 % of run B's slope. At ff_cold the operating point of both settling runs does not converge, and they
 start from given voltages. The benches at the crossings of the specification's ranges are in
 doc/crossings.rst: every one locks and meets its rows there; the divider's rail row at ss and -40 °C,
 missed before, is met by the mended divider, with the divider and lock benches run again there.
@@ -134,7 +142,7 @@ Plots, schematic: doc/plots/tuning_tt.png (every band at VLO, VMID and VHI with 
 preset, ring bench at tt; `make tuning`), doc/plots/lock_tt.png (vctrl and fb's offset in the settling
 run at tt; `make`) and doc/plots/phase_noise_ss_hot.png (phase noise of phi1d by source, estimate, model
 bench at ss_hot in the worse mode, M = 16 with the post-divider at /4; `make noise`). The last two are
-copied from the sign-off run of commit e961a72 named above, the first from a ring bench run at tt on a
+copied from the sign-off run of commit e961a72, whose blocks are those of this table, the first from a ring bench run at tt on a
 commit whose ring is this one.
 
 signoff/pending lists every row that is not met or not built, with its reason.
