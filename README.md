@@ -20,7 +20,9 @@ The controller (rtl/, SystemVerilog, clocked by ref with an APB3 register port) 
 settle, preset to VMID with the tracker at its preset, a six-step band search on the calibration counter,
 the gain count and trim, loop closing, lock detection and then tracking. A loop that has not locked
 4096 reference cycles after closing is calibrated once more, and after a second miss the outputs stay
-gated with acquire_fail set in STATUS. The controller's bench closes it around the loop model on
+gated with acquire_fail set in STATUS. Lock is dropped only by a cycle slip or by 32 reference cycles in a
+row outside the lock window, so a supply step or ripple inside the ±5 % range, which moves the phase
+without a slip, only sets the excursion bit in STATUS and keeps the outputs running. The controller's bench closes it around the loop model on
 parameters that the model bench measured at each corner (mahclk/params, written by
 `python3 -m mahclk.params copy`, which names the run). doc/controller.rst is its reference page, and it
 also describes the controller's layout by the stock OpenROAD flow on the ASAP7 cells, the flow bench and
