@@ -581,12 +581,20 @@ async def slip_after_lock(dut):
 STICKY = REF_LOST | UNLOCK | ACQUIRE_FAIL | EXCURSION
 
 
+def plants():
+    """Each corner's plant at M = 16 and 24, as (corner, swallow, label of its figures)."""
+    return [(corner, swallow, f"{corner}_m{16 + swallow}") for corner in plant.CORNERS
+            for swallow in (0, SWALLOW_MAX)]
+
+
 async def lock_at(bench, swallow, settle=200):
-    """Cold start at M = 16 + swallow, then settle cycles in lock with STATUS's sticky bits cleared."""
+    """Cold start at M = 16 + swallow, then settle cycles in lock with STATUS's sticky bits cleared.
+    Returns the band and trim in use and the times out_en has fallen so far."""
     if await cold_start(bench, swallow) is None:
         raise AssertionError(f"{bench.corner}, M = {16 + swallow}: no lock")
     await bench.wait_cycles(settle)
     await bench.write(STATUS, STICKY)
+    return (bench.values["band"], bench.values["trim"]), len(bench.falls.get("out_en", []))
 
 
 def worst_error_ps(bench, since_s):
@@ -625,25 +633,20 @@ async def supply_step_locked(dut):
     excursion bit is set exactly when a cycle lay outside the window."""
     problems = []
     figures = {}
-    for corner in plant.CORNERS:
-        for swallow in (0, SWALLOW_MAX):
-            bench = Bench(dut, corner)
-            label = f"{corner}_m{16 + swallow}"
-            try:
-                await lock_at(bench, swallow)
-                kept = bench.values["band"], bench.values["trim"]
-                gates = len(bench.falls.get("out_en", []))
-                for name, millivolts in (("up", STEP_MV), ("up_release", 0), ("down", -STEP_MV),
-                                         ("down_release", 0)):
-                    flagged, worst, status = await supply_step(bench, millivolts, 400)
-                    figures[f"{label}_{name}_outside"] = flagged
-                    figures[f"{label}_{name}_error_ps"] = worst
-                    found = held_problems(bench, status, gates, kept)
-                    if bool(status & EXCURSION) != (flagged > 0):
-                        found.append(f"excursion {'not ' if flagged else ''}set with {flagged} cycles outside")
-                    problems += [f"{label}, {name}: {problem}" for problem in found]
-            finally:
-                bench.stop()
+    for corner, swallow, label in plants():
+        bench = Bench(dut, corner)
+        try:
+            kept, gates = await lock_at(bench, swallow)
+            for name, millivolts in (("up", STEP_MV), ("up_release", 0), ("down", -STEP_MV), ("down_release", 0)):
+                flagged, worst, status = await supply_step(bench, millivolts, 400)
+                figures[f"{label}_{name}_outside"] = flagged
+                figures[f"{label}_{name}_error_ps"] = worst
+                found = held_problems(bench, status, gates, kept)
+                if bool(status & EXCURSION) != (flagged > 0):
+                    found.append(f"excursion {'not ' if flagged else ''}set with {flagged} cycles outside")
+                problems += [f"{label}, {name}: {problem}" for problem in found]
+        finally:
+            bench.stop()
     outside = [value for name, value in figures.items() if name.endswith("_outside")]
     record("supply_step_locked", not problems, "; ".join(problems), longest_outside=max(outside, default=-1),
            **figures)
@@ -657,29 +660,25 @@ async def supply_step_release(dut):
     calibration, and out_en never falls."""
     problems = []
     figures = {}
-    for corner in plant.CORNERS:
-        for swallow in (0, SWALLOW_MAX):
-            bench = Bench(dut, corner)
-            label = f"{corner}_m{16 + swallow}"
-            try:
-                await lock_at(bench, swallow)
-                kept = bench.values["band"], bench.values["trim"]
-                gates = len(bench.falls.get("out_en", []))
-                closings = len(bench.rises.get("pump_en", []))
-                for name, millivolts in (("up", STEP_MV), ("down", -STEP_MV)):
-                    begun = bench.cycles
-                    bench.next_cycle(lambda bench, millivolts=millivolts: bench.supply(millivolts))
-                    await bench.wait_cycles(RELEASE_CYCLES)
-                    bench.next_cycle(lambda bench: bench.supply(0))
-                    await bench.wait_cycles(400)
-                    status = await bench.read(STATUS)
-                    figures[f"{label}_{name}_outside"] = sum(bench.flags[begun:])
-                    found = held_problems(bench, status, gates, kept)
-                    if len(bench.rises.get("pump_en", [])) != closings:
-                        found.append("the loop was opened")
-                    problems += [f"{label}, {name}: {problem}" for problem in found]
-            finally:
-                bench.stop()
+    for corner, swallow, label in plants():
+        bench = Bench(dut, corner)
+        try:
+            kept, gates = await lock_at(bench, swallow)
+            closings = len(bench.rises.get("pump_en", []))
+            for name, millivolts in (("up", STEP_MV), ("down", -STEP_MV)):
+                begun = bench.cycles
+                bench.next_cycle(lambda bench, millivolts=millivolts: bench.supply(millivolts))
+                await bench.wait_cycles(RELEASE_CYCLES)
+                bench.next_cycle(lambda bench: bench.supply(0))
+                await bench.wait_cycles(400)
+                status = await bench.read(STATUS)
+                figures[f"{label}_{name}_outside"] = sum(bench.flags[begun:])
+                found = held_problems(bench, status, gates, kept)
+                if len(bench.rises.get("pump_en", [])) != closings:
+                    found.append("the loop was opened")
+                problems += [f"{label}, {name}: {problem}" for problem in found]
+        finally:
+            bench.stop()
     record("supply_step_release", not problems, "; ".join(problems), **figures)
     assert not problems, problems
 
@@ -700,39 +699,38 @@ async def supply_ripple(dut):
     reached and held, and the controller never reaches NO_LOCK."""
     problems = []
     figures = {}
-    for corner in plant.CORNERS:
-        amplitude = RIPPLE_MV[corner]
-        for swallow in (0, SWALLOW_MAX):
-            for start in ("locked", "cold"):
-                bench = Bench(dut, corner)
-                label = f"{corner}_m{16 + swallow}_{start}"
-                found = []
-                try:
-                    if start == "locked":
-                        await lock_at(bench, swallow)
-                        begun = bench.cycles
-                        bench.hooks.append(ripple(amplitude, RIPPLE_HZ))
-                        await bench.wait_cycles(2500)
+    for corner, swallow, plant_label in plants():
+        for start in ("locked", "cold"):
+            bench = Bench(dut, corner)
+            label = f"{plant_label}_{start}"
+            found = []
+            try:
+                if start == "locked":
+                    await lock_at(bench, swallow)
+                    begun = bench.cycles
+                    bench.hooks.append(ripple(RIPPLE_MV[corner], RIPPLE_HZ))
+                    await bench.wait_cycles(2500)
+                else:
+                    bench.hooks.append(ripple(RIPPLE_MV[corner], RIPPLE_HZ))
+                    time = await cold_start(bench, swallow)
+                    if time is None:
+                        found.append("no lock")
+                        figures[f"{label}_lock_us"] = -1
                     else:
-                        bench.hooks.append(ripple(amplitude, RIPPLE_HZ))
-                        time = await cold_start(bench, swallow)
-                        if time is None:
-                            found.append("no lock")
-                            figures[f"{label}_lock_us"] = -1
-                        else:
-                            figures[f"{label}_lock_us"] = time
-                            begun = bench.cycles
-                            await bench.wait_cycles(1500)
-                    status = await bench.read(STATUS)
-                    if not found:
-                        figures[f"{label}_outside_pct"] = 100 * sum(bench.flags[begun:]) / max(1, len(bench.flags[begun:]))
-                        if bench.falls.get("out_en"):
-                            found.append("out_en fell")
-                        if status & (UNLOCK | ACQUIRE_FAIL) or state_of(status) != STATE_LOCKED:
-                            found.append(f"STATUS {status:#x}")
-                finally:
-                    bench.stop()
-                problems += [f"{label}: {problem}" for problem in found]
+                        figures[f"{label}_lock_us"] = time
+                        begun = bench.cycles
+                        await bench.wait_cycles(1500)
+                status = await bench.read(STATUS)
+                if not found:
+                    since = bench.flags[begun:]
+                    figures[f"{label}_outside_pct"] = 100 * sum(since) / max(1, len(since))
+                    if bench.falls.get("out_en"):
+                        found.append("out_en fell")
+                    if status & (UNLOCK | ACQUIRE_FAIL) or state_of(status) != STATE_LOCKED:
+                        found.append(f"STATUS {status:#x}")
+            finally:
+                bench.stop()
+            problems += [f"{label}: {problem}" for problem in found]
     record("supply_ripple", not problems, "; ".join(problems), **figures)
     assert not problems, problems
 
@@ -747,44 +745,42 @@ async def supply_margin(dut):
     figures = {}
     steps = (35, 50, 70, 100, 140, 200)
     amplitudes = (17, 25, 35, 50, 70)
-    for corner in plant.CORNERS:
-        for swallow in (0, SWALLOW_MAX):
-            label = f"{corner}_m{16 + swallow}"
-            for sign, name in ((1, "up"), (-1, "down")):
-                bench = Bench(dut, corner)
-                largest = 0
-                try:
-                    await lock_at(bench, swallow)
-                    for size in steps:
-                        await supply_step(bench, sign * size, 400)
-                        await supply_step(bench, 0, 400)
-                        if bench.falls.get("out_en"):
-                            break
-                        largest = size
-                finally:
-                    bench.stop()
-                figures[f"{label}_step_{name}_mv"] = largest
+    for corner, swallow, label in plants():
+        for sign, name in ((1, "up"), (-1, "down")):
             bench = Bench(dut, corner)
             largest = 0
             try:
                 await lock_at(bench, swallow)
-                for amplitude in amplitudes:
-                    hook = ripple(amplitude, RIPPLE_HZ)
-                    bench.hooks.append(hook)
-                    await bench.wait_cycles(1000)
-                    bench.hooks.remove(hook)
-                    bench.next_cycle(lambda bench: bench.supply(0))
-                    await bench.wait_cycles(200)
+                for size in steps:
+                    await supply_step(bench, sign * size, 400)
+                    await supply_step(bench, 0, 400)
                     if bench.falls.get("out_en"):
                         break
-                    largest = amplitude
+                    largest = size
             finally:
                 bench.stop()
-            figures[f"{label}_ripple_mv"] = largest
-            if min(figures[f"{label}_step_up_mv"], figures[f"{label}_step_down_mv"]) < STEP_MV:
-                problems.append(f"{label}: a step inside the range gated the outputs")
-            if largest < RIPPLE_MV[corner]:
-                problems.append(f"{label}: ripple inside the range gated the outputs")
+            figures[f"{label}_step_{name}_mv"] = largest
+        bench = Bench(dut, corner)
+        largest = 0
+        try:
+            await lock_at(bench, swallow)
+            for amplitude in amplitudes:
+                hook = ripple(amplitude, RIPPLE_HZ)
+                bench.hooks.append(hook)
+                await bench.wait_cycles(1000)
+                bench.hooks.remove(hook)
+                bench.next_cycle(lambda bench: bench.supply(0))
+                await bench.wait_cycles(200)
+                if bench.falls.get("out_en"):
+                    break
+                largest = amplitude
+        finally:
+            bench.stop()
+        figures[f"{label}_ripple_mv"] = largest
+        if min(figures[f"{label}_step_up_mv"], figures[f"{label}_step_down_mv"]) < STEP_MV:
+            problems.append(f"{label}: a step inside the range gated the outputs")
+        if largest < RIPPLE_MV[corner]:
+            problems.append(f"{label}: ripple inside the range gated the outputs")
     record("supply_margin", not problems, "; ".join(problems),
            least_step_mv=min((value for name, value in figures.items() if "_step_" in name), default=-1),
            least_ripple_mv=min((value for name, value in figures.items() if name.endswith("_ripple_mv")),
@@ -856,8 +852,7 @@ async def slip_then_step(dut):
     problems = []
     figures = {}
     try:
-        await lock_at(bench, SWALLOW_MAX)
-        kept = bench.values["band"], bench.values["trim"]
+        kept, _ = await lock_at(bench, SWALLOW_MAX)
         slipped = bench.cycles
         slip_held(bench)
         if await bench.until(lambda: not bench.values["out_en"], 30) is None:
