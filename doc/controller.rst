@@ -248,7 +248,9 @@ On the measured plants of mahclk/params a missing reference edge gives lock agai
 the edge at tt, 0.464 µs at ss_hot and 0.432 µs at ff_cold, the same at each of the watchdog
 marker's four phases, and out_en is low for 0.436, 0.432 and 0.400 µs of that. A full
 calibration from the same unlock took 3.908 µs at tt (logic bench, model, run of commit 06317d8
-of 2026-12-22, with the earlier lock rule).
+of 2026-12-22, with the earlier lock rule). With the present rule the missing edge is a slip and
+gates at once, and lock comes back at most 0.548 µs after the edge over the three plants and the
+four marker phases, with out_en low for 0.528 µs of that (logic bench of commit 0551b4c, model).
 
 Acquisition bound
 -----------------

@@ -610,7 +610,7 @@ Model agreement             worst of the phase-step and vctrl-step            5.
                             comparisons
 Power                       analog top in lock, 3.0 GHz mode, four phases     1.094    1.297           1.574    mW      ≤ 15 at tt         lock, schematic, [A]
                             into 100 fF
-Logic bench failures        27 cases, among them a search and an                       0                                0                  logic bench, model, [I]
+Logic bench failures        33 cases, among them a search and an                       0                                0                  logic bench, model, [M]
                             acquisition that cannot succeed
 Bring-up, start to lock     27 modes at the tt and ss_hot plants              4.37     4.51            4.51     µs                         logic bench, model, [I]
 Unknown outputs             reset with fb stopped                                      0                                0                  logic bench, RTL, [A]
