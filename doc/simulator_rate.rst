@@ -214,3 +214,7 @@ idle, 2026-12-23) took 1,521 s (25.3 minutes) and ended SIGNOFF PASS with 4 of 4
 test` passed 1,043 cases, the spec group took 1,048 s and the faults group 445 s. The logic bench, now 33
 cases in eight Icarus simulations that each hold a core as an ngspice run does, took 123 s in the spec
 group. The ngspice.log files that the run kept add up to 158.8 CPU-minutes of analysis.
+
+A second CI check run, of commit baceb52 (fresh clone with the shared folder beside it, empty HOME,
+2026-12-23), took 1,699 s (28.3 minutes) and ended SIGNOFF PASS: the spec group 1,200 s and the faults
+group 464 s, with every figure equal to the run of 87d6294. The logic bench took 201 s in it.
