@@ -1,0 +1,54 @@
+Ring run unchanged from the regulated rail
+==========================================
+
+The ring's stages and taps were moved to vreg, the ring regulator's output, which follows the
+regulated ladder's top (0.572 V at tt, 0.58 V at ss_hot, 0.565 V at ff_cold), with the ladder's taps and
+the tracker preset current scaled so that the presets keep their shares of the top and the pump's
+reference keeps its 5.3 µA. The ring itself was not resized. The regulator holds vreg with a DC
+rejection of 0.006 (tt), 0.1 (ss_hot) and 0.004 (ff_cold) and a loop phase margin of at least 79°
+over loads of 0.1 to 0.6 mA at tt, ss_hot, ff_cold and both temperature crossings (regulator with bias,
+schematic, hand probe decks, 2026-12-23).
+
+Ring bench at tt on this rail (schematic, 2026-12-23), against the same bench on vdd (CI check run of
+87d6294):
+
+=========================  ================  ===============
+Figure                     On vdd            On vreg
+=========================  ================  ===============
+landing_margin_mv          31.8              -15.7
+kv_flat_pct                10.5              44.9
+track_range_down_pct       (ring running)    100 (ring stops)
+drift_margin               0.341             0.103
+rail sensitivity (MHz/mV)  -2.01 (vdd)       -0.358 (vreg)
+=========================  ================  ===============
+
+The model bench at tt on the same blocks gave crossover_max_mhz 14.66 against the limit of 12 (M = 23,
+trim 11, tracker at the bottom of its range) and phase_margin_deg 51.05, while random_jitter fell to
+2.41 ps and the supply line gave 0.015 ps for 1 mV rms (model, on parameters of the schematic,
+2026-12-23).
+
+The ring was sized for a 0.7 V top. With 0.13 V less across it, the footer that the tracker drives
+keeps only about 0.17 V, close to the edge of saturation, so the tracker's range and slope change, the
+ring stops at the bottom of the tracker's swing, and the stage waveform moves 0.13 V down against a
+VMID that moved only 0.06 V. The varactor's C-V step then no longer lies about VMID, and the local gain
+over the landing span varies by 45 %, which also spreads the crossover after trim.
+
+The low rail is needed for the regulator's headroom at ss_hot's 0.665 V, so the ring has to be resized
+for it rather than the rail raised: the footer for saturation at about 0.15 V, VMID's share set again
+against the varactor's step at this rail, and the bank and the tracker's range checked at the three
+corners. The regulated design is kept apart from the signed-off one, on the branch supply-rejection, until
+that resized ring holds every row.
+
+The supply bench on the same blocks (schematic, 2026-12-23) read the DC pushing through bias, regulator
+and ring at the M = 20 lock point as -0.190 MHz/mV at tt, within the 0.23 of the project's own row,
+and -0.744 MHz/mV at ss_hot, of which the rail carries only -0.016. The rest enters where the ring
+still meets vdd. The likeliest path, not yet isolated by a run, is the band switches, whose gates are
+driven to vdd, so that their on-resistance in series with the bank capacitors moves with the supply;
+the level shift and drivers on vdd are the other candidates. At ss_hot the regulator's DC rejection was 0.100 at 0.3 mA and
+0.188 at 0.6 mA, with 92 mV of headroom, and from the release of pd the rail took 7.7 µs (tt) and
+8.8 µs (ss_hot) to come within 1 % of its level, against the controller's 256 ns bias-settle state,
+because the ladder's loop starts through a 10 MΩ pull-down on a 2 pF gate capacitor. The loop's phase
+margin was 85° and 95° and its crossover 9 to 47 MHz, and the noise at vreg was 131 and 113 nV/√Hz at 1 MHz.
+These findings go with the resized ring:
+the pushing path found and closed, a start-up that brings the ladder's loop up within the bias-settle
+state, and more loop gain at ss_hot's headroom.
