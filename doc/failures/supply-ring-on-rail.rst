@@ -42,13 +42,14 @@ that resized ring holds every row.
 The supply bench on the same blocks (schematic, 2026-12-23) read the DC pushing through bias, regulator
 and ring at the M = 20 lock point as -0.190 MHz/mV at tt, within the 0.23 of the project's own row,
 and -0.744 MHz/mV at ss_hot, of which the rail carries only -0.016. The rest enters where the ring
-still meets vdd. The likeliest path, not yet isolated by a run, is the band switches, whose gates are
-driven to vdd, so that their on-resistance in series with the bank capacitors moves with the supply;
-the level shift and drivers on vdd are the other candidates. At ss_hot the regulator's DC rejection was 0.100 at 0.3 mA and
+still meets vdd, at the band switches, whose gates are driven to vdd, so that their on-resistance in
+series with the bank capacitors moves with the supply. The ring alone at the ss_hot lock point (band
+15, vctrl 0.278 V, vreg held at 0.5805 V) moved -0.662 MHz/mV with only the band gates raised by 10 mV
+and -0.027 MHz/mV with only its vdd pin raised (hand probe deck on the schematic, 2026-12-23). At ss_hot the regulator's DC rejection was 0.100 at 0.3 mA and
 0.188 at 0.6 mA, with 92 mV of headroom, and from the release of pd the rail took 7.7 µs (tt) and
 8.8 µs (ss_hot) to come within 1 % of its level, against the controller's 256 ns bias-settle state,
 because the ladder's loop starts through a 10 MΩ pull-down on a 2 pF gate capacitor. The loop's phase
 margin was 85° and 95° and its crossover 9 to 47 MHz, and the noise at vreg was 131 and 113 nV/√Hz at 1 MHz.
 These findings go with the resized ring:
-the pushing path found and closed, a start-up that brings the ladder's loop up within the bias-settle
+band gates driven from the rail, a start-up that brings the ladder's loop up within the bias-settle
 state, and more loop gain at ss_hot's headroom.
