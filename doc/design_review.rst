@@ -456,3 +456,27 @@ requirement was eased.
        slip gates and relocks, and the new lock takes the difference as it then stands.
      - Logic bench cases slip_then_step (a slip, a relock, then a 25 mV step that keeps out_en
        high) and slip_after_lock (one slip gates).
+   * - 52
+     - The ring drew from vdd with no rejection. Through the DC pushing of -1.7 to -2.3 MHz/mV at the
+       M = 20 lock point, 1 mV rms of white supply noise from 10 kHz to 125 MHz added about 2.9, 3.2
+       and 4.1 ps at tt, ss_hot and ff_cold, so the converter's 5 ps left room for about 0.5 mV rms on
+       the supply, and ripple near the loop's bandwidth cost tens of picoseconds.
+     - misses random_jitter on a real supply
+     - The ring's stages, taps and band gates run from vreg, a regulated rail (ldo.sp) that follows
+       the preset ladder's top, and the ladder is itself regulated from a reference core that does
+       not follow vdd (bias.sp). The rejection is measured against frequency, and the jitter that
+       1 mV rms adds is a row of the project's own.
+     - Supply bench (supply_pushing, regulator_margin, rejection from 1 kHz to 1 GHz, start-up and
+       headroom at each corner) and the model bench's supply line (supply_jitter).
+   * - 53
+     - A fast loop on the footer that holds the ring's swing would make the pushing worse. The
+       varactors invert from the stage's high level while vctrl is referred to vss, so with the swing
+       held the varactor sees a supply step as -ΔVdd on vctrl, and -2.01 MHz/mV at tt would become
+       about -3.15 MHz/mV.
+     - misses both supply rows, worse than before
+     - The top rail is regulated instead, and VMID, the presets and the pump's reference tap are
+       shares of the same regulated top, so the varactor's bias, vctrl and the stage's high level
+       move together and none with vdd. The tracker stays on the footer, so the two loops act on
+       different nodes.
+     - Supply bench (supply_pushing, which holds vctrl and vtrack and moves vdd through bias,
+       regulator and ring) and the ring bench's rail sensitivity.

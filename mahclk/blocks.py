@@ -60,12 +60,29 @@ def stop_time(seconds):
 
 # ring
 
+RAILS = {}
+RAIL_LOCK = threading.Lock()
+
+
+def ring_rail(corner):
+    """The regulated rail vreg at the corner, from one operating point of bias and regulator a
+    corner and supply, which every ring run of the bench then takes as an ideal source."""
+    key = (str(corner.header), corner.vdd, corner.temp)
+    with RAIL_LOCK:
+        if key not in RAILS:
+            RAILS[key] = spice.rail(corner, corner.workdir / "blocks")
+        return RAILS[key]
+
+
 class RingRun:
     """One ring for each (band, vctrl, vtrack) point, all in one transient, its regulated ground
-    started at a seed. Each ring is read over its last cycles periods. The ring at step_index has
-    its vctrl stepped by CAP_STEP after that, for its capacitance on vctrl."""
+    started at a seed and its rail fed at the regulated level rail. Each ring is read over its last
+    cycles periods. The ring at step_index has its vctrl stepped by CAP_STEP after that, for its
+    capacitance on vctrl."""
 
-    def __init__(self, name, points, states, period, fastest, cycles, nodes, step_index=None, tolerant=False):
+    def __init__(self, name, points, states, period, fastest, cycles, nodes, step_index=None, tolerant=False,
+                 rail=None):
+        self.rail = rail
         self.nodes = nodes
         self.label = name
         self.points = list(points)
@@ -98,7 +115,7 @@ vctrl{index} vctrl{index} 0 {source}
 vtrack{index} vtrack{index} 0 {vtrack:.6g}
 cw_vctrl{index} vctrl{index} 0 {{2f*wire}}
 cw_vtrack{index} vtrack{index} 0 {{2f*wire}}
-xring{index} vdd 0 vctrl{index} vtrack{index} {band_pins(band)} out{index} outb{index} ring
+xring{index} vdd 0 vreg vctrl{index} vtrack{index} {band_pins(band)} out{index} outb{index} ring
 cw_out{index} out{index} 0 {{1f*wire}}
 cw_outb{index} outb{index} 0 {{1f*wire}}
 Npre{index}p pre{index} out{index} vdd vdd pmos_lvt l=20n nfin=2 $ prescaler clock buffer
@@ -111,6 +128,7 @@ cw_post{index} post{index} 0 {{0.15f*wire}}
         return f"""
 {TOLERANCES if self.tolerant else ""}
 vdd vdd 0 {{vdd}}
+vreg vreg 0 {self.rail:.6g}
 
 * one ring a point, band inputs tied to the rails, out loaded as the prescaler and post-divider
 * load it; each starts from the state that a ring of the same band and vtrack reached, because
@@ -120,6 +138,8 @@ vdd vdd 0 {{vdd}}
 """
 
     def deck(self, corner):
+        if self.rail is None:
+            raise measure.MeasureError(f"ring run {self.label} has no rail level")
         self.corner_vdd = corner.vdd
         vectors = [f"v({net}{index})" for net in LOAD_NETS for index in range(len(self.points))]
         vectors += [f"v(xring{index}.{node})" for index in range(len(self.points)) for node in self.nodes]
@@ -299,13 +319,14 @@ class Rings:
             if not 0 < low <= high:
                 raise measure.MeasureError(f"bad frequency guess {guess} for {point}")
             ranges[point] = (1 / low, 1 / high)
+        rail = ring_rail(self.corner)
         runs = []
         with self.lock:
             for number, group in enumerate(ring_groups(points, {point: ranges[point][0] for point in points}, size)):
                 step_index = group.index(cap_point) if cap_point in group else None
                 runs.append(RingRun(f"{folder} {number}", group, [self.seed(point) for point in group],
                                     max(ranges[point][0] for point in group), min(ranges[point][1] for point in group),
-                                    cycles, self.nodes, step_index, tolerant=allow_stopped))
+                                    cycles, self.nodes, step_index, tolerant=allow_stopped, rail=rail))
 
         # every run repeats on its own, as soon as it shows that it must
         tries = 2 if allow_stopped else RING_RETRIES
@@ -383,7 +404,7 @@ def preset_body(vdd, codes=range(4)):
         blocks.append(f"""
 vsel1_{code} sel1_{code} 0 {vdd * sel1:.6g}
 vsel0_{code} sel0_{code} 0 {vdd * sel0:.6g}
-xbias{code} vdd 0 pd ibias{code} vpre{code} sel1_{code} sel0_{code} vmid{code} vtpre{code} bias
+xbias{code} vdd 0 pd ibias{code} vpre{code} sel1_{code} sel0_{code} vmid{code} vtpre{code} vref{code} vbn{code} bias
 Nbd{code} ibias{code} ibias{code} 0 0 nmos_lvt l=40n nfin=2 $ the pump's mirror diode
 cw_ibias{code} ibias{code} 0 {{2f*wire}}
 cw_vpre{code} vpre{code} 0 {{2f*wire}}
@@ -445,7 +466,7 @@ cw_vctrl{code} vctrl{code} 0 {{2f*wire}}""")
 {DRIVER}
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias vdd 0 pd ibias vpre 0 vdd vmid vtpre bias
+xbias vdd 0 pd ibias vpre 0 vdd vmid vtpre vref vbn bias
 vbias ibias ibias0 0
 cw_vpre vpre 0 {{2f*wire}}
 cw_vmid vmid 0 {{2f*wire}}
@@ -505,7 +526,7 @@ def track_body(vdd, vctrl_lines, holds):
     parts = []
     for index, (vctrl_line, hold) in enumerate(zip(vctrl_lines, holds)):
         parts.append(f"""
-xbias{index} vdd 0 pd ibias{index} vpre{index} 0 vdd vmid{index} vtpre{index} bias
+xbias{index} vdd 0 pd ibias{index} vpre{index} 0 vdd vmid{index} vtpre{index} vref{index} vbn{index} bias
 Nbd{index} ibias{index} ibias{index} 0 0 nmos_lvt l=40n nfin=2 $ the pump's mirror diode
 {vctrl_line.format(index=index)}
 {hold.format(index=index)}
@@ -699,7 +720,7 @@ def force_body(vdd, switch_at):
 {DRIVER}
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias vdd 0 pd ibias vpre vsel1 0 vmid vtpre bias
+xbias vdd 0 pd ibias vpre vsel1 0 vmid vtpre vref vbn bias
 Nbd ibias ibias 0 0 nmos_lvt l=40n nfin=2 $ the pump's mirror diode
 {driven("vsel1", sel_points)}
 {driven("force", "0")}
@@ -748,16 +769,17 @@ DIVIDER_RELEASE = 0.3e-9
 DIVIDER_EDGES = 1
 
 
-def divider_body(band, vctrl, vtrack, swallow, ground):
+def divider_body(band, vctrl, vtrack, swallow, ground, rail):
     swallow_pins = " ".join("vdd" if bit else "0" for bit in bits(swallow, 4))
     return f"""
 {DRIVER}
 vdd vdd 0 {{vdd}}
+vreg vreg 0 {rail:.6g}
 vctrl vctrl 0 {vctrl:.6g}
 vtrack vtrack 0 {vtrack:.6g}
 cw_vctrl vctrl 0 {{2f*wire}}
 cw_vtrack vtrack 0 {{2f*wire}}
-xring vdd 0 vctrl vtrack {band_pins(band)} ring ringb ring
+xring vdd 0 vreg vctrl vtrack {band_pins(band)} ring ringb ring
 xpre vdd 0 ring mc pre prescaler
 xswallow vdd 0 pre fb {swallow_pins} mc swallow
 xprog vdd 0 pre rst fb progcnt
@@ -787,7 +809,7 @@ def divider_delay(corner, band, vctrl, vtrack, swallow, ring_hz, ground):
     m = 16 + swallow
     stop = DIVIDER_RELEASE + (DIVIDER_EDGES + 0.3) * m / ring_hz
     step = spice.max_step(1 / ring_hz)
-    text = spice.deck("model divider delay", corner, divider_body(band, vctrl, vtrack, swallow, ground),
+    text = spice.deck("model divider delay", corner, divider_body(band, vctrl, vtrack, swallow, ground, ring_rail(corner)),
                       analysis=f"tran {step} {stop_time(stop)} 0 {step} uic",
                       vectors=["v(ring)", "v(pre)", "v(fb)", "v(xpre.q1)"])
     # the ring with the divider can stop in a time step too small, as a ring alone can

@@ -7,6 +7,7 @@ import numpy as np
 
 from mahclk import blocks, measure, spice
 
+# the two settings: vctrl at the VHI preset, and vctrl and vtrack at vdd
 VHI_SHARE = 0.65
 INTERVALS = 2
 RELEASE_S = 0.3e-9
@@ -74,14 +75,15 @@ def step_input(net, times, start_high):
     return inverter_input(net, "pwl(" + " ".join(f"{time:.6g} {{{value}*vdd}}" for time, value in points) + ")")
 
 
-def ring_section(setting):
-    """Ring at band 0 with vctrl and vtrack held by sources. Every run starts from zero (uic),
-    because the divider's dynamic flops leave the operating point undecided. The ring starts one
-    edge away from running, stages 1 and 3 at the footer's ground and stage 2 at vdd, so that it
-    runs at its settled period from the first cycles (setting: vctrl, vtrack, ground). Where the
-    setting also gives the mean levels of tap3 and lvlin, the level shifter's coupling capacitor
-    starts charged to their difference and the output toggles from the first cycle; otherwise
-    lvlin starts at mid-supply and settles within a few tenths of a nanosecond."""
+def ring_section(setting, rail):
+    """Ring at band 0 with vctrl and vtrack held by sources and its rail fed at the regulated level
+    rail. Every run starts from zero (uic), because the divider's dynamic flops leave the operating
+    point undecided. The ring starts one edge away from running, stages 1 and 3 at the footer's
+    ground and stage 2 at the rail, so that it runs at its settled period from the first cycles
+    (setting: vctrl, vtrack, ground). Where the setting also gives the mean levels of tap3 and
+    lvlin, the level shifter's coupling capacitor starts charged to their difference and the output
+    toggles from the first cycle; otherwise lvlin starts at mid-supply and settles within a few
+    tenths of a nanosecond."""
     vctrl, vtrack, ground, *shifter = setting
     if shifter:
         tap3, lvlin = shifter
@@ -90,6 +92,7 @@ def ring_section(setting):
         shifter_start = "v(xring.lvlin)={vdd/2}"
     return f"""
 vddring vddring 0 {{vdd}}
+vreg vreg 0 {rail:.6g}
 vddin vddin 0 {{vdd}}
 
 * ring at band 0
@@ -103,13 +106,13 @@ vband3 band3 0 0
 vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
-xring vddring 0 vctrl vtrack band5 band4 band3 band2 band1 band0 ring ringb ring
+xring vddring 0 vreg vctrl vtrack band5 band4 band3 band2 band1 band0 ring ringb ring
 cw_ring ring 0 {{1f*wire}}
 cw_ringb ringb 0 {{1f*wire}}
 Npostp postin ring vddring vddring pmos_lvt l=20n nfin=2 $ post-divider input gate
 Npostn postin ring 0 0 nmos_lvt l=20n nfin=2 $ post-divider input gate
 cw_postin postin 0 {{0.15f*wire}}
-.ic v(xring.s1)={ground:.5f} v(xring.s2)={{vdd}} v(xring.s3)={ground:.5f} v(xring.vgnd)={ground:.5f}
+.ic v(xring.s1)={ground:.5f} v(xring.s2)={rail:.5f} v(xring.s3)={ground:.5f} v(xring.vgnd)={ground:.5f}
 .ic {shifter_start} v(xring.lvl)={{vdd/2}}
 """
 
@@ -125,9 +128,9 @@ def swallow_inputs(order, changes):
     return lines
 
 
-def ratio_body(order, changes, setting):
+def ratio_body(order, changes, setting, rail):
     bits = swallow_inputs(order, changes)
-    return ring_section(setting) + f"""
+    return ring_section(setting, rail) + f"""
 * divider on its own supply
 vdd vdd 0 {{vdd}}
 xpre vdd 0 ring mc pre prescaler
@@ -145,11 +148,11 @@ cload_fb fb 0 {{0.8f*wire}}
 {bits}{step_input("rst", [RELEASE_S], True)}"""
 
 
-def count_body(setting):
+def count_body(setting, rail):
     en_fall = WINDOW_START_S + WINDOW_S
     outputs = " ".join(f"q{bit}" for bit in reversed(range(BITS)))
     loads = "".join(f"cw_q{bit} q{bit} 0 {{0.15f*wire}}\n" for bit in range(BITS))
-    return ring_section(setting) + f"""
+    return ring_section(setting, rail) + f"""
 * prescaler held at /2, counter on the divider supply
 vdd vdd 0 {{vdd}}
 xpre vdd 0 ring mc pre prescaler
@@ -163,8 +166,8 @@ cload_counters pre 0 {{0.5f*wire}}
 {static_input("mc", 0)}{step_input("clr", [CLEAR_S], True)}{step_input("en", [WINDOW_START_S, en_fall], False)}"""
 
 
-def probe_body(setting):
-    return ring_section(setting) + f"""
+def probe_body(setting, rail):
+    return ring_section(setting, rail) + f"""
 * prescaler held at /2
 vdd vdd 0 {{vdd}}
 xpre vdd 0 ring mc pre prescaler
@@ -243,11 +246,12 @@ def schedule(order, freq):
 
 
 class RatioRun:
-    def __init__(self, order, share, freq, setting=None):
+    def __init__(self, order, share, freq, setting=None, rail=None):
         self.order = tuple(order)
         self.share = share
         self.freq = freq
         self.setting = setting
+        self.rail = rail
         self.stretch = 1.0
         self.result = None
 
@@ -258,8 +262,8 @@ class RatioRun:
 
     def deck(self, corner):
         stop = ratio_length(self.order, self.freq) * self.stretch
-        title = f"divider ratios, swallow {' '.join(map(str, self.order))}, vctrl {self.share:.2f} vdd"
-        return spice.deck(title, corner, ratio_body(self.order, schedule(self.order, self.freq), self.setting),
+        title = f"divider ratios, swallow {' '.join(map(str, self.order))}, vctrl {'at vdd' if self.share == 1.0 else 'at VHI'}"
+        return spice.deck(title, corner, ratio_body(self.order, schedule(self.order, self.freq), self.setting, self.rail),
                           analysis=f"tran 1p {stop_time(stop)} 0 {spice.max_step(1 / self.freq)} uic",
                           vectors=["v(ring)", "v(pre)", "v(fb)", "v(xpre.q1)", "i(vdd)"])
 
@@ -450,14 +454,16 @@ def main():
     shares = (VHI_SHARE, 1.0)
 
     # vtrack at the tracker's preset for VHI, and at the rail with vctrl for the fastest setting
-    vtpre = blocks.presets(corner)["vtpre"]
-    held = {VHI_SHARE: (VHI_SHARE * corner.vdd, vtpre), 1.0: (corner.vdd, corner.vdd)}
+    taps = blocks.presets(corner)
+    vtpre = taps["vtpre"]
+    rail = blocks.ring_rail(corner)
+    held = {VHI_SHARE: (taps["vhi"], vtpre), 1.0: (corner.vdd, corner.vdd)}
 
     # ring frequency and the footer's running ground at both settings, which size and start every run
     probes = []
     for share in shares:
         length, _, fastest = PROBES[share]
-        probes.append((spice.deck(f"divider probe, vctrl {share:.2f} vdd", corner, probe_body((*held[share], 0.0)),
+        probes.append((spice.deck(f"divider probe, vctrl {'at vdd' if share == 1.0 else 'at VHI'}", corner, probe_body((*held[share], 0.0), rail),
                                   analysis=f"tran 1p {stop_time(length)} 0 {spice.max_step(fastest)} uic",
                                   vectors=["v(ring)", "v(xring.vgnd)", "v(xring.tap3)", "v(xring.lvlin)"]),
                        f"probe_{'rail' if share == 1.0 else 'vhi'}", folder))
@@ -467,8 +473,8 @@ def main():
                 for share, result in zip(shares, probe_results)}
 
     # every ratio, the counting window and the counter alone
-    runs = [RatioRun(SWALLOW_ORDER, share, freqs[share], settings[share]) for share in shares]
-    window = spice.deck("calibration counter window", corner, count_body(settings[VHI_SHARE]),
+    runs = [RatioRun(SWALLOW_ORDER, share, freqs[share], settings[share], rail) for share in shares]
+    window = spice.deck("calibration counter window", corner, count_body(settings[VHI_SHARE], rail),
                         analysis=f"tran 1p {stop_time(WINDOW_START_S + WINDOW_S + READ_DELAY_S + TAIL_S)} 0 "
                                  f"{spice.max_step(1 / freqs[VHI_SHARE])} uic",
                         vectors=["v(pre)", "v(en)"] + [f"v(q{bit})" for bit in range(BITS)])

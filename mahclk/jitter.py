@@ -9,6 +9,10 @@ F_LOW = 10e3
 F_HIGH = 125e6
 POINTS_PER_DECADE = 100
 
+# white noise on vdd over the integration band, whose jitter is a line of the estimate kept out of its
+# total
+SUPPLY_RMS = 1e-3
+
 class JitterError(ValueError):
     pass
 
@@ -32,6 +36,14 @@ class Spectrum:
             raise JitterError("a noise density cannot be negative")
         object.__setattr__(self, "freq", freq)
         object.__setattr__(self, "density", values)
+
+    @classmethod
+    def from_root(cls, freq, per_root_hz):
+        """From a density per root hertz, as ngspice and the supply bench give it."""
+        values = np.asarray(per_root_hz, dtype=float)
+        if np.any(values < 0):
+            raise JitterError("a density per root hertz cannot be negative")
+        return cls(freq, values ** 2)
 
     def at(self, freq):
         freq = np.asarray(freq, dtype=float)
@@ -74,6 +86,31 @@ def rms_jitter(phase_density, freq, f_carrier, f_low=F_LOW, f_high=F_HIGH):
     if not (np.isfinite(f_carrier) and f_carrier > 0):
         raise JitterError("carrier frequency must be positive")
     return float(np.sqrt(integrate(freq, phase_density, f_low, f_high)) / (2 * np.pi * f_carrier))
+
+
+def white_supply(rms=SUPPLY_RMS, f_low=F_LOW, f_high=F_HIGH):
+    """White noise of rms volts spread evenly over [f_low, f_high], as a density (V²/Hz)."""
+    if not (np.isfinite(rms) and rms > 0):
+        raise JitterError("the supply noise needs a positive rms")
+    if not 0 < f_low < f_high:
+        raise JitterError("need 0 < f_low < f_high")
+    level = rms ** 2 / (f_high - f_low)
+    return Spectrum([f_low, f_high], [level, level])
+
+
+def supply_line(rms=SUPPLY_RMS):
+    return f"supply, {rms * 1e3:g} mV rms"
+
+
+def rejection(freq, vreg_per_vdd):
+    """The regulator's rejection, the magnitude of vreg per volt of vdd at rising frequencies, as a
+    Spectrum of its square, which carries a density on vdd to vreg."""
+    magnitude = np.asarray(vreg_per_vdd, dtype=float)
+    if magnitude.shape != np.shape(freq):
+        raise JitterError("the rejection needs one magnitude at each frequency")
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude < 0):
+        raise JitterError("the rejection's magnitudes must be finite and not negative")
+    return Spectrum(freq, magnitude ** 2)
 
 
 def dbc_per_hz(phase_density):
@@ -215,7 +252,9 @@ def gated_pump(on, off, on_time, period):
 class Loop:
     """Small-signal constants that shape the sources: ratio, pump current (A), fine gain (Hz/V),
     filter (c2 with the ring's capacitance on vctrl), tracker gain (ring Hz per volt of vtrack) and
-    hold capacitance, and the open-loop gain L(f) as a callable of frequency in Hz."""
+    hold capacitance, the ring's gain from its top rail (Hz per volt of vreg) and the regulator's
+    rejection from vdd (as rejection() gives it), and the open-loop gain L(f) as a callable of
+    frequency in Hz."""
     open_loop: object
     m: int
     icp: float
@@ -225,6 +264,8 @@ class Loop:
     c2: float
     kt: float = 0.0
     track_cap: float = 0.0
+    kreg: float = 0.0
+    rejection: Spectrum = None
 
     def __post_init__(self):
         if not callable(self.open_loop):
@@ -245,12 +286,14 @@ class Loop:
         return value
 
 
-def shaped(loop, freq, ring=None, supply=None, pump=None, r1=None, tracker=None, divider=None):
+def shaped(loop, freq, ring=None, supply=None, pump=None, r1=None, tracker=None, divider=None, regulator=None,
+           vdd=None):
     """Output phase noise (rad²/Hz at the ring) of each source given, on the frequency grid.
     ring: (a2, a3); supply: gate noise of the ring's vtrack devices (V²/Hz); pump: current noise
     into vctrl (A²/Hz); r1: voltage noise in series with R1 (V²/Hz); tracker: current noise into its
     hold capacitor (A²/Hz); divider: the timing noise of fb's edges (EdgeNoise at the fb rate), which
-    the loop takes for the ring's own, M times its phase at fb."""
+    the loop takes for the ring's own, M times its phase at fb; regulator: the regulator's own noise
+    at vreg (V²/Hz); vdd: noise on vdd (V²/Hz), which reaches vreg through the rejection."""
     freq = np.asarray(freq, dtype=float)
     gain = loop.gain(freq)
     high_pass = np.abs(1 / (1 + gain)) ** 2
@@ -276,49 +319,74 @@ def shaped(loop, freq, ring=None, supply=None, pump=None, r1=None, tracker=None,
             if not (np.isfinite(loop.track_cap) and loop.track_cap > 0):
                 raise JitterError("the tracker needs its hold capacitance")
             out["tracker"] = tracker.at(freq) / (2 * np.pi * freq * loop.track_cap) ** 2 * vtrack * high_pass
+    if regulator is not None or vdd is not None:
+        if not (np.isfinite(loop.kreg) and loop.kreg != 0):
+            raise JitterError("the regulator and the supply need the ring's gain from vreg, kreg")
+        vreg = (loop.kreg / freq) ** 2
+        if regulator is not None:
+            out["ring regulator"] = regulator.at(freq) * vreg * high_pass
+        if vdd is not None:
+            if not isinstance(loop.rejection, Spectrum):
+                raise JitterError("the supply needs the regulator's rejection from vdd")
+            out["supply"] = vdd.at(freq) * loop.rejection.at(freq) * vreg * high_pass
     return out
 
 
 @dataclass
 class Estimate:
+    """The sources' phase noise and jitter, and their total; apart, lines that the total leaves out."""
     f_ring: float
     freq: np.ndarray
     spectra: dict
     jitter_s: dict = field(default_factory=dict)
     total_s: float = 0.0
     ratio: int = 1
+    apart: dict = field(default_factory=dict)
+    apart_s: dict = field(default_factory=dict)
 
     @property
     def carrier(self):
         return self.f_ring / self.ratio
 
     def lines(self, prefix=""):
-        rows = [f"{prefix}jitter_estimate_{re.sub(r'[^0-9A-Za-z]+', '_', name)}_ps = {value * 1e12:.3f}"
-                for name, value in self.jitter_s.items()]
-        rows.append(f"{prefix}jitter_estimate_total_ps = {self.total_s * 1e12:.3f}")
+        def row(name, value):
+            return f"{prefix}jitter_estimate_{re.sub(r'[^0-9A-Za-z]+', '_', name)}_ps = {value * 1e12:.3f}"
+
+        rows = [row(name, value) for name, value in self.jitter_s.items()]
+        rows.append(row("total", self.total_s))
+        rows += [row(name, value) for name, value in self.apart_s.items()]
         return rows
 
 
-def estimate(loop, f_ring, f_low=F_LOW, f_high=F_HIGH, plot_path=None, title="", output=None, ratio=1, **sources):
+def estimate(loop, f_ring, f_low=F_LOW, f_high=F_HIGH, plot_path=None, title="", output=None, ratio=1,
+             supply_rms=None, **sources):
     """Rms jitter (s) of each source and of their sum over [f_low, f_high], as an Estimate. sources
-    as for shaped(); the ring's must be given. With output (a part name to the EdgeNoise of its
-    edges at the output rate) the estimate is of the clock after the post-divider's ratio: the loop's
+    as for shaped() but vdd; the ring's must be given. With output (a part name to the EdgeNoise of
+    its edges at the output rate) the estimate is of the clock after the post-divider's ratio: the loop's
     phase noise, which an ideal divider passes with its timing, is divided by ratio², and the output
-    path's timing noise, which no loop corrects, is added at the output carrier."""
+    path's timing noise, which no loop corrects, is added at the output carrier. With supply_rms,
+    white noise of that rms on vdd over the band gives a line of its own, kept out of the total."""
     if sources.get("ring") is None:
         raise JitterError("the ring's phase noise must be given")
+    if "vdd" in sources:
+        raise JitterError("noise on vdd is given by its rms, supply_rms")
     if not (isinstance(ratio, (int, np.integer)) and ratio >= 1):
         raise JitterError("the post-divider ratio must be a whole number of one or more")
     freq = grid(f_low, f_high)
+    if supply_rms is not None:
+        sources["vdd"] = white_supply(supply_rms, f_low, f_high)
     spectra = {name: density / ratio ** 2 for name, density in shaped(loop, freq, **sources).items()}
+    apart = {supply_line(supply_rms): spectra.pop("supply")} if supply_rms is not None else {}
     carrier = f_ring / ratio
     for name, edges in (output or {}).items():
         if abs(edges.rate / carrier - 1) > 1e-6:
             raise JitterError(f"{name}: edges at {edges.rate:.6g} Hz on a {carrier:.6g} Hz output")
         spectra[name] = edges.phase(freq, carrier)
-    result = Estimate(f_ring, freq, spectra, ratio=ratio)
+    result = Estimate(f_ring, freq, spectra, ratio=ratio, apart=apart)
     for name, density in spectra.items():
         result.jitter_s[name] = rms_jitter(density, freq, carrier, f_low, f_high)
+    for name, density in apart.items():
+        result.apart_s[name] = rms_jitter(density, freq, carrier, f_low, f_high)
     result.total_s = rms_jitter(sum(spectra.values()), freq, carrier, f_low, f_high)
     if plot_path is not None:
         plot(result, plot_path, title)
@@ -337,6 +405,9 @@ def plot(result, path, title=""):
         axes.semilogx(result.freq, dbc_per_hz(density), label=f"{name}, {result.jitter_s[name] * 1e12:.2f} ps")
     axes.semilogx(result.freq, dbc_per_hz(sum(result.spectra.values())), "k", linewidth=2,
                   label=f"total, {result.total_s * 1e12:.2f} ps rms")
+    for name, density in result.apart.items():
+        label = f"{name}, {result.apart_s[name] * 1e12:.2f} ps, not in the total"
+        axes.semilogx(result.freq, dbc_per_hz(density), "--", label=label)
     axes.set_xlabel("offset from the ring frequency (Hz)" if result.ratio == 1 else
                     f"offset from the {result.carrier / 1e9:.3g} GHz output, ring /{result.ratio} (Hz)")
     axes.set_ylabel("phase noise estimate (dBc/Hz)")
@@ -351,10 +422,12 @@ def plot(result, path, title=""):
 
 
 def from_sources(loop, sources, plot_path=None, title="", f_low=F_LOW, f_high=F_HIGH):
-    """The estimate from a set of measured sources, as noise.measure_sources gives them. loop must
-    hold the pump current of the trim that the pump's noise was taken at. Where the sources hold the
-    divider and output path (path, as noise.measure_path gives it), the estimate is of phi1d at the
-    post-divider's ratio."""
+    """The estimate from a set of measured sources, as noise.measure_sources gives them, with the
+    regulator's own noise (regulator, V per root hertz at vreg) in the total and the line of
+    SUPPLY_RMS on vdd apart. loop must hold the pump current of the trim that the pump's noise was
+    taken at, and the ring's gain from vreg and the rejection that the supply line passes through.
+    Where the sources hold the divider and output path (path, as noise.measure_path gives it), the
+    estimate is of phi1d at the post-divider's ratio."""
     try:
         pump = sources["pump"]
         on = Spectrum(pump["freq_hz"], pump["on_a2_per_hz"])
@@ -363,6 +436,7 @@ def from_sources(loop, sources, plot_path=None, title="", f_low=F_LOW, f_high=F_
         ring = (sources["ring"]["a2_rad2_hz"], sources["ring"]["a3_rad2_hz2"])
         r1 = Spectrum(sources["filter"]["freq_hz"], sources["filter"]["r1_v2_per_hz"])
         supply = Spectrum(sources["supply"]["freq_hz"], sources["supply"]["v2_per_hz"])
+        regulator = Spectrum.from_root(sources["regulator"]["freq_hz"], sources["regulator"]["v_per_rthz"])
         tracker = None
         if sources.get("tracker"):
             tracker = Spectrum(sources["tracker"]["freq_hz"], sources["tracker"]["a2_per_hz"])
@@ -376,5 +450,6 @@ def from_sources(loop, sources, plot_path=None, title="", f_low=F_LOW, f_high=F_
                       for name, part in path["output"]["parts"].items()}
     except (KeyError, IndexError, TypeError) as err:
         raise JitterError(f"noise sources incomplete: {err!r}")
-    return estimate(loop, f_ring, f_low, f_high, plot_path, title, output=output, ratio=ratio, ring=ring,
-                    supply=supply, pump=gated, r1=r1, tracker=tracker, divider=divider)
+    return estimate(loop, f_ring, f_low, f_high, plot_path, title, output=output, ratio=ratio,
+                    supply_rms=SUPPLY_RMS, ring=ring, supply=supply, pump=gated, r1=r1, tracker=tracker,
+                    divider=divider, regulator=regulator)

@@ -52,9 +52,11 @@ IDLE_FLOP = "calcnt_flop"
 IDLE_TIE = "1g"
 TOP = spice.SPICE / "pll.sp"
 
-# supply current by block in the transistor run
+# supply current by block in the transistor run, each block's vdd pin on a source of its own; the
+# ring's stages draw from vreg, so the regulator's share holds the stages' current and the ring's
+# share its level shift and drivers
 BLOCKS = (("detector", ("xpfd",)), ("pump", ("xcp",)), ("loop_filter", ("xlf",)), ("bias", ("xbias",)),
-          ("tracker", ("xtrack",)), ("ring", ("xring",)),
+          ("regulator", ("xldo",)), ("tracker", ("xtrack",)), ("ring", ("xring",)),
           ("feedback_divider", ("xpre", "xswallow", "xprog", "xcal")), ("post_divider", ("xpost",)),
           ("phase_generator", ("xphase",)), ("buffers", ("xbuf",)))
 INSTANCES = [instance for _, instances in BLOCKS for instance in instances]
@@ -305,7 +307,7 @@ vpd pd 0 0
 xpfd vdd 0 ref fb up upb dn dnb early late pfd
 xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 pump_en ibias vctrl cp
 xlf vdd 0 vctrl force vpre lf
-xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre bias
+xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre vref vbn bias
 xtrack vdd 0 vctrl vmid vtpre track_en track_pre vtrack track
 xring vdd 0 vctrl vtrack fb ring_ghz ringdiv_behavioural params: {ring}
 + {pwl}
@@ -470,10 +472,11 @@ def worst_error_pct(parts):
 
 
 def bias_point(corner, trim, vlock):
-    """The bias block, the pump and the tracker at their operating point, with the pump enabled and
-    idle, vctrl at the locking voltage and the tracker enabled and held at its preset. The whole
-    loop has no operating point of its own, and from zero the bias reference takes about 50 ns to
-    settle, so the transistor runs start here."""
+    """The bias block, the ring's regulator, the pump and the tracker at their operating point, with
+    the pump enabled and idle, vctrl at the locking voltage, the tracker enabled and held at its
+    preset and the ring's typical draw on vreg. The whole loop has no operating point of its own,
+    and from zero the bias reference takes about 50 ns to settle and the regulator's output
+    capacitor longer, so the transistor runs start here."""
     vdd = corner.vdd
     body = f"""
 vdd vdd 0 {{vdd}}
@@ -489,24 +492,34 @@ vdn dn 0 0
 vdnb dnb 0 {{vdd}}
 vvctrl vctrl 0 {vlock:.6g}
 xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 pump_en ibias vctrl cp
-xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre bias
+xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre vref vbn bias
+xldo vdd 0 pd vref vmid vbn vreg ldo
+iring vreg 0 {spice.RAIL_LOAD_A:.6g}
 xtrack vdd 0 vctrl vmid vtpre track_en track_pre vtrack track
 cw_ibias ibias 0 {{2f*wire}}
 cw_vpre vpre 0 {{2f*wire}}
 cw_vmid vmid 0 {{2f*wire}}
 cw_vtpre vtpre 0 {{2f*wire}}
 cw_vtrack vtrack 0 {{2f*wire}}
+cw_vref vref 0 {{2f*wire}}
+cw_vbn vbn 0 {{2f*wire}}
+cw_vreg vreg 0 {{2f*wire}}
 """
-    voltages = spice.run_op(spice.op_deck("mahclk bias, pump and tracker operating point", corner, body),
+    voltages = spice.run_op(spice.op_deck("mahclk bias, regulator, pump and tracker operating point", corner, body),
                             "lock_bias_point", corner.workdir)
 
     # the preset gate's inverter is left out, since pre falls as the run starts
     wanted = {name: value for name, value in voltages.items()
-              if (name.startswith(("xbias.", "xcp.", "xtrack.")) and name != "xtrack.preb")
-              or name in ("ibias", "vpre", "vmid", "vtpre", "vtrack")}
-    if "xbias.vp" not in wanted or "ibias" not in wanted or "vtrack" not in wanted:
-        raise measure.MeasureError("the bias operating point lacks the reference mirror or vtrack")
+              if (name.startswith(("xbias.", "xcp.", "xtrack.", "xldo.")) and name != "xtrack.preb")
+              or name in ("ibias", "vpre", "vmid", "vtpre", "vtrack", "vref", "vbn", "vreg")}
+    if not all(name in wanted for name in ("xbias.vp", "ibias", "vtrack", "vreg")):
+        raise measure.MeasureError("the bias operating point lacks the reference mirror, vtrack or vreg")
     return wanted
+
+
+def without_regulator(bias):
+    """The bias point less the regulator and its output, which the settling deck leaves out."""
+    return {name: value for name, value in bias.items() if not name.startswith("xldo.") and name != "vreg"}
 
 
 def ring_start(state):
@@ -573,8 +586,8 @@ cl_late late 0 0.5f
 .ic v(xpll.xpfd.upl)={{vdd}} v(xpll.xpfd.dnl)={{vdd}}
 .ic {" ".join(f"v({name})={{vdd}}" for name in high)}
 .ic {" ".join(f"v(xpll.vdd_{name})={{vdd}}" for name in INSTANCES)}
-* the bias block, the pump and the tracker start at their own operating point, the ring where a
-* ring run of its band left it
+* the bias block, the regulator, the pump and the tracker start at their own operating point, the
+* ring where a ring run of its band left it
 {chr(10).join(f".ic v(xpll.{name})={value:.6g}" for name, value in sorted(starts.items()))}
 """
 
@@ -898,7 +911,7 @@ def settling_start(text, vdd, bias):
     for name, source, out in DRIVER_LINE.findall(text):
         levels[out.lower()] = levels[source.lower()]
         levels[f"{name.lower()}.mid"] = vdd - levels[source.lower()]
-    levels.update(bias)
+    levels.update(without_regulator(bias))
     levels["vctrl"] = levels["xlf.mid"] = bias["vpre"]
     values = [f"v({node})={value:.6g}" for node, value in sorted(levels.items())]
     lines = [".ic " + " ".join(values[first:first + 8]) for first in range(0, len(values), 8)]

@@ -20,6 +20,9 @@ REF_HZ = 1e12 / REF_PS
 COLD_START_LIMIT_US = 8.0
 COLD_START_CYCLES = 3000
 
+# the sequencer's bias-settle state (BIAS_CYCLES in rtl/mahclk_seq.sv), in reference cycles
+BIAS_CYCLES = 256
+
 # register addresses and bits
 CTRL, MODE, STATUS = 0x00, 0x04, 0x10
 ENABLE, RESTART, TRACKING = 1, 2, 16
@@ -39,9 +42,9 @@ LOCK_CYCLES = 64
 DRIFT_CYCLES = 32
 DRIFT_LATENCY = DRIFT_CYCLES + 2
 
-# supply pushing of the ring at the M = 20 lock point, MHz/mV (ring bench, schematic, sign-off run of
-# e961a72, the run that the committed plants come from); the plant's ring moves by it times the step
-PUSHING_MHZ_PER_MV = {"tt": -2.01, "ss_hot": -1.72, "ff_cold": -2.32}
+# supply pushing of the ring on its regulated rail at the M = 20 lock point, MHz/mV, through bias,
+# regulator and ring (supply bench, schematic, 2026-12-23); the plant's ring moves by it times the step
+PUSHING_MHZ_PER_MV = {"tt": -0.022, "ss_hot": -0.167, "ff_cold": -0.016}
 
 # supply steps and ripple inside the specification's +-5 %
 STEP_MV = 35
@@ -847,7 +850,9 @@ async def stuck_control_drift(dut):
 @cocotb.test()
 async def slip_then_step(dut):
     """A slip with fewer than four flagged cycles gates the outputs and relocks on the kept band and
-    trim; a 25 mV supply step after the relock is then an excursion, not a slip, and out_en holds."""
+    trim; 25 mV supply steps and then a lead of fb by 1 ns for two cycles after the relock are
+    excursions at most, not slips, and out_en holds. On the regulated rail the steps leave every cycle
+    inside the window, so the lead is the excursion that the case needs."""
     bench = Bench(dut)
     problems = []
     figures = {}
@@ -873,6 +878,27 @@ async def slip_then_step(dut):
             if bool(status & EXCURSION) != (flagged > 0):
                 found.append(f"excursion {'not ' if flagged else ''}set with {flagged} cycles outside")
             problems += [f"{name}: {problem}" for problem in found]
+
+        # a lead for two cycles, vctrl held meanwhile so that the loop does not pull it in
+        def lead(seconds, held):
+            def action(bench):
+                bench.plant.hold(held)
+                bench.plant.advance(bench.controls, seconds)
+            return action
+
+        begun = bench.cycles
+        bench.next_cycle(lead(1e-9, True))
+        await bench.wait_cycles(2)
+        bench.next_cycle(lead(-1e-9, False))
+        await bench.wait_cycles(200)
+        status = await bench.read(STATUS)
+        figures["lead_outside"] = sum(bench.flags[begun:bench.cycles])
+        found = held_problems(bench, status, gates, kept)
+        if not figures["lead_outside"]:
+            found.append("the lead left every cycle inside the window")
+        if not status & EXCURSION:
+            found.append("excursion not set after the lead")
+        problems += [f"lead: {problem}" for problem in found]
     finally:
         bench.stop()
     record("slip_then_step", not problems, "; ".join(problems), **figures)
@@ -1375,7 +1401,7 @@ async def restart_calibration(dut):
     problems = []
     try:
         await bench.reset()
-        await bench.wait_cycles(150)
+        await bench.wait_cycles(BIAS_CYCLES + 86)
         state = state_of(await bench.read(STATUS))
         if state != STATE_SEARCH:
             problems.append(f"state {state} rather than the search before the restart")

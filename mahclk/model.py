@@ -3,13 +3,14 @@ crossover, phase margin and closed-loop response of every mode after trim."""
 
 import contextlib
 import json
+import math
 import multiprocessing
 import sys
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 
 import numpy as np
 
-from mahclk import blocks, jitter, logic, loop, measure, noise, spice
+from mahclk import blocks, jitter, logic, loop, measure, noise, spice, supply
 
 BANK_BANDS = (0, 1, 2, 4, 8, 16, 32)
 CURVE_STEP = 0.02
@@ -42,7 +43,8 @@ STEPS = 16
 def bank_guess(period, volts, vmid, vdd):
     """Range of ring frequency off VMID from its period there, wide enough for any varactor."""
     share = abs(volts - vmid) / vdd
-    return ((1 - 1.5 * share) / period, (1 + 1.2 * share) / period)
+    # vmid sits below half of vdd, so the rail lies up to 0.7 of vdd away; the low end stays positive
+    return (max(0.25, 1 - 1.5 * share) / period, (1 + 1.2 * share) / period)
 
 
 def search_band(freq, target):
@@ -118,7 +120,7 @@ def side_by_side():
     """Threads for the bench's steps and worker processes for the jitter estimate's runs. A failed
     step cancels every step that has not started, so that the bench ends with the runs in hand."""
     threads = ThreadPoolExecutor(max_workers=STEPS)
-    processes = ProcessPoolExecutor(max_workers=len(JITTER_MODES) + 1, mp_context=multiprocessing.get_context("spawn"))
+    processes = ProcessPoolExecutor(max_workers=len(JITTER_MODES) + 2, mp_context=multiprocessing.get_context("spawn"))
     try:
         yield threads, processes
     except BaseException:
@@ -162,6 +164,11 @@ def main():
             return result
 
         noise_taps = threads.submit(in_worker, noise.bias_taps, corner)
+
+        # the regulator's rejection from vdd and its own noise at vreg, for the supply and regulator lines
+        supply_runs = {"rejection": threads.submit(in_worker, supply.rejection, corner, corner.workdir / "supply"),
+                       "regulator": threads.submit(in_worker, supply.regulator_noise, corner,
+                                                   corner.workdir / "supply")}
 
         # bias taps, then pump, tracker, lock window and filter preset beside the rings
         taps = blocks.presets(corner)
@@ -402,19 +409,28 @@ def main():
 
         path = path_run.result()
         measured = {m: run.result() for m, run in pump_runs.items()}
+        rejection, regulator = (noise.listed(run.result()) for run in supply_runs.values())
     print(f"jitter: divider and output path at M = {first}, /{path['ratio']}, band {path['band']}, "
           f"{path['output']['edge']} the noisier phi1d edge, cpu {path['cpu_s']:.0f} s", file=sys.stderr)
+    worst_rejection = int(np.argmax(rejection["vreg_per_vdd"]))
+    print(f"jitter: ring {rejection['ring_hz_per_v'] / 1e9:.3f} GHz per volt of vreg, vreg per volt of vdd "
+          f"{rejection['vreg_per_vdd'][0]:.4f} at {rejection['freq_hz'][0]:.3g} Hz and at most "
+          f"{rejection['vreg_per_vdd'][worst_rejection]:.4f} at {rejection['freq_hz'][worst_rejection]:.3g} Hz",
+          file=sys.stderr)
+    through = dict(rejection, ring_hz_per_vdd=[abs(rejection["ring_hz_per_v"]) * value
+                                               for value in rejection["vreg_per_vdd"]])
+    (corner.workdir / "supply_rejection.json").write_text(json.dumps(through, indent=1) + "\n")
 
-    totals, results = {}, {}
+    totals, supplied, results = {}, {}, {}
     for m in JITTER_MODES:
         sources = measured[m]
-        sources["path"] = path
+        sources.update(path=path, rejection=rejection, regulator=regulator)
         shaping, _, _ = noise.loop_for(sources, corner, params["divider_delay_s"])
         result = jitter.from_sources(shaping, sources, plot_path=corner.workdir / f"jitter_m{m}.png",
                                      title=f"phase noise estimate of phi1d, {corner.name}, M = {m}, "
                                            f"/{path['ratio']}, schematic")
         (corner.workdir / f"jitter_sources_m{m}.json").write_text(json.dumps(sources, indent=1, default=float))
-        totals[m], results[m] = result.total_s, result
+        totals[m], supplied[m], results[m] = result.total_s, result.apart_s[jitter.supply_line()], result
         for line in result.lines(f"m{m}_"):
             print(line)
     worst_m = max(totals, key=totals.get)
@@ -424,6 +440,14 @@ def main():
           f"/{path['ratio']} and the feedback divider, worst of M = {', '.join(str(m) for m in JITTER_MODES)} "
           f"(M = {worst_m}, {results[worst_m].carrier / 1e9:.3f} GHz), 10 kHz to 125 MHz")
     values["jitter_ps"] = 1e12 * totals[worst_m]
+    worst_supply = max(supplied, key=supplied.get)
+    print(f"supply_jitter_ps is the jitter that {1e3 * jitter.SUPPLY_RMS:g} mV rms of white noise on vdd, 10 kHz to "
+          f"125 MHz, adds to phi1d through the regulator's rejection (supply_rejection.json) and the ring's gain "
+          f"from vreg, shaped as the ring's own noise, worst of M = {', '.join(str(m) for m in JITTER_MODES)} "
+          f"(M = {worst_supply}); jitter_ps takes vdd as quiet and holds the regulator's own noise, and "
+          f"jitter_with_supply_ps is the root-sum-square of the two")
+    values["supply_jitter_ps"] = 1e12 * supplied[worst_supply]
+    values["jitter_with_supply_ps"] = 1e12 * math.hypot(totals[worst_m], supplied[worst_supply])
     values["jitter_path_cpu_s"] = path["cpu_s"]
     values["jitter_cpu_s"] = sum(jitter_cpu)
 

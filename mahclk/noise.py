@@ -25,6 +25,9 @@ C1 = 17e-12
 C2 = 0.85e-12
 
 STAGE_NODES = ("s1", "s2", "s3")
+
+# ring ports that the decks hold
+HELD = ("vdd", "vss", "vreg", "vctrl", "vtrack")
 KICK_NODE = "s1"
 
 # impulse sensitivity run: kicks on a stage node sweeping the cycle, then a few on the ring supply
@@ -73,7 +76,7 @@ TRIM_CODES = 16
 CROSSOVER_SET_HZ = 8.9e6
 
 LIMITS = spice.ROOT / "signoff" / "mahclk.limits.toml"
-CELLS = ("pfd", "cp", "lf", "bias", "ring", "track", "prescaler", "swallow", "progcnt", "calcnt", "postdiv",
+CELLS = ("pfd", "cp", "lf", "bias", "ldo", "ring", "track", "prescaler", "swallow", "progcnt", "calcnt", "postdiv",
          "nonoverlap", "clkbuf")
 DRIVER = """
 .subckt noise_driver vdd vss in out
@@ -139,7 +142,8 @@ def has_subckt(text, name):
 @dataclass
 class RingLayout:
     """The ring's ports, its transistors with their drain, gate, source and bulk, its devices on
-    vtrack, the ring-supply node that those set, and the nodes that its devices drive."""
+    vtrack, the ring-supply node that those set, and the nodes that its devices drive. The ring-supply
+    node is the footer's, vgnd; the stages' top rail vreg is held, as vdd, vctrl and vtrack are."""
     ports: list
     devices: dict
     vtrack_devices: list
@@ -159,7 +163,7 @@ def ring_layout(text):
     vtrack_devices = [words for words in lines if words[2].lower() == "vtrack"]
     if not vtrack_devices:
         raise spice.SimulationError("ring has no device on vtrack")
-    inner = {word.lower() for words in vtrack_devices for word in words[1:5]} - {"vtrack", "vdd", "vss"}
+    inner = {word.lower() for words in vtrack_devices for word in words[1:5]} - set(HELD)
     if len(inner) != 1:
         raise spice.SimulationError(f"the vtrack devices reach {sorted(inner)}, not one ring supply node")
 
@@ -169,7 +173,7 @@ def ring_layout(text):
     driven = []
     for drain, _, source, _ in devices.values():
         for node in (drain, source):
-            if node not in driven and node not in switched and node not in ("vdd", "vss", "vctrl", "vtrack"):
+            if node not in driven and node not in switched and node not in HELD:
                 driven.append(node)
     return RingLayout([word.lower() for word in header[2:]], devices, vtrack_devices, inner.pop(), driven)
 
@@ -220,15 +224,16 @@ def band_sources(band, vdd, prefix="band"):
     return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {vdd if (band >> bit) & 1 else 0}" for bit in range(6))
 
 
-def ring_instance(name, vctrl, vtrack, bands="band", supply=None):
-    """One ring with its own control sources, loaded as the prescaler and post-divider load it. One
-    stage starts low, so the ring leaves its metastable point at once; supply is (node, volts) to
-    start the ring-supply node near where it settles."""
+def ring_instance(name, vctrl, vtrack, vreg, bands="band", supply=None):
+    """One ring with its own control sources and top rail, loaded as the prescaler and post-divider
+    load it. One stage starts low, so the ring leaves its metastable point at once; supply is (node,
+    volts) to start the ring-supply node near where it settles."""
     band_nets = " ".join(f"{bands}{bit}" for bit in reversed(range(6)))
     return f"""
 vctrl_{name} vctrl_{name} 0 {vctrl:.6g}
 vtrack_{name} vtrack_{name} 0 {vtrack:.6g}
-x{name} vdd 0 vctrl_{name} vtrack_{name} {band_nets} out_{name} outb_{name} ring
+vreg_{name} vreg_{name} 0 {vreg:.6g}
+x{name} vdd 0 vreg_{name} vctrl_{name} vtrack_{name} {band_nets} out_{name} outb_{name} ring
 cw_out_{name} out_{name} 0 {{1f*wire}}
 cw_outb_{name} outb_{name} 0 {{1f*wire}}
 Npre_{name}p pre_{name} out_{name} vdd vdd pmos_lvt l=20n nfin=2 $ prescaler clock buffer
@@ -241,12 +246,12 @@ cw_post_{name} post_{name} 0 {{0.15f*wire}}
 """
 
 
-def ring_frequencies(corner, bands, points, slowest_hz, fastest_hz, name, cycles=FREQ_CYCLES, starts=None,
+def ring_frequencies(corner, bands, points, slowest_hz, fastest_hz, name, vreg, cycles=FREQ_CYCLES, starts=None,
                      folder=None):
-    """Frequency of one ring for each (band, (vctrl, vtrack)), all in one transient, over its last
-    cycles, and the ring-supply voltage at the end. After start-up the ring-supply node and the
-    floating plates of the bank take many cycles to settle, so a ring whose last cycles still drift
-    is run again, twice as long, from the supply voltage it reached."""
+    """Frequency of one ring for each (band, (vctrl, vtrack)), all in one transient with the top rail
+    at vreg, over its last cycles, and the ring-supply voltage at the end. After start-up the
+    ring-supply node and the floating plates of the bank take many cycles to settle, so a ring whose
+    last cycles still drift is run again, twice as long, from the supply voltage it reached."""
     supply = ring_layout(corner.netlist.read_text()).supply
     starts = list(starts) if starts is not None else [None] * len(bands)
     folder = corner.workdir if folder is None else folder
@@ -255,7 +260,7 @@ def ring_frequencies(corner, bands, points, slowest_hz, fastest_hz, name, cycles
         for index, (band, (vctrl, vtrack)) in enumerate(zip(bands, points)):
             start = (supply, starts[index]) if starts[index] is not None else None
             rings.append(band_sources(band, corner.vdd, f"b{index}_")
-                         + ring_instance(f"r{index}", vctrl, vtrack, f"b{index}_", start))
+                         + ring_instance(f"r{index}", vctrl, vtrack, vreg, f"b{index}_", start))
         body = "vdd vdd 0 {vdd}\n" + "\n".join(rings)
         step = spice.max_step(1 / fastest_hz, FREQ_STEPS)
         stop = (FREQ_SETTLE * 2 ** attempt + 2 * cycles + 1) / slowest_hz
@@ -279,20 +284,21 @@ def ring_frequencies(corner, bands, points, slowest_hz, fastest_hz, name, cycles
 
 
 def bias_taps(corner):
-    """VMID and the tracker preset at the bias block's operating point."""
+    """VMID and the tracker preset at the bias block's operating point, and the ring's top rail that
+    the regulator sets from them."""
     body = """
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vsel1 vsel1 0 0
 vsel0 vsel0 0 {vdd}
-xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre bias
+xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre vref vbn bias
 Nload ibias ibias 0 0 nmos_lvt l=40n nfin=2 $ stands in for the pump's mirror diode
 """
     voltages = spice.run_op(spice.op_deck("noise, bias taps", corner, body), "bias_taps", corner.workdir)
-    return voltages["vmid"], voltages["vtpre"]
+    return voltages["vmid"], voltages["vtpre"], spice.rail(corner, corner.workdir)
 
 
-def search_band(corner, target, vctrl, vtrack, folder=None):
+def search_band(corner, target, vctrl, vtrack, vreg, folder=None):
     """The band that the controller's search lands on: a binary search in which a ring above the
     target sets the bit under test, then the nearer of the final code and its slower neighbour.
     Returns the band and its ring-supply voltage."""
@@ -303,7 +309,7 @@ def search_band(corner, target, vctrl, vtrack, folder=None):
         nonlocal start
         if code not in measured:
             found, ends = ring_frequencies(corner, [code], [(vctrl, vtrack)], SEARCH_SLOWEST * target,
-                                                  SEARCH_FASTEST * target, f"search_band{code:02d}",
+                                                  SEARCH_FASTEST * target, f"search_band{code:02d}", vreg,
                                                   SEARCH_CYCLES, [start], folder)
             measured[code], start = (float(found[0]), ends[0]), ends[0]
         return measured[code][0]
@@ -317,7 +323,7 @@ def search_band(corner, target, vctrl, vtrack, folder=None):
     return band, measured[band][1]
 
 
-def lock_point(corner, band, target, vctrl, vtrack, supply_volts, folder=None):
+def lock_point(corner, band, target, vctrl, vtrack, vreg, supply_volts, folder=None):
     """The tracked lock point: vctrl held at VMID (vctrl here) and vtrack moved from its preset until
     the band meets the target, by Newton steps on the measured slope. Returns vtrack, the ring
     frequency and ring-supply voltage there, the local fine gain (Hz/V) and the ring frequency per
@@ -326,7 +332,8 @@ def lock_point(corner, band, target, vctrl, vtrack, supply_volts, folder=None):
         points = [(vctrl, vtrack), (vctrl - GAIN_STEP, vtrack), (vctrl + GAIN_STEP, vtrack),
                   (vctrl, vtrack - TRACK_STEP), (vctrl, vtrack + TRACK_STEP)]
         freqs, ends = ring_frequencies(corner, [band] * len(points), points, 0.6 * target, 1.6 * target,
-                                       f"lock_point{attempt}", starts=[supply_volts] * len(points), folder=folder)
+                                       f"lock_point{attempt}", vreg, starts=[supply_volts] * len(points),
+                                       folder=folder)
         supply_volts = ends[0]
         kv = float((freqs[2] - freqs[1]) / (2 * GAIN_STEP))
         slope = float((freqs[4] - freqs[3]) / (2 * TRACK_STEP))
@@ -388,7 +395,7 @@ def ring_vector(name, node, layout):
     return f"v({node}_{name})" if node in layout.ports else f"v(x{name}.{node})"
 
 
-def isf_deck(corner, band, vctrl, vtrack, period, supply_volts=None):
+def isf_deck(corner, band, vctrl, vtrack, vreg, period, supply_volts=None):
     (node_times, node_charges), (supply_times, supply_charges) = kick_plan(period)
     stop = supply_times[-1] + (KICK_SPACING + 1) * period
     step = spice.max_step(period, ISF_STEPS)
@@ -398,7 +405,7 @@ def isf_deck(corner, band, vctrl, vtrack, period, supply_volts=None):
     body = f"""
 vdd vdd 0 {{vdd}}
 {band_sources(band, corner.vdd)}
-{ring_instance("kicked", vctrl, vtrack, supply=start)}
+{ring_instance("kicked", vctrl, vtrack, vreg, supply=start)}
 
 * charge kicks, first into a stage node, then into the ring supply
 ikick 0 xkicked.{KICK_NODE} {pwl_kicks(node_times, node_charges)}
@@ -506,7 +513,7 @@ def isf_figures(result, period_guess, vdd, layout):
     t = result["time"]
     edges = measure.crossings(t, result["v(out_kicked)"], vdd / 2, "rise")
 
-    # the stage nodes swing between the ring supply and vdd, so their phase is read at mid-swing
+    # the stage nodes swing between the ring supply and vreg, so their phase is read at mid-swing
     node = result[f"v(xkicked.{KICK_NODE})"]
     settled = (t > node_times[0] - 4 * period_guess) & (t < node_times[0] - KICK_GUARD * period_guess)
     if not np.any(settled):
@@ -539,10 +546,11 @@ def isf_figures(result, period_guess, vdd, layout):
 
 # ring device noise along the cycle
 
-def ring_noise_deck(corner, band, vctrl, vtrack, waveform, f_ring):
+def ring_noise_deck(corner, band, vctrl, vtrack, vreg, waveform, f_ring):
     """The ring with every node that its devices drive held at each bias point in turn: every
     device's noise current into the kick node, whole and its flicker part, the operating point, and
-    the capacitance of the kick node and of vctrl at the ring frequency."""
+    the capacitance of the kick node and of vctrl at the ring frequency. The top rail is an ideal
+    source, since the regulator's noise is a source of the estimate of its own."""
     layout = ring_layout(corner.netlist.read_text())
     sources = []
     for node in layout.driven:
@@ -557,7 +565,8 @@ vdd vdd 0 {{vdd}}
 {band_sources(band, corner.vdd)}
 vctrl vctrl 0 dc {vctrl:.6g} ac 0
 vtrack vtrack 0 {vtrack:.6g}
-xnoise vdd 0 vctrl vtrack band5 band4 band3 band2 band1 band0 out outb ring
+vreg vreg 0 {vreg:.6g}
+xnoise vdd 0 vreg vctrl vtrack band5 band4 band3 band2 band1 band0 out outb ring
 cw_out out 0 {{1f*wire}}
 cw_outb outb 0 {{1f*wire}}
 {chr(10).join(sources)}
@@ -694,7 +703,7 @@ vup up 0 0
 vupb upb 0 {{vdd}}
 vdn dn 0 0
 vdnb dnb 0 {{vdd}}
-xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre bias
+xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre vref vbn bias
 xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 en ibias pumpout cp
 vhold hold 0 dc {vctrl:.6g} ac 1
 vsense hold pumpout 0
@@ -703,6 +712,8 @@ cw_ibias ibias 0 {{2f*wire}}
 cw_vpre vpre 0 {{2f*wire}}
 cw_vmid vmid 0 {{2f*wire}}
 cw_vtpre vtpre 0 {{2f*wire}}
+cw_vref vref 0 {{2f*wire}}
+cw_vbn vbn 0 {{2f*wire}}
 """
 
 
@@ -777,7 +788,7 @@ ven en 0 {{vdd}}
 {trim}
 xpfd vdd 0 ref fb up upb dn dnb early late pfd
 xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 en ibias vctrl cp
-xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre bias
+xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre vref vbn bias
 vctrl vctrl 0 {vctrl:.6g}
 cw_ref ref 0 {{2f*wire}}
 cw_fb fb 0 {{2f*wire}}
@@ -785,6 +796,8 @@ cw_ibias ibias 0 {{2f*wire}}
 cw_vpre vpre 0 {{2f*wire}}
 cw_vmid vmid 0 {{2f*wire}}
 cw_vtpre vtpre 0 {{2f*wire}}
+cw_vref vref 0 {{2f*wire}}
+cw_vbn vbn 0 {{2f*wire}}
 cw_early early 0 {{0.15f*wire}}
 cw_late late 0 {{0.15f*wire}}
 
@@ -842,7 +855,7 @@ vdd vdd 0 {{vdd}}
 vpd pd 0 0
 vsel1 vsel1 0 0
 vsel0 vsel0 0 {{vdd}}
-xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre bias
+xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre vref vbn bias
 Nload ibias ibias 0 0 nmos_lvt l=40n nfin=2 $ stands in for the pump's mirror diode
 ven en 0 {{vdd}}
 vpre pre 0 0
@@ -854,6 +867,8 @@ hsense sense 0 vsense 1
 cw_vmid vmid 0 {{2f*wire}}
 cw_vtpre vtpre 0 {{2f*wire}}
 cw_vpre vpre 0 {{2f*wire}}
+cw_vref vref 0 {{2f*wire}}
+cw_vbn vbn 0 {{2f*wire}}
 """
     commands = ["option klu=0", "ac lin 1 1e3 1e3", "wrdata gm.txt i(vsense)",
                 "alter vctrl ac = 0", "alter vhold ac = 1", "ac lin 1 1e6 1e6", "wrdata cap.txt i(vsense)",
@@ -1062,7 +1077,8 @@ vdd vdd 0 {{vdd}}
 {band_sources(design.band, corner.vdd)}
 vctrl vctrl 0 {settings['vctrl_v']:.6g}
 vtrack vtrack 0 {settings['vtrack_v']:.6g}
-xring vdd 0 vctrl vtrack band5 band4 band3 band2 band1 band0 ring ringb ring
+vreg vreg 0 {settings['vreg_v']:.6g}
+xring vdd 0 vreg vctrl vtrack band5 band4 band3 band2 band1 band0 ring ringb ring
 {blocks.driven("rst", blocks.step_source([PATH_RELEASE], True))}
 {blocks.driven("out_en", blocks.step_source([PATH_ENABLE], False))}
 
@@ -1292,28 +1308,29 @@ def measure_path(corner, settings, m, ratio=POST_RATIO):
 
 def lock_settings(corner, m, band=None, taps=None):
     """Band and lock point of a mode: the band from the controller's search with the tracker at its
-    preset, then vctrl at VMID and vtrack where the tracker leaves it once locked. Where band is
-    given (the model bench's search on the bank it measured at the same corner), the ring runs once
-    in that band, for the ring-supply voltage that the lock point starts from. taps, VMID and the
-    tracker preset as bias_taps gives them, lets modes run side by side without sharing its run."""
-    vmid, vtpre = bias_taps(corner) if taps is None else taps
+    preset, then vctrl at VMID and vtrack where the tracker leaves it once locked, the ring's top rail
+    held where the regulator sets it. Where band is given (the model bench's search on the bank it
+    measured at the same corner), the ring runs once in that band, for the ring-supply voltage that
+    the lock point starts from. taps, VMID, the tracker preset and the top rail as bias_taps gives
+    them, lets modes run side by side without sharing its runs."""
+    vmid, vtpre, vreg = bias_taps(corner) if taps is None else taps
     target = m * REF_HZ
     folder = corner.workdir / f"m{m}"
     if band is None:
-        band, supply_volts = search_band(corner, target, vmid, vtpre, folder)
+        band, supply_volts = search_band(corner, target, vmid, vtpre, vreg, folder)
     else:
         _, ends = ring_frequencies(corner, [band], [(vmid, vtpre)], SEARCH_SLOWEST * target, SEARCH_FASTEST * target,
-                                   f"search_band{band:02d}", SEARCH_CYCLES, None, folder)
+                                   f"search_band{band:02d}", vreg, SEARCH_CYCLES, None, folder)
         supply_volts = ends[0]
-    point = lock_point(corner, band, target, vmid, vtpre, supply_volts, folder)
-    return {"band": band, "vctrl_v": vmid, "vmid_v": vmid, "vtpre_v": vtpre, **point}
+    point = lock_point(corner, band, target, vmid, vtpre, vreg, supply_volts, folder)
+    return {"band": band, "vctrl_v": vmid, "vmid_v": vmid, "vtpre_v": vtpre, "vreg_v": vreg, **point}
 
 
 def measure_sources(corner, m, settings, trim=None):
     """Every noise source of the estimate at one corner and mode. settings: band, vctrl_v, vtrack_v,
-    vmid_v, kv_hz_per_v and slope_hz_per_v, and the ring frequency ring_hz and ring-supply voltage
-    supply_v where known, as lock_settings gives them. The pump's noise is taken at trim, or where none
-    is given, at the code that the crossover setting asks for."""
+    vmid_v, vreg_v, kv_hz_per_v and slope_hz_per_v, and the ring frequency ring_hz and ring-supply
+    voltage supply_v where known, as lock_settings gives them. The pump's noise is taken at trim, or
+    where none is given, at the code that the crossover setting asks for."""
     return with_pump_noise(corner, sources_but_pump(corner, m, settings), trim)
 
 
@@ -1321,17 +1338,18 @@ def sources_but_pump(corner, m, settings):
     """Every source of measure_sources but the pump's noise, which needs the trim. The model bench
     runs these while it still measures the blocks of its loop model."""
     text = corner.netlist.read_text()
-    band, vctrl, vtrack, vmid = (settings[key] for key in ("band", "vctrl_v", "vtrack_v", "vmid_v"))
+    band, vctrl, vtrack, vmid, vreg = (settings[key] for key in
+                                       ("band", "vctrl_v", "vtrack_v", "vmid_v", "vreg_v"))
     layout = ring_layout(text)
     tracked = has_subckt(text, "track")
     folder = corner.workdir / f"m{m}"
 
     if "supply_v" not in settings or "ring_hz" not in settings:
         freqs, ends = ring_frequencies(corner, [band], [(vctrl, vtrack)], 0.6 * m * REF_HZ, 1.6 * m * REF_HZ,
-                                       "lock_run", folder=folder)
+                                       "lock_run", vreg, folder=folder)
         settings = dict(settings, ring_hz=float(freqs[0]), supply_v=ends[0])
     period = 1 / settings["ring_hz"]
-    jobs = [(isf_deck(corner, band, vctrl, vtrack, period, settings["supply_v"]), "isf", folder),
+    jobs = [(isf_deck(corner, band, vctrl, vtrack, vreg, period, settings["supply_v"]), "isf", folder),
             (pump_current_deck(corner, vctrl), "pump_currents", folder),
             (on_time_deck(corner, vctrl), "on_time", folder), (filter_deck(corner, vmid), "filter", folder)]
     if tracked:
@@ -1344,7 +1362,7 @@ def sources_but_pump(corner, m, settings):
     f_ring = 1 / isf["period"]
     devices = list(layout.devices)
     _, supply_run = spice.run_many([
-        (ring_noise_deck(corner, band, vctrl, vtrack, isf["waveform"], f_ring), "ring_noise", folder),
+        (ring_noise_deck(corner, band, vctrl, vtrack, vreg, isf["waveform"], f_ring), "ring_noise", folder),
         (supply_deck(corner, vtrack, isf["supply_mean"]), "supply", folder)])
     white, flicker, node_cap, vctrl_cap = ring_noise_figures(folder / "ring_noise", devices, f_ring, corner.vdd)
 
@@ -1421,7 +1439,8 @@ def choose_trim(up, dn, kv, m, r1, crossover_hz):
 
 def loop_for(sources, corner, divider_delay):
     """The sampled loop at the mode's lock point with the pump at the trim of the noise run: its
-    shaping constants, crossover (Hz) and phase margin (degrees)."""
+    shaping constants, crossover (Hz) and phase margin (degrees). The ring's gain from vreg and the
+    regulator's rejection come from the sources' rejection, as supply.rejection gives it."""
     from mahclk import loop
 
     r1, c1 = R1 * corner.rscale, C1 * corner.cscale
@@ -1435,8 +1454,14 @@ def loop_for(sources, corner, divider_delay):
                          track_rate=rate)
     sampled = loop.SampledLoop.from_gain(gain)
     crossover, margin = loop.margin(sampled.response, REF_HZ)
+    try:
+        rejection = sources["rejection"]
+        kreg = rejection["ring_hz_per_v"]
+        through = jitter.rejection(rejection["freq_hz"], rejection["vreg_per_vdd"])
+    except (KeyError, TypeError) as err:
+        raise jitter.JitterError(f"the sources lack the regulator's rejection: {err!r}")
     shaping = jitter.Loop(sampled.response, m=m, icp=icp, kv=kv, r1=r1, c1=c1, c2=c2, kt=kt,
-                          track_cap=tracker["cap_f"] if tracker else 0.0)
+                          track_cap=tracker["cap_f"] if tracker else 0.0, kreg=kreg, rejection=through)
     return shaping, crossover, margin
 
 
@@ -1450,9 +1475,13 @@ def main():
                         help="the ring's output, without the feedback divider and output path")
     args = parser.parse_args()
 
+    from mahclk import supply
+
     for name in args.corner or ["tt"]:
         corner = scratch_corner(name, args.folder)
         path = None
+        rejection = listed(supply.rejection(corner, corner.workdir / "supply"))
+        regulator = listed(supply.regulator_noise(corner, corner.workdir / "supply"))
         for m in sorted(args.mode or [24]):
             # the simulators' own analysis times miss every analysis but the last of a deck, so the
             # cost is taken from the finished child processes instead
@@ -1462,14 +1491,14 @@ def main():
                 path = measure_path(corner, settings, m)
             sources = measure_sources(corner, m, settings)
             sources["cpu_s"] = children_cpu() - before
-            sources["path"] = path
+            sources.update(path=path, rejection=rejection, regulator=regulator)
             shaping, crossover, margin = loop_for(sources, corner, args.divider_delay)
             sources.update({"crossover_hz": crossover, "phase_margin_deg": margin})
             label = f"{name}_m{m}"
             result = jitter.from_sources(shaping, sources, plot_path=corner.workdir / f"jitter_{label}.png",
                                          title=f"phase noise estimate, {name}, M = {m}"
                                                + (f", /{path['ratio']}" if path else "") + ", schematic")
-            sources["jitter_estimate_s"] = dict(result.jitter_s, total=result.total_s)
+            sources["jitter_estimate_s"] = dict(result.jitter_s, total=result.total_s, **result.apart_s)
             (corner.workdir / f"sources_{label}.json").write_text(json.dumps(sources, indent=1, default=float))
             print(f"estimate at {name}, M = {m}: band {settings['band']}, vtrack {settings['vtrack_v']:.4f} V, "
                   f"ring {sources['f_ring_hz'] / 1e9:.4f} GHz, Kv {settings['kv_hz_per_v'] / 1e9:.3f} GHz/V, "
@@ -1477,6 +1506,11 @@ def main():
                   f"(sampled loop), cpu {sources['cpu_s']:.0f} s")
             for line in result.lines(f"{label}_"):
                 print(line, flush=True)
+
+
+def listed(values):
+    """A dict with its arrays as lists, for JSON."""
+    return {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in values.items()}
 
 
 def children_cpu():

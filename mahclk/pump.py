@@ -4,13 +4,13 @@ import sys
 
 import numpy as np
 
-from mahclk import measure, spice
+from mahclk import blocks, measure, spice
 
 REF_HZ = 250e6
 PERIOD = 1 / REF_HZ
 
 # control voltages as shares of vdd, and the preset code that selects each
-PRESETS = {"vlo": (0.35, (0, 0)), "vmid": (0.50, (0, 1)), "vhi": (0.65, (1, 0))}
+PRESETS = {"vlo": (0, 0), "vmid": (0, 1), "vhi": (1, 0)}
 RESET_TRIM = 6
 
 # filter values of lf.sp, scaled by the corner
@@ -71,7 +71,7 @@ def loop_body(corner, preset, offset, release=True):
     and drift for nanoseconds after start-up, against 0.1 fC for a picosecond of phase error, so its
     settled current and capacitance come from ring runs at the same voltage instead."""
     vdd = corner.vdd
-    _, (sel1, sel0) = PRESETS[preset]
+    sel1, sel0 = PRESETS[preset]
     edge = EDGE if release else WINDOW_EDGE
     high = PERIOD / 2 - 20e-12
     force = [(0, 0), (RELEASE, 0), (RELEASE + 20e-12, vdd)] if release else [(0, 0)]
@@ -111,7 +111,7 @@ xpfd vdd 0 ref fb up upb dn dnb early late pfd
 xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 en ibias pumpout cp
 vpump pumpout vctrl 0
 xlf vdd 0 vctrl force vpre lf
-xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre bias
+xbias vdd 0 pd ibias vpre vsel1 vsel0 vmid vtpre vref vbn bias
 
 * wires, and the controller and ring inputs as loads
 cw_ref ref 0 {{2f*wire}}
@@ -155,11 +155,21 @@ def loop_job(corner, name, preset, offset, release=True, stop=STOP):
     return (text, name, corner.workdir / "runs")
 
 
+_PRESETS_SEEN = {}
+
+
+def preset_volts(corner):
+    """The bias block's preset voltages at this corner, from its operating point, once a corner."""
+    key = (corner.name, corner.vdd, corner.temp)
+    if key not in _PRESETS_SEEN:
+        _PRESETS_SEEN[key] = blocks.presets(corner)
+    return _PRESETS_SEEN[key]
+
+
 def ring_segments(corner, preset):
     """(label, volts, measure start, measure stop): the preset itself after the ring has settled,
     then 20 mV below and 20 mV above it."""
-    share, _ = PRESETS[preset]
-    volts = share * corner.vdd
+    volts = preset_volts(corner)[preset]
     low = RING_SETTLE + RING_MEASURE
     high = low + RING_STEP_SETTLE + RING_MEASURE
     return [("at", volts, RING_SETTLE, low),
@@ -167,7 +177,8 @@ def ring_segments(corner, preset):
             ("above", volts + KV_STEP, high + RING_STEP_SETTLE, high + RING_STEP_SETTLE + RING_MEASURE)]
 
 
-def ring_job(corner, preset):
+def ring_job(corner, preset, rail):
+    """Band 0 swept over the preset's segments, its rail fed at the regulated level rail."""
     segments = ring_segments(corner, preset)
     points = [(0, segments[0][1])]
     for previous, segment in zip(segments[:-1], segments[1:]):
@@ -178,11 +189,12 @@ def ring_job(corner, preset):
 vdd vdd 0 {{vdd}}
 vpd pds 0 {corner.vdd:.6g}
 xpd vdd 0 pds pd pump_inverter
-xbias vdd 0 pd ibias vpre 0 0 vmid vtpre bias
+xbias vdd 0 pd ibias vpre 0 0 vmid vtpre vref vbn bias
 Nbd ibias ibias 0 0 nmos_lvt l=40n nfin=2 $ same as the pump's mirror diode
 vctrl vctrl 0 {pwl(points)}
+vreg vreg 0 {rail:.6g}
 rtrack vtpre vtrack 1
-xring vdd 0 vctrl vtrack 0 0 0 0 0 0 out outb ring
+xring vdd 0 vreg vctrl vtrack 0 0 0 0 0 0 out outb ring
 
 cw_vctrl vctrl 0 {{2f*wire}}
 cw_ibias ibias 0 {{2f*wire}}
@@ -223,14 +235,14 @@ vpd pds 0 {vdd:.6g}
 xpd vdd 0 pds pd pump_inverter
 {trim}
 xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 en ibias vctrl cp
-xbias vdd 0 pd ibias vpre 0 0 vmid vtpre bias
-vctrl vctrl 0 {PRESETS['vmid'][0] * vdd:.6g}
+xbias vdd 0 pd ibias vpre 0 0 vmid vtpre vref vbn bias
+vctrl vctrl 0 {preset_volts(corner)['vmid']:.6g}
 cw_ibias ibias 0 {{2f*wire}}
 cw_vpre vpre 0 {{2f*wire}}
 cw_vmid vmid 0 {{2f*wire}}
 cw_vtpre vtpre 0 {{2f*wire}}
 """
-    low, high = (PRESETS["vlo"][0] * vdd, PRESETS["vhi"][0] * vdd)
+    low, high = (preset_volts(corner)["vlo"], preset_volts(corner)["vhi"])
     step = (high - low) / 2
     analysis = f"dc vctrl {low:.6g} {high + step / 10:.6g} {step:.6g} vswitch 0 {vdd:.6g} {vdd:.6g}"
     text = spice.deck("pump current at the reset trim", corner, body, analysis=analysis,
@@ -333,7 +345,8 @@ def main():
     cpu = 0.0
 
     # first round: ring, pump current, offsets either side of lock, lock-window cases
-    jobs = [ring_job(corner, preset) for preset in PRESETS] + [current_job(corner)]
+    rail = spice.rail(corner, corner.workdir)
+    jobs = [ring_job(corner, preset, rail) for preset in PRESETS] + [current_job(corner)]
     for preset in PRESETS:
         for sign, tag in ((-1, "lead"), (1, "lag")):
             jobs.append(loop_job(corner, f"{preset}_{tag}{SPAN * 1e12:.0f}", preset, sign * SPAN))

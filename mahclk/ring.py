@@ -35,18 +35,19 @@ GAIN_STEP_V = 0.02
 FLAT_LIMIT = 0.15
 
 # tracker: vctrl sweep about VMID, swing drive, noise frequencies
-TRACK_SWEEP_SHARES = (0.3, 0.7)
+TRACK_SWEEP_SHARES = (0.15, 0.55)
 TRACK_DRIVE_V = 0.1
 SLOPE_STEP_V = 0.01
 NOISE_POINTS_HZ = (1e4, 1e6)
 TRACK_CAP_F = 40e-12
 
-# supply pushing: vdd either side of the corner's, at the lock point of M = 20. The off bits' bank
-# plates float and keep moving for twenty cycles and more, so these runs settle longer than the leak run
-PUSH_STEP_V = 0.01
-PUSH_RATIO = 20
-PUSH_SETTLE_CYCLES = 30
-PUSH_CYCLES = 8
+# rail sensitivity: vreg either side of the regulated level with vdd held, at the lock point of M = 20.
+# The off bits' bank plates float and keep moving for twenty cycles and more, so these runs settle
+# longer than the leak run
+RAIL_STEP_V = 0.01
+RAIL_RATIO = 20
+RAIL_SETTLE_CYCLES = 30
+RAIL_CYCLES = 8
 
 # period guesses of the first runs, short so that the first try never steps too coarsely
 GUESS_FAST_S = 100e-12
@@ -64,15 +65,15 @@ def band_pins(band):
 
 class Ring:
     """One ring oscillator of a run, at its band, vctrl and vtrack, with the period expected of it,
-    the footer node's start value and its own supply's offset from the corner's vdd."""
+    the footer node's start value and its rail's offset from the regulated level."""
 
-    def __init__(self, band, vctrl, vtrack, period, vgnd, supply_offset=0.0):
+    def __init__(self, band, vctrl, vtrack, period, vgnd, rail_offset=0.0):
         self.band = int(band)
         self.vctrl = float(vctrl)
         self.vtrack = float(vtrack)
         self.period = float(period)
         self.vgnd = float(vgnd)
-        self.supply_offset = float(supply_offset)
+        self.rail_offset = float(rail_offset)
         self.freq = None
         self.vgnd_seen = None
         self.leak = None
@@ -81,11 +82,9 @@ class Ring:
     def key(self):
         return (self.band, round(self.vctrl, 6), round(self.vtrack, 6))
 
-    def supply(self):
-        """The value of the ring's own supply source in the deck."""
-        if self.supply_offset == 0:
-            return "{vdd}"
-        return f"{{vdd{self.supply_offset:+.6g}}}"
+    def rail(self, level):
+        """The ring's rail in volts, from the regulated level."""
+        return level + self.rail_offset
 
 
 class Run:
@@ -103,7 +102,7 @@ class Run:
         self.result = None
         self.tmax = None
 
-    def deck(self, corner):
+    def deck(self, corner, rail):
         fastest = min(ring.period for ring in self.rings)
         slowest = max(ring.period for ring in self.rings)
         # whole picoseconds, because a stop time a hair past the last step ends in a time step too small
@@ -115,12 +114,13 @@ class Run:
         lines = ["vdd vdd 0 {vdd}", ".option rshunt=1e12"]
         for index, ring in enumerate(self.rings):
             lines.append(f"""
-vddring{index} vddring{index} 0 {ring.supply()}
+vddring{index} vddring{index} 0 {{vdd}}
+vreg{index} vreg{index} 0 {ring.rail(rail):.6g}
 vctrl{index} vctrl{index} 0 {ring.vctrl:.6g}
 vtrack{index} vtrack{index} 0 {ring.vtrack:.6g}
 cw_vctrl{index} vctrl{index} 0 {{2f*wire}}
 cw_vtrack{index} vtrack{index} 0 {{2f*wire}}
-xring{index} vddring{index} 0 vctrl{index} vtrack{index} {band_pins(ring.band)} out{index} outb{index} ring
+xring{index} vddring{index} 0 vreg{index} vctrl{index} vtrack{index} {band_pins(ring.band)} out{index} outb{index} ring
 cw_out{index} out{index} 0 {{1f*wire}}
 cload_out{index} out{index} 0 {{3f*wire}}
 cw_outb{index} outb{index} 0 {{1f*wire}}
@@ -128,6 +128,7 @@ cw_outb{index} outb{index} 0 {{1f*wire}}
         vectors = [f"v(out{index})" for index in range(len(self.rings))]
         vectors += [f"i(vctrl{index})" for index in range(len(self.rings))]
         vectors += [f"i(vddring{index})" for index in range(len(self.rings))]
+        vectors += [f"i(vreg{index})" for index in range(len(self.rings))]
         vectors += [f"v(xring{index}.vgnd)" for index in range(len(self.rings))]
         # one stage of each ring is held low for the operating point, so every ring starts at once
         # from a footer node near its running level
@@ -135,8 +136,9 @@ cw_outb{index} outb{index} 0 {{1f*wire}}
         return spice.deck(f"ring {self.name}", corner, "\n".join(lines),
                           analysis=f"tran {step} {stop * 1e12:.0f}p 0 {step}{start}", vectors=vectors)
 
-    def read(self, vdd):
-        """Frequency, footer level, leakage and power of every ring over its counted cycles.
+    def read(self, vdd, rail):
+        """Frequency, footer level, leakage and power of every ring over its counted cycles, the power
+        taken from vdd and from the ring's rail, which is the regulated level rail plus its offset.
         Returns the rings that ran short, with the period they showed (or None), and those that
         ran faster than their step allows."""
         t = self.result["time"]
@@ -160,7 +162,9 @@ cw_outb{index} outb{index} 0 {{1f*wire}}
             ring.freq = self.cycles / span
             ring.vgnd_seen = measure.charge(t, self.result[f"v(xring{index}.vgnd)"], window[0], window[-1]) / span
             ring.leak = -measure.charge(t, self.result[f"i(vctrl{index})"], window[0], window[-1]) / span
-            ring.power = -(vdd + ring.supply_offset) * measure.charge(t, self.result[f"i(vddring{index})"], window[0], window[-1]) / span
+            drawn = (vdd * measure.charge(t, self.result[f"i(vddring{index})"], window[0], window[-1])
+                     + ring.rail(rail) * measure.charge(t, self.result[f"i(vreg{index})"], window[0], window[-1]))
+            ring.power = -drawn / span
         return short, coarse
 
 
@@ -176,8 +180,22 @@ def run_all(jobs):
     return spice.run_each(_run_or_error, jobs)
 
 
+# regulated levels by corner, supply and temperature, one operating point each in a bench
+RAILS = {}
+
+
+def rail_level(corner):
+    """The regulated rail vreg that bias and regulator set at this corner's supply and temperature."""
+    key = (str(corner.header), corner.vdd, corner.temp)
+    if key not in RAILS:
+        RAILS[key] = spice.rail(corner, corner.workdir)
+        print(f"ring: rail {RAILS[key]:.4f} V at {corner.name}", file=sys.stderr)
+    return RAILS[key]
+
+
 class Simulator:
-    """Runs rings at one corner, repeats those that ran short or coarse, and keeps the CPU time."""
+    """Runs rings at one corner, repeats those that ran short or coarse, and keeps the CPU time.
+    Every ring's rail is fed at the regulated level of the corner."""
 
     def __init__(self, corner, folder):
         self.corner = corner
@@ -185,12 +203,16 @@ class Simulator:
         self.cpu_s = 0.0
         self.count = 0
 
+    def rail(self):
+        return rail_level(self.corner)
+
     def run(self, runs):
         pending = list(runs)
+        rail = self.rail() if pending else None
         for attempt in range(RETRIES):
             if not pending:
                 return
-            jobs = [(run.deck(self.corner), run.name, self.folder) for run in pending]
+            jobs = [(run.deck(self.corner, rail), run.name, self.folder) for run in pending]
             print(f"ring: {len(jobs)} runs at {self.corner.name}, try {attempt + 1}", file=sys.stderr)
             again = []
             for run, result in zip(pending, run_all(jobs)):
@@ -201,7 +223,7 @@ class Simulator:
                 run.result = result
                 self.cpu_s += result.cpu_s
                 self.count += 1
-                short, coarse = run.read(self.corner.vdd)
+                short, coarse = run.read(self.corner.vdd, rail)
                 # a short ring that showed its period keeps it and the run grows, so that its step
                 # stays fine; one that showed none is assumed slower
                 for ring, seen in short:
@@ -254,7 +276,7 @@ def track_lines(index, vctrl, hold):
     """A bias block and an enabled tracker; vctrl and hold name the nodes that drive vctrl and
     that vtrack is held at through a zero-volt source."""
     return f"""
-xbias{index} vdd 0 0 ibias{index} vpre{index} 0 0 vmid{index} vtpre{index} bias
+xbias{index} vdd 0 0 ibias{index} vpre{index} 0 0 vmid{index} vtpre{index} vref{index} vbn{index} bias
 vib{index} ibias{index} ibd{index} 0
 Npump{index} ibd{index} ibd{index} 0 0 nmos_lvt l=80n nfin=8 $ stands in for the pump's mirror diode
 cw_ibias{index} ibias{index} 0 {{2f*wire}}
@@ -269,7 +291,7 @@ def tracker_presets_and_gain(corner, folder):
     """Presets, the tracker preset and the tracker's output current against vctrl with vtrack held
     at vtpre, from one sweep."""
     low, high = (share * corner.vdd for share in TRACK_SWEEP_SHARES)
-    body = "vdd vdd 0 {vdd}\nvctrl vctrl 0 0\n" + track_lines(0, "vctrl", "vtpre0")
+    body = spice.OP_SHUNT + "\nvdd vdd 0 {vdd}\nvctrl vctrl 0 0\n" + track_lines(0, "vctrl", "vtpre0")
     vectors = ["v(vmid0)", "v(vtpre0)", "v(xbias0.vlo)", "v(xbias0.vhi)", "v(xbias0.vfour)", "i(vhold0)", "i(vib0)"]
     result = spice.run(spice.deck("tracker gain and presets", corner, body,
                                   analysis=f"dc vctrl {low:.4f} {high:.4f} 0.002", vectors=vectors),
@@ -311,7 +333,8 @@ def tracker_gain(vctrl, current, vmid, span=0.01):
 def tracker_swing(corner, folder):
     """The tracker's output swing: vtrack swept with vctrl held TRACK_DRIVE_V above and below VMID.
     Each end is where the output current has fallen to half its value at vtpre."""
-    body = f"""vdd vdd 0 {{vdd}}
+    body = f"""{spice.OP_SHUNT}
+vdd vdd 0 {{vdd}}
 vsweep vforce 0 0
 eup vctrlup mid0 vmid0 0 1
 vup mid0 0 {TRACK_DRIVE_V}
@@ -361,7 +384,8 @@ def tracker_noise(corner, folder, vmid, vtpre):
     """Output noise current density of the tracker with vtrack held at vtpre by a source, from
     .noise. A current-controlled voltage source turns the held output's current into a noiseless
     voltage."""
-    body = f"""vdd vdd 0 {{vdd}}
+    body = f"""{spice.OP_SHUNT}
+vdd vdd 0 {{vdd}}
 vctrl vctrl 0 dc {vmid:.6g} ac 1
 vheld held 0 {vtpre:.6g}
 {track_lines(0, "vctrl", "held")}
@@ -523,12 +547,12 @@ def lock_vctrl(points, target):
     return float(np.interp(target, freqs, volts))
 
 
-def supply_pushing(f_low, f_high, step=PUSH_STEP_V):
-    """Frequency change per volt of supply, from the ring run at vdd - step and at vdd + step."""
+def rail_sensitivity(f_low, f_high, step=RAIL_STEP_V):
+    """Frequency change per volt of the ring's rail, from the ring run at vreg - step and at vreg + step."""
     if f_low is None or f_high is None:
-        raise measure.MeasureError("pushing needs a frequency at each supply")
+        raise measure.MeasureError("rail sensitivity needs a frequency at each rail")
     if not (np.isfinite(f_low) and np.isfinite(f_high) and f_low > 0 and f_high > 0) or not step > 0:
-        raise measure.MeasureError("pushing needs two running frequencies and a positive step")
+        raise measure.MeasureError("rail sensitivity needs two running frequencies and a positive step")
     return (f_high - f_low) / (2 * step)
 
 
@@ -672,18 +696,19 @@ def main():
     leak_run = Run("leak", [Ring(band20, v, vtpre, 1 / curves[band20][i], found[(band20, round(v, 6), round(vtpre, 6))].vgnd_seen)
                             for i, v in enumerate(presets)], settle=LONG_SETTLE_CYCLES, cycles=LEAK_CYCLES)
 
-    # supply pushing at the lock point of M = 20, vctrl and vtrack held as the filter and the hold
-    # capacitor hold them over a supply step, beside the leakage run
+    # rail sensitivity at the lock point of M = 20, vdd fixed, vctrl and vtrack held as the filter
+    # and the hold capacitor hold them over a rail step, beside the leakage run
     gain20 = next(run for run in runs if run.rings[0].band == band20)
     points = list(zip(presets, curves[band20])) + [(ring.vctrl, ring.freq) for ring in gain20.rings[:2]]
-    vlock = lock_vctrl(points, PUSH_RATIO * REF_HZ)
+    vlock = lock_vctrl(points, RAIL_RATIO * REF_HZ)
     vgnd20 = found[(band20, round(vmid, 6), round(vtpre, 6))].vgnd_seen
-    push_runs = [Run(f"push{name}", [Ring(band20, vlock, vtpre, 1 / (PUSH_RATIO * REF_HZ), vgnd20, offset)],
-                     settle=PUSH_SETTLE_CYCLES, cycles=PUSH_CYCLES)
-                 for name, offset in (("low", -PUSH_STEP_V), ("mid", 0.0), ("high", PUSH_STEP_V))]
-    sim.run([leak_run] + push_runs)
+    rail_runs = [Run(f"rail{name}", [Ring(band20, vlock, vtpre, 1 / (RAIL_RATIO * REF_HZ), vgnd20, offset)],
+                     settle=RAIL_SETTLE_CYCLES, cycles=RAIL_CYCLES)
+                 for name, offset in (("low", -RAIL_STEP_V), ("mid", 0.0), ("high", RAIL_STEP_V))]
+    sim.run([leak_run] + rail_runs)
     leaks = [ring.leak for ring in leak_run.rings]
-    f_low, f_lock, f_high = (run.rings[0].freq for run in push_runs)
+    f_low, f_lock, f_high = (run.rings[0].freq for run in rail_runs)
+    rail = sim.rail()
 
     cap = TRACK_CAP_F * corner.cscale
     unity = [tracked_unity_hz(gain["gm_s"], slopes[m], kv_modes[m], cap) for m in slopes]
@@ -704,9 +729,10 @@ def main():
     values["ring_leak_vhi_na"] = leaks[2] * 1e9
     values["ring_power_mw"] = 1e3 * found[(0, round(vhi, 6), round(vtpre, 6))].power
     values["ilsb_ua"] = taps["ibias"] * 1e6
-    values["pushing_mhz_per_mv"] = supply_pushing(f_low, f_high) / 1e9
-    values["pushing_band"] = band20
-    values["pushing_vctrl_v"] = vlock
+    values["rail_v"] = rail
+    values["rail_sensitivity_mhz_per_mv"] = rail_sensitivity(f_low, f_high) / 1e9
+    values["rail_band"] = band20
+    values["rail_vctrl_v"] = vlock
 
     # drift after calibration at the four supply and temperature ends
     if not args.no_drift:
@@ -728,9 +754,9 @@ def main():
           f"{candidates[-1]}, error {error_hz / 1e6:.1f} MHz", file=sys.stderr)
     for m in MODES:
         print(f"ring: M = {m} lands on band {modes[m]}, local gain {kv_modes[m] / 1e9:.3f} GHz/V", file=sys.stderr)
-    print(f"ring: M = {PUSH_RATIO} locks on band {band20} at vctrl {vlock:.4f} V (interpolated), "
-          f"{f_lock / 1e9:.4f} GHz there at {corner.vdd:.3f} V, {f_low / 1e9:.4f} and {f_high / 1e9:.4f} GHz "
-          f"at -{1e3 * PUSH_STEP_V:.0f} and +{1e3 * PUSH_STEP_V:.0f} mV", file=sys.stderr)
+    print(f"ring: M = {RAIL_RATIO} locks on band {band20} at vctrl {vlock:.4f} V (interpolated), "
+          f"{f_lock / 1e9:.4f} GHz there on a {rail:.4f} V rail, {f_low / 1e9:.4f} and {f_high / 1e9:.4f} GHz "
+          f"at -{1e3 * RAIL_STEP_V:.0f} and +{1e3 * RAIL_STEP_V:.0f} mV", file=sys.stderr)
     for m in slopes:
         print(f"ring: band {modes[m]} (M = {m}) tracker slope {slopes[m] / 1e9:.2f} GHz/V, range "
               f"+{100 * ups[m]:.1f} % / -{100 * downs[m]:.1f} %", file=sys.stderr)

@@ -283,6 +283,34 @@ def run_op(text, name, workdir):
     return read_node_voltages(op_file)
 
 
+# the ring's regulated rail: the ring runs from vreg (ldo.sp), and a bench that runs the ring without the
+# regulator feeds it from an ideal source at the level that bias and ldo set at the same corner, with the
+# ring's draw at its lock points (0.14 to 0.16 mA, supply bench) as the load; the regulator's output moves
+# by a few millivolts at most between that and twice the draw, so one level serves every band
+RAIL_LOAD_A = 0.15e-3
+
+
+def rail_body(vdd="{vdd}", load_a=RAIL_LOAD_A, pd="0"):
+    """Bias and ring regulator from vdd, the ring's draw as an ideal current: the netlist of the rail."""
+    return f"""vdd vdd 0 {vdd}
+vpd pd 0 {pd}
+xbias vdd 0 pd ibias vpre 0 0 vmid vtpre vref vbn bias
+Nbd ibias ibias 0 0 nmos_lvt l=40n nfin=2 $ the pump's mirror diode
+cw_ibias ibias 0 {{2f*wire}}
+xldo vdd 0 pd vref vmid vbn vreg ldo
+iring vreg 0 {load_a:.6g}
+"""
+
+
+def rail(corner, workdir, vdd=None):
+    """The regulated rail vreg at this corner's operating point, at the corner's vdd or the one given."""
+    supply = corner.vdd if vdd is None else vdd
+    voltages = run_op(op_deck("mahclk ring rail", corner, rail_body(f"{supply:.6g}")), "rail", Path(workdir))
+    if "vreg" not in voltages:
+        raise SimulationError("the rail's operating point lacks vreg")
+    return voltages["vreg"]
+
+
 def _run_job(job):
     return run(*job)
 

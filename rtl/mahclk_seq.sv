@@ -1,5 +1,5 @@
 module mahclk_seq #(
-    parameter int BIAS_CYCLES    = 64,
+    parameter int BIAS_CYCLES    = 256,
     parameter int PRESET_CYCLES  = 32,
     parameter int BAND_CYCLES    = 4,
     parameter int CLEAR_CYCLES   = 2,

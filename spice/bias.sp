@@ -1,25 +1,68 @@
-.subckt bias vdd vss pd ibias vpre vsel1 vsel0 vmid vtpre
+.subckt bias vdd vss pd ibias vpre vsel1 vsel0 vmid vtpre vref c1
 
 * power-down controls
 Npd1 pdb pd vss vss nmos_lvt l=20n nfin=2 $ local inverter load
 Nppd1 pdb pd vdd vdd pmos_lvt l=20n nfin=2 $ local inverter load
 
-* preset ladder
-Nphdr top pd vdd vdd pmos_lvt l=20n nfin=192 $ 0.35 mA with about 1.5 % of vdd across it
-rl6 top vhi {700*rscale}
-rl5 vhi vfour {200*rscale}
-rl4 vfour vmid {100*rscale}
-rl3 vmid vlo {300*rscale}
-rl2 vlo vtap {400*rscale}
+* preset ladder on a regulated top
+* the top does not follow vdd: a reference core sets vfb, and an error amplifier holds the ladder's
+* pass device to it, so every tap, the pump's reference and the ring's regulator (vref and c1 are
+* its ports, the reference and the current bias of that regulator) are
+* fractions of a voltage that vdd does not move
+Nphdr top hg vdd vdd pmos_lvt l=20n nfin=384 $ pass, weak inversion at 0.3 mA so it still has gain with 80 mV across it at 0.665 V
+ctop top vss {5p*cscale}
+
+* reference core, a beta multiplier in weak inversion run from the regulated top, so its own supply
+* rejection is multiplied by the ladder loop's; its ptat current into a diode gives a core voltage whose
+* threshold fall with temperature is offset by the current's rise, flat to 2 % over the corners
+Nc1 c1 c1 vss vss nmos_lvt l=200n nfin=2 $ unit device of the multiplier, long for matching
+Nc2 c2 c1 cs vss nmos_lvt l=200n nfin=16 $ eight units, n vt ln 8 across rc
+rc cs vss {75k*rscale} $ about 0.9 uA, weak inversion in every device of the core
+Npc2 c2 c2 top top pmos_lvt l=200n nfin=4 $ mirror diode of the core
+Npc1 c1 c2 top top pmos_lvt l=200n nfin=4 $ mirror copy into the unit device
+Npc3 vc c2 top top pmos_lvt l=200n nfin=4 $ the core current into the reference diode
+Ncd vc vc vss vss nmos_lvt l=200n nfin=2 $ reference diode, its vgs is the core voltage
+rst top c1 {20meg*rscale} $ start-up, tens of nanoamperes into the unit device leave no zero-current state
+Nc1off c1 pd vss vss nmos_lvt l=20n nfin=1 $ holds the core off while pd is high
+Nc2off c2 pdb top top pmos_lvt l=20n nfin=1 $ holds the core's mirror off while pd is high
+
+* error amplifier of the ladder, vfb against the core voltage
+Nat at c1 vss vss nmos_lvt l=200n nfin=8 $ tail, four times the core current
+Na1 ad vfb at vss nmos_lvt l=200n nfin=8 $ input, long for offset
+Na2 hg vc at vss nmos_lvt l=200n nfin=8 $ input, long for offset
+Npa1 ad ad vdd vdd pmos_lvt l=200n nfin=4 $ mirror load
+Npa2 hg ad vdd vdd pmos_lvt l=200n nfin=4 $ mirror load, drives the pass gate
+cc hg vdd {0.5p*cscale} $ dominant pole on the pass gate, referred to vdd so the gate follows it
+
+* start-up of the ladder's loop
+* while the core is off its diode sits low, and lkick holds the pass on until the core's voltage
+* rises, so the top reaches its level within the bias-settle state
+rlkick vdd lkick {2meg*rscale} $ weak pull-up, under a microampere
+Nlksense lkick vc vss vss nmos_lvt l=20n nfin=4 $ takes the kick low once the core's diode conducts
+Nlkoff lkick pd vss vss nmos_lvt l=20n nfin=2 $ no kick while pd is high
+Nlkick hg lkick vss vss nmos_lvt l=20n nfin=1 $ pulls the pass gate down
+Nhoff hg pdb vdd vdd pmos_lvt l=20n nfin=2 $ holds the pass off while pd is high
+
+* the varactors' flat gain lies lower on the regulated rail than it did on vdd, so vmid sits at 0.415
+* of the top, and vhi 0.15 above it; vlo is only 0.135 below, because further down the pump's sink
+* leaves its saturation. The gain tap sits 0.06 above vmid, so that ILSB over the gain step, which
+* sets the loop gain after trim, is what it was on vdd
+rl7 top vref {350*rscale} $ vref, 0.825 of the top, leaves the regulator's input pair and tail their headroom
+rl6 vref vhi {520*rscale} $ vhi 0.565
+rl5 vhi vfb {30*rscale} $ vfb 0.55, the ladder's feedback tap
+rl4 vfb vfour {150*rscale} $ gain tap 0.475
+rl3 vfour vmid {120*rscale} $ vmid 0.415
+rl2 vmid vlo {270*rscale} $ vlo 0.28
+rl8 vlo vtap {260*rscale} $ pump reference tap 0.15
 rl1 vtap vss {300*rscale}
 
-* reference, the 0.15 vdd tap across rref, 5.5 uA at tt
-* the current scales as vdd over rscale, so Icp times R1 holds over the passive spread
+* reference, the 0.15 tap of the regulated top across rref, 5.3 uA at tt
+* the current scales as the top over rscale, so Icp times R1 holds over the passive spread
 Npd vp vp vdd vdd pmos_lvt l=80n nfin=12 $ mirror diode at the reference current, long for matching
 Npa g vp vdd vdd pmos_lvt l=80n nfin=12 $ matches npd
 Na g g vtap vss nmos_lvt l=80n nfin=8 $ vgs copy of nb, low density for headroom
 Nb vp g src vss nmos_lvt l=80n nfin=8 $ follows vtap onto rref
-rref src vss {19.5k*rscale}
+rref src vss {16.3k*rscale} $ the tap is 0.086 V at tt, so the reference keeps its former 5.3 uA
 cvp vp vdd {0.5p*cscale}
 
 * start-up
@@ -114,4 +157,7 @@ cw25 hib vss {0.15f*wire}
 cw26 four vss {0.15f*wire}
 cw27 fourm vss {0.15f*wire}
 cw28 fourb vss {0.15f*wire}
+cw29 lkick vss {0.15f*wire}
+cw30 hg vss {0.15f*wire}
+cw31 vfb vss {0.15f*wire}
 .ends bias

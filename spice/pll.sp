@@ -10,13 +10,16 @@
 xpfd vdd vss ref fb up upb dn dnb early late pfd
 xcp vdd vss up upb dn dnb trim3 trim2 trim1 trim0 pump_en ibias vctrl cp
 xlf vdd vss vctrl force vpre lf
-xbias vdd vss pd ibias vpre vsel1 vsel0 vmid vtpre bias
+xbias vdd vss pd ibias vpre vsel1 vsel0 vmid vtpre vref vbn bias
+
+* the ring's regulated top rail
+xldo vdd vss pd vref vmid vbn vreg ldo
 
 * tracking path
 xtrack vdd vss vctrl vmid vtpre track_en track_pre vtrack track
 
 * oscillator
-xring vdd vss vctrl vtrack band5 band4 band3 band2 band1 band0 ring ringb ring
+xring vdd vss vreg vctrl vtrack band5 band4 band3 band2 band1 band0 ring ringb ring
 
 * feedback divider
 * the program counter's end-of-count pulse (fb) reloads the swallow counter
@@ -38,6 +41,9 @@ cw_ibias ibias vss {2f*wire}
 cw_vtrack vtrack vss {2f*wire}
 cw_vmid vmid vss {2f*wire}
 cw_vtpre vtpre vss {2f*wire}
+cw_vref vref vss {2f*wire}
+cw_vbn vbn vss {2f*wire}
+cw_vreg vreg vss {2f*wire}
 cw_vpre vpre vss {2f*wire}
 cw_ring ring vss {1f*wire}
 cw_ringb ringb vss {1f*wire}

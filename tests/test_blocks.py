@@ -194,10 +194,10 @@ RING = """* cells
 .subckt inv vdd vss a y
 Np y a vdd vdd pmos_lvt l=20n nfin=1
 .ends inv
-.subckt ring vdd vss vctrl vtrack band5 band4 band3 band2 band1 band0 out outb
+.subckt ring vdd vss vreg vctrl vtrack band5 band4 band3 band2 band1 band0 out outb
 Nfoot vgnd vtrack vss vss nmos_lvt l=80n nfin=64 $ footer
 cdec vgnd vss {1p*cscale}
-Np1 s1 s3 vdd vdd pmos_lvt l=40n nfin=96
+Np1 s1 s3 vreg vreg pmos_lvt l=40n nfin=96
 Nn1 s1 s3 vgnd vss nmos_lvt l=40n nfin=80
 cbank1_0 s1 k1_0 {1f*cscale}
 Nsw1_0 k1_0 band0 vss vss nmos_lvt l=20n nfin=2
@@ -212,6 +212,15 @@ def test_ring_nodes_from_the_netlist():
         blocks.ring_nodes(RING.replace("subckt ring", "subckt other"))
     with pytest.raises(MeasureError):
         blocks.ring_nodes(RING.replace("vgnd", "vlow"))
+
+
+def test_ring_run_hangs_every_ring_from_the_rail():
+    run = blocks.RingRun("test", [(0, 0.35, 0.4), (5, 0.3, 0.4)], [0.3, 0.3], 100e-12, 100e-12, (2, 4), ["vgnd"],
+                         rail=0.57)
+    body = run.body()
+    assert body.count("vreg vreg 0 0.57\n") == 1
+    assert [line.split()[:4] for line in body.splitlines() if line.startswith("xring")] == [
+        ["xring0", "vdd", "0", "vreg"], ["xring1", "vdd", "0", "vreg"]]
 
 
 def test_initial_state_lines():
@@ -350,6 +359,10 @@ def test_preset_body_of_every_code():
 
 # divider delay run repeated with the tighter tolerance
 
+def fixed_rail(corner, workdir, vdd=None):
+    return 0.57
+
+
 def test_divider_delay_repeats_a_stopped_run_with_the_tighter_tolerance(tmp_path, monkeypatch):
     from mahclk import spice
     header = tmp_path / "header.spice"
@@ -371,9 +384,11 @@ def test_divider_delay_repeats_a_stopped_run_with_the_tighter_tolerance(tmp_path
         return Result()
 
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "rail", fixed_rail)
     monkeypatch.setattr(blocks, "launch_delays", lambda result, vdd: [60e-12])
     delays, cpu = blocks.divider_delay(corner, 5, 0.35, 0.36, 8, 6e9, 0.1)
     assert delays == [60e-12] and cpu == near(5.5)
+    assert "vreg vreg 0 0.57" in runs[0][0].splitlines()
     assert [name for _, name in runs] == ["divider", "divider_tolerant"]
     assert blocks.TOLERANCES not in runs[0][0]
     first, second = runs[1][0].splitlines()[:2]
@@ -392,6 +407,7 @@ def test_divider_delay_raises_other_failures(tmp_path, monkeypatch):
         raise spice.SimulationError("ngspice log shows 'singular matrix'")
 
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "rail", fixed_rail)
     with pytest.raises(spice.SimulationError):
         blocks.divider_delay(corner, 5, 0.35, 0.36, 8, 6e9, 0.1)
 
@@ -422,6 +438,7 @@ def test_ring_runs_of_one_measurement_go_side_by_side(tmp_path, monkeypatch):
         return Result()
 
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "rail", fixed_rail)
     monkeypatch.setattr(blocks.RingRun, "deck", lambda self, corner: "")
     monkeypatch.setattr(blocks.RingRun, "readings",
                         lambda self, vdd: ([(4e9 + point[0] * 1e8, 0.3, True) for point in self.points], 250e-12))
@@ -455,6 +472,7 @@ def test_a_ring_run_repeats_on_its_own(tmp_path, monkeypatch):
         return repeats[band] >= 0
 
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "rail", fixed_rail)
     monkeypatch.setattr(blocks.RingRun, "deck", lambda self, corner: "")
     monkeypatch.setattr(blocks.RingRun, "readings", lambda self, vdd: ([(4e9, 0.3, True)], 250e-12))
     monkeypatch.setattr(blocks.RingRun, "final_state", lambda self, index: {"vgnd": 0.3})

@@ -202,10 +202,11 @@ def test_swallow_inputs_toggle_the_bits_that_change():
 # ring start
 
 def test_ring_starts_one_edge_from_running():
-    text = divider.ring_section((0.45, 0.36, 0.335))
-    assert ".ic v(xring.s1)=0.33500 v(xring.s2)={vdd} v(xring.s3)=0.33500 v(xring.vgnd)=0.33500" in text
+    text = divider.ring_section((0.45, 0.36, 0.335), 0.57)
+    assert ".ic v(xring.s1)=0.33500 v(xring.s2)=0.57000 v(xring.s3)=0.33500 v(xring.vgnd)=0.33500" in text
+    assert "vreg vreg 0 0.57" in text and "xring vddring 0 vreg vctrl vtrack " in text
     assert ".ic v(xring.lvlin)={vdd/2} v(xring.lvl)={vdd/2}" in text
-    text = divider.ring_section((0.45, 0.36, 0.335, 0.438, 0.342))
+    text = divider.ring_section((0.45, 0.36, 0.335, 0.438, 0.342), 0.57)
     assert ".ic v(xring.tap3)=0.43800 v(xring.lvlin)=0.34200 v(xring.lvl)={vdd/2}" in text
 
 

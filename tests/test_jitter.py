@@ -1,9 +1,10 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from mahclk import jitter, measure, noise
+from mahclk import jitter, measure, noise, spice
 from mahclk.jitter import JitterError, Spectrum
 from mahclk.measure import MeasureError
 from mahclk.spice import SimulationError
@@ -32,6 +33,17 @@ def shaping(**extra):
 
 def band_atan(fc):
     return math.atan(F_HIGH / fc) - math.atan(F_LOW / fc)
+
+
+def flat_rejection(magnitude):
+    return jitter.rejection([1e3, 1e10], [magnitude, magnitude])
+
+
+def measured(**extra):
+    """The loop of the measured sources, with the tracker and the regulated rail."""
+    values = dict(kt=5e10, track_cap=40e-12, kreg=3e9, rejection=flat_rejection(0.01))
+    values.update(extra)
+    return shaping(**values)
 
 
 # integration
@@ -140,6 +152,104 @@ def test_ring_supply_noise_enters_as_vtrack():
     freq = np.array([2e4, 1e7])
     out = jitter.shaped(loop, freq, supply=wide(4e-17))["ring supply"]
     assert out == near(4e-17 * (2e9 / freq) ** 2 / np.abs(1 + first_order(freq)) ** 2, 1e-12)
+
+
+# regulated rail and supply
+
+# a grid point, so that the brick wall falls on one
+BRICK = float(jitter.grid()[200])
+
+
+def brick_wall(freq):
+    """A loop that follows the ring wholly below BRICK and not at all from it on."""
+    return np.where(np.asarray(freq, dtype=float) < BRICK, 1e15, 0.0).astype(complex)
+
+
+@pytest.mark.parametrize("ratio", [1, 4])
+def test_supply_line_through_a_flat_rejection_and_a_brick_wall(ratio):
+    # the ring's frequency moves by K = kreg·r per volt of vdd, so its phase density is K²·S/f² from
+    # BRICK up, and its variance K²·S·(1/BRICK - 1/F_HIGH); at the output carrier the timing is the same
+    kreg, magnitude = -2.5e9, 0.006
+    loop = shaping(open_loop=brick_wall, kreg=kreg, rejection=flat_rejection(magnitude))
+    result = jitter.estimate(loop, 6e9, ring=(0.0, 0.0), supply_rms=1e-3, ratio=ratio, output={})
+    level = 1e-6 / (F_HIGH - F_LOW)
+    expected = abs(kreg) * magnitude * math.sqrt(level * (1 / BRICK - 1 / F_HIGH)) / (2 * math.pi * 6e9)
+    assert list(result.apart_s) == ["supply, 1 mV rms"]
+    assert result.apart_s["supply, 1 mV rms"] == near(expected, 1e-3)
+    above = result.freq >= BRICK
+    density = (kreg * magnitude) ** 2 * level / result.freq[above] ** 2 / ratio ** 2
+    assert result.apart["supply, 1 mV rms"][above] == near(density, 1e-9)
+    assert "supply" not in result.jitter_s and result.total_s < 1e-6 * expected
+
+
+def test_supply_line_follows_the_rejection_against_frequency():
+    # a rejection that rises tenfold a decade, with the ring noise's slope, leaves a flat phase density
+    loop = shaping(open_loop=lambda f: np.zeros(np.shape(f), dtype=complex), kreg=1e9,
+                   rejection=jitter.rejection([1e3, 1e9], [1e-4, 1e2]))
+    freq = np.array([2e4, 3e6, 1e8])
+    out = jitter.shaped(loop, freq, vdd=wide(1e-14))["supply"]
+    assert out == near(np.full(3, 1e-14 * (1e9 * 1e-4 / 1e3) ** 2), 1e-9)
+
+
+def test_regulator_noise_counts_in_the_total():
+    kreg, volts = 3e9, 40e-9
+    loop = shaping(open_loop=brick_wall, kreg=kreg)
+    result = jitter.estimate(loop, 6e9, ring=(0.0, 0.0), regulator=Spectrum.from_root([1e3, 1e10], [volts, volts]))
+    expected = kreg * volts * math.sqrt(1 / BRICK - 1 / F_HIGH) / (2 * math.pi * 6e9)
+    assert result.jitter_s["ring regulator"] == near(expected, 1e-3)
+    assert result.total_s == near(expected, 1e-3)
+    assert result.apart_s == {}
+
+
+def test_supply_stays_out_of_the_total_and_prints_after_it():
+    loop = shaping(kreg=3e9, rejection=flat_rejection(0.1))
+    alone = jitter.estimate(loop, 6e9, ring=(4e3, 0.0), regulator=wide(1e-15))
+    both = jitter.estimate(loop, 6e9, ring=(4e3, 0.0), regulator=wide(1e-15), supply_rms=1e-3)
+    assert both.total_s == alone.total_s
+    assert both.jitter_s == alone.jitter_s
+    lines = both.lines("m16_")
+    assert lines[-2].startswith("m16_jitter_estimate_total_ps = ")
+    assert lines[-1] == f"m16_jitter_estimate_supply_1_mV_rms_ps = {both.apart_s['supply, 1 mV rms'] * 1e12:.3f}"
+
+
+def test_supply_and_regulator_need_the_rail_constants():
+    with pytest.raises(JitterError):
+        jitter.shaped(shaping(), np.array([1e6]), regulator=wide(1e-15))
+    with pytest.raises(JitterError):
+        jitter.shaped(shaping(kreg=np.nan, rejection=flat_rejection(0.01)), np.array([1e6]), vdd=wide(1e-15))
+    with pytest.raises(JitterError):
+        jitter.shaped(shaping(kreg=3e9), np.array([1e6]), vdd=wide(1e-15))
+    with pytest.raises(JitterError):
+        jitter.estimate(shaping(kreg=3e9, rejection=flat_rejection(0.01)), 6e9, ring=(4e3, 0.0), vdd=wide(1e-15))
+
+
+@pytest.mark.parametrize("freq, magnitude", [
+    ([1e3, 1e10], [0.01]),
+    ([1e3, 1e10], [0.01, -0.01]),
+    ([1e3, 1e10], [0.01, np.nan]),
+    ([1e10, 1e3], [0.01, 0.01]),
+    ([1e3], [0.01]),
+])
+def test_garbled_rejection_raises(freq, magnitude):
+    with pytest.raises(JitterError):
+        jitter.rejection(freq, magnitude)
+
+
+def test_rejection_must_cover_the_band():
+    loop = shaping(kreg=3e9, rejection=jitter.rejection([1e5, 1e9], [0.01, 0.01]))
+    with pytest.raises(JitterError):
+        jitter.estimate(loop, 6e9, ring=(4e3, 0.0), supply_rms=1e-3)
+
+
+@pytest.mark.parametrize("rms", [0.0, -1e-3, np.inf])
+def test_supply_rms_must_be_positive(rms):
+    with pytest.raises(JitterError):
+        jitter.white_supply(rms)
+
+
+def test_density_per_root_hertz_must_not_be_negative():
+    with pytest.raises(JitterError):
+        Spectrum.from_root([1e3, 1e10], [1e-8, -1e-8])
 
 
 def test_tracker_needs_its_gain_and_capacitance():
@@ -448,15 +558,15 @@ def test_density_squares_and_needs_its_vector():
 # ring netlist
 
 RING = """
-.subckt ring vdd vss vctrl vtrack band5 band4 band3 band2 band1 band0 out outb
+.subckt ring vdd vss vreg vctrl vtrack band5 band4 band3 band2 band1 band0 out outb
 Nfoot vgnd vtrack vss vss nmos_lvt l=40n nfin=400 $ footer
 cdec vgnd vss {2p*cscale}
-Np1 s1 s3 vdd vdd pmos_lvt l=40n nfin=48 $ stage
+Np1 s1 s3 vreg vreg pmos_lvt l=40n nfin=48 $ stage
 Nn1 s1 s3 vgnd vss nmos_lvt l=40n nfin=40 $ stage
-Np2 s2 s1 vdd vdd pmos_lvt l=40n nfin=48 $ stage
+Np2 s2 s1 vreg vreg pmos_lvt l=40n nfin=48 $ stage
 Nn2 s2 s1 vgnd vss nmos_lvt l=40n
 + nfin=40
-Np3 s3 s2 vdd vdd pmos_lvt l=40n nfin=48 $ stage
+Np3 s3 s2 vreg vreg pmos_lvt l=40n nfin=48 $ stage
 Nn3 s3 s2 vgnd vss nmos_lvt l=40n nfin=40 $ stage
 cbank1 s1 k1 {8f*cscale}
 Nsw1 k1 band3 vss vss nmos_lvt l=20n nfin=16 $ bank switch
@@ -468,7 +578,7 @@ Nop out s3 vdd vdd pmos_lvt l=20n nfin=5 $ driver
 def test_ring_layout_finds_the_supply_node():
     layout = noise.ring_layout(RING)
     assert layout.supply == "vgnd"
-    assert layout.ports[:4] == ["vdd", "vss", "vctrl", "vtrack"] and layout.ports[-2:] == ["out", "outb"]
+    assert layout.ports[:5] == ["vdd", "vss", "vreg", "vctrl", "vtrack"] and layout.ports[-2:] == ["out", "outb"]
     assert layout.driven == ["vgnd", "s1", "s2", "s3", "out"]
     assert [words[0] for words in layout.vtrack_devices] == ["Nfoot"]
     assert list(layout.devices) == ["nfoot", "np1", "nn1", "np2", "nn2", "np3", "nn3", "nsw1", "nop"]
@@ -477,7 +587,7 @@ def test_ring_layout_finds_the_supply_node():
 
 def test_far_ends_of_the_kick_node():
     ends = noise.far_ends(noise.ring_layout(RING), "s1")
-    assert ends == {"np1": "vdd", "nn1": "vgnd", "np2": None, "nn2": None}
+    assert ends == {"np1": "vreg", "nn1": "vgnd", "np2": None, "nn2": None}
 
 
 def test_ring_layout_rejects_a_ring_it_cannot_read():
@@ -487,6 +597,56 @@ def test_ring_layout_rejects_a_ring_it_cannot_read():
         noise.ring_layout(RING.replace("s3", "t3"))
     with pytest.raises(SimulationError):
         noise.ring_layout(RING.replace(".subckt ring", ".subckt oscillator"))
+
+
+def test_ring_layout_of_the_ring_cell_holds_its_rails():
+    layout = noise.ring_layout((spice.SPICE / "ring.sp").read_text())
+    assert layout.supply == "vgnd"
+    assert not set(layout.driven) & set(noise.HELD)
+    assert {"s1", "s2", "s3", "vgnd"} <= set(layout.driven)
+
+
+def cell_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* test corner\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((spice.SPICE / f"{cell}.sp").read_text() for cell in noise.CELLS))
+    return spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0, 0.012, header, netlist, tmp_path)
+
+
+def instance_nets(text, cell):
+    """The nets of every instance of cell in a deck, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    return [line.split()[1:-1] for line in joined.splitlines()
+            if line.strip() and line.split()[0][0].lower() == "x" and line.split()[-1].lower() == cell]
+
+
+def test_every_deck_wires_the_ring_and_bias_to_their_ports(tmp_path, monkeypatch):
+    corner = cell_corner(tmp_path)
+    text = corner.netlist.read_text()
+    ports = {cell: noise.subckt_ports(text, cell) for cell in ("ring", "bias")}
+    layout = noise.ring_layout(text)
+    waveform = {node: np.full(noise.BIAS_POINTS, 0.3) for node in layout.driven}
+    opened = []
+    monkeypatch.setattr(spice, "run_op", lambda deck, name, folder: opened.append(deck) or {"vmid": 0.3, "vtpre": 0.4})
+    monkeypatch.setattr(spice, "rail", lambda corner, folder: 0.57)
+    assert noise.bias_taps(corner) == (0.3, 0.4, 0.57)
+    decks = opened + [noise.pump_current_deck(corner, 0.3), noise.on_time_deck(corner, 0.3),
+                      noise.tracker_deck(corner, 0.3, 0.4), noise.isf_deck(corner, 5, 0.3, 0.4, 0.57, 1 / 4e9),
+                      noise.ring_noise_deck(corner, 5, 0.3, 0.4, 0.57, waveform, 4e9)]
+    settings = {"band": 5, "vctrl_v": 0.3, "vtrack_v": 0.4, "vreg_v": 0.57, "ring_hz": 4e9, "supply_v": 0.2}
+    decks.append(noise.path_deck(corner, noise.path_design(corner, settings, 16)))
+    rings, biases = [], []
+    for deck in decks:
+        body = deck.split(text, 1)[-1]
+        rings += instance_nets(body, "ring")
+        biases += instance_nets(body, "bias")
+    assert len(rings) == 3 and len(biases) == 4
+    assert all(len(nets) == len(ports["ring"]) for nets in rings)
+    assert all(len(nets) == len(ports["bias"]) for nets in biases)
+    assert [nets[2] for nets in rings] == ["vreg_kicked", "vreg", "vreg"]
+    assert "vreg_kicked vreg_kicked 0 0.57" in decks[-3]
+    assert all("vreg vreg 0 0.57" in deck for deck in decks[-2:])
 
 
 def test_operating_point_outside_the_supplies_raises(tmp_path):
@@ -513,18 +673,37 @@ def loop_sources():
         "filter": dict(flat, r1_v2_per_hz=[8.28e-17, 8.28e-17]),
         "supply": dict(flat, v2_per_hz=[4e-18, 4e-18]),
         "tracker": dict(flat, a2_per_hz=[1e-25, 1e-25]),
+        "regulator": dict(flat, v_per_rthz=[30e-9, 30e-9]),
     }
 
 
 def test_estimate_from_measured_sources():
     sources = loop_sources()
-    result = jitter.from_sources(shaping(kt=5e10, track_cap=40e-12), sources)
-    assert set(result.jitter_s) == {"ring", "pump and bias", "filter R1", "ring supply", "tracker"}
+    result = jitter.from_sources(measured(), sources)
+    assert set(result.jitter_s) == {"ring", "pump and bias", "filter R1", "ring supply", "tracker", "ring regulator"}
+    assert set(result.apart_s) == {"supply, 1 mV rms"}
     # the pump reaches vctrl for 50 ps of every 4 ns
     gain = (2 * math.pi * 24 / 100e-6) ** 2
     expected = math.sqrt(gain * 0.0125 * 8e-22 * CROSSOVER * band_atan(CROSSOVER)) / (2 * math.pi * 6e9)
     assert result.jitter_s["pump and bias"] == near(expected, 1e-4)
     assert result.total_s == near(math.sqrt(sum(value ** 2 for value in result.jitter_s.values())), 1e-4)
+
+
+def test_estimate_from_sources_needs_the_regulator():
+    sources = loop_sources()
+    del sources["regulator"]
+    with pytest.raises(JitterError):
+        jitter.from_sources(measured(), sources)
+    sources = dict(loop_sources(), regulator={"freq_hz": [1e3, 1e10], "v_per_rthz": [30e-9, -30e-9]})
+    with pytest.raises(JitterError):
+        jitter.from_sources(measured(), sources)
+
+
+def test_estimate_from_sources_needs_the_rail_constants():
+    with pytest.raises(JitterError):
+        jitter.from_sources(shaping(kt=5e10, track_cap=40e-12), loop_sources())
+    with pytest.raises(JitterError):
+        jitter.from_sources(measured(rejection=None), loop_sources())
 
 
 # edge timing
@@ -659,7 +838,7 @@ def test_estimate_from_sources_with_the_path():
     part = {"white_s2": 0.25e-24, "flicker_s2": 0.0}
     sources = dict(loop_sources(), path={"ratio": 4, "divider": {"white_s2": 0.36e-24, "flicker_s2": 0.0},
                                          "output": {"parts": {"post-divider": part, "buffers": part}}})
-    result = jitter.from_sources(shaping(kt=5e10, track_cap=40e-12), sources)
+    result = jitter.from_sources(measured(), sources)
     assert {"feedback divider", "post-divider", "buffers"} <= set(result.jitter_s)
     assert result.carrier == 1.5e9
     assert result.jitter_s["buffers"] == near(0.5e-12 * math.sqrt(2 * (F_HIGH - F_LOW) / 1.5e9), 1e-6)
@@ -667,7 +846,7 @@ def test_estimate_from_sources_with_the_path():
     assert "m16_jitter_estimate_post_divider_ps = " in "\n".join(result.lines("m16_"))
     del sources["path"]["divider"]
     with pytest.raises(JitterError):
-        jitter.from_sources(shaping(kt=5e10, track_cap=40e-12), sources)
+        jitter.from_sources(measured(), sources)
 
 
 # divider and output path netlists and edges

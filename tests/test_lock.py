@@ -860,6 +860,19 @@ def test_settling_start_sets_sources_drivers_bias_and_preset():
     assert text.index(".ic") < text.index(".control")
 
 
+def test_settling_start_leaves_the_regulator_out():
+    bias = {"vpre": 0.35, "xbias.vp": 0.41, "vref": 0.47, "vreg": 0.57, "xldo.da": 0.5}
+    text = lock.settling_start(SETTLING, 0.7, bias)
+    values = dict(re.findall(r"v\(([^)]+)\)=(\S+)", "\n".join(l for l in text.splitlines() if l.startswith(".ic"))))
+    assert "vreg" not in values and "xldo.da" not in values
+    assert float(values["vref"]) == pytest.approx(0.47)
+
+
+def test_transistor_run_starts_the_regulator_at_its_operating_point():
+    body = lock.transistor_body(SimpleNamespace(vdd=VDD), 11, 3, 0.335, None, {"vreg": 0.57, "xldo.da": 0.5})
+    assert ".ic v(xpll.vreg)=0.57" in body and ".ic v(xpll.xldo.da)=0.5" in body
+
+
 def test_settling_start_needs_a_tran_line():
     with pytest.raises(MeasureError):
         lock.settling_start(SETTLING.replace("tran 1p 5.25e-07 0 5p", "op"), 0.7, {"vpre": 0.35})

@@ -23,6 +23,7 @@ LADDER = [
     (3.0, 2.0, 2.0),
 ]
 LADDER_ERROR = 0.3e9 + 23.4e6
+RAIL = 0.57
 
 
 def curves_from(ladder, presets):
@@ -226,7 +227,7 @@ def test_flatness_rejects_garbled_input(mid, apart):
         ring.flatness(mid, apart)
 
 
-# lock point and supply pushing
+# lock point and rail sensitivity
 
 # a band curve in GHz: the presets and VMID +- 20 mV
 BAND_CURVE = [(0.245, 4.5e9), (0.33, 4.9e9), (0.37, 5.1e9), (0.455, 5.6e9), (0.35, 4.98e9)]
@@ -258,30 +259,34 @@ def test_lock_vctrl_rejects_a_garbled_curve(points):
         ring.lock_vctrl(points, 5.0e9)
 
 
-def test_supply_pushing_in_both_directions():
-    assert ring.supply_pushing(4.95e9, 5.05e9) == near(5.0e9)
-    assert ring.supply_pushing(5.05e9, 4.95e9) == near(-5.0e9)
-    assert ring.supply_pushing(4.95e9, 5.05e9, step=0.02) == near(2.5e9)
-    assert ring.supply_pushing(5.0e9, 5.0e9) == 0.0
+def test_rail_sensitivity_in_both_directions():
+    assert ring.rail_sensitivity(4.95e9, 5.05e9) == near(5.0e9)
+    assert ring.rail_sensitivity(5.05e9, 4.95e9) == near(-5.0e9)
+    assert ring.rail_sensitivity(4.95e9, 5.05e9, step=0.02) == near(2.5e9)
+    assert ring.rail_sensitivity(5.0e9, 5.0e9) == 0.0
 
 
 @pytest.mark.parametrize("low, high, step", [(None, 5.05e9, 0.01), (4.95e9, None, 0.01), (math.nan, 5.05e9, 0.01),
                                              (4.95e9, 0.0, 0.01), (4.95e9, 5.05e9, 0.0)])
-def test_supply_pushing_rejects_a_missing_or_stopped_ring(low, high, step):
+def test_rail_sensitivity_rejects_a_missing_or_stopped_ring(low, high, step):
     with pytest.raises(MeasureError):
-        ring.supply_pushing(low, high, step)
+        ring.rail_sensitivity(low, high, step)
 
 
-def test_ring_supply_offset_in_the_deck(tmp_path):
+def test_ring_rail_offset_in_the_deck(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.param vdd=0.7\n")
     cells = tmp_path / "cells.sp"
     cells.write_text("* cells\n")
     corner = spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, 1.0, 0.012, header, cells, tmp_path)
     rings = [ring.Ring(5, 0.35, 0.36, 200e-12, 0.3, offset) for offset in (-0.01, 0.0, 0.01)]
-    lines = ring.Run("push", rings).deck(corner).splitlines()
+    lines = ring.Run("rail", rings).deck(corner, 0.57).splitlines()
+    assert [line for line in lines if line.startswith("vreg")] == [
+        "vreg0 vreg0 0 0.56", "vreg1 vreg1 0 0.57", "vreg2 vreg2 0 0.58"]
     assert [line for line in lines if line.startswith("vddring")] == [
-        "vddring0 vddring0 0 {vdd-0.01}", "vddring1 vddring1 0 {vdd}", "vddring2 vddring2 0 {vdd+0.01}"]
+        f"vddring{index} vddring{index} 0 {{vdd}}" for index in range(3)]
+    assert [line.split()[:4] for line in lines if line.startswith("xring")] == [
+        [f"xring{index}", f"vddring{index}", "0", f"vreg{index}"] for index in range(3)]
     assert "vdd vdd 0 {vdd}" in lines
 
 
@@ -384,6 +389,7 @@ def run_with(waves, rings, settle=2, cycles=3, may_stop=False):
         data[f"v(out{index})"] = (t, v)
         data[f"i(vctrl{index})"] = (t, np.full_like(t, -3e-9))
         data[f"i(vddring{index})"] = (t, np.full_like(t, -2e-4))
+        data[f"i(vreg{index})"] = (t, np.full_like(t, -3e-4))
         data[f"v(xring{index}.vgnd)"] = (t, np.full_like(t, 0.3))
     run.result = result(data)
     run.tmax = min(r.period for r in rings) / ring.STEPS_PER_CYCLE
@@ -393,26 +399,26 @@ def run_with(waves, rings, settle=2, cycles=3, may_stop=False):
 def test_run_reads_frequency_leak_and_power():
     rings = [ring.Ring(5, 0.35, 0.36, 200e-12, 0.3), ring.Ring(5, 0.245, 0.36, 220e-12, 0.3)]
     run = run_with([square(200e-12, 3e-9), square(220e-12, 3e-9)], rings)
-    short, coarse = run.read(VDD)
+    short, coarse = run.read(VDD, RAIL)
     assert short == [] and coarse == []
     assert rings[0].freq == pytest.approx(5e9, rel=1e-6)
     assert rings[1].freq == pytest.approx(1 / 220e-12, rel=1e-6)
     assert rings[0].leak == pytest.approx(3e-9, rel=1e-6)
-    assert rings[0].power == pytest.approx(2e-4 * VDD, rel=1e-6)
+    assert rings[0].power == pytest.approx(2e-4 * VDD + 3e-4 * RAIL, rel=1e-6)
     assert rings[0].vgnd_seen == pytest.approx(0.3, rel=1e-6)
 
 
-def test_run_reads_power_at_the_ring_supply():
+def test_run_reads_power_at_the_ring_rail():
     rings = [ring.Ring(5, 0.35, 0.36, 200e-12, 0.3, 0.01)]
     run = run_with([square(200e-12, 3e-9)], rings)
-    run.read(VDD)
-    assert rings[0].power == pytest.approx(2e-4 * (VDD + 0.01), rel=1e-6)
+    run.read(VDD, RAIL)
+    assert rings[0].power == pytest.approx(2e-4 * VDD + 3e-4 * (RAIL + 0.01), rel=1e-6)
 
 
 def test_run_finds_a_short_ring_and_its_period():
     rings = [ring.Ring(5, 0.35, 0.36, 200e-12, 0.3)]
     run = run_with([square(400e-12, 1.9e-9)], rings)
-    short, coarse = run.read(VDD)
+    short, coarse = run.read(VDD, RAIL)
     assert coarse == []
     assert short[0][0] is rings[0] and short[0][1] == pytest.approx(400e-12, rel=1e-6)
     assert rings[0].freq is None
@@ -421,7 +427,7 @@ def test_run_finds_a_short_ring_and_its_period():
 def test_run_finds_a_ring_faster_than_its_step():
     rings = [ring.Ring(5, 0.35, 0.36, 200e-12, 0.3)]
     run = run_with([square(100e-12, 3e-9)], rings)
-    short, coarse = run.read(VDD)
+    short, coarse = run.read(VDD, RAIL)
     assert short == []
     assert coarse[0][1] == pytest.approx(100e-12, rel=1e-6)
 
@@ -431,7 +437,7 @@ def test_run_with_a_stopped_ring(may_stop):
     # two edges of the start, then nothing
     rings = [ring.Ring(5, 0.35, 0.1, 200e-12, 0.3)]
     run = run_with([wave([(0.1e-9, 0.2e-9), (0.5e-9, 0.6e-9)], 3e-9)], rings, may_stop=may_stop)
-    short, _ = run.read(VDD)
+    short, _ = run.read(VDD, RAIL)
     if may_stop:
         assert rings[0].freq == 0.0 and short == []
     else:
@@ -567,7 +573,7 @@ def test_worst_case_rejects_empty_and_non_finite():
 def test_run_that_may_stop_still_reads_a_running_ring():
     rings = [ring.Ring(5, 0.35, 0.1, 200e-12, 0.3)]
     run = run_with([square(200e-12, 3e-9)], rings, may_stop=True)
-    run.read(VDD)
+    run.read(VDD, RAIL)
     assert rings[0].freq == pytest.approx(5e9, rel=1e-6)
 
 
