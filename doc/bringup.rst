@@ -68,7 +68,7 @@ Bound (``mahclk::Limits``)  Default    Reason
 ==========================  =========  =============================================================
 poll_cycles                 32         STATUS polled every 32 reference cycles
 lock_cycles                 12288      above the controller's own two calibrations with their
-                                       4096-cycle acquisition bounds (40.4 µs to acquire_fail),
+                                       4096-cycle acquisition bounds (41.2 µs to acquire_fail),
                                        so that a loop which can't lock is reported as acquire_fail
 reference_cycles            25000      100 µs for the reference to return
 reference_recoveries        4          losses of the reference in one call
@@ -80,8 +80,10 @@ unlock_window               65536      262 µs, 16 times the controller's RELOCK
 unstable_restarts           1          restarts in one call of ``supervise`` before ``unstable``
 ==========================  =========  =============================================================
 
-Every access counts as two reference cycles (setup and access), so a count is a lower bound on the
-time spent. In the logic bench a start counted 1,010 to 1,044 cycles and took 1,092 to 1,128.
+Every access counts as two reference cycles (setup and access), so a count is a lower bound on the time
+spent. In the logic bench a start counted 1,180 to 1,248 cycles and took at most 1,344 cycles (the CI
+check run of commit 1e815ea (2026-12-23)). Of these, 256 are the controller's bias-settle state, which
+covers the start-up of the ring's regulated rail (doc/controller.rst, Sequence).
 
 Sequence
 --------
@@ -96,7 +98,8 @@ Step  Action
 2     TARGET[15:0] written when a trim target is given
 3     MODE = post << 4 | swallow
 4     STATUS = 0x78 clears the sticky ref_lost, unlock, acquire_fail and excursion
-5     CTRL = enable | tracking: bias settle, preset, band search, gain counts, trim, closing
+5     CTRL = enable | tracking: bias settle (256 cycles), preset, band search, gain counts, trim,
+      closing
 6     STATUS read every 32 cycles until locked, a failure, or the lock bound
 7     BAND, TRIM and COUNT read into the report, and the sticky unlock from acquisition cleared
 ====  =========================================================================================
@@ -258,38 +261,41 @@ cycles                         counted
 Results
 -------
 
-Logic bench of commit 8fbde92 (``signoff sim signoff/mahclk.toml logic``, model, measured
-parameters, 2026-12-22): every case passed. It prints the slowest start over both corners as
-``bringup_start_us`` and the relock after the reference returns as ``bringup_relock_us``.
+Logic bench of the CI check run of commit 1e815ea (2026-12-23)
+(``signoff sim signoff/mahclk.toml logic``, model, measured parameters of mahclk/params with the
+regulated rail's supply pushing, doc/controller.rst): every case passed. It prints the slowest start over
+both corners as ``bringup_start_us`` and the relock after the reference returns as ``bringup_relock_us``.
 
-==============================================  ========================
-Figure                                          Value
-==============================================  ========================
-start to lock reported, 27 modes, tt            4.37 to 4.51 µs
-start to lock reported, 27 modes, ss_hot        4.37 to 4.51 µs
-reset to acquire_fail reported, pump crossed    40.35 µs
-bus time-outs while the reference was stopped   13
-reference back to lock again                    3.90 µs
-==============================================  ========================
+=============================================  ================
+Figure                                         Value
+=============================================  ================
+start to lock reported, 27 modes, tt           5.376 µs at most
+start to lock reported, 27 modes, ss_hot       5.376 µs at most
+reset to acquire_fail reported, pump crossed   41.22 µs
+bus time-outs while the reference was stopped  13
+reference back to lock again                   3.856 µs
+=============================================  ================
 
-The times are quantised by the 36-cycle poll. Bands and trims chosen at each M, the same for every
-post code except where noted:
+The times are quantised by the 36-cycle poll. The slowest start and the time to acquire_fail are 0.864
+and 0.870 µs longer than in the run of commit 8fbde92 (4.512 and 40.35 µs), which had a bias-settle state
+of 64 cycles, that is the 192 more cycles rounded up to whole polls. The relock after the reference
+returns, which starts from PRESET, is the same. Bands and trims chosen at each M, the same for every post
+code except where noted:
 
-====  ==========  ==========  ============  ============
-M     band, tt    trim, tt    band, ss_hot  trim, ss_hot
-====  ==========  ==========  ============  ============
-16    31          9           22            11, 10 at /3 and /4
-17    28          9           19            9
-18    25          8           17            8, 9 at /3 and /4
-19    22          7           15            7
-20    19          6           13            7
-21    17          5, 6 at     11            6
-                  /3 and /4
-22    15          4, 5 at     10, 9 at /3   6
-                  /3 and /4
-23    13          4           8             5
-24    11          3           7             5
-====  ==========  ==========  ============  ============
+==  ========  ==================  ============  =================
+M   band, tt  trim, tt            band, ss_hot  trim, ss_hot
+==  ========  ==================  ============  =================
+16  31        9, 10 at /3 and /4  22            10
+17  28        9                   19            9
+18  25        8                   17            9
+19  22        7                   15            7
+20  19        6                   13            7, 6 at /3 and /4
+21  17        6                   11            6
+22  15        4                   10, 9 at /3   6
+23  13        4                   8             5
+24  11        3                   7             5
+==  ========  ==================  ============  =================
 
 A trim or band that differs between starts of the same M comes from the window's phase against the
-ring, which moves a count by one.
+ring, which moves a count by one. The longer bias-settle state moves that phase, so a few trims differ
+by one code from those of the run of commit 8fbde92 on the same plants.

@@ -90,7 +90,8 @@ sets the analog controls from registered flops, so none can glitch.
 State       Length (ref cycles)       Controls and action
 ==========  ========================  =============================================================
 OFF         while enable is low       pd high, counter cleared
-BIAS        64                        pd low, vctrl forced to VMID, tracker at its preset
+BIAS        256                       pd low, vctrl forced to VMID, tracker at its preset, while the
+                                      reference, the ladder and the ring regulator settle
 PRESET      32                        as BIAS; the restart point of every recalibration
 SEARCH      6 counts of 42            band search at VMID
 PICK        1                         the nearer of the final code and its slower neighbour
@@ -107,12 +108,22 @@ LOST        while ref_lost            pump off, vctrl and vtrack hold, outputs g
 NO_LOCK     until restart             acquire_fail, outputs gated, vctrl held at VMID
 ==========  ========================  =============================================================
 
-A count settles for 4 cycles after a band change or 32 after a preset change, clears the counter
-for 2 cycles, counts for the window, and takes cnt at the fourth reference edge after cnt_en has
-fallen, which leaves the ripple counter time to settle. A count that follows an end-code check
-settles for 32 cycles, because vsel returns from VHI. From reset to lock the sequence takes about
-1000 cycles of calibration plus the acquisition and at least one 64-cycle block of lock detection.
-It took 4.3 µs at tt on the model with the earlier lock rule (logic bench of commit 06317d8).
+A count settles for 4 cycles after a band change or 32 after a preset change, clears the counter for
+2 cycles, counts for the window, and takes cnt at the fourth reference edge after cnt_en has fallen,
+which leaves the ripple counter time to settle. A count that follows an end-code check settles for
+32 cycles, because vsel returns from VHI. From reset to lock the sequence takes about 1,150 cycles up to
+the loop's closing plus the acquisition and at least one 64-cycle block of lock detection. It took
+5.123 µs in the slowest mode at tt on the model (logic bench, the CI check run of commit 1e815ea
+(2026-12-23)).
+
+BIAS_CYCLES is 256 (1.024 µs). The ring runs from a regulated rail, and from the release of pd the bias
+block's reference core, its regulated ladder and then the ring regulator, behind its reference filter,
+must start before the ring runs at its own speed. The rail comes within 1 % of its level 0.59 to 0.75 µs
+after pd falls at the three corners (supply bench, schematic, the CI check run of commit 1e815ea
+(2026-12-23)), so the band search, which starts after BIAS and PRESET, counts the ring on its settled
+rail. With the earlier 64 cycles (256 ns) it would count a ring whose rail was still rising. PRESET, the
+restart point of every recalibration, keeps its 32 cycles, because the bias stays powered through a
+restart.
 
 Band search
 -----------
@@ -133,12 +144,13 @@ Gain trim
 ---------
 
 The gain is counted over 256 cycles at VMID (vsel 1) and at the gain tap above it (vsel 3). The
-difference Δc is proportional to Kv/M, and the trim is the code 0 to 15 for which (8 + trim)·Δc
-is nearest the TARGET constant, the lower code on a tie. The constant is
-2π·fc·8·W·ΔV / (fref·ILSB·R1) for the set crossover fc = 8.9 MHz, the tap step ΔV and the pump's
-ILSB·R1. ΔV and ILSB·R1 both follow the supply, so one value serves every corner. Its reset value
-is the parameter TRIM_TARGET, 596 for the nominal tap step of 0.05·vdd and ILSB·R1 of 0.0385·vdd
-(``mahclk.loop.trim_target``).
+difference Δc is proportional to Kv/M, and the trim is the code 0 to 15 for which (8 + trim)·Δc is
+nearest the TARGET constant, the lower code on a tie. The constant is 2π·fc·8·W·ΔV / (fref·ILSB·R1) for
+the set crossover fc = 8.9 MHz, the tap step ΔV and the pump's ILSB·R1. ΔV and ILSB·R1 are both shares of
+the bias block's regulated top, so one value serves every corner. Its reset value is the parameter
+TRIM_TARGET, 596 (``mahclk.loop.trim_target``). The gain tap lies 0.06 of the top above VMID and ILSB·R1
+is 0.046 of the top (rref 16.3 kΩ), the same ratio as the tap step of 0.05·vdd and ILSB·R1 of 0.0385·vdd
+that the constant was set for when both were shares of vdd, so the constant was kept.
 
 Lock detection
 --------------
@@ -164,13 +176,15 @@ never moved, at least INSIDE_CYCLES cycles lay inside the window, and the cycles
 those flagged late differ by at most LEAN_CYCLES. A change of the difference starts a new block at
 once, and a block that ends without meeting the other two is followed by a new one.
 
-The share inside is set by supply ripple. Ripple of ±17 mV at 5 MHz keeps 43 % of the cycles
-outside the window on the tt plant at M = 16, the worst of the corners and modes (supply_ripple),
-so a rule of most cycles inside must accept a block with 37 inside on average and fewer in some.
-A frequency error walks the phase out of the window on one side only, while ripple flags both
-sides in turn, and the lean rule uses that. A loop 0.1 % fast walks 4 ps a cycle and, after each
-time its fb edge passes the sampling edge, spends about 32 cycles inside and the rest of a block
-early (frequency_offset). A walk slow enough to cross the whole window within one block (257 ps
+The share inside is set by supply ripple. With the ring on vdd, ripple of ±17 mV at 5 MHz kept 43 % of
+the cycles outside the window on the tt plant at M = 16, the worst of the corners and modes
+(supply_ripple, logic bench of commit 0551b4c), so a rule of most cycles inside must accept a block with
+37 inside on average and fewer in some. On the regulated rail the same ripple leaves every cycle inside
+(the CI check run of commit 1e815ea (2026-12-23)), and the rule keeps its margin for disturbances that
+the regulator does not reject. A frequency error walks the phase out of the window on one side only,
+while ripple flags both sides in turn, and the lean rule uses that. A loop 0.1 % fast walks 4 ps a cycle
+and, after each time its fb edge passes the sampling edge, spends about 32 cycles inside and the rest of
+a block early (frequency_offset). A walk slow enough to cross the whole window within one block (257 ps
 at tt, 64 cycles at 0.1 %) can still be taken for lock. The drift rule below then gates it within
 DRIFT_CYCLES of leaving the window.
 
@@ -199,20 +213,23 @@ in STATUS, and the sequencer relocks on the band and trim it has. The new lock t
 difference as it then stands, so one slip is counted once and a later excursion is not taken for a
 slip.
 
-An excursion does not gate the outputs, start a relock or count toward RELOCK_HOLD. A supply step
-or ripple inside the ±5 % range moves the ring by its pushing times the step, and the phase leaves
-the window for some cycles without a slip. DRIFT_CYCLES lies above the longest excursion that a step
-inside the range makes (22 cycles for 35 mV at tt, M = 16). A loop
-whose control voltage is stuck with fb 0.1 % fast walks out of the window and is gated about 32
-cycles later. Without the drift rule it would run a wrong clock until its fb edge reached the
-sampling edge, 2 ns away, and moved the difference. With the two retiming flops and the registered
-outputs, a drift gates out_en at the 34th reference edge (DRIFT_CYCLES + 2) after the first edge at
-which early or late is high.
+An excursion does not gate the outputs, start a relock or count toward RELOCK_HOLD. A supply step or
+ripple inside the ±5 % range moves the ring by its pushing times the step, and the phase can leave the
+window for some cycles without a slip. DRIFT_CYCLES lies above the longest excursion that a step inside
+the range made with the ring on vdd (22 cycles for 35 mV at tt, M = 16), and on the regulated rail the
+same step leaves every cycle inside. A loop whose control voltage is stuck with fb 0.1 % fast walks out
+of the window and is gated about 32 cycles later. Without the drift rule it would run a wrong clock until
+its fb edge reached the sampling edge, 2 ns away, and moved the difference. With the two retiming flops
+and the registered outputs, a drift gates out_en at the 34th reference edge (DRIFT_CYCLES + 2) after the
+first edge at which early or late is high.
 
-The logic bench moves the plant's ring by each corner's supply pushing at the M = 20 lock point
-(-2.01, -1.72 and -2.32 MHz/mV at tt, ss_hot and ff_cold, ring bench, schematic, sign-off run of
-commit e961a72) times the supply change. A ±35 mV step keeps the detector outside the window for
-at most 22 cycles (tt, M = 16) and never slips a cycle, and the results below give the margins.
+The logic bench moves the plant's ring by each corner's supply pushing at the M = 20 lock point times the
+supply change. The pushing is that of the ring on its regulated rail through bias, regulator and ring
+(-0.022, -0.167 and -0.016 MHz/mV at tt, ss_hot and ff_cold, supply bench, schematic, a run by hand on
+the working tree before commit 1e815ea, 2026-12-23), while the rest of each plant is still the one
+measured on the ring on vdd (see Logic bench). A ±35 mV step now leaves every cycle inside the window,
+and the results below give the margins. With the ring's pushing on vdd (-2.01, -1.72 and -2.32 MHz/mV)
+the same step kept the detector outside for at most 22 cycles (tt, M = 16).
 
 Relock
 ------
@@ -255,13 +272,13 @@ four marker phases, with out_en low for 0.528 µs of that (logic bench of commit
 Acquisition bound
 -----------------
 
-ACQUIRE lasts at most ACQUIRE_CYCLES, 4096 reference cycles (16.4 µs), counted by a 12-bit
-down-counter that is loaded as the loop closes. This is nearly four times the slowest cold start
-of the model bench with the calibration included, 4.37 µs or about 1,100 cycles at ss_hot when
-the bound was set (model, CI check run of commit b1c345f) and 4.30 µs at tt now (CI check run of
-commit 1143193), so a loop that acquires slowly is not cut short. A loop that can
-never meet the lock rule, because its pump delivers nothing or its band has landed beyond the
-fine range, would otherwise wait in ACQUIRE for good with no status bit.
+ACQUIRE lasts at most ACQUIRE_CYCLES, 4096 reference cycles (16.4 µs), counted by a 12-bit down-counter
+that is loaded as the loop closes. This is nearly four times the slowest cold start of the model bench
+with the calibration included when the bound was set, 4.37 µs or about 1,100 cycles at ss_hot (model, CI
+check run of commit b1c345f), and still more than three times the 5.12 µs of the present controller with
+its longer bias-settle state (the CI check run of commit 1e815ea (2026-12-23)), so a loop that acquires
+slowly is not cut short. A loop that can never meet the lock rule, because its pump delivers nothing or
+its band has landed beyond the fine range, would otherwise wait in ACQUIRE for good with no status bit.
 
 When the bound runs out for the first time, the sequencer clears calibrated and returns to
 PRESET, and the band search, gain count and trim run again. When the
@@ -296,11 +313,11 @@ sequencer restarts at PRESET.
 Restarts
 --------
 
-A write of CTRL.restart, a MODE write, the return of the reference, the first miss of the
-acquisition bound and a loss of lock within RELOCK_HOLD cycles of a relock all restart calibration
-at PRESET, with the outputs gated and the tracker preset. A restart also leaves FAIL and NO_LOCK. A restart during OFF or BIAS changes
-nothing, since the search that follows the bias takes the new settings, and the bias keeps its
-64 cycles. Clearing CTRL.enable returns to OFF at once.
+A write of CTRL.restart, a MODE write, the return of the reference, the first miss of the acquisition
+bound and a loss of lock within RELOCK_HOLD cycles of a relock all restart calibration at PRESET, with
+the outputs gated and the tracker preset. A restart also leaves FAIL and NO_LOCK. A restart during OFF or
+BIAS changes nothing, since the search that follows the bias takes the new settings, and the bias keeps
+its 256 cycles. Clearing CTRL.enable returns to OFF at once.
 
 Registers
 ---------
@@ -357,6 +374,14 @@ Before the model bench had run they were generated by ``python3 -m mahclk.params
 the plan's nominal values and the first-cut figures of the README, and the ``source`` field says
 which kind a file holds. The results below are given on both.
 
+The committed parameters come from the model bench runs of the sign-off run of commit e961a72
+(2026-12-22), on the blocks before the ring's regulated rail, and they have not been copied again from
+the present blocks. Only the plant's supply pushing follows the regulated rail: PUSHING_MHZ_PER_MV in
+mahclk/logic_tb.py holds the supply bench's DC pushing through bias, regulator and ring (-0.022, -0.167
+and -0.016 MHz/mV at tt, ss_hot and ff_cold, a run by hand on the working tree before commit 1e815ea,
+2026-12-23). The band, gain and loop figures of the plants are therefore those of the ring on vdd, and
+the supply cases are of that ring with the regulated rail's pushing.
+
 =====================  ========================================================================
 Case                   Expected
 =====================  ========================================================================
@@ -374,12 +399,14 @@ slip_after_lock        fb drops a whole cycle in lock with vctrl held, flagged f
                        four cycles: the one slip gates out_en, unlock in STATUS, relock with
                        band and trim kept and no counting window
 slip_then_step         a slip flagged for fewer than four cycles gates and relocks, then
-                       steps of +25 and -25 mV, each released: out_en stays high, no unlock,
-                       excursion set exactly when a cycle lay outside
+                       steps of +25 and -25 mV, each released, and fb 1 ns early for two
+                       cycles: out_en stays high, no unlock, excursion set exactly when a cycle
+                       lay outside, and set by the lead. On the regulated rail the steps leave
+                       every cycle inside, so the lead makes the excursion
 supply_step_locked     steps of +35 and -35 mV in lock at M = 16 and 24 on each corner's
                        plant, the ring moved by that corner's measured pushing times the step:
                        out_en never falls, band and trim kept, excursion set exactly when a
-                       cycle lay outside (no cycle does at ss_hot, M = 24)
+                       cycle lay outside
 supply_step_release    a step of +35 or -35 mV and its release 1 µs later, M = 16 and 24 on
                        each corner's plant: out_en never falls, the loop is not opened
 supply_ripple          ±17 mV at 5 MHz (±8 mV at ff_cold) at M = 16 and 24 on each corner's
@@ -442,11 +469,11 @@ counts as a failure.
 Results
 -------
 
-Logic bench (``signoff sim signoff/mahclk.toml logic``), tt, model, runs of commit 06317d8 of
-2026-12-22, with the earlier lock rule (64 cycles in a row inside the window to lock, and four
-flagged cycles in a row or a difference of ±2 to unlock). The measured column is the committed
-parameter set, copied from the model bench runs of commit e961a72, and the generated column is the
-nominal set (``python3 -m mahclk.params nominal``) that served before the model bench ran, kept for
+Logic bench (``signoff sim signoff/mahclk.toml logic``), tt, model, runs of commit 06317d8 of 2026-12-22,
+with the earlier lock rule (64 cycles in a row inside the window to lock, and four flagged cycles in a
+row or a difference of ±2 to unlock) and a bias-settle state of 64 cycles. The measured column is the
+committed parameter set, copied from the model bench runs of commit e961a72, and the generated column is
+the nominal set (``python3 -m mahclk.params nominal``) that served before the model bench ran, kept for
 comparison. The relock figures cover the three corners' plants.
 
 ===========================================  ====================  ====================
@@ -475,8 +502,9 @@ On the first measured sets the tracker's degeneration was 20 MΩ, and track_land
 track_landing_high failed: vctrl came back only to -50.1 and +50.9 mV in 20 µs (failure note
 "Tracker landing on measured parameters").
 
-The present lock rule gives these figures (logic bench of commit 0551b4c, tt, ss_hot and ff_cold
-plants of mahclk/params, model, 2026-12-23). Every case passed, 33 in all.
+The present lock rule gave these figures with a bias-settle state of 64 cycles and the ring's pushing on
+vdd (logic bench of commit 0551b4c, tt, ss_hot and ff_cold plants of mahclk/params, model, 2026-12-23).
+Every case passed, 33 in all.
 
 =====================================================  =============================================
 Figure                                                 Measured
@@ -501,6 +529,41 @@ The largest step and ripple are the largest of the sizes tried (35, 50, 70, 100,
 17, 25, 35, 50 and 70 mV) that kept out_en high, so the true limits lie between that size and the
 next. They are properties of the loop model with the measured pushing, not of a transistor run.
 
+The present RTL, with its bias-settle state of 256 cycles, and the plants with the regulated rail's
+pushing give these figures (logic bench of the CI check run of commit 1e815ea (2026-12-23), tt, ss_hot
+and ff_cold plants of mahclk/params, model). 33 of 33 cases passed.
+
+===================================================  =========================================
+Figure                                               Measured
+===================================================  =========================================
+cycles outside the window after a ±35 mV step        0 on every plant and mode
+(supply_step_locked)
+largest step held, every corner and M = 16 and 24    ±200 mV, the largest tried
+(supply_margin)
+largest 5 MHz ripple held (supply_margin)            ±70 mV, the largest tried
+cycles outside the window under the range's ripple   none
+(supply_ripple)
+cold start under that ripple (supply_ripple)         5.123 µs at most
+vctrl stuck, fb 0.1 % fast: stuck to flagged, to     56, 90 cycles, enabled again once, for 32
+out_en low (stuck_control_drift)                     cycles
+vctrl stuck, fb 1 % fast                             5, 39 cycles, not enabled again
+one slip: out_en low, lock again (slip_after_lock)   5 cycles, 0.276 µs
+missing reference edge, lock again (worst corner)    0.548 µs, out_en low 0.528 µs
+cold start, slowest M (cold_start_modes)             5.123 µs at M = 18
+cold start with band 0 or 63 kept (end_code_0,       5.711 µs, 5.539 µs
+end_code_63)
+reset to acquire_fail, pump crossed (acquire_bound)  40.95 µs
+===================================================  =========================================
+
+The slowest cold start and the time to acquire_fail are 192 reference cycles (0.768 µs) longer than with
+the bias-settle state of 64 cycles (4.355 and 40.18 µs), the cold starts with band 0 or 63 kept 0.512 µs
+longer (5.199 and 5.027 µs), and the relock figures, which start in LOCKED and never pass through BIAS,
+are unchanged. slip_then_step's lead of fb put 3 cycles outside and set the excursion bit, while its
+supply steps left every cycle inside. The supply figures are of the model with the regulated rail's
+pushing and the plants measured on the ring on vdd. The plant moves the ring linearly with the supply and
+knows nothing of the regulator's headroom (about 100 mV at ss_hot, doc/datasheet.rst, Supply rejection),
+so a step down larger than that is held by the model but would take the regulator into dropout.
+
 Synthesis
 ---------
 
@@ -524,8 +587,9 @@ crossings are those listed under Clocks and reset.
 Path                                        Constraint
 ==========================================  =====================================================
 refclk                                      250 MHz
-fbclk                                       1590 ps, the ring's fastest measured rate (10.06 GHz,
-                                            ring bench at ff_cold) over 16
+fbclk                                       1590 ps, the fastest measured rate of the ring on
+                                            vdd (10.06 GHz, ring bench at ff_cold) over 16,
+                                            above that of the ring on its regulated rail
 APB and control ports                       a quarter of the reference period outside
 clock crossings and asynchronous inputs     one fb period at the synchroniser, no hold check
 lost to pump_en, track_en, out_en,          one fb period at those outputs, since lost gates them
@@ -563,3 +627,8 @@ rule, the same flow gave 2,896 cells, 343 µm², setup slacks of 268.05 and 442.
 of 54.85 and 22.31 ps. On the RTL of commit a18e5ed, before the relock path, it gave 0.71 and
 1.14 mW, almost all of the difference in the combinational share (0.57 against 0.23 mW at the slow
 corner), although the cell count moved by 2 %.
+
+The flow bench of the CI check run of commit 1e815ea (2026-12-23), on the present RTL with its
+bias-settle state of 256 cycles, gave 3,198 cells and 377 µm² at 44 % utilisation, setup slacks of 265.35
+and 437.66 ps, hold slacks of 44.60 and 18.69 ps and 1.05 and 1.68 mW at the slow and fast corners, and
+no DRC or antenna violation. doc/plots/controller.png is still drawn from the run of commit 0551b4c.

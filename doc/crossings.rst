@@ -1,12 +1,43 @@
 Crossing runs
 =============
 
+Every run on this page is of the blocks before the ring's regulated rail, with the ring drawing from vdd
+and the presets as shares of vdd (commits 3d3a0a3, 1143193, 169be48, 4cb6d7f and e961a72, named below
+with their runs). Of the present blocks only the supply bench has been run at the crossings (below).
+
+Supply bench at the crossings
+-----------------------------
+
+The supply bench alone ran on commit 1e815ea at the four crossings (``signoff sim signoff/mahclk.toml
+supply`` with the settings of the table below, by hand on the committed blocks, schematic,
+2026-12-23). It completed at ff_hot_low only, and it did not give the regulator's headroom at the other
+three.
+
+================  ===========================================================================================
+Crossing          Result
+================  ===========================================================================================
+ff_hot_low        supply_pushing 0.0388 MHz/mV, loop phase margin 89.8°, headroom 123.3 mV, DC rejection 0.023
+                  (0.049 at 0.6 mA), rejection -27.5 dB at 10 MHz, start-up 525 ns
+ss_passives_low   stopped: the regulator's loop gain at 1 kHz was below unity at one of the loads of 0.1 to
+                  0.6 mA, so at ss, 125 °C and R -20 % the ring regulator does not regulate at every load
+ss_cold           stopped: a dc sweep's operating point did not converge at -40 °C (timestep too small)
+ff_passives_high  stopped: a transient aborted (timestep too small)
+================  ===========================================================================================
+
+The ss_passives_low result is a finding against the design. Its cause is not yet isolated by a run;
+the likeliest is that the reference core's current rises as R falls, the regulated top with it, and
+the regulator then runs short of headroom at 0.665 V. The two other stops lie in the bench's decks and
+are not yet mended.
+
+Earlier crossing runs
+---------------------
+
 Each block's shortest bench and the lock bench were run once, outside sign-off, at the four crossings of
 the specification's ranges, by ``make -j4 crossings`` on a clean clone of commit 3d3a0a3 (2026-12-21).
-The blocks of that commit are those of this design, the tracker with its 12 MΩ degeneration included.
-Each bench ran as ``signoff sim signoff/mahclk.toml BENCH`` with the crossing's settings below. Every
-figure is from the schematic, and the lock bench's settling runs have the ring and dividers behavioural,
-as in the sign-off.
+The blocks of that commit are those of the design before the regulated rail, the tracker with its 12 MΩ
+degeneration included. Each bench ran as ``signoff sim signoff/mahclk.toml BENCH`` with the crossing's
+settings below. Every figure is from the schematic, and the lock bench's settling runs have the ring and
+dividers behavioural, as in the sign-off.
 
 ==================  ====================================================  ===================================
 Crossing            Settings                                              Conditions

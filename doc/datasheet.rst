@@ -18,9 +18,14 @@ the same kind as the filter's R1, so Icp·R1 holds over the ±20 % spread of the
 controller sets the pump's 4-bit trim (Icp = ILSB·(8 + trim)) from the ring's gain, which it counts at
 two presets about VMID. After lock a slow tracking path integrates vctrl - VMID onto a hold capacitor and
 moves the footer that regulates the ring's ground. The loop therefore stays at VMID, where its gain was
-trimmed, while supply and temperature drift, and it keeps the band that it chose at start-up. Every stage
-of the ring still rises to vdd, so the varactors, which invert from the stage's high level, keep their
-C-V step where the presets put it.
+trimmed, while supply and temperature drift, and it keeps the band that it chose at start-up.
+
+The ring runs from a regulated rail. Its stages, its taps and the gates of its band switches draw from
+vreg, and only its level shift and output drivers from vdd. The bias block regulates the top of its
+preset ladder from a reference core that does not follow vdd, and the ring regulator holds vreg at that
+top. VMID, the other presets and the pump's reference are shares of the same top, so the varactors' bias,
+vctrl and the stages' high level move together, and none of them with vdd. Every stage rises to vreg, so
+the varactors, which invert from the stage's high level, keep their C-V step where the presets put it.
 
 ::
 
@@ -47,10 +52,13 @@ Detector             pfd.sp         two resettable flops and an AND gate, with t
 Pump                 cp.sp          current-steering legs of 8 + trim units, transmission gate on the down path to match the up path's
                                     delay
 Filter               lf.sp          R1 in series with C1, C2 to ground, and the switch that holds vctrl and C1 at the selected preset
-Bias                 bias.sp        pump reference current, preset ladder, VMID, the tracker's preset, start-up and power-down
+Bias                 bias.sp        reference core, preset ladder regulated from it, pump reference current, VMID, the tracker's
+                                    preset, the ring regulator's reference and bias, start-up and power-down
+Ring regulator       ldo.sp         vreg for the ring: NMOS input pair on shunted diode loads, 300-fin pass mirrored from a diode,
+                                    100 pF on vreg, integrating slow path, filtered reference
 Tracker              track.sp       transconductor that integrates vctrl - VMID onto its hold capacitor (vtrack)
-Ring                 ring.sp        three inverters on an NMOS footer driven by vtrack, MOS varactors on vctrl, 6-bit binary capacitor
-                                    bank
+Ring                 ring.sp        three inverters on vreg over an NMOS footer driven by vtrack, MOS varactors on vctrl, 6-bit
+                                    binary capacitor bank with its switch gates driven from vreg, level shift and drivers on vdd
 Prescaler            prescaler.sp   TSPC 2/3
 Swallow counter      swallow.sp     4 bits, holds 0 to 8
 Program counter      progcnt.sp     /8 with end-of-count reset, its output is fb
@@ -63,16 +71,59 @@ Buffer tree          clkbuf.sp      tapered buffers, one a phase, into 100 fF
 The design values below are those of the schematics and the RTL. Every resistor and capacitor moves by
 +20 % at ss_hot and by -20 % at ff_cold.
 
-========================  ====================================================  ====================
-Item                      Nominal                                               File
-========================  ====================================================  ====================
-R1, C1, C2                5 kΩ, 17 pF, 0.85 pF                                  lf.sp
-Tracker hold capacitor    40 pF                                                 track.sp
-Pump unit current         ILSB = 0.15·vdd / rref, rref = 19.5 kΩ                bias.sp
-Pump current              Icp = ILSB·(8 + trim), trim 0 to 15                   cp.sp
-Presets                   VLO 0.35, VMID 0.50, gain tap 0.55, VHI 0.65 of vdd   bias.sp
-Trim constant             TARGET = 596 (TRIM_TARGET)                            rtl/mahclk_ctrl.sv
-========================  ====================================================  ====================
+========================  =================================================================  ====================
+Item                      Nominal                                                            File
+========================  =================================================================  ====================
+R1, C1, C2                5 kΩ, 17 pF, 0.85 pF                                               lf.sp
+Tracker hold capacitor    40 pF                                                              track.sp
+Ladder top                vfb (0.55 of the top) held at the reference core's voltage         bias.sp
+Pump unit current         ILSB = 0.15·top / rref, rref = 16.3 kΩ                             bias.sp
+Pump current              Icp = ILSB·(8 + trim), trim 0 to 15                                cp.sp
+Presets                   VLO 0.28, VMID 0.415, gain tap 0.475, VHI 0.565 of the top         bias.sp
+Ring regulator            vreg = vref / 0.825, 300-fin pass, 100 pF, reference 50 kΩ, 3 pF   ldo.sp
+Bias-settle state         256 reference cycles (BIAS_CYCLES)                                 rtl/mahclk_seq.sv
+Trim constant             TARGET = 596 (TRIM_TARGET)                                         rtl/mahclk_ctrl.sv
+========================  =================================================================  ====================
+
+The gain tap lies 0.06 of the top above VMID. The pump's unit current and the gain step are then in the
+ratio that they had when both were shares of vdd (ILSB·R1 = 0.046 of the top against a step of 0.06,
+0.0385 of vdd against 0.05 before), so the loop gain after trim and the TARGET register are unchanged.
+
+Regulated rail
+~~~~~~~~~~~~~~
+
+The reference core in bias.sp is a beta multiplier in weak inversion. It runs from the ladder's own
+regulated top, so its supply sensitivity is multiplied by that of the ladder's loop. Its PTAT current
+flows into a diode, whose falling threshold offsets the current's rise with temperature, and the core
+voltage is that diode's. An error amplifier holds the ladder's feedback tap (vfb, 0.55 of the top) at the
+core voltage through a 384-fin PMOS pass from vdd. Until the core conducts, a kick (lkick) holds the pass
+on, so the top reaches its level within the bias-settle state. Every preset, the pump's reference tap and
+the ring regulator's reference are taps of the same ladder.
+
+=====  ================  ===========================================================
+Tap    Share of the top  Use
+=====  ================  ===========================================================
+vref   0.825             reference of the ring regulator
+vhi    0.565             VHI
+vfb    0.55              the ladder's feedback tap
+vfour  0.475             gain tap
+vmid   0.415             VMID, and the reference of the regulator's slow path
+vlo    0.28              VLO
+vtap   0.15              pump reference, across rref
+=====  ================  ===========================================================
+
+The ring regulator (spice/ldo.sp, pins vdd, vss, pd, vref, vmid, vbn and vreg) holds vreg at vref over
+0.825, which is the ladder's top, so vreg moves with neither vdd nor the ring's load. Its fast path
+compares the filtered reference with 0.825 of vreg on an NMOS pair. Current sources shunt the pair's
+diode loads, so each diode carries about 1 µA, and the 300-fin pass is a mirror of one of them. The gain
+ahead of the pass is therefore modest and every node but vreg is fast, and the 100 pF on vreg sets the
+dominant pole. The diode is referred to vdd, so up to the loop's crossover the pass gate follows vdd and
+the pass current does not, and above it the output capacitor holds vreg. A slow integrating path, a PMOS
+pair that compares vmid with 0.415 of vreg, adds to the diode's current and gives the loop the gain of
+two stages at low frequencies. The reference reaches the pair through 50 kΩ and 3 pF, a pole near 1 MHz,
+because the ladder's own loop is slow and lets its top follow vdd above a megahertz. The tail and shunt
+currents are copies of the reference core's unit device (vbn), and pd holds the pass, the shunts and the
+slow path off. The measured rail, its rejection, loop and start-up are given under Supply rejection.
 
 Calibration and tracking
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -85,20 +136,20 @@ After six trials both the final code and its slower neighbour have been counted,
 target is kept. A final code of 0 or 63 is counted again at VLO and VHI and kept only when the target
 lies between those two counts. Otherwise the search has failed.
 
-The ring's gain is then counted over 256 reference cycles at VMID and at the gain tap 0.05·vdd above it.
-The count difference Δc is proportional to Kv/M, and the trim is the code 0 to 15 for which (8 + trim)·Δc
-lies nearest the TARGET register. TARGET follows from a set crossover of 8.9 MHz. The tap step and
-ILSB·R1 both follow the supply, so one value serves every corner. The controller then returns vctrl to
-VMID, releases the preset, turns the pump on and waits for lock.
+The ring's gain is then counted over 256 reference cycles at VMID and at the gain tap 0.06 of the
+regulated top above it. The count difference Δc is proportional to Kv/M, and the trim is the code 0 to 15
+for which (8 + trim)·Δc lies nearest the TARGET register. TARGET follows from a set crossover of 8.9 MHz.
+The tap step and ILSB·R1 are both shares of the regulated top, so one value serves every corner. The
+controller then returns vctrl to VMID, releases the preset, turns the pump on and waits for lock.
 
 The tracker's preset is released when the loop closes, and the tracker starts to integrate when lock is
-first asserted (see Lock detection), provided CTRL.tracking is set.
-It re-centres vctrl with a unity gain of 6.8 to 24.5 kHz at M = 20 over the three corners (ring bench,
-[A]), well below the loop's crossover of 8 to 11 MHz. The model bench checks the loop at the ends of the
-tracker's reach, 42 % below and 60 % above the preset frequency at tt and ss_hot and 25 % below and 60 %
-above at ff_cold, where the tracker's output range is reached first ([A]). In the ring bench a band and
-trim chosen at one end of supply and temperature and run at the other must be brought back to VMID by the
-tracker within its range (row drift_margin).
+first asserted (see Lock detection), provided CTRL.tracking is set. It re-centres vctrl with a unity gain
+of 6.9 to 47.6 kHz at M = 20 over the three corners (ring bench, [O]), well below the loop's crossover of
+8 to 11 MHz. The model bench checks the loop at the ends of the tracker's reach, -21 % and +60 % of the
+preset frequency at tt, -42 % and +60 % at ss_hot and -25 % and +60 % at ff_cold, each end held inside
+the tracker's output range ([O]). In the ring bench a band and trim chosen at one end of supply and
+temperature and run at the other must be brought back to VMID by the tracker within its range (row
+drift_margin).
 
 Lock detection
 ~~~~~~~~~~~~~~
@@ -129,12 +180,12 @@ drift      32 flagged cycles in a row (DRIFT_CYCLES) without a  lock dropped, as
 excursion  a flagged cycle that is neither                      STATUS.excursion set, nothing else
 =========  ===================================================  =========================================
 
-When lock is dropped, out_en and track_en fall and STATUS.unlock is set. A drift gates out_en at the
-34th reference edge after the first edge at which early or late is high, because of the two retiming
-flops and the registered outputs. The new lock takes the difference as it then stands, so one slip is
-counted once. An excursion leaves lock, the outputs and the tracker as they are, starts no relock and
-does not count toward RELOCK_HOLD (see Start-up and recovery). In the logic bench a supply step of
-±35 mV in lock gave excursions only (see Supply steps and ripple).
+When lock is dropped, out_en and track_en fall and STATUS.unlock is set. A drift gates out_en at the 34th
+reference edge after the first edge at which early or late is high, because of the two retiming flops and
+the registered outputs. The new lock takes the difference as it then stands, so one slip is counted once.
+An excursion leaves lock, the outputs and the tracker as they are, starts no relock and does not count
+toward RELOCK_HOLD (see Start-up and recovery). In the logic bench a supply step of ±35 mV in lock, with
+the regulated rail's pushing, left every cycle inside the window (see Supply steps and ripple).
 
 Modes
 ~~~~~
@@ -195,7 +246,8 @@ track_pre        in      tracker held at its preset, over track_en              
 cnt_en           in      calibration window                                                        cnt_en
 cnt_clr          in      calibration counter clear                                                 cnt_clr
 out_en           in      output phases enabled                                                     out_en
-pd               in      power-down of the bias block, also holds the program counter in reset     pd
+pd               in      power-down of the bias block and the ring regulator, also holds the       pd
+                         program counter in reset
 ===============  ======  ========================================================================  ====================
 
 Controller
@@ -240,18 +292,19 @@ Supplies and connection
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The IP has one supply, vdd at 0.7 V ± 5 % with its ground vss, which the analog top and the controller's
-standard cells share. The controller's outputs connect pin for pin to the analog top's inputs as listed,
-and the reference source drives both ref and refclk. rst_n, the APB3 port and ref_lost go to the rest of
-the SoC.
+standard cells share. The ring's regulated rail vreg lies inside the analog top and has no pin. The
+controller's outputs connect pin for pin to the analog top's inputs as listed, and the reference source
+drives both ref and refclk. rst_n, the APB3 port and ref_lost go to the rest of the SoC.
 
 Every controller output comes from a flop clocked on the rising edge of refclk, except ref_lost, which
 comes from the fb domain. The fb domain's lost also gates pump_en, track_en, out_en and the locked status
 bit directly, so that they drop without a reference clock. The flow constrains the controller's outputs
 and the APB3 port to a quarter of the reference period (1 ns) outside the controller. early and late are
 asynchronous and pass a two-flop synchroniser, and cnt is read at the fourth reference edge after cnt_en
-has fallen, once the ripple counter has settled. The fb domain is timed at 1590 ps, the ring's fastest
-measured rate (10.06 GHz, ring bench at ff_cold, [A]) over 16. The flow timed the controller at the slow
-and fast corners of the kit's cell library, not at the analog corners of this datasheet.
+has fallen, once the ripple counter has settled. The fb domain is timed at 1590 ps, the fastest rate of
+the ring on vdd (10.06 GHz, ring bench at ff_cold, [A]) over 16. The ring on its regulated rail is
+slower, at most 9.31 GHz ([O]), so the constraint holds with margin. The flow timed the controller at the
+slow and fast corners of the kit's cell library, not at the analog corners of this datasheet.
 
 While rst_n is low, pd, force_en, track_pre and cnt_clr are high, pump_en, track_en, cnt_en and out_en
 are low, band is 32, trim is 8 and vsel selects VMID. Reset is released through a two-flop synchroniser
@@ -305,7 +358,8 @@ are at 250 MHz (4 ns a cycle).
 State               Cycles                     Time               Action
 ==================  =========================  =================  ================================================================================
 OFF                 1                          4 ns               pd high, counter cleared, left at once while CTRL.enable is set
-BIAS                64                         256 ns             pd low, vctrl forced to VMID, tracker at its preset
+BIAS                256                        1.024 µs           pd low, vctrl forced to VMID, tracker at its preset, while the reference
+                                                                  core, the ladder and the ring regulator settle
 PRESET              32                         128 ns             as BIAS, and the restart point of every recalibration
 SEARCH              6 × 42 = 252               1.008 µs           band search at VMID, window 32 cycles, target count 256
 PICK                1                          4 ns               the nearer of the final code and its slower neighbour
@@ -319,54 +373,58 @@ ACQUIRE             at least 64, at most 4096  256 ns to 16.4 µs  force release
 LOCKED              until a slip or a drift                       out_en high, track_en high when CTRL.tracking is set, excursions only reported
 ==================  =========================  =================  ================================================================================
 
-Without ZERO and the end-code counts the calibration takes about 960 cycles (3.8 µs) from reset to the
-loop closing. Reset to lock asserted took 4.263, 4.299 and 4.267 µs at ss_hot, tt and ff_cold in the
-slowest mode (model bench, controller RTL on Icarus around the loop model, [A]), against the
-specification's 8 µs. With band 0 or band 63 kept, which adds the end-code counts, the logic bench gave
-5.091 and 4.931 µs at tt ([A]). Those runs had the earlier lock rule (64 cycles in a row inside the
-window). On the present rule the logic bench gave 4.355 µs in the slowest mode at tt, and no more than
-that from a cold start under supply ripple on any corner's plant ([M]).
+Without ZERO and the end-code counts the calibration takes about 1,150 cycles (4.6 µs) from reset to the
+loop closing, 256 of them in BIAS. The bias-settle state lasts that long because the ring regulator,
+started behind the reference core and its own reference filter, comes within 1 % of its level 0.59 to
+0.75 µs after pd falls (supply bench, [O]), and the band search must count the ring on its settled rail.
+Reset to lock asserted took 5.123 µs in the slowest mode at tt, ss_hot and ff_cold alike (model bench,
+controller RTL on Icarus around the loop model, [O]), against the specification's 8 µs. The logic bench
+gave 5.123 µs in the slowest mode at tt, no more than 5.123 µs from a cold start under supply ripple on
+any corner's plant, and 5.711 and 5.539 µs with band 0 or band 63 kept, which adds the end-code counts
+([O]). With the bias-settle state of 64 cycles the same cold start took 4.355 µs ([L]).
 
 The table below gives the controller's response to each event after start-up and to a failed calibration.
-The measured figures come from the logic bench, which runs the controller's RTL on Icarus around the
-per-cycle loop model on the parameters measured by the model bench of the sign-off run of e961a72 [C] at
-each corner. Those marked [M] are from its run on the present lock rule, and the others from that of [A],
-on the earlier rule.
+The measured figures come from the logic bench of [O], which runs the controller's RTL on Icarus around
+the per-cycle loop model. Its plants are those of mahclk/params, measured by the model bench of the
+sign-off run of e961a72 [C] on the blocks before the regulated rail, with the ring moved by the regulated
+rail's supply pushing (see Supply steps and ripple).
 
 ==================  ====================================  ============================================================  ========================================
 Event               Detection                             Response                                                      Measured
 ==================  ====================================  ============================================================  ========================================
-Excursion           a flagged cycle in lock without a     excursion set in STATUS, nothing else. Lock, the outputs and  ±35 mV supply step in lock: at most 22
-                    slip, fewer than 32 in a row          the tracker are kept, no relock starts and RELOCK_HOLD does   cycles outside the window, outputs kept,
-                                                          not count it                                                  no slip ([M])
+Excursion           a flagged cycle in lock without a     excursion set in STATUS, nothing else. Lock, the outputs and  ±35 mV supply step in lock: no cycle
+                    slip, fewer than 32 in a row          the tracker are kept, no relock starts and RELOCK_HOLD does   outside the window on any plant. fb 1 ns
+                                                          not count it                                                  early for two cycles after a relock: 3
+                                                                                                                        cycles outside, excursion set, outputs
+                                                                                                                        kept, no slip
 Slip                any change of the running difference  unlock set, track_en and out_en low, LOCKED to ACQUIRE on     one slip at tt: out_en low from the
                     since the last lock, such as a        the kept band, trim and vtrack with the pump on. out_en       fifth reference edge, lock again after
                     missing reference edge or an extra    stays low until lock                                          0.276 µs. One missing reference edge:
                     or missing fb edge                                                                                  lock again after at most 0.548 µs,
                                                                                                                         out_en low for 0.528 µs, over the three
-                                                                                                                        corners' plants ([M])
+                                                                                                                        corners' plants
 Drift               32 flagged cycles in a row in lock    as for a slip, with out_en low at the 34th reference edge     vctrl stuck with fb 0.1 % fast: out_en
                     without a slip (DRIFT_CYCLES)         after the first flagged one                                   low 90 cycles after the fault at tt.
                                                                                                                         While the fault lasts out_en can be high
                                                                                                                         once more, for at most 98 cycles (32
                                                                                                                         seen), before the repeated loss
-                                                                                                                        calibrates from the start ([M])
-Repeated loss       a second slip or drift within         PRESET and a full calibration                                 lock 3.908 µs after the second loss at
-                    RELOCK_HOLD (4096 cycles, 16.4 µs)                                                                  tt ([A])
+                                                                                                                        calibrates from the start
+Repeated loss       a second slip or drift within         PRESET and a full calibration                                 lock 3.852 µs after the second loss at
+                    RELOCK_HOLD (4096 cycles, 16.4 µs)                                                                  tt
                     of a relock
 Relock timeout      a relock that misses ACQUIRE's bound  PRESET and a full calibration with one attempt left
                     of 4096 cycles
-Reference lost      16 fb cycles with no change of the    ref_lost high, and pump_en, track_en, out_en and the locked   lock at most 4.028 µs after the
+Reference lost      16 fb cycles with no change of the    ref_lost high, and pump_en, track_en, out_en and the locked   lock at most 4.120 µs after the
                     reference marker, which toggles       bit drop without a clock, vctrl and vtrack hold. When the     reference returns at tt
                     every fourth reference cycle          reference returns STATUS keeps ref_lost and the sequencer
                                                           calibrates from PRESET
-MODE write          a write of MODE or of CTRL.restart    outputs gated and the tracker preset at once, then a full     lock at M = 16 4.012 µs after the write
+MODE write          a write of MODE or of CTRL.restart    outputs gated and the tracker preset at once, then a full     lock at M = 16 4.088 µs after the write
                                                           calibration at the new mode                                   at tt
 Search failed       a final code of 0 or 63 whose VLO     FAIL with search_fail set, pump off, outputs gated and vctrl  cases search_fail_slow and
                     and VHI counts do not hold the        at VMID until a restart or a MODE write                       search_fail_fast pass
                     target between them
 Acquisition failed  ACQUIRE runs out twice                after the first miss calibrated is cleared and the loop is    pump currents crossed: acquire_fail
-                                                          calibrated again. After the second the sequencer stays in     40.18 µs after reset and 36.34 µs after
+                                                          calibrated again. After the second the sequencer stays in     40.95 µs after reset and 36.34 µs after
                                                           NO_LOCK with acquire_fail set, pump off, vctrl at VMID, the   the unlock at tt
                                                           tracker preset, out_en low and the bias on, with BAND, TRIM
                                                           and COUNT still readable
@@ -426,24 +484,28 @@ within RELOCK_HOLD and merely relocks sparser ones on a trim that may no longer 
 of more than about 60 cycles makes ``unlocks`` a lower bound and can let a run go unseen. The history
 covers one call only, so the SoC should supervise in calls of at least 65,536 cycles.
 
-The logic bench runs the host program against the model through a bridge that turns each access into
-an APB transfer on the controller's port ([I]). Every case passed. No logic bench case drives slips,
-drifts or excursions while the code supervises, so the unlock rate, its restart and the excursion count
-have run only against the stand-in controllers described below.
+The logic bench runs the host program against the model through a bridge that turns each access into an
+APB transfer on the controller's port ([O]). Every case passed. No logic bench case drives slips, drifts
+or excursions while the code supervises, so the unlock rate, its restart and the excursion count have run
+only against the stand-in controllers described below.
 
-========================================================  ================================================
-Case                                                      Result, [I]
-========================================================  ================================================
-every M and post-divider code, 27 starts, tt plant        locked at each, band and trim as the plant's
-                                                          counts give, 4.37 to 4.51 µs from the call
-the same on the ss_hot plant                              locked at each, 4.37 to 4.51 µs
-no band reaches the target                                search_fail after one retry, outputs never enabled
-pump currents crossed                                     acquire_fail reported 40.35 µs after reset
-reference stopped for 2 µs while supervising              13 time-outs, one recovery, lock again 3.90 µs
-                                                          after the reference returned
-MODE changed twice in lock                                outputs gated once for each change, lock at each
-                                                          mode with the right band and trim
-========================================================  ================================================
+==================================================  ================================================
+Case                                                Result, [O]
+==================================================  ================================================
+every M and post-divider code, 27 starts, tt plant  locked at each, band and trim as the plant's
+                                                    counts give, at most 5.376 µs from the call
+the same on the ss_hot plant                        locked at each, at most 5.376 µs
+no band reaches the target                          search_fail after one retry, outputs never
+                                                    enabled
+pump currents crossed                               acquire_fail reported 41.22 µs after reset
+reference stopped for 2 µs while supervising        13 time-outs, one recovery, lock again 3.86 µs
+                                                    after the reference returned
+MODE changed twice in lock                          outputs gated once for each change, lock at each
+                                                    mode with the right band and trim
+==================================================  ================================================
+
+In [I], with the bias-settle state of 64 cycles, the starts took 4.37 to 4.51 µs and acquire_fail was
+reported 40.35 µs after reset.
 
 A test (tests/test_bringup.py, part of ``make test``) drives the program with a bus that times out,
 returns malformed lines or all-ones data, closes the pipe, or never shows lock. It must report an error
@@ -460,7 +522,10 @@ Electrical characteristics
 The figures come from the runs below. Schematic figures are transistor-level simulations of the
 pre-layout schematics in ngspice. Model figures come from the loop model on parameters that the same
 bench measured on the schematic at the same corner, and estimates are labelled as such. Nothing here
-comes from an extracted layout of the analog blocks.
+comes from an extracted layout of the analog blocks. Runs [A] to [N] are of the blocks before the ring's
+regulated rail, with the ring on vdd, the presets as shares of vdd and a bias-settle state of 64 cycles,
+and [O] is of the present blocks. A figure of an earlier run is given only where the present blocks leave
+it unchanged or where the text says which blocks it is of.
 
 =====  ==============================================================================================================
 Run    What was run
@@ -480,8 +545,8 @@ Run    What was run
 [F]    The model bench at the four crossings on a clean clone of commit 169be48, 2026-12-22.
 [G]    The divider bench on commit 4cb6d7f and the lock bench on commit e961a72 at ss_cold with the mended divider,
        2026-12-22.
-[H]    The ring bench run at tt behind the tuning plot, committed with 587aff6, 2026-12-21. The ring and bias block
-       have not changed since.
+[H]    The ring bench run at tt behind the tuning plot, committed with 587aff6, 2026-12-21, on the ring and bias
+       block of [A].
 [I]    The logic bench (signoff sim signoff/mahclk.toml logic) on commit 8fbde92, 2026-12-22, with the bring-up
        cases. Its controller figures equal those of [A].
 [J]    The CI check run of commit be92ef1, a fresh clone with an empty HOME, 2026-12-22, SIGNOFF PASS. Its lock
@@ -498,6 +563,10 @@ Run    What was run
        each corner's supply pushing measured in [C] times the supply change. Every one of its 33 cases passed.
 [N]    make flow on the RTL of commit 0551b4c, 2026-12-23, with the present lock rule. The controller plot is drawn
        from this run.
+[O]    The CI check run of commit 1e815ea (.ci/run on a fresh clone with an empty HOME, 2026-12-23, 36.2 minutes on 8
+       cores), with the verdict SIGNOFF PASS, 28 of 28 items and 4 of 4 faults. Benches ring, supply, divider, pump,
+       phases, model and lock at tt, ss_hot and ff_cold, and the logic and flow benches once, on the present blocks.
+       Its logic bench's plants are those of mahclk/params from [C], with the regulated rail's supply pushing.
 =====  ==============================================================================================================
 
 In the table min and max are taken over tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, R and C +20 %) and
@@ -507,147 +576,155 @@ limit has no row. The logic and flow benches run once, so their figure stands un
 figure taken on each corner's plant is placed as that corner's, and one given only as the worst of the
 three plants stands under max.
 
-==========================  ================================================  =======  ==============  =======  ======  =================  ==================================
-Parameter                   Condition                                         Min      Typ             Max      Unit    Limit              Source
-==========================  ================================================  =======  ==============  =======  ======  =================  ==================================
-Ring, lowest frequency      every band at VLO to VHI, tracker at its preset   1.962    2.521           3.476    GHz     ≤ 4.0              ring, schematic, [A]
-Ring, highest frequency     as above                                          7.806    8.633           10.060   GHz     ≥ 6.0              ring, schematic, [A]
-Band overlap                least overlap of adjacent bands, share of the     112.3    206.2           408.1    %       ≥ 30               ring, schematic, [A]
+==========================  ================================================  ======  ==============  ========  ======  =================  ==================================
+Parameter                   Condition                                         Min     Typ             Max       Unit    Limit              Source
+==========================  ================================================  ======  ==============  ========  ======  =================  ==================================
+Ring, lowest frequency      every band at VLO to VHI, tracker at its preset   2.025   2.463           3.269     GHz     ≤ 4.0              ring, schematic, [O]
+Ring, highest frequency     as above                                          7.627   8.245           9.311     GHz     ≥ 6.0              ring, schematic, [O]
+Band overlap                least overlap of adjacent bands, share of the     84.5    133.8           245.6     %       ≥ 30               ring, schematic, [O]
                             band step
-Landing margin              control range left each side of VMID after the    20.44    31.76           56.33    mV      ≥ 0                ring, schematic, [A]
+Landing margin              control range left each side of VMID after the    9.04    15.99           32.65     mV      ≥ 0                ring, schematic, [O]
                             worst search landing
-Drift margin                band and trim chosen at one supply and            0.073    0.341           0.526            ≥ 0, own row       ring, schematic, [A]
-                            temperature end and run at the opposite one,
-                            M = 16 and 24
-Ring gain at VMID, least    over the locking bands                            1.993    2.025           2.125    GHz/V                      ring, schematic, [A]
-Ring gain at VMID, most     over the locking bands                            4.223    4.469           4.829    GHz/V                      ring, schematic, [A]
-Ring gain flatness          change of the local gain over VMID ± the landing  7.11     10.47           11.16    %                          ring, schematic, [A]
+Drift margin                band and trim chosen at one supply and            0.0075  0.2785          0.6086            ≥ 0, own row       ring, schematic, [O]
+                            temperature end and run at the opposite one, M =
+                            16 and 24
+Ring gain at VMID, least    over the locking bands                            2.011   2.011           2.233     GHz/V                      ring, schematic, [O]
+Ring gain at VMID, most     over the locking bands                            4.250   4.555           4.897     GHz/V                      ring, schematic, [O]
+Ring gain flatness          change of the local gain over VMID ± the landing  9.89    15.08           15.08     %                          ring, schematic, [O]
                             error
-Supply pushing              M = 20 lock point, vdd ± 10 mV                    -2.322   -2.010          -1.724   MHz/mV                     ring, schematic, [A]
-Tracker unity gain          tracked loop at M = 20                            6.84     13.57           24.53    kHz                        ring, schematic, [A]
-Pump unit current ILSB                                                        4.493    5.512           7.197    µA                         ring, schematic, [A]
-Pump current                vctrl at VMID, trim 6 (14·ILSB), mean of up and   62.91    77.34           101.28   µA                         pump, schematic, [A]
+Ring rail vreg              bias and regulator at the ring's typical draw     0.5638  0.5704          0.5824    V                          ring, schematic, [O]
+                            (0.15 mA)
+Rail sensitivity            M = 20 lock point, vreg ± 10 mV, vdd held         -1.775  -1.045          -1.016    MHz/mV                     ring, schematic, [O]
+Supply pushing              M = 20 lock point, vdd ± 10 mV through bias,      -0.17   -0.024          -0.00056  MHz/mV  ≤ 0.23, own row    supply, schematic, [O]
+                            regulator and ring, vctrl and vtrack held, the
+                            row on its magnitude
+Regulator phase margin      least over loads of 0.1, 0.3 and 0.6 mA           79.8    85.3            95.0      °       ≥ 45, own row      supply, schematic, [O]
+Tracker unity gain          tracked loop at M = 20                            6.90    17.13           47.56     kHz                        ring, schematic, [O]
+Pump unit current ILSB                                                        4.839   5.518           6.769     µA                         ring, schematic, [O]
+Pump current                vctrl at VMID, trim 6 (14·ILSB), mean of up and   67.25   77.04           94.94     µA                         pump, schematic, [O]
                             down
-Pump mismatch               up against down, vctrl at VMID, trim 6            1.54     1.97            3.31     %                          pump, schematic, [A]
-Divider ratio errors        M = 16 to 24, fastest band at VHI                 0        0               0                0                  divider, schematic, [A]
-Divider ratio errors, rail  M = 16 to 24, fastest band with vctrl at vdd      0        0               0                0, own row         divider, schematic, [A]
-                            (18.4 to 32.3 GHz)
-Divider delay               ring edge to fb                                   60.48    78.13           104.5    ps                         divider, schematic, [A]
-Static phase error          largest of VLO, VMID and VHI, untrimmed, nominal  18.25    30.38           30.38    ps      ≤ 50               pump, schematic, [A]
+Pump mismatch               up against down, vctrl at VMID, trim 6            8.82    8.82            9.70      %                          pump, schematic, [O]
+Divider ratio errors        M = 16 to 24, fastest band at VHI                 0       0               0                 0                  divider, schematic, [O]
+Divider ratio errors, rail  M = 16 to 24, fastest band with vctrl at vdd      0       0               0                 0, own row         divider, schematic, [O]
+                            (15.9 to 23.2 GHz)
+Divider delay               ring edge to fb                                   60.70   78.24           104.50    ps                         divider, schematic, [O]
+Static phase error          largest of VLO, VMID and VHI, untrimmed, nominal  31.95   32.98           46.00     ps      ≤ 50               pump, schematic, [O]
                             matching
-Reference spur              worst of VLO, VMID and VHI, with the gain of      -59.56   -48.47          -40.35   dBc     ≤ -32              pump, schematic, [A]
-                            band 0 (5.4 to 10.5 GHz/V)
-Lock window errors          flags for fb 300 ps and 1 ns early and late,      0        0               0                0, own row         pump, schematic, [A]
+Reference spur              worst of VLO, VMID and VHI, with the gain of      -62.90  -60.64          -42.12    dBc     ≤ -32              pump, schematic, [O]
+                            band 0 (4.8 to 9.7 GHz/V)
+Lock window errors          flags for fb 300 ps and 1 ns early and late,      0       0               0                 0, own row         pump, schematic, [O]
                             none within 50 ps
-Lock window, early          fb lead at which early starts to set              90.4     127.3           184.6    ps                         pump, schematic, [A]
-Lock window, late           fb lag at which late starts to set                92.1     130.0           188.4    ps                         pump, schematic, [A]
-Non-overlap gap             3.0 GHz mode, least over phase pairs and 20       24.52    31.44           43.78    ps      ≥ 15               phases, schematic, [A]
+Lock window, early          fb lead at which early starts to set              90.1    127.1           184.5     ps                         pump, schematic, [O]
+Lock window, late           fb lag at which late starts to set                92.1    130.0           188.4     ps                         pump, schematic, [O]
+Non-overlap gap             3.0 GHz mode, least over phase pairs and 20       24.52   31.44           43.78     ps      ≥ 15               phases, schematic, [A]
                             mismatch seeds (12 mV)
-Non-overlap gap, nominal    3.0 GHz mode, no mismatch                         25.92    33.61           47.54    ps                         phases, schematic, [A]
-Duty cycle, /2              seed farthest from 50 % of 20                     50.29    50.36           50.64    %       48 to 52, stretch  phases, schematic, [A]
-Output errors               post-divider ratios and out_en gating             0        0               0                                   phases, schematic, [A]
-Rise time, nominal          20 to 80 % of vdd, 3.0 GHz mode, 100 fF, no       13.6     24.2            43.4     ps                         phases, schematic, [K]
+Non-overlap gap, nominal    3.0 GHz mode, no mismatch                         25.92   33.61           47.54     ps                         phases, schematic, [A]
+Duty cycle, /2              seed farthest from 50 % of 20                     50.29   50.36           50.64     %       48 to 52, stretch  phases, schematic, [A]
+Output errors               post-divider ratios and out_en gating             0       0               0                                    phases, schematic, [A]
+Rise time, nominal          20 to 80 % of vdd, 3.0 GHz mode, 100 fF, no       13.6    24.2            43.4      ps                         phases, schematic, [K]
                             mismatch, the four phases within 0.1 ps
-Rise time, slowest          slowest of the four phases over 20 mismatch       14.49    26.00           46.88    ps                         phases, schematic, [K]
+Rise time, slowest          slowest of the four phases over 20 mismatch       14.49   26.00           46.88     ps                         phases, schematic, [K]
                             seeds
-Fall time, nominal          80 to 20 % of vdd, no mismatch                    12.8     21.35           35.15    ps                         phases, schematic, [K]
-Fall time, slowest          slowest of the four phases over 20 seeds          13.52    22.85           38.21    ps                         phases, schematic, [K]
-phi1d delay, falling        behind phi1 at vdd/2 on the falling               5.93     7.15            9.82     ps                         phases, schematic, [K]
+Fall time, nominal          80 to 20 % of vdd, no mismatch                    12.8    21.35           35.15     ps                         phases, schematic, [K]
+Fall time, slowest          slowest of the four phases over 20 seeds          13.52   22.85           38.21     ps                         phases, schematic, [K]
+phi1d delay, falling        behind phi1 at vdd/2 on the falling               5.93    7.15            9.82      ps                         phases, schematic, [K]
                             (bottom-plate) edge, no mismatch
-phi2d delay, falling        behind phi2, as above                             5.92     7.22            9.56     ps                         phases, schematic, [K]
-phi1d delay, rising         behind phi1 at vdd/2 on the rising edge, no       5.84     7.24            9.23     ps                         phases, schematic, [K]
+phi2d delay, falling        behind phi2, as above                             5.92    7.22            9.56      ps                         phases, schematic, [K]
+phi1d delay, rising         behind phi1 at vdd/2 on the rising edge, no       5.84    7.24            9.23      ps                         phases, schematic, [K]
                             mismatch
-phi2d delay, rising         behind phi2, as above                             5.34     7.23            9.23     ps                         phases, schematic, [K]
-Pair delay, falling         either pair, least to greatest over 20 seeds      4.39     4.86 to 8.34    11.28    ps                         phases, schematic, [K]
-Pair delay, rising          either pair, least to greatest over 20 seeds      3.66     4.54 to 10.70   14.61    ps                         phases, schematic, [K]
-Pair skew, nominal          falling delay of the phi2 pair less that of the   -0.26    0.07            0.07     ps                         phases, schematic, [K]
+phi2d delay, rising         behind phi2, as above                             5.34    7.23            9.23      ps                         phases, schematic, [K]
+Pair delay, falling         either pair, least to greatest over 20 seeds      4.39    4.86 to 8.34    11.28     ps                         phases, schematic, [K]
+Pair delay, rising          either pair, least to greatest over 20 seeds      3.66    4.54 to 10.70   14.61     ps                         phases, schematic, [K]
+Pair skew, nominal          falling delay of the phi2 pair less that of the   -0.26   0.07            0.07      ps                         phases, schematic, [K]
                             phi1 pair, no mismatch
-Pair skew over seeds        as above, least to greatest over 20 seeds         -5.37    -3.13 to 2.27   2.60     ps                         phases, schematic, [K]
-Crossover, lowest           every mode after trim, both pump currents,        8.07     8.24            8.43     MHz     ≥ 6                model, [A]
+Pair skew over seeds        as above, least to greatest over 20 seeds         -5.37   -3.13 to 2.27   2.60      ps                         phases, schematic, [K]
+Crossover, lowest           every mode after trim, both pump currents,        7.79    7.79            8.47      MHz     ≥ 6                model, [O]
                             landing and tracker ends
-Crossover, highest          as above                                          9.95     10.98           10.98    MHz     ≤ 12               model, [A]
-Phase margin                as above, with a Tref/2 sampling delay and the    54.78    56.27           56.52    °       ≥ 50               model, [A]
+Crossover, highest          as above                                          10.25   10.25           10.97     MHz     ≤ 12               model, [O]
+Phase margin                as above, with a Tref/2 sampling delay and the    52.83   57.12           57.12     °       ≥ 50               model, [O]
                             divider delay
-Phase margin, exact         as above, exact per-cycle loop                    61.23    63.07           63.07    °                          model, [A]
-Bandwidth, least            closed-loop -3 dB, exact per-cycle loop, every    12.58    12.58           12.75    MHz                        model, [L]
+Phase margin, exact         as above, exact per-cycle loop                    59.92   63.48           63.48     °                          model, [O]
+Bandwidth, least            closed-loop -3 dB, exact per-cycle loop, every    11.81   11.81           12.83     MHz                        model, [O]
                             mode after trim, cases of the crossover rows
-Bandwidth, greatest         as above                                          15.29    17.59           17.59    MHz                        model, [L]
-Peaking                     greatest closed-loop gain over the same cases     1.10     1.42            1.95     dB                         model, [L]
-Trim code                   allowed by the counts over the modes              2        3 to 10         11                                  model, [A]
-Ring gain in each mode      at VMID in the band of each mode                  1.981    2.025 to 4.466  4.822    GHz/V                      model, [A]
-Cold start                  reset to lock asserted, slowest mode, earlier     4.263    4.299           4.299    µs      ≤ 8                model bench, controller RTL, [A]
-                            lock rule
-Cold start, present rule    reset to lock asserted, slowest mode, tt plant             4.355                    µs      ≤ 8                logic bench, model, [M]
-Relock                      one reference edge missing in lock, slowest of    0.432    0.468           0.468    µs                         logic, model, [A]
-                            the marker's four phases, earlier lock rule
-Outputs gated in relock     as above                                          0.400    0.436           0.436    µs                         logic, model, [A]
-Relock, present rule        one reference edge missing in lock, worst of the                           0.548    µs                         logic bench, model, [M]
-                            three plants
-Gated, present rule         outputs gated in that relock                                               0.528    µs                         logic bench, model, [M]
-Relock after a slip         one slip in lock, tt plant, out_en low from the            0.276                    µs                         logic bench, model, [M]
+Bandwidth, greatest         as above                                          16.20   16.20           18.19     MHz                        model, [O]
+Peaking                     greatest closed-loop gain over the same cases     1.13    1.48            1.98      dB                         model, [O]
+Trim code                   allowed by the counts over the modes              3       3 to 10         10                                   model, [O]
+Ring gain in each mode      at VMID in the band of each mode                  2.013   2.013 to 4.575  4.900     GHz/V                      model, [O]
+Cold start                  reset to lock asserted, slowest mode, controller  5.123   5.123           5.123     µs      ≤ 8                model bench, controller RTL, [O]
+                            RTL around the loop model
+Cold start, logic bench     reset to lock asserted, slowest mode, tt plant            5.123                     µs                         logic bench, model, [O]
+Relock                      one reference edge missing in lock, worst of the                          0.548     µs                         logic bench, model, [O]
+                            three plants and the marker's four phases
+Outputs gated in relock     as above                                                                  0.528     µs                         logic bench, model, [O]
+Relock after a slip         one slip in lock, tt plant, out_en low from the           0.276                     µs                         logic bench, model, [O]
                             fifth reference edge
-Supply step, outside        cycles outside the window after a ±35 mV step in  14       22              22       cycles                     logic bench, model, [M]
+Supply step, outside        cycles outside the window after a ±35 mV step in                          0         cycles                     logic bench, model, [O]
                             lock, worst of M = 16 and 24, outputs kept, no
                             slip
-Supply step held, M = 16    largest step tried, up and down, that kept        50       50              100      mV                         logic bench, model, [M]
-                            out_en high (35 to 200 mV)
-Supply step held, M = 24    as above                                          70       70              140      mV                         logic bench, model, [M]
-Ripple held, M = 16         largest 5 MHz ripple amplitude tried that kept    50       70              70       mV                         logic bench, model, [M]
-                            out_en high (17 to 70 mV)
-Ripple held, M = 24         as above                                          70       70              70       mV                         logic bench, model, [M]
-Ripple, outside             share of cycles outside the window under ±17 mV   0        43              43       %                          logic bench, model, [M]
+Supply step held            largest step tried, up and down, that kept        200     200             200       mV                         logic bench, model, [O]
+                            out_en high at M = 16 and 24 (35 to 200 mV)
+Ripple held                 largest 5 MHz ripple amplitude tried that kept    70      70              70        mV                         logic bench, model, [O]
+                            out_en high at M = 16 and 24 (17 to 70 mV)
+Ripple, outside             share of cycles outside the window under ±17 mV                           0         %                          logic bench, model, [O]
                             at 5 MHz (±8 mV at ff_cold), lock reached and
                             held, worst of M = 16 and 24
-Cold start under ripple     as above, reset to lock asserted                                           4.355    µs                         logic bench, model, [M]
-Random jitter               phi1d, 10 kHz to 125 MHz, worst of M = 16 and 24  1.967    2.510           3.340    ps rms  ≤ 5                estimate, model bench, [A]
+Cold start under ripple     as above, reset to lock asserted                                          5.123     µs                         logic bench, model, [O]
+Random jitter               phi1d, 10 kHz to 125 MHz, worst of M = 16 and 24  2.239   2.663           3.464     ps rms  ≤ 5                estimate, model bench, [O]
                             at /4
-Reference jitter added      white reference floor of -150 dBc/Hz (single      0.129    0.137           0.137    ps rms                     model, [L]
+Supply jitter               added by 1 mV rms of white noise on vdd, 10 kHz   0.013   0.021           0.259     ps rms  ≤ 1, own row       estimate, model bench, [O]
+                            to 125 MHz, worst mode
+Jitter with supply          root-sum-square of the two above                  2.239   2.663           3.473     ps rms                     estimate, model bench, [O]
+Reference jitter added      white reference floor of -150 dBc/Hz (single      0.132   0.132           0.141     ps rms                     model, [O]
                             sideband), 10 kHz to 125 MHz, worst mode
-Lock on transistors         settling run and ten cycles of the whole loop     1        1               1                1                  lock, schematic, [A]
-Settling time               first settling run, closing with fb 1 ns late to  39.5     151.5           151.5    ns                         lock, schematic, [A]
+Lock on transistors         settling run and ten cycles of the whole loop     1       1               1                 1                  lock, schematic, [O]
+Settling time               first settling run, closing with fb 1 ns late to  39.5    183.5           183.5     ns                         lock, schematic, [O]
                             64 cycles inside 80 ps
-Model agreement             worst of the phase-step and vctrl-step            5.24     6.05            6.05     %       ≤ 20               lock, model against schematic, [J]
+Model agreement             worst of the phase-step and vctrl-step            4.97    5.80            6.01      %       ≤ 20               lock, model against schematic, [O]
                             comparisons
-Power                       analog top in lock, 3.0 GHz mode, four phases     1.094    1.297           1.574    mW      ≤ 15 at tt         lock, schematic, [A]
+Power                       analog top in lock, 3.0 GHz mode, four phases     1.187   1.357           1.614     mW      ≤ 15 at tt         lock, schematic, [O]
                             into 100 fF
-Logic bench failures        33 cases, among them a search and an                       0                                0                  logic bench, model, [M]
-                            acquisition that cannot succeed
-Bring-up, start to lock     27 modes at the tt and ss_hot plants              4.37     4.51            4.51     µs                         logic bench, model, [I]
-Unknown outputs             reset with fb stopped                                      0                                0                  logic bench, RTL, [A]
-Flow violations             routing DRC and antenna                                    0                                0                  flow, routed controller, [N]
-Setup slack                 slow cell library, 5 % derate                              198.19                   ps      ≥ 0                flow, routed controller, [N]
-Hold slack                  fast cell library, 5 % derate                              18.89                    ps      ≥ 0                flow, routed controller, [N]
-==========================  ================================================  =======  ==============  =======  ======  =================  ==================================
+Logic bench failures        33 cases, among them a search and an acquisition          0                                 0                  logic bench, model, [O]
+                            that cannot succeed
+Bring-up, start to lock     27 modes at the tt and ss_hot plants, slowest             5.376                     µs                         logic bench, model, [O]
+Unknown outputs             reset with fb stopped                                     0                                 0                  logic bench, RTL, [O]
+Flow violations             routing DRC and antenna                                   0                                 0                  flow, routed controller, [O]
+Setup slack                 slow cell library, 5 % derate                             265.35                    ps      ≥ 0                flow, routed controller, [O]
+Hold slack                  fast cell library, 5 % derate                             18.69                     ps      ≥ 0                flow, routed controller, [O]
+==========================  ================================================  ======  ==============  ========  ======  =================  ==================================
 
 The ring's frequencies, band overlap and landing margin are taken with the tracker at its preset, the
-state in which the band is chosen. The ring gain at VMID in the locking bands spans about 2.0 to 4.8
-GHz/V, wider than the 2 to 4 GHz/V given in the architecture plan, section Loop. A fixed varactor's gain
-rises with the square of the ring frequency, so the 1.5:1 span of M cannot fit a 2:1 window of gain, and
-the trim takes up the rest. The reference spur is taken with the gain of band 0, the fastest band, which
-is above that of any locking band. The static phase error is set at VLO at tt and ss_hot and at VHI at
-ff_cold, and the spur at VLO at tt and at VMID at the other two. The relock figures come from the logic
-bench at tt, run on each corner's measured plant. The power is the analog top's supply power in the
-ten-cycle transistor run (run B) with the ring at 6 GHz and the post-divider at /2. It does not include
-the controller.
+state in which the band is chosen, and with the ring on an ideal rail at the regulated level of the
+corner (the ring rail row). The ring gain at VMID in the locking bands spans about 2.0 to 4.9 GHz/V,
+wider than the 2 to 4 GHz/V given in the architecture plan, section Loop. A fixed varactor's gain rises
+with the square of the ring frequency, so the 1.5:1 span of M cannot fit a 2:1 window of gain, and the
+trim takes up the rest. The reference spur is taken with the gain of band 0, the fastest band, which is
+above that of any locking band. The static phase error is set at VLO at every corner, and the spur at VLO
+at tt and ss_hot and at VHI at ff_cold. The pump's up and down currents differ by 8.8 to 9.7 % at VMID
+and by 17 to 20 % at VLO, against 1.5 to 3.3 % at VMID in [A], because VMID now lies near 0.24 V, nearer
+the level at which the pump's sink leaves saturation. The relock figures come from the logic bench, run
+on each corner's plant. The power is the analog top's supply power in the ten-cycle transistor run (run
+B) with the ring at 6 GHz and the post-divider at /2. It does not include the controller.
 
 The edge figures of [K] are medians over each run's edges into the 100 fF loads. The falling delay of
 each delayed phase behind its phase is the one that bottom-plate sampling relies on. Over the seeds the
 falling pair delays span 5.74 to 11.28 ps at ss_hot and 4.39 to 6.50 ps at ff_cold, the rising ones 5.47
 to 14.61 and 3.66 to 7.53 ps, and the pair skew -5.37 to 2.60 and -1.98 to 1.40 ps. At the bench's time
-step the pair delays read up to 0.5 ps long, as a run at tt with a tenth of the step showed.
+step the pair delays read up to 0.5 ps long, as a run at tt with a tenth of the step showed. The phases
+bench's blocks are the same in [O], whose phases figures equal those of [A] and [K].
 
-The rows marked present rule and the supply rows come from [M], whose controller has the lock rule
-given under Lock detection. [A] ran the earlier rule, under which 64 cycles in a row inside the window
-asserted lock and four flagged cycles in a row or a difference of ±2 dropped it. No model bench run has
-yet made the cold start on the present rule. The supply rows are discussed under Supply steps and
-ripple.
+The logic bench of [O] runs the controller's RTL with the lock rule given under Lock detection and the
+bias-settle state of 256 cycles. Its plants are those of mahclk/params, measured by the model bench of
+[C] on the blocks before the regulated rail, with only the supply pushing changed to the regulated rail's
+(see Supply steps and ripple). The cold start of the model bench runs the same RTL around the loop model
+on the parameters that it measured on the present blocks. The supply rows are discussed under Supply
+rejection.
 
 The settling run has the detector, pump, filter, bias and tracker on transistors and the ring and
-dividers behavioural, fitted to each corner's block measurements. The whole loop on transistors was run
-for ten reference cycles started in lock, where it counted 24 ring cycles in every fb cycle and corrected
-in the right sense, with a vctrl step of 61.8, 47.9 and 77.0 µV per ps of lag at tt, ss_hot and ff_cold
-(r² 0.993, 0.999 and 0.990). At ff_cold the operating point of the settling runs does not converge, and
-they start from given voltages.
+dividers behavioural, fitted to each corner's block measurements, so it leaves the ring regulator out.
+The whole loop on transistors, the regulator included, was run for ten reference cycles started in lock,
+where it counted 24 ring cycles in every fb cycle and corrected in the right sense, with a vctrl step of
+57.0, 49.1 and 78.8 µV per ps of lag at tt, ss_hot and ff_cold (r² 0.997, 0.999 and 0.993). At ff_cold
+the operating point of the settling runs does not converge, and they start from given voltages.
 
 Each mode after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -655,26 +732,24 @@ Each mode after calibration
 The model bench runs the controller's band search on the bank that it measured at each corner and takes
 each mode's trim from the counts that the controller would read. The table gives the band, the trims that
 the counts allow at the two extreme window phases, and the ring gain at VMID in that band (model on
-schematic measurements, [A]).
+schematic measurements, [O]).
 
-===  =======  =======  ========  =======  =======  ========  =======  =======  ========
-M    tt band  tt trim  tt Kv     ss_hot   ss_hot   ss_hot    ff_cold  ff_cold  ff_cold
-                       (GHz/V)   band     trim     Kv        band     trim     Kv
-                                                   (GHz/V)                     (GHz/V)
-===  =======  =======  ========  =======  =======  ========  =======  =======  ========
-16   31       9, 10    2.025     22       10, 11   1.981     54       7, 8     2.166
-17   28       8, 9     2.221     19       9, 10    2.270     48       6, 7     2.446
-18   25       7, 8     2.473     17       8, 9     2.473     44       6        2.704
-19   22       7        2.789     15       7        2.829     39       4, 5     3.075
-20   19       5, 6     3.134     13       6, 7     3.083     35       4        3.383
-21   17       5, 6     3.374     11       5, 6     3.433     32       4        3.621
-22   15       4, 5     3.779     10       5, 6     3.637     29       3        4.032
-23   13       4        4.083     8        5        3.966     26       2, 3     4.372
-24   11       3, 4     4.466     7        4, 5     4.209     23       2        4.822
-===  =======  =======  ========  =======  =======  ========  =======  =======  ========
+==  =======  =======  =============  ===========  ===========  =================  ============  ============  ==================
+M   tt band  tt trim  tt Kv (GHz/V)  ss_hot band  ss_hot trim  ss_hot Kv (GHz/V)  ff_cold band  ff_cold trim  ff_cold Kv (GHz/V)
+==  =======  =======  =============  ===========  ===========  =================  ============  ============  ==================
+16  30       9, 10    2.013          23           8, 9         2.065              47            8, 9          2.244
+17  27       8, 9     2.243          21           7, 8         2.246              43            7, 8          2.457
+18  24       7, 8     2.477          18           6, 7         2.615              38            6, 7          2.774
+19  21       7        2.812          16           6, 7         2.857              34            6             3.070
+20  18       6        3.174          15           5, 6         3.089              31            5             3.419
+21  16       5, 6     3.427          13           5, 6         3.383              27            4, 5          3.825
+22  14       4, 5     3.857          11           4            3.723              24            4             4.137
+23  12       4        4.171          9            4            4.026              22            3, 4          4.448
+24  10       3, 4     4.575          8            4            4.259              19            3             4.900
+==  =======  =======  =============  ===========  ===========  =================  ============  ============  ==================
 
-Every trim lies inside 0 to 15 at the three corners. The lock bench of [A] in the 3.0 GHz mode chose band
-11 and trim 4 at tt, band 7 and trim 5 at ss_hot, and band 23 and trim 2 at ff_cold.
+Every trim lies inside 0 to 15 at the three corners. The lock bench of [O] in the 3.0 GHz mode chose band
+10 and trim 3 at tt, band 8 and trim 4 at ss_hot, and band 19 and trim 3 at ff_cold.
 
 Power by block
 --------------
@@ -682,29 +757,32 @@ Power by block
 The supply power of each block comes from the lock bench's transistor run (run B) with the ring at 6 GHz
 (M = 24), the post-divider at /2 and the four phases into 100 fF. Each instance of the analog top draws
 through a zero-volt source of its own, and the power is averaged over the same reference cycles as the
-total (schematic, [J]). The blocks add to the total within rounding.
+total (schematic, [O]). The blocks add to the total within rounding. The ring's stages, taps and band
+gates draw from vreg, so their current is the ring regulator's, and the ring's own line holds only its
+level shift and output drivers on vdd.
 
-=======================================  =======  ========  =======  ========
-Block                                    tt (mW)  tt share  ss_hot   ff_cold
-                                                            (mW)     (mW)
-=======================================  =======  ========  =======  ========
-buffer tree, with the 100 fF loads       0.712    55 %      0.633    0.800
-bias generator                           0.280    22 %      0.210    0.386
-ring                                     0.132    10 %      0.104    0.181
-charge pump                              0.092    7 %       0.077    0.107
-post-divider                             0.029    2 %       0.025    0.035
-feedback divider (prescaler, counters)   0.027    2 %       0.024    0.032
-phase generator                          0.022    2 %       0.018    0.027
-phase detector                           0.004    0.3 %     0.004    0.005
-tracker, loop filter                     < 0.001            < 0.001  < 0.001
-total                                    1.297              1.094    1.574
-=======================================  =======  ========  =======  ========
+======================================  =======  ========  ===========  ============
+Block                                   tt (mW)  tt share  ss_hot (mW)  ff_cold (mW)
+======================================  =======  ========  ===========  ============
+buffer tree, with the 100 fF loads      0.712    52 %      0.633        0.800
+bias generator                          0.244    18 %      0.198        0.316
+ring regulator, with the ring's stages  0.216    16 %      0.192        0.263
+ring, level shift and drivers           0.019    1 %       0.017        0.025
+charge pump                             0.084    6 %       0.076        0.110
+post-divider                            0.029    2 %       0.025        0.035
+feedback divider (prescaler, counters)  0.027    2 %       0.024        0.032
+phase generator                         0.022    2 %       0.018        0.027
+phase detector                          0.004    0.3 %     0.004        0.005
+tracker, loop filter                    < 0.001            < 0.001      < 0.001
+total                                   1.357              1.187        1.614
+======================================  =======  ========  ===========  ============
 
 The four loads alone take 4 × 100 fF × (0.7 V)² × 3.0 GHz = 0.59 mW at tt. The controller is not
-included. The flow's estimate for it at its default switching activity is 0.34 mW at the slow and
-0.54 mW at the fast corner of the cell library ([N]), a rough figure. The per-block sources move run B's
-time steps a little: the vctrl step slope at tt was 61.60 µV/ps in [J] against 61.83 in [A], and the
-model agreement 6.05, 5.31 and 5.24 % at tt, ss_hot and ff_cold against 5.64, 5.63 and 5.21 %.
+included. The flow's estimate for it at its default switching activity is 1.05 mW at the slow and 1.68 mW
+at the fast corner of the cell library ([O]), a rough figure that has moved widely between runs of the
+flow on the controller's RTL (0.34 and 0.54 mW in [N]). The regulator's line holds the stages' current
+drawn from vdd through its pass and its own bias currents, so the ring and its regulator take 0.235 mW at
+tt, against 0.132 mW for the ring on vdd ([J]). The bias generator takes 0.244 mW against 0.280 mW there.
 
 Random jitter
 -------------
@@ -716,86 +794,150 @@ their operating points, and the feedback divider and the output path from .noise
 of their edges. The ring and loop sources are shaped by the closed loop, and the output path adds after
 it, unshaped. doc/jitter.rst gives the method. The figure is the jitter of phi1d integrated from 10 kHz
 to 125 MHz with the post-divider at /4, which is the worst setting of each mode because it has the lowest
-output rate. The reference is taken as ideal and vdd as quiet (see Reference noise and Supply pushing).
+output rate. The reference is taken as ideal and vdd as quiet (see Reference noise and Supply rejection).
 
 The table gives each source in ps rms at the three corners for M = 16 (1.0 GHz out) and M = 24 (1.5 GHz
-out), from the model bench of [A], beside the share that the architecture plan gives it (section
+out), from the model bench of [O], beside the share that the architecture plan gives it (section
 Budgets). The total is the root of the sum of squares. The plan's budget gives 1.0 ps to the feedback
-divider, the ring driver, the post-divider, the phase generator and the buffers together.
+divider, the ring driver, the post-divider, the phase generator and the buffers together. The line
+supply, 1 mV rms, is the jitter that 1 mV rms of white noise on vdd adds (row supply_jitter, see Supply
+rejection). It is not part of the total.
 
-================  ==========  =======  =======  ==========  ==========  ===========  ===========
-Source            Budget      tt, 16   tt, 24   ss_hot, 16  ss_hot, 24  ff_cold, 16  ff_cold, 24
-================  ==========  =======  =======  ==========  ==========  ===========  ===========
-ring              3.0         1.542    1.526    2.338       2.308       1.065        1.117
-ring supply       none        1.834    1.816    2.198       2.125       1.486        1.458
-pump and bias     1.5         0.622    0.648    0.779       0.813       0.488        0.551
-filter R1         1.0         0.300    0.452    0.371       0.537       0.257        0.384
-tracker           0.5         0.144    0.146    0.112       0.113       0.179        0.176
-feedback divider  shared      0.110    0.108    0.176       0.171       0.079        0.079
-ring driver       shared      0.053    0.043    0.075       0.061       0.044        0.036
-post-divider      shared      0.086    0.070    0.145       0.118       0.057        0.046
-phase generator   shared      0.112    0.092    0.187       0.153       0.075        0.061
-buffers           shared      0.048    0.039    0.077       0.063       0.032        0.026
-total             3.7         2.505    2.510    3.339       3.299       1.923        1.967
-================  ==========  =======  =======  ==========  ==========  ===========  ===========
+================  ======  ======  ======  ==========  ==========  ===========  ===========
+Source            Budget  tt, 16  tt, 24  ss_hot, 16  ss_hot, 24  ff_cold, 16  ff_cold, 24
+================  ======  ======  ======  ==========  ==========  ===========  ===========
+ring              3.0     1.404   1.533   2.156       2.071       1.106        1.161
+ring supply       none    1.925   1.911   2.267       2.094       1.639        1.581
+ring regulator    none    0.909   0.617   1.150       0.731       0.825        0.544
+pump and bias     1.5     0.644   0.672   0.795       0.835       0.554        0.575
+filter R1         1.0     0.301   0.458   0.385       0.525       0.262        0.382
+tracker           0.5     0.136   0.137   0.110       0.099       0.162        0.155
+feedback divider  shared  0.111   0.110   0.174       0.178       0.079        0.080
+ring driver       shared  0.055   0.045   0.076       0.062       0.048        0.039
+post-divider      shared  0.086   0.070   0.143       0.117       0.056        0.046
+phase generator   shared  0.112   0.091   0.187       0.153       0.074        0.061
+buffers           shared  0.048   0.039   0.077       0.063       0.031        0.026
+total             3.7     2.658   2.663   3.464       3.205       2.239        2.159
+supply, 1 mV rms  apart   0.021   0.014   0.259       0.166       0.013        0.009
+================  ======  ======  ======  ==========  ==========  ===========  ===========
 
-The bands and trims of the estimate are 31 and 9, 11 and 3 at tt, 22 and 10, 7 and 4 at ss_hot, and 54
-and 7, 23 and 2 at ff_cold for M = 16 and 24. The worst case is M = 16 at ss_hot, 3.339 ps against the
+The bands and trims of the estimate are 30 and 9, 10 and 3 at tt, 23 and 8, 8 and 4 at ss_hot, and 47 and
+8, 19 and 3 at ff_cold for M = 16 and 24. The worst case is M = 16 at ss_hot, 3.464 ps against the
 specification's 5 ps. The ring and the ring supply, which is the noise of the footer that regulates the
-ring's ground and has no share of its own in the plan's budget, are the largest parts at every corner.
-Together they give 3.21 ps at ss_hot and M = 16, above the 3.0 ps that the plan gave the ring. The
-feedback divider and the output path give 0.31 ps there, which moves the total by about 0.01 ps. The
-`phase noise plot`_ under Plots shows each source in that case.
+ring's ground, are the largest parts at every corner, and together they give 3.13 ps at ss_hot and
+M = 16, above the 3.0 ps that the plan gave the ring. The ring regulator line is the noise of the bias
+block and the regulator at vreg, carried to the ring's phase by its sensitivity to vreg and shaped as the
+ring's own noise. Like the ring supply it has no share of its own in the plan's budget. The
+`phase noise plot`_ under Plots shows each source at ss_hot and M = 16 on the blocks before the regulated
+rail.
 
 Reference noise
 ~~~~~~~~~~~~~~~
 
 The reference's phase noise reaches the output through the closed loop, which the model takes from the
-exact per-cycle loop over the cases of the crossover rows ([L], model). Its -3 dB bandwidth lies between
-12.58 and 17.59 MHz with at most 1.95 dB of peaking, and a reference with a white floor of -150 dBc/Hz
-(single sideband) adds at most 0.137 ps rms from 10 kHz to 125 MHz. For another white floor L the added
+exact per-cycle loop over the cases of the crossover rows ([O], model). Its -3 dB bandwidth lies between
+11.81 and 18.19 MHz with at most 1.98 dB of peaking, and a reference with a white floor of -150 dBc/Hz
+(single sideband) adds at most 0.141 ps rms from 10 kHz to 125 MHz. For another white floor L the added
 jitter scales by 10^((L + 150)/20), so a reference 10 dB noisier adds 3.16 times as much. It adds in
 power to the random jitter above, which takes the reference as ideal.
 
-Supply pushing
---------------
+Supply rejection
+----------------
 
-Supply pushing is the ring's frequency change per millivolt of vdd at the lock point of M = 20, with
-vctrl at the lock voltage and vtrack at its preset, both held, from runs at vdd ± 10 mV about the
-corner's supply (ring bench). It has no row in the specification. A higher supply slows the ring. At tt a
-10 mV step on vdd moves the 5.0 GHz ring by about 20 MHz (0.4 %) before the loop corrects it. The random
-jitter above takes vdd as quiet, so noise on the supply adds through this figure.
+The ring follows vdd only through its regulated rail and the few devices that still meet vdd. The supply
+bench (``python3 -m mahclk.supply``, bench ``supply``) runs the bias block and the ring regulator from
+vdd at each corner, with the ring on vreg at the lock point of M = 20 (vctrl and vtrack held by sources,
+as the filter and the hold capacitor hold them over a supply change) or with an ideal load in its place.
+The figures are from the schematic, run [O], except the supply jitter, which is an estimate of the model
+bench in the same run, and the step and ripple, which come from the logic bench on the model.
 
-================  =====  =========  =================  =================  =========
-Corner            Band   vctrl (V)  wire = 1 (MHz/mV)  wire = 2 (MHz/mV)  Runs
-================  =====  =========  =================  =================  =========
-tt                19     0.3301     -2.010             -1.942             [A], [D]
-ss_hot            13     0.3180     -1.724             -1.573             [A], [D]
-ff_cold           35     0.3552     -2.322             -2.190             [A], [D]
-ss_cold                             -1.84                                 [E]
-ff_hot_low                          -1.94                                 [E]
-ss_passives_low                     -0.32                                 [E]
-ff_passives_high                    -3.73                                 [E]
-================  =====  =========  =================  =================  =========
+========================  ==================================================  ============  ===========  ============  ======  ======================  ===============
+Figure                    Condition                                           tt            ss_hot       ff_cold       Unit    Limit                   Bench
+========================  ==================================================  ============  ===========  ============  ======  ======================  ===============
+Rejection, 1 MHz          vreg per volt of vdd, with the ring's draw at the   -45.0         -17.7        -45.7         dB                              supply
+                          lock point as the load
+Rejection, 10 MHz         as above                                            -42.1         -21.8        -51.2         dB                              supply
+Rejection, 100 MHz        as above                                            -38.8         -41.2        -34.0         dB                              supply
+DC rejection              dvreg/dvdd over vdd ± 20 mV, 0.3 mA load            0.0014        0.081        0.00017       V/V                             supply
+DC rejection, 0.6 mA      as above, 0.6 mA load                               0.011         0.19         0.0017        V/V                             supply
+DC pushing                the ring at the M = 20 lock point through bias,     -0.024        -0.17        -0.00056      MHz/mV  ≤ 0.23, own row         supply
+                          regulator and ring, vdd ± 10 mV, the row on its
+                          magnitude
+Rail sensitivity          the ring alone on an ideal rail, vreg ± 10 mV, vdd  -1.054        -1.665       -1.012        MHz/mV                          supply
+                          held
+Pushing through the rail  DC rejection times rail sensitivity                 0.00065       -0.14        -0.00018      MHz/mV                          supply
+Loop phase margin         least over loads of 0.1, 0.3 and 0.6 mA             85.3          95.0         79.8          °       ≥ 45, own row           supply
+Loop crossover            least and greatest over those loads                 35.4 to 47.4  8.7 to 16.7  74.0 to 92.0  MHz                             supply
+Loop gain at 1 kHz        least over those loads                              95            5.8          593           V/V                             supply
+Headroom                  vdd less vreg with 0.6 mA, at the corner's vdd      132.9         100.9        172.3         mV                              supply
+                          (0.70, 0.665 and 0.735 V)
+Start-up                  pd released to vreg within 1 % of its level         587           748          633           ns      ≤ 1024, the bias state  supply
+Start-up of VMID          as above, for vmid                                  115           128          107           ns                              supply
+Regulator noise, 1 MHz    at vreg, from bias and regulator, 0.3 mA load       128           123          116           nV/√Hz                          supply
+Regulator noise, 10 MHz   as above                                            39            22           40            nV/√Hz                          supply
+Supply jitter             added to phi1d by 1 mV rms of white noise on vdd    0.021         0.259        0.013         ps rms  ≤ 1, own row            model, estimate
+                          from 10 kHz to 125 MHz, worst of M = 16 and 24 at
+                          /4
+Largest step held         steps up and down in lock at M = 16 and 24 on the   200           200          200           mV                              logic, model
+                          corner's plant with out_en kept high, largest
+                          tried (35 to 200 mV)
+Largest ripple held       5 MHz ripple in lock, as above, largest tried (17   70            70           70            mV                              logic, model
+                          to 70 mV)
+========================  ==================================================  ============  ===========  ============  ======  ======================  ===============
+
+The DC pushing is the change of the whole chain, and its limit is the project's own row supply_pushing (a
+tenth of the -1.7 to -2.3 MHz/mV that the ring had on vdd). The part that vreg carries is the DC
+rejection times the ring's sensitivity to its rail. The rest enters through the devices that still meet
+vdd, the ring's level shift and drivers. At ss_hot the pass works with about 100 mV across it and the
+regulator's loop gain at low frequencies falls to 6, so the DC rejection there (0.081) is the weakest of
+the three corners, and most of that corner's pushing comes through the rail. The rejection improves with
+frequency at ss_hot, where the output capacitor takes over from a weak loop. At tt it worsens slowly from
+1 to 100 MHz, and at ff_cold, where the loop's gain is highest, it is best near 10 MHz and worsens above
+the loop's crossover.
+
+The headroom is measured at each corner's own supply. At ss_hot, the corner of 0.665 V, the pass keeps
+101 mV with 0.6 mA, three to four times the ring's draw at the lock point, and tt and ff_cold keep more
+at their own supply. Their vreg moves by less than 0.2 % of a change of vdd, so at 0.665 V they would
+keep about 98 and 102 mV. This is inferred from their figures and the DC rejection, not run.
+
+From the release of pd the rail comes within 1 % of its level after 587, 748 and 633 ns at tt, ss_hot and
+ff_cold, set by the reference core's start and the 150 ns of the regulator's reference filter. The
+controller's bias-settle state lasts 256 reference cycles (1.024 µs) to cover it, so the band search
+counts the ring on its settled rail.
+
+The supply jitter is the jitter that 1 mV rms of white noise on vdd from 10 kHz to 125 MHz adds to phi1d.
+The model bench carries the noise to vreg through the measured rejection against frequency (with the
+ring's draw at the lock point), to the ring's phase through its sensitivity to vreg, and shapes it as the
+ring's own noise, worst of M = 16 and 24 at /4. It is kept out of the random jitter, which takes vdd as
+quiet, and the two add in power (jitter_with_supply_ps, 2.663, 3.473 and 2.239 ps at tt, ss_hot and
+ff_cold). The regulator's own noise at vreg is a source of the random jitter (ring regulator, under
+Random jitter). With the ring on vdd the same 1 mV rms added about 2.9, 3.2 and 4.1 ps (design review,
+row 52).
 
 Supply steps and ripple
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-A step or ripple on vdd moves the ring by its pushing times the change, and the phase leaves the lock
+A step or ripple on vdd moves the ring by its pushing times the change, and the phase can leave the lock
 window for some cycles without a slip. In lock such cycles are excursions as long as fewer than 32 come
 in a row, and they set STATUS.excursion and leave the outputs running (see Lock detection). The logic
-bench ran steps and 5 MHz ripple in lock at M = 16 and 24 on each corner's plant, with the ring moved by
-that corner's pushing at the M = 20 lock point ([M], model).
+bench ran steps and 5 MHz ripple in lock at M = 16 and 24 on each corner's plant. Its plants are those of
+the earlier blocks, on vdd, from the model bench runs of e961a72 [C] that mahclk/params names, with only
+the pushing changed to the regulated rail's (-0.022, -0.167 and -0.016 MHz/mV at tt, ss_hot and ff_cold,
+from a supply bench run by hand on the working tree before 1e815ea, schematic, 2026-12-23), so their
+figures are of the model, run [O].
 
-At every corner the outputs kept running through a step of ±50 mV or 5 MHz ripple of ±50 mV at M = 16,
-and through ±70 mV of either at M = 24 (rows Supply step held and Ripple held under Electrical
-characteristics). Each series ended at the first size that gated out_en, so the true limit lies between
-the size held and the next one tried (steps of 35, 50, 70, 100, 140 and 200 mV up and down, ripple of 17,
-25, 35, 50 and 70 mV). A step of ±35 mV, the whole ±5 % of the specification, kept the phase outside the
-window for at most 22 cycles and never slipped. Ripple of ±17 mV at 5 MHz (±8 mV at ff_cold) put 43 % of
-the cycles outside the window at tt and M = 16 and none elsewhere, and the loop reached lock from a cold
-start and held it. No other ripple frequency was run, and no transistor run of a supply step has been
-made (see Limitations).
+Every step tried, up to ±200 mV, and every 5 MHz ripple tried, up to ±70 mV, kept the outputs running on
+all three plants at M = 16 and 24, and these are the largest sizes that the bench tries (steps of 35, 50,
+70, 100, 140 and 200 mV up and down, ripple of 17, 25, 35, 50 and 70 mV). A step of ±35 mV, the whole
+±5 % of the specification, left every cycle inside the window, and so did ripple of ±17 mV at 5 MHz
+(±8 mV at ff_cold), under which the loop reached lock from a cold start and held it. On vdd the same
+plants kept only ±50 to ±140 mV of step and ±50 to ±70 mV of ripple, and a ±35 mV step put up to
+22 cycles outside ([M]).
+
+The plant moves the ring linearly with the supply. It knows nothing of the regulator's headroom, which at
+ss_hot is about 100 mV, so steps down beyond that are held in the model but would put the regulator into
+dropout in the circuit. No other ripple frequency was run, and no transistor run of a supply step or of
+ripple has been made (see Limitations).
 
 Doubled wire loads
 ------------------
@@ -805,7 +947,12 @@ wire loads of the schematics stand in for extraction (0.15 fF on every local net
 the longer ones). make wireload runs the ring, divider, pump, phases, model and lock benches at the three
 corners with every wire load doubled. The table gives each row at the corner where its margin at wire = 2
 is least, from [D], beside the same corner at wire = 1 from [C], whose figures equal those of [A].
-doc/wireload.rst gives every corner. Every row holds at wire = 2 at every corner.
+doc/wireload.rst gives every corner. Every row held at wire = 2 at every corner.
+
+These runs are of the blocks before the ring's regulated rail (commits 4cb6d7f and e961a72), with the
+ring on vdd, and they have not been repeated on the present blocks. The table therefore compares those
+blocks with themselves, and the rows supply_pushing, supply_jitter and regulator_margin have no figure at
+wire = 2.
 
 ==========================  ==========  =======  ========  ========  =========
 Row                         Limit       Corner   wire = 1  wire = 2  Margin, 2
@@ -847,7 +994,9 @@ that the specification's ranges allow beyond the three corners, and the model be
 crossings. ss_cold is the ss process at 0.665 V and -40 °C with R and C +20 %, ff_hot_low the ff process
 at 0.665 V and 125 °C with R and C -20 %, ss_passives_low ss_hot with R and C -20 %, and ff_passives_high
 ff_cold with R and C +20 %. Every figure is from the schematic, or from the model on schematic
-measurements, and the jitter is an estimate.
+measurements, and the jitter is an estimate. The runs are of the blocks before the ring's regulated rail
+(commits 3d3a0a3, 1143193, 169be48, 4cb6d7f and e961a72, doc/crossings.rst), and they have not been
+repeated on the present blocks, so the regulator's headroom and rejection at the crossings are not known.
 
 ========================  =========  =======  ==========  ===============  ================  ========
 Figure                    Limit      ss_cold  ff_hot_low  ss_passives_low  ff_passives_high  Runs
@@ -891,30 +1040,37 @@ Plots
 .. figure:: plots/tuning_tt.png
 
    Ring frequency of all 64 bands at VLO, VMID and VHI with the tracker at its preset, at tt. Ring bench,
-   schematic, run [H]. The ring and bias block are those of [A], whose ring bench gives 2.521 and 8.633 GHz
-   for the lowest and highest frequencies at tt.
+   schematic, run [H], on the blocks before the regulated rail, with the ring on vdd and the presets at
+   0.35, 0.50 and 0.65 of vdd. It has not been drawn again for the present blocks, whose ring bench gives
+   2.463 and 8.245 GHz for the lowest and highest frequencies at tt ([O]), against 2.521 and 8.633 GHz
+   in [A].
 
 .. figure:: plots/lock_tt.png
 
    vctrl, and fb's offset from the reference beside the model's, in the first settling run at tt, closed
-   with fb 1 ns late. Lock bench of the sign-off run [C], with the detector, pump, filter, bias and tracker
-   on transistors and the ring and dividers behavioural (schematic), and the model. The run settled
-   151.5 ns after closing, as in [A].
+   with fb 1 ns late. Lock bench of the sign-off run [C], on the blocks before the regulated rail, with the
+   detector, pump, filter, bias and tracker on transistors and the ring and dividers behavioural
+   (schematic), and the model. The run settled 151.5 ns after closing, as in [A]. On the present blocks
+   the same run settled 183.5 ns after closing ([O]), and the plot has not been drawn again.
 
 .. _phase noise plot:
 
 .. figure:: plots/phase_noise_ss_hot.png
 
    Phase noise of phi1d by source at ss_hot, M = 16 with the post-divider at /4 (1.0 GHz), the worst case
-   of the random jitter. Estimate from .noise and the ring's impulse sensitivity on the schematic, model
-   bench of the sign-off run [C]. Every source's jitter in the legend equals that of the model bench of
-   [A] to the legend's two decimals.
+   of the random jitter on the blocks before the regulated rail. Estimate from .noise and the ring's
+   impulse sensitivity on the schematic, model bench of the sign-off run [C]. Every source's jitter in the
+   legend equals that of the model bench of [A] to the legend's two decimals. The plot has no ring
+   regulator or supply line and has not been drawn again for the present blocks, whose model bench writes
+   the same plot with both lines (jitter_m16.png and jitter_m24.png in its run folder).
 
 .. figure:: plots/controller.png
 
    The controller routed by the stock OpenROAD flow on the ASAP7 cells, metal 1 to 6, drawn from the
-   flow's 6_final.gds by flow/draw.py. Run [N], make flow on the RTL of 0551b4c. The routed design has
-   3,148 cells besides fill and tap cells and 378 µm² of design area at 44 % utilisation.
+   flow's 6_final.gds by flow/draw.py. Run [N], make flow on the RTL of 0551b4c, with a bias-settle state of
+   64 cycles. The routed design had 3,148 cells besides fill and tap cells and 378 µm² of design area at
+   44 % utilisation. The flow bench of [O], on the present RTL, gives 3,198 cells and 377 µm² at
+   44 %.
 
 Limitations
 -----------
@@ -930,17 +1086,27 @@ The closed loop has been simulated on transistors only in the two-run form descr
 calibration, tracking and every recovery have been run only on the model, with the controller's RTL on
 Icarus. The controller's RTL and the transistor blocks have not been simulated together, and the lock
 bench chooses its band and trim by the same search and trim rule written in Python. Random jitter is an
-estimate with an ideal reference, whose share is given apart ([L]). The bring-up code has run only
-against the model, through the logic bench's bridge, and its unlock rate, restart and excursion count
-only against the stand-in controllers of its test. The fractional mode in the architecture plan is not
-built, and only the integer modes above exist.
+estimate with an ideal reference and a quiet vdd, whose shares are given apart ([O]). The bring-up code
+has run only against the model, through the logic bench's bridge, and its unlock rate, restart and
+excursion count only against the stand-in controllers of its test. The fractional mode in the
+architecture plan is not built, and only the integer modes above exist.
 
 The supply step and ripple figures come from the loop model with the ring's DC pushing measured on the
-schematic. No transistor run of a supply step or of ripple has been made. Supply noise is not yet in the
-jitter figure, because random_jitter takes vdd as quiet. A frequency walk of about 0.1 % (a stuck control
-voltage, for example) crosses the whole lock window within one 64-cycle block, so it can be taken for
-lock once, with out_en high for at most 98 cycles, before the drift rule gates it and the repeated loss
-calibrates from the start.
+schematic, on plants whose ring parameters are those of the blocks before the regulated rail, and the
+plant knows nothing of the regulator's headroom. No transistor run of a supply step or of ripple has been
+made. The ring regulator is free of dropout at 0.665 V at the three corners only by the headroom figures
+under Supply rejection, measured at ss_hot and inferred at tt and ff_cold. Its DC rejection at ss_hot is
+0.081 (0.191 with 0.6 mA), the weakest corner, where the pass works with about 100 mV across it and the
+loop's gain at low frequencies is 6. The crossings and the doubled wire loads are of the blocks before
+the regulated rail and have not been repeated on the present blocks.
+
+On the regulated rail the drift margin at ss_hot is 0.0075 and the landing margin 9.0 mV, the thinnest
+margins of the ring's rows, the static phase error at ss_hot is 46.0 ps against the specification's
+50 ps, and the ring's gain flatness at tt lies just outside the plan's ±15 % (below).
+
+A frequency walk of about 0.1 % (a stuck control voltage, for example) crosses the whole lock window
+within one 64-cycle block, so it can be taken for lock once, with out_en high for at most 98 cycles,
+before the drift rule gates it and the repeated loss calibrates from the start.
 
 signoff/pending also lists the two items below, each with its best figures.
 
@@ -948,8 +1114,9 @@ Varactor flavour
 ~~~~~~~~~~~~~~~~
 
 The ring's three varactors are SLVT devices, while every other device is LVT. Three LVT attempts on the
-present ring (ring bench at tt, ss_hot, ff_cold and the ss, -40 °C crossing, on clones with each change
-applied, 2026-12-22, run folders not kept) each missed a row or left it without margin.
+ring as it was on vdd, before the regulated rail (ring bench at tt, ss_hot, ff_cold and the ss, -40 °C
+crossing, on clones with each change applied, 2026-12-22, run folders not kept) each missed a row or left
+it without margin.
 
 ============================  ====================================================================================  ====================================
 Attempt                       Best figures                                                                          Record
@@ -971,9 +1138,14 @@ reach of about 70 mV below VMID then puts VLO where the present pump's currents 
 Ring gain flatness
 ~~~~~~~~~~~~~~~~~~
 
-The architecture plan (section Loop) asks that the ring's local gain at VMID stay within ±15 % over
-VMID ± the landing error. It holds at the three corners at wire = 1 (7.11 to 11.16 %, [A]) but not in
-these cases.
+The architecture plan (section Loop) asks that the ring's local gain at VMID stay within ±15 % over VMID
+± the landing error. On the regulated rail the change is 15.08 % at tt, just outside that, and 9.89 and
+12.28 % at ss_hot and ff_cold ([O]). VMID at 0.415 of the top was chosen with the ring bench at tt and
+ss_hot between two bounds. VLO, 0.135 of the top below it, must stay at 0.28 of the top for the pump's
+sink, and VMID at 0.43 cost drift_margin at ss_hot (doc/failures/supply-ring-on-rail.rst). The crossover
+rows hold at the three corners with this spread (7.79 to 10.97 MHz, [O]). On the blocks before the
+regulated rail the change held at the three corners at wire = 1 (7.11 to 11.16 %, [A]) but not in the
+cases below, which have not been run on the present blocks.
 
 ==========================================  ============  ======
 Case                                        Gain change   Run

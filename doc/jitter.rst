@@ -11,6 +11,11 @@ path adds its own timing noise after the loop. The sum is integrated from 10 kHz
 carrier, so that σt = σφ / (2π·f_out). Every printed name and line carries the word estimate. A noiseless
 transient is never quoted as random jitter.
 
+The ring's stages run from vreg, the ring regulator's output, and every ring run of the estimate holds
+vreg by an ideal source at the level that the bias block and the regulator set at the corner. The
+regulator's own noise at vreg is a source of the estimate, and white noise on vdd, which reaches vreg
+through the regulator's rejection, is a line of its own that the total leaves out.
+
 mahclk/noise.py makes the ngspice runs and mahclk/jitter.py does the shaping, the integration and the plot.
 A bench that has its own band, lock point, gains and trim (the model bench) passes them to
 ``noise.measure_sources(corner, m, settings, trim)``, measures the divider and output path once with
@@ -50,9 +55,10 @@ rails, the controls and the bank's switched plates) is held at its voltage from 
 ``.noise`` gives every device's noise current into s1, whole and its flicker part. Each point's operating
 point is checked, because the kit's model can converge with no warning on one far outside the supplies
 (doc/failures/noise-false-operating-point.rst). The white level W of each device is read at the ring
-frequency and its flicker coefficient K (density K/f) at 1 MHz. A device's noise current leaves s1 for the
-far end of its channel, so its sensitivity is h − h_far, where h_far is the ring-supply sensitivity for the
-stage's pull-down and zero for a held node (vdd, vctrl, ground). With the three equal stages,
+frequency and its flicker coefficient K (density K/f) at 1 MHz. A device's noise current leaves s1 for
+the far end of its channel, so its sensitivity is h − h_far, where h_far is the ring-supply sensitivity
+for the stage's pull-down and zero for a held node (vreg, vdd, vctrl, ground). With the three equal
+stages,
 
     a2 = 3·Σ mean((h − h_far)²·W) / (4π²),    a3 = 3·Σ mean((h − h_far)·√K)² / (4π²),
 
@@ -75,6 +81,12 @@ filter R1          the filter alone, preset switches open: the open-circuit nois
                    from 100 kHz up)
 tracker            bias block and tracker integrating, vctrl at VMID and vtrack held: the noise current
                    into the hold capacitor, the transconductance and the capacitance on vtrack
+ring regulator     bias block and ring regulator from a quiet vdd with 0.3 mA drawn from vreg: the
+                   output noise at vreg from 1 kHz to 1 GHz (supply bench's regulator_noise)
+supply             the regulator's rejection, vreg per volt of vdd from 1 kHz to 1 GHz with the ring's
+                   draw at the M = 20 lock point as its load, and the ring's gain Kreg from vreg, its
+                   frequency at vreg ± 10 mV with vdd held (supply bench's rejection), carrying white
+                   noise of 1 mV rms on vdd over 10 kHz to 125 MHz
 =================  =====================================================================================
 
 In lock the pump legs reach vctrl only for the on-time ton of each reference period, so the pump's noise is
@@ -168,13 +180,24 @@ ring supply        S_v · (Kt/f)² · |1/(1+L)|² / N²
 pump and bias      S_i · |(2π·M/Icp) · L/(1+L)|² / N²
 filter R1          S_v · |H_R1|² · (Kv/f)² · |1/(1+L)|² / N²
 tracker            S_i · |1/(2πf·C_t)|² · (Kt/f)² · |1/(1+L)|² / N²
+ring regulator     S_reg · (Kreg/f)² · |1/(1+L)|² / N²
+supply             S_vdd · |vreg/vdd|² · (Kreg/f)² · |1/(1+L)|² / N², apart from the total
 feedback divider   (2π·M·f_ref)² · (2σt²/f_ref + F/f) · |L/(1+L)|² / N²
 output path        (2π·f_out)² · (2σt²/f_out + F/f), for each of its blocks
 =================  ===============================================================
 
 H_R1 = Z_C2/(R1 + Z_C1 + Z_C2) carries a voltage in series with R1 to vctrl, C2 holding the ring's
 capacitance on vctrl. The integral is exact for a power law between neighbouring points of a grid of 100
-points a decade, and the plot shows L(f) = Sφ/2 in dBc/Hz for each source and the total.
+points a decade, and the plot shows L(f) = Sφ/2 in dBc/Hz for each source and the total, with the supply
+line dashed beside them.
+
+The regulator's noise and the supply both move the ring through vreg, so both take the ring's gain from
+its rail, Kreg, and are shaped as the ring's own noise. S_vdd is flat at (1 mV)²/(125 MHz - 10 kHz) over
+the band, and the rejection is interpolated on its measured points. The model bench prints the supply
+line of each mode (mNN_jitter_estimate_supply_1_mV_rms_ps), its worst as supply_jitter_ps, the row
+supply_jitter, and the root-sum-square of jitter_ps and supply_jitter_ps as jitter_with_supply_ps. The
+ring supply, the noise of the footer that regulates the ring's ground, is a different source, and its
+name is kept from the ring on vdd.
 
 The standalone run takes the sampled loop of mahclk/loop.py with the trim that puts Icp·R1·Kv/(2π·M) nearest
 8.9 MHz, the tracker's rate Kt·gm/(Kv·C_t) and no divider delay.
@@ -182,64 +205,77 @@ The standalone run takes the sampled loop of mahclk/loop.py with the trim that p
 Results
 -------
 
-The figures below are an estimate from the model bench in the sign-off run (``make signoff``) on a clean
-clone of commit e961a72 (2026-12-22), on the schematic blocks with the mended divider
-(doc/failures/divider-rail-doubled-load.rst). doc/wireload.rst gives them with every wire load doubled. The band and trim are the bench's own,
-the post-divider is at /4, and jitter is in ps rms of phi1d from 10 kHz to 125 MHz.
+The figures below are an estimate from the model bench of the CI check run of commit 1e815ea
+(2026-12-23), on the schematic blocks with the ring on its regulated rail. The band and trim are the
+bench's own, the post-divider is at /4, and jitter is in ps rms of phi1d from 10 kHz to 125 MHz. The
+supply columns give the line of 1 mV rms of white noise on vdd, which the total leaves out.
 
-=======  ==========================  ==========================  ==========
-Corner   M = 16, 1.0 GHz             M = 24, 1.5 GHz             jitter_ps
-=======  ==========================  ==========================  ==========
-tt       2.505 (band 31, trim 9)     2.510 (band 11, trim 3)     2.510
-ss_hot   3.339 (band 22, trim 10)    3.299 (band 7, trim 4)      3.339
-ff_cold  1.923 (band 54, trim 7)     1.967 (band 23, trim 2)     1.967
-=======  ==========================  ==========================  ==========
+=======  =======================  =======================  =========  =====================  ================
+Corner   M = 16, 1.0 GHz          M = 24, 1.5 GHz          jitter_ps  supply, M = 16 and 24  supply_jitter_ps
+=======  =======================  =======================  =========  =====================  ================
+tt       2.658 (band 30, trim 9)  2.663 (band 10, trim 3)  2.663      0.021, 0.014           0.021
+ss_hot   3.464 (band 23, trim 8)  3.205 (band 8, trim 4)   3.464      0.259, 0.166           0.259
+ff_cold  2.239 (band 47, trim 8)  2.159 (band 19, trim 3)  2.239      0.013, 0.009           0.013
+=======  =======================  =======================  =========  =====================  ================
 
-The parts at ss_hot, the corner that is worst for jitter:
+The parts at ss_hot:
 
-=================  ===================  ===================
-Part               M = 16, 1.0 GHz      M = 24, 1.5 GHz
-=================  ===================  ===================
-ring               2.338                2.308
-ring supply        2.198                2.125
-pump and bias      0.779                0.813
-filter R1          0.371                0.537
-tracker            0.112                0.113
-feedback divider   0.176                0.171
-ring driver        0.075                0.061
-post-divider       0.145                0.118
-phase generator    0.187                0.153
-buffers            0.077                0.063
-total              3.339                3.299
-=================  ===================  ===================
+=======================  ===============  ===============
+Part                     M = 16, 1.0 GHz  M = 24, 1.5 GHz
+=======================  ===============  ===============
+ring                     2.156            2.071
+ring supply              2.267            2.094
+ring regulator           1.150            0.731
+pump and bias            0.795            0.835
+filter R1                0.385            0.525
+tracker                  0.110            0.099
+feedback divider         0.174            0.178
+ring driver              0.076            0.062
+post-divider             0.143            0.117
+phase generator          0.187            0.153
+buffers                  0.077            0.063
+total                    3.464            3.205
+supply, 1 mV rms, apart  0.259            0.166
+=======================  ===============  ===============
 
-The worst mode is M = 16 at ss_hot, and jitter_ps is 3.339 ps against the specification's 5 ps. The
-divider and the output path together give 0.31 ps, which in power moves the ring and loop's 3.32 ps by
-0.01 ps. At tt and ff_cold they give 0.19 and 0.13 ps at M = 16. Per edge at ss_hot, fb's timing error is
-466 fs rms (615 fs with the divider before its mend), of which the largest single edges are the program
-counter's end-of-count flop, its slave node (274 fs) and its output fbr (172 fs), and the prescaler's d1
-(173 fs) and q1 (157 fs), from the same run. phi1d's timing error, from blocks that the mend did not
-touch, is 520 fs on its rising edge (401 fs on its falling edge), of which the ring driver gives 150 fs,
-the post-divider 289, the phase generator 374 and the buffers 154 (model bench at ss_hot,
-``signoff sim signoff/mahclk.toml model --corner ss_hot``, 2026-12-21, on the same output path). The
-largest single edges there are the post-divider's slave node (230 fs) and the phase generator's n2
-(204 fs). The flicker of the output path gives 0.012 ps over the band. As a check of I = C·dV/dt, the
-drive current over the slew at phi1d gives 130 fF, which is its 120 fF load at ss_hot with 5 fF of wire
-and the buffer's drains.
+The worst mode is M = 16 at ss_hot, and jitter_ps is 3.464 ps against the specification's 5 ps. The ring
+regulator gives 0.825 to 1.150 ps at M = 16 over the corners and 0.544 to 0.731 ps at M = 24. Against the
+blocks on vdd (below), the ring's own line at ss_hot and M = 16 fell from 2.338 to 2.156 ps and the ring
+supply rose from 2.198 to 2.267 ps, and the regulator's 1.150 ps more than accounts for the rise of
+jitter_ps from 3.339 ps. The supply line gives at most 0.259 ps, at ss_hot, where the regulator's
+rejection is weakest, against the project's own 1 ps (row supply_jitter). With the ring on vdd the same
+1 mV rms added about 2.9, 3.2 and 4.1 ps at tt, ss_hot and ff_cold (doc/design_review.rst, row 52).
 
-The divider and output path cost 39 to 45 s of ngspice analysis time a corner, once a corner: most of it
-in the transient, and 1 to 2 s for each of the three .noise decks. The bench's whole jitter estimate took
-296 to 322 s of CPU for both modes (sign-off run above), with both modes and the path run side by side.
+On the blocks before the regulated rail, the model bench of the sign-off run (``make signoff``) on a
+clean clone of commit e961a72 (2026-12-22) gave 2.505 and 2.510 ps at tt, 3.339 and 3.299 ps at ss_hot
+and 1.923 and 1.967 ps at ff_cold for M = 16 and 24, with no regulator line. doc/wireload.rst gives those
+figures with every wire load doubled. The divider and output path were studied in detail on that run. At
+ss_hot and M = 16 they gave 0.31 ps together, which in power moved the ring and loop's 3.32 ps by
+0.01 ps, and at tt and ff_cold 0.19 and 0.13 ps. Per edge at ss_hot, fb's timing error was 466 fs rms
+(615 fs with the divider before its mend), of which the largest single edges were the program counter's
+end-of-count flop, its slave node (274 fs) and its output fbr (172 fs), and the prescaler's d1 (173 fs)
+and q1 (157 fs). phi1d's timing error was 520 fs on its rising edge (401 fs on its falling edge), of
+which the ring driver gave 150 fs, the post-divider 289, the phase generator 374 and the buffers 154
+(model bench at ss_hot, ``signoff sim signoff/mahclk.toml model --corner ss_hot``, 2026-12-21, on the
+same output path). The largest single edges there were the post-divider's slave node (230 fs) and the
+phase generator's n2 (204 fs). The flicker of the output path gave 0.012 ps over the band. As a check of
+I = C·dV/dt, the drive current over the slew at phi1d gave 130 fF, which is its 120 fF load at ss_hot
+with 5 fF of wire and the buffer's drains.
+
+In the CI check run of commit 1e815ea (2026-12-23) the divider and output path cost 35, 35 and 41 s of
+ngspice analysis time at tt, ss_hot and ff_cold, once a corner, and the bench's whole jitter estimate
+592, 619 and 613 s of CPU for both modes, with both modes and the path run side by side. The regulator's
+rejection and noise runs for the supply and regulator lines run beside them.
 
 Ring and loop alone
 ~~~~~~~~~~~~~~~~~~~
 
 The table gives the estimate from ``python -m mahclk.noise`` at each sign-off corner and at both ends of
 the ring's range, on the schematic blocks (pfd, cp, lf, bias, ring and track as in spice/ at the time of
-the run) under scratch headers equal to sign-off's, before the divider and output path were part of it.
-Kv is the fine gain and Kt the ring frequency per volt of vtrack at the lock point, and the crossover and
-margin are those of the sampled loop without a divider delay. Jitter is in ps rms from 10 kHz to 125 MHz
-at the ring frequency.
+the run, with the ring on vdd) under scratch headers equal to sign-off's, before the divider and output
+path were part of it. Kv is the fine gain and Kt the ring frequency per volt of vtrack at the lock point,
+and the crossover and margin are those of the sampled loop without a divider delay. Jitter is in ps rms
+from 10 kHz to 125 MHz at the ring frequency.
 
 =======  ==  ====  =======  =======  ====  =========  ======  =====  ======  ========  =====  =======  =====
 Corner   M   Band  Kv       Kt       Trim  Crossover  Margin  Ring   Ring    Pump and  R1     Tracker  Total

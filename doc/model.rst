@@ -116,9 +116,11 @@ Icp·R1·Kv/(2π·M) = 8.9 MHz:
 
    TARGET = 2π·8.9 MHz·8·W·ΔV / (fref·ILSB·R1) = 596
 
-with the design nominal ΔV = 0.05·VDD (the fourth tap above VMID) and ILSB·R1 = 0.15·VDD·5 kΩ/19.5 kΩ.
-Both scale with VDD and with the ladder's header drop, so one value serves every corner. It must
-follow bias.sp when rref or the ladder changes (``loop.trim_target``).
+with the design nominal ΔV = 0.06·top (the gain tap above VMID) and ILSB·R1 = 0.15·top·5 kΩ/16.3 kΩ,
+where top is the bias block's regulated ladder top. Both scale with the top, so one value serves every
+corner. Their ratio, 1.304, is within 0.3 % of the 0.05·VDD over 0.15·VDD·5 kΩ/19.5 kΩ that the constant
+was set for on vdd, and ``loop.trim_target`` still computes it from those nominal shares of vdd. It must
+follow bias.sp when rref or the ladder changes.
 
 Cases behind the rows
 ---------------------
@@ -145,15 +147,15 @@ and the margins the least.
 Closed loop
 -----------
 
-The reference's phase reaches the output through the closed loop H = L/(1 + L). The model takes it
-from the exact per-cycle loop, H(z) = L(z)/(1 + L(z)) at z = exp(j2πfT), which carries the timing of
-the reference edges to that of the fb edges, the ring's phase sampled once a reference cycle
-(``closed_loop``, ``closed_loop_cases``). The continuous bound is not used, because its half-period
-delay is meant as a bound on the margin and overstates every figure. Between reference edges the
-ring's phase follows L(s) itself, and the transfer to it, L(jω)/(1 + L(z)), lies slightly below H(z),
-so the exact loop's figures are the larger. The model gave the figures of both other transfers
-against those of H(z) as below, over every case of the three corners, on the parameters committed in
-mahclk/params from the model bench run of commit e961a72 (Results below):
+The reference's phase reaches the output through the closed loop H = L/(1 + L). The model takes it from
+the exact per-cycle loop, H(z) = L(z)/(1 + L(z)) at z = exp(j2πfT), which carries the timing of the
+reference edges to that of the fb edges, the ring's phase sampled once a reference cycle
+(``closed_loop``, ``closed_loop_cases``). The continuous bound is not used, because its half-period delay
+is meant as a bound on the margin and overstates every figure. Between reference edges the ring's phase
+follows L(s) itself, and the transfer to it, L(jω)/(1 + L(z)), lies slightly below H(z), so the exact
+loop's figures are the larger. The model gave the figures of both other transfers against those of H(z)
+as below, over every case of the three corners, on the parameters committed in mahclk/params from the
+model bench run of commit e961a72, on the blocks before the regulated rail:
 
 =========================================  ================  ===============  ====================
 Transfer against H(z)                      Bandwidth         Peaking (dB)     Reference jitter
@@ -246,7 +248,7 @@ corner, on the corner's header and cell netlist.
 Key                   Measurement
 ====================  ====================================================================================
 presets_v             operating point of the bias block for each vsel code (vsel), VMID (vmid tap),
-                      VLO, VHI, and the gain presets vgain_lo and vgain_hi (VMID and the fourth tap)
+                      VLO, VHI, and the gain presets vgain_lo and vgain_hi (VMID and the gain tap)
 r1_ohm, c1_f, c2_f    lf.sp values with the corner's scaling; c2_f includes the vctrl wire
 ring_cap_f            the ring's capacitance on vctrl at VMID in the M = 20 band: the charge taken at a
                       20 mV step, over whole ring periods, less the leakage
@@ -270,81 +272,82 @@ modes                 each mode's band from the controller's search run step by 
                       at VMID, and its curve at 20 mV spacing over VMID ± 0.1 V and the gain presets
 ====================  ====================================================================================
 
-Rings are read over their last few periods and judged settled when the mean period of the first and
-second half of those periods agree within 0.1 %. A ring starts from the saved state of the nearest
-point measured before (same band and vtrack first), held through the operating point, because its
-regulated ground otherwise needs several nanoseconds to recover from the start. The time step is at
-most a fiftieth of the fastest ring's period, as in the ring bench. In a comparison at tt on one band
-(schematic, scratch runs of the bench's ring deck) the frequency read this way lay 1.2 % above that of
-a run with a ten times shorter step, while the gain over 20 mV agreed within 0.2 %.
+Every ring run holds the ring's rail vreg by a source at the level that the bias block and the ring
+regulator set at the corner. Rings are read over their last few periods and judged settled when the mean
+period of the first and second half of those periods agree within 0.1 %. A ring starts from the saved
+state of the nearest point measured before (same band and vtrack first), held through the operating
+point, because its regulated ground otherwise needs several nanoseconds to recover from the start. The
+time step is at most a fiftieth of the fastest ring's period, as in the ring bench. In a comparison at tt
+on one band (schematic, scratch runs of the bench's ring deck) the frequency read this way lay 1.2 %
+above that of a run with a ten times shorter step, while the gain over 20 mV agreed within 0.2 %.
 
 Results
 -------
 
-The figures below are from the model with its parameters measured on the schematic, by the model bench
-in the sign-off run (``make signoff``, that is ``signoff run signoff/mahclk.toml``) on a clean clone of
-commit e961a72 (2026-12-22) at the three corners. The model's rows agreed with the root search of commit
-cc6029c within the tolerance above on the parameters of that commit's run; the parameters here differ
-from those by the bank measured at both rails, the tracker's 12 MΩ degeneration and the mended divider's
-shorter delay (doc/failures/divider-rail-doubled-load.rst). doc/wireload.rst gives the same figures with
-every wire load doubled.
+The figures below are from the model with its parameters measured on the schematic, by the model bench of
+the CI check run of commit 1e815ea (2026-12-23) at the three corners, on the blocks with the ring on its
+regulated rail. The closed-loop rows use TARGET 596 and the -150 dBc/Hz reference, and the cold start
+runs the controller's RTL with its bias-settle state of 256 cycles.
 
-======================================  ============  ============  ============  ===========
-Figure                                  tt            ss_hot        ff_cold       Limit
-======================================  ============  ============  ============  ===========
-crossover_min_mhz                       8.2433        8.0746        8.4286        ≥ 6
-crossover_max_mhz                       10.9787       9.9494        9.9609        ≤ 12
-phase_margin_deg                        56.2690       54.7807       56.5221       ≥ 50
-phase_margin_exact_deg                  63.0660       61.2308       61.5078
-cold_start_us                           4.299         4.263         4.267         ≤ 8
-ILSB (µA)                               5.53          4.50          7.24
-divider delay (ps)                      78.1          103.5         59.7
-lock window (ps)                        128.4         185.4         91.4
-ring capacitance (fF)                   9.56          8.57          12.30
-tracker gm (µS), C (pF)                 0.153, 40.0   0.120, 48.0   0.199, 32.0
-tracker reach down, up                  -42 %, +60 %  -42 %, +60 %  -25 %, +60 %
-======================================  ============  ============  ============  ===========
+=======================  ============  ============  ============  =====
+Figure                   tt            ss_hot        ff_cold       Limit
+=======================  ============  ============  ============  =====
+crossover_min_mhz        7.7916        7.7963        8.4723        ≥ 6
+crossover_max_mhz        10.2471       10.9672       10.8765       ≤ 12
+phase_margin_deg         57.1221       52.8300       56.3269       ≥ 50
+phase_margin_exact_deg   63.4834       59.9218       61.3421
+closed_loop_bw_min_mhz   11.8122       12.2399       12.8312
+closed_loop_bw_max_mhz   16.2030       18.1908       16.8974
+peaking_db               1.4829        1.1285        1.9800
+reference_jitter_ps      0.1322        0.1355        0.1411
+cold_start_us            5.123         5.123         5.123         ≤ 8
+ILSB (µA)                5.71          4.98          7.07
+divider delay (ps)       78.4          103.5         61.8
+lock window (ps)         128.4         185.4         91.4
+ring capacitance (fF)    9.23          8.49          11.66
+tracker gm (µS), C (pF)  0.207, 40.0   0.130, 48.0   0.396, 32.0
+tracker reach down, up   -21 %, +60 %  -42 %, +60 %  -25 %, +60 %
+=======================  ============  ============  ============  =====
 
-The closed-loop rows were not printed by that run. They are the model's on the same run's parameters
-as committed in mahclk/params (tt.json, ss_hot.json and ff_cold.json, each naming the run), with TARGET
-596 and the -150 dBc/Hz reference.
-
-======================================  ============  ============  ============
-Figure                                  tt            ss_hot        ff_cold
-======================================  ============  ============  ============
-closed_loop_bw_min_mhz                  12.5835       12.7496       12.7377
-closed_loop_bw_max_mhz                  17.5861       16.2653       15.2852
-peaking_db                              1.4169        1.0990        1.9544
-reference_jitter_ps                     0.1368        0.1286        0.1352
-======================================  ============  ============  ============
-
-At every corner the least bandwidth and the greatest peaking come from the case of the lowest
-crossover, and the greatest bandwidth and reference jitter from that of the highest crossover (the
-cases are named below). In every case the peak lies at 2.9 to 4.5 MHz, between the filter's zero
-and the crossover.
+At tt and ss_hot the least bandwidth and the greatest peaking come from the case of the lowest crossover,
+and at every corner the greatest bandwidth and reference jitter from that of the highest crossover. At
+ff_cold the greatest peaking comes from the case of the lowest crossover, and the least bandwidth,
+12.831 MHz, from M = 23 at the slow landing with the down current, within 0.01 MHz of that case's.
 
 Each mode's trim, Kv (GHz/V) and crossover (MHz) at VMID with the up current (m16_trim to
 m24_kv_ghz_per_v) are below, from the same run.
 
-====  ====================  ====================  ====================
-M     tt                    ss_hot                ff_cold
-====  ====================  ====================  ====================
-16    9, 2.0249, 9.0407     10, 1.9811, 8.8753    7, 2.1663, 9.2996
-17    8, 2.2205, 8.8085     9, 2.2701, 9.0305     6, 2.4457, 9.2344
-18    7, 2.4725, 8.6993     8, 2.4731, 8.7830     6, 2.7044, 9.6017
-19    7, 2.7888, 9.2437     7, 2.8294, 8.9179     4, 3.0754, 8.9463
-20    5, 3.1341, 8.6184     6, 3.0826, 8.6541     4, 3.3826, 9.3053
-21    5, 3.3740, 8.8175     5, 3.4329, 8.5446     4, 3.6207, 9.4677
-22    4, 3.7789, 8.7160     5, 3.6366, 8.6303     3, 4.0321, 9.2536
-23    4, 4.0825, 8.9819     5, 3.9660, 8.9630     2, 4.3717, 8.7817
-24    3, 4.4661, 8.6652     4, 4.2093, 8.4789     2, 4.8217, 9.2284
-====  ====================  ====================  ====================
+==  =================  =================  ==================
+M   tt                 ss_hot             ff_cold
+==  =================  =================  ==================
+16  9, 2.0128, 9.2362  8, 2.0650, 9.0538  8, 2.2437, 9.9311
+17  8, 2.2426, 9.1291  7, 2.2461, 8.7330  7, 2.4571, 9.6310
+18  7, 2.4770, 8.9478  6, 2.6148, 8.9433  6, 2.7736, 9.5909
+19  7, 2.8120, 9.5638  6, 2.8572, 9.2235  6, 3.0701, 10.0112
+20  6, 3.1739, 9.5740  5, 3.0892, 8.8481  5, 3.4187, 9.8539
+21  5, 3.4273, 9.1822  5, 3.3834, 9.1876  4, 3.8250, 9.7109
+22  4, 3.8573, 9.1154  4, 3.7234, 8.9450  4, 4.1375, 9.9958
+23  4, 4.1713, 9.4016  4, 4.0262, 9.2183  3, 4.4481, 9.4798
+24  3, 4.5747, 9.0897  4, 4.2594, 9.3316  3, 4.9000, 9.9549
+==  =================  =================  ==================
 
-At tt the lowest crossover comes from M = 20 with the band landing slow and the down current (Kv
-3.055 GHz/V against 3.134 at VMID), and the highest crossover and both least margins from M = 21 at the
-tracker's low end with the up current, where the fine gain over frequency rises. At ss_hot the lowest
-crossover comes from M = 24 with the band landing fast and the down current, and the highest crossover
-and both least margins from M = 17 at the tracker's low end with the up current. At ff_cold the lowest
-crossover and the least exact margin come from M = 23 and the least bound margin from M = 19, all at the
-tracker's high end with the down current, and the highest crossover from M = 16 with the band landing
-fast.
+At tt the lowest crossover comes from M = 18 with the band landing slow and the down current (Kv
+2.334 GHz/V against 2.477 at VMID), and the highest crossover and both least margins from M = 21 at the
+tracker's high end with the up current. At ss_hot the lowest crossover comes from M = 17 with the band
+landing slow and the down current, and the highest crossover and both least margins from M = 21 at the
+tracker's high end with the up current. At ff_cold the lowest crossover and both least margins come from
+M = 16 with the band landing slow and the down current, and the highest crossover from M = 16 with the
+band landing fast and the up current.
+
+The model bench also prints the supply line of the jitter estimate: supply_jitter_ps, the jitter that
+1 mV rms of white noise on vdd adds through the ring regulator's measured rejection (row supply_jitter),
+and jitter_with_supply_ps, its root-sum-square with jitter_ps. doc/jitter.rst gives the method, and the
+bench runs the supply bench's rejection and regulator-noise measurements beside its own steps.
+
+On the blocks before the regulated rail, the model bench of the sign-off run (``make signoff``, that is
+``signoff run signoff/mahclk.toml``) on a clean clone of commit e961a72 (2026-12-22) gave crossovers of
+8.07 to 10.98 MHz, phase margins of 54.78 to 56.52° (61.23 to 63.07° exact), a cold start of 4.263 to
+4.299 µs with the earlier lock rule and a bias-settle state of 64 cycles, and the parameters of
+mahclk/params that the logic bench still uses. The model's rows agreed with the root search of commit
+cc6029c within the tolerance above on the parameters of that commit's run, and doc/wireload.rst gives
+that run's figures with every wire load doubled.

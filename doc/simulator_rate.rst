@@ -218,3 +218,21 @@ group. The ngspice.log files that the run kept add up to 158.8 CPU-minutes of an
 A second CI check run, of commit baceb52 (fresh clone with the shared folder beside it, empty HOME,
 2026-12-23), took 1,699 s (28.3 minutes) and ended SIGNOFF PASS: the spec group 1,200 s and the faults
 group 464 s, with every figure equal to the run of 87d6294. The logic bench took 201 s in it.
+
+The CI check run of commit 1e815ea (fresh clone, empty HOME, 2026-12-23), the first on the ring's
+regulated rail, took 2,172 s (36.2 minutes) on 8 cores and ended SIGNOFF PASS with 28 of 28 items and
+4 of 4 faults caught. `make test` passed 1,098 cases, the spec group took 1,475 s and the faults group
+668 s. The spec group gains the supply bench at the three corners and its three rows, and the logic
+bench took 184 s in it. The ngspice.log files that the run kept add up to 240.3 CPU-minutes of analysis
+(176.7 in the spec group), each counted by its last "Total analysis time". The lock bench at ff_cold
+cost the most, 1,640 s, and the model bench 892 to 1,040 s a corner.
+
+The supply bench, new with the regulated rail, runs the bias block and the ring regulator alone (the
+operating point, the loop broken at three loads, two DC sweeps, the start-up from power-down and the
+noise), then the ring's lock point of M = 20 on an ideal rail, three runs of the whole chain from vdd to
+the ring at vdd and ± 10 mV, the ring at vreg ± 10 mV and the rejection's ac run. In the CI check run of
+commit 1e815ea (2026-12-23) it cost 525, 431 and 450 s of ngspice analysis at tt, ss_hot and ff_cold (its
+cpu_s, 8.8, 7.2 and 7.5 minutes), within the 60 minutes that signoff/mahclk.toml allows it. The three
+chain runs, 200 ns each of the ring with the regulator's 100 pF and slow path settling under it, take
+about three quarters of it.
+

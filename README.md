@@ -16,16 +16,27 @@ same kind as the filter's R1, so Icp·R1 holds over the ±20 % passive spread, a
 After lock a slow tracking path integrates vctrl - VMID and moves the footer that regulates the ring's
 ground, so the loop stays at VMID, where its gain was trimmed, while supply and temperature drift.
 
+The ring runs from a regulated rail. Its stages, taps and band switches' gates draw from vreg, which a
+regulator of its own (spice/ldo.sp) holds at the top of the bias block's preset ladder, and only its
+level shift and drivers draw from vdd. The ladder is itself regulated from a reference core that does not
+follow vdd, and VMID, the presets and the pump's reference are shares of its top, so vctrl, the
+varactors' bias and the stages' high level move together and none of them with vdd. The ring's supply
+pushing falls from about 2 MHz/mV on vdd to the figures of the supply_pushing row below, and the
+controller's bias-settle state lasts 256 reference cycles (1.024 µs), which covers the regulator's
+start-up.
+
 The controller (rtl/, SystemVerilog, clocked by ref with an APB3 register port) brings the loop up: bias
-settle, preset to VMID with the tracker at its preset, a six-step band search on the calibration counter,
-the gain count and trim, loop closing, lock detection and then tracking. A loop that has not locked
-4096 reference cycles after closing is calibrated once more, and after a second miss the outputs stay
-gated with acquire_fail set in STATUS. Lock is dropped only by a cycle slip or by 32 reference cycles in a
-row outside the lock window, so a supply step or ripple inside the ±5 % range, which moves the phase
-without a slip, only sets the excursion bit in STATUS and keeps the outputs running. The controller's bench closes it around the loop model on
-parameters that the model bench measured at each corner (mahclk/params, written by
-`python3 -m mahclk.params copy`, which names the run). doc/controller.rst is its reference page, and it
-also describes the controller's layout by the stock OpenROAD flow on the ASAP7 cells, the flow bench and
+and rail settle, preset to VMID with the tracker at its preset, a six-step band search on the calibration
+counter, the gain count and trim, loop closing, lock detection and then tracking. A loop that has not
+locked 4096 reference cycles after closing is calibrated once more, and after a second miss the outputs
+stay gated with acquire_fail set in STATUS. Lock is dropped only by a cycle slip or by 32 reference
+cycles in a row outside the lock window, so a supply step or ripple inside the ±5 % range, which moves
+the phase without a slip, only sets the excursion bit in STATUS and keeps the outputs running. The
+controller's bench closes it around the loop model on parameters that the model bench measured at each
+corner (mahclk/params, written by `python3 -m mahclk.params copy`, which names the run). Those parameters
+are still the ones measured on the blocks before the regulated rail (commit e961a72), with only the
+ring's supply pushing taken from the supply bench. doc/controller.rst is its reference page, and it also
+describes the controller's layout by the stock OpenROAD flow on the ASAP7 cells, the flow bench and
 `make flow`, with the routed design's timing, area and power.
 
 ```
@@ -45,61 +56,69 @@ also describes the controller's layout by the stock OpenROAD flow on the ASAP7 c
 
 ## Results
 
-Every figure below is from the schematic (transistors, pre-layout) or from the model on parameters measured
-on the schematic, by the named bench at the named corner, from the CI check run of commit 87d6294 (`.ci/run`
-on a fresh clone with an empty HOME, 2026-12-23, SIGNOFF PASS with 25 of 25 items and 4 of 4 faults), unless
-the row says otherwise.
+Every figure below is from the schematic (transistors, pre-layout) or from the model on parameters
+measured on the schematic, by the named bench at the named corner, from the CI check run of commit
+1e815ea (`.ci/run` on a fresh clone with an empty HOME, 2026-12-23, 36.2 minutes, SIGNOFF PASS with 28 of
+28 items and 4 of 4 faults), unless the row says otherwise.
 
 Corners are tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, R and C +20 %) and ff_cold (0.735 V, -40 °C, R
 and C -20 %). The CI run of `signoff run` measures all of them again on every landing, and its report
 (build/signoff/mahclk/report.json) is the authority.
 
-The column "wire = 2" gives each row's figure at the corner where its margin is least with every wire
-load doubled, the stand-in for a layout that ASAP7 cannot give an analog block (runs of `make wireload`
-on clean clones of commits 4cb6d7f and, for the lock bench, e961a72, whose circuits are the same,
-2026-12-22). doc/wireload.rst gives every corner, the margins at both wire loads, how far each moved, the
-figures that set a row, and each mode's trim, crossover and margin from the slower ring. Every row holds
-at wire = 2 at every corner.
+The column "wire = 2" is of the blocks before the regulated rail, with the ring on vdd, and has not been
+run on the present blocks. It gives each row's figure at the corner where its margin was least with every
+wire load doubled, the stand-in for a layout that ASAP7 cannot give an analog block (runs of
+`make wireload` on clean clones of commits 4cb6d7f and, for the lock bench, e961a72, whose circuits are
+the same, 2026-12-22). On those blocks every row held at wire = 2 at every corner, and doc/wireload.rst
+gives every corner, the margins at both wire loads and how far each moved. The rows of the regulated rail
+have no wire = 2 figure. The runs at the crossings of the specification's ranges (doc/crossings.rst) are
+likewise of the earlier blocks, but for the supply bench, which ran there on the present blocks and
+found the regulator short of loop gain at ss with R -20 %.
 
 | Row | Limit | tt | ss_hot | ff_cold | wire = 2 | Bench and source |
 |---|---|---|---|---|---|---|
-| ring_low_edge, f_low_ghz | ≤ 4.0 GHz | 2.521 | 1.962 | 3.476 | 3.404 ff_cold | ring, schematic |
-| ring_high_edge, f_high_ghz | ≥ 6.0 GHz | 8.633 | 7.806 | 10.060 | 6.994 ss_hot | ring, schematic |
-| band_overlap, overlap_pct | ≥ 30 % | 206 | 112 | 408 | 50.7 ss_hot | ring, schematic |
-| band_landing, landing_margin_mv | ≥ 0 mV | 31.8 | 20.4 | 56.3 | 12.0 ss_hot | ring, schematic |
-| drift_margin (own row) | ≥ 0 | 0.341 | 0.073 | 0.526 | 0.112 ss_hot | ring, schematic |
-| (no row) supply pushing, MHz/mV | | -2.01 | -1.72 | -2.32 | -1.94, -1.57, -2.19 | ring, schematic, M = 20 lock point, tracker at its preset, vdd ± 10 mV |
+| ring_low_edge, f_low_ghz | ≤ 4.0 GHz | 2.463 | 2.025 | 3.269 | 3.404 ff_cold | ring, schematic |
+| ring_high_edge, f_high_ghz | ≥ 6.0 GHz | 8.245 | 7.627 | 9.311 | 6.994 ss_hot | ring, schematic |
+| band_overlap, overlap_pct | ≥ 30 % | 134 | 84 | 246 | 50.7 ss_hot | ring, schematic |
+| band_landing, landing_margin_mv | ≥ 0 mV | 16.0 | 9.0 | 32.6 | 12.0 ss_hot | ring, schematic |
+| drift_margin (own row) | ≥ 0 | 0.2785 | 0.0075 | 0.6086 | 0.112 ss_hot | ring, schematic |
+| supply_pushing (own row), pushing_abs_mhz_per_mv | ≤ 0.23 MHz/mV | 0.024 | 0.17 | 0.00056 | not run | supply, schematic, M = 20 lock point, vctrl and vtrack held, vdd ± 10 mV through bias, regulator and ring, against -2.01, -1.72 and -2.32 MHz/mV for the ring on vdd |
+| regulator_margin (own row), loop_pm_min_deg | ≥ 45° | 85.3 | 95.0 | 79.8 | not run | supply, schematic, the ring regulator's loop at 0.1, 0.3 and 0.6 mA |
+| (no row) dc_rejection |  | 0.0014 | 0.081 | 0.00017 | not run | supply, schematic, dvreg/dvdd at 0.3 mA, vdd ± 20 mV |
+| (no row) headroom_mv |  | 133 | 101 | 172 | not run | supply, schematic, vdd less vreg at 0.6 mA, at the corner's vdd (0.665 V at ss_hot) |
+| (no row) startup_ns |  | 587 | 748 | 633 | not run | supply, schematic, pd released to vreg within 1 %, against the 1,024 ns bias-settle state |
 | divider_ratios, ratio_errors | 0 | 0 | 0 | 0 | 0 at every corner | divider, schematic |
 | divider_ratios_rail, ratio_errors_rail | 0 | 0 | 0 | 0 | 0 at every corner | divider, schematic |
-| static_phase_error, phase_error_ps | ≤ 50 ps | 30.4 | 21.4 | 18.3 | 34.9 tt | pump, schematic |
-| reference_spur, spur_dbc | ≤ -32 dBc | -48.5 | -59.6 | -40.4 | -39.5 ff_cold | pump, schematic, ring gain of band 0 |
+| static_phase_error, phase_error_ps | ≤ 50 ps | 33.0 | 46.0 | 31.9 | 34.9 tt | pump, schematic |
+| reference_spur, spur_dbc | ≤ -32 dBc | -60.6 | -62.9 | -42.1 | -39.5 ff_cold | pump, schematic, ring gain of band 0 |
 | lock_window, window_errors | 0 | 0 | 0 | 0 | 0 at every corner | pump, schematic |
 | nonoverlap_gap, gap_ps (20 seeds) | ≥ 15 ps | 31.4 | 43.8 | 24.5 | 31.6 ff_cold | phases, schematic with mismatch |
 | half_rate_duty, duty_pct (stretch) | 48 to 52 % | 50.36 | 50.64 | 50.29 | 50.69 ss_hot | phases, schematic with mismatch |
 | (no row) rise_max_ps, fall_max_ps | | 26.00, 22.85 | 46.88, 38.21 | 14.49, 13.52 | not run | phases, 20 to 80 % into 100 fF, slowest of the four phases over 20 seeds |
 | (no row) skew_fall_min_ps, _max_ps | | 4.86, 8.34 | 5.74, 11.28 | 4.39, 6.50 | not run | phases, phi1d behind phi1 and phi2d behind phi2 on the falling edge, over 20 seeds |
-| crossover_low, crossover_min_mhz | ≥ 6 MHz | 8.24 | 8.07 | 8.43 | 7.80 ss_hot | model, every M after trim |
-| crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.98 | 9.95 | 9.96 | 11.22 tt | model, every M after trim |
-| phase_margin, phase_margin_deg | ≥ 50° | 56.3 | 54.8 | 56.5 | 54.4 ss_hot | model, Tref/2 sampling delay and divider delay |
-| (model) phase_margin_exact_deg | | 63.1 | 61.2 | 61.5 | 61.0 ss_hot | model, exact per-cycle loop |
-| (model) closed_loop_bw_min_mhz, _max_mhz | | 12.58, 17.59 | 12.75, 16.26 | 12.74, 15.29 | not run | model, exact per-cycle loop, -3 dB of the reference-to-output phase transfer, every M after trim |
-| (model) peaking_db | | 1.42 | 1.10 | 1.95 | not run | model, as above, greatest over the modes |
-| (model) reference_jitter_ps | | 0.137 | 0.129 | 0.135 | not run | model, added by a reference with a -150 dBc/Hz white floor, 10 kHz to 125 MHz, worst mode |
-| cold_start, cold_start_us | ≤ 8 µs | 4.36 | 4.36 | 4.36 | 4.28 tt (earlier lock rule) | model bench: controller RTL on Icarus around the model, slowest M |
-| random_jitter, jitter_ps | ≤ 5 ps | 2.51 | 3.34 | 1.97 | 3.31 ss_hot | estimate of phi1d from .noise and impulse sensitivity: ring, loop, feedback divider, post-divider at /4, phase generator and buffers, worst of M = 16 and 24, model bench |
+| crossover_low, crossover_min_mhz | ≥ 6 MHz | 7.79 | 7.80 | 8.47 | 7.80 ss_hot | model, every M after trim |
+| crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.25 | 10.97 | 10.88 | 11.22 tt | model, every M after trim |
+| phase_margin, phase_margin_deg | ≥ 50° | 57.1 | 52.8 | 56.3 | 54.4 ss_hot | model, Tref/2 sampling delay and divider delay |
+| (model) phase_margin_exact_deg |  | 63.5 | 59.9 | 61.3 | 61.0 ss_hot | model, exact per-cycle loop |
+| (model) closed_loop_bw_min_mhz, _max_mhz | | 11.81, 16.20 | 12.24, 18.19 | 12.83, 16.90 | not run | model, exact per-cycle loop, -3 dB of the reference-to-output phase transfer, every M after trim |
+| (model) peaking_db |  | 1.48 | 1.13 | 1.98 | not run | model, as above, greatest over the modes |
+| (model) reference_jitter_ps |  | 0.132 | 0.136 | 0.141 | not run | model, added by a reference with a -150 dBc/Hz white floor, 10 kHz to 125 MHz, worst mode |
+| cold_start, cold_start_us | ≤ 8 µs | 5.12 | 5.12 | 5.12 | 4.28 tt (earlier lock rule, 64-cycle bias state) | model bench: controller RTL on Icarus around the model, slowest M, bias-settle state of 256 cycles |
+| random_jitter, jitter_ps | ≤ 5 ps | 2.66 | 3.46 | 2.24 | 3.31 ss_hot | estimate of phi1d from .noise and impulse sensitivity: ring, ring regulator, loop, feedback divider, post-divider at /4, phase generator and buffers, worst of M = 16 and 24, vdd quiet, model bench |
+| supply_jitter (own row), supply_jitter_ps | ≤ 1 ps | 0.021 | 0.259 | 0.013 | not run | estimate, model bench: 1 mV rms of white noise on vdd, 10 kHz to 125 MHz, through the measured rejection, worst mode, kept apart from jitter_ps |
 | lock_typical, lock_corners, locked | 1 | 1 | 1 | 1 | 1 at every corner | lock, settling run and transistor run |
-| model_agreement, model_error_pct | ≤ 20 % | 6.05 | 5.31 | 5.24 | 6.93 tt | lock, model against the settling runs and run B, every block on its own supply source for the power by block |
-| power, power_mw | ≤ 15 mW at tt | 1.297 | 1.094 | 1.574 | 1.356 tt | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF); by block in doc/datasheet.rst |
-| logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the measured parameters of the three corners, 33 cases with the bring-up's six |
+| model_agreement, model_error_pct | ≤ 20 % | 5.80 | 4.97 | 6.01 | 6.93 tt | lock, model against the settling runs and run B, every block on its own supply source for the power by block |
+| power, power_mw | ≤ 15 mW at tt | 1.357 | 1.187 | 1.614 | 1.356 tt | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF); by block in doc/datasheet.rst |
+| logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the parameters of the three corners (earlier blocks, pushing of the regulated rail), 33 cases with the bring-up's six |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | not run | logic, reset test with fb stopped |
 | (no row) relock_us | | 0.548 | | | not run | logic, one reference edge missing in lock, worst of the three corners' plants and the marker's four phases; out_en low 0.528 µs at most |
-| (no row) step_outside_cycles | | 22 | | | not run | logic, cycles outside the lock window after a ±35 mV supply step in lock, worst of the three plants at M = 16 and 24, outputs kept |
-| (no row) largest_step_mv, largest_ripple_mv | | 50, 50 | | | not run | logic, largest supply step and 5 MHz ripple amplitude tried that kept the outputs running on all three plants at M = 16 and 24 |
-| (no row) drift_gate_cycles | | 90 | | | not run | logic, vctrl stuck with fb 0.1 % fast to out_en low (34 cycles after the first flagged one) |
+| (no row) step_outside_cycles | | 0 | | | not run | logic, cycles outside the lock window after a ±35 mV supply step in lock, worst of the three plants at M = 16 and 24, outputs kept |
+| (no row) largest_step_mv, largest_ripple_mv | | 200, 70 | | | not run | logic, largest supply step and 5 MHz ripple amplitude tried that kept the outputs running on all three plants at M = 16 and 24, the largest sizes tried, on plants that know nothing of the regulator's headroom |
+| (no row) drift_gate_cycles | | 90 | | | not run | logic, vctrl stuck with fb 0.1 % fast to out_en low |
 | flow_violations, violations | 0 | 0 | | | not run | flow: routed controller, DRC and antenna |
-| setup_slack, setup_slack_ps | ≥ 0 ps | 198.19 | | | not run | flow: own OpenSTA at the slow and fast Liberty with a 5 % derate, worse of the two (slow) |
-| hold_slack, hold_slack_ps | ≥ 0 ps | 18.89 | | | not run | flow: as above, worse of the two (fast) |
-| (no row) bringup_start_us | | 4.512 | | | not run | logic, the bring-up program through the register block, slowest of 27 starts at every M and post-divider code on the tt and on the ss_hot plant |
+| setup_slack, setup_slack_ps | ≥ 0 ps | 265.35 | | | not run | flow: own OpenSTA at the slow and fast Liberty with a 5 % derate, worse of the two (slow) |
+| hold_slack, hold_slack_ps | ≥ 0 ps | 18.69 | | | not run | flow: as above, worse of the two (fast) |
+| (no row) bringup_start_us | | 5.376 | | | not run | logic, the bring-up program through the register block, slowest of 27 starts at every M and post-divider code on the tt and on the ss_hot plant |
 | (no row) bringup_relock_us | | 3.856 | | | not run | logic, reference stopped for 2 µs while the bring-up watches lock, from its return to lock |
 
 ## Quick start
@@ -117,48 +136,57 @@ program into build/bringup and runs the lock bench at tt, and `make test` runs t
 
 ## Notes on the results
 
-The doubled loads take most from the ring's top and the band overlap: at ss_hot the fastest band falls
-from 7.81 to 6.99 GHz, and ring_high_edge still holds while the ring keeps 0.86 of that speed. An
-extracted ring runs at 0.45 to 0.8 of its bare schematic, so the ring's top is the first row that a
-drawn layout puts at risk, and it should be laid out first. With every wire load doubled the divider at
-first lost its /3 and its reload at the rail at all three corners; the prescaler and program counter
-were mended for it (doc/failures/divider-rail-doubled-load.rst), and the figures above are of the mended
-divider at both wire loads.
+The ring regulator holds vreg at 0.570, 0.582 and 0.564 V at tt, ss_hot and ff_cold (ring bench). Its
+rejection from vdd is -45, -18 and -46 dB at 1 MHz and -42, -22 and -51 dB at 10 MHz, and its loop
+crosses over at 9 to 92 MHz (supply bench). ss_hot is its weakest corner, where the pass has about 100 mV
+across it at 0.665 V and the DC rejection is 0.081 against 0.0014 at tt. The regulator's own noise is a
+line of the random jitter (ring regulator, 0.82 to 1.15 ps at M = 16), and 1 mV rms of white supply noise
+adds the supply_jitter row, kept apart from jitter_ps, which takes vdd as quiet. doc/datasheet.rst,
+section Supply rejection, gives every figure.
 
-In the CI check run of 87d6294 the first settling run settled 151.5, 39.5 and 111.5 ns after closing and
-held 93, 121 and 103 cycles at tt, ss_hot and ff_cold. Run B counted 24 ring cycles in every fb cycle and
-its vctrl step rose 61.6, 48.0 and 76.9 µV per ps of lag (r² 0.993, 0.999 and 0.990). The model came
-within 1.99, 2.77 and 2.31 % of the first settling run, 2.62, 2.71 and 1.41 % of the second, and 6.05,
-5.31 and 5.24 % of run B's slope. At ff_cold the operating point of both settling runs does not converge, and they
-start from given voltages. The benches at the crossings of the specification's ranges are in
-doc/crossings.rst: every one locks and meets its rows there; the divider's rail row at ss and -40 °C,
-missed before, is met by the mended divider, with the divider and lock benches run again there.
+In the same CI run the first settling run settled 183.5, 39.5 and 115.5 ns after closing and held 85, 121
+and 102 cycles at tt, ss_hot and ff_cold. Run B counted 24 ring cycles in every fb cycle and its vctrl
+step rose 57.0, 49.1 and 78.8 µV per ps of lag (r² 0.997, 0.999 and 0.993). The model came within 3.80,
+0.94 and 2.70 % of the first settling run, 5.80, 4.97 and 1.82 % of the second, and 4.70, 1.52 and 6.01 %
+of run B's slope. At ff_cold the operating point of both settling runs does not converge, and they start
+from given voltages.
 
-The model's gain at VMID of each mode's band is 1.98 to 4.82 GHz/V over the three corners (2.02, 3.13 and
-4.47 GHz/V at M = 16, 20 and 24 at tt): a fixed varactor's gain rises with the square of the ring
-frequency, so the 1.5:1 span of M cannot fit a 2:1 window of gain, and the trim takes up the rest
-(8 + trim from 17 at M = 16 to 11 at M = 24 at tt). After lock the tracker re-centres vctrl with a unity gain
-of 6.8, 13.6 and 24.5 kHz at M = 20 (ring bench, ss_hot, tt and ff_cold), well below the loop's crossover.
+The model's gain at VMID of each mode's band is 2.01 to 4.90 GHz/V over the three corners (2.01, 3.17 and
+4.57 GHz/V at M = 16, 20 and 24 at tt): a fixed varactor's gain rises with the square of the ring
+frequency, so the 1.5:1 span of M cannot fit a 2:1 window of gain, and the trim takes up the rest (8 +
+trim from 17 at M = 16 to 11 at M = 24 at tt). After lock the tracker re-centres vctrl with a unity gain
+of 6.9, 17.1 and 47.6 kHz at M = 20 (ring bench, ss_hot, tt and ff_cold), well below the loop's
+crossover.
 
-Plots, schematic: doc/plots/tuning_tt.png (every band at VLO, VMID and VHI with the tracker at its
-preset, ring bench at tt; `make tuning`), doc/plots/lock_tt.png (vctrl and fb's offset in the settling
-run at tt; `make`) and doc/plots/phase_noise_ss_hot.png (phase noise of phi1d by source, estimate, model
-bench at ss_hot in the worse mode, M = 16 with the post-divider at /4; `make noise`). The last two are
-copied from the sign-off run of commit e961a72, whose blocks are those of this table, the first from a ring bench run at tt on a
-commit whose ring is this one.
+With the ring on vdd the doubled wire loads took most from the ring's top and the band overlap: at ss_hot
+the fastest band fell from 7.81 to 6.99 GHz, and ring_high_edge still held while the ring kept 0.86 of
+that speed. An extracted ring runs at 0.45 to 0.8 of its bare schematic, so the ring's top is the first
+row that a drawn layout puts at risk, and it should be laid out first. On the regulated rail the ring's
+top at ss_hot is 7.63 GHz at wire = 1. With every wire load doubled the divider at first lost its /3 and
+its reload at the rail at all three corners; the prescaler and program counter were mended for it
+(doc/failures/divider-rail-doubled-load.rst). The benches at the crossings of the specification's ranges
+(doc/crossings.rst) locked and met their rows there on the earlier blocks.
+
+Plots, schematic, all of the blocks before the regulated rail and not drawn again since:
+doc/plots/tuning_tt.png (every band at VLO, VMID and VHI with the tracker at its preset, ring bench at
+tt; `make tuning`), doc/plots/lock_tt.png (vctrl and fb's offset in the settling run at tt; `make`) and
+doc/plots/phase_noise_ss_hot.png (phase noise of phi1d by source, estimate, model bench at ss_hot in the
+worse mode, M = 16 with the post-divider at /4; `make noise`). The last two are copied from the sign-off
+run of commit e961a72, the first from a ring bench run at tt on a commit whose ring was the same.
 
 signoff/pending lists every row that is not met or not built, with its reason.
 
 ## Integration
 
 doc/datasheet.rst is the reference manual for a user of the IP: modes, ports, registers, start-up
-sequence, electrical characteristics over the corners, power by block, jitter by source and the
-limitations. The analog top is the subcircuit pll in spice/pll.sp and the controller is mahclk_ctrl in
-rtl/. Both run from one 0.7 V supply, the reference drives ref and refclk, and each controller output
-drives the analog pin of the same name (force_en drives force). The SoC reaches the controller through
-its APB3 port on the reference clock. The bring-up code in bringup/ (C++17, `make bringup`) programs a
-mode, waits for lock and handles a failed search, a failed acquisition and a lost reference through a
-bus callback, and doc/bringup.rst describes it.
+sequence, electrical characteristics over the corners, power by block, jitter by source, supply rejection
+and the limitations. The analog top is the subcircuit pll in spice/pll.sp and the controller is
+mahclk_ctrl in rtl/. Both run from one 0.7 V supply, the ring's regulated rail lies inside the analog
+top, the reference drives ref and refclk, and each controller output drives the analog pin of the same
+name (force_en drives force). The SoC reaches the controller through its APB3 port on the reference
+clock. The bring-up code in bringup/ (C++17, `make bringup`) programs a mode, waits for lock and handles
+a failed search, a failed acquisition and a lost reference through a bus callback, and doc/bringup.rst
+describes it.
 
 ## Sign-off
 
@@ -199,9 +227,10 @@ The controller sets the band and trim; the model and lock benches run the same s
 blocks. The band is found by a binary search at VMID, counting prescaler pulses over 32 reference cycles
 with the tracker at its preset (a count above 8·32 keeps the bit under test), and the nearer of the final
 code and its slower neighbour is kept. The trim is the code for which (8 + trim) times the count
-difference between VMID and the fourth tap (0.55 vdd), over 256 cycles, lies nearest TARGET = 596. ILSB is
-0.15 vdd over rref = 19.5 kΩ (5.51 µA at tt, 4.49 at ss_hot, 7.20 at ff_cold, ring bench), so Icp·R1
-follows the supply and the passive spread.
+difference between VMID (0.415 of the ladder's regulated top) and the gain tap 0.06 of the top above it,
+over 256 cycles, lies nearest TARGET = 596. ILSB is 0.15 of the top over rref = 16.3 kΩ (5.52 µA at tt,
+4.84 at ss_hot, 6.77 at ff_cold, ring bench), so Icp·R1 stays a fixed share of the top over the passive
+spread, and the tap step and ILSB·R1 keep the ratio they had as shares of vdd, so TARGET is unchanged.
 
 ## Lock bench
 
@@ -209,7 +238,8 @@ follows the supply and the passive spread.
 
 1. the model bench's block measurements at this corner (benches share no results), the controller's band
    search for M = 24 and the trim from the quantised gain counts;
-2. an op run of the bias block, the tracker and the pump, whose node voltages start the transistor runs
+2. an op run of the bias block, the ring regulator, the tracker and the pump, whose node voltages start
+   the transistor runs
    (the whole loop has no operating point of its own, because of the divider's dynamic flops);
 3. run A, 9 ns of the whole loop on transistors with the pump off, for fb's timing and the divider delay,
    beside the settling runs;
@@ -244,7 +274,7 @@ truncation error, then to 1e-17 at 5 ps, 2 ps and 1 ps, and one started from giv
 
 | Document | Contents |
 |---|---|
-| doc/datasheet.rst | the reference manual: design, modes, ports, registers, start-up, characteristics, limitations |
+| doc/datasheet.rst | the reference manual: design, modes, ports, registers, start-up, characteristics, supply rejection, limitations |
 | doc/bringup.rst | the bring-up code: interface, sequence, failure handling, bridge and cases |
 | doc/design_review.rst | faults found in the plan, their fixes and the runs that cover them |
 | doc/controller.rst | the controller: ports, registers, sequence, lock rule, clock crossings, bench cases and layout flow |
