@@ -24,10 +24,13 @@ ss_cold           stopped: a dc sweep's operating point did not converge at -40 
 ff_passives_high  stopped: a transient aborted (timestep too small)
 ================  ===========================================================================================
 
-The ss_passives_low result is a finding against the design. Its cause is not yet isolated by a run;
-the likeliest is that the reference core's current rises as R falls, the regulated top with it, and
-the regulator then runs short of headroom at 0.665 V. The two other stops lie in the bench's decks and
-are not yet mended.
+The ss_passives_low result is a finding against the design. An operating point of bias and regulator
+alone at that crossing (hand probe deck on the schematic, 2026-12-23) put the ladder's top at 0.643 V,
+against 0.582 V at ss_hot with R +20 %, and the rail at 0.638, 0.624 and 0.605 V with 0.1, 0.3 and
+0.6 mA drawn, where the rail then followed vdd by 0.78 to 0.92 V/V. The reference core's current scales
+as 1/R, and at the higher current the core's diode sits well above weak inversion, so the top moves by
+61 mV over the passive spread and leaves the regulator 22 mV of headroom. The two other stops lie in
+the bench's decks and are not yet mended.
 
 Earlier crossing runs
 ---------------------
