@@ -858,7 +858,7 @@ Rejection, 1 MHz          vreg per volt of vdd, with the ring's draw at the   -4
                           lock point as the load
 Rejection, 10 MHz         as above                                            -42.1         -21.8        -51.2         dB                              supply
 Rejection, 100 MHz        as above                                            -38.8         -41.2        -34.0         dB                              supply
-DC rejection              dvreg/dvdd over vdd ± 20 mV, 0.3 mA load            0.0014        0.081        0.00017       V/V                             supply
+DC rejection              dvreg/dvdd over vdd ± 20 mV, 0.15 mA load           0.0014        0.081        0.00017       V/V                             supply
 DC rejection, 0.6 mA      as above, 0.6 mA load                               0.011         0.19         0.0017        V/V                             supply
 DC pushing                the ring at the M = 20 lock point through bias,     -0.024        -0.17        -0.00056      MHz/mV  ≤ 0.23, own row         supply
                           regulator and ring, vdd ± 10 mV, the row on its

@@ -84,7 +84,7 @@ found the regulator short of loop gain at ss with R -20 %.
 | drift_margin (own row) | ≥ 0 | 0.2785 | 0.0075 | 0.6086 | 0.112 ss_hot | ring, schematic |
 | supply_pushing (own row), pushing_abs_mhz_per_mv | ≤ 0.23 MHz/mV | 0.024 | 0.17 | 0.00056 | not run | supply, schematic, M = 20 lock point, vctrl and vtrack held, vdd ± 10 mV through bias, regulator and ring, against -2.01, -1.72 and -2.32 MHz/mV for the ring on vdd |
 | regulator_margin (own row), loop_pm_min_deg | ≥ 45° | 85.3 | 95.0 | 79.8 | not run | supply, schematic, the ring regulator's loop at 0.1, 0.3 and 0.6 mA |
-| (no row) dc_rejection |  | 0.0014 | 0.081 | 0.00017 | not run | supply, schematic, dvreg/dvdd at 0.3 mA, vdd ± 20 mV |
+| (no row) dc_rejection |  | 0.0014 | 0.081 | 0.00017 | not run | supply, schematic, dvreg/dvdd at 0.15 mA, the ring's draw, vdd ± 20 mV |
 | (no row) headroom_mv |  | 133 | 101 | 172 | not run | supply, schematic, vdd less vreg at 0.6 mA, at the corner's vdd (0.665 V at ss_hot) |
 | (no row) startup_ns |  | 587 | 748 | 633 | not run | supply, schematic, pd released to vreg within 1 %, against the 1,024 ns bias-settle state |
 | divider_ratios, ratio_errors | 0 | 0 | 0 | 0 | 0 at every corner | divider, schematic |
