@@ -60,20 +60,6 @@ def stop_time(seconds):
 
 # ring
 
-RAILS = {}
-RAIL_LOCK = threading.Lock()
-
-
-def ring_rail(corner):
-    """The regulated rail vreg at the corner, from one operating point of bias and regulator a
-    corner and supply, which every ring run of the bench then takes as an ideal source."""
-    key = (str(corner.header), corner.vdd, corner.temp)
-    with RAIL_LOCK:
-        if key not in RAILS:
-            RAILS[key] = spice.rail(corner, corner.workdir / "blocks")
-        return RAILS[key]
-
-
 class RingRun:
     """One ring for each (band, vctrl, vtrack) point, all in one transient, its regulated ground
     started at a seed and its rail fed at the regulated level rail. Each ring is read over its last
@@ -319,7 +305,7 @@ class Rings:
             if not 0 < low <= high:
                 raise measure.MeasureError(f"bad frequency guess {guess} for {point}")
             ranges[point] = (1 / low, 1 / high)
-        rail = ring_rail(self.corner)
+        rail = spice.rail(self.corner, self.corner.workdir / "blocks")
         runs = []
         with self.lock:
             for number, group in enumerate(ring_groups(points, {point: ranges[point][0] for point in points}, size)):
@@ -809,7 +795,7 @@ def divider_delay(corner, band, vctrl, vtrack, swallow, ring_hz, ground):
     m = 16 + swallow
     stop = DIVIDER_RELEASE + (DIVIDER_EDGES + 0.3) * m / ring_hz
     step = spice.max_step(1 / ring_hz)
-    text = spice.deck("model divider delay", corner, divider_body(band, vctrl, vtrack, swallow, ground, ring_rail(corner)),
+    text = spice.deck("model divider delay", corner, divider_body(band, vctrl, vtrack, swallow, ground, spice.rail(corner, corner.workdir / "blocks")),
                       analysis=f"tran {step} {stop_time(stop)} 0 {step} uic",
                       vectors=["v(ring)", "v(pre)", "v(fb)", "v(xpre.q1)"])
     # the ring with the divider can stop in a time step too small, as a ring alone can

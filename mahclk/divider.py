@@ -456,7 +456,7 @@ def main():
     # vtrack at the tracker's preset for VHI, and at the rail with vctrl for the fastest setting
     taps = blocks.presets(corner)
     vtpre = taps["vtpre"]
-    rail = blocks.ring_rail(corner)
+    rail = spice.rail(corner, corner.workdir / "blocks")
     held = {VHI_SHARE: (taps["vhi"], vtpre), 1.0: (corner.vdd, corner.vdd)}
 
     # ring frequency and the footer's running ground at both settings, which size and start every run

@@ -9,7 +9,7 @@ from mahclk import blocks, measure, spice
 REF_HZ = 250e6
 PERIOD = 1 / REF_HZ
 
-# control voltages as shares of vdd, and the preset code that selects each
+# the preset code that selects each control voltage
 PRESETS = {"vlo": (0, 0), "vmid": (0, 1), "vhi": (1, 0)}
 RESET_TRIM = 6
 

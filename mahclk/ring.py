@@ -180,19 +180,6 @@ def run_all(jobs):
     return spice.run_each(_run_or_error, jobs)
 
 
-# regulated levels by corner, supply and temperature, one operating point each in a bench
-RAILS = {}
-
-
-def rail_level(corner):
-    """The regulated rail vreg that bias and regulator set at this corner's supply and temperature."""
-    key = (str(corner.header), corner.vdd, corner.temp)
-    if key not in RAILS:
-        RAILS[key] = spice.rail(corner, corner.workdir)
-        print(f"ring: rail {RAILS[key]:.4f} V at {corner.name}", file=sys.stderr)
-    return RAILS[key]
-
-
 class Simulator:
     """Runs rings at one corner, repeats those that ran short or coarse, and keeps the CPU time.
     Every ring's rail is fed at the regulated level of the corner."""
@@ -204,7 +191,7 @@ class Simulator:
         self.count = 0
 
     def rail(self):
-        return rail_level(self.corner)
+        return spice.rail(self.corner, self.corner.workdir)
 
     def run(self, runs):
         pending = list(runs)

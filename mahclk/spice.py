@@ -302,13 +302,23 @@ iring vreg 0 {load_a:.6g}
 """
 
 
+# one operating point a process for each corner header, supply and temperature
+RAILS = {}
+RAIL_LOCK = threading.Lock()
+
+
 def rail(corner, workdir, vdd=None):
     """The regulated rail vreg at this corner's operating point, at the corner's vdd or the one given."""
     supply = corner.vdd if vdd is None else vdd
-    voltages = run_op(op_deck("mahclk ring rail", corner, rail_body(f"{supply:.6g}")), "rail", Path(workdir))
-    if "vreg" not in voltages:
-        raise SimulationError("the rail's operating point lacks vreg")
-    return voltages["vreg"]
+    key = (str(corner.header), supply, corner.temp)
+    with RAIL_LOCK:
+        if key not in RAILS:
+            voltages = run_op(op_deck("mahclk ring rail", corner, rail_body(f"{supply:.6g}")), "rail", Path(workdir))
+            if "vreg" not in voltages:
+                raise SimulationError("the rail's operating point lacks vreg")
+            RAILS[key] = voltages["vreg"]
+            print(f"rail: vreg {RAILS[key]:.4f} V at {corner.name}, vdd {supply:.4g} V", file=sys.stderr)
+        return RAILS[key]
 
 
 def _run_job(job):

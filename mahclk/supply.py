@@ -340,8 +340,8 @@ def rail_op_job(corner, folder, name="rail_op", load_a=spice.RAIL_LOAD_A, extra=
 
 def ring_rail(corner, folder, lock):
     """vreg with the ring's draw at the lock point as its load, the level of the ring's ideal rail.
-    The regulator's load regulation is a few millivolts at the slow corner, so the 0.3 mA level
-    of the operating point would leave the ring off its own rail."""
+    The regulator's load regulation is a few millivolts at the slow corner, so the level at the
+    operating point's RAIL_LOAD_A would leave the ring off its own rail."""
     voltages, = run_jobs([rail_op_job(corner, folder, "ring_rail", load_a=lock["draw"])])
     return taps_of(voltages)["vreg"]
 
@@ -464,7 +464,7 @@ def rejection(corner, folder):
 
 
 def regulator_noise(corner, folder):
-    """Output noise density at vreg from bias and regulator, 0.3 mA load, 1 kHz to 1 GHz."""
+    """Output noise density at vreg from bias and regulator at RAIL_LOAD_A, 1 kHz to 1 GHz."""
     result, = run_jobs([("run", noise_deck(corner), "noise", Path(folder))])
     density = result["onoise_spectrum"]
     if np.any(density <= 0):
@@ -475,7 +475,7 @@ def regulator_noise(corner, folder):
 # regulator alone
 
 def regulator_jobs(corner, folder):
-    """Loop gain at each load, dc sweeps at 0.3 and 0.6 mA, start-up and its final values."""
+    """Loop gain at each load, dc sweeps at RAIL_LOAD_A and 0.6 mA, start-up and its final values."""
     vdd = corner.vdd
     jobs = [("run", loop_deck(corner, load), f"loop_{1e6 * load:.0f}ua", folder) for load in LOADS_A]
     sweep = f"dc vdd {vdd - DC_STEP_V:.6g} {vdd + DC_STEP_V:.6g} {DC_POINT_V:.6g}"
@@ -580,7 +580,7 @@ def main():
     for name, chain in chains.items():
         print(f"supply: chain {name}: {chain['freq'] / 1e9:.5f} GHz, vreg {chain['vreg']:.5f} V, ring draw "
               f"{1e3 * chain['draw']:.4f} mA", file=sys.stderr)
-    print(f"supply: vreg {taps['vreg']:.4f} V at 0.3 mA and {level:.4f} V at the ring's "
+    print(f"supply: vreg {taps['vreg']:.4f} V at {1e3 * spice.RAIL_LOAD_A:.2f} mA and {level:.4f} V at the ring's "
           f"{1e3 * lock['draw']:.4f} mA, band {lock['band']}, vctrl {lock['vctrl']:.4f} V, "
           f"vtrack {lock['vtrack']:.4f} V", file=sys.stderr)
     if startup_s + PD_RELEASE_S > BIAS_STATE_S:
