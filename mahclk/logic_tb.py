@@ -490,6 +490,14 @@ async def cycle_slip(dut):
     assert not problems, problems
 
 
+def lead(seconds, held):
+    """A next-cycle action that moves fb by seconds, with vctrl held or released."""
+    def action(bench):
+        bench.plant.hold(held)
+        bench.plant.advance(bench.controls, seconds)
+    return action
+
+
 @cocotb.test()
 async def lead_after_lock(dut):
     """fb leading by 1 ns after lock: two cycles are an excursion that keeps lock, a held lead is
@@ -500,12 +508,6 @@ async def lead_after_lock(dut):
         await hold_lock(bench)
 
         # a lead for two cycles, with vctrl held meanwhile so that the loop does not pull it in
-        def lead(seconds, held):
-            def action(bench):
-                bench.plant.hold(held)
-                bench.plant.advance(bench.controls, seconds)
-            return action
-
         bench.next_cycle(lead(1e-9, True))
         await bench.wait_cycles(2)
         bench.next_cycle(lead(-1e-9, False))
@@ -880,12 +882,6 @@ async def slip_then_step(dut):
             problems += [f"{name}: {problem}" for problem in found]
 
         # a lead for two cycles, vctrl held meanwhile so that the loop does not pull it in
-        def lead(seconds, held):
-            def action(bench):
-                bench.plant.hold(held)
-                bench.plant.advance(bench.controls, seconds)
-            return action
-
         begun = bench.cycles
         bench.next_cycle(lead(1e-9, True))
         await bench.wait_cycles(2)
