@@ -454,8 +454,9 @@ requirement was eased.
      - interrupts the clock
      - A slip is any change of the difference from its value when lock was last asserted, so one
        slip gates and relocks, and the new lock takes the difference as it then stands.
-     - Logic bench cases slip_then_step (a slip, a relock, then a 25 mV step that keeps out_en
-       high) and slip_after_lock (one slip gates).
+     - Logic bench cases slip_then_step (a slip, a relock, then 25 mV steps and, because on the
+       regulated rail the steps leave every cycle inside the window, a two-cycle lead of fb by 1 ns,
+       each keeping out_en high) and slip_after_lock (one slip gates).
    * - 52
      - The ring drew from vdd with no rejection. Through the DC pushing of -1.7 to -2.3 MHz/mV at the
        M = 20 lock point, 1 mV rms of white supply noise from 10 kHz to 125 MHz added about 2.9, 3.2
