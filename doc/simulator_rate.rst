@@ -229,10 +229,16 @@ cost the most, 1,640 s, and the model bench 892 to 1,040 s a corner.
 
 The supply bench, new with the regulated rail, runs the bias block and the ring regulator alone (the
 operating point, the loop broken at three loads, two DC sweeps, the start-up from power-down and the
-noise), then the ring's lock point of M = 20 on an ideal rail, three runs of the whole chain from vdd to
-the ring at vdd and ± 10 mV, the ring at vreg ± 10 mV and the rejection's ac run. In the CI check run of
+noise), then the ring's lock point of M = 20 on an ideal rail, runs of the whole chain from vdd to the
+ring at vdd ± 10 mV (and at vdd itself until the change described below), the ring at vreg ± 10 mV and the
+rejection's ac run. In the CI check run of
 commit 1e815ea (2026-12-23) it cost 525, 431 and 450 s of ngspice analysis at tt, ss_hot and ff_cold (its
 cpu_s, 8.8, 7.2 and 7.5 minutes), within the 60 minutes that signoff/mahclk.toml allows it. The three
 chain runs, 200 ns each of the ring with the regulator's 100 pF and slow path settling under it, take
 about three quarters of it.
+
+Since then the chain at vdd itself is no longer run: the rejection's ac run takes the ring's draw from the
+lock point on its ideal rail, and the model bench's own rejection runs (supply.rejection) no longer run a
+chain at all, which takes one chain run a corner from the supply bench and one from each model bench run,
+the fault run of pump_base_leg_half included.
 

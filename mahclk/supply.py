@@ -448,19 +448,17 @@ def read_ac(result):
 
 def rejection(corner, folder):
     """vreg over vdd against frequency with the ring's draw at the lock point of M = 20 as the
-    load, and the ring's frequency change per volt of its rail there."""
+    load (the draw on its ideal rail, which the chain's own draw matches to a few microamperes), and the
+    ring's frequency change per volt of its rail there."""
     folder = Path(folder)
     voltages, = run_jobs([rail_op_job(corner, folder)])
     taps = taps_of(voltages)
     lock = lock_point(corner, folder, taps)
     level = ring_rail(corner, folder, lock)
-    chain, rail_run = run_jobs([chain_job(corner, folder, lock, 0.0, "chain"),
-                                sensitivity_job(corner, folder, lock, level)])
-    draw = read_chain(chain, corner.vdd)["draw"]
-    ac, = run_jobs([ac_job(corner, folder, draw)])
+    rail_run, ac = run_jobs([sensitivity_job(corner, folder, lock, level), ac_job(corner, folder, lock["draw"])])
     freqs, ratio = read_ac(ac)
     return {"freq_hz": freqs, "vreg_per_vdd": ratio, "ring_hz_per_v": float(read_sensitivity(rail_run, corner.vdd)),
-            "cpu_s": lock["cpu_s"] + chain.cpu_s + rail_run.cpu_s + ac.cpu_s}
+            "cpu_s": lock["cpu_s"] + rail_run.cpu_s + ac.cpu_s}
 
 
 def regulator_noise(corner, folder):
@@ -518,7 +516,7 @@ def main():
     lock = lock_point(corner, folder / "lock", taps)
     cpu += lock["cpu_s"]
     level = ring_rail(corner, folder, lock)
-    offsets = {"low": -PUSH_STEP_V, "mid": 0.0, "high": PUSH_STEP_V}
+    offsets = {"low": -PUSH_STEP_V, "high": PUSH_STEP_V}
     jobs = [chain_job(corner, folder, lock, offset, f"chain_{name}") for name, offset in offsets.items()]
     jobs.append(sensitivity_job(corner, folder, lock, level))
     results = run_jobs(jobs)
@@ -529,7 +527,7 @@ def main():
     chain_rejection = (chains["high"]["vreg"] - chains["low"]["vreg"]) / (2 * PUSH_STEP_V)
 
     # ac path with the ring's draw
-    ac, = run_jobs([ac_job(corner, folder, chains["mid"]["draw"])])
+    ac, = run_jobs([ac_job(corner, folder, lock["draw"])])
     cpu += ac.cpu_s
     freqs, ratio = read_ac(ac)
 

@@ -13,15 +13,20 @@ Nphdr top hg vdd vdd pmos_lvt l=20n nfin=384 $ pass, weak inversion at 0.3 mA so
 ctop top vss {5p*cscale}
 
 * reference core, a beta multiplier in weak inversion run from the regulated top, so its own supply
-* rejection is multiplied by the ladder loop's; its ptat current into a diode gives a core voltage whose
-* threshold fall with temperature is offset by the current's rise, flat to 2 % over the corners
-Nc1 c1 c1 vss vss nmos_lvt l=200n nfin=2 $ unit device of the multiplier, long for matching
-Nc2 c2 c1 cs vss nmos_lvt l=200n nfin=16 $ eight units, n vt ln 8 across rc
-rc cs vss {75k*rscale} $ about 0.9 uA, weak inversion in every device of the core
+* rejection is multiplied by the ladder loop's. Its ptat current runs through rt into a diode: the
+* diode's fall with temperature is offset by the drop on rt. The core's resistance is part passive (rc)
+* and part a triode device (nr) that does not follow the passive spread, so at low R the current rises
+* less than 1/R and the drop on rt (a passive ratio to rc) falls by as much as the diode rises; the top
+* stays within 0.572 to 0.582 V over the three corners and 0.552 to 0.597 V at the crossings
+Nc1 c1 c1 vss vss nmos_lvt l=200n nfin=1 $ unit device of the multiplier, long for matching; one fin at 0.56 uA keeps about the density that the mirrors on c1 were sized to
+Nc2 c2 c1 cs vss nmos_lvt l=200n nfin=8 $ eight units, n vt ln 8 across rc and nr
+rc cs cr {90k*rscale} $ with nr about 0.56 uA at tt, weak inversion in every device of the core
+Nr cr top vss vss nmos_lvt l=500n nfin=1 $ triode from the top, about a third of the core's drop at tt (0.44 at ss_hot, 0.55 with R -20 %), long for about 50 kohm at tt
 Npc2 c2 c2 top top pmos_lvt l=200n nfin=4 $ mirror diode of the core
 Npc1 c1 c2 top top pmos_lvt l=200n nfin=4 $ mirror copy into the unit device
 Npc3 vc c2 top top pmos_lvt l=200n nfin=4 $ the core current into the reference diode
-Ncd vc vc vss vss nmos_lvt l=200n nfin=2 $ reference diode, its vgs is the core voltage
+rt vc vd {120k*rscale} $ ptat drop, 67 mV at tt; sets the temperature slope, the top 15 mV higher at -40 C than at 125 C at ss, as the varactors' step rises when cold
+Ncd vd vd vss vss nmos_lvt l=200n nfin=2 $ reference diode, weak inversion, 0.29 V
 rst top c1 {20meg*rscale} $ start-up, tens of nanoamperes into the unit device leave no zero-current state
 Nc1off c1 pd vss vss nmos_lvt l=20n nfin=1 $ holds the core off while pd is high
 Nc2off c2 pdb top top pmos_lvt l=20n nfin=1 $ holds the core's mirror off while pd is high
@@ -48,9 +53,9 @@ Nhoff hg pdb vdd vdd pmos_lvt l=20n nfin=2 $ holds the pass off while pd is high
 * leaves its saturation. The gain tap sits 0.06 above vmid, so that ILSB over the gain step, which
 * sets the loop gain after trim, is what it was on vdd
 rl7 top vref {350*rscale} $ vref, 0.825 of the top, leaves the regulator's input pair and tail their headroom
-rl6 vref vhi {520*rscale} $ vhi 0.565
-rl5 vhi vfb {30*rscale} $ vfb 0.55, the ladder's feedback tap
-rl4 vfb vfour {150*rscale} $ gain tap 0.475
+rl6 vref vfb {426*rscale} $ vfb 0.612, the ladder's feedback tap, puts the top at 0.580 V at tt and 0.582 V at ss_hot
+rl5 vfb vhi {94*rscale} $ vhi 0.565
+rl4 vhi vfour {180*rscale} $ gain tap 0.475
 rl3 vfour vmid {120*rscale} $ vmid 0.415
 rl2 vmid vlo {270*rscale} $ vlo 0.28
 rl8 vlo vtap {260*rscale} $ pump reference tap 0.15
@@ -160,4 +165,6 @@ cw28 fourb vss {0.15f*wire}
 cw29 lkick vss {0.15f*wire}
 cw30 hg vss {0.15f*wire}
 cw31 vfb vss {0.15f*wire}
+cw32 cr vss {0.15f*wire}
+cw33 vd vss {0.15f*wire}
 .ends bias
