@@ -12,7 +12,7 @@ BENCH_WORKERS ?= 2
 
 # the crossings of the specification's ranges, and the benches and corners of the doubled-load runs
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
-WIRELOAD_BENCHES := ring divider pump phases lock model
+WIRELOAD_BENCHES := ring supply divider pump phases lock model
 WIRELOAD_CORNERS := tt,ss_hot,ff_cold
 
 BRINGUP := build/bringup/mahclk_bringup
@@ -72,7 +72,7 @@ noise: venv
 # each block's shortest bench, the lock bench and the model bench once at the crossings of the
 # specification's ranges, outside sign-off; a bench that fails is recorded and the rest go on. The model
 # bench gives the crossover, margin, cold start and jitter there, which the ring's gain flatness protects
-CROSSING_BENCHES := ring divider pump phases lock model
+CROSSING_BENCHES := ring supply divider pump phases lock model
 crossing_ss_cold := --corner ss_hot --at temp=-40
 crossing_ff_hot_low := --corner ff_cold --at temp=125 --at vdd=0.665
 crossing_ss_passives_low := --corner ss_hot --at rscale=0.8 --at cscale=0.8

@@ -76,7 +76,7 @@ Item                      Nominal                                               
 ========================  =================================================================  ====================
 R1, C1, C2                5 kΩ, 17 pF, 0.85 pF                                               lf.sp
 Tracker hold capacitor    40 pF                                                              track.sp
-Ladder top                vfb (0.55 of the top) held at the reference core's voltage         bias.sp
+Ladder top                vfb (0.612 of the top) held at the reference core's voltage        bias.sp
 Pump unit current         ILSB = 0.15·top / rref, rref = 16.3 kΩ                             bias.sp
 Pump current              Icp = ILSB·(8 + trim), trim 0 to 15                                cp.sp
 Presets                   VLO 0.28, VMID 0.415, gain tap 0.475, VHI 0.565 of the top         bias.sp
@@ -93,10 +93,16 @@ Regulated rail
 ~~~~~~~~~~~~~~
 
 The reference core in bias.sp is a beta multiplier in weak inversion. It runs from the ladder's own
-regulated top, so its supply sensitivity is multiplied by that of the ladder's loop. Its PTAT current
-flows into a diode, whose falling threshold offsets the current's rise with temperature, and the core
-voltage is that diode's. An error amplifier holds the ladder's feedback tap (vfb, 0.55 of the top) at the
-core voltage through a 384-fin PMOS pass from vdd. Until the core conducts, a kick (lkick) holds the pass
+regulated top, so its supply sensitivity is multiplied by that of the ladder's loop. Its resistance is
+part passive (rc, 11.25 kΩ) and part a long LVT device in triode with its gate on the top (nr, about a third
+of the core's drop at tt), so the core current (4.5 µA at tt, high for the core's noise at vreg) follows the passive spread less than 1/R.
+That current flows through rt (15 kΩ, a passive ratio to rc) into a diode in weak inversion, and the core
+voltage is the sum: the drop on rt rises with temperature as the diode falls, and at low R it falls by
+about as much as the diode rises. An error amplifier holds the ladder's feedback tap (vfb, 0.612 of the
+top) at the core voltage through a 384-fin PMOS pass from vdd, with 3 pF from its gate to vdd. Hand operating points of bias with the
+regulator and a 0.15 mA load (schematic, 2026-12-23) put the top at 0.580, 0.582 and 0.572 V at tt,
+ss_hot and ff_cold and between 0.553 and 0.597 V at the four crossings, 0.585 V at ss, 125 °C with
+R -20 % (0.643 V with the former core of a passive resistor alone, doc/failures/supply-core-passive-spread.rst). Until the core conducts, a kick (lkick) holds the pass
 on, so the top reaches its level within the bias-settle state. Every preset, the pump's reference tap and
 the ring regulator's reference are taps of the same ladder.
 
@@ -104,8 +110,8 @@ the ring regulator's reference are taps of the same ladder.
 Tap    Share of the top  Use
 =====  ================  ===========================================================
 vref   0.825             reference of the ring regulator
+vfb    0.612             the ladder's feedback tap
 vhi    0.565             VHI
-vfb    0.55              the ladder's feedback tap
 vfour  0.475             gain tap
 vmid   0.415             VMID, and the reference of the regulator's slow path
 vlo    0.28              VLO

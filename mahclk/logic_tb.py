@@ -45,7 +45,7 @@ DRIFT_LATENCY = DRIFT_CYCLES + 2
 # supply pushing of the ring on its regulated rail at the M = 20 lock point, MHz/mV, through bias,
 # regulator and ring (supply bench by hand at each corner on the core with the triode share, schematic,
 # 2026-12-23); the plant's ring moves by it times the step
-PUSHING_MHZ_PER_MV = {"tt": -0.021, "ss_hot": -0.205, "ff_cold": -0.0032}
+PUSHING_MHZ_PER_MV = {"tt": -0.021, "ss_hot": -0.189, "ff_cold": -0.0032}
 
 # supply steps and ripple inside the specification's +-5 %
 STEP_MV = 35

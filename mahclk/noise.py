@@ -830,7 +830,10 @@ vpre vpre 0 {vmid:.6g}
 vdrive drive 0 dc {vmid:.6g} ac 1
 rdrive drive vctrl 1e15
 xlf vdd 0 vctrl force vpre lf
+.nodeset v(vctrl)={vmid:.6g} v(xlf.mid)={vmid:.6g}
 """
+    # with the switches open, vctrl and mid are held only by leakage, and at ff_cold the operating
+    # point was not found from zero (doc/failures/noise-filter-operating-point.rst)
     return spice.deck("filter noise", corner, body,
                       analysis=f"option klu=0\nnoise v(vctrl) vdrive {NOISE_SWEEP}\nsetplot previous",
                       vectors=["onoise_spectrum"])

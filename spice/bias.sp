@@ -17,16 +17,16 @@ ctop top vss {5p*cscale}
 * diode's fall with temperature is offset by the drop on rt. The core's resistance is part passive (rc)
 * and part a triode device (nr) that does not follow the passive spread, so at low R the current rises
 * less than 1/R and the drop on rt (a passive ratio to rc) falls by as much as the diode rises; the top
-* stays within 0.572 to 0.582 V over the three corners and 0.552 to 0.597 V at the crossings
-Nc1 c1 c1 vss vss nmos_lvt l=200n nfin=1 $ unit device of the multiplier, long for matching; one fin at 0.56 uA keeps about the density that the mirrors on c1 were sized to
-Nc2 c2 c1 cs vss nmos_lvt l=200n nfin=8 $ eight units, n vt ln 8 across rc and nr
-rc cs cr {90k*rscale} $ with nr about 0.56 uA at tt, weak inversion in every device of the core
-Nr cr top vss vss nmos_lvt l=500n nfin=1 $ triode from the top, about a third of the core's drop at tt (0.44 at ss_hot, 0.55 with R -20 %), long for about 50 kohm at tt
-Npc2 c2 c2 top top pmos_lvt l=200n nfin=4 $ mirror diode of the core
-Npc1 c1 c2 top top pmos_lvt l=200n nfin=4 $ mirror copy into the unit device
-Npc3 vc c2 top top pmos_lvt l=200n nfin=4 $ the core current into the reference diode
-rt vc vd {120k*rscale} $ ptat drop, 67 mV at tt; sets the temperature slope, the top 15 mV higher at -40 C than at 125 C at ss, as the varactors' step rises when cold
-Ncd vd vd vss vss nmos_lvt l=200n nfin=2 $ reference diode, weak inversion, 0.29 V
+* stays within 0.572 to 0.582 V over the three corners and 0.553 to 0.597 V at the crossings
+Nc1 c1 c1 vss vss nmos_lvt l=200n nfin=8 $ unit device of the multiplier, long for matching; eight fins at 4.5 uA keep about the density that the mirrors on c1 were sized to
+Nc2 c2 c1 cs vss nmos_lvt l=200n nfin=64 $ eight units, n vt ln 8 across rc and nr
+rc cs cr {11.25k*rscale} $ with nr about 4.5 uA at tt, weak inversion in every device of the core; the current is high for the core's noise at vreg
+Nr cr top vss vss nmos_lvt l=500n nfin=8 $ triode from the top, about a third of the core's drop at tt (0.44 at ss_hot, 0.55 with R -20 %), long, eight fins for about 6.6 kohm at tt
+Npc2 c2 c2 top top pmos_lvt l=200n nfin=32 $ mirror diode of the core
+Npc1 c1 c2 top top pmos_lvt l=200n nfin=32 $ mirror copy into the unit device
+Npc3 vc c2 top top pmos_lvt l=200n nfin=32 $ the core current into the reference diode
+rt vc vd {15k*rscale} $ ptat drop, 66 mV at tt; sets the temperature slope, the top 15 mV higher at -40 C than at 125 C at ss, as the varactors' step rises when cold
+Ncd vd vd vss vss nmos_lvt l=200n nfin=16 $ reference diode, weak inversion, 0.29 V
 rst top c1 {20meg*rscale} $ start-up, tens of nanoamperes into the unit device leave no zero-current state
 Nc1off c1 pd vss vss nmos_lvt l=20n nfin=1 $ holds the core off while pd is high
 Nc2off c2 pdb top top pmos_lvt l=20n nfin=1 $ holds the core's mirror off while pd is high
@@ -37,7 +37,7 @@ Na1 ad vfb at vss nmos_lvt l=200n nfin=8 $ input, long for offset
 Na2 hg vc at vss nmos_lvt l=200n nfin=8 $ input, long for offset
 Npa1 ad ad vdd vdd pmos_lvt l=200n nfin=4 $ mirror load
 Npa2 hg ad vdd vdd pmos_lvt l=200n nfin=4 $ mirror load, drives the pass gate
-cc hg vdd {0.5p*cscale} $ dominant pole on the pass gate, referred to vdd so the gate follows it
+cc hg vdd {3p*cscale} $ dominant pole on the pass gate, referred to vdd so the gate follows it; 3 pF settles the top after a preset step within the preset time at every corner (doc/failures/supply-core-passive-spread.rst)
 
 * start-up of the ladder's loop
 * while the core is off its diode sits low, and lkick holds the pass on until the core's voltage
@@ -53,8 +53,8 @@ Nhoff hg pdb vdd vdd pmos_lvt l=20n nfin=2 $ holds the pass off while pd is high
 * leaves its saturation. The gain tap sits 0.06 above vmid, so that ILSB over the gain step, which
 * sets the loop gain after trim, is what it was on vdd
 rl7 top vref {350*rscale} $ vref, 0.825 of the top, leaves the regulator's input pair and tail their headroom
-rl6 vref vfb {426*rscale} $ vfb 0.612, the ladder's feedback tap, puts the top at 0.580 V at tt and 0.582 V at ss_hot
-rl5 vfb vhi {94*rscale} $ vhi 0.565
+rl6 vref vfb {432*rscale} $ vfb 0.609, the ladder's feedback tap, puts the top at 0.580 V at tt and 0.582 V at ss_hot
+rl5 vfb vhi {88*rscale} $ vhi 0.565
 rl4 vhi vfour {180*rscale} $ gain tap 0.475
 rl3 vfour vmid {120*rscale} $ vmid 0.415
 rl2 vmid vlo {270*rscale} $ vlo 0.28
