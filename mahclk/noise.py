@@ -573,7 +573,9 @@ cw_outb outb 0 {{1f*wire}}
 """
     vectors = ["onoise_spectrum"] + [f"onoise_n.xnoise.{name}{part}" for name in layout.devices
                                      for part in ("", "_1overf")]
-    commands = ["option klu=0"]
+    # the shunts (1e12 ohm at every node, a noise current five orders under the devices') keep the
+    # operating point off a false solution (doc/failures/noise-false-operating-point.rst)
+    commands = ["option klu=0", "option rshunt=1e12"]
     for j in range(BIAS_POINTS):
         commands += [f"alter vhold_{node} dc = {waveform[node][j]:.6g}" for node in layout.driven]
         commands += ["op", f"print all > op{j}.txt",

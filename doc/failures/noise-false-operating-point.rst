@@ -11,3 +11,12 @@ Every node that the ring's devices drive (all but the rails, the controls and th
 is now held at its voltage from the impulse-sensitivity run, and each bias point's operating point is
 printed and checked: a node voltage, inner nodes of the models included, more than 0.5 V outside the
 supplies or a branch current above 0.1 A fails the run.
+
+With the reference core of part-triode resistance the same deck at ss_hot, M = 24, converged again on a
+false point with every held node in place: the inner drain of a tap inverter's PMOS (bi3p) at -6,687 V and
+6.7 MA through the vreg source, which the check caught and the model bench stopped (model bench at ss_hot,
+schematic, 2026-12-23). Repeating the operating point or lowering gmin found the same point; with
+.option rshunt=1e12 (a resistor from every node to ground, as the supply bench's chain decks already have)
+the operating point lay inside the supplies (hand runs of the failed deck). The ring's noise decks now set
+it. Each shunt's thermal noise current, 1.3e-16 A/√Hz at 125 °C, lies orders under the devices' noise
+currents into the kick node.
