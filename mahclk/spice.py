@@ -121,6 +121,15 @@ def deck(title, corner, body, *, analysis, vectors, seed=None, include_top=False
 OP_SHUNT = ".option rshunt=1e11"
 
 
+# ngspice's operating point on the bias core and the regulators needs dynamic gmin stepping at every
+# corner, and at a few loads that stepping, true gmin stepping, source stepping and the transient op all
+# stop although the circuit powers up to one state in a transient from vdd = 0 (ff, -40 C, the ring's
+# draw 0.192 mA: doc/failures/spice-operating-point-gmin-steps.rst). A deck whose operating point
+# fails is run once more with gmin stepped by 3 instead of 10; if that fails too, the run fails
+OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.I)
+OP_REPEAT = ".option gminfactor=3"
+
+
 def op_deck(title, corner, body):
     """A deck that finds the operating point and prints every node voltage to op.txt."""
     return _deck(title, corner, OP_SHUNT + "\n" + body, ["op", "print all > op.txt"], None, False)
@@ -237,6 +246,16 @@ def _run_deck(text, name, workdir, output):
         proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (folder / "ngspice.log").write_text(log)
+    if OP_FAILED.search(log):
+        # the same circuit once more with finer gmin steps; the first log stays beside it
+        (folder / "ngspice_first.log").write_text(log)
+        (folder / "deck_op.sp").write_text(with_option(text, OP_REPEAT))
+        print(f"spice: {folder} found no operating point, repeated with {OP_REPEAT} as deck_op.sp",
+              file=sys.stderr)
+        with core():
+            proc = subprocess.run(["ngspice", "-b", "deck_op.sp"], cwd=folder, capture_output=True, text=True)
+        log = proc.stdout + proc.stderr
+        (folder / "ngspice.log").write_text(log)
     check_log(log, proc.returncode)
     return log, out_file
 
