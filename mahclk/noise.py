@@ -7,6 +7,7 @@ import json
 import os
 import re
 import resource
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -546,7 +547,13 @@ def isf_figures(result, period_guess, vdd, layout):
 
 # ring device noise along the cycle
 
-def ring_noise_deck(corner, band, vctrl, vtrack, vreg, waveform, f_ring):
+# the shunts from every node to ground of the ring's noise deck: 1e12 ohm, and 1e11 ohm for the one
+# repeat of a deck in which a bias point found a false operating point (both a noise current orders
+# under the devices'; doc/failures/noise-false-operating-point.rst)
+RING_NOISE_SHUNTS = (1e12, 1e11)
+
+
+def ring_noise_deck(corner, band, vctrl, vtrack, vreg, waveform, f_ring, shunt=RING_NOISE_SHUNTS[0]):
     """The ring with every node that its devices drive held at each bias point in turn: every
     device's noise current into the kick node, whole and its flicker part, the operating point, and
     the capacitance of the kick node and of vctrl at the ring frequency. The top rail is an ideal
@@ -573,9 +580,8 @@ cw_outb outb 0 {{1f*wire}}
 """
     vectors = ["onoise_spectrum"] + [f"onoise_n.xnoise.{name}{part}" for name in layout.devices
                                      for part in ("", "_1overf")]
-    # the shunts (1e12 ohm at every node, a noise current five orders under the devices') keep the
-    # operating point off a false solution (doc/failures/noise-false-operating-point.rst)
-    commands = ["option klu=0", "option rshunt=1e12"]
+    # the shunts keep the operating point off a false solution
+    commands = ["option klu=0", f"option rshunt={shunt:g}"]
     for j in range(BIAS_POINTS):
         commands += [f"alter vhold_{node} dc = {waveform[node][j]:.6g}" for node in layout.driven]
         commands += ["op", f"print all > op{j}.txt",
@@ -587,6 +593,10 @@ cw_outb outb 0 {{1f*wire}}
                      f"wrdata noise{j}.txt {' '.join(vectors)}"]
     return spice.deck(f"ring noise at {BIAS_POINTS} bias points, band {band}", corner, body,
                       analysis="\n".join(commands), vectors=["onoise_spectrum"])
+
+
+class FalseOperatingPoint(measure.MeasureError):
+    """An operating point outside the supplies."""
 
 
 def check_operating_point(path, vdd, rail=0.5, current=0.1):
@@ -612,7 +622,7 @@ def check_operating_point(path, vdd, rail=0.5, current=0.1):
         else:
             bad = not -rail <= number <= vdd + rail
         if bad:
-            raise measure.MeasureError(f"{path}: operating point outside the supplies, {name} = {number:.4g}")
+            raise FalseOperatingPoint(f"{path}: operating point outside the supplies, {name} = {number:.4g}")
 
 
 def split_noise(freq, whole, flicker, f_white, f_flicker=FLICKER_AT):
@@ -1369,7 +1379,18 @@ def sources_but_pump(corner, m, settings):
     _, supply_run = spice.run_many([
         (ring_noise_deck(corner, band, vctrl, vtrack, vreg, isf["waveform"], f_ring), "ring_noise", folder),
         (supply_deck(corner, vtrack, isf["supply_mean"]), "supply", folder)])
-    white, flicker, node_cap, vctrl_cap = ring_noise_figures(folder / "ring_noise", devices, f_ring, corner.vdd)
+    try:
+        white, flicker, node_cap, vctrl_cap = ring_noise_figures(folder / "ring_noise", devices, f_ring,
+                                                                 corner.vdd)
+    except FalseOperatingPoint as error:
+        # once more with the coarser shunt; a second false point stops the bench
+        shunt = RING_NOISE_SHUNTS[1]
+        print(f"noise: {error}; the ring's noise deck repeated with rshunt={shunt:g} as ring_noise_shunt",
+              file=sys.stderr)
+        spice.run_many([(ring_noise_deck(corner, band, vctrl, vtrack, vreg, isf["waveform"], f_ring, shunt),
+                         "ring_noise_shunt", folder)])
+        white, flicker, node_cap, vctrl_cap = ring_noise_figures(folder / "ring_noise_shunt", devices,
+                                                                 f_ring, corner.vdd)
 
     # a device's noise leaves the kick node for its channel's far end, whose own sensitivity counts
     # against the kick node's; only the ring supply has one, the rails and vctrl being held

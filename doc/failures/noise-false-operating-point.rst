@@ -20,3 +20,13 @@ schematic, 2026-12-23). Repeating the operating point or lowering gmin found the
 the operating point lay inside the supplies (hand runs of the failed deck). The ring's noise decks now set
 it. Each shunt's thermal noise current, 1.3e-16 A/√Hz at 125 °C, lies orders under the devices' noise
 currents into the kick node.
+
+With the reference core at 4.5 µA the same deck at ss_hot, M = 24, with the shunts at 1e12 ohm found a
+false point at the last of its 48 bias points: the bank driver bi3 at 0.715 V, above vdd, the inner
+drain of its PMOS at -5,410 V and a branch current of -4.3e9 A in the band source, which the check
+caught and the model bench stopped (model bench at ss_hot, schematic, 2026-12-23). The same deck with
+gmin stepped by 3 found the same point; with the shunts at 1e11 ohm every one of the 48 bias points lay
+inside the supplies (hand runs of the failed deck). A deck in which a bias point finds a false point is
+now run once more with the shunts at 1e11 ohm, its first folder kept beside the repeat
+(ring_noise_shunt); a false point in the repeat stops the bench. A 1e11 ohm shunt's noise current,
+4.7e-16 A/√Hz at 125 °C, still lies orders under the devices'.
