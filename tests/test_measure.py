@@ -569,6 +569,21 @@ def test_edge_delays_find_partners_beyond_the_window():
     assert delays == near(np.full(4, 30e-12), 1e-6)
 
 
+def test_edge_delays_leave_out_a_partner_after_the_end():
+    t, reference, other = delayed_pair(12e-12, 12e-12)
+    # the run ends as the last reference fall (2.255 ns) is done, before its partner's starts
+    end = np.searchsorted(t, 250e-12 + 5 * 400e-12 + 12e-12)
+    delays = measure.edge_delays(t[:end], reference[:end], other[:end], LEVEL, "fall")
+    assert delays == near(np.full(5, 12e-12), 1e-6)
+
+
+def test_edge_delays_of_an_edge_missed_before_the_end():
+    t, reference, other = delayed_pair(12e-12, 12e-12, skip={5})
+    # the last copy pulse is missing although the run goes on a period past its place
+    with pytest.raises(MeasureError):
+        measure.edge_delays(t, reference, other, LEVEL, "fall")
+
+
 def test_edge_delays_of_a_missed_edge():
     t, reference, other = delayed_pair(12e-12, 12e-12, skip={3})
     with pytest.raises(MeasureError):
