@@ -82,7 +82,7 @@ unstable_restarts           1          restarts in one call of ``supervise`` bef
 
 Every access counts as two reference cycles (setup and access), so a count is a lower bound on the time
 spent. In the logic bench a start counted 1,180 to 1,248 cycles and took at most 1,344 cycles (the CI
-check run of commit 1e815ea (2026-12-23)). Of these, 256 are the controller's bias-settle state, which
+check run of commit 22847ca (2026-12-23)). Of these, 256 are the controller's bias-settle state, which
 covers the start-up of the ring's regulated rail (doc/controller.rst, Sequence).
 
 Sequence
@@ -261,10 +261,11 @@ cycles                         counted
 Results
 -------
 
-Logic bench of the CI check run of commit 1e815ea (2026-12-23)
-(``signoff sim signoff/mahclk.toml logic``, model, measured parameters of mahclk/params with the
-regulated rail's supply pushing, doc/controller.rst): every case passed. It prints the slowest start over
-both corners as ``bringup_start_us`` and the relock after the reference returns as ``bringup_relock_us``.
+Logic bench of the CI check run of commit 22847ca (2026-12-23)
+(``signoff sim signoff/mahclk.toml logic``, model, parameters of mahclk/params measured on the present
+blocks, with the regulated rail's supply pushing, doc/controller.rst): every case passed. It prints
+the slowest start over both corners as ``bringup_start_us`` and the relock after the reference returns
+as ``bringup_relock_us``.
 
 =============================================  ================
 Figure                                         Value
@@ -273,29 +274,29 @@ start to lock reported, 27 modes, tt           5.376 µs at most
 start to lock reported, 27 modes, ss_hot       5.376 µs at most
 reset to acquire_fail reported, pump crossed   41.22 µs
 bus time-outs while the reference was stopped  13
-reference back to lock again                   3.856 µs
+reference back to lock again                   3.860 µs
 =============================================  ================
 
 The times are quantised by the 36-cycle poll. The slowest start and the time to acquire_fail are 0.864
 and 0.870 µs longer than in the run of commit 8fbde92 (4.512 and 40.35 µs), which had a bias-settle state
-of 64 cycles, that is the 192 more cycles rounded up to whole polls. The relock after the reference
-returns, which starts from PRESET, is the same. Bands and trims chosen at each M, the same for every post
-code except where noted:
+of 64 cycles and the plants of the earlier blocks, that is the 192 more cycles rounded up to whole polls.
+The relock after the reference returns starts from PRESET, so the bias-settle state does not lengthen it.
+Bands and trims chosen at each M, the same for every post code except where noted:
 
 ==  ========  ==================  ============  =================
 M   band, tt  trim, tt            band, ss_hot  trim, ss_hot
 ==  ========  ==================  ============  =================
-16  31        9, 10 at /3 and /4  22            10
-17  28        9                   19            9
-18  25        8                   17            9
-19  22        7                   15            7
-20  19        6                   13            7, 6 at /3 and /4
-21  17        6                   11            6
-22  15        4                   10, 9 at /3   6
-23  13        4                   8             5
-24  11        3                   7             5
+16  31        10                  23            8
+17  27        8                   21            8
+18  24        7                   18            7
+19  22        7                   16            6
+20  19        6                   15            6, 5 at /3 and /4
+21  16        5                   13            5
+22  15        4                   11            4
+23  13        4                   9             4
+24  11        3                   8             4
 ==  ========  ==================  ============  =================
 
 A trim or band that differs between starts of the same M comes from the window's phase against the
-ring, which moves a count by one. The longer bias-settle state moves that phase, so a few trims differ
-by one code from those of the run of commit 8fbde92 on the same plants.
+ring, which moves a count by one. The plants are now those of the present blocks, so the bands and
+trims differ from those of the run of commit 8fbde92, whose plants were measured on the ring on vdd.

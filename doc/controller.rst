@@ -113,13 +113,13 @@ A count settles for 4 cycles after a band change or 32 after a preset change, cl
 which leaves the ripple counter time to settle. A count that follows an end-code check settles for
 32 cycles, because vsel returns from VHI. From reset to lock the sequence takes about 1,150 cycles up to
 the loop's closing plus the acquisition and at least one 64-cycle block of lock detection. It took
-5.123 µs in the slowest mode at tt on the model (logic bench, the CI check run of commit 1e815ea
+5.123 µs in the slowest mode at tt on the model (logic bench, the CI check run of commit 22847ca
 (2026-12-23)).
 
 BIAS_CYCLES is 256 (1.024 µs). The ring runs from a regulated rail, and from the release of pd the bias
 block's reference core, its regulated ladder and then the ring regulator, behind its reference filter,
-must start before the ring runs at its own speed. The rail comes within 1 % of its level 0.59 to 0.75 µs
-after pd falls at the three corners (supply bench, schematic, the CI check run of commit 1e815ea
+must start before the ring runs at its own speed. The rail comes within 1 % of its level 0.35 to 0.91 µs
+after pd falls at the three corners (supply bench, schematic, the CI check run of commit 22847ca
 (2026-12-23)), so the band search, which starts after BIAS and PRESET, counts the ring on its settled
 rail. With the earlier 64 cycles (256 ns) it would count a ring whose rail was still rising. PRESET, the
 restart point of every recalibration, keeps its 32 cycles, because the bias stays powered through a
@@ -180,7 +180,7 @@ The share inside is set by supply ripple. With the ring on vdd, ripple of ±17 m
 the cycles outside the window on the tt plant at M = 16, the worst of the corners and modes
 (supply_ripple, logic bench of commit 0551b4c), so a rule of most cycles inside must accept a block with
 37 inside on average and fewer in some. On the regulated rail the same ripple leaves every cycle inside
-(the CI check run of commit 1e815ea (2026-12-23)), and the rule keeps its margin for disturbances that
+(the CI check run of commit 22847ca (2026-12-23)), and the rule keeps its margin for disturbances that
 the regulator does not reject. A frequency error walks the phase out of the window on one side only,
 while ripple flags both sides in turn, and the lean rule uses that. A loop 0.1 % fast walks 4 ps a cycle
 and, after each time its fb edge passes the sampling edge, spends about 32 cycles inside and the rest of
@@ -225,11 +225,11 @@ first edge at which early or late is high.
 
 The logic bench moves the plant's ring by each corner's supply pushing at the M = 20 lock point times the
 supply change. The pushing is that of the ring on its regulated rail through bias, regulator and ring
-(-0.022, -0.167 and -0.016 MHz/mV at tt, ss_hot and ff_cold, supply bench, schematic, a run by hand on
-the working tree before commit 1e815ea, 2026-12-23), while the rest of each plant is still the one
-measured on the ring on vdd (see Logic bench). A ±35 mV step now leaves every cycle inside the window,
-and the results below give the margins. With the ring's pushing on vdd (-2.01, -1.72 and -2.32 MHz/mV)
-the same step kept the detector outside for at most 22 cycles (tt, M = 16).
+(-0.021, -0.189 and -0.0032 MHz/mV at tt, ss_hot and ff_cold, PUSHING_MHZ_PER_MV in mahclk/logic_tb.py,
+supply bench runs by hand on the reference core with its triode share, schematic, 2026-12-23), and the
+rest of each plant is measured on the present blocks (see Logic bench). A ±35 mV step now leaves every
+cycle inside the window, and the results below give the margins. With the ring's pushing on vdd (-2.01,
+-1.72 and -2.32 MHz/mV) the same step kept the detector outside for at most 22 cycles (tt, M = 16).
 
 Relock
 ------
@@ -261,13 +261,13 @@ longer suits the ring rather than a disturbance of the reference. An excursion d
 toward it. The relock counts as the first attempt, so a relock that misses the bound is followed by
 one full calibration, and a miss there ends in NO_LOCK with acquire_fail.
 
-On the measured plants of mahclk/params a missing reference edge gives lock again 0.468 µs after
-the edge at tt, 0.464 µs at ss_hot and 0.432 µs at ff_cold, the same at each of the watchdog
-marker's four phases, and out_en is low for 0.436, 0.432 and 0.400 µs of that. A full
-calibration from the same unlock took 3.908 µs at tt (logic bench, model, run of commit 06317d8
-of 2026-12-22, with the earlier lock rule). With the present rule the missing edge is a slip and
-gates at once, and lock comes back at most 0.548 µs after the edge over the three plants and the
-four marker phases, with out_en low for 0.528 µs of that (logic bench of commit 0551b4c, model).
+On the measured plants that mahclk/params then held a missing reference edge gives lock again 0.468 µs
+after the edge at tt, 0.464 µs at ss_hot and 0.432 µs at ff_cold, the same at each of the watchdog
+marker's four phases, and out_en is low for 0.436, 0.432 and 0.400 µs of that. A full calibration from
+the same unlock took 3.908 µs at tt (logic bench, model, run of commit 06317d8 of 2026-12-22, with the
+earlier lock rule). With the present rule the missing edge is a slip and gates at once, and lock comes
+back at most 0.548 µs after the edge over the three plants and the four marker phases, with out_en low
+for 0.528 µs of that (logic bench of commit 0551b4c, model).
 
 Acquisition bound
 -----------------
@@ -276,7 +276,7 @@ ACQUIRE lasts at most ACQUIRE_CYCLES, 4096 reference cycles (16.4 µs), counted 
 that is loaded as the loop closes. This is nearly four times the slowest cold start of the model bench
 with the calibration included when the bound was set, 4.37 µs or about 1,100 cycles at ss_hot (model, CI
 check run of commit b1c345f), and still more than three times the 5.12 µs of the present controller with
-its longer bias-settle state (the CI check run of commit 1e815ea (2026-12-23)), so a loop that acquires
+its longer bias-settle state (the CI check run of commit 22847ca (2026-12-23)), so a loop that acquires
 slowly is not cut short. A loop that can never meet the lock rule, because its pump delivers nothing or
 its band has landed beyond the fine range, would otherwise wait in ACQUIRE for good with no status bit.
 
@@ -374,13 +374,15 @@ Before the model bench had run they were generated by ``python3 -m mahclk.params
 the plan's nominal values and the first-cut figures of the README, and the ``source`` field says
 which kind a file holds. The results below are given on both.
 
-The committed parameters come from the model bench runs of the sign-off run of commit e961a72
-(2026-12-22), on the blocks before the ring's regulated rail, and they have not been copied again from
-the present blocks. Only the plant's supply pushing follows the regulated rail: PUSHING_MHZ_PER_MV in
-mahclk/logic_tb.py holds the supply bench's DC pushing through bias, regulator and ring (-0.022, -0.167
-and -0.016 MHz/mV at tt, ss_hot and ff_cold, a run by hand on the working tree before commit 1e815ea,
-2026-12-23). The band, gain and loop figures of the plants are therefore those of the ring on vdd, and
-the supply cases are of that ring with the regulated rail's pushing.
+The committed parameters come from a model bench run (``signoff sim signoff/mahclk.toml model``) at tt,
+ss_hot and ff_cold on the present blocks, with the ring on its regulated rail, on a clean tree of commit
+6520adb (2026-12-23). They were copied one commit later, so the files name commit 90425e8, which adds only
+the phases bench's pair-delay measure; the model bench of both is that of 22847ca. Before that they came from the model bench
+runs of the sign-off run of commit e961a72 (2026-12-22), on the blocks before the regulated rail. The
+plant's supply pushing is PUSHING_MHZ_PER_MV in mahclk/logic_tb.py, the supply bench's DC pushing
+through bias, regulator and ring (-0.021, -0.189 and -0.0032 MHz/mV at tt, ss_hot and ff_cold, runs by
+hand on the reference core with its triode share, schematic, 2026-12-23). The CI check run of commit
+22847ca measured -0.022, -0.19 and -0.0037 MHz/mV.
 
 =====================  ========================================================================
 Case                   Expected
@@ -472,9 +474,9 @@ Results
 Logic bench (``signoff sim signoff/mahclk.toml logic``), tt, model, runs of commit 06317d8 of 2026-12-22,
 with the earlier lock rule (64 cycles in a row inside the window to lock, and four flagged cycles in a
 row or a difference of ±2 to unlock) and a bias-settle state of 64 cycles. The measured column is the
-committed parameter set, copied from the model bench runs of commit e961a72, and the generated column is
-the nominal set (``python3 -m mahclk.params nominal``) that served before the model bench ran, kept for
-comparison. The relock figures cover the three corners' plants.
+parameter set then committed, copied from the model bench runs of commit e961a72, and the generated
+column is the nominal set (``python3 -m mahclk.params nominal``) that served before the model bench ran,
+kept for comparison. The relock figures cover the three corners' plants.
 
 ===========================================  ====================  ====================
 Figure                                       Measured              Generated
@@ -503,8 +505,8 @@ track_landing_high failed: vctrl came back only to -50.1 and +50.9 mV in 20 µs 
 "Tracker landing on measured parameters").
 
 The present lock rule gave these figures with a bias-settle state of 64 cycles and the ring's pushing on
-vdd (logic bench of commit 0551b4c, tt, ss_hot and ff_cold plants of mahclk/params, model, 2026-12-23).
-Every case passed, 33 in all.
+vdd (logic bench of commit 0551b4c, tt, ss_hot and ff_cold plants then in mahclk/params, from e961a72,
+model, 2026-12-23). Every case passed, 33 in all.
 
 =====================================================  =============================================
 Figure                                                 Measured
@@ -529,9 +531,9 @@ The largest step and ripple are the largest of the sizes tried (35, 50, 70, 100,
 17, 25, 35, 50 and 70 mV) that kept out_en high, so the true limits lie between that size and the
 next. They are properties of the loop model with the measured pushing, not of a transistor run.
 
-The present RTL, with its bias-settle state of 256 cycles, and the plants with the regulated rail's
-pushing give these figures (logic bench of the CI check run of commit 1e815ea (2026-12-23), tt, ss_hot
-and ff_cold plants of mahclk/params, model). 33 of 33 cases passed.
+The present RTL, with its bias-settle state of 256 cycles, and the plants of the present blocks with the
+regulated rail's pushing give these figures (logic bench of the CI check run of commit 22847ca
+(2026-12-23), tt, ss_hot and ff_cold plants of mahclk/params, model). 33 of 33 cases passed.
 
 ===================================================  =========================================
 Figure                                               Measured
@@ -544,25 +546,27 @@ largest 5 MHz ripple held (supply_margin)            ±70 mV, the largest tried
 cycles outside the window under the range's ripple   none
 (supply_ripple)
 cold start under that ripple (supply_ripple)         5.123 µs at most
-vctrl stuck, fb 0.1 % fast: stuck to flagged, to     56, 90 cycles, enabled again once, for 32
-out_en low (stuck_control_drift)                     cycles
+vctrl stuck, fb 0.1 % fast: stuck to flagged, to     36, 70 cycles, not enabled again
+out_en low (stuck_control_drift)
 vctrl stuck, fb 1 % fast                             5, 39 cycles, not enabled again
 one slip: out_en low, lock again (slip_after_lock)   5 cycles, 0.276 µs
 missing reference edge, lock again (worst corner)    0.548 µs, out_en low 0.528 µs
 cold start, slowest M (cold_start_modes)             5.123 µs at M = 18
-cold start with band 0 or 63 kept (end_code_0,       5.711 µs, 5.539 µs
+cold start with band 0 or 63 kept (end_code_0,       5.967 µs, 5.795 µs
 end_code_63)
 reset to acquire_fail, pump crossed (acquire_bound)  40.95 µs
 ===================================================  =========================================
 
-The slowest cold start and the time to acquire_fail are 192 reference cycles (0.768 µs) longer than with
-the bias-settle state of 64 cycles (4.355 and 40.18 µs), the cold starts with band 0 or 63 kept 0.512 µs
-longer (5.199 and 5.027 µs), and the relock figures, which start in LOCKED and never pass through BIAS,
-are unchanged. slip_then_step's lead of fb put 3 cycles outside and set the excursion bit, while its
-supply steps left every cycle inside. The supply figures are of the model with the regulated rail's
-pushing and the plants measured on the ring on vdd. The plant moves the ring linearly with the supply and
-knows nothing of the regulator's headroom (about 100 mV at ss_hot, doc/datasheet.rst, Supply rejection),
-so a step down larger than that is held by the model but would take the regulator into dropout.
+The slowest cold start, the time to acquire_fail and the cold starts with band 0 or 63 kept are each 192
+reference cycles (0.768 µs) longer than with the bias-settle state of 64 cycles on the earlier plants
+(4.355, 40.18, 5.199 and 5.027 µs), and the relock figures, which start in LOCKED and never pass through
+BIAS, are unchanged. With fb 0.1 % fast the stuck control voltage was flagged after 36 cycles and gated
+after 70, against 56 and 90 on the earlier plants, and out_en did not rise again while the fault lasted.
+slip_then_step's lead of fb put 3 cycles outside and set the excursion bit, while its supply steps left
+every cycle inside. The supply figures are of the model with the regulated rail's pushing and the plants
+measured on the present blocks. The plant moves the ring linearly with the supply and knows nothing of
+the regulator's headroom (about 100 mV at ss_hot, doc/datasheet.rst, Supply rejection), so a step down
+larger than that is held by the model but would take the regulator into dropout.
 
 Synthesis
 ---------
@@ -628,7 +632,7 @@ of 54.85 and 22.31 ps. On the RTL of commit a18e5ed, before the relock path, it 
 1.14 mW, almost all of the difference in the combinational share (0.57 against 0.23 mW at the slow
 corner), although the cell count moved by 2 %.
 
-The flow bench of the CI check run of commit 1e815ea (2026-12-23), on the present RTL with its
+The flow bench of the CI check run of commit 22847ca (2026-12-23), on the present RTL with its
 bias-settle state of 256 cycles, gave 3,198 cells and 377 µm² at 44 % utilisation, setup slacks of 265.35
 and 437.66 ps, hold slacks of 44.60 and 18.69 ps and 1.05 and 1.68 mW at the slow and fast corners, and
 no DRC or antenna violation. doc/plots/controller.png is still drawn from the run of commit 0551b4c.

@@ -1,36 +1,80 @@
 Crossing runs
 =============
 
-Every run on this page is of the blocks before the ring's regulated rail, with the ring drawing from vdd
-and the presets as shares of vdd (commits 3d3a0a3, 1143193, 169be48, 4cb6d7f and e961a72, named below
-with their runs). Of the present blocks only the supply bench has been run at the crossings (below).
+The present blocks, with the ring on its regulated rail and the reference core of part-triode
+resistance at 4.5 µA, have been run at the four crossings on the ring, supply and pump benches, and the
+divider bench at ss_cold. The divider at the other three crossings and the phases, lock and model benches
+have not been run on these blocks; their figures below, under Earlier crossing runs, are of the blocks
+before the regulated rail. Every figure is from the schematic.
 
-Supply bench at the crossings
------------------------------
+The ring benches and the ss_cold divider ran under ``make -j4 crossings`` with the ring, supply, divider,
+pump and phases benches on a clean tree of commit 6520adb (2026-12-23), which was stopped after those
+runs, and the rest ran as ``make crossing-NAME`` with the named benches on commit 22847ca the same
+evening. The blocks of the two commits are the same, and their changes lie in the model bench, the
+phases bench's measure and the model's parameters, which these benches do not read.
 
-The supply bench alone ran on commit 1e815ea at the four crossings (``signoff sim signoff/mahclk.toml
-supply`` with the settings of the table below, by hand on the committed blocks, schematic,
-2026-12-23). It completed at ff_hot_low only, and it did not give the regulator's headroom at the other
-three.
+Present blocks
+--------------
 
-================  ===========================================================================================
-Crossing          Result
-================  ===========================================================================================
-ff_hot_low        supply_pushing 0.0388 MHz/mV, loop phase margin 89.8°, headroom 123.3 mV, DC rejection 0.023
-                  (0.049 at 0.6 mA), rejection -27.5 dB at 10 MHz, start-up 525 ns
-ss_passives_low   stopped: the regulator's loop gain at 1 kHz was below unity at one of the loads of 0.1 to
-                  0.6 mA, so at ss, 125 °C and R -20 % the ring regulator does not regulate at every load
-ss_cold           stopped: a dc sweep's operating point did not converge at -40 °C (timestep too small)
-ff_passives_high  stopped: a transient aborted (timestep too small)
-================  ===========================================================================================
+==================  =======  ========  ========  ========  =======  ========  ========  ========
+Crossing            f_low    f_high    overlap   landing   drift    Kv flat   ILSB      vreg
+                    (GHz)    (GHz)     (%)       (mV)      margin   (%)       (µA)      (V)
+==================  =======  ========  ========  ========  =======  ========  ========  ========
+ss_cold             1.777    7.283     69.4      8.12      0.0270   16.76     4.63      0.5973
+ff_hot_low          3.663    9.692     266.9     25.06     0.7093   10.51     6.98      0.5559
+ss_passives_low     3.412    9.636     115.7     -5.44     0.4073   21.47     7.10      0.5844
+ff_passives_high    1.806    6.923     178.1     36.01     0.3627   10.28     4.48      0.5535
+==================  =======  ========  ========  ========  =======  ========  ========  ========
 
-The ss_passives_low result is a finding against the design. An operating point of bias and regulator
-alone at that crossing (hand probe deck on the schematic, 2026-12-23) put the ladder's top at 0.643 V,
-against 0.582 V at ss_hot with R +20 %, and the rail at 0.638, 0.624 and 0.605 V with 0.1, 0.3 and
-0.6 mA drawn, where the rail then followed vdd by 0.78 to 0.92 V/V. The reference core's current scales
-as 1/R, and at the higher current the core's diode sits well above weak inversion, so the top moves by
-61 mV over the passive spread and leaves the regulator 22 mV of headroom. The two other stops lie in
-the bench's decks and are not yet mended.
+The ring bench covers 4.0 to 6.0 GHz at every crossing, and drift_margin holds at each. The band
+landing misses at ss_passives_low by 5.44 mV. Its landing bands run from 23 to 52, the error is
+112.7 MHz (half of the largest step among them and one search count), and at the slow end of the range
+(band 51, M = 16) the local gain at VMID is 1.36 GHz/V, so the landing error takes about 83 mV of the
+79 mV from VMID down to VLO. The plan asks for the landing at every corner and at the ss_cold crossing,
+where it holds (8.12 mV), but a loop calibrated at ss, 125 °C with R and C 20 % low can land on a band
+whose control range is short on one side until the tracker re-centres it. The local gain moves by more
+than the plan's ±15 % over VMID ± the landing at ss_cold and ss_passives_low (signoff/pending,
+ring-gain-flatness).
+
+================  ========  =======  ========  =========  ==========  ===========  ========  ==============
+Crossing          pushing   loop PM  headroom  DC         rejection   rejection    start-up  noise at
+                  (MHz/mV)  (°)      (mV)      rejection  1 MHz (dB)  10 MHz (dB)  (ns)      1 MHz (nV/√Hz)
+================  ========  =======  ========  =========  ==========  ===========  ========  ==============
+ff_hot_low        -0.0429   89.8     119.5     0.0256     -16.3       -19.0        611       218
+ss_passives_low   0.124     96.5     100.2     0.138      -4.4        -16.0        505       172
+ss_cold           stopped
+ff_passives_high  stopped
+================  ========  =======  ========  =========  ==========  ===========  ========  ==============
+
+At ss_passives_low, where the former core left the pass 22 mV and the regulator did not regulate at every
+load (doc/failures/supply-core-passive-spread.rst), the rail now keeps 100.2 mV of headroom with 0.6 mA
+and the loop's least phase margin is 96.5°. Its rejection at 1 MHz, -4.4 dB, is the weakest of every run
+of the supply bench, and its DC rejection of 0.138 sets most of the 0.124 MHz/mV of pushing, which is
+within the row's 0.23 MHz/mV. The supply bench stopped at ss_cold, where the operating point of its DC
+sweep under the heavy load did not converge even with gmin stepped by 3, and at ff_passives_high, where
+the start-up transient stopped with a time step too small 29 ns after pd fell. Both failures name the
+power-down inverter's output in the bias block (xbias.pdb), and neither bench deck has been mended.
+
+==================  ===========  ==========  =============  ===========
+Crossing            phase error  spur        window errors  mismatch
+                    (ps)         (dBc)                      (%)
+==================  ===========  ==========  =============  ===========
+ss_cold             30.65        -55.78      0              4.63
+ff_hot_low          FHL_SPE      FHL_SPUR    FHL_WIN        FHL_MIS
+ss_passives_low     41.28        -57.79      0              9.08
+ff_passives_high    34.00        -54.85      0              10.69
+==================  ===========  ==========  =============  ===========
+
+The pump holds the static phase error, the spur and the lock window at each crossing. The divider at
+ss_cold counted every ratio, at VHI and with the ring at the rail (ratio_errors and ratio_errors_rail 0).
+
+Earlier supply bench run
+------------------------
+
+The supply bench on commit 1e815ea, with the former reference core, ran at the four crossings by hand
+(2026-12-23). It completed at ff_hot_low only (supply_pushing 0.0388 MHz/mV, loop phase margin 89.8°,
+headroom 123.3 mV). At ss_passives_low it stopped because the regulator's loop gain at 1 kHz was below
+unity at one of the loads, the finding that led to the present core.
 
 Earlier crossing runs
 ---------------------

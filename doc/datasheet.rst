@@ -94,17 +94,21 @@ Regulated rail
 
 The reference core in bias.sp is a beta multiplier in weak inversion. It runs from the ladder's own
 regulated top, so its supply sensitivity is multiplied by that of the ladder's loop. Its resistance is
-part passive (rc, 11.25 kΩ) and part a long LVT device in triode with its gate on the top (nr, about a third
-of the core's drop at tt), so the core current (4.5 µA at tt, high for the core's noise at vreg) follows the passive spread less than 1/R.
-That current flows through rt (15 kΩ, a passive ratio to rc) into a diode in weak inversion, and the core
-voltage is the sum: the drop on rt rises with temperature as the diode falls, and at low R it falls by
-about as much as the diode rises. An error amplifier holds the ladder's feedback tap (vfb, 0.612 of the
-top) at the core voltage through a 384-fin PMOS pass from vdd, with 3 pF from its gate to vdd. Hand operating points of bias with the
-regulator and a 0.15 mA load (schematic, 2026-12-23) put the top at 0.580, 0.582 and 0.572 V at tt,
-ss_hot and ff_cold and between 0.553 and 0.597 V at the four crossings, 0.585 V at ss, 125 °C with
-R -20 % (0.643 V with the former core of a passive resistor alone, doc/failures/supply-core-passive-spread.rst). Until the core conducts, a kick (lkick) holds the pass
-on, so the top reaches its level within the bias-settle state. Every preset, the pump's reference tap and
-the ring regulator's reference are taps of the same ladder.
+part passive (rc, 11.25 kΩ) and part a long LVT device in triode with its gate on the top (nr, about a
+third of the core's drop at tt), so the core current (4.5 µA at tt, high for the core's noise at vreg)
+follows the passive spread less than 1/R. That current flows through rt (15 kΩ, a passive ratio to rc)
+into a diode in weak inversion, and the core voltage is the sum: the drop on rt rises with temperature as
+the diode falls, and at low R it falls by about as much as the diode rises. An error amplifier holds the
+ladder's feedback tap (vfb, 0.612 of the top) at the core voltage through a 384-fin PMOS pass from vdd,
+with 3 pF from its gate to vdd. In the ring bench of [O] bias and the ring regulator with a 0.15 mA load
+put vreg, which is the ladder's top, at 0.5799, 0.5824 and 0.5729 V at tt, ss_hot and ff_cold, and
+between 0.5559 and 0.5975 V at the ends of supply (0.665 and 0.735 V) and temperature (-40 and 125 °C)
+that its drift runs take at each process corner (schematic). The four crossings were not run in [O]. Hand
+operating points of bias with the regulator (schematic, 2026-12-23) put the top between 0.553 and 0.597 V
+there, and at 0.585 V at ss, 125 °C with R -20 %, against 0.643 V with the former core of a passive
+resistor alone (doc/failures/supply-core-passive-spread.rst). Until the core conducts, a kick (lkick)
+holds the pass on, so the top reaches its level within the bias-settle state. Every preset, the pump's
+reference tap and the ring regulator's reference are taps of the same ladder.
 
 =====  ================  ===========================================================
 Tap    Share of the top  Use
@@ -150,7 +154,7 @@ controller then returns vctrl to VMID, releases the preset, turns the pump on an
 
 The tracker's preset is released when the loop closes, and the tracker starts to integrate when lock is
 first asserted (see Lock detection), provided CTRL.tracking is set. It re-centres vctrl with a unity gain
-of 6.9 to 47.6 kHz at M = 20 over the three corners (ring bench, [O]), well below the loop's crossover of
+of 6.9 to 45.3 kHz at M = 20 over the three corners (ring bench, [O]), well below the loop's crossover of
 8 to 11 MHz. The model bench checks the loop at the ends of the tracker's reach, -21 % and +60 % of the
 preset frequency at tt, -42 % and +60 % at ss_hot and -25 % and +60 % at ff_cold, each end held inside
 the tracker's output range ([O]). In the ring bench a band and trim chosen at one end of supply and
@@ -309,7 +313,7 @@ and the APB3 port to a quarter of the reference period (1 ns) outside the contro
 asynchronous and pass a two-flop synchroniser, and cnt is read at the fourth reference edge after cnt_en
 has fallen, once the ripple counter has settled. The fb domain is timed at 1590 ps, the fastest rate of
 the ring on vdd (10.06 GHz, ring bench at ff_cold, [A]) over 16. The ring on its regulated rail is
-slower, at most 9.31 GHz ([O]), so the constraint holds with margin. The flow timed the controller at the
+slower, at most 9.42 GHz ([O]), so the constraint holds with margin. The flow timed the controller at the
 slow and fast corners of the kit's cell library, not at the analog corners of this datasheet.
 
 While rst_n is low, pd, force_en, track_pre and cnt_clr are high, pump_en, track_en, cnt_en and out_en
@@ -381,19 +385,19 @@ LOCKED              until a slip or a drift                       out_en high, t
 
 Without ZERO and the end-code counts the calibration takes about 1,150 cycles (4.6 µs) from reset to the
 loop closing, 256 of them in BIAS. The bias-settle state lasts that long because the ring regulator,
-started behind the reference core and its own reference filter, comes within 1 % of its level 0.59 to
-0.75 µs after pd falls (supply bench, [O]), and the band search must count the ring on its settled rail.
+started behind the reference core and its own reference filter, comes within 1 % of its level 0.35 to
+0.91 µs after pd falls (supply bench, [O]), and the band search must count the ring on its settled rail.
 Reset to lock asserted took 5.123 µs in the slowest mode at tt, ss_hot and ff_cold alike (model bench,
 controller RTL on Icarus around the loop model, [O]), against the specification's 8 µs. The logic bench
 gave 5.123 µs in the slowest mode at tt, no more than 5.123 µs from a cold start under supply ripple on
-any corner's plant, and 5.711 and 5.539 µs with band 0 or band 63 kept, which adds the end-code counts
+any corner's plant, and 5.967 and 5.795 µs with band 0 or band 63 kept, which adds the end-code counts
 ([O]). With the bias-settle state of 64 cycles the same cold start took 4.355 µs ([L]).
 
 The table below gives the controller's response to each event after start-up and to a failed calibration.
 The measured figures come from the logic bench of [O], which runs the controller's RTL on Icarus around
-the per-cycle loop model. Its plants are those of mahclk/params, measured by the model bench of the
-sign-off run of e961a72 [C] on the blocks before the regulated rail, with the ring moved by the regulated
-rail's supply pushing (see Supply steps and ripple).
+the per-cycle loop model. Its plants are those of mahclk/params, measured by a model bench run at the
+three corners on the present blocks [P], with the ring moved by the regulated rail's supply pushing (see
+Supply steps and ripple).
 
 ==================  ====================================  ============================================================  ========================================
 Event               Detection                             Response                                                      Measured
@@ -410,11 +414,11 @@ Slip                any change of the running difference  unlock set, track_en a
                                                                                                                         out_en low for 0.528 µs, over the three
                                                                                                                         corners' plants
 Drift               32 flagged cycles in a row in lock    as for a slip, with out_en low at the 34th reference edge     vctrl stuck with fb 0.1 % fast: out_en
-                    without a slip (DRIFT_CYCLES)         after the first flagged one                                   low 90 cycles after the fault at tt.
+                    without a slip (DRIFT_CYCLES)         after the first flagged one                                   low 70 cycles after the fault at tt.
                                                                                                                         While the fault lasts out_en can be high
-                                                                                                                        once more, for at most 98 cycles (32
-                                                                                                                        seen), before the repeated loss
-                                                                                                                        calibrates from the start
+                                                                                                                        once more, for at most 98 cycles, before
+                                                                                                                        the repeated loss calibrates from the
+                                                                                                                        start. In [O] it did not rise again
 Repeated loss       a second slip or drift within         PRESET and a full calibration                                 lock 3.852 µs after the second loss at
                     RELOCK_HOLD (4096 cycles, 16.4 µs)                                                                  tt
                     of a relock
@@ -424,7 +428,7 @@ Reference lost      16 fb cycles with no change of the    ref_lost high, and pum
                     reference marker, which toggles       bit drop without a clock, vctrl and vtrack hold. When the     reference returns at tt
                     every fourth reference cycle          reference returns STATUS keeps ref_lost and the sequencer
                                                           calibrates from PRESET
-MODE write          a write of MODE or of CTRL.restart    outputs gated and the tracker preset at once, then a full     lock at M = 16 4.088 µs after the write
+MODE write          a write of MODE or of CTRL.restart    outputs gated and the tracker preset at once, then a full     lock at M = 16 3.832 µs after the write
                                                           calibration at the new mode                                   at tt
 Search failed       a final code of 0 or 63 whose VLO     FAIL with search_fail set, pump off, outputs gated and vctrl  cases search_fail_slow and
                     and VHI counts do not hold the        at VMID until a restart or a MODE write                       search_fail_fast pass
@@ -530,8 +534,8 @@ pre-layout schematics in ngspice. Model figures come from the loop model on para
 bench measured on the schematic at the same corner, and estimates are labelled as such. Nothing here
 comes from an extracted layout of the analog blocks. Runs [A] to [N] are of the blocks before the ring's
 regulated rail, with the ring on vdd, the presets as shares of vdd and a bias-settle state of 64 cycles,
-and [O] is of the present blocks. A figure of an earlier run is given only where the present blocks leave
-it unchanged or where the text says which blocks it is of.
+and [O] is of the present blocks, like [P]. A figure of an earlier run is given only where the present
+blocks leave it unchanged or where the text says which blocks it is of.
 
 =====  ==============================================================================================================
 Run    What was run
@@ -551,8 +555,8 @@ Run    What was run
 [F]    The model bench at the four crossings on a clean clone of commit 169be48, 2026-12-22.
 [G]    The divider bench on commit 4cb6d7f and the lock bench on commit e961a72 at ss_cold with the mended divider,
        2026-12-22.
-[H]    The ring bench run at tt behind the tuning plot, committed with 587aff6, 2026-12-21, on the ring and bias
-       block of [A].
+[H]    The ring bench run at tt behind the earlier tuning plot of the ring on vdd, committed with 587aff6,
+       2026-12-21, on the ring and bias block of [A]. The present plot is from [O].
 [I]    The logic bench (signoff sim signoff/mahclk.toml logic) on commit 8fbde92, 2026-12-22, with the bring-up
        cases. Its controller figures equal those of [A].
 [J]    The CI check run of commit be92ef1, a fresh clone with an empty HOME, 2026-12-22, SIGNOFF PASS. Its lock
@@ -569,10 +573,14 @@ Run    What was run
        each corner's supply pushing measured in [C] times the supply change. Every one of its 33 cases passed.
 [N]    make flow on the RTL of commit 0551b4c, 2026-12-23, with the present lock rule. The controller plot is drawn
        from this run.
-[O]    The CI check run of commit 1e815ea (.ci/run on a fresh clone with an empty HOME, 2026-12-23, 36.2 minutes on 8
+[O]    The CI check run of commit 22847ca (.ci/run on a fresh clone with an empty HOME, 2026-12-23, 77.7 minutes on 8
        cores), with the verdict SIGNOFF PASS, 28 of 28 items and 4 of 4 faults. Benches ring, supply, divider, pump,
        phases, model and lock at tt, ss_hot and ff_cold, and the logic and flow benches once, on the present blocks.
-       Its logic bench's plants are those of mahclk/params from [C], with the regulated rail's supply pushing.
+       Its logic bench's plants are those of mahclk/params from [P], with the regulated rail's supply pushing.
+[P]    The model bench (signoff sim signoff/mahclk.toml model) at tt, ss_hot and ff_cold on the present blocks,
+       run on a clean tree of commit 6520adb, 2026-12-23, and copied into mahclk/params by python3 -m mahclk.params
+       copy one commit later, so the files name commit 90425e8, which adds only the phases bench's pair-delay
+       measure. The model bench of both commits is that of 22847ca.
 =====  ==============================================================================================================
 
 In the table min and max are taken over tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, R and C +20 %) and
@@ -585,39 +593,39 @@ three plants stands under max.
 ==========================  ================================================  ======  ==============  ========  ======  =================  ==================================
 Parameter                   Condition                                         Min     Typ             Max       Unit    Limit              Source
 ==========================  ================================================  ======  ==============  ========  ======  =================  ==================================
-Ring, lowest frequency      every band at VLO to VHI, tracker at its preset   2.025   2.463           3.269     GHz     ≤ 4.0              ring, schematic, [O]
-Ring, highest frequency     as above                                          7.627   8.245           9.311     GHz     ≥ 6.0              ring, schematic, [O]
-Band overlap                least overlap of adjacent bands, share of the     84.5    133.8           245.6     %       ≥ 30               ring, schematic, [O]
+Ring, lowest frequency      every band at VLO to VHI, tracker at its preset   2.026   2.497           3.311     GHz     ≤ 4.0              ring, schematic, [O]
+Ring, highest frequency     as above                                          7.629   8.340           9.417     GHz     ≥ 6.0              ring, schematic, [O]
+Band overlap                least overlap of adjacent bands, share of the     84.5    140.7           256.2     %       ≥ 30               ring, schematic, [O]
                             band step
-Landing margin              control range left each side of VMID after the    9.04    15.99           32.65     mV      ≥ 0                ring, schematic, [O]
+Landing margin              control range left each side of VMID after the    9.08    13.89           33.89     mV      ≥ 0                ring, schematic, [O]
                             worst search landing
-Drift margin                band and trim chosen at one supply and            0.0075  0.2785          0.6086            ≥ 0, own row       ring, schematic, [O]
+Drift margin                band and trim chosen at one supply and            0.0270  0.3518          0.7093            ≥ 0, own row       ring, schematic, [O]
                             temperature end and run at the opposite one, M =
                             16 and 24
-Ring gain at VMID, least    over the locking bands                            2.011   2.011           2.233     GHz/V                      ring, schematic, [O]
-Ring gain at VMID, most     over the locking bands                            4.250   4.555           4.897     GHz/V                      ring, schematic, [O]
-Ring gain flatness          change of the local gain over VMID ± the landing  9.89    15.08           15.08     %                          ring, schematic, [O]
+Ring gain at VMID, least    over the locking bands                            1.987   1.987           2.181     GHz/V                      ring, schematic, [O]
+Ring gain at VMID, most     over the locking bands                            4.252   4.428           4.993     GHz/V                      ring, schematic, [O]
+Ring gain flatness          change of the local gain over VMID ± the landing  9.91    14.23           14.23     %                          ring, schematic, [O]
                             error
-Ring rail vreg              bias and regulator at the ring's typical draw     0.5638  0.5704          0.5824    V                          ring, schematic, [O]
+Ring rail vreg              bias and regulator at the ring's typical draw     0.5729  0.5799          0.5824    V                          ring, schematic, [O]
                             (0.15 mA)
-Rail sensitivity            M = 20 lock point, vreg ± 10 mV, vdd held         -1.775  -1.045          -1.016    MHz/mV                     ring, schematic, [O]
-Supply pushing              M = 20 lock point, vdd ± 10 mV through bias,      -0.17   -0.024          -0.00056  MHz/mV  ≤ 0.23, own row    supply, schematic, [O]
+Rail sensitivity            M = 20 lock point, vreg ± 10 mV, vdd held         -1.648  -1.086          -1.086    MHz/mV                     ring, schematic, [O]
+Supply pushing              M = 20 lock point, vdd ± 10 mV through bias,      -0.19   -0.022          -0.0037   MHz/mV  ≤ 0.23, own row    supply, schematic, [O]
                             regulator and ring, vctrl and vtrack held, the
                             row on its magnitude
-Regulator phase margin      least over loads of 0.1, 0.3 and 0.6 mA           79.8    85.3            95.0      °       ≥ 45, own row      supply, schematic, [O]
-Tracker unity gain          tracked loop at M = 20                            6.90    17.13           47.56     kHz                        ring, schematic, [O]
-Pump unit current ILSB                                                        4.839   5.518           6.769     µA                         ring, schematic, [O]
-Pump current                vctrl at VMID, trim 6 (14·ILSB), mean of up and   67.25   77.04           94.94     µA                         pump, schematic, [O]
+Regulator phase margin      least over loads of 0.1, 0.3 and 0.6 mA           80.1    85.5            94.7      °       ≥ 45, own row      supply, schematic, [O]
+Tracker unity gain          tracked loop at M = 20                            6.90    16.94           45.33     kHz                        ring, schematic, [O]
+Pump unit current ILSB                                                        4.841   5.603           6.873     µA                         ring, schematic, [O]
+Pump current                vctrl at VMID, trim 6 (14·ILSB), mean of up and   67.27   78.21           96.37     µA                         pump, schematic, [O]
                             down
-Pump mismatch               up against down, vctrl at VMID, trim 6            8.82    8.82            9.70      %                          pump, schematic, [O]
+Pump mismatch               up against down, vctrl at VMID, trim 6            8.51    8.51            9.69      %                          pump, schematic, [O]
 Divider ratio errors        M = 16 to 24, fastest band at VHI                 0       0               0                 0                  divider, schematic, [O]
 Divider ratio errors, rail  M = 16 to 24, fastest band with vctrl at vdd      0       0               0                 0, own row         divider, schematic, [O]
-                            (15.9 to 23.2 GHz)
-Divider delay               ring edge to fb                                   60.70   78.24           104.50    ps                         divider, schematic, [O]
-Static phase error          largest of VLO, VMID and VHI, untrimmed, nominal  31.95   32.98           46.00     ps      ≤ 50               pump, schematic, [O]
+                            (15.9 to 23.8 GHz)
+Divider delay               ring edge to fb                                   60.67   78.21           104.50    ps                         divider, schematic, [O]
+Static phase error          largest of VLO, VMID and VHI, untrimmed, nominal  28.49   28.49           43.64     ps      ≤ 50               pump, schematic, [O]
                             matching
-Reference spur              worst of VLO, VMID and VHI, with the gain of      -62.90  -60.64          -42.12    dBc     ≤ -32              pump, schematic, [O]
-                            band 0 (4.8 to 9.7 GHz/V)
+Reference spur              worst of VLO, VMID and VHI, with the gain of      -66.07  -54.00          -54.00    dBc     ≤ -32              pump, schematic, [O]
+                            band 0 (4.8 to 9.8 GHz/V)
 Lock window errors          flags for fb 300 ps and 1 ns early and late,      0       0               0                 0, own row         pump, schematic, [O]
                             none within 50 ps
 Lock window, early          fb lead at which early starts to set              90.1    127.1           184.5     ps                         pump, schematic, [O]
@@ -644,18 +652,18 @@ Pair delay, rising          either pair, least to greatest over 20 seeds      3.
 Pair skew, nominal          falling delay of the phi2 pair less that of the   -0.26   0.07            0.07      ps                         phases, schematic, [K]
                             phi1 pair, no mismatch
 Pair skew over seeds        as above, least to greatest over 20 seeds         -5.37   -3.13 to 2.27   2.60      ps                         phases, schematic, [K]
-Crossover, lowest           every mode after trim, both pump currents,        7.79    7.79            8.47      MHz     ≥ 6                model, [O]
+Crossover, lowest           every mode after trim, both pump currents,        7.85    7.85            8.29      MHz     ≥ 6                model, [O]
                             landing and tracker ends
-Crossover, highest          as above                                          10.25   10.25           10.97     MHz     ≤ 12               model, [O]
-Phase margin                as above, with a Tref/2 sampling delay and the    52.83   57.12           57.12     °       ≥ 50               model, [O]
+Crossover, highest          as above                                          10.10   10.10           10.86     MHz     ≤ 12               model, [O]
+Phase margin                as above, with a Tref/2 sampling delay and the    53.03   57.27           57.27     °       ≥ 50               model, [O]
                             divider delay
-Phase margin, exact         as above, exact per-cycle loop                    59.92   63.48           63.48     °                          model, [O]
-Bandwidth, least            closed-loop -3 dB, exact per-cycle loop, every    11.81   11.81           12.83     MHz                        model, [O]
+Phase margin, exact         as above, exact per-cycle loop                    60.06   63.55           63.55     °                          model, [O]
+Bandwidth, least            closed-loop -3 dB, exact per-cycle loop, every    11.91   11.91           12.53     MHz                        model, [O]
                             mode after trim, cases of the crossover rows
-Bandwidth, greatest         as above                                          16.20   16.20           18.19     MHz                        model, [O]
-Peaking                     greatest closed-loop gain over the same cases     1.13    1.48            1.98      dB                         model, [O]
+Bandwidth, greatest         as above                                          15.94   15.94           17.99     MHz                        model, [O]
+Peaking                     greatest closed-loop gain over the same cases     1.12    1.47            2.00      dB                         model, [O]
 Trim code                   allowed by the counts over the modes              3       3 to 10         10                                   model, [O]
-Ring gain in each mode      at VMID in the band of each mode                  2.013   2.013 to 4.575  4.900     GHz/V                      model, [O]
+Ring gain in each mode      at VMID in the band of each mode                  1.988   1.988 to 4.444  4.798     GHz/V                      model, [O]
 Cold start                  reset to lock asserted, slowest mode, controller  5.123   5.123           5.123     µs      ≤ 8                model bench, controller RTL, [O]
                             RTL around the loop model
 Cold start, logic bench     reset to lock asserted, slowest mode, tt plant            5.123                     µs                         logic bench, model, [O]
@@ -675,19 +683,19 @@ Ripple, outside             share of cycles outside the window under ±17 mV    
                             at 5 MHz (±8 mV at ff_cold), lock reached and
                             held, worst of M = 16 and 24
 Cold start under ripple     as above, reset to lock asserted                                          5.123     µs                         logic bench, model, [O]
-Random jitter               phi1d, 10 kHz to 125 MHz, worst of M = 16 and 24  2.239   2.663           3.464     ps rms  ≤ 5                estimate, model bench, [O]
+Random jitter               phi1d, 10 kHz to 125 MHz, worst of M = 16 and 24  2.335   2.646           3.427     ps rms  ≤ 5                estimate, model bench, [O]
                             at /4
-Supply jitter               added by 1 mV rms of white noise on vdd, 10 kHz   0.013   0.021           0.259     ps rms  ≤ 1, own row       estimate, model bench, [O]
+Supply jitter               added by 1 mV rms of white noise on vdd, 10 kHz   0.084   0.119           0.385     ps rms  ≤ 1, own row       estimate, model bench, [O]
                             to 125 MHz, worst mode
-Jitter with supply          root-sum-square of the two above                  2.239   2.663           3.473     ps rms                     estimate, model bench, [O]
-Reference jitter added      white reference floor of -150 dBc/Hz (single      0.132   0.132           0.141     ps rms                     model, [O]
+Jitter with supply          root-sum-square of the two above                  2.336   2.648           3.448     ps rms                     estimate, model bench, [O]
+Reference jitter added      white reference floor of -150 dBc/Hz (single      0.131   0.131           0.141     ps rms                     model, [O]
                             sideband), 10 kHz to 125 MHz, worst mode
 Lock on transistors         settling run and ten cycles of the whole loop     1       1               1                 1                  lock, schematic, [O]
-Settling time               first settling run, closing with fb 1 ns late to  39.5    183.5           183.5     ns                         lock, schematic, [O]
+Settling time               first settling run, closing with fb 1 ns late to  39.5    151.5           151.5     ns                         lock, schematic, [O]
                             64 cycles inside 80 ps
-Model agreement             worst of the phase-step and vctrl-step            4.97    5.80            6.01      %       ≤ 20               lock, model against schematic, [O]
+Model agreement             worst of the phase-step and vctrl-step            3.08    4.87            4.99      %       ≤ 20               lock, model against schematic, [O]
                             comparisons
-Power                       analog top in lock, 3.0 GHz mode, four phases     1.187   1.357           1.614     mW      ≤ 15 at tt         lock, schematic, [O]
+Power                       analog top in lock, 3.0 GHz mode, four phases     1.189   1.370           1.636     mW      ≤ 15 at tt         lock, schematic, [O]
                             into 100 fF
 Logic bench failures        33 cases, among them a search and an acquisition          0                                 0                  logic bench, model, [O]
                             that cannot succeed
@@ -700,16 +708,16 @@ Hold slack                  fast cell library, 5 % derate                       
 
 The ring's frequencies, band overlap and landing margin are taken with the tracker at its preset, the
 state in which the band is chosen, and with the ring on an ideal rail at the regulated level of the
-corner (the ring rail row). The ring gain at VMID in the locking bands spans about 2.0 to 4.9 GHz/V,
+corner (the ring rail row). The ring gain at VMID in the locking bands spans about 2.0 to 5.0 GHz/V,
 wider than the 2 to 4 GHz/V given in the architecture plan, section Loop. A fixed varactor's gain rises
 with the square of the ring frequency, so the 1.5:1 span of M cannot fit a 2:1 window of gain, and the
 trim takes up the rest. The reference spur is taken with the gain of band 0, the fastest band, which is
-above that of any locking band. The static phase error is set at VLO at every corner, and the spur at VLO
-at tt and ss_hot and at VHI at ff_cold. The pump's up and down currents differ by 8.8 to 9.7 % at VMID
-and by 17 to 20 % at VLO, against 1.5 to 3.3 % at VMID in [A], because VMID now lies near 0.24 V, nearer
-the level at which the pump's sink leaves saturation. The relock figures come from the logic bench, run
-on each corner's plant. The power is the analog top's supply power in the ten-cycle transistor run (run
-B) with the ring at 6 GHz and the post-divider at /2. It does not include the controller.
+above that of any locking band. The static phase error and the spur are both set at VLO at every corner.
+The pump's up and down currents differ by 8.5 to 9.7 % at VMID and by 16 to 20 % at VLO, against 1.5 to
+3.3 % at VMID in [A], because VMID now lies near 0.24 V, nearer the level at which the pump's sink leaves
+saturation. The relock figures come from the logic bench, run on each corner's plant. The power is the
+analog top's supply power in the ten-cycle transistor run (run B) with the ring at 6 GHz and the
+post-divider at /2. It does not include the controller.
 
 The edge figures of [K] are medians over each run's edges into the 100 fF loads. The falling delay of
 each delayed phase behind its phase is the one that bottom-plate sampling relies on. Over the seeds the
@@ -720,8 +728,8 @@ bench's blocks are the same in [O], whose phases figures equal those of [A] and 
 
 The logic bench of [O] runs the controller's RTL with the lock rule given under Lock detection and the
 bias-settle state of 256 cycles. Its plants are those of mahclk/params, measured by the model bench of
-[C] on the blocks before the regulated rail, with only the supply pushing changed to the regulated rail's
-(see Supply steps and ripple). The cold start of the model bench runs the same RTL around the loop model
+[P] on the present blocks, with the ring moved by the regulated rail's supply pushing (see Supply steps
+and ripple). The cold start of the model bench runs the same RTL around the loop model
 on the parameters that it measured on the present blocks. The supply rows are discussed under Supply
 rejection.
 
@@ -729,8 +737,9 @@ The settling run has the detector, pump, filter, bias and tracker on transistors
 dividers behavioural, fitted to each corner's block measurements, so it leaves the ring regulator out.
 The whole loop on transistors, the regulator included, was run for ten reference cycles started in lock,
 where it counted 24 ring cycles in every fb cycle and corrected in the right sense, with a vctrl step of
-57.0, 49.1 and 78.8 µV per ps of lag at tt, ss_hot and ff_cold (r² 0.997, 0.999 and 0.993). At ff_cold
-the operating point of the settling runs does not converge, and they start from given voltages.
+58.9, 49.2 and 82.4 µV per ps of lag at tt, ss_hot and ff_cold (r² 0.995, 0.999 and 0.994). At ff_cold
+the operating point of the settling runs does not converge, even with gmin stepped, and they start from
+given voltages. At ss_hot the second settling run found its operating point with gmin stepped.
 
 Each mode after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -743,19 +752,19 @@ schematic measurements, [O]).
 ==  =======  =======  =============  ===========  ===========  =================  ============  ============  ==================
 M   tt band  tt trim  tt Kv (GHz/V)  ss_hot band  ss_hot trim  ss_hot Kv (GHz/V)  ff_cold band  ff_cold trim  ff_cold Kv (GHz/V)
 ==  =======  =======  =============  ===========  ===========  =================  ============  ============  ==================
-16  30       9, 10    2.013          23           8, 9         2.065              47            8, 9          2.244
-17  27       8, 9     2.243          21           7, 8         2.246              43            7, 8          2.457
-18  24       7, 8     2.477          18           6, 7         2.615              38            6, 7          2.774
-19  21       7        2.812          16           6, 7         2.857              34            6             3.070
-20  18       6        3.174          15           5, 6         3.089              31            5             3.419
-21  16       5, 6     3.427          13           5, 6         3.383              27            4, 5          3.825
-22  14       4, 5     3.857          11           4            3.723              24            4             4.137
-23  12       4        4.171          9            4            4.026              22            3, 4          4.448
-24  10       3, 4     4.575          8            4            4.259              19            3             4.900
+16  31       9, 10    1.988          23           8, 9         2.066              48            8, 9          2.196
+17  27       7, 8     2.284          21           8, 9         2.247              44            7, 8          2.437
+18  24       7, 8     2.520          18           6, 7         2.615              39            6, 7          2.782
+19  21       6, 7     2.861          16           6, 7         2.858              35            5, 6          3.072
+20  19       6        3.107          15           5, 6         3.090              31            4, 5          3.489
+21  16       5        3.482          13           5            3.384              28            4             3.763
+22  15       4, 5     3.759          11           4, 5         3.724              25            3, 4          4.115
+23  13       4        4.062          9            4            4.027              22            3             4.535
+24  11       3, 4     4.444          8            4            4.261              20            3             4.798
 ==  =======  =======  =============  ===========  ===========  =================  ============  ============  ==================
 
 Every trim lies inside 0 to 15 at the three corners. The lock bench of [O] in the 3.0 GHz mode chose band
-10 and trim 3 at tt, band 8 and trim 4 at ss_hot, and band 19 and trim 3 at ff_cold.
+11 and trim 3 at tt, band 8 and trim 4 at ss_hot, and band 20 and trim 3 at ff_cold.
 
 Power by block
 --------------
@@ -770,25 +779,25 @@ level shift and output drivers on vdd.
 ======================================  =======  ========  ===========  ============
 Block                                   tt (mW)  tt share  ss_hot (mW)  ff_cold (mW)
 ======================================  =======  ========  ===========  ============
-buffer tree, with the 100 fF loads      0.712    52 %      0.633        0.800
-bias generator                          0.244    18 %      0.198        0.316
-ring regulator, with the ring's stages  0.216    16 %      0.192        0.263
-ring, level shift and drivers           0.019    1 %       0.017        0.025
-charge pump                             0.084    6 %       0.076        0.110
+buffer tree, with the 100 fF loads      0.712    52 %      0.633        0.801
+bias generator                          0.254    19 %      0.204        0.327
+ring regulator, with the ring's stages  0.219    16 %      0.188        0.272
+ring, level shift and drivers           0.019    1 %       0.017        0.024
+charge pump                             0.086    6 %       0.076        0.111
 post-divider                            0.029    2 %       0.025        0.035
 feedback divider (prescaler, counters)  0.027    2 %       0.024        0.032
 phase generator                         0.022    2 %       0.018        0.027
 phase detector                          0.004    0.3 %     0.004        0.005
 tracker, loop filter                    < 0.001            < 0.001      < 0.001
-total                                   1.357              1.187        1.614
+total                                   1.370              1.189        1.636
 ======================================  =======  ========  ===========  ============
 
 The four loads alone take 4 × 100 fF × (0.7 V)² × 3.0 GHz = 0.59 mW at tt. The controller is not
 included. The flow's estimate for it at its default switching activity is 1.05 mW at the slow and 1.68 mW
 at the fast corner of the cell library ([O]), a rough figure that has moved widely between runs of the
 flow on the controller's RTL (0.34 and 0.54 mW in [N]). The regulator's line holds the stages' current
-drawn from vdd through its pass and its own bias currents, so the ring and its regulator take 0.235 mW at
-tt, against 0.132 mW for the ring on vdd ([J]). The bias generator takes 0.244 mW against 0.280 mW there.
+drawn from vdd through its pass and its own bias currents, so the ring and its regulator take 0.238 mW at
+tt, against 0.132 mW for the ring on vdd ([J]). The bias generator takes 0.254 mW against 0.280 mW there.
 
 Random jitter
 -------------
@@ -812,37 +821,37 @@ rejection). It is not part of the total.
 ================  ======  ======  ======  ==========  ==========  ===========  ===========
 Source            Budget  tt, 16  tt, 24  ss_hot, 16  ss_hot, 24  ff_cold, 16  ff_cold, 24
 ================  ======  ======  ======  ==========  ==========  ===========  ===========
-ring              3.0     1.404   1.533   2.156       2.071       1.106        1.161
-ring supply       none    1.925   1.911   2.267       2.094       1.639        1.581
-ring regulator    none    0.909   0.617   1.150       0.731       0.825        0.544
-pump and bias     1.5     0.644   0.672   0.795       0.835       0.554        0.575
-filter R1         1.0     0.301   0.458   0.385       0.525       0.262        0.382
-tracker           0.5     0.136   0.137   0.110       0.099       0.162        0.155
-feedback divider  shared  0.111   0.110   0.174       0.178       0.079        0.080
-ring driver       shared  0.055   0.045   0.076       0.062       0.048        0.039
-post-divider      shared  0.086   0.070   0.143       0.117       0.056        0.046
-phase generator   shared  0.112   0.091   0.187       0.153       0.074        0.061
+ring              3.0     1.380   1.518   2.154       2.071       1.063        1.136
+ring supply       none    1.888   1.873   2.267       2.094       1.605        1.548
+ring regulator    none    0.992   0.683   1.038       0.660       1.155        0.760
+pump and bias     1.5     0.637   0.664   0.793       0.833       0.548        0.569
+filter R1         1.0     0.297   0.450   0.385       0.525       0.258        0.376
+tracker           0.5     0.135   0.137   0.110       0.099       0.162        0.156
+feedback divider  shared  0.111   0.110   0.174       0.178       0.080        0.080
+ring driver       shared  0.054   0.044   0.076       0.062       0.048        0.039
+post-divider      shared  0.085   0.070   0.143       0.117       0.056        0.046
+phase generator   shared  0.112   0.092   0.187       0.153       0.075        0.062
 buffers           shared  0.048   0.039   0.077       0.063       0.031        0.026
-total             3.7     2.658   2.663   3.464       3.205       2.239        2.159
-supply, 1 mV rms  apart   0.021   0.014   0.259       0.166       0.013        0.009
+total             3.7     2.646   2.640   3.427       3.189       2.335        2.184
+supply, 1 mV rms  apart   0.119   0.082   0.385       0.244       0.084        0.056
 ================  ======  ======  ======  ==========  ==========  ===========  ===========
 
-The bands and trims of the estimate are 30 and 9, 10 and 3 at tt, 23 and 8, 8 and 4 at ss_hot, and 47 and
-8, 19 and 3 at ff_cold for M = 16 and 24. The worst case is M = 16 at ss_hot, 3.464 ps against the
-specification's 5 ps. The ring and the ring supply, which is the noise of the footer that regulates the
-ring's ground, are the largest parts at every corner, and together they give 3.13 ps at ss_hot and
+The bands and trims of the estimate are 31 and 9, 11 and 3 at tt, 23 and 8, 8 and 4 at ss_hot, and 48 and
+8, 20 and 3 at ff_cold for M = 16 and 24. The worst case is M = 16 at ss_hot, 3.427 ps against the
+specification's 5 ps. The ring supply, which is the noise of the footer that regulates the ring's ground,
+is the largest part at every corner. The ring is the next but at ff_cold and M = 16, where the ring
+regulator (1.155 ps) exceeds it. The ring and the ring supply together give 3.13 ps at ss_hot and
 M = 16, above the 3.0 ps that the plan gave the ring. The ring regulator line is the noise of the bias
 block and the regulator at vreg, carried to the ring's phase by its sensitivity to vreg and shaped as the
 ring's own noise. Like the ring supply it has no share of its own in the plan's budget. The
-`phase noise plot`_ under Plots shows each source at ss_hot and M = 16 on the blocks before the regulated
-rail.
+`phase noise plot`_ under Plots shows each source at ss_hot and M = 16 ([O]).
 
 Reference noise
 ~~~~~~~~~~~~~~~
 
 The reference's phase noise reaches the output through the closed loop, which the model takes from the
 exact per-cycle loop over the cases of the crossover rows ([O], model). Its -3 dB bandwidth lies between
-11.81 and 18.19 MHz with at most 1.98 dB of peaking, and a reference with a white floor of -150 dBc/Hz
+11.91 and 17.99 MHz with at most 2.00 dB of peaking, and a reference with a white floor of -150 dBc/Hz
 (single sideband) adds at most 0.141 ps rms from 10 kHz to 125 MHz. For another white floor L the added
 jitter scales by 10^((L + 150)/20), so a reference 10 dB noisier adds 3.16 times as much. It adds in
 power to the random jitter above, which takes the reference as ideal.
@@ -855,33 +864,35 @@ bench (``python3 -m mahclk.supply``, bench ``supply``) runs the bias block and t
 vdd at each corner, with the ring on vreg at the lock point of M = 20 (vctrl and vtrack held by sources,
 as the filter and the hold capacitor hold them over a supply change) or with an ideal load in its place.
 The figures are from the schematic, run [O], except the supply jitter, which is an estimate of the model
-bench in the same run, and the step and ripple, which come from the logic bench on the model.
+bench in the same run, and the step and ripple, which come from the logic bench on the model. The
+rejection is vreg per volt of vdd from the bench's ac run, read at the three frequencies that it prints.
 
 ========================  ==================================================  ============  ===========  ============  ======  ======================  ===============
 Figure                    Condition                                           tt            ss_hot       ff_cold       Unit    Limit                   Bench
 ========================  ==================================================  ============  ===========  ============  ======  ======================  ===============
-Rejection, 1 MHz          vreg per volt of vdd, with the ring's draw at the   -45.0         -17.7        -45.7         dB                              supply
+Rejection, 1 MHz          vreg per volt of vdd, with the ring's draw at the   -23.4         -7.3         -35.1         dB                              supply
                           lock point as the load
-Rejection, 10 MHz         as above                                            -42.1         -21.8        -51.2         dB                              supply
-Rejection, 100 MHz        as above                                            -38.8         -41.2        -34.0         dB                              supply
-DC rejection              dvreg/dvdd over vdd ± 20 mV, 0.15 mA load           0.0014        0.081        0.00017       V/V                             supply
-DC rejection, 0.6 mA      as above, 0.6 mA load                               0.011         0.19         0.0017        V/V                             supply
-DC pushing                the ring at the M = 20 lock point through bias,     -0.024        -0.17        -0.00056      MHz/mV  ≤ 0.23, own row         supply
+Rejection, 10 MHz         as above                                            -23.7         -23.8        -27.3         dB                              supply
+Rejection, 100 MHz        as above                                            -40.4         -40.8        -35.7         dB                              supply
+DC rejection              dvreg/dvdd over vdd ± 20 mV, 0.15 mA load           0.00063       0.091        -0.00075      V/V                             supply
+DC rejection, 0.6 mA      as above, 0.6 mA load                               0.012         0.20         0.00094       V/V                             supply
+DC pushing                the ring at the M = 20 lock point through bias,     -0.022        -0.19        -0.0037       MHz/mV  ≤ 0.23, own row         supply
                           regulator and ring, vdd ± 10 mV, the row on its
                           magnitude
-Rail sensitivity          the ring alone on an ideal rail, vreg ± 10 mV, vdd  -1.054        -1.665       -1.012        MHz/mV                          supply
+Rail sensitivity          the ring alone on an ideal rail, vreg ± 10 mV, vdd  -1.096        -1.665       -1.301        MHz/mV                          supply
                           held
-Pushing through the rail  DC rejection times rail sensitivity                 0.00065       -0.14        -0.00018      MHz/mV                          supply
-Loop phase margin         least over loads of 0.1, 0.3 and 0.6 mA             85.3          95.0         79.8          °       ≥ 45, own row           supply
-Loop crossover            least and greatest over those loads                 35.4 to 47.4  8.7 to 16.7  74.0 to 92.0  MHz                             supply
-Loop gain at 1 kHz        least over those loads                              95            5.8          593           V/V                             supply
-Headroom                  vdd less vreg with 0.6 mA, at the corner's vdd      132.9         100.9        172.3         mV                              supply
+Pushing through the rail  vreg's change in the chain runs per volt of vdd,    0.0024        -0.16        0.0010        MHz/mV                          supply
+                          times the rail sensitivity
+Loop phase margin         least over loads of 0.1, 0.3 and 0.6 mA             85.5          94.7         80.1          °       ≥ 45, own row           supply
+Loop crossover            least and greatest over those loads                 35.0 to 46.8  9.0 to 16.5  76.5 to 97.8  MHz                             supply
+Loop gain at 1 kHz        least over those loads                              79            5.8          549           V/V                             supply
+Headroom                  vdd less vreg with 0.6 mA, at the corner's vdd      123.5         100.6        163.2         mV                              supply
                           (0.70, 0.665 and 0.735 V)
-Start-up                  pd released to vreg within 1 % of its level         587           748          633           ns      ≤ 1024, the bias state  supply
-Start-up of VMID          as above, for vmid                                  115           128          107           ns                              supply
-Regulator noise, 1 MHz    at vreg, from bias and regulator, 0.3 mA load       128           123          116           nV/√Hz                          supply
-Regulator noise, 10 MHz   as above                                            39            22           40            nV/√Hz                          supply
-Supply jitter             added to phi1d by 1 mV rms of white noise on vdd    0.021         0.259        0.013         ps rms  ≤ 1, own row            model, estimate
+Start-up                  pd released to vreg within 1 % of its level         910           834          352           ns      ≤ 1024, the bias state  supply
+Start-up of VMID          as above, for vmid                                  162           390          80            ns                              supply
+Regulator noise, 1 MHz    at vreg, from bias and regulator, 0.3 mA load       168           134          143           nV/√Hz                          supply
+Regulator noise, 10 MHz   as above                                            32            21           40            nV/√Hz                          supply
+Supply jitter             added to phi1d by 1 mV rms of white noise on vdd    0.119         0.385        0.084         ps rms  ≤ 1, own row            model, estimate
                           from 10 kHz to 125 MHz, worst of M = 16 and 24 at
                           /4
 Largest step held         steps up and down in lock at M = 16 and 24 on the   200           200          200           mV                              logic, model
@@ -892,33 +903,41 @@ Largest ripple held       5 MHz ripple in lock, as above, largest tried (17   70
 ========================  ==================================================  ============  ===========  ============  ======  ======================  ===============
 
 The DC pushing is the change of the whole chain, and its limit is the project's own row supply_pushing (a
-tenth of the -1.7 to -2.3 MHz/mV that the ring had on vdd). The part that vreg carries is the DC
-rejection times the ring's sensitivity to its rail. The rest enters through the devices that still meet
-vdd, the ring's level shift and drivers. At ss_hot the pass works with about 100 mV across it and the
-regulator's loop gain at low frequencies falls to 6, so the DC rejection there (0.081) is the weakest of
-the three corners, and most of that corner's pushing comes through the rail. The rejection improves with
-frequency at ss_hot, where the output capacitor takes over from a weak loop. At tt it worsens slowly from
-1 to 100 MHz, and at ff_cold, where the loop's gain is highest, it is best near 10 MHz and worsens above
-the loop's crossover.
+tenth of the -1.7 to -2.3 MHz/mV that the ring had on vdd). The part that vreg carries is the change of
+vreg in the chain runs times the ring's sensitivity to its rail. The rest enters through the devices that
+still meet vdd, the ring's level shift and drivers. At ss_hot the pass works with about 100 mV across it
+and the regulator's loop gain at low frequencies falls to 6, so the DC rejection there (0.091) is the
+weakest of the three corners, and most of that corner's pushing (-0.16 of -0.19 MHz/mV) comes through
+the rail. At tt and ff_cold the rail carries a small share of the opposite sign, and the level shift
+and drivers carry the rest.
+
+ss_hot is also the weakest corner against frequency, with -7.3 dB at 1 MHz, and its rejection improves
+above that as the output capacitor takes over from a weak loop. At tt the rejection holds near -24 dB
+from 1 to 10 MHz and improves to -40 dB at 100 MHz. At ff_cold, where the loop's gain is highest, it is
+-35 dB at 1 and 100 MHz and weakest near 10 MHz, at -27 dB. The model bench of the same run reads the
+rejection over the whole band, and the greatest vreg per volt of vdd that it found was 0.093 near
+2.8 MHz at tt, 0.434 near 0.89 MHz at ss_hot and 0.044 near 14 MHz at ff_cold.
 
 The headroom is measured at each corner's own supply. At ss_hot, the corner of 0.665 V, the pass keeps
-101 mV with 0.6 mA, three to four times the ring's draw at the lock point, and tt and ff_cold keep more
-at their own supply. Their vreg moves by less than 0.2 % of a change of vdd, so at 0.665 V they would
-keep about 98 and 102 mV. This is inferred from their figures and the DC rejection, not run.
+101 mV with 0.6 mA, 3.1 to 4.4 times the ring's draw at the lock point (0.135 to 0.192 mA over the
+corners), and tt and ff_cold keep more at their own supply. Their vreg moves by about 1 % of a change of
+vdd or less, so at 0.665 V they would keep about 89 and 93 mV. This is inferred from their figures and
+the DC rejection, not run.
 
-From the release of pd the rail comes within 1 % of its level after 587, 748 and 633 ns at tt, ss_hot and
+From the release of pd the rail comes within 1 % of its level after 910, 834 and 352 ns at tt, ss_hot and
 ff_cold, set by the reference core's start and the 150 ns of the regulator's reference filter. The
 controller's bias-settle state lasts 256 reference cycles (1.024 µs) to cover it, so the band search
-counts the ring on its settled rail.
+counts the ring on its settled rail. At tt the state has 114 ns to spare.
 
 The supply jitter is the jitter that 1 mV rms of white noise on vdd from 10 kHz to 125 MHz adds to phi1d.
 The model bench carries the noise to vreg through the measured rejection against frequency (with the
 ring's draw at the lock point), to the ring's phase through its sensitivity to vreg, and shapes it as the
 ring's own noise, worst of M = 16 and 24 at /4. It is kept out of the random jitter, which takes vdd as
-quiet, and the two add in power (jitter_with_supply_ps, 2.663, 3.473 and 2.239 ps at tt, ss_hot and
-ff_cold). The regulator's own noise at vreg is a source of the random jitter (ring regulator, under
-Random jitter). With the ring on vdd the same 1 mV rms added about 2.9, 3.2 and 4.1 ps (design review,
-row 52).
+quiet, and the two add in power (jitter_with_supply_ps, 2.648, 3.448 and 2.336 ps at tt, ss_hot and
+ff_cold, model bench of [O]). The supply jitter is 0.119, 0.385 and 0.084 ps for each millivolt rms at
+tt, ss_hot and ff_cold, so ss_hot, with the weakest rejection, again sets the worst case. The regulator's
+own noise at vreg is a source of the random jitter (ring regulator, under Random jitter). With the ring
+on vdd the same 1 mV rms added about 2.9, 3.2 and 4.1 ps (design review, row 52).
 
 Supply steps and ripple
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -927,17 +946,18 @@ A step or ripple on vdd moves the ring by its pushing times the change, and the 
 window for some cycles without a slip. In lock such cycles are excursions as long as fewer than 32 come
 in a row, and they set STATUS.excursion and leave the outputs running (see Lock detection). The logic
 bench ran steps and 5 MHz ripple in lock at M = 16 and 24 on each corner's plant. Its plants are those of
-the earlier blocks, on vdd, from the model bench runs of e961a72 [C] that mahclk/params names, with only
-the pushing changed to the regulated rail's (-0.022, -0.167 and -0.016 MHz/mV at tt, ss_hot and ff_cold,
-from a supply bench run by hand on the working tree before 1e815ea, schematic, 2026-12-23), so their
-figures are of the model, run [O].
+the present blocks, from the model bench run [P] that mahclk/params names, with the ring moved by the
+regulated rail's pushing (-0.021, -0.189 and -0.0032 MHz/mV at tt, ss_hot and ff_cold, PUSHING_MHZ_PER_MV
+in mahclk/logic_tb.py, from supply bench runs by hand on the reference core with its triode share,
+schematic, 2026-12-23, against -0.022, -0.19 and -0.0037 MHz/mV in [O]). Their figures are of the model,
+run [O].
 
 Every step tried, up to ±200 mV, and every 5 MHz ripple tried, up to ±70 mV, kept the outputs running on
 all three plants at M = 16 and 24, and these are the largest sizes that the bench tries (steps of 35, 50,
-70, 100, 140 and 200 mV up and down, ripple of 17, 25, 35, 50 and 70 mV). A step of ±35 mV, the whole
-±5 % of the specification, left every cycle inside the window, and so did ripple of ±17 mV at 5 MHz
-(±8 mV at ff_cold), under which the loop reached lock from a cold start and held it. On vdd the same
-plants kept only ±50 to ±140 mV of step and ±50 to ±70 mV of ripple, and a ±35 mV step put up to
+70, 100, 140 and 200 mV up and down, ripple of 17, 25, 35, 50 and 70 mV). A step of ±35 mV, the whole ±5
+% of the specification, left every cycle inside the window, and so did ripple of ±17 mV at 5 MHz (±8 mV
+at ff_cold), under which the loop reached lock from a cold start and held it. On vdd the plants of the
+earlier blocks kept only ±50 to ±140 mV of step and ±50 to ±70 mV of ripple, and a ±35 mV step put up to
 22 cycles outside ([M]).
 
 The plant moves the ring linearly with the supply. It knows nothing of the regulator's headroom, which at
@@ -1045,30 +1065,25 @@ Plots
 
 .. figure:: plots/tuning_tt.png
 
-   Ring frequency of all 64 bands at VLO, VMID and VHI with the tracker at its preset, at tt. Ring bench,
-   schematic, run [H], on the blocks before the regulated rail, with the ring on vdd and the presets at
-   0.35, 0.50 and 0.65 of vdd. It has not been drawn again for the present blocks, whose ring bench gives
-   2.463 and 8.245 GHz for the lowest and highest frequencies at tt ([O]), against 2.521 and 8.633 GHz
-   in [A].
+   Ring frequency of all 64 bands at VLO, VMID and VHI with the tracker at its preset, at tt, with the
+   ring on its regulated rail (0.5799 V). Ring bench, schematic, run [O], which gives 2.497 and 8.340 GHz
+   for the lowest and highest frequencies, against 2.521 and 8.633 GHz in [A] with the ring on vdd.
 
 .. figure:: plots/lock_tt.png
 
    vctrl, and fb's offset from the reference beside the model's, in the first settling run at tt, closed
-   with fb 1 ns late. Lock bench of the sign-off run [C], on the blocks before the regulated rail, with the
-   detector, pump, filter, bias and tracker on transistors and the ring and dividers behavioural
-   (schematic), and the model. The run settled 151.5 ns after closing, as in [A]. On the present blocks
-   the same run settled 183.5 ns after closing ([O]), and the plot has not been drawn again.
+   with fb 1 ns late. Lock bench of run [O], with the detector, pump, filter, bias and tracker on
+   transistors and the ring and dividers behavioural (schematic), and the model. The run settled 151.5 ns
+   after closing, and the model came within 2.91 % of it.
 
 .. _phase noise plot:
 
 .. figure:: plots/phase_noise_ss_hot.png
 
    Phase noise of phi1d by source at ss_hot, M = 16 with the post-divider at /4 (1.0 GHz), the worst case
-   of the random jitter on the blocks before the regulated rail. Estimate from .noise and the ring's
-   impulse sensitivity on the schematic, model bench of the sign-off run [C]. Every source's jitter in the
-   legend equals that of the model bench of [A] to the legend's two decimals. The plot has no ring
-   regulator or supply line and has not been drawn again for the present blocks, whose model bench writes
-   the same plot with both lines (jitter_m16.png and jitter_m24.png in its run folder).
+   of the random jitter. Estimate from .noise and the ring's impulse sensitivity on the schematic, model
+   bench of run [O]. The legend gives each source's jitter, the ring regulator's among them, and the
+   supply line of 1 mV rms, which the total leaves out.
 
 .. figure:: plots/controller.png
 
@@ -1098,21 +1113,24 @@ excursion count only against the stand-in controllers of its test. The fractiona
 architecture plan is not built, and only the integer modes above exist.
 
 The supply step and ripple figures come from the loop model with the ring's DC pushing measured on the
-schematic, on plants whose ring parameters are those of the blocks before the regulated rail, and the
-plant knows nothing of the regulator's headroom. No transistor run of a supply step or of ripple has been
-made. The ring regulator is free of dropout at 0.665 V at the three corners only by the headroom figures
-under Supply rejection, measured at ss_hot and inferred at tt and ff_cold. Its DC rejection at ss_hot is
-0.081 (0.191 with 0.6 mA), the weakest corner, where the pass works with about 100 mV across it and the
-loop's gain at low frequencies is 6. The crossings and the doubled wire loads are of the blocks before
-the regulated rail and have not been repeated on the present blocks.
+schematic, on plants measured on the present blocks [P], and the plant knows nothing of the regulator's
+headroom. No transistor run of a supply step or of ripple has been made. The ring regulator is free of
+dropout at 0.665 V at the three corners only by the headroom figures under Supply rejection, measured at
+ss_hot and inferred at tt and ff_cold. Its DC rejection at ss_hot is 0.091 (0.20 with 0.6 mA), the
+weakest corner, where the pass works with about 100 mV across it and the loop's gain at low frequencies
+is 6. The crossings and the doubled wire loads are of the blocks before the regulated rail and have not
+been repeated on the present blocks.
 
-On the regulated rail the drift margin at ss_hot is 0.0075 and the landing margin 9.0 mV, the thinnest
-margins of the ring's rows, the static phase error at ss_hot is 46.0 ps against the specification's
-50 ps, and the ring's gain flatness at tt lies just outside the plan's ±15 % (below).
+On the regulated rail the drift margin at ss_hot is 0.027 and the landing margin 9.1 mV, the thinnest
+margins of the ring's rows, and the static phase error at ss_hot is 43.6 ps against the specification's
+50 ps. The start-up of the rail at tt, 910 ns, leaves 114 ns of the 1.024 µs bias-settle state. The
+ring's gain flatness lies within the plan's ±15 % at the three corners, at 14.23 % at tt, but not in the
+cases listed below.
 
 A frequency walk of about 0.1 % (a stuck control voltage, for example) crosses the whole lock window
 within one 64-cycle block, so it can be taken for lock once, with out_en high for at most 98 cycles,
-before the drift rule gates it and the repeated loss calibrates from the start.
+before the drift rule gates it and the repeated loss calibrates from the start. In the logic bench of [O]
+out_en did not rise again after the drift gated it, at 0.1 % or at 1 % fast.
 
 signoff/pending also lists the two items below, each with its best figures.
 
@@ -1145,11 +1163,11 @@ Ring gain flatness
 ~~~~~~~~~~~~~~~~~~
 
 The architecture plan (section Loop) asks that the ring's local gain at VMID stay within ±15 % over VMID
-± the landing error. On the regulated rail the change is 15.08 % at tt, just outside that, and 9.89 and
-12.28 % at ss_hot and ff_cold ([O]). VMID at 0.415 of the top was chosen with the ring bench at tt and
+± the landing error. On the regulated rail the change is 14.23 % at tt, just inside that, and 9.91 and
+11.42 % at ss_hot and ff_cold ([O]). VMID at 0.415 of the top was chosen with the ring bench at tt and
 ss_hot between two bounds. VLO, 0.135 of the top below it, must stay at 0.28 of the top for the pump's
 sink, and VMID at 0.43 cost drift_margin at ss_hot (doc/failures/supply-ring-on-rail.rst). The crossover
-rows hold at the three corners with this spread (7.79 to 10.97 MHz, [O]). On the blocks before the
+rows hold at the three corners with this spread (7.85 to 10.86 MHz, [O]). On the blocks before the
 regulated rail the change held at the three corners at wire = 1 (7.11 to 11.16 %, [A]) but not in the
 cases below, which have not been run on the present blocks.
 

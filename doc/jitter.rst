@@ -205,7 +205,7 @@ The standalone run takes the sampled loop of mahclk/loop.py with the trim that p
 Results
 -------
 
-The figures below are an estimate from the model bench of the CI check run of commit 1e815ea
+The figures below are an estimate from the model bench of the CI check run of commit 22847ca
 (2026-12-23), on the schematic blocks with the ring on its regulated rail. The band and trim are the
 bench's own, the post-divider is at /4, and jitter is in ps rms of phi1d from 10 kHz to 125 MHz. The
 supply columns give the line of 1 mV rms of white noise on vdd, which the total leaves out.
@@ -213,9 +213,9 @@ supply columns give the line of 1 mV rms of white noise on vdd, which the total 
 =======  =======================  =======================  =========  =====================  ================
 Corner   M = 16, 1.0 GHz          M = 24, 1.5 GHz          jitter_ps  supply, M = 16 and 24  supply_jitter_ps
 =======  =======================  =======================  =========  =====================  ================
-tt       2.658 (band 30, trim 9)  2.663 (band 10, trim 3)  2.663      0.021, 0.014           0.021
-ss_hot   3.464 (band 23, trim 8)  3.205 (band 8, trim 4)   3.464      0.259, 0.166           0.259
-ff_cold  2.239 (band 47, trim 8)  2.159 (band 19, trim 3)  2.239      0.013, 0.009           0.013
+tt       2.646 (band 31, trim 9)  2.640 (band 11, trim 3)  2.646      0.119, 0.082           0.119
+ss_hot   3.427 (band 23, trim 8)  3.189 (band 8, trim 4)   3.427      0.385, 0.244           0.385
+ff_cold  2.335 (band 48, trim 8)  2.184 (band 20, trim 3)  2.335      0.084, 0.056           0.084
 =======  =======================  =======================  =========  =====================  ================
 
 The parts at ss_hot:
@@ -223,10 +223,10 @@ The parts at ss_hot:
 =======================  ===============  ===============
 Part                     M = 16, 1.0 GHz  M = 24, 1.5 GHz
 =======================  ===============  ===============
-ring                     2.156            2.071
+ring                     2.154            2.071
 ring supply              2.267            2.094
-ring regulator           1.150            0.731
-pump and bias            0.795            0.835
+ring regulator           1.038            0.660
+pump and bias            0.793            0.833
 filter R1                0.385            0.525
 tracker                  0.110            0.099
 feedback divider         0.174            0.178
@@ -234,17 +234,18 @@ ring driver              0.076            0.062
 post-divider             0.143            0.117
 phase generator          0.187            0.153
 buffers                  0.077            0.063
-total                    3.464            3.205
-supply, 1 mV rms, apart  0.259            0.166
+total                    3.427            3.189
+supply, 1 mV rms, apart  0.385            0.244
 =======================  ===============  ===============
 
-The worst mode is M = 16 at ss_hot, and jitter_ps is 3.464 ps against the specification's 5 ps. The ring
-regulator gives 0.825 to 1.150 ps at M = 16 over the corners and 0.544 to 0.731 ps at M = 24. Against the
-blocks on vdd (below), the ring's own line at ss_hot and M = 16 fell from 2.338 to 2.156 ps and the ring
-supply rose from 2.198 to 2.267 ps, and the regulator's 1.150 ps more than accounts for the rise of
-jitter_ps from 3.339 ps. The supply line gives at most 0.259 ps, at ss_hot, where the regulator's
-rejection is weakest, against the project's own 1 ps (row supply_jitter). With the ring on vdd the same
-1 mV rms added about 2.9, 3.2 and 4.1 ps at tt, ss_hot and ff_cold (doc/design_review.rst, row 52).
+The worst mode is M = 16 at ss_hot, and jitter_ps is 3.427 ps against the specification's 5 ps. The ring
+regulator gives 0.992 to 1.155 ps at M = 16 over the corners and 0.660 to 0.760 ps at M = 24, and at
+ff_cold and M = 16 it exceeds the ring's own line (1.063 ps). Against the blocks on vdd (below), the
+ring's own line at ss_hot and M = 16 fell from 2.338 to 2.154 ps and the ring supply rose from 2.198 to
+2.267 ps, and the regulator's 1.038 ps more than accounts for the rise of jitter_ps from 3.339 ps. The
+supply line gives at most 0.385 ps, at ss_hot, where the regulator's rejection is weakest, against the
+project's own 1 ps (row supply_jitter). With the ring on vdd the same 1 mV rms added about 2.9, 3.2 and
+4.1 ps at tt, ss_hot and ff_cold (doc/design_review.rst, row 52).
 
 On the blocks before the regulated rail, the model bench of the sign-off run (``make signoff``) on a
 clean clone of commit e961a72 (2026-12-22) gave 2.505 and 2.510 ps at tt, 3.339 and 3.299 ps at ss_hot
@@ -262,10 +263,12 @@ phase generator's n2 (204 fs). The flicker of the output path gave 0.012 ps over
 I = C·dV/dt, the drive current over the slew at phi1d gave 130 fF, which is its 120 fF load at ss_hot
 with 5 fF of wire and the buffer's drains.
 
-In the CI check run of commit 1e815ea (2026-12-23) the divider and output path cost 35, 35 and 41 s of
-ngspice analysis time at tt, ss_hot and ff_cold, once a corner, and the bench's whole jitter estimate
-592, 619 and 613 s of CPU for both modes, with both modes and the path run side by side. The regulator's
-rejection and noise runs for the supply and regulator lines run beside them.
+In the CI check run of commit 22847ca (2026-12-23) the divider and output path cost 90, 66 and 70 s of
+ngspice CPU at tt, ss_hot and ff_cold, once a corner (jitter_path_cpu_s), and the bench's whole jitter
+estimate 903, 998 and 934 s of CPU for both modes (jitter_cpu_s), with both modes and the path run side by
+side. The machine of that run ran the same decks at about half the speed of earlier runs
+(doc/simulator_rate.rst). The regulator's rejection and noise runs for the supply and regulator lines run
+beside them.
 
 Ring and loop alone
 ~~~~~~~~~~~~~~~~~~~

@@ -154,8 +154,8 @@ reference edges to that of the fb edges, the ring's phase sampled once a referen
 is meant as a bound on the margin and overstates every figure. Between reference edges the ring's phase
 follows L(s) itself, and the transfer to it, L(jω)/(1 + L(z)), lies slightly below H(z), so the exact
 loop's figures are the larger. The model gave the figures of both other transfers against those of H(z)
-as below, over every case of the three corners, on the parameters committed in mahclk/params from the
-model bench run of commit e961a72, on the blocks before the regulated rail:
+as below, over every case of the three corners, on the parameters then committed in mahclk/params from
+the model bench run of commit e961a72, on the blocks before the regulated rail:
 
 =========================================  ================  ===============  ====================
 Transfer against H(z)                      Bandwidth         Peaking (dB)     Reference jitter
@@ -285,34 +285,32 @@ Results
 -------
 
 The figures below are from the model with its parameters measured on the schematic, by the model bench of
-the CI check run of commit 1e815ea (2026-12-23) at the three corners, on the blocks with the ring on its
+the CI check run of commit 22847ca (2026-12-23) at the three corners, on the blocks with the ring on its
 regulated rail. The closed-loop rows use TARGET 596 and the -150 dBc/Hz reference, and the cold start
 runs the controller's RTL with its bias-settle state of 256 cycles.
 
 =======================  ============  ============  ============  =====
 Figure                   tt            ss_hot        ff_cold       Limit
 =======================  ============  ============  ============  =====
-crossover_min_mhz        7.7916        7.7963        8.4723        ≥ 6
-crossover_max_mhz        10.2471       10.9672       10.8765       ≤ 12
-phase_margin_deg         57.1221       52.8300       56.3269       ≥ 50
-phase_margin_exact_deg   63.4834       59.9218       61.3421
-closed_loop_bw_min_mhz   11.8122       12.2399       12.8312
-closed_loop_bw_max_mhz   16.2030       18.1908       16.8974
-peaking_db               1.4829        1.1285        1.9800
-reference_jitter_ps      0.1322        0.1355        0.1411
+crossover_min_mhz        7.8489        7.8539        8.2904        ≥ 6
+crossover_max_mhz        10.1042       10.8602       10.7845       ≤ 12
+phase_margin_deg         57.2712       53.0334       56.3216       ≥ 50
+phase_margin_exact_deg   63.5474       60.0579       61.2376
+closed_loop_bw_min_mhz   11.9094       12.3446       12.5309
+closed_loop_bw_max_mhz   15.9377       17.9890       16.7341
+peaking_db               1.4744        1.1216        1.9991
+reference_jitter_ps      0.1313        0.1348        0.1405
 cold_start_us            5.123         5.123         5.123         ≤ 8
-ILSB (µA)                5.71          4.98          7.07
-divider delay (ps)       78.4          103.5         61.8
+ILSB (µA)                5.79          4.98          7.16
+divider delay (ps)       78.4          103.5         61.7
 lock window (ps)         128.4         185.4         91.4
-ring capacitance (fF)    9.23          8.49          11.66
-tracker gm (µS), C (pF)  0.207, 40.0   0.130, 48.0   0.396, 32.0
+ring capacitance (fF)    9.30          8.49          11.83
+tracker gm (µS), C (pF)  0.200, 40.0   0.130, 48.0   0.379, 32.0
 tracker reach down, up   -21 %, +60 %  -42 %, +60 %  -25 %, +60 %
 =======================  ============  ============  ============  =====
 
-At tt and ss_hot the least bandwidth and the greatest peaking come from the case of the lowest crossover,
-and at every corner the greatest bandwidth and reference jitter from that of the highest crossover. At
-ff_cold the greatest peaking comes from the case of the lowest crossover, and the least bandwidth,
-12.831 MHz, from M = 23 at the slow landing with the down current, within 0.01 MHz of that case's.
+At every corner the least bandwidth and the greatest peaking come from the case of the lowest crossover,
+and the greatest bandwidth and reference jitter from that of the highest crossover.
 
 Each mode's trim, Kv (GHz/V) and crossover (MHz) at VMID with the up current (m16_trim to
 m24_kv_ghz_per_v) are below, from the same run.
@@ -320,23 +318,23 @@ m24_kv_ghz_per_v) are below, from the same run.
 ==  =================  =================  ==================
 M   tt                 ss_hot             ff_cold
 ==  =================  =================  ==================
-16  9, 2.0128, 9.2362  8, 2.0650, 9.0538  8, 2.2437, 9.9311
-17  8, 2.2426, 9.1291  7, 2.2461, 8.7330  7, 2.4571, 9.6310
-18  7, 2.4770, 8.9478  6, 2.6148, 8.9433  6, 2.7736, 9.5909
-19  7, 2.8120, 9.5638  6, 2.8572, 9.2235  6, 3.0701, 10.0112
-20  6, 3.1739, 9.5740  5, 3.0892, 8.8481  5, 3.4187, 9.8539
-21  5, 3.4273, 9.1822  5, 3.3834, 9.1876  4, 3.8250, 9.7109
-22  4, 3.8573, 9.1154  4, 3.7234, 8.9450  4, 4.1375, 9.9958
-23  4, 4.1713, 9.4016  4, 4.0262, 9.2183  3, 4.4481, 9.4798
-24  3, 4.5747, 9.0897  4, 4.2594, 9.3316  3, 4.9000, 9.9549
+16  9, 1.9878, 9.2452  8, 2.0658, 9.0599  8, 2.1961, 9.8607
+17  7, 2.2844, 8.8645  8, 2.2465, 9.2494  7, 2.4371, 9.6780
+18  7, 2.5198, 9.2028  6, 2.6153, 8.9476  6, 2.7820, 9.7357
+19  6, 2.8613, 9.2403  6, 2.8582, 9.2293  5, 3.0717, 9.4865
+20  6, 3.1072, 9.5072  5, 3.0904, 8.8540  4, 3.4888, 9.4553
+21  5, 3.4825, 9.4339  5, 3.3842, 9.1924  4, 3.7630, 9.6869
+22  4, 3.7587, 9.0133  4, 3.7244, 8.9500  3, 4.1146, 9.3119
+23  4, 4.0616, 9.2902  4, 4.0274, 9.2236  3, 4.5350, 9.7656
+24  3, 4.4444, 8.9634  4, 4.2605, 9.3366  3, 4.7978, 9.8878
 ==  =================  =================  ==================
 
-At tt the lowest crossover comes from M = 18 with the band landing slow and the down current (Kv
-2.334 GHz/V against 2.477 at VMID), and the highest crossover and both least margins from M = 21 at the
-tracker's high end with the up current. At ss_hot the lowest crossover comes from M = 17 with the band
-landing slow and the down current, and the highest crossover and both least margins from M = 21 at the
+At tt the lowest crossover comes from M = 17 with the band landing slow and the down current (Kv
+2.186 GHz/V against 2.284 at VMID), and the highest crossover and both least margins from M = 18 at the
+tracker's high end with the up current. At ss_hot the lowest crossover comes from M = 20 with the band
+landing slow and the down current, and the highest crossover and both least margins from M = 17 at the
 tracker's high end with the up current. At ff_cold the lowest crossover and both least margins come from
-M = 16 with the band landing slow and the down current, and the highest crossover from M = 16 with the
+M = 20 with the band landing slow and the down current, and the highest crossover from M = 16 with the
 band landing fast and the up current.
 
 The model bench also prints the supply line of the jitter estimate: supply_jitter_ps, the jitter that
@@ -347,7 +345,8 @@ bench runs the supply bench's rejection and regulator-noise measurements beside 
 On the blocks before the regulated rail, the model bench of the sign-off run (``make signoff``, that is
 ``signoff run signoff/mahclk.toml``) on a clean clone of commit e961a72 (2026-12-22) gave crossovers of
 8.07 to 10.98 MHz, phase margins of 54.78 to 56.52° (61.23 to 63.07° exact), a cold start of 4.263 to
-4.299 µs with the earlier lock rule and a bias-settle state of 64 cycles, and the parameters of
-mahclk/params that the logic bench still uses. The model's rows agreed with the root search of commit
+4.299 µs with the earlier lock rule and a bias-settle state of 64 cycles, and the parameters that
+mahclk/params held until they were copied from a model bench run on the present blocks (2026-12-23, the
+run that the files name). The model's rows agreed with the root search of commit
 cc6029c within the tolerance above on the parameters of that commit's run, and doc/wireload.rst gives
 that run's figures with every wire load doubled.

@@ -164,6 +164,12 @@ b1c345f      41.5      265.7       trtol = 1 only with the 20 ps step
                                    group 1,034 s, faults 358 s, SIGNOFF PASS
 590ba3e      23.3      158.1       the relock path and the fourth fault, whose flow run sits in
                                    the faults group; spec group 992 s, faults 378 s, SIGNOFF PASS
+22847ca      77.7      498.8       since 1e815ea (36.2 minutes, 240.3 CPU-minutes), the
+                                   reference core with a triode share at 4.5 µA, the supply
+                                   bench on the lock point's draw, decks repeated with gmin
+                                   stepped or rshunt 1e11 where their operating point fails;
+                                   spec group 3,162 s, faults 1,427 s, SIGNOFF PASS, on a
+                                   machine that ran the same decks at about half the speed
 ===========  ========  ==========  ==========================================================
 
 Whole-loop settling on transistors
@@ -241,4 +247,39 @@ Since then the chain at vdd itself is no longer run: the rejection's ac run take
 lock point on its ideal rail, and the model bench's own rejection runs (supply.rejection) no longer run a
 chain at all, which takes one chain run a corner from the supply bench and one from each model bench run,
 the fault run of pump_base_leg_half included.
+
+The CI check run of commit 22847ca (fresh clone, empty HOME, 2026-12-23), on the reference core with its
+triode share at 4.5 µA, took 4,662 s (77.7 minutes) on 8 cores and ended SIGNOFF PASS with 28 of 28 items
+and 4 of 4 faults caught. `make test` passed 1,100 cases in 27.7 s, the spec group took 3,162 s and the
+faults group 1,427 s. The ngspice.log files that the run kept add up to 498.8 CPU-minutes of analysis
+(383.0 in the spec group), each counted by its last "Total analysis time". The run is over the plan's
+45 minutes for `signoff run`, over the 30 minutes that CI aims at, and over the plan's 280 CPU-minutes.
+Each bench's CPU at each corner is its cpu_s (the phases bench prints its own total instead), in seconds.
+
+=======  ==========  ==========  ===========  ===============================================
+Bench    tt (s)      ss_hot (s)  ff_cold (s)  Figure
+=======  ==========  ==========  ===========  ===============================================
+ring     1,090.8     1,067.2     1,079.2      cpu_s
+supply   889.7       830.0       732.4        cpu_s
+divider  638.6       613.5       715.1        cpu_s
+pump     290.0       281.1       305.4        cpu_s
+phases   254         255         263          the bench's own total of ngspice CPU, 24 runs
+model    797.0       595.7       939.6        cpu_s, the block measurements and ring runs
+model    903.4       997.9       934.3        jitter_cpu_s, the jitter estimate of both modes
+lock     2,610.0     2,123.2     3,756.2      cpu_s
+=======  ==========  ==========  ===========  ===============================================
+
+The lock bench at ff_cold cost the most, with 1,496 s in its first settling run, 563 s in the second and
+1,545 s in the transistor runs. Both of its settling runs found no operating point, even with gmin
+stepped, and started from given voltages. The logic bench took 896 s of wall time in the spec group,
+against 184 s in the run of 1e815ea.
+
+The run took more than twice the 36.2 minutes of the run of 1e815ea, and its ngspice analysis came to
+498.8 against 240.3 CPU-minutes. The blocks do not account for it. The ring bench at tt cost 1,010.7
+CPU-s on the tree of commit 22c0732 (the blocks of 1e815ea) and 994.5 CPU-s on 22847ca, run side by side
+by hand on the same machine the same evening, during the last 14 minutes of the CI run's faults group,
+which until then had the machine to itself. The divider bench, whose circuits are unchanged since
+224251f, cost 639, 614 and 715 s a corner in this run against 5.4, 5.1 and 5.2 minutes in the run of
+224251f. The machine of this run therefore ran the same decks at about half the speed, and its run time
+is a figure of that machine rather than of the design.
 

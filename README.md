@@ -34,8 +34,8 @@ cycles in a row outside the lock window, so a supply step or ripple inside the �
 the phase without a slip, only sets the excursion bit in STATUS and keeps the outputs running. The
 controller's bench closes it around the loop model on parameters that the model bench measured at each
 corner (mahclk/params, written by `python3 -m mahclk.params copy`, which names the run). Those parameters
-are still the ones measured on the blocks before the regulated rail (commit e961a72), with only the
-ring's supply pushing taken from the supply bench. doc/controller.rst is its reference page, and it also
+were measured on the present blocks by a model bench run at the three corners (2026-12-23), and the ring's
+supply pushing comes from the supply bench. doc/controller.rst is its reference page, and it also
 describes the controller's layout by the stock OpenROAD flow on the ASAP7 cells, the flow bench and
 `make flow`, with the routed design's timing, area and power.
 
@@ -58,8 +58,8 @@ describes the controller's layout by the stock OpenROAD flow on the ASAP7 cells,
 
 Every figure below is from the schematic (transistors, pre-layout) or from the model on parameters
 measured on the schematic, by the named bench at the named corner, from the CI check run of commit
-1e815ea (`.ci/run` on a fresh clone with an empty HOME, 2026-12-23, 36.2 minutes, SIGNOFF PASS with 28 of
-28 items and 4 of 4 faults), unless the row says otherwise.
+22847ca (`.ci/run` on a fresh clone with an empty HOME, 2026-12-23, 77.7 minutes on 8 cores, SIGNOFF PASS
+with 28 of 28 items and 4 of 4 faults), unless the row says otherwise.
 
 Corners are tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, R and C +20 %) and ff_cold (0.735 V, -40 °C, R
 and C -20 %). The CI run of `signoff run` measures all of them again on every landing, and its report
@@ -77,49 +77,49 @@ found the regulator short of loop gain at ss with R -20 %.
 
 | Row | Limit | tt | ss_hot | ff_cold | wire = 2 | Bench and source |
 |---|---|---|---|---|---|---|
-| ring_low_edge, f_low_ghz | ≤ 4.0 GHz | 2.463 | 2.025 | 3.269 | 3.404 ff_cold | ring, schematic |
-| ring_high_edge, f_high_ghz | ≥ 6.0 GHz | 8.245 | 7.627 | 9.311 | 6.994 ss_hot | ring, schematic |
-| band_overlap, overlap_pct | ≥ 30 % | 134 | 84 | 246 | 50.7 ss_hot | ring, schematic |
-| band_landing, landing_margin_mv | ≥ 0 mV | 16.0 | 9.0 | 32.6 | 12.0 ss_hot | ring, schematic |
-| drift_margin (own row) | ≥ 0 | 0.2785 | 0.0075 | 0.6086 | 0.112 ss_hot | ring, schematic |
-| supply_pushing (own row), pushing_abs_mhz_per_mv | ≤ 0.23 MHz/mV | 0.024 | 0.17 | 0.00056 | not run | supply, schematic, M = 20 lock point, vctrl and vtrack held, vdd ± 10 mV through bias, regulator and ring, against -2.01, -1.72 and -2.32 MHz/mV for the ring on vdd |
-| regulator_margin (own row), loop_pm_min_deg | ≥ 45° | 85.3 | 95.0 | 79.8 | not run | supply, schematic, the ring regulator's loop at 0.1, 0.3 and 0.6 mA |
-| (no row) dc_rejection |  | 0.0014 | 0.081 | 0.00017 | not run | supply, schematic, dvreg/dvdd at 0.15 mA, the ring's draw, vdd ± 20 mV |
-| (no row) headroom_mv |  | 133 | 101 | 172 | not run | supply, schematic, vdd less vreg at 0.6 mA, at the corner's vdd (0.665 V at ss_hot) |
-| (no row) startup_ns |  | 587 | 748 | 633 | not run | supply, schematic, pd released to vreg within 1 %, against the 1,024 ns bias-settle state |
+| ring_low_edge, f_low_ghz | ≤ 4.0 GHz | 2.497 | 2.026 | 3.311 | 3.404 ff_cold | ring, schematic |
+| ring_high_edge, f_high_ghz | ≥ 6.0 GHz | 8.340 | 7.629 | 9.417 | 6.994 ss_hot | ring, schematic |
+| band_overlap, overlap_pct | ≥ 30 % | 141 | 85 | 256 | 50.7 ss_hot | ring, schematic |
+| band_landing, landing_margin_mv | ≥ 0 mV | 13.9 | 9.1 | 33.9 | 12.0 ss_hot | ring, schematic |
+| drift_margin (own row) | ≥ 0 | 0.3518 | 0.0270 | 0.7093 | 0.112 ss_hot | ring, schematic |
+| supply_pushing (own row), pushing_abs_mhz_per_mv | ≤ 0.23 MHz/mV | 0.022 | 0.19 | 0.0037 | not run | supply, schematic, M = 20 lock point, vctrl and vtrack held, vdd ± 10 mV through bias, regulator and ring, against -2.01, -1.72 and -2.32 MHz/mV for the ring on vdd |
+| regulator_margin (own row), loop_pm_min_deg | ≥ 45° | 85.5 | 94.7 | 80.1 | not run | supply, schematic, the ring regulator's loop at 0.1, 0.3 and 0.6 mA |
+| (no row) dc_rejection |  | 0.00063 | 0.091 | -0.00075 | not run | supply, schematic, dvreg/dvdd at 0.15 mA, the ring's draw, vdd ± 20 mV |
+| (no row) headroom_mv |  | 123 | 101 | 163 | not run | supply, schematic, vdd less vreg at 0.6 mA, at the corner's vdd (0.665 V at ss_hot) |
+| (no row) startup_ns |  | 910 | 834 | 352 | not run | supply, schematic, pd released to vreg within 1 %, against the 1,024 ns bias-settle state |
 | divider_ratios, ratio_errors | 0 | 0 | 0 | 0 | 0 at every corner | divider, schematic |
 | divider_ratios_rail, ratio_errors_rail | 0 | 0 | 0 | 0 | 0 at every corner | divider, schematic |
-| static_phase_error, phase_error_ps | ≤ 50 ps | 33.0 | 46.0 | 31.9 | 34.9 tt | pump, schematic |
-| reference_spur, spur_dbc | ≤ -32 dBc | -60.6 | -62.9 | -42.1 | -39.5 ff_cold | pump, schematic, ring gain of band 0 |
+| static_phase_error, phase_error_ps | ≤ 50 ps | 28.5 | 43.6 | 32.3 | 34.9 tt | pump, schematic |
+| reference_spur, spur_dbc | ≤ -32 dBc | -54.0 | -66.1 | -56.8 | -39.5 ff_cold | pump, schematic, ring gain of band 0 |
 | lock_window, window_errors | 0 | 0 | 0 | 0 | 0 at every corner | pump, schematic |
 | nonoverlap_gap, gap_ps (20 seeds) | ≥ 15 ps | 31.4 | 43.8 | 24.5 | 31.6 ff_cold | phases, schematic with mismatch |
 | half_rate_duty, duty_pct (stretch) | 48 to 52 % | 50.36 | 50.64 | 50.29 | 50.69 ss_hot | phases, schematic with mismatch |
 | (no row) rise_max_ps, fall_max_ps | | 26.00, 22.85 | 46.88, 38.21 | 14.49, 13.52 | not run | phases, 20 to 80 % into 100 fF, slowest of the four phases over 20 seeds |
 | (no row) skew_fall_min_ps, _max_ps | | 4.86, 8.34 | 5.74, 11.28 | 4.39, 6.50 | not run | phases, phi1d behind phi1 and phi2d behind phi2 on the falling edge, over 20 seeds |
-| crossover_low, crossover_min_mhz | ≥ 6 MHz | 7.79 | 7.80 | 8.47 | 7.80 ss_hot | model, every M after trim |
-| crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.25 | 10.97 | 10.88 | 11.22 tt | model, every M after trim |
-| phase_margin, phase_margin_deg | ≥ 50° | 57.1 | 52.8 | 56.3 | 54.4 ss_hot | model, Tref/2 sampling delay and divider delay |
-| (model) phase_margin_exact_deg |  | 63.5 | 59.9 | 61.3 | 61.0 ss_hot | model, exact per-cycle loop |
-| (model) closed_loop_bw_min_mhz, _max_mhz | | 11.81, 16.20 | 12.24, 18.19 | 12.83, 16.90 | not run | model, exact per-cycle loop, -3 dB of the reference-to-output phase transfer, every M after trim |
-| (model) peaking_db |  | 1.48 | 1.13 | 1.98 | not run | model, as above, greatest over the modes |
-| (model) reference_jitter_ps |  | 0.132 | 0.136 | 0.141 | not run | model, added by a reference with a -150 dBc/Hz white floor, 10 kHz to 125 MHz, worst mode |
+| crossover_low, crossover_min_mhz | ≥ 6 MHz | 7.85 | 7.85 | 8.29 | 7.80 ss_hot | model, every M after trim |
+| crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.10 | 10.86 | 10.78 | 11.22 tt | model, every M after trim |
+| phase_margin, phase_margin_deg | ≥ 50° | 57.3 | 53.0 | 56.3 | 54.4 ss_hot | model, Tref/2 sampling delay and divider delay |
+| (model) phase_margin_exact_deg |  | 63.5 | 60.1 | 61.2 | 61.0 ss_hot | model, exact per-cycle loop |
+| (model) closed_loop_bw_min_mhz, _max_mhz | | 11.91, 15.94 | 12.34, 17.99 | 12.53, 16.73 | not run | model, exact per-cycle loop, -3 dB of the reference-to-output phase transfer, every M after trim |
+| (model) peaking_db |  | 1.47 | 1.12 | 2.00 | not run | model, as above, greatest over the modes |
+| (model) reference_jitter_ps |  | 0.131 | 0.135 | 0.141 | not run | model, added by a reference with a -150 dBc/Hz white floor, 10 kHz to 125 MHz, worst mode |
 | cold_start, cold_start_us | ≤ 8 µs | 5.12 | 5.12 | 5.12 | 4.28 tt (earlier lock rule, 64-cycle bias state) | model bench: controller RTL on Icarus around the model, slowest M, bias-settle state of 256 cycles |
-| random_jitter, jitter_ps | ≤ 5 ps | 2.66 | 3.46 | 2.24 | 3.31 ss_hot | estimate of phi1d from .noise and impulse sensitivity: ring, ring regulator, loop, feedback divider, post-divider at /4, phase generator and buffers, worst of M = 16 and 24, vdd quiet, model bench |
-| supply_jitter (own row), supply_jitter_ps | ≤ 1 ps | 0.021 | 0.259 | 0.013 | not run | estimate, model bench: 1 mV rms of white noise on vdd, 10 kHz to 125 MHz, through the measured rejection, worst mode, kept apart from jitter_ps |
+| random_jitter, jitter_ps | ≤ 5 ps | 2.65 | 3.43 | 2.33 | 3.31 ss_hot | estimate of phi1d from .noise and impulse sensitivity: ring, ring regulator, loop, feedback divider, post-divider at /4, phase generator and buffers, worst of M = 16 and 24, vdd quiet, model bench |
+| supply_jitter (own row), supply_jitter_ps | ≤ 1 ps | 0.119 | 0.385 | 0.084 | not run | estimate, model bench: 1 mV rms of white noise on vdd, 10 kHz to 125 MHz, through the measured rejection, worst mode, kept apart from jitter_ps |
 | lock_typical, lock_corners, locked | 1 | 1 | 1 | 1 | 1 at every corner | lock, settling run and transistor run |
-| model_agreement, model_error_pct | ≤ 20 % | 5.80 | 4.97 | 6.01 | 6.93 tt | lock, model against the settling runs and run B, every block on its own supply source for the power by block |
-| power, power_mw | ≤ 15 mW at tt | 1.357 | 1.187 | 1.614 | 1.356 tt | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF); by block in doc/datasheet.rst |
-| logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the parameters of the three corners (earlier blocks, pushing of the regulated rail), 33 cases with the bring-up's six |
+| model_agreement, model_error_pct | ≤ 20 % | 4.87 | 4.99 | 3.08 | 6.93 tt | lock, model against the settling runs and run B, every block on its own supply source for the power by block |
+| power, power_mw | ≤ 15 mW at tt | 1.370 | 1.189 | 1.636 | 1.356 tt | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF); by block in doc/datasheet.rst |
+| logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the parameters of the three corners (present blocks, pushing of the regulated rail), 33 cases with the bring-up's six |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | not run | logic, reset test with fb stopped |
 | (no row) relock_us | | 0.548 | | | not run | logic, one reference edge missing in lock, worst of the three corners' plants and the marker's four phases; out_en low 0.528 µs at most |
 | (no row) step_outside_cycles | | 0 | | | not run | logic, cycles outside the lock window after a ±35 mV supply step in lock, worst of the three plants at M = 16 and 24, outputs kept |
 | (no row) largest_step_mv, largest_ripple_mv | | 200, 70 | | | not run | logic, largest supply step and 5 MHz ripple amplitude tried that kept the outputs running on all three plants at M = 16 and 24, the largest sizes tried, on plants that know nothing of the regulator's headroom |
-| (no row) drift_gate_cycles | | 90 | | | not run | logic, vctrl stuck with fb 0.1 % fast to out_en low |
+| (no row) drift_gate_cycles | | 70 | | | not run | logic, vctrl stuck with fb 0.1 % fast to out_en low |
 | flow_violations, violations | 0 | 0 | | | not run | flow: routed controller, DRC and antenna |
 | setup_slack, setup_slack_ps | ≥ 0 ps | 265.35 | | | not run | flow: own OpenSTA at the slow and fast Liberty with a 5 % derate, worse of the two (slow) |
 | hold_slack, hold_slack_ps | ≥ 0 ps | 18.69 | | | not run | flow: as above, worse of the two (fast) |
 | (no row) bringup_start_us | | 5.376 | | | not run | logic, the bring-up program through the register block, slowest of 27 starts at every M and post-divider code on the tt and on the ss_hot plant |
-| (no row) bringup_relock_us | | 3.856 | | | not run | logic, reference stopped for 2 µs while the bring-up watches lock, from its return to lock |
+| (no row) bringup_relock_us | | 3.860 | | | not run | logic, reference stopped for 2 µs while the bring-up watches lock, from its return to lock |
 
 ## Quick start
 
@@ -136,27 +136,33 @@ program into build/bringup and runs the lock bench at tt, and `make test` runs t
 
 ## Notes on the results
 
-The ring regulator holds vreg at 0.570, 0.582 and 0.564 V at tt, ss_hot and ff_cold (ring bench). Its
-rejection from vdd is -45, -18 and -46 dB at 1 MHz and -42, -22 and -51 dB at 10 MHz, and its loop
-crosses over at 9 to 92 MHz (supply bench). ss_hot is its weakest corner, where the pass has about 100 mV
-across it at 0.665 V and the DC rejection is 0.081 against 0.0014 at tt. The regulator's own noise is a
-line of the random jitter (ring regulator, 0.82 to 1.15 ps at M = 16), and 1 mV rms of white supply noise
-adds the supply_jitter row, kept apart from jitter_ps, which takes vdd as quiet. doc/datasheet.rst,
-section Supply rejection, gives every figure.
+The ring regulator holds vreg at 0.580, 0.582 and 0.573 V at tt, ss_hot and ff_cold (ring bench). Its
+rejection from vdd is -23, -7 and -35 dB at 1 MHz, -24, -24 and -27 dB at 10 MHz and -40, -41 and -36 dB
+at 100 MHz, and its loop crosses over at 9 to 98 MHz (supply bench). ss_hot is its weakest corner, where
+the pass has about 100 mV across it at 0.665 V and the DC rejection is 0.091 against 0.00063 at tt. From
+the release of pd the rail settles within 1 % after 910, 834 and 352 ns, inside the 1,024 ns bias-settle
+state but with only 114 ns to spare at tt. The regulator's own noise is a line of the random jitter (ring
+regulator, 0.99 to 1.16 ps at M = 16), and 1 mV rms of white supply noise adds the supply_jitter row,
+kept apart from jitter_ps, which takes vdd as quiet (jitter_with_supply_ps 2.648, 3.448 and 2.336 ps).
+On the model's plants every supply step tried, up to ±200 mV, and every 5 MHz ripple tried, up to
+±70 mV, kept the outputs running (logic bench), and these are the largest sizes that the bench tries.
+doc/datasheet.rst, section Supply rejection, gives every figure.
 
-In the same CI run the first settling run settled 183.5, 39.5 and 115.5 ns after closing and held 85, 121
-and 102 cycles at tt, ss_hot and ff_cold. Run B counted 24 ring cycles in every fb cycle and its vctrl
-step rose 57.0, 49.1 and 78.8 µV per ps of lag (r² 0.997, 0.999 and 0.993). The model came within 3.80,
-0.94 and 2.70 % of the first settling run, 5.80, 4.97 and 1.82 % of the second, and 4.70, 1.52 and 6.01 %
-of run B's slope. At ff_cold the operating point of both settling runs does not converge, and they start
-from given voltages.
+In the same CI run the first settling run settled 151.5, 39.5 and 107.5 ns after closing and held 93, 121
+and 104 cycles at tt, ss_hot and ff_cold. Run B counted 24 ring cycles in every fb cycle and its vctrl
+step rose 58.9, 49.2 and 82.4 µV per ps of lag (r² 0.995, 0.999 and 0.994). The model came within 2.91,
+0.94 and 2.35 % of the first settling run, 4.87, 4.99 and 3.08 % of the second, and 2.92, 1.35 and 2.84 %
+of run B's slope. At ff_cold the operating point of both settling runs does not converge, even with gmin
+stepped, and they start from given voltages.
 
-The model's gain at VMID of each mode's band is 2.01 to 4.90 GHz/V over the three corners (2.01, 3.17 and
-4.57 GHz/V at M = 16, 20 and 24 at tt): a fixed varactor's gain rises with the square of the ring
+The model's gain at VMID of each mode's band is 1.99 to 4.80 GHz/V over the three corners (1.99, 3.11 and
+4.44 GHz/V at M = 16, 20 and 24 at tt): a fixed varactor's gain rises with the square of the ring
 frequency, so the 1.5:1 span of M cannot fit a 2:1 window of gain, and the trim takes up the rest (8 +
 trim from 17 at M = 16 to 11 at M = 24 at tt). After lock the tracker re-centres vctrl with a unity gain
-of 6.9, 17.1 and 47.6 kHz at M = 20 (ring bench, ss_hot, tt and ff_cold), well below the loop's
-crossover.
+of 6.9, 16.9 and 45.3 kHz at M = 20 (ring bench, ss_hot, tt and ff_cold), well below the loop's
+crossover. On the regulated rail the ring's local gain at VMID moves by 14.23, 9.91 and 11.42 % over VMID
+± the landing at tt, ss_hot and ff_cold (ring bench), within the plan's ±15 %, and signoff/pending keeps
+the item for the crossings and doubled wire loads, which were run only on the earlier blocks.
 
 With the ring on vdd the doubled wire loads took most from the ring's top and the band overlap: at ss_hot
 the fastest band fell from 7.81 to 6.99 GHz, and ring_high_edge still held while the ring kept 0.86 of
@@ -167,12 +173,11 @@ its reload at the rail at all three corners; the prescaler and program counter w
 (doc/failures/divider-rail-doubled-load.rst). The benches at the crossings of the specification's ranges
 (doc/crossings.rst) locked and met their rows there on the earlier blocks.
 
-Plots, schematic, all of the blocks before the regulated rail and not drawn again since:
-doc/plots/tuning_tt.png (every band at VLO, VMID and VHI with the tracker at its preset, ring bench at
-tt; `make tuning`), doc/plots/lock_tt.png (vctrl and fb's offset in the settling run at tt; `make`) and
-doc/plots/phase_noise_ss_hot.png (phase noise of phi1d by source, estimate, model bench at ss_hot in the
-worse mode, M = 16 with the post-divider at /4; `make noise`). The last two are copied from the sign-off
-run of commit e961a72, the first from a ring bench run at tt on a commit whose ring was the same.
+Plots, schematic, on the present blocks, each copied from the CI check run of commit 22847ca
+(2026-12-23): doc/plots/tuning_tt.png (every band at VLO, VMID and VHI with the tracker at its preset,
+ring bench at tt; `make tuning`), doc/plots/lock_tt.png (vctrl and fb's offset in the settling run at tt;
+`make`) and doc/plots/phase_noise_ss_hot.png (phase noise of phi1d by source, estimate, model bench at
+ss_hot in the worse mode, M = 16 with the post-divider at /4; `make noise`).
 
 signoff/pending lists every row that is not met or not built, with its reason.
 
@@ -228,9 +233,10 @@ blocks. The band is found by a binary search at VMID, counting prescaler pulses 
 with the tracker at its preset (a count above 8·32 keeps the bit under test), and the nearer of the final
 code and its slower neighbour is kept. The trim is the code for which (8 + trim) times the count
 difference between VMID (0.415 of the ladder's regulated top) and the gain tap 0.06 of the top above it,
-over 256 cycles, lies nearest TARGET = 596. ILSB is 0.15 of the top over rref = 16.3 kΩ (5.52 µA at tt,
-4.84 at ss_hot, 6.77 at ff_cold, ring bench), so Icp·R1 stays a fixed share of the top over the passive
-spread, and the tap step and ILSB·R1 keep the ratio they had as shares of vdd, so TARGET is unchanged.
+over 256 cycles, lies nearest TARGET = 596. ILSB is 0.15 of the top over rref = 16.3 kΩ (5.60 µA at tt,
+4.84 at ss_hot, 6.87 at ff_cold, ring bench of the CI run above), so Icp·R1 stays a fixed share of the top
+over the passive spread, and the tap step and ILSB·R1 keep the ratio they had as shares of vdd, so TARGET
+is unchanged.
 
 ## Lock bench
 
