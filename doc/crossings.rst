@@ -60,7 +60,7 @@ Crossing            phase error  spur        window errors  mismatch
                     (ps)         (dBc)                      (%)
 ==================  ===========  ==========  =============  ===========
 ss_cold             30.65        -55.78      0              4.63
-ff_hot_low          FHL_SPE      FHL_SPUR    FHL_WIN        FHL_MIS
+ff_hot_low          36.02        -55.97      0              11.09
 ss_passives_low     41.28        -57.79      0              9.08
 ff_passives_high    34.00        -54.85      0              10.69
 ==================  ===========  ==========  =============  ===========

@@ -547,9 +547,12 @@ Run    What was run
        are the same at 878739f, and the flow bench of [A] gave the same figures. [N] replaces its figures.
 [C]    The sign-off run (make signoff) on a clean clone of commit e961a72, 2026-12-22. Its row figures equal those of
        [A].
-[D]    make wireload, the ring, divider, pump, phases, model and lock benches with every wire load doubled
-       (wire = 2), on clean clones of commit 4cb6d7f for ring, divider, pump, phases and model and of e961a72 for
-       lock, 2026-12-22 (doc/wireload.rst).
+[D]    make wireload targets, the ring, supply, divider, pump, phases, lock and model benches with every wire
+       load doubled (wire = 2), on a clean tree of commit 6520adb for ring, supply, divider and pump and of
+       22847ca for phases, lock and model, whose blocks are the same, 2026-12-23 (doc/wireload.rst).
+[Q]    make crossing-NAME with the ring, supply, divider, pump and phases benches on a clean tree of commit 6520adb,
+       stopped after the ring benches and the ss_cold divider, then with the supply and pump benches on
+       22847ca, whose blocks are the same, 2026-12-23 (doc/crossings.rst).
 [E]    make -j4 crossings on a clean clone of commit 3d3a0a3, 2026-12-21, with ff_passives_high run again by make
        crossing-ff_passives_high on commit 1143193, 2026-12-21 (doc/crossings.rst).
 [F]    The model bench at the four crossings on a clean clone of commit 169be48, 2026-12-22.
@@ -972,44 +975,45 @@ ASAP7 has no rule decks for an analog layout, so no analog block of mahclk is dr
 wire loads of the schematics stand in for extraction (0.15 fF on every local net and stated estimates on
 the longer ones). make wireload runs the ring, divider, pump, phases, model and lock benches at the three
 corners with every wire load doubled. The table gives each row at the corner where its margin at wire = 2
-is least, from [D], beside the same corner at wire = 1 from [C], whose figures equal those of [A].
-doc/wireload.rst gives every corner. Every row held at wire = 2 at every corner.
+is least, from [D], beside the same corner at wire = 1 from [O]. doc/wireload.rst gives every corner.
+Every row held at wire = 2 at every corner but static_phase_error at ss_hot, 50.09 ps against 50 ps.
 
-These runs are of the blocks before the ring's regulated rail (commits 4cb6d7f and e961a72), with the
-ring on vdd, and they have not been repeated on the present blocks. The table therefore compares those
-blocks with themselves, and the rows supply_pushing, supply_jitter and regulator_margin have no figure at
-wire = 2.
+============================  ==========  =======  ========  ========  =========
+Row                           Limit       Corner   wire = 1  wire = 2  Margin, 2
+============================  ==========  =======  ========  ========  =========
+ring_low_edge (GHz)           ≤ 4.0       ff_cold  3.311     3.240     0.760
+ring_high_edge (GHz)          ≥ 6.0       ss_hot   7.629     6.914     0.914
+band_overlap (%)              ≥ 30        ss_hot   84.53     30.01     0.006
+band_landing (mV)             ≥ 0         ss_hot   9.084     0.761     0.761
+drift_margin, own             ≥ 0         ss_hot   0.027     0.128     0.128
+supply_pushing, own (MHz/mV)  ≤ 0.23      ss_hot   0.189     0.165     0.065
+regulator_margin, own (°)     ≥ 45        ff_cold  80.11     80.00     35.00
+divider_ratios                0           all      0         0         0
+divider_ratios_rail, own      0           all      0         0         0
+static_phase_error (ps)       ≤ 50        ss_hot   43.64     50.09     -0.09
+reference_spur (dBc)          ≤ -32       ff_cold  -56.81    -44.62    12.62
+lock_window, own              0           all      0         0         0
+nonoverlap_gap (ps)           ≥ 15        ff_cold  24.52     31.64     16.64
+half_rate_duty (%)            48 to 52    ss_hot   50.64     50.69     1.31
+crossover_low (MHz)           ≥ 6         ss_hot   7.854     7.083     1.083
+crossover_high (MHz)          ≤ 12        ff_cold  10.78     10.95     1.05
+phase_margin (°)              ≥ 50        ss_hot   53.03     54.12     4.12
+cold_start (µs)               ≤ 8         tt       5.123     5.123     2.877
+random_jitter (ps)            ≤ 5         ss_hot   3.427     3.281     1.719
+supply_jitter, own (ps)       ≤ 1         ss_hot   0.385     0.317     0.683
+lock_corners                  1           all      1         1         0
+model_agreement (%)           ≤ 20        ss_hot   4.99      5.86      14.14
+power (mW)                    ≤ 15 at tt  tt       1.370     1.436     13.56
+============================  ==========  =======  ========  ========  =========
 
-==========================  ==========  =======  ========  ========  =========
-Row                         Limit       Corner   wire = 1  wire = 2  Margin, 2
-==========================  ==========  =======  ========  ========  =========
-ring_low_edge (GHz)         ≤ 4.0       ff_cold  3.476     3.404     0.596
-ring_high_edge (GHz)        ≥ 6.0       ss_hot   7.806     6.994     0.994
-band_overlap (%)            ≥ 30        ss_hot   112.3     50.69     20.69
-band_landing (mV)           ≥ 0         ss_hot   20.44     12.01     12.01
-drift_margin, own           ≥ 0         ss_hot   0.073     0.112     0.112
-divider_ratios              0           all      0         0         0
-divider_ratios_rail, own    0           all      0         0         0
-static_phase_error (ps)     ≤ 50        tt       30.38     34.88     15.12
-reference_spur (dBc)        ≤ -32       ff_cold  -40.35    -39.51    7.51
-lock_window, own            0           all      0         0         0
-nonoverlap_gap (ps)         ≥ 15        ff_cold  24.52     31.64     16.64
-half_rate_duty (%)          48 to 52    ss_hot   50.64     50.69     1.31
-crossover_low (MHz)         ≥ 6         ss_hot   8.075     7.80      1.80
-crossover_high (MHz)        ≤ 12        tt       10.98     11.22     0.78
-phase_margin (°)            ≥ 50        ss_hot   54.78     54.40     4.40
-cold_start (µs)             ≤ 8         tt       4.299     4.283     3.717
-random_jitter (ps)          ≤ 5         ss_hot   3.340     3.309     1.691
-lock_corners                1           all      1         1         0
-model_agreement (%)         ≤ 20        tt       5.64      6.93      13.07
-power (mW)                  ≤ 15 at tt  tt       1.297     1.356     13.64
-==========================  ==========  =======  ========  ========  =========
-
-The doubled loads take most from the ring's top and the band overlap. At ss_hot the fastest band falls
-from 7.81 to 6.99 GHz, and ring_high_edge holds while the ring keeps at least 0.769 of its speed at
-wire = 1. The ring's top is therefore the first row that a drawn layout puts at risk. The ring's gain
-flatness, which has no row, rises to 15.26 % at tt and 15.38 % at ss_hot (listed under Limitations). The
-logic bench and the flow were not run with doubled loads, because wire scales only the analog schematics'
+The doubled loads take most from the ring's top and the band overlap, and from the pump at VLO. At
+ss_hot the fastest band falls from 7.63 to 6.91 GHz, the band overlap from 84.5 to 30.0 % and the landing
+margin from 9.08 to 0.76 mV, so the ring's bank is the first part that a drawn layout puts at risk. The
+static phase error at ss_hot is set at VLO, where the pump's mismatch is 20.2 % at both wire loads, so
+the 6.45 ps that it gains at wire = 2 come from the loaded detector and pump paths; the bench does not
+separate their shares. The ring's gain flatness,
+which has no row, rises to 19.74 % at tt and 22.31 % at ff_cold (listed under Limitations). The logic
+bench and the flow were not run with doubled loads, because wire scales only the analog schematics'
 estimates.
 
 Crossings of the specification's ranges
@@ -1020,9 +1024,38 @@ that the specification's ranges allow beyond the three corners, and the model be
 crossings. ss_cold is the ss process at 0.665 V and -40 °C with R and C +20 %, ff_hot_low the ff process
 at 0.665 V and 125 °C with R and C -20 %, ss_passives_low ss_hot with R and C -20 %, and ff_passives_high
 ff_cold with R and C +20 %. Every figure is from the schematic, or from the model on schematic
-measurements, and the jitter is an estimate. The runs are of the blocks before the ring's regulated rail
-(commits 3d3a0a3, 1143193, 169be48, 4cb6d7f and e961a72, doc/crossings.rst), and they have not been
-repeated on the present blocks, so the regulator's headroom and rejection at the crossings are not known.
+measurements, and the jitter is an estimate.
+
+On the present blocks the ring, supply and pump benches and the divider at ss_cold have been run at the
+crossings [Q]. The ring covers 4.0 to 6.0 GHz at each and the pump holds its rows, but the band landing
+misses at ss_passives_low by 5.44 mV, where a slow band's local gain of 1.36 GHz/V leaves the landing
+error of 112.7 MHz about 83 mV of the 79 mV below VMID. The plan asks for the landing at the three corners
+and at ss_cold, where it holds. The ring regulator regulates at ss_passives_low with 100.2 mV of headroom,
+the crossing at which the former reference core left it 22 mV. The supply bench stopped at ss_cold and
+ff_passives_high on simulator failures in its own decks (doc/crossings.rst).
+
+=======================  ===========  =======  ==========  ===============  ================
+Figure                   Limit        ss_cold  ff_hot_low  ss_passives_low  ff_passives_high
+=======================  ===========  =======  ==========  ===============  ================
+f_low (GHz)              ≤ 4.0        1.777    3.663       3.412            1.806
+f_high (GHz)             ≥ 6.0        7.283    9.692       9.636            6.923
+overlap (%)              ≥ 30         69.4     266.9       115.7            178.1
+landing margin (mV)      ≥ 0          8.12     25.06       -5.44            36.01
+drift margin             ≥ 0, own     0.027    0.709       0.407            0.363
+gain flatness (%)                     16.76    10.51       21.47            10.28
+vreg (V)                              0.5973   0.5559      0.5844           0.5535
+supply pushing (MHz/mV)  ≤ 0.23, own  stopped  0.0429      0.124            stopped
+regulator margin (°)     ≥ 45, own    stopped  89.8        96.5             stopped
+headroom, 0.6 mA (mV)                 stopped  119.5       100.2            stopped
+static phase error (ps)  ≤ 50         30.65    36.02       41.28            34.00
+reference spur (dBc)     ≤ -32        -55.78   -55.97      -57.79           -54.85
+window errors            0, own       0        0           0                0
+ratio errors, VHI, rail  0            0, 0     not run     not run          not run
+=======================  ===========  =======  ==========  ===============  ================
+
+The table below is of the blocks before the ring's regulated rail (commits 3d3a0a3, 1143193, 169be48,
+4cb6d7f and e961a72, doc/crossings.rst). The divider at three crossings and the phases, lock and model
+benches at all four have not been run on the present blocks.
 
 ========================  =========  =======  ==========  ===============  ================  ========
 Figure                    Limit      ss_cold  ff_hot_low  ss_passives_low  ff_passives_high  Runs
@@ -1118,8 +1151,10 @@ headroom. No transistor run of a supply step or of ripple has been made. The rin
 dropout at 0.665 V at the three corners only by the headroom figures under Supply rejection, measured at
 ss_hot and inferred at tt and ff_cold. Its DC rejection at ss_hot is 0.091 (0.20 with 0.6 mA), the
 weakest corner, where the pass works with about 100 mV across it and the loop's gain at low frequencies
-is 6. The crossings and the doubled wire loads are of the blocks before the regulated rail and have not
-been repeated on the present blocks.
+is 6. With every wire load doubled the static phase error at ss_hot is 50.09 ps, over the limit, and
+the band overlap (30.0 %) and landing margin (0.76 mV) at ss_hot keep almost none ([D]). At the ss, 125 °C
+crossing with R and C -20 % the band landing misses by 5.44 mV ([Q]). The divider at three crossings and
+the phases, lock and model benches at every crossing have not been run on the present blocks.
 
 On the regulated rail the drift margin at ss_hot is 0.027 and the landing margin 9.1 mV, the thinnest
 margins of the ring's rows, and the static phase error at ss_hot is 43.6 ps against the specification's
@@ -1167,19 +1202,19 @@ The architecture plan (section Loop) asks that the ring's local gain at VMID sta
 11.42 % at ss_hot and ff_cold ([O]). VMID at 0.415 of the top was chosen with the ring bench at tt and
 ss_hot between two bounds. VLO, 0.135 of the top below it, must stay at 0.28 of the top for the pump's
 sink, and VMID at 0.43 cost drift_margin at ss_hot (doc/failures/supply-ring-on-rail.rst). The crossover
-rows hold at the three corners with this spread (7.85 to 10.86 MHz, [O]). On the blocks before the
-regulated rail the change held at the three corners at wire = 1 (7.11 to 11.16 %, [A]) but not in the
-cases below, which have not been run on the present blocks.
+rows hold at the three corners with this spread (7.85 to 10.86 MHz, [O]). The change exceeds ±15 % in
+the cases below, on the present blocks.
 
 ==========================================  ============  ======
 Case                                        Gain change   Run
 ==========================================  ============  ======
-ss, 0.665 V, -40 °C (ss_cold)               23.1 %        [E]
-ss with R and C -20 % (ss_passives_low)     19.5 %        [E]
-tt, every wire load doubled                 15.26 %       [D]
-ss_hot, every wire load doubled             15.38 %       [D]
+ss, 0.665 V, -40 °C (ss_cold)               16.76 %       [Q]
+ss with R and C -20 % (ss_passives_low)     21.47 %       [Q]
+tt, every wire load doubled                 19.74 %       [D]
+ff_cold, every wire load doubled            22.31 %       [D]
 ==========================================  ============  ======
 
-The crossover rows still hold at the four crossings, with a least crossover of 6.60 MHz at ss_cold for
-M = 16 ([F]). Of the LVT attempts the two ladders gave 11.4 and 14.6 % at the ss, -40 °C crossing, and
+With doubled loads the crossover rows hold (least 7.08 MHz at ss_hot, [D]). On the blocks before the
+regulated rail they held at the four crossings, with a least crossover of 6.60 MHz at ss_cold for M = 16
+([F]); the model bench has not been run at the crossings on the present blocks. Of the LVT attempts the two ladders gave 11.4 and 14.6 % at the ss, -40 °C crossing, and
 neither was adopted.

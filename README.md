@@ -65,50 +65,51 @@ Corners are tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C, R and C +20 %) and ff
 and C -20 %). The CI run of `signoff run` measures all of them again on every landing, and its report
 (build/signoff/mahclk/report.json) is the authority.
 
-The column "wire = 2" is of the blocks before the regulated rail, with the ring on vdd, and has not been
-run on the present blocks. It gives each row's figure at the corner where its margin was least with every
-wire load doubled, the stand-in for a layout that ASAP7 cannot give an analog block (runs of
-`make wireload` on clean clones of commits 4cb6d7f and, for the lock bench, e961a72, whose circuits are
-the same, 2026-12-22). On those blocks every row held at wire = 2 at every corner, and doc/wireload.rst
-gives every corner, the margins at both wire loads and how far each moved. The rows of the regulated rail
-have no wire = 2 figure. The runs at the crossings of the specification's ranges (doc/crossings.rst) are
-likewise of the earlier blocks, but for the supply bench, which ran there on the present blocks and
-found the regulator short of loop gain at ss with R -20 %.
+The column "wire = 2" gives each row's figure at the corner where its margin was least with every wire
+load doubled, the stand-in for a layout that ASAP7 cannot give an analog block (`make wireload` targets
+on clean trees of commits 6520adb for the ring, supply, divider and pump benches and 22847ca for the
+phases, lock and model benches, whose blocks are the same, 2026-12-23). Every row held at wire = 2 at
+every corner but static_phase_error at ss_hot, 50.09 ps against 50 ps, set at VLO where the pump's
+mismatch is greatest. The band overlap at ss_hot (30.0 % against 30 %) and the landing margin at ss_hot
+(0.76 mV) keep almost no margin there. doc/wireload.rst gives every corner, the margins at both wire
+loads and how far each moved. The runs at the crossings of the specification's ranges
+(doc/crossings.rst) cover the ring, supply and pump benches (and the divider at ss_cold) on the present blocks, and the band landing
+misses at ss, 125 °C with R and C -20 % (-5.44 mV); the other benches there are of the earlier blocks.
 
 | Row | Limit | tt | ss_hot | ff_cold | wire = 2 | Bench and source |
 |---|---|---|---|---|---|---|
-| ring_low_edge, f_low_ghz | ≤ 4.0 GHz | 2.497 | 2.026 | 3.311 | 3.404 ff_cold | ring, schematic |
-| ring_high_edge, f_high_ghz | ≥ 6.0 GHz | 8.340 | 7.629 | 9.417 | 6.994 ss_hot | ring, schematic |
-| band_overlap, overlap_pct | ≥ 30 % | 141 | 85 | 256 | 50.7 ss_hot | ring, schematic |
-| band_landing, landing_margin_mv | ≥ 0 mV | 13.9 | 9.1 | 33.9 | 12.0 ss_hot | ring, schematic |
-| drift_margin (own row) | ≥ 0 | 0.3518 | 0.0270 | 0.7093 | 0.112 ss_hot | ring, schematic |
-| supply_pushing (own row), pushing_abs_mhz_per_mv | ≤ 0.23 MHz/mV | 0.022 | 0.19 | 0.0037 | not run | supply, schematic, M = 20 lock point, vctrl and vtrack held, vdd ± 10 mV through bias, regulator and ring, against -2.01, -1.72 and -2.32 MHz/mV for the ring on vdd |
-| regulator_margin (own row), loop_pm_min_deg | ≥ 45° | 85.5 | 94.7 | 80.1 | not run | supply, schematic, the ring regulator's loop at 0.1, 0.3 and 0.6 mA |
-| (no row) dc_rejection |  | 0.00063 | 0.091 | -0.00075 | not run | supply, schematic, dvreg/dvdd at 0.15 mA, the ring's draw, vdd ± 20 mV |
-| (no row) headroom_mv |  | 123 | 101 | 163 | not run | supply, schematic, vdd less vreg at 0.6 mA, at the corner's vdd (0.665 V at ss_hot) |
-| (no row) startup_ns |  | 910 | 834 | 352 | not run | supply, schematic, pd released to vreg within 1 %, against the 1,024 ns bias-settle state |
+| ring_low_edge, f_low_ghz | ≤ 4.0 GHz | 2.497 | 2.026 | 3.311 | 3.240 ff_cold | ring, schematic |
+| ring_high_edge, f_high_ghz | ≥ 6.0 GHz | 8.340 | 7.629 | 9.417 | 6.914 ss_hot | ring, schematic |
+| band_overlap, overlap_pct | ≥ 30 % | 141 | 85 | 256 | 30.0 ss_hot | ring, schematic |
+| band_landing, landing_margin_mv | ≥ 0 mV | 13.9 | 9.1 | 33.9 | 0.76 ss_hot | ring, schematic |
+| drift_margin (own row) | ≥ 0 | 0.3518 | 0.0270 | 0.7093 | 0.128 ss_hot | ring, schematic |
+| supply_pushing (own row), pushing_abs_mhz_per_mv | ≤ 0.23 MHz/mV | 0.022 | 0.19 | 0.0037 | 0.165 ss_hot | supply, schematic, M = 20 lock point, vctrl and vtrack held, vdd ± 10 mV through bias, regulator and ring, against -2.01, -1.72 and -2.32 MHz/mV for the ring on vdd |
+| regulator_margin (own row), loop_pm_min_deg | ≥ 45° | 85.5 | 94.7 | 80.1 | 80.0 ff_cold | supply, schematic, the ring regulator's loop at 0.1, 0.3 and 0.6 mA |
+| (no row) dc_rejection |  | 0.00063 | 0.091 | -0.00075 | 0.091 ss_hot | supply, schematic, dvreg/dvdd at 0.15 mA, the ring's draw, vdd ± 20 mV |
+| (no row) headroom_mv |  | 123 | 101 | 163 | 101 ss_hot | supply, schematic, vdd less vreg at 0.6 mA, at the corner's vdd (0.665 V at ss_hot) |
+| (no row) startup_ns |  | 910 | 834 | 352 | 905 tt | supply, schematic, pd released to vreg within 1 %, against the 1,024 ns bias-settle state |
 | divider_ratios, ratio_errors | 0 | 0 | 0 | 0 | 0 at every corner | divider, schematic |
 | divider_ratios_rail, ratio_errors_rail | 0 | 0 | 0 | 0 | 0 at every corner | divider, schematic |
-| static_phase_error, phase_error_ps | ≤ 50 ps | 28.5 | 43.6 | 32.3 | 34.9 tt | pump, schematic |
-| reference_spur, spur_dbc | ≤ -32 dBc | -54.0 | -66.1 | -56.8 | -39.5 ff_cold | pump, schematic, ring gain of band 0 |
+| static_phase_error, phase_error_ps | ≤ 50 ps | 28.5 | 43.6 | 32.3 | 50.09 ss_hot (missed) | pump, schematic |
+| reference_spur, spur_dbc | ≤ -32 dBc | -54.0 | -66.1 | -56.8 | -44.6 ff_cold | pump, schematic, ring gain of band 0 |
 | lock_window, window_errors | 0 | 0 | 0 | 0 | 0 at every corner | pump, schematic |
 | nonoverlap_gap, gap_ps (20 seeds) | ≥ 15 ps | 31.4 | 43.8 | 24.5 | 31.6 ff_cold | phases, schematic with mismatch |
 | half_rate_duty, duty_pct (stretch) | 48 to 52 % | 50.36 | 50.64 | 50.29 | 50.69 ss_hot | phases, schematic with mismatch |
-| (no row) rise_max_ps, fall_max_ps | | 26.00, 22.85 | 46.88, 38.21 | 14.49, 13.52 | not run | phases, 20 to 80 % into 100 fF, slowest of the four phases over 20 seeds |
-| (no row) skew_fall_min_ps, _max_ps | | 4.86, 8.34 | 5.74, 11.28 | 4.39, 6.50 | not run | phases, phi1d behind phi1 and phi2d behind phi2 on the falling edge, over 20 seeds |
-| crossover_low, crossover_min_mhz | ≥ 6 MHz | 7.85 | 7.85 | 8.29 | 7.80 ss_hot | model, every M after trim |
-| crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.10 | 10.86 | 10.78 | 11.22 tt | model, every M after trim |
-| phase_margin, phase_margin_deg | ≥ 50° | 57.3 | 53.0 | 56.3 | 54.4 ss_hot | model, Tref/2 sampling delay and divider delay |
-| (model) phase_margin_exact_deg |  | 63.5 | 60.1 | 61.2 | 61.0 ss_hot | model, exact per-cycle loop |
-| (model) closed_loop_bw_min_mhz, _max_mhz | | 11.91, 15.94 | 12.34, 17.99 | 12.53, 16.73 | not run | model, exact per-cycle loop, -3 dB of the reference-to-output phase transfer, every M after trim |
-| (model) peaking_db |  | 1.47 | 1.12 | 2.00 | not run | model, as above, greatest over the modes |
-| (model) reference_jitter_ps |  | 0.131 | 0.135 | 0.141 | not run | model, added by a reference with a -150 dBc/Hz white floor, 10 kHz to 125 MHz, worst mode |
-| cold_start, cold_start_us | ≤ 8 µs | 5.12 | 5.12 | 5.12 | 4.28 tt (earlier lock rule, 64-cycle bias state) | model bench: controller RTL on Icarus around the model, slowest M, bias-settle state of 256 cycles |
-| random_jitter, jitter_ps | ≤ 5 ps | 2.65 | 3.43 | 2.33 | 3.31 ss_hot | estimate of phi1d from .noise and impulse sensitivity: ring, ring regulator, loop, feedback divider, post-divider at /4, phase generator and buffers, worst of M = 16 and 24, vdd quiet, model bench |
-| supply_jitter (own row), supply_jitter_ps | ≤ 1 ps | 0.119 | 0.385 | 0.084 | not run | estimate, model bench: 1 mV rms of white noise on vdd, 10 kHz to 125 MHz, through the measured rejection, worst mode, kept apart from jitter_ps |
+| (no row) rise_max_ps, fall_max_ps | | 26.00, 22.85 | 46.88, 38.21 | 14.49, 13.52 | 48.69, 39.70 ss_hot | phases, 20 to 80 % into 100 fF, slowest of the four phases over 20 seeds |
+| (no row) skew_fall_min_ps, _max_ps | | 4.86, 8.34 | 5.74, 11.28 | 4.39, 6.50 | 5.12 ff_cold, 15.08 ss_hot | phases, phi1d behind phi1 and phi2d behind phi2 on the falling edge, over 20 seeds |
+| crossover_low, crossover_min_mhz | ≥ 6 MHz | 7.85 | 7.85 | 8.29 | 7.08 ss_hot | model, every M after trim |
+| crossover_high, crossover_max_mhz | ≤ 12 MHz | 10.10 | 10.86 | 10.78 | 10.95 ff_cold | model, every M after trim |
+| phase_margin, phase_margin_deg | ≥ 50° | 57.3 | 53.0 | 56.3 | 54.1 ss_hot | model, Tref/2 sampling delay and divider delay |
+| (model) phase_margin_exact_deg |  | 63.5 | 60.1 | 61.2 | 60.8 ss_hot | model, exact per-cycle loop |
+| (model) closed_loop_bw_min_mhz, _max_mhz | | 11.91, 15.94 | 12.34, 17.99 | 12.53, 16.73 | 10.97 ss_hot, 17.04 ff_cold | model, exact per-cycle loop, -3 dB of the reference-to-output phase transfer, every M after trim |
+| (model) peaking_db |  | 1.47 | 1.12 | 2.00 | 2.06 ff_cold | model, as above, greatest over the modes |
+| (model) reference_jitter_ps |  | 0.131 | 0.135 | 0.141 | 0.142 ff_cold | model, added by a reference with a -150 dBc/Hz white floor, 10 kHz to 125 MHz, worst mode |
+| cold_start, cold_start_us | ≤ 8 µs | 5.12 | 5.12 | 5.12 | 5.12 tt | model bench: controller RTL on Icarus around the model, slowest M, bias-settle state of 256 cycles |
+| random_jitter, jitter_ps | ≤ 5 ps | 2.65 | 3.43 | 2.33 | 3.28 ss_hot | estimate of phi1d from .noise and impulse sensitivity: ring, ring regulator, loop, feedback divider, post-divider at /4, phase generator and buffers, worst of M = 16 and 24, vdd quiet, model bench |
+| supply_jitter (own row), supply_jitter_ps | ≤ 1 ps | 0.119 | 0.385 | 0.084 | 0.317 ss_hot | estimate, model bench: 1 mV rms of white noise on vdd, 10 kHz to 125 MHz, through the measured rejection, worst mode, kept apart from jitter_ps |
 | lock_typical, lock_corners, locked | 1 | 1 | 1 | 1 | 1 at every corner | lock, settling run and transistor run |
-| model_agreement, model_error_pct | ≤ 20 % | 4.87 | 4.99 | 3.08 | 6.93 tt | lock, model against the settling runs and run B, every block on its own supply source for the power by block |
-| power, power_mw | ≤ 15 mW at tt | 1.370 | 1.189 | 1.636 | 1.356 tt | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF); by block in doc/datasheet.rst |
+| model_agreement, model_error_pct | ≤ 20 % | 4.87 | 4.99 | 3.08 | 5.86 ss_hot | lock, model against the settling runs and run B, every block on its own supply source for the power by block |
+| power, power_mw | ≤ 15 mW at tt | 1.370 | 1.189 | 1.636 | 1.436 tt | lock, transistor run (ring at 6 GHz, /2, four phases into 100 fF); by block in doc/datasheet.rst |
 | logic_bench, failures | 0 at tt | 0 | | | not run | logic, controller RTL on Icarus around the model on the parameters of the three corners (present blocks, pushing of the regulated rail), 33 cases with the bring-up's six |
 | logic_reset, unknown_outputs | 0 at tt | 0 | | | not run | logic, reset test with fb stopped |
 | (no row) relock_us | | 0.548 | | | not run | logic, one reference edge missing in lock, worst of the three corners' plants and the marker's four phases; out_en low 0.528 µs at most |
