@@ -921,6 +921,28 @@ from 1 to 10 MHz and improves to -40 dB at 100 MHz. At ff_cold, where the loop's
 rejection over the whole band, and the greatest vreg per volt of vdd that it found was 0.093 near
 2.8 MHz at tt, 0.434 near 0.89 MHz at ss_hot and 0.044 near 14 MHz at ff_cold.
 
+The rejection against frequency, read from the supply bench's ac run of [O] (supply.csv in each corner's
+run folder, 1 kHz to 1 GHz at 20 points a decade, interpolated on a log scale between its points), and
+the ring's pushing that it gives through the rail's sensitivity:
+
+=========  ==========  ==========  ===========  ================  ================  =================
+Frequency  tt (dB)     ss_hot      ff_cold      tt pushing        ss_hot pushing    ff_cold pushing
+                       (dB)        (dB)         (MHz/mV)          (MHz/mV)          (MHz/mV)
+=========  ==========  ==========  ===========  ================  ================  =================
+10 kHz     -62.8       -21.3       -64.3        -0.0008           -0.143            -0.0008
+100 kHz    -45.5       -18.1       -59.5        -0.0058           -0.207            -0.0014
+1 MHz      -23.4       -7.3        -35.1        -0.074            -0.716            -0.023
+3 MHz      -20.7       -12.8       -28.8        -0.101            -0.384            -0.047
+10 MHz     -23.7       -23.8       -27.3        -0.071            -0.108            -0.056
+30 MHz     -31.2       -33.5       -28.5        -0.030            -0.035            -0.049
+100 MHz    -40.4       -40.8       -35.7        -0.011            -0.015            -0.021
+125 MHz    -41.3       -42.2       -36.6        -0.0094           -0.013            -0.019
+=========  ==========  ==========  ===========  ================  ================  =================
+
+Near 1 MHz at ss_hot the pushing through the rail, 0.72 MHz/mV, is about a third of the 2 MHz/mV that
+the ring had on vdd, so ripple there is the supply's weakest frequency. The supply_jitter row takes the
+whole curve, weighted by the loop's transfer, and stays at 0.385 ps for 1 mV rms.
+
 The headroom is measured at each corner's own supply. At ss_hot, the corner of 0.665 V, the pass keeps
 101 mV with 0.6 mA, 3.1 to 4.4 times the ring's draw at the lock point (0.135 to 0.192 mA over the
 corners), and tt and ff_cold keep more at their own supply. Their vreg moves by about 1 % of a change of
