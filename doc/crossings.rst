@@ -2,9 +2,9 @@ Crossing runs
 =============
 
 The present blocks, with the ring on its regulated rail and the reference core of part-triode
-resistance at 4.5 µA, have been run at the four crossings on the ring, supply and pump benches, and the
-divider bench at ss_cold. The divider at the other three crossings and the phases, lock and model benches
-have not been run on these blocks; their figures below, under Earlier crossing runs, are of the blocks
+resistance at 4.5 µA, have been run at the four crossings on the ring, supply and pump benches, and at
+ss_cold on the divider, phases, lock and model benches, the last of which stopped. The divider, phases,
+lock and model benches at the other three crossings have not been run on these blocks; their figures below, under Earlier crossing runs, are of the blocks
 before the regulated rail. Every figure is from the schematic.
 
 The ring benches and the ss_cold divider ran under ``make -j4 crossings`` with the ring, supply, divider,
@@ -66,7 +66,21 @@ ff_passives_high    34.00        -54.85      0              10.69
 ==================  ===========  ==========  =============  ===========
 
 The pump holds the static phase error, the spur and the lock window at each crossing. The divider at
-ss_cold counted every ratio, at VHI and with the ring at the rail (ratio_errors and ratio_errors_rail 0).
+ss_cold counted every ratio, at VHI and with the ring at the rail (ratio_errors and ratio_errors_rail 0,
+divider delay 90.6 ps), and the phases bench there gave a gap of 35.63 ps and a duty of 50.623 %.
+
+The model bench at ss_cold stopped before any row (``make crossing-ss_cold`` with the model, divider and
+phases benches on commit cf1cc71, whose blocks are those of 22847ca, 2026-12-23). Its preset deck found
+the filter unsettled at the end of its 200 ns: C1 reached 0.350 V about 100 ns after the preset switch and
+then sagged to 0.344 V at 200 ns, 1.02 % of the 175 mV step in the run's last tenth, against the bench's
+bound of 1 %. The sag is the ladder's top recovering slowly from the switch's load at ss and -40 °C,
+the slow tail that 3 pF on the pass gate cut to 0.44 % at ss_hot. The crossover, phase margin and jitter
+at ss_cold are therefore not known on the present blocks.
+
+The lock bench at ss_cold (``make crossing-ss_cold`` with the lock bench, same commit) locked on band 4,
+trim 3, with the model within 5.77 % of the settling runs and run B and 1.147 mW drawn. Both settling
+runs found no operating point and started from the bias point and the preset, as at ff_cold in the
+sign-off.
 
 Earlier supply bench run
 ------------------------

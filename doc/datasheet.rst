@@ -552,7 +552,8 @@ Run    What was run
        22847ca for phases, lock and model, whose blocks are the same, 2026-12-23 (doc/wireload.rst).
 [Q]    make crossing-NAME with the ring, supply, divider, pump and phases benches on a clean tree of commit 6520adb,
        stopped after the ring benches and the ss_cold divider, then with the supply and pump benches on
-       22847ca, whose blocks are the same, 2026-12-23 (doc/crossings.rst).
+       22847ca, whose blocks are the same, and at ss_cold the divider, phases, lock and model benches on cf1cc71,
+       2026-12-23 (doc/crossings.rst).
 [E]    make -j4 crossings on a clean clone of commit 3d3a0a3, 2026-12-21, with ff_passives_high run again by make
        crossing-ff_passives_high on commit 1143193, 2026-12-21 (doc/crossings.rst).
 [F]    The model bench at the four crossings on a clean clone of commit 169be48, 2026-12-22.
@@ -1054,7 +1055,10 @@ misses at ss_passives_low by 5.44 mV, where a slow band's local gain of 1.36 GHz
 error of 112.7 MHz about 83 mV of the 79 mV below VMID. The plan asks for the landing at the three corners
 and at ss_cold, where it holds. The ring regulator regulates at ss_passives_low with 100.2 mV of headroom,
 the crossing at which the former reference core left it 22 mV. The supply bench stopped at ss_cold and
-ff_passives_high on simulator failures in its own decks (doc/crossings.rst).
+ff_passives_high on simulator failures in its own decks (doc/crossings.rst). At ss_cold the loop locked
+on transistors (model error 5.77 %, 1.147 mW), but the model bench stopped on its preset deck, where the
+filter sagged by 1.02 % of its step in the last tenth of the 200 ns run against a bound of 1 %, so the
+crossover and jitter there are not known on these blocks.
 
 =======================  ===========  =======  ==========  ===============  ================
 Figure                   Limit        ss_cold  ff_hot_low  ss_passives_low  ff_passives_high

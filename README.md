@@ -73,7 +73,8 @@ every corner but static_phase_error at ss_hot, 50.09 ps against 50 ps, set at VL
 mismatch is greatest. The band overlap at ss_hot (30.0 % against 30 %) and the landing margin at ss_hot
 (0.76 mV) keep almost no margin there. doc/wireload.rst gives every corner, the margins at both wire
 loads and how far each moved. The runs at the crossings of the specification's ranges
-(doc/crossings.rst) cover the ring, supply and pump benches (and the divider at ss_cold) on the present blocks, and the band landing
+(doc/crossings.rst) cover the ring, supply and pump benches on the present blocks, and at ss_cold also the divider,
+phases and lock benches and the model bench, which stopped on its preset deck there. The band landing
 misses at ss, 125 °C with R and C -20 % (-5.44 mV); the other benches there are of the earlier blocks.
 
 | Row | Limit | tt | ss_hot | ff_cold | wire = 2 | Bench and source |
