@@ -99,10 +99,11 @@ def edge_delays(t, reference, other, level, edge="rise", start=None, stop=None, 
 
     # a last reference edge within half a period of the run's end whose partner falls after the end
     # answers to the partner of the edge before; it is left out
-    period = np.median(np.diff(ref_edges))
-    while (ref_edges.size > min_edges and ref_edges[-1] > t[-1] - period / 2
-           and ref_edges[-1] + offsets[-1] == ref_edges[-2] + offsets[-2]):
-        ref_edges, offsets = ref_edges[:-1], offsets[:-1]
+    if ref_edges.size > 1:
+        half_period = np.median(np.diff(ref_edges)) / 2
+        while (ref_edges.size > min_edges and ref_edges[-1] > t[-1] - half_period
+               and ref_edges[-1] + offsets[-1] == ref_edges[-2] + offsets[-2]):
+            ref_edges, offsets = ref_edges[:-1], offsets[:-1]
 
     # two reference edges on one edge of other mean that other missed an edge
     if np.unique(ref_edges + offsets).size != offsets.size:

@@ -1387,8 +1387,8 @@ def sources_but_pump(corner, m, settings):
         shunt = RING_NOISE_SHUNTS[1]
         print(f"noise: {error}; the ring's noise deck repeated with rshunt={shunt:g} as ring_noise_shunt",
               file=sys.stderr)
-        spice.run_many([(ring_noise_deck(corner, band, vctrl, vtrack, vreg, isf["waveform"], f_ring, shunt),
-                         "ring_noise_shunt", folder)])
+        spice.run(ring_noise_deck(corner, band, vctrl, vtrack, vreg, isf["waveform"], f_ring, shunt),
+                  "ring_noise_shunt", folder)
         white, flicker, node_cap, vctrl_cap = ring_noise_figures(folder / "ring_noise_shunt", devices,
                                                                  f_ring, corner.vdd)
 
