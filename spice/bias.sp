@@ -37,7 +37,7 @@ Na1 ad vfb at vss nmos_lvt l=200n nfin=8 $ input, long for offset
 Na2 hg vc at vss nmos_lvt l=200n nfin=8 $ input, long for offset
 Npa1 ad ad vdd vdd pmos_lvt l=200n nfin=4 $ mirror load
 Npa2 hg ad vdd vdd pmos_lvt l=200n nfin=4 $ mirror load, drives the pass gate
-cc hg vdd {3p*cscale} $ dominant pole on the pass gate, referred to vdd so the gate follows it; 3 pF settles the top after a preset step within the preset time at every corner (doc/failures/supply-core-passive-spread.rst)
+cc hg vdd {3p*cscale} $ dominant pole on the pass gate, referred to vdd so the gate follows it; 3 pF settles the top after a preset step within the preset time at tt, ss_hot and ff_cold, though not at ss, -40 C, where the preset filter sags 1.02 % of its step at the end of the 200 ns run (doc/failures/supply-core-passive-spread.rst, doc/crossings.rst)
 
 * start-up of the ladder's loop
 * while the core is off its diode sits low, and lkick holds the pass on until the core's voltage
